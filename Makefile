@@ -1,0 +1,63 @@
+# bondpitch library
+
+PYTHON ?= python3.11
+VENV := .venv
+HDL_VENV := .venv-hdl21
+PY := $(VENV)/bin/python
+CELLS := bp_term
+CELL ?= bp_term
+CONFIG := signoff/bondpitch.toml
+
+.PHONY: all venvs library cell extract characterise views unit test signoff corners clean
+
+all: library
+
+# tool venv
+# Only the dependencies are installed, so that a patched copy of the tree runs its own sources.
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q $$($(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))')
+	touch $@
+
+# schematic venv, kept apart because Hdl21 pins its own dependencies
+$(HDL_VENV)/.done:
+	$(PYTHON) -m venv $(HDL_VENV)
+	$(HDL_VENV)/bin/pip install -q hdl21==7.0.0 ihp-hdl21==7.0.0
+	touch $@
+
+venvs: $(VENV)/.done $(HDL_VENV)/.done
+
+# every cell, its arrays and its views
+library: venvs
+	$(PY) -m bondpitch.build $(CELLS)
+
+# one cell alone, as the faults rebuild it
+cell: venvs
+	$(PY) -m bondpitch.build --no-arrays $(CELL)
+
+# extracted netlists for characterisation
+extract: library
+	signoff extract $(CONFIG) $(CELLS)
+
+# Liberty from the extracted netlists
+characterise: extract
+	$(PY) -m bondpitch.bench.characterise $(CELLS)
+
+# copy the built views over the committed ones
+views: characterise
+	$(PY) -m bondpitch.build --commit-views $(CELLS)
+
+unit: venvs
+	$(PY) -m pytest
+
+signoff:
+	signoff run $(CONFIG)
+
+test: unit characterise
+	signoff run $(CONFIG)
+
+corners: library
+	$(PY) -m bondpitch.bench.corners $(CELLS)
+
+clean:
+	rm -rf build

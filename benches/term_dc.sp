@@ -1,0 +1,35 @@
+bp_term differential resistance with en high
+xdut iovdd iovss vdd vss padp padn en bias bp_term
+
+* Supplies and enable
+vio iovdd 0 {vddio}
+vcore vdd 0 {vdd}
+vioss iovss 0 0
+vcoress vss 0 0
+ven en 0 {vdd}
+vbias bias 0 0.9
+
+* Pads driven symmetrically around vcm
+vcm cm 0 {vcm}
+vdiff diff 0 0.1
+edrivep drivep cm diff 0 0.5
+edriven driven cm diff 0 -0.5
+vmeterp drivep padp 0
+vmetern driven padn 0
+
+.control
+op
+let v_step = v(padp) - v(padn)
+let i_step = i(vmeterp)
+set v_plus = $&v_step
+set i_plus = $&i_step
+alter vdiff dc = -0.1
+op
+let v_step = v(padp) - v(padn)
+let i_step = i(vmeterp)
+
+* Take the slope between the two polarities
+let r = ($v_plus - v_step) / ($i_plus - i_step)
+echo "r_ohm = $&r"
+.endc
+.end

@@ -1,0 +1,285 @@
+# Bench runner
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+KIT_NAME = "ihp-sg13g2"
+NGSPICE_TIMEOUT_S = 1800
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    vddio: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+    def at_temp(self, temp: float) -> "Corner":
+        return Corner(self.name, self.process, self.vdd, self.vddio, temp, self.res, self.cap)
+
+    @property
+    def label(self) -> str:
+        default = CORNERS.get(self.name)
+        if default is not None and default.temp == self.temp:
+            return self.name
+        return f"{self.name}_{self.temp:g}C"
+
+
+CORNERS = {
+    "tt": Corner("tt", "tt", 1.2, 3.3, 25),
+    "ss": Corner("ss", "ss", 1.08, 3.0, 125, res="wcs", cap="wcs"),
+    "ff": Corner("ff", "ff", 1.32, 3.6, 125, res="bcs", cap="bcs"),
+    "sf": Corner("sf", "sf", 1.2, 3.3, 25),
+    "fs": Corner("fs", "fs", 1.2, 3.3, 25),
+}
+
+# Figures that the project's benches must print, with the number of values
+BENCH_FIGURES = {
+    "term_dc": {"r_ohm": 1},
+    "term_standby": {"iovdd_ua": 1, "vdd_ua": 1, "pad_ua": 10, "off_ua": 10},
+    "term_pwrseq": {"iovdd_ua": 3},
+}
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_VALUE = re.compile(rf"^\s*({NUMBER})\s*((?:(?:targ|trig|from|to|at)\s*=\s*{NUMBER}\s*)*)$")
+# A failed source stepping counts as an error, because the transient fallback that follows can leave currents unsettled at the microampere level.
+ERROR_LINE = re.compile(
+    r"\berror\b|simulation interrupted|no such vector|measure.*failed|source stepping failed", re.IGNORECASE
+)
+
+
+@dataclass
+class Job:
+    deck: Path
+    corner: Corner
+    netlist: Path
+    at: dict = field(default_factory=dict)
+    expect: dict = field(default_factory=dict)
+    root: Path = Path("build/bench")
+
+    @property
+    def bench(self) -> str:
+        return self.deck.stem
+
+    @property
+    def folder(self) -> Path:
+        folder = self.root / self.corner.label / self.bench
+        if self.at:
+            folder = folder / "_".join(f"{key}={value:g}" for key, value in sorted(self.at.items()))
+        return folder
+
+
+def kit_root() -> Path:
+    # stop when the kit cannot be found
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set, so the kit's models cannot be found")
+    root = Path(pdk_root) / KIT_NAME
+    for needed in ("libs.tech/ngspice/.spiceinit", "libs.tech/ngspice/models"):
+        if not (root / needed).exists():
+            raise BenchError(f"the kit has no {root / needed}")
+    return root
+
+
+def header(corner: Corner, netlist: Path, at: dict, kit: Path) -> str:
+    models = kit / "libs.tech/ngspice/models"
+    libraries = [
+        ("cornerMOSlv.lib", f"mos_{corner.process}"),
+        ("cornerMOShv.lib", f"mos_{corner.process}"),
+        ("cornerRES.lib", f"res_{corner.res}"),
+        ("cornerCAP.lib", f"cap_{corner.cap}"),
+    ]
+    lines = [f"* corner {corner.label}: {corner.process}, res {corner.res}, cap {corner.cap}"]
+    for file_name, section in libraries:
+        path = models / file_name
+        if not path.exists():
+            raise BenchError(f"the kit has no model file {path}")
+        if not re.search(rf"^\s*\.lib\s+{section}\s*$", path.read_text(), re.IGNORECASE | re.MULTILINE):
+            raise BenchError(f"{path} has no section {section}")
+        lines.append(f".lib {path} {section}")
+    lines.append(f".temp {corner.temp:g}")
+    params = {"vdd": corner.vdd, "vddio": corner.vddio}
+    params.update(at)
+    lines.extend(f".param {name}={value:g}" for name, value in params.items())
+    lines.append(f".include {netlist.resolve()}")
+    return "\n".join(lines) + "\n"
+
+
+def compose(deck_text: str, head: str, deck_name: str) -> str:
+    lines = deck_text.splitlines()
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
+        raise BenchError(f"{deck_name} has no title line")
+
+    # refuse decks that bring their own models or cells
+    for number, line in enumerate(lines[1:], start=2):
+        if re.match(r"^\s*\.(lib|include|inc)\b", line, re.IGNORECASE):
+            raise BenchError(f"{deck_name}:{number} loads its own file ({line.strip()}), the header does that")
+    return "\n".join([lines[0], head.rstrip("\n")] + lines[1:]) + "\n"
+
+
+def parse(output: str, expect: dict) -> dict:
+    figures: dict[str, list[float]] = {}
+    for line in output.splitlines():
+        # stop on an ngspice error
+        if ERROR_LINE.search(line):
+            raise BenchError(f"ngspice reported: {line.strip()}")
+
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, rest = match.groups()
+        value = FIGURE_VALUE.match(rest)
+        if not value:
+            raise BenchError(f"garbled figure line: {line.strip()}")
+        number = float(value.group(1))
+        if not math.isfinite(number):
+            raise BenchError(f"figure {name} is not finite: {line.strip()}")
+        figures.setdefault(name, []).append(number)
+
+    # check every expected figure and its count
+    for name, count in expect.items():
+        values = figures.get(name, [])
+        if not values:
+            raise BenchError(f"figure {name} is missing from the output")
+        if count and len(values) != count:
+            raise BenchError(f"figure {name} has {len(values)} values, expected {count}")
+    return figures
+
+
+def run(job: Job) -> dict:
+    kit = kit_root()
+    deck_text = job.deck.read_text()
+    text = compose(deck_text, header(job.corner, job.netlist, job.at, kit), job.deck.name)
+
+    # prepare the run folder
+    folder = job.folder
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(text)
+    spiceinit = (kit / "libs.tech/ngspice/.spiceinit").read_text()
+    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+
+    # run ngspice single-threaded
+    env = dict(os.environ, PDK_ROOT=str(kit.parent), PDK=KIT_NAME, OMP_NUM_THREADS="1")
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on PATH")
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", "deck.sp"],
+            cwd=folder,
+            env=env,
+            capture_output=True,
+            text=True,
+            timeout=NGSPICE_TIMEOUT_S,
+        )
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{job.bench} at {job.corner.label} ran past {NGSPICE_TIMEOUT_S} s") from error
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} in {folder}")
+    try:
+        return parse(output, job.expect)
+    except BenchError as error:
+        raise BenchError(f"{folder}: {error}") from None
+
+
+def run_many(jobs: list[Job], workers: int | None = None) -> list[dict]:
+    cores = os.cpu_count() or 1
+    count = max(1, min(workers or cores, cores, len(jobs)))
+    with ProcessPoolExecutor(max_workers=count) as pool:
+        return list(pool.map(run, jobs))
+
+
+def worst(values: list[float], sense: str) -> float:
+    # pick the greatest or least value
+    if not values:
+        raise BenchError("no values to pick from")
+    if sense == "max":
+        return max(values)
+    if sense == "min":
+        return min(values)
+    raise ValueError(f"sense must be max or min, not {sense}")
+
+
+def worst_of(results: list[dict], name: str, sense: str) -> float:
+    values = []
+    for figures in results:
+        if name not in figures:
+            raise BenchError(f"figure {name} is missing from a run")
+        values.extend(figures[name])
+    return worst(values, sense)
+
+
+def corner_of(text: str) -> Corner:
+    # take a corner name with an optional temperature, such as ss@-40
+    name, _, temp = text.partition("@")
+    if name not in CORNERS:
+        raise BenchError(f"unknown corner {name}, known: {', '.join(CORNERS)}")
+    corner = CORNERS[name]
+    return corner.at_temp(float(temp)) if temp else corner
+
+
+def at_values(items: list[str]) -> list[dict]:
+    # expand NAME=V1,V2 into every combination
+    combos = [{}]
+    for item in items:
+        name, _, values = item.partition("=")
+        if not name or not values:
+            raise BenchError(f"--at wants NAME=VALUES, not {item}")
+        combos = [dict(combo, **{name: float(value)}) for combo in combos for value in values.split(",")]
+    return combos
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m bondpitch.bench.run")
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("--netlist", type=Path, required=True)
+    parser.add_argument("--corner", action="append", default=[], help="tt, ss, ff, sf, fs, optionally @TEMP")
+    parser.add_argument("--at", action="append", default=[], help="NAME=V1,V2")
+    parser.add_argument("--expect", action="append", default=[], help="figure name that must be printed")
+    parser.add_argument("-j", "--jobs", type=int, default=None)
+    parser.add_argument("--root", type=Path, default=Path("build/bench"))
+    args = parser.parse_args(argv)
+
+    expect = dict(BENCH_FIGURES.get(args.deck.stem, {}))
+    expect.update({name: 0 for name in args.expect})
+    corners = [corner_of(text) for text in (args.corner or ["tt"])]
+    jobs = [
+        Job(args.deck, corner, args.netlist, at, expect, args.root)
+        for corner in corners
+        for at in at_values(args.at)
+    ]
+    print(f"running {len(jobs)} job(s) of {args.deck.name}", flush=True)
+    try:
+        results = run_many(jobs, args.jobs)
+    except BenchError as error:
+        print(f"FAIL: {error}", file=sys.stderr)
+        return 1
+    for job, figures in zip(jobs, results):
+        at = " ".join(f"{key}={value:g}" for key, value in job.at.items())
+        for name, values in figures.items():
+            for value in values:
+                print(f"{job.corner.label} {at} {name} = {value:.6g}".replace("  ", " "))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,214 @@
+# Cell builder
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+from dataclasses import replace
+from pathlib import Path
+
+from bondpitch.kit.frame import load_frame, macro_width
+from bondpitch.kit.kit import kit_root
+from bondpitch.kit.layers import load_layers
+from bondpitch.kit.rules import load_rules
+from bondpitch.layout.arrays import Slot, array_netlist, build_array, kit_io_spice
+from bondpitch.layout.compact import compact
+from bondpitch.layout.frame import draw_frame, frame_anchors
+from bondpitch.layout.geometry import Box, Drawing, Pin, Shape
+from bondpitch.layout.placed import Channel, PlacedBlock, Terminal
+from bondpitch.layout.route import route
+from bondpitch.layout.write import write_gds
+from bondpitch.stick.parser import parse_stick
+from bondpitch.views.lef import write_lef
+from bondpitch.views.verilog import termination_model, write_model
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build"
+GENERATOR = "bondpitch.build"
+ROUTED_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+KIT_LABELS = {
+    "sg13g2_IOPadIn": [("pad", "Metal2", 40.0, 1.5), ("p2c", "Metal2", 40.0, 179.0)],
+    "sg13g2_Filler200": [],
+}
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+def read_cell(name: str) -> dict:
+    path = ROOT / "cells" / name / "cell.toml"
+    if not path.is_file():
+        raise BuildError(f"no cell description {path}")
+    with path.open("rb") as handle:
+        return tomllib.load(handle)
+
+
+def hdl_python() -> Path:
+    python = ROOT / ".venv-hdl21" / "bin" / "python"
+    if not python.is_file():
+        raise BuildError(f"the Hdl21 venv is missing ({python}); run make venvs")
+    return python
+
+
+def schematic(name: str) -> Path:
+    folder = BUILD / name
+    script = ROOT / "cells" / name / "schematic.py"
+    result = subprocess.run([str(hdl_python()), str(script), str(folder)], cwd=ROOT,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BuildError(f"{script} failed:\n{result.stdout}{result.stderr}")
+    netlist = folder / f"{name}.spice"
+    if not netlist.is_file():
+        raise BuildError(f"{script} wrote no {netlist}")
+
+    # write the CDL view with its generator named
+    cdl = BUILD / "cdl" / f"{name}.cdl"
+    cdl.parent.mkdir(parents=True, exist_ok=True)
+    cdl.write_text(f"* {name} netlist, written by cells/{name}/schematic.py through {GENERATOR}; do not edit\n"
+                   + netlist.read_text())
+    return netlist
+
+
+def moved(block: PlacedBlock, dx: int, dy: int) -> PlacedBlock:
+    drawing = Drawing(block.name, block.drawing.width, block.drawing.height,
+                      [Shape(s.layer, s.box.moved(dx, dy), s.net) for s in block.drawing.shapes],
+                      [Pin(p.net, p.layer, p.box.moved(dx, dy)) for p in block.drawing.pins])
+    return PlacedBlock(block.name, drawing,
+                       [Terminal(t.net, t.box.moved(dx, dy), t.channel) for t in block.terminals],
+                       [Channel(c.index, c.box.moved(dx, dy)) for c in block.channels],
+                       dict(block.tracks))
+
+
+def layout(name: str, kit: Path, rules, frame, layers) -> Drawing:
+    description = read_cell(name)
+    stick = parse_stick(ROOT / "cells" / name / f"{name}.stick")
+    if stick.name != name:
+        raise BuildError(f"{stick.path} describes {stick.name}, not {name}")
+
+    # draw the frame
+    pitches = description["pitches"]
+    core = [(pin, frame.pitch * index + frame.pitch // 2) for index, pin in enumerate(description.get("core", []))]
+    cell = draw_frame(Drawing(name), frame, rules, pitches, description["pads"], core, description.get("bias", True))
+
+    # place the blocks
+    blocks = []
+    for block in stick.blocks:
+        placed = compact(block, rules)
+        bounds = placed.drawing.bounds()
+
+        # keep every block clear of the side keep-outs
+        for shape in placed.drawing.shapes:
+            depth = frame.depth(shape.layer, shape.box.y0, shape.box.y1)
+            if shape.box.x0 < depth or shape.box.x1 > cell.width - depth:
+                raise BuildError(f"block {block.name} of {name} reaches into the side keep-out on {shape.layer}")
+        if bounds.y0 < 0 or bounds.y1 > cell.height:
+            raise BuildError(f"block {block.name} of {name} lies outside the frame")
+        blocks.append(placed)
+
+    # route and merge
+    anchors = frame_anchors(frame, cell, description["pads"], core, description.get("bias", True))
+    margins = {layer: frame.margin(layer) for layer in ROUTED_LAYERS}
+    route(cell, blocks, anchors, rules, margins)
+    for block in blocks:
+        cell.shapes += block.drawing.shapes
+    return cell
+
+
+def views(name: str, cell: Drawing, frame) -> None:
+    description = read_cell(name)
+    pins = description["pins"]
+    write_lef(cell, pins, frame.site.name, BUILD / "lef" / f"{name}.lef", class_line="BLOCK", generator=GENERATOR)
+    write_model(BUILD / "verilog" / f"{name}.v", termination_model(name, pins, GENERATOR))
+
+
+def arrays(name: str, kit: Path, frame) -> None:
+    description = read_cell(name)
+    width = description["pitches"] * frame.pitch
+    ports = list(description["pins"])
+    ours = {name: BUILD / "gds" / f"{name}.gds"}
+    kit_gds = kit / "libs.ref/sg13g2_io/gds/sg13g2_io.gds"
+    kit_spice = kit_io_spice(kit / "libs.ref/sg13g2_io/cdl/sg13g2_io.cdl", BUILD / "kit" / "sg13g2_io.spice")
+    kit_ports = {"sg13g2_IOPadIn": ["iovdd", "iovss", "p2c", "pad", "vdd", "vss"],
+                 "sg13g2_Filler200": ["iovdd", "iovss", "vdd", "vss"]}
+    kit_width = {cell: macro_width(kit, cell) for cell in kit_ports}
+    labels = {cell: [(net, _text_layer(layer), x, y) for net, layer, x, y in places] for cell, places in KIT_LABELS.items()}
+
+    # beside itself in every side-by-side flip
+    shared = ("iovdd", "iovss", "vdd", "vss", "bias")
+    slots = [Slot(name, False, "a", width), Slot(name, False, "b", width),
+             Slot(name, True, "c", width), Slot(name, False, "d", width)]
+    array = f"{name}_abut"
+    order = build_array(array, slots, ours, kit_gds, labels, BUILD / "gds" / f"{array}.gds", shared)
+    _write_netlist(array, array_netlist(array, order, slots, {name: ports}, shared,
+                                        [BUILD / name / f"{name}.spice"]))
+
+    # between kit pad cells
+    shared = ("iovdd", "iovss", "vdd", "vss")
+    slots = [Slot("sg13g2_IOPadIn", False, "k", kit_width["sg13g2_IOPadIn"], kit=True),
+             Slot(name, False, "a", width),
+             Slot("sg13g2_Filler200", False, "f", kit_width["sg13g2_Filler200"], kit=True),
+             Slot(name, True, "b", width),
+             Slot("sg13g2_IOPadIn", True, "m", kit_width["sg13g2_IOPadIn"], kit=True)]
+    array = f"{name}_kit"
+    order = build_array(array, slots, ours, kit_gds, labels, BUILD / "gds" / f"{array}.gds", shared)
+    _write_netlist(array, array_netlist(array, order, slots, {name: ports, **kit_ports}, shared,
+                                        [BUILD / name / f"{name}.spice", kit_spice]))
+
+
+def _text_layer(name: str) -> tuple[int, int]:
+    return load_layers(kit_root()).text(name)
+
+
+def _write_netlist(name: str, text: str) -> None:
+    path = BUILD / name / f"{name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def commit_views(names: list[str]) -> None:
+    for folder, pattern in (("lef", "{}.lef"), ("cdl", "{}.cdl"), ("verilog", "{}.v")):
+        for name in names:
+            source = BUILD / folder / pattern.format(name)
+            if not source.is_file():
+                raise BuildError(f"{source} is not built")
+            shutil.copy(source, ROOT / folder / source.name)
+    for source in sorted((BUILD / "lib").glob("*.lib")):
+        shutil.copy(source, ROOT / "lib" / source.name)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="bondpitch.build")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--no-arrays", action="store_true", help="build the cells alone")
+    parser.add_argument("--commit-views", action="store_true", help="copy the built views into the tree")
+    options = parser.parse_args(argv)
+
+    if options.commit_views:
+        commit_views(options.cells)
+        return 0
+
+    # read the kit
+    kit = kit_root()
+    rules = load_rules(kit)
+    layers = load_layers(kit)
+    frame = load_frame(kit, rules)
+
+    for name in options.cells:
+        print(f"build: {name} schematic")
+        schematic(name)
+        print(f"build: {name} layout")
+        cell = layout(name, kit, rules, frame, layers)
+        write_gds(cell, layers, BUILD / "gds" / f"{name}.gds")
+        print(f"build: {name} views")
+        views(name, cell, frame)
+        if not options.no_arrays:
+            print(f"build: {name} abutment arrays")
+            arrays(name, kit, frame)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,131 @@
+# Abutment arrays
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+SUPPLIES = ("iovdd", "iovss", "vdd", "vss")
+
+
+class ArrayError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Slot:
+    cell: str
+    mirrored: bool
+    tag: str
+    width: int
+    kit: bool = False
+
+
+def kit_io_spice(kit_cdl: Path, out: Path) -> Path:
+    # rewrite the kit's rppd elements as the three-terminal rppd device that the extraction gives
+    # The kit CDL writes them as ideal R elements with a model comment, which LVS can't match.
+    if not kit_cdl.is_file():
+        raise ArrayError(f"kit CDL not found: {kit_cdl}")
+    pattern = re.compile(r"^(R\S+)\s+(\S+)\s+(\S+)\s+\S+\s+\$SUB=(\S+)\s+\$\[res_(\w+)\]\s+(.*)$")
+    lines = []
+    for line in kit_cdl.read_text().splitlines():
+        match = pattern.match(line)
+        if match:
+            name, first, second, substrate, model, rest = match.groups()
+            params = " ".join(p for p in rest.split() if p.split("=")[0] in ("w", "l", "m", "b"))
+            lines.append(f"X{name} {first} {second} {substrate} {model} {params}")
+        elif line.startswith("R") and "$[" in line:
+            raise ArrayError(f"unparsed resistor line in {kit_cdl}: {line}")
+        else:
+            lines.append(line)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(f"* {kit_cdl.name} with rppd as subcircuits, written by bondpitch.layout.arrays\n"
+                   + "\n".join(lines) + "\n")
+    return out
+
+
+def cell_labels(layout: db.Layout, cell: db.Cell) -> list[tuple[int, db.Text]]:
+    labels = []
+    for layer in layout.layer_indexes():
+        for shape in cell.shapes(layer).each(db.Shapes.STexts):
+            labels.append((layer, shape.text))
+    return labels
+
+
+def build_array(name: str, slots: list[Slot], our_gds: dict[str, Path], kit_gds: Path,
+                kit_labels: dict[str, list[tuple[str, tuple[int, int], float, float]]], out: Path,
+                shared: tuple[str, ...] = SUPPLIES) -> list[str]:
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    cells: dict[str, db.Cell] = {}
+
+    # read every cell once
+    sources = {}
+    for slot in slots:
+        if slot.cell in cells:
+            continue
+        source = db.Layout()
+        path = kit_gds if slot.kit else our_gds[slot.cell]
+        if not path.is_file():
+            raise ArrayError(f"layout not found: {path}")
+        source.read(str(path))
+        if not source.has_cell(slot.cell):
+            raise ArrayError(f"{path} has no cell {slot.cell}")
+        sources[slot.cell] = source
+        target = layout.create_cell(slot.cell)
+        target.copy_tree(source.cell(slot.cell))
+        cells[slot.cell] = target
+
+    # place left to right
+    ports = list(shared)
+    x = 0
+    rails_labelled = False
+    for slot in slots:
+        cell = cells[slot.cell]
+        trans = db.Trans(db.Trans.M90, x + slot.width, 0) if slot.mirrored else db.Trans(x, 0)
+        top.insert(db.CellInstArray(cell.cell_index(), trans))
+
+        # label the instance's own ports
+        if slot.kit:
+            for net, layer, lx, ly in kit_labels.get(slot.cell, []):
+                index = layout.layer(*layer)
+                top.shapes(index).insert(db.Text(f"{slot.tag}_{net}", db.Trans(x + round(lx * 1000), round(ly * 1000))))
+                ports.append(f"{slot.tag}_{net}")
+        else:
+            for layer, text in cell_labels(layout, cell):
+                moved = text.transformed(trans)
+                if text.string in shared:
+                    # the rails join by abutment, so label them once
+                    if not rails_labelled:
+                        top.shapes(layer).insert(moved)
+                    continue
+                top.shapes(layer).insert(db.Text(f"{slot.tag}_{text.string}", moved.trans))
+                if f"{slot.tag}_{text.string}" not in ports:
+                    ports.append(f"{slot.tag}_{text.string}")
+            rails_labelled = True
+        x += slot.width
+
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    return ports
+
+
+def array_netlist(name: str, ports: list[str], slots: list[Slot], cell_ports: dict[str, list[str]],
+                  shared: tuple[str, ...], includes: list[Path]) -> str:
+    lines = [f"* {name}, written by bondpitch.layout.arrays"]
+    lines += [f".include {path}" for path in includes]
+    lines.append(f".subckt {name} {' '.join(ports)}")
+    for index, slot in enumerate(slots):
+        if slot.cell not in cell_ports:
+            raise ArrayError(f"no port list for {slot.cell}")
+        nets = []
+        for port in cell_ports[slot.cell]:
+            if port in shared or port in SUPPLIES:
+                nets.append(port)
+            else:
+                nets.append(f"{slot.tag}_{port}")
+        lines.append(f"x{index} {' '.join(nets)} {slot.cell}")
+    lines += [".ends", ""]
+    return "\n".join(lines)

@@ -1,0 +1,17 @@
+from bondpitch.stick.model import Block, Contact, Empty, Gate, Plain, Row, StickCell, Strip, Track
+from bondpitch.stick.parser import StickError, parse_stick, parse_text
+
+__all__ = [
+    "Block",
+    "Contact",
+    "Empty",
+    "Gate",
+    "Plain",
+    "Row",
+    "StickCell",
+    "Strip",
+    "Track",
+    "StickError",
+    "parse_stick",
+    "parse_text",
+]

@@ -1,0 +1,88 @@
+# Stick diagram model
+
+from dataclasses import dataclass, field
+
+MOS_KINDS = ("hv_nmos", "hv_pmos", "lv_nmos", "lv_pmos")
+RESISTOR_KINDS = ("rppd",)
+KINDS = MOS_KINDS + RESISTOR_KINDS
+
+
+@dataclass(frozen=True)
+class Contact:
+    net: str
+
+
+@dataclass(frozen=True)
+class Gate:
+    net: str
+
+
+@dataclass(frozen=True)
+class Plain:
+    pass
+
+
+@dataclass(frozen=True)
+class Empty:
+    pass
+
+
+Entry = Contact | Gate | Plain | Empty
+
+
+@dataclass
+class Strip:
+    name: str
+    kind: str
+    w: int
+    l: int
+    well: str | None = None
+    line: int = 0
+
+    @property
+    def polarity(self) -> str:
+        if self.kind in RESISTOR_KINDS:
+            return "r"
+        return "p" if self.kind.endswith("pmos") else "n"
+
+    @property
+    def thick(self) -> bool:
+        return self.kind.startswith("hv_")
+
+
+@dataclass
+class Row:
+    strip: str
+    entries: list[Entry]
+    joined: list[bool]
+    line: int = 0
+
+
+@dataclass(frozen=True)
+class Track:
+    layer: str
+    index: int
+    net: str
+    line: int = 0
+
+
+@dataclass
+class Block:
+    name: str
+    x: int
+    y: int
+    strips: list[Strip] = field(default_factory=list)
+    rows: dict[str, Row] = field(default_factory=dict)
+    tracks: list[Track] = field(default_factory=list)
+    line: int = 0
+
+    @property
+    def columns(self) -> int:
+        return len(next(iter(self.rows.values())).entries) if self.rows else 0
+
+
+@dataclass
+class StickCell:
+    name: str
+    blocks: list[Block] = field(default_factory=list)
+    path: str = ""

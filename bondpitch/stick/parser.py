@@ -1,0 +1,269 @@
+# Stick file parser
+
+import re
+from decimal import Decimal, InvalidOperation
+from pathlib import Path
+
+from bondpitch.stick.model import (
+    KINDS,
+    MOS_KINDS,
+    Block,
+    Contact,
+    Empty,
+    Gate,
+    Plain,
+    Row,
+    StickCell,
+    Strip,
+    Track,
+)
+
+NET = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+TRACK_LAYERS = ("m1", "m2")
+
+
+class StickError(ValueError):
+    pass
+
+
+class _Reader:
+    def __init__(self, path: str):
+        self.path = path
+        self.line = 0
+
+    def fail(self, message: str, line: int | None = None):
+        raise StickError(f"{self.path}:{self.line if line is None else line}: {message}")
+
+    def net(self, text: str) -> str:
+        if not NET.match(text):
+            self.fail(f"net name '{text}' is not an identifier")
+        return text
+
+    def microns(self, text: str, what: str) -> int:
+        try:
+            value = Decimal(text)
+        except InvalidOperation:
+            self.fail(f"bad {what} '{text}'")
+        nanometres = value * 1000
+        if nanometres != nanometres.to_integral_value():
+            self.fail(f"{what} '{text}' is finer than 1 nm")
+        return int(nanometres)
+
+    def size(self, text: str, what: str) -> int:
+        if not text.endswith("u"):
+            if re.match(r"[0-9.]+$", text):
+                self.fail(f"{what} '{text}' has no unit (write {text}u)")
+            self.fail(f"bad {what} '{text}'")
+        value = self.microns(text[:-1], what)
+        if value <= 0:
+            self.fail(f"bad {what} '{text}': must be positive")
+        return value
+
+
+def parse_stick(path: str | Path) -> StickCell:
+    path = Path(path)
+    if not path.is_file():
+        raise StickError(f"{path}: no such stick file")
+    return parse_text(path.read_text(), str(path))
+
+
+def parse_text(text: str, path: str = "<stick>") -> StickCell:
+    reader = _Reader(path)
+    cell = None
+    block = None
+
+    for number, raw in enumerate(text.splitlines(), start=1):
+        reader.line = number
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        words = line.split()
+
+        # cell header
+        if words[0] == "cell":
+            if cell is not None:
+                reader.fail("second cell line")
+            if len(words) != 2:
+                reader.fail("expected 'cell NAME'")
+            cell = StickCell(reader.net(words[1]), path=path)
+            continue
+        if cell is None:
+            reader.fail("file must start with a cell line")
+
+        # block header
+        if words[0] == "block":
+            if len(words) != 5 or words[2] != "at":
+                reader.fail("expected 'block NAME at X Y'")
+            name = reader.net(words[1])
+            if any(other.name == name for other in cell.blocks):
+                reader.fail(f"block '{name}' defined twice")
+            block = Block(name, reader.microns(words[3], "x"), reader.microns(words[4], "y"), line=number)
+            cell.blocks.append(block)
+            continue
+        if block is None:
+            reader.fail(f"'{words[0]}' outside a block")
+
+        if words[0] == "strip":
+            _strip(reader, block, words)
+        elif words[0] == "track":
+            _track(reader, block, words)
+        elif words[0].endswith(":") or ":" in words[0]:
+            _row(reader, block, line)
+        else:
+            reader.fail(f"unknown statement '{words[0]}'")
+
+    if cell is None:
+        raise StickError(f"{path}: no cell line")
+    if not cell.blocks:
+        raise StickError(f"{path}: cell '{cell.name}' has no block")
+    for block in cell.blocks:
+        _check_block(reader, block)
+    return cell
+
+
+def _strip(reader: _Reader, block: Block, words: list[str]):
+    if len(words) < 3:
+        reader.fail("expected 'strip NAME KIND w=..u l=..u'")
+    name = reader.net(words[1])
+    kind = words[2]
+    if kind not in KINDS:
+        reader.fail(f"unknown strip kind '{kind}' (known: {', '.join(KINDS)})")
+    if any(strip.name == name for strip in block.strips):
+        reader.fail(f"strip '{name}' defined twice in block '{block.name}'")
+
+    # read options
+    options = {}
+    for word in words[3:]:
+        key, sep, value = word.partition("=")
+        if not sep or key not in ("w", "l", "well"):
+            reader.fail(f"bad strip option '{word}'")
+        if key in options:
+            reader.fail(f"option '{key}' given twice")
+        options[key] = value
+    for key in ("w", "l"):
+        if key not in options:
+            reader.fail(f"strip '{name}' has no {key}=")
+
+    # check the well net
+    well = None
+    if "well" in options:
+        if not kind.endswith("pmos"):
+            reader.fail(f"well= is only allowed on a PMOS strip, not on {kind}")
+        well = reader.net(options["well"])
+    elif kind in MOS_KINDS and kind.endswith("pmos"):
+        well = "iovdd" if kind.startswith("hv_") else "vdd"
+
+    width = reader.size(options["w"], "width")
+    length = reader.size(options["l"], "length")
+    block.strips.append(Strip(name, kind, width, length, well, reader.line))
+
+
+def _track(reader: _Reader, block: Block, words: list[str]):
+    if len(words) != 4:
+        reader.fail("expected 'track LAYER INDEX NET'")
+    if words[1] not in TRACK_LAYERS:
+        reader.fail(f"unknown track layer '{words[1]}'")
+    if not words[2].isdigit():
+        reader.fail(f"bad track index '{words[2]}'")
+    block.tracks.append(Track(words[1], int(words[2]), reader.net(words[3]), reader.line))
+
+
+def _tokens(reader: _Reader, text: str) -> list[str]:
+    tokens = []
+    position = 0
+    while position < len(text):
+        char = text[position]
+        if char.isspace():
+            position += 1
+        elif char == "|":
+            tokens.append("|")
+            position += 1
+        elif char == "[":
+            end = text.find("]", position)
+            other = text.find("[", position + 1)
+            if end < 0 or 0 <= other < end:
+                reader.fail("unbalanced brackets: '[' without ']'")
+            tokens.append("[" + text[position + 1 : end].strip() + "]")
+            position = end + 1
+        elif char == "]":
+            reader.fail("unbalanced brackets: ']' without '['")
+        else:
+            end = position
+            while end < len(text) and not text[end].isspace() and text[end] not in "|[]":
+                end += 1
+            tokens.append(text[position:end])
+            position = end
+    return tokens
+
+
+REPEAT = re.compile(r"\{([^{}]*)\}\s*\*\s*(\d+)")
+
+
+def _expand(reader: _Reader, text: str) -> str:
+    # write out each repeated group, {a [g] b}*3
+    def repeat(match):
+        count = int(match.group(2))
+        if count < 1:
+            reader.fail(f"repeat count {count} is not positive")
+        return " ".join([match.group(1)] * count)
+
+    expanded = REPEAT.sub(repeat, text)
+    if "{" in expanded or "}" in expanded:
+        reader.fail("unbalanced braces or a group without '*N'")
+    return expanded
+
+
+def _row(reader: _Reader, block: Block, line: str):
+    label, _, rest = line.partition(":")
+    rest = _expand(reader, rest)
+    label = label.strip()
+    if not any(strip.name == label for strip in block.strips):
+        reader.fail(f"row for unknown strip '{label}' in block '{block.name}'")
+    if label in block.rows:
+        reader.fail(f"second row for strip '{label}'")
+
+    entries = []
+    breaks = set()
+    for token in _tokens(reader, rest):
+        if token == "|":
+            breaks.add(len(entries))
+        elif token.startswith("["):
+            entries.append(Gate(reader.net(token[1:-1])))
+        elif token == "~":
+            entries.append(Plain())
+        elif token == ".":
+            entries.append(Empty())
+        else:
+            entries.append(Contact(reader.net(token)))
+    if not entries:
+        reader.fail(f"row '{label}' has no columns")
+
+    joined = []
+    for index in range(len(entries) - 1):
+        apart = index + 1 in breaks
+        empty = isinstance(entries[index], Empty) or isinstance(entries[index + 1], Empty)
+        joined.append(not apart and not empty)
+    block.rows[label] = Row(label, entries, joined, reader.line)
+
+
+def _check_block(reader: _Reader, block: Block):
+    if not block.strips:
+        reader.fail(f"block '{block.name}' has no strip", block.line)
+    for strip in block.strips:
+        if strip.name not in block.rows:
+            reader.fail(f"strip '{strip.name}' has no row", strip.line)
+
+    # compare column counts
+    counts = {len(row.entries) for row in block.rows.values()}
+    if len(counts) > 1:
+        detail = ", ".join(f"{row.strip}={len(row.entries)}" for row in block.rows.values())
+        first = min(row.line for row in block.rows.values())
+        reader.fail(f"rows of block '{block.name}' have unequal column counts ({detail})", first)
+
+    # check resistor rows
+    kinds = {strip.name: strip.kind for strip in block.strips}
+    for row in block.rows.values():
+        if kinds[row.strip] not in MOS_KINDS and any(isinstance(entry, Gate) for entry in row.entries):
+            reader.fail(f"resistor strip '{row.strip}' has a poly crossing", row.line)
+        if all(isinstance(entry, Empty) for entry in row.entries):
+            reader.fail(f"row '{row.strip}' is empty", row.line)

@@ -1,0 +1,1 @@
+# Shared sub-blocks

@@ -1,0 +1,39 @@
+# Kit device helpers
+
+from decimal import Decimal
+
+from hdl21.prefix import µ
+from ihp_hdl21.primitives import primitives as kit
+
+
+def _micro(value):
+    return Decimal(str(value)) * µ
+
+
+def _mos(device, finger: float, length: float, fingers: int):
+    # check the stick compactor limits
+    width = Decimal(str(finger))
+    if not Decimal("0.3") <= width <= 10 or width % Decimal("0.01") != 0:
+        raise ValueError(f"finger width {finger} um is off the 0.01 um grid or outside 0.3 to 10 um")
+    total = width * fingers
+    return device(w=total * µ, l=_micro(length), ng=fingers, m=1)
+
+
+def hv_nmos(finger: float, length: float = 0.45, fingers: int = 1):
+    return _mos(kit.HV_NMOS, finger, length, fingers)
+
+
+def hv_pmos(finger: float, length: float = 0.45, fingers: int = 1):
+    return _mos(kit.HV_PMOS, finger, length, fingers)
+
+
+def lv_nmos(finger: float, length: float = 0.13, fingers: int = 1):
+    return _mos(kit.LV_NMOS, finger, length, fingers)
+
+
+def lv_pmos(finger: float, length: float = 0.13, fingers: int = 1):
+    return _mos(kit.LV_PMOS, finger, length, fingers)
+
+
+def rppd(width: float, length: float):
+    return kit.RPPD(w=_micro(width), l=_micro(length), m=1)

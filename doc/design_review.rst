@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second reading of the plan added five cases. This table keeps every finding with its failing case, severity, fix and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 7 25 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - Enable level shifters have no off default
+     - A cross-coupled shifter held its output at 3.30 V for 58 µs after vdd and en fell, and could power up enabled with vdd absent.
+     - high
+     - Every enable into iovdd is gated by the vdd-present detector ``bp_vdd_ok`` (trip between 0.73 V and 1.08 V, no static current in standby). In ``bp_term`` the shifter is a full latch and is reset while vdd is absent.
+     - spec row term_vdd_loss (bench ``term_pwrseq``: vdd lost while enabled, iovdd ramped in 10 ns and 1 ms with vdd at 0 V)
+   * - 2
+     - Common-mode sense resistors stay across the pads in standby
+     - 2 × 10 kΩ across the pads draw 150 µA at opposite rails.
+     - high
+     - The sense resistors connect through sg13_hv NMOS switches that open in standby.
+     - not built yet: the driver (``bondpitch:spec:tx_pad_leak``)
+   * - 3
+     - The planted inverted tail switch is invisible to the standby row
+     - An inverted bottom-source switch leaves iovdd at 18 nA, so the fault is not caught.
+     - high
+     - The fault is planted on the error-amplifier tail, a branch with one cut.
+     - not built yet: ``plan:fault:tx_tail_inverted_enable``
+   * - 4
+     - No corner runs the worst standby or the weakest level shift
+     - Off sg13_lv NMOS leaks 13.4 nA/µm at ff 125 °C against 0.49 nA/µm at ss 125 °C.
+     - high
+     - Leakage rows run at 25 °C and 125 °C, timing rows at −40 °C, and ``make corners`` adds ff, sf, fs and ss at −40 °C. Off sg13_lv width is budgeted at 40 µm a cell (``bp_term`` holds 0.5 µm).
+     - spec rows term_standby_iovdd, term_standby_vdd and term_pad_leak at 25 °C and 125 °C
+   * - 5
+     - Pads back-drive through pad-side PMOS devices
+     - A 100 µm bridge PMOS drew 323 µA with the pad at 3.6 V and iovdd 3.0 V.
+     - medium
+     - Pad-side PMOS sit in an n-well of their own tied to the switched node. In ``bp_term`` the gate's two PMOS share a well tied to their middle node.
+     - spec rows term_pad_leak (both pads at 3.6 V with iovdd 3.0 V) and term_pad_off
+   * - 6
+     - The CI budget leaves out characterisation
+     - 576 transients would add about 24 minutes on 2 cores.
+     - high
+     - Small tables, explicit maximum steps, the datasheet read from signoff's values, faults rebuilding one cell, and a timed run on two cores.
+     - ``doc/ci_budget.md``
+   * - 7
+     - The termination fails at ss and at high common mode
+     - A 100/200 µm gate read 125.6 Ω at ss, and a 230/460 µm gate 120.6 Ω at 1.8 to 2.1 V.
+     - high
+     - The PMOS sit in a well tied to their middle node, the gate is below 10 Ω at tt, the resistors total 88 Ω, and term_r is run over the whole common-mode range.
+     - spec row term_r at 0.05, 1.2, 1.8 and 2.35 V; ``tests/test_term_hand.py`` (rppd sheet and head resistance plus the gate)
+   * - 8
+     - The common-mode reference drifts across cells
+     - An uncascoded mirror moves the common mode by 43 mV over iovdd, and small devices give ±71 mV at 3σ.
+     - medium
+     - Cascoded mirrors of at least 60 µm² a device, rows at iovdd 3.0 V and 3.6 V and over 30 mismatch samples.
+     - not built yet: the driver (``bondpitch:spec:tx_vos``, ``bondpitch:spec:tx_vos_mc``)
+   * - 9
+     - Both level-shift stages have narrow sizing windows at ss
+     - The c2p up-shifter never passes a single 1 ns bit at 4:1, and the down-shift inverter gives 129.5 % pulse width.
+     - medium
+     - Contention-relieved up-shifter, symmetric down-shifter, a budget per stage and a driver pulse-width row.
+     - not built yet: ``bondpitch:spec:tx_pw``, ``bondpitch:spec:rx_pw``
+   * - 10
+     - Liberty without the pad pins stops signoff's rig
+     - A receiver whose pads are not in Liberty stops the rig.
+     - high
+     - Every signal port is in Liberty. ``bp_term`` lists its pads with their capacitance.
+     - signoff liberty on ``bp_term``; the receiver's logic and arcs are not built yet (``plan:cell:bp_lvds_rx``)
+   * - 11
+     - Cells are row cells by default
+     - A row cell needs an OpenROAD block for the routed check.
+     - high
+     - Every cell is a block (``row = false``). Abutment is signed off on listed array cells.
+     - signoff drc and lvs on ``bp_term_abut`` and ``bp_term_kit``
+   * - 12
+     - Kit pad cells put front-end shapes across the shared edge
+     - A p+ tie 0.3 µm from the edge fails NW.f next to IOPadIn.
+     - medium
+     - The frame reader takes edge bands from the kit GDS and keeps every cell out of them.
+     - ``tests/test_frame.py``; signoff drc on ``bp_term_kit``
+   * - 13
+     - A lowered rule may not bind
+     - Gat.b never binds between contacted gates.
+     - medium
+     - The fault lowers Cnt.f by one grid step, and the compactor spaces contacted gates at the minimum.
+     - ``[[fault]]`` rule_lowered, which must fail drc
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 7 25 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - No pad has ESD protection
+     - A 2 kV discharge into a pad has no safe path, and the pad-side gates break.
+     - high
+     - Not fixed yet. Every pad cell needs a diode from iovss, a clamp to iovss that stays off at 3.6 V, and series resistance to receiver gates, within the leakage rows. The rule is added to the cell rules of the plan.
+     - ``plan:esd`` in ``signoff/pending``
+   * - 2
+     - No pull-up that the pad rules allow can work in ``bp_predrv``
+     - An NMOS pull-up has 0.4 V of drive at the 4 mA point, and a PMOS with its well on the pad shorts iovdd to a low pad.
+     - medium
+     - ``bp_predrv`` needs a PMOS whose well and off-state gate follow the higher of iovdd and the pad.
+     - not built yet: ``plan:cell:bp_predrv``
+   * - 3
+     - The switched-off termination conducts through its PMOS well in one polarity
+     - With one PMOS whose well is on one side, padp at 3.3 V and padn at 0 V, the well junction conducts.
+     - high
+     - ``bp_term`` uses two series PMOS in one n-well tied to their shared node, and ``term_standby`` runs opposite rails in both polarities.
+     - spec row term_pad_leak
+   * - 4
+     - ``p2c`` floats in standby
+     - A core gate on a floating ``p2c`` draws tens of µA.
+     - medium
+     - Receivers hold ``p2c`` low while en is low, and only the pads are high-impedance.
+     - not built yet: ``plan:cell:bp_lvds_rx``
+   * - 5
+     - Receiver speed is tested at one common mode
+     - One input pair alone drives the load at 0.05 V and 2.35 V.
+     - medium
+     - The rx_pw bench sends a single one and a single zero at 0.05, 1.2 and 2.35 V and prints the width furthest from 100 %.
+     - not built yet: ``bondpitch:spec:rx_pw``

@@ -1,0 +1,188 @@
+# Bench runner tests
+
+from pathlib import Path
+
+import pytest
+
+from bondpitch.bench import run as bench
+
+CASES = Path(__file__).parent / "cases"
+CELL = CASES / "tiny_cell.spice"
+
+
+def job(tmp_path: Path, deck: str, corner: str = "tt", expect=None, at=None) -> bench.Job:
+    return bench.Job(CASES / deck, bench.corner_of(corner), CELL, at or {}, expect or {}, tmp_path)
+
+
+# Parsing
+
+def test_parse_reads_figures_in_order():
+    figures = bench.parse("x\nr_ohm = 91.5\nr_ohm = -1e-3\n", {"r_ohm": 2})
+    assert figures == {"r_ohm": [91.5, -0.001]}
+
+
+def test_parse_accepts_measure_lines():
+    figures = bench.parse("tpd_ns = 1.25e+00 targ= 2e-09 trig= 1e-09\n", {"tpd_ns": 1})
+    assert figures["tpd_ns"] == [1.25]
+
+
+def test_parse_ignores_ngspice_chatter():
+    text = "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\nv(a)/1m = 4.5e+01\n"
+    assert bench.parse(text, {}) == {}
+
+
+@pytest.mark.parametrize("line", ["r_ohm = ", "r_ohm = 12.5.3", "r_ohm = 12 ohm", "r_ohm = nan", "r_ohm = 1 2"])
+def test_parse_fails_on_garbled_figure(line):
+    with pytest.raises(bench.BenchError, match="garbled"):
+        bench.parse(line + "\n", {})
+
+
+def test_parse_fails_on_infinite_figure():
+    with pytest.raises(bench.BenchError, match="not finite"):
+        bench.parse("r_ohm = 1e999\n", {})
+
+
+def test_parse_fails_on_missing_figure():
+    with pytest.raises(bench.BenchError, match="r_ohm is missing"):
+        bench.parse("other = 1\n", {"r_ohm": 1})
+
+
+def test_parse_fails_one_value_short_and_one_over():
+    text = "pad_ua = 1\n" * 9
+    with pytest.raises(bench.BenchError, match="9 values, expected 10"):
+        bench.parse(text, {"pad_ua": 10})
+    with pytest.raises(bench.BenchError, match="11 values, expected 10"):
+        bench.parse(text + "pad_ua = 1\n" * 2, {"pad_ua": 10})
+    assert len(bench.parse(text + "pad_ua = 1\n", {"pad_ua": 10})["pad_ua"]) == 10
+
+
+@pytest.mark.parametrize(
+    "line", ["Error: no such vector vx", "Simulation interrupted due to error!", "Warning: source stepping failed"]
+)
+def test_parse_fails_on_ngspice_error(line):
+    with pytest.raises(bench.BenchError, match="ngspice reported"):
+        bench.parse(f"r_ohm = 1\n{line}\n", {"r_ohm": 1})
+
+
+# Worst-case picks
+
+def test_worst_takes_greatest_in_both_orders():
+    assert bench.worst([0.2, 0.9], "max") == 0.9
+    assert bench.worst([0.9, 0.2], "max") == 0.9
+
+
+def test_worst_takes_least_in_both_orders():
+    assert bench.worst([85.5, 97.0], "min") == 85.5
+    assert bench.worst([97.0, 85.5], "min") == 85.5
+
+
+def test_worst_of_spans_runs_in_both_orders():
+    low = {"iovdd_ua": [0.01, 0.02]}
+    high = {"iovdd_ua": [0.5]}
+    assert bench.worst_of([low, high], "iovdd_ua", "max") == 0.5
+    assert bench.worst_of([high, low], "iovdd_ua", "max") == 0.5
+    assert bench.worst_of([high, low], "iovdd_ua", "min") == 0.01
+
+
+def test_worst_fails_on_empty_or_missing():
+    with pytest.raises(bench.BenchError):
+        bench.worst([], "max")
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.worst_of([{"r_ohm": [90.0]}, {}], "r_ohm", "max")
+    with pytest.raises(ValueError):
+        bench.worst([1.0], "mean")
+
+
+# Corners and header
+
+def test_corner_label_and_folder(tmp_path):
+    cold = bench.corner_of("ss@-40")
+    assert cold.process == "ss" and cold.temp == -40 and cold.res == "wcs"
+    assert cold.label == "ss_-40C"
+    assert bench.corner_of("ss").label == "ss"
+    folder = job(tmp_path, "tiny_ok.sp", "ss@-40", at={"vcm": 1.2}).folder
+    assert folder == tmp_path / "ss_-40C" / "tiny_ok" / "vcm=1.2"
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(bench.BenchError, match="unknown corner nokit"):
+        bench.corner_of("nokit")
+
+
+def test_at_values_expand_every_combination():
+    combos = bench.at_values(["vcm=0.05,1.2", "vddio=3.0,3.6"])
+    assert len(combos) == 4 and {"vcm": 1.2, "vddio": 3.6} in combos
+    with pytest.raises(bench.BenchError):
+        bench.at_values(["vcm"])
+
+
+def test_header_lets_at_values_override_corner(tmp_path):
+    kit = bench.kit_root()
+    text = bench.header(bench.CORNERS["ss"], CELL, {"vddio": 3.6, "vcm": 1.2}, kit)
+    assert "mos_ss" in text and "res_wcs" in text and ".temp 125" in text
+    assert ".param vddio=3.6" in text and text.count(".param vddio=") == 1
+    assert ".param vcm=1.2" in text
+
+
+def test_header_fails_on_missing_section():
+    corner = bench.Corner("odd", "nokit", 1.2, 3.3, 25)
+    with pytest.raises(bench.BenchError, match="no section mos_nokit"):
+        bench.header(corner, CELL, {}, bench.kit_root())
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(bench.BenchError, match="PDK_ROOT"):
+        bench.kit_root()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(bench.BenchError, match="spiceinit"):
+        bench.kit_root()
+
+
+def test_compose_puts_header_after_title():
+    text = bench.compose("title\nv1 a 0 1\n.end\n", "* head\n", "deck.sp")
+    assert text.splitlines()[:3] == ["title", "* head", "v1 a 0 1"]
+
+
+def test_compose_fails_without_title():
+    with pytest.raises(bench.BenchError, match="no title"):
+        bench.compose(".param x=1\n", "", "deck.sp")
+
+
+# Whole runs through ngspice
+
+def test_run_prints_figures_at_each_corner(tmp_path):
+    print("running tiny_ok at tt and ss")
+    typical = bench.run(job(tmp_path, "tiny_ok.sp", "tt", {"supply_ua": 1, "other_ua": 2}))
+    slow = bench.run(job(tmp_path, "tiny_ok.sp", "ss", {"supply_ua": 1}))
+    assert typical["supply_ua"] == [pytest.approx(1200.0, rel=1e-6)]
+    assert typical["other_ua"] == [pytest.approx(3300.0, rel=1e-6)] * 2
+    assert slow["supply_ua"] == [pytest.approx(1080.0, rel=1e-6)]
+    assert (tmp_path / "tt" / "tiny_ok" / "run.log").exists()
+
+
+def test_run_fails_on_garbled_output(tmp_path):
+    with pytest.raises(bench.BenchError, match="garbled"):
+        bench.run(job(tmp_path, "tiny_garbled.sp", expect={"supply_ua": 1}))
+
+
+def test_run_fails_on_missing_figure(tmp_path):
+    with pytest.raises(bench.BenchError, match="supply_ua is missing"):
+        bench.run(job(tmp_path, "tiny_missing.sp", expect={"supply_ua": 1}))
+
+
+def test_run_fails_on_ngspice_error(tmp_path):
+    with pytest.raises(bench.BenchError, match="ngspice reported"):
+        bench.run(job(tmp_path, "tiny_error.sp", expect={"supply_ua": 1}))
+
+
+def test_run_refuses_deck_with_own_models(tmp_path):
+    with pytest.raises(bench.BenchError, match="loads its own file"):
+        bench.run(job(tmp_path, "tiny_own_models.sp", expect={"supply_ua": 1}))
+
+
+def test_run_many_keeps_job_order(tmp_path):
+    print("running tiny_ok at ss and tt in a pool of two")
+    jobs = [job(tmp_path, "tiny_ok.sp", "ss"), job(tmp_path, "tiny_ok.sp", "tt")]
+    results = bench.run_many(jobs, workers=2)
+    assert [result["supply_ua"][0] for result in results] == [pytest.approx(1080.0), pytest.approx(1200.0)]

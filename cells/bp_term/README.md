@@ -1,0 +1,104 @@
+# bp_term
+
+The switchable termination places two rppd resistors and a thick-oxide transmission gate in series between `padp` and `padn`. With `en` high the gate closes and the pads see about 92 Ω at tt. With `en` low the gate opens and no pad has a path to iovdd, iovss or the other pad.
+
+## Ports
+
+| port | domain | function |
+|---|---|---|
+| iovdd | 3.3 V | supply of the shifter, detector and gate drive |
+| iovss | 0 V | substrate and every NMOS body |
+| vdd | 1.2 V | supply of the input inverter, sensed by the detector |
+| vss | 0 V | sources of the sg13_lv NMOS only |
+| padp, padn | pad | termination terminals |
+| en | 1.2 V | closes the termination when high |
+| bias | about 0.9 V | not used inside the cell |
+
+## Design
+
+The gate is one sg13_hv NMOS in parallel with two sg13_hv PMOS in series. Both PMOS sit in one n-well that is tied to their shared node (`well`). With the gate off and the pads at opposite rails, the well follows the higher pad through its own junction and the PMOS on the lower side stays off, so neither pad reaches the other or iovdd. A single PMOS with its well on one side would conduct through that well junction.
+
+`en` is inverted on vdd and shifted to iovdd by `bp_ls_up`, a cross-coupled shifter whose long PMOS loads lose to the input pair at 1.08 V of gate drive. Two small cross-coupled NMOS make it a full latch, because with vdd absent both inputs are low and one output would otherwise float. `bp_vdd_ok` watches vdd. Its node `lost` is pulled down by an NMOS whose gate is vdd and pulled up by a weak PMOS that is armed only while the shifter output is high. A keeper pair latches `lost` in either state. While `lost` is high the shifter output is reset low. The gate drive is `en_hb = not (en_q and ok)`, with `en_h` its inverse, so the gate opens as soon as vdd is gone.
+
+Both sub-blocks live in `cells/common/` so that later cells can reuse them.
+
+## Devices
+
+Every MOS is drawn as fingers of one width. Widths and lengths are in µm.
+
+| block | device | kind | finger w | l | fingers | function |
+|---|---|---|---|---|---|---|
+| bp_term | r_p, r_n | rppd | 20 | 3.12 | 1 | termination, 44.05 Ω each at tt |
+| bp_term | gate_n | sg13_hv_nmos | 10 | 0.45 | 40 | gate, low common modes |
+| bp_term | gate_p_p, gate_p_n | sg13_hv_pmos | 10 | 0.40 | 160 | gate, high common modes, well on `well` |
+| bp_term | nand_p_q, nand_p_ok | sg13_hv_pmos | 5 | 0.45 | 1 | gate drive NAND, drives the PMOS gates |
+| bp_term | nand_n_q, nand_n_ok | sg13_hv_nmos | 5 | 0.45 | 1 | gate drive NAND |
+| bp_term | drive_p | sg13_hv_pmos | 5 | 0.45 | 1 | `en_h` driver |
+| bp_term | drive_n | sg13_hv_nmos | 2.5 | 0.45 | 1 | `en_h` driver |
+| bp_term | en_inv_p | sg13_lv_pmos | 0.5 | 0.13 | 1 | `en_b` |
+| bp_term | en_inv_n | sg13_lv_nmos | 0.3 | 0.13 | 1 | `en_b` |
+| bp_ls_up | set_pull, clear_pull | sg13_hv_nmos | 2 | 0.45 | 2 | input pair |
+| bp_ls_up | load, load_b | sg13_hv_pmos | 0.3 | 2 | 1 | cross-coupled loads |
+| bp_ls_up | hold, hold_b | sg13_hv_nmos | 0.3 | 1 | 1 | cross-coupled pull-downs |
+| bp_ls_up | reset_pull | sg13_hv_nmos | 1 | 0.45 | 1 | reset from `lost` |
+| bp_vdd_ok | sense | sg13_hv_nmos | 0.3 | 0.45 | 1 | vdd sense |
+| bp_vdd_ok | pull | sg13_hv_pmos | 0.3 | 4 | 1 | armed pull-up |
+| bp_vdd_ok | keep_high | sg13_hv_pmos | 0.3 | 5 | 1 | keeper, high side |
+| bp_vdd_ok | keep_low, keep_low_foot | sg13_hv_nmos | 0.3 | 10 | 1 | keeper, low side, stacked |
+| bp_vdd_ok | invert_p, invert_n | sg13_hv_pmos, sg13_hv_nmos | 0.5 | 0.45 | 1 | `ok` |
+
+The two resistors total 88.1 Ω at tt. At ss and 125 °C the rppd sheet and its temperature coefficient raise them by about 12 %, and the gate adds up to 20 Ω near 2.35 V where only the PMOS conducts. The PMOS width was set so that this corner stays below 110 Ω, and the NMOS width so that the gate is below 10 Ω at tt over the whole common-mode range. A wider resistor would move ff with bcs resistors below 85 Ω, and a narrower one would move ss towards 115 Ω.
+
+The only sg13_lv devices are the input inverter, so the off sg13_lv width is 0.5 µm.
+
+The NAND drives about 6 pF of PMOS gate. From `en` to the gate state takes 5 to 16 ns over tt, ss and ff.
+
+## Vdd-present detector
+
+The trip point is the vdd at which `lost` crosses iovdd/2 in a slow vdd ramp of 100 µs, once rising with the pull-up disarmed and once falling with it armed.
+
+| corner | rising trip (V) | falling trip (V) | armed pull-up current at vdd 1.32 V (µA) |
+|---|---|---|---|
+| tt 25 °C | 0.909 | 0.887 | 7.7 |
+| ss 125 °C | 0.884 | 0.860 | 4.2 |
+| ss −40 °C | 0.984 | 0.951 | 7.1 |
+| ff 125 °C | 0.793 | 0.787 | 7.4 |
+| ff −40 °C | 0.885 | 0.859 | 12.6 |
+| sf −40 °C | 0.956 | 0.933 | 8.2 |
+| sf 125 °C | 0.856 | 0.844 | 4.8 |
+| fs 125 °C | 0.821 | 0.806 | 6.6 |
+| fs −40 °C | 0.914 | 0.882 | 11.2 |
+
+With en high and vdd present, the armed pull-up conducts into the sense NMOS, which is the current in the last column. In standby the pull-up is disarmed and the detector draws only leakage. The whole cell in standby draws 2.2 pA from iovdd at tt 25 °C and 2.3 nA at ff 125 °C (term_standby, `iovdd_ua`).
+
+## Benches
+
+The three decks in `benches/` take the models, corner and cell from a header. You can run them with the bench runner:
+
+```
+.venv-hdl21/bin/python cells/bp_term/schematic.py build/bp_term
+PDK_ROOT=/opt/pdk .venv/bin/python -m bondpitch.bench.run benches/term_dc.sp \
+    --netlist build/bp_term/bp_term.spice --corner tt --corner ss --at vcm=0.05,1.2,1.8,2.35 -j 2
+```
+
+`--corner ss@-40` runs a corner at another temperature. The standby and power-sequence decks raise `itl1` because the gate's n-well floats in standby and the default operating point falls back to a transient that leaves about 1 µA unsettled at ss and −40 °C.
+
+## Results
+
+These are schematic figures from the runner (`--corner tt --corner tt@125 --corner ss --corner ff --corner ss@-40`). ss uses wcs and ff uses bcs resistors.
+
+| figure | tt 25 °C | tt 125 °C | ss 125 °C | ff 125 °C | ss −40 °C | limit |
+|---|---|---|---|---|---|---|
+| term_r at 0.05 V (Ω) | 91.56 | 93.90 | 102.84 | 85.06 | 98.86 | 85 to 115 |
+| term_r at 1.2 V (Ω) | 92.37 | 94.80 | 104.96 | 85.39 | 100.57 | 85 to 115 |
+| term_r at 1.8 V (Ω) | 93.52 | 95.92 | 107.94 | 85.78 | 104.10 | 85 to 115 |
+| term_r at 2.35 V (Ω) | 95.58 | 97.87 | 108.25 | 86.82 | 104.06 | 85 to 115 |
+| standby iovdd (µA) | 2.2e-6 | 5.6e-4 | 1.7e-4 | 2.3e-3 | 2.7e-8 | 1.0 |
+| standby vdd (µA) | 1.2e-5 | 3.9e-4 | 3.7e-5 | 2.1e-3 | 1.0e-6 | 1.0 |
+| worst pad_leak (µA) | 2.9e-4 | 0.056 | 0.020 | 0.193 | 6.7e-8 | 1.0 |
+| worst pad_off (µA) | 2.0e-7 | 8.0e-6 | 8.0e-6 | 8.1e-6 | 2.1e-8 | 1.0 |
+| vdd loss, iovdd (µA) | 0.0047 | 0.079 | 0.049 | 0.103 | 3.8e-5 | 1.0 |
+| 10 ns iovdd ramp (µA) | 0.0050 | 0.084 | 0.063 | 0.108 | 8.2e-5 | 1.0 |
+| 1 ms iovdd ramp (µA) | 6.8e-6 | 0.0081 | 0.0061 | 0.014 | 4.5e-10 | 1.0 |
+
+The worst pad leakage is with the pads at opposite rails, through the off gate. ff with bcs resistors sits 0.06 Ω above the lower limit at 0.05 V, and it is not a specification corner.
