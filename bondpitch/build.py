@@ -145,13 +145,17 @@ def arrays(name: str, kit: Path, frame) -> None:
     _write_netlist(array, array_netlist(array, order, slots, {name: ports}, shared,
                                         [BUILD / name / f"{name}.spice"]))
 
-    # between kit pad cells
+    # between a kit IOPadIn and a kit Filler200, on either side
+    # Two of our cells are never put across one Filler200, because their bias tracks would be 1 µm apart.
     shared = ("iovdd", "iovss", "vdd", "vss")
-    slots = [Slot("sg13g2_IOPadIn", False, "k", kit_width["sg13g2_IOPadIn"], kit=True),
+    pad, filler = "sg13g2_IOPadIn", "sg13g2_Filler200"
+    slots = [Slot(pad, False, "k", kit_width[pad], kit=True),
              Slot(name, False, "a", width),
-             Slot("sg13g2_Filler200", False, "f", kit_width["sg13g2_Filler200"], kit=True),
+             Slot(filler, False, "f", kit_width[filler], kit=True),
+             Slot(pad, False, "m", kit_width[pad], kit=True),
+             Slot(filler, False, "g", kit_width[filler], kit=True),
              Slot(name, True, "b", width),
-             Slot("sg13g2_IOPadIn", True, "m", kit_width["sg13g2_IOPadIn"], kit=True)]
+             Slot(pad, False, "n", kit_width[pad], kit=True)]
     array = f"{name}_kit"
     order = build_array(array, slots, ours, kit_gds, labels, BUILD / "gds" / f"{array}.gds", shared)
     _write_netlist(array, array_netlist(array, order, slots, {name: ports, **kit_ports}, shared,

@@ -195,7 +195,7 @@ class Router:
             if box.x0 < margin or box.x1 > self.cell.width - margin:
                 return Box(margin, 0, self.cell.width - margin, self.cell.height), "the side margin"
         for other, owner in self.shapes[layer]:
-            if owner == net and (touches(box, other) or layer in self.metals):
+            if owner == net and (layer in self.metals or box == other):
                 continue
             if gap(box, other) < self.spacing(layer, box, other):
                 return other, owner or "unnamed metal"
