@@ -104,6 +104,63 @@ def test_corner_label_and_folder(tmp_path):
     assert folder == tmp_path / "ss_-40C" / "tiny_ok" / "vcm=1.2"
 
 
+def test_locked_corners_come_from_the_limits_file():
+    corners = bench.read_corners(CASES / "limits_corners.toml")
+    typical, slow = corners["tt"], corners["ss"]
+    assert (typical.process, typical.vdd, typical.vddio, typical.temp) == ("tt", 1.25, 3.4, 30)
+    assert (typical.res, typical.cap, typical.hbt) == ("typ", "typ", "typ")
+    assert (slow.vdd, slow.vddio, slow.temp, slow.res, slow.cap, slow.hbt) == (1.05, 2.9, 110, "wcs", "wcs", "wcs")
+
+
+def test_runner_corners_match_the_locked_file():
+    locked = bench.read_corners(bench.LIMITS)
+    assert bench.corner_of("tt") == locked["tt"]
+    assert bench.corner_of("ss") == locked["ss"]
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="is missing"):
+        bench.read_corners(tmp_path / "nokit.limits.toml")
+    table = bench.CornerTable(tmp_path / "nokit.limits.toml")
+    with pytest.raises(bench.BenchError, match="is missing"):
+        table["tt"]
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("limits_garbled.toml", "not readable TOML"),
+        ("limits_no_ss.toml", "no \\[\\[corner\\]\\] named ss"),
+        ("limits_text_vdd.toml", "no number for vdd"),
+        ("limits_no_vddio.toml", "no number for params.vddio"),
+        ("tiny_cell.spice", "not readable TOML"),
+    ],
+)
+def test_garbled_limits_file_fails(case, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.read_corners(CASES / case)
+
+
+def test_limits_file_without_corners_fails(tmp_path):
+    path = tmp_path / "empty.toml"
+    path.write_text('kind = "cells"\n')
+    with pytest.raises(bench.BenchError, match="no \\[\\[corner\\]\\] tables"):
+        bench.read_corners(path)
+
+
+def test_extra_corners_of_make_corners():
+    locked = bench.read_corners(CASES / "limits_corners.toml")
+    plain = bench.extra_corners(False, locked)
+    assert [(corner.name, corner.temp) for corner in plain] == [
+        ("ff", -40), ("ff", 125), ("sf", -40), ("fs", -40), ("ss", -40)
+    ]
+    fast = plain[0]
+    assert (fast.process, fast.vdd, fast.vddio, fast.res, fast.cap) == ("ff", 1.32, 3.6, "bcs", "bcs")
+    assert plain[-1] == locked["ss"].at_temp(-40)
+    swept = bench.extra_corners(True, locked)
+    assert swept[-2:] == [locked["tt"].at_temp(125), locked["ss"].at_temp(125)]
+
+
 def test_unknown_corner_fails():
     with pytest.raises(bench.BenchError, match="unknown corner nokit"):
         bench.corner_of("nokit")

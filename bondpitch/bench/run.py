@@ -7,12 +7,18 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
+from collections.abc import Mapping
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 KIT_NAME = "ihp-sg13g2"
 NGSPICE_TIMEOUT_S = 1800
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "bondpitch.limits.toml"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+MODEL_CORNERS = ("typ", "bcs", "wcs")
 
 
 class BenchError(RuntimeError):
@@ -28,9 +34,10 @@ class Corner:
     temp: float
     res: str = "typ"
     cap: str = "typ"
+    hbt: str = "typ"
 
     def at_temp(self, temp: float) -> "Corner":
-        return Corner(self.name, self.process, self.vdd, self.vddio, temp, self.res, self.cap)
+        return Corner(self.name, self.process, self.vdd, self.vddio, temp, self.res, self.cap, self.hbt)
 
     @property
     def label(self) -> str:
@@ -40,13 +47,120 @@ class Corner:
         return f"{self.name}_{self.temp:g}C"
 
 
-CORNERS = {
-    "tt": Corner("tt", "tt", 1.2, 3.3, 25),
-    "ss": Corner("ss", "ss", 1.08, 3.0, 125, res="wcs", cap="wcs"),
-    "ff": Corner("ff", "ff", 1.32, 3.6, 125, res="bcs", cap="bcs"),
-    "sf": Corner("sf", "sf", 1.2, 3.3, 25),
-    "fs": Corner("fs", "fs", 1.2, 3.3, 25),
-}
+# Corners that make corners adds to the locked tt and ss, as name, temperature, whether only
+# rows swept over temperature take it, and for a process corner that the locked file lacks its
+# vdd, vddio, res and cap. The others take the locked corner of their name.
+EXTRA_CORNERS = [
+    ("ff", -40, False, (1.32, 3.6, "bcs", "bcs")),
+    ("ff", 125, False, (1.32, 3.6, "bcs", "bcs")),
+    ("sf", -40, False, (1.2, 3.3, "typ", "typ")),
+    ("fs", -40, False, (1.2, 3.3, "typ", "typ")),
+    ("ss", -40, False, None),
+    ("tt", 125, True, None),
+    ("ss", 125, True, None),
+]
+
+
+def read_corners(path: Path = LIMITS) -> dict[str, Corner]:
+    # read the locked corners
+    if not path.is_file():
+        raise BenchError(f"the specification {path} is missing")
+    try:
+        with path.open("rb") as handle:
+            tables = tomllib.load(handle).get("corner")
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path} is not readable TOML: {error}") from None
+    if not isinstance(tables, list) or not tables:
+        raise BenchError(f"{path} has no [[corner]] tables")
+
+    corners = {}
+    for table in tables:
+        name = table.get("name") if isinstance(table, dict) else None
+        if not isinstance(name, str):
+            raise BenchError(f"{path} has a [[corner]] without a name")
+        corners[name] = corner_from_table(table, f"{path} corner {name}")
+
+    # insist on the two sign-off corners
+    for needed in ("tt", "ss"):
+        if needed not in corners:
+            raise BenchError(f"{path} has no [[corner]] named {needed}")
+    return corners
+
+
+def corner_from_table(table: dict, where: str) -> Corner:
+    def number(value, key):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise BenchError(f"{where} has no number for {key}")
+        return float(value)
+
+    def model(key):
+        value = table.get(key, "typ")
+        if value not in MODEL_CORNERS:
+            raise BenchError(f"{where} has {key} = {value!r}, not one of {', '.join(MODEL_CORNERS)}")
+        return value
+
+    process = table.get("process")
+    if process not in PROCESSES:
+        raise BenchError(f"{where} has process {process!r}, not one of {', '.join(PROCESSES)}")
+    params = table.get("params", {})
+    if not isinstance(params, dict):
+        raise BenchError(f"{where} has params that are not a table")
+    return Corner(
+        table["name"],
+        process,
+        number(table.get("vdd"), "vdd"),
+        number(params.get("vddio"), "params.vddio"),
+        number(table.get("temp"), "temp"),
+        model("res"),
+        model("cap"),
+        model("hbt"),
+    )
+
+
+def extra_corners(swept: bool, locked: Mapping[str, Corner] | None = None) -> list[Corner]:
+    # build the make corners list, with the swept-only entries when asked
+    locked = CORNERS if locked is None else locked
+    corners = []
+    for name, temp, swept_only, own in EXTRA_CORNERS:
+        if swept_only and not swept:
+            continue
+        if own is None:
+            if name not in locked:
+                raise BenchError(f"make corners wants the locked corner {name}, which the specification lacks")
+            corners.append(locked[name].at_temp(temp))
+        else:
+            vdd, vddio, res, cap = own
+            corners.append(Corner(name, name, vdd, vddio, temp, res, cap))
+    return corners
+
+
+class CornerTable(Mapping):
+    # The limits file is read on first use, so that a broken file fails the run that needs it.
+    def __init__(self, path: Path = LIMITS):
+        self.path = path
+        self.table: dict[str, Corner] | None = None
+
+    def load(self) -> dict[str, Corner]:
+        if self.table is None:
+            table = read_corners(self.path)
+            for name, temp, _, own in EXTRA_CORNERS:
+                if own is not None and name not in table:
+                    vdd, vddio, res, cap = own
+                    table[name] = Corner(name, name, vdd, vddio, temp, res, cap)
+            self.table = table
+        return self.table
+
+    def __getitem__(self, name: str) -> Corner:
+        return self.load()[name]
+
+    def __iter__(self):
+        return iter(self.load())
+
+    def __len__(self) -> int:
+        return len(self.load())
+
+
+CORNERS = CornerTable()
 
 # Figures that the project's benches must print, with the number of values
 BENCH_FIGURES = {
@@ -104,8 +218,9 @@ def header(corner: Corner, netlist: Path, at: dict, kit: Path) -> str:
         ("cornerMOShv.lib", f"mos_{corner.process}"),
         ("cornerRES.lib", f"res_{corner.res}"),
         ("cornerCAP.lib", f"cap_{corner.cap}"),
+        ("cornerHBT.lib", f"hbt_{corner.hbt}"),
     ]
-    lines = [f"* corner {corner.label}: {corner.process}, res {corner.res}, cap {corner.cap}"]
+    lines = [f"* corner {corner.label}: {corner.process}, res {corner.res}, cap {corner.cap}, hbt {corner.hbt}"]
     for file_name, section in libraries:
         path = models / file_name
         if not path.exists():
@@ -201,11 +316,25 @@ def run(job: Job) -> dict:
         raise BenchError(f"{folder}: {error}") from None
 
 
-def run_many(jobs: list[Job], workers: int | None = None) -> list[dict]:
-    cores = os.cpu_count() or 1
-    count = max(1, min(workers or cores, cores, len(jobs)))
+def cores() -> int:
+    # count the cores this process may use, which taskset can narrow
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def run_many(jobs: list[Job], workers: int | None = None, progress: bool = False) -> list[dict]:
+    available = cores()
+    count = max(1, min(workers or available, available, len(jobs)))
+    results = []
     with ProcessPoolExecutor(max_workers=count) as pool:
-        return list(pool.map(run, jobs))
+        for number, (job, figures) in enumerate(zip(jobs, pool.map(run, jobs)), start=1):
+            if progress:
+                at = " ".join(f"{key}={value:g}" for key, value in sorted(job.at.items()))
+                print(f"[{number}/{len(jobs)}] {job.bench} at {job.corner.label} {at}".rstrip(), flush=True)
+            results.append(figures)
+    return results
 
 
 def worst(values: list[float], sense: str) -> float:

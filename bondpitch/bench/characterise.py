@@ -1,0 +1,88 @@
+# Liberty characterisation
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+from bondpitch.bench.run import Corner, Job, run_many
+from bondpitch.views.liberty import CellTiming, Corner as LibertyCorner, write_liberty
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "bondpitch.limits.toml"
+DECK = Path(__file__).parent / "decks" / "pin_cap.sp"
+GENERATOR = "bondpitch.bench.characterise"
+LIBRARY = "bondpitch"
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+def spec_corners(path: Path = LIMITS) -> list[Corner]:
+    # take the sign-off corners from the specification
+    if not path.is_file():
+        raise CharacteriseError(f"no specification {path}")
+    try:
+        with path.open("rb") as handle:
+            corners = tomllib.load(handle)["corner"]
+        return [Corner(c["name"], c["process"], float(c["vdd"]), float(c["params"]["vddio"]), float(c["temp"]),
+                       c.get("res", "typ"), c.get("cap", "typ")) for c in corners]
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CharacteriseError(f"{path} has no readable [[corner]] tables: {error!r}") from None
+
+
+def read_cell(name: str) -> dict:
+    path = ROOT / "cells" / name / "cell.toml"
+    with path.open("rb") as handle:
+        return tomllib.load(handle)
+
+
+def signal_pins(description: dict) -> list[str]:
+    return [name for name, pin in description["pins"].items() if pin["use"] not in ("power", "ground")]
+
+
+def capacitances(name: str, netlist: Path, corners: list[Corner]) -> dict[str, dict[str, float]]:
+    if not netlist.is_file():
+        raise CharacteriseError(f"no extracted netlist {netlist}; run signoff extract first")
+    pins = signal_pins(read_cell(name))
+    expect = {f"{pin}_pf": 1 for pin in pins}
+    jobs = [Job(DECK, corner, netlist, expect=expect, root=ROOT / "build" / "characterise" / name) for corner in corners]
+    results = run_many(jobs)
+    table = {}
+    for corner, figures in zip(corners, results):
+        values = {pin: figures[f"{pin}_pf"][0] for pin in pins}
+        for pin, value in values.items():
+            if not 0 < value < 100:
+                raise CharacteriseError(f"{name} pin {pin} at {corner.name}: capacitance {value} pF is not plausible")
+        table[corner.name] = values
+    return table
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m bondpitch.bench.characterise")
+    parser.add_argument("cells", nargs="+")
+    options = parser.parse_args(argv)
+
+    corners = spec_corners()
+    timings = {corner.name: [] for corner in corners}
+    for name in options.cells:
+        print(f"characterise: {name} pin capacitance at {', '.join(c.name for c in corners)}")
+        description = read_cell(name)
+        table = capacitances(name, ROOT / "build" / "extracted" / f"{name}.spice", corners)
+        area = description["pitches"] * 80.0 * 180.0
+        for corner in corners:
+            timings[corner.name].append(CellTiming(name, area, description["pins"], table[corner.name]))
+
+    # write one library per corner
+    for corner in corners:
+        library = f"{LIBRARY}_{corner.name}"
+        target = ROOT / "build" / "lib" / f"{library}.lib"
+        write_liberty(target, library, timings[corner.name],
+                      LibertyCorner(corner.name, corner.process, corner.vdd, corner.vddio, corner.temp), GENERATOR)
+        print(f"characterise: wrote {target.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,236 @@
+# Extra corner runs
+
+import argparse
+import csv
+import datetime
+import itertools
+import math
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from bondpitch.bench import run as bench
+
+ROOT = bench.ROOT
+CONFIG = ROOT / "signoff" / "bondpitch.toml"
+OUT = ROOT / "build" / "corners"
+COLUMNS = ["row", "where", "value", "unit", "netlist", "run"]
+
+
+class CornersError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    bench: str
+    figure: str
+    unit: str
+    at: tuple = ()
+    swept: bool = False
+
+    def combinations(self) -> list[dict]:
+        names = [name for name, _ in self.at]
+        return [dict(zip(names, values)) for values in itertools.product(*(values for _, values in self.at))]
+
+
+def read_toml(path: Path) -> dict:
+    if not path.is_file():
+        raise CornersError(f"{path} is missing")
+    try:
+        with path.open("rb") as handle:
+            return tomllib.load(handle)
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise CornersError(f"{path} is not readable TOML: {error}") from None
+
+
+def read_specs(config: dict, config_path: Path = CONFIG) -> list[dict]:
+    # gather the rows of the configuration and of every file it includes
+    includes = config.get("include", [])
+    includes = [includes] if isinstance(includes, str) else includes
+    specs = list(config.get("spec", []))
+    for include in includes:
+        specs += read_toml(ROOT / include).get("spec", [])
+
+    names = [spec.get("name") for spec in specs]
+    for name in names:
+        if not isinstance(name, str):
+            raise CornersError(f"{config_path} or its includes hold a [[spec]] without a name")
+        if names.count(name) > 1:
+            raise CornersError(f"{config_path} and its includes hold two [[spec]] rows named {name}")
+    return specs
+
+
+def cell_benches(config: dict, cell: str, config_path: Path = CONFIG) -> dict[str, Path]:
+    benches = {}
+    for entry in config.get("bench", []):
+        if entry.get("cell") != cell:
+            continue
+        name, deck = entry.get("name"), entry.get("deck")
+        if not name or not deck:
+            raise CornersError(f"{config_path} has a [[bench]] of {cell} without name or deck")
+        path = ROOT / deck
+        if not path.is_file():
+            raise CornersError(f"bench {name} of {cell} has no deck {path}")
+        benches[name] = path
+    if not benches:
+        raise CornersError(f"{config_path} lists no [[bench]] with cell = {cell}")
+    return benches
+
+
+def at_table(at: object, where: str) -> tuple[tuple, bool]:
+    # split off temperature, which each corner sets itself
+    if not isinstance(at, dict):
+        raise CornersError(f"{where} has an at that is not a table")
+    items = []
+    swept = False
+    for name, values in sorted(at.items()):
+        values = values if isinstance(values, list) else [values]
+        for value in values:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise CornersError(f"{where} has at.{name} = {value!r}, which the bench runner cannot set")
+        if name == "temp":
+            swept = True
+            continue
+        items.append((name, tuple(float(value) for value in values)))
+    return tuple(items), swept
+
+
+def spec_rows(specs: list[dict], benches: dict[str, Path]) -> list[Row]:
+    rows = []
+    for spec in specs:
+        name = spec["name"]
+        figure = spec.get("figure")
+        if not isinstance(figure, str) or "." not in figure:
+            raise CornersError(f"row {name} has no figure BENCH.NAME")
+        bench_name, _, figure_name = figure.partition(".")
+        if bench_name not in benches:
+            continue
+
+        # leave mismatch rows to signoff, which draws the samples
+        if "samples" in spec:
+            print(f"  {name}: mismatch samples are left to signoff", flush=True)
+            continue
+
+        at, swept = at_table(spec.get("at", {}), f"row {name}")
+        rows.append(Row(name, bench_name, figure_name, spec.get("unit", ""), at, swept))
+    return rows
+
+
+def expected(rows: list[Row], bench_name: str) -> dict:
+    counts = bench.BENCH_FIGURES.get(bench_name, {})
+    return {row.figure: counts.get(row.figure, 0) for row in rows if row.bench == bench_name}
+
+
+def where(corner: bench.Corner, at: dict) -> str:
+    parts = [corner.name, f"temp={corner.temp:g}"]
+    parts += [f"{name}={value:g}" for name, value in sorted(at.items())]
+    return " ".join(parts)
+
+
+def measure(
+    rows: list[Row],
+    benches: dict[str, Path],
+    netlist: Path,
+    plain: list[bench.Corner],
+    swept: list[bench.Corner],
+    root: Path,
+    workers: int | None = None,
+) -> list[dict]:
+    if not netlist.is_file():
+        raise CornersError(f"the extracted netlist {netlist} is missing (make extract writes it)")
+
+    # share one run among every row that needs it
+    jobs: dict[tuple, bench.Job] = {}
+    wanted = []
+    for row in rows:
+        for corner in swept if row.swept else plain:
+            for at in row.combinations():
+                key = (row.bench, corner, tuple(sorted(at.items())))
+                if key not in jobs:
+                    jobs[key] = bench.Job(benches[row.bench], corner, netlist, at, expected(rows, row.bench), root)
+                wanted.append((row, corner, at, key))
+
+    keys = list(jobs)
+    results = dict(zip(keys, bench.run_many([jobs[key] for key in keys], workers, progress=True)))
+
+    # list every printed value under its row
+    records = []
+    for row, corner, at, key in wanted:
+        for value in results[key][row.figure]:
+            records.append(
+                {"row": row.name, "where": where(corner, at), "value": f"{value:.6g}", "unit": row.unit, "netlist": "layout"}
+            )
+    return records
+
+
+def run_name() -> str:
+    try:
+        commit = subprocess.run(
+            ["git", "-C", str(ROOT), "describe", "--always", "--dirty", "--abbrev=7"],
+            capture_output=True,
+            text=True,
+            check=True,
+        ).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise CornersError(f"git cannot name the commit of this run: {error}") from None
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return f"make corners {stamp} {commit}"
+
+
+def write_values(records: list[dict], run: str, path: Path) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(".partial")
+    with partial.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, COLUMNS, lineterminator="\n")
+        writer.writeheader()
+        for record in records:
+            writer.writerow(dict(record, run=run))
+    partial.replace(path)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m bondpitch.bench.corners")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice runs, at most the core count")
+    parser.add_argument("--out", type=Path, default=OUT)
+    args = parser.parse_args(argv)
+
+    # drop the last result, so that a failed run leaves none behind
+    values = args.out / "values.csv"
+    values.unlink(missing_ok=True)
+
+    try:
+        run = run_name()
+        config = read_toml(CONFIG)
+        specs = read_specs(config)
+        records = []
+        for cell in args.cells:
+            benches = cell_benches(config, cell)
+            print(f"{cell}: benches {', '.join(benches)}", flush=True)
+            rows = spec_rows(specs, benches)
+            if not rows:
+                raise CornersError(f"no row of the specification names a figure of {cell}'s benches")
+
+            # list the corners of this cell
+            plain = bench.extra_corners(False)
+            swept = bench.extra_corners(True)
+            labels = ", ".join(where(corner, {}) for corner in (swept if any(row.swept for row in rows) else plain))
+            print(f"{cell}: {len(rows)} rows at {labels}", flush=True)
+
+            netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+            records += measure(rows, benches, netlist, plain, swept, args.out / "runs" / cell, args.jobs)
+    except (CornersError, bench.BenchError) as error:
+        print(f"FAIL: {error}", file=sys.stderr)
+        return 1
+
+    write_values(records, run, values)
+    print(f"wrote {len(records)} values to {values} ({run})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

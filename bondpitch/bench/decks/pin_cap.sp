@@ -1,0 +1,32 @@
+bp_term pin capacitance by charge over swing
+xdut iovdd iovss vdd vss padp padn en bias bp_term
+
+* Supplies
+vio iovdd 0 {vddio}
+vcore vdd 0 {vdd}
+vioss iovss 0 0
+vcoress vss 0 0
+
+* Pads and bias step while the termination is off, then en rises
+vpadp padp 0 pwl(0 1.1 2n 1.1 2.1n 1.3)
+vpadn padn 0 pwl(0 1.1 8n 1.1 8.1n 1.3)
+vbias bias 0 pwl(0 0.8 14n 0.8 14.1n 1.0)
+ven en 0 pwl(0 0 20n 0 20.1n {vdd})
+
+.control
+tran 5p 40n 0 5p
+meas tran q_padp integ i(vpadp) from=1.5n to=7.5n
+meas tran q_padn integ i(vpadn) from=7.5n to=13.5n
+meas tran q_bias integ i(vbias) from=13.5n to=19.5n
+meas tran q_en integ i(ven) from=19.5n to=39.5n
+meas tran v_en find v(en) at=39n
+let c_padp = abs(q_padp) / 0.2 * 1e12
+let c_padn = abs(q_padn) / 0.2 * 1e12
+let c_bias = abs(q_bias) / 0.2 * 1e12
+let c_en = abs(q_en) / v_en * 1e12
+echo "padp_pf = $&c_padp"
+echo "padn_pf = $&c_padn"
+echo "bias_pf = $&c_bias"
+echo "en_pf = $&c_en"
+.endc
+.end

@@ -1,0 +1,173 @@
+# Corner runner tests
+
+import dataclasses
+import os
+from pathlib import Path
+
+import pytest
+
+from bondpitch.bench import corners
+from bondpitch.bench import run as bench
+from bondpitch.views import datasheet
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+CELL = CASES / "tiny_cell.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "bp_term.spice"
+IN_CI = os.environ.get("CI") == "true"
+
+# Both runs use the same netlist, models and deck, so only solver tolerance separates them.
+AGREEMENT = 0.005
+
+
+def tiny_benches() -> dict:
+    return {"tiny_ok": CASES / "tiny_ok.sp"}
+
+
+def locked() -> dict:
+    return bench.read_corners(CASES / "limits_corners.toml")
+
+
+# Rows and their sweeps
+
+def test_at_table_splits_off_temperature():
+    at, swept = corners.at_table({"vcm": [0.05, 1.2], "temp": [25, 125]}, "row")
+    assert at == (("vcm", (0.05, 1.2)),) and swept
+    assert corners.at_table({"vddio": 3.6}, "row") == ((("vddio", (3.6,)),), False)
+
+
+@pytest.mark.parametrize("at", [{"cload": ["1p", "4p"]}, {"vcm": True}, "vcm=1.2", {"vcm": float("nan")}])
+def test_at_table_refuses_what_the_runner_cannot_set(at):
+    with pytest.raises(corners.CornersError):
+        corners.at_table(at, "row")
+
+
+def test_row_combinations_cover_every_pair():
+    row = corners.Row("x", "tiny_ok", "supply_ua", "uA", (("a", (1.0, 2.0)), ("b", (3.0, 4.0))))
+    assert len(row.combinations()) == 4 and {"a": 2.0, "b": 3.0} in row.combinations()
+    assert corners.Row("y", "tiny_ok", "supply_ua", "uA").combinations() == [{}]
+
+
+def test_spec_rows_take_rows_of_the_benches():
+    specs = [
+        {"name": "tiny_supply", "figure": "tiny_ok.supply_ua", "unit": "uA", "at": {"temp": [25, 125]}},
+        {"name": "tiny_other", "figure": "tiny_ok.other_ua", "unit": "uA", "at": {"vcm": [1.2]}},
+        {"name": "tiny_mc", "figure": "tiny_ok.supply_ua", "samples": 30},
+        {"name": "elsewhere", "figure": "nokit_dc.r_ohm"},
+    ]
+    rows = corners.spec_rows(specs, tiny_benches())
+    assert [(row.name, row.swept) for row in rows] == [("tiny_supply", True), ("tiny_other", False)]
+    assert rows[1].at == (("vcm", (1.2,)),)
+
+
+def test_spec_row_without_figure_fails():
+    with pytest.raises(corners.CornersError, match="no figure"):
+        corners.spec_rows([{"name": "bare"}], tiny_benches())
+
+
+def test_read_specs_joins_config_and_locked_file():
+    specs = corners.read_specs({"include": "signoff/bondpitch.limits.toml", "spec": [{"name": "own_row"}]})
+    names = [spec["name"] for spec in specs]
+    assert "own_row" in names and "term_r" in names
+
+
+def test_read_specs_fails_on_duplicate_or_missing_include():
+    with pytest.raises(corners.CornersError, match="two \\[\\[spec\\]\\] rows named term_r"):
+        corners.read_specs({"include": "signoff/bondpitch.limits.toml", "spec": [{"name": "term_r"}]})
+    with pytest.raises(corners.CornersError, match="nokit.limits.toml is missing"):
+        corners.read_specs({"include": "tests/cases/nokit.limits.toml"})
+    with pytest.raises(corners.CornersError, match="not readable TOML"):
+        corners.read_specs({"include": "tests/cases/limits_garbled.toml"})
+
+
+def test_cell_benches_fail_on_unknown_cell_or_missing_deck():
+    config = {"bench": [{"name": "tiny_ok", "deck": "tests/cases/tiny_ok.sp", "cell": "tiny"}]}
+    assert corners.cell_benches(config, "tiny") == tiny_benches()
+    with pytest.raises(corners.CornersError, match="no \\[\\[bench\\]\\] with cell = nokit_cell"):
+        corners.cell_benches(config, "nokit_cell")
+    config["bench"].append({"name": "gone", "deck": "tests/cases/nokit.sp", "cell": "tiny"})
+    with pytest.raises(corners.CornersError, match="has no deck"):
+        corners.cell_benches(config, "tiny")
+
+
+# Runs through ngspice
+
+def test_measure_shares_runs_and_names_corners(tmp_path):
+    rows = [
+        corners.Row("tiny_supply", "tiny_ok", "supply_ua", "uA", (), True),
+        corners.Row("tiny_other", "tiny_ok", "other_ua", "uA", (), False),
+    ]
+    typical, slow = locked()["tt"], locked()["ss"]
+    print("running tiny_ok for a plain row at tt and a swept row at tt and ss")
+    records = corners.measure(rows, tiny_benches(), CELL, [typical], [typical, slow], tmp_path, workers=2)
+    found = [(record["row"], record["where"], float(record["value"])) for record in records]
+    assert found == [
+        ("tiny_supply", "tt temp=30", pytest.approx(1250.0)),
+        ("tiny_supply", "ss temp=110", pytest.approx(1050.0)),
+        ("tiny_other", "tt temp=30", pytest.approx(3400.0)),
+        ("tiny_other", "tt temp=30", pytest.approx(3400.0)),
+    ]
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["ss_110C", "tt_30C"]
+
+
+def test_measure_fails_on_missing_netlist(tmp_path):
+    row = corners.Row("tiny_supply", "tiny_ok", "supply_ua", "uA")
+    with pytest.raises(corners.CornersError, match="nokit.spice is missing"):
+        corners.measure([row], tiny_benches(), tmp_path / "nokit.spice", [locked()["tt"]], [], tmp_path)
+
+
+def test_measure_fails_on_missing_figure(tmp_path):
+    row = corners.Row("tiny_gone", "tiny_ok", "gone_ua", "uA")
+    with pytest.raises(bench.BenchError, match="gone_ua is missing"):
+        corners.measure([row], tiny_benches(), CELL, [locked()["tt"]], [], tmp_path)
+
+
+def test_values_round_trip_through_the_datasheet_reader(tmp_path):
+    path = tmp_path / "values.csv"
+    record = {"row": "term_r", "where": "ff temp=-40 vcm=1.2", "value": "91.2", "unit": "ohm", "netlist": "layout"}
+    corners.write_values([record], "make corners case", path)
+    assert path.read_text().splitlines()[0] == "row,where,value,unit,netlist,run"
+    values = datasheet.read_values(path, corners.COLUMNS)
+    assert values == [datasheet.Value("term_r", "ff temp=-40 vcm=1.2", 91.2, "ohm", "make corners case")]
+
+
+def test_failed_run_leaves_no_values(tmp_path):
+    stale = tmp_path / "values.csv"
+    stale.write_text("row,where,value,unit,netlist,run\n")
+    print("running make corners for a cell with no benches")
+    assert corners.main(["nokit_cell", "--out", str(tmp_path)]) == 1
+    assert not stale.exists()
+
+
+# Second simulation of a signed-off figure
+
+@pytest.mark.skipif(not EXTRACTED.exists() and not IN_CI, reason="build/extracted/bp_term.spice is not built")
+def test_term_r_agrees_with_signoff(tmp_path):
+    if not EXTRACTED.exists():
+        pytest.fail(f"{EXTRACTED} is missing; run make extract before the tests")
+    if not datasheet.SIGNOFF_VALUES.exists():
+        pytest.fail(f"{datasheet.SIGNOFF_VALUES} is missing; run signoff run signoff/bondpitch.toml first")
+
+    # take signoff's own figure
+    signed = [
+        value.value
+        for value in datasheet.read_signoff(datasheet.SIGNOFF_VALUES)
+        if value.row == "term_r" and value.where == "tt vcm=1.2"
+    ]
+    assert len(signed) == 1, f"signoff's values hold {len(signed)} term_r values at tt vcm=1.2"
+
+    # run the same point through the corner runner
+    config = corners.read_toml(corners.CONFIG)
+    benches = corners.cell_benches(config, "bp_term")
+    rows = [row for row in corners.spec_rows(corners.read_specs(config), benches) if row.name == "term_r"]
+    assert len(rows) == 1
+    row = dataclasses.replace(rows[0], at=(("vcm", (1.2,)),))
+    typical = bench.corner_of("tt")
+    assert typical.temp == 25
+    print("running term_dc at tt, 25 C, vcm 1.2 V on the extracted bp_term")
+    records = corners.measure([row], benches, EXTRACTED, [typical], [typical], tmp_path)
+    assert [record["where"] for record in records] == ["tt temp=25 vcm=1.2"]
+
+    simulated = float(records[0]["value"])
+    print(f"corner runner {simulated:.4f} ohm, signoff {signed[0]:.4f} ohm")
+    assert abs(simulated / signed[0] - 1) <= AGREEMENT

@@ -1,0 +1,158 @@
+# Datasheet writer tests
+
+from pathlib import Path
+
+import pytest
+
+from bondpitch.views import datasheet
+
+CASES = Path(__file__).parent / "cases"
+RANGE = datasheet.Spec("term_r", "bp_term", "resistance", "ohm", 85, 115)
+CEILING = datasheet.Spec("term_standby_iovdd", "bp_term", "standby", "uA", None, 1.0)
+FLOOR = datasheet.Spec("tx_eye", "bp_lvds_tx", "eye", "mV", 200, None)
+
+
+def value(row: str, number: float, where: str = "tt", run: str = "case") -> datasheet.Value:
+    return datasheet.Value(row, where, number, "", run)
+
+
+def picks(spec, values) -> dict:
+    return {sense: pick.value for sense, pick in datasheet.worst(spec, values)}
+
+
+def corners_values(name: str) -> list:
+    return datasheet.read_values(CASES / name, datasheet.corner_runs.COLUMNS)
+
+
+def write(tmp_path: Path, signoff: str, corners: str) -> str:
+    out = tmp_path / "datasheet.md"
+    code = datasheet.main(["bp_term", "--signoff", str(CASES / signoff), "--corners", str(CASES / corners), "--out", str(out)])
+    assert code == 0
+    return out.read_text()
+
+
+def line_of(text: str, start: str) -> list[str]:
+    lines = [line for line in text.splitlines() if line.startswith(start)]
+    assert len(lines) == 1, f"expected one line starting {start!r}"
+    return [cell.strip() for cell in lines[0].strip("|").split("|")]
+
+
+# Worst picks
+
+def test_max_takes_greatest_in_both_orders():
+    low, high = value("term_standby_iovdd", 0.2), value("term_standby_iovdd", 0.9)
+    assert picks(CEILING, [low, high]) == {"greatest": 0.9}
+    assert picks(CEILING, [high, low]) == {"greatest": 0.9}
+
+
+def test_min_takes_least_in_both_orders():
+    low, high = value("tx_eye", 210.0), value("tx_eye", 350.0)
+    assert picks(FLOOR, [low, high]) == {"least": 210.0}
+    assert picks(FLOOR, [high, low]) == {"least": 210.0}
+
+
+def test_range_takes_least_and_greatest_in_both_orders():
+    values = [value("term_r", 97.0), value("term_r", 85.5), value("term_r", 112.0)]
+    assert picks(RANGE, values) == {"least": 85.5, "greatest": 112.0}
+    assert picks(RANGE, values[::-1]) == {"least": 85.5, "greatest": 112.0}
+
+
+def test_pick_names_corner_and_run():
+    values = [value("term_r", 90.0, "tt vcm=1.2", "signoff"), value("term_r", 88.0, "ff temp=-40", "make corners")]
+    least = dict(datasheet.worst(RANGE, values))["least"]
+    assert (least.where, least.run) == ("ff temp=-40", "make corners")
+
+
+def test_pick_ignores_other_rows():
+    values = [value("term_standby_vdd", 5.0), value("term_standby_iovdd", 0.1)]
+    assert picks(CEILING, values) == {"greatest": 0.1}
+
+
+def test_figure_missing_is_not_measured():
+    assert datasheet.worst(CEILING, [value("term_standby_vdd", 0.0)]) == [("greatest", None)]
+    line = datasheet.figure_lines(CEILING, [])[0]
+    assert "not measured" in line and "| 0 |" not in line
+
+
+# Reading the tables
+
+def test_read_values_takes_run_from_column():
+    values = corners_values("sheet_corners.csv")
+    assert values[0] == datasheet.Value("term_r", "ff temp=-40 vcm=0.05", 88.1, "ohm", "make corners case")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="is missing"):
+        datasheet.read_signoff(tmp_path / "values.csv")
+    with pytest.raises(datasheet.DatasheetError, match="is missing"):
+        corners_values("sheet_nokit.csv")
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("sheet_garbled_value.csv", "sheet_garbled_value.csv:2 has value '88.1.2', not a number"),
+        ("sheet_short_line.csv", "sheet_short_line.csv:3 has 5 fields, expected 6"),
+        ("sheet_wrong_columns.csv", "sheet_wrong_columns.csv:1 has columns"),
+        ("sheet_nan.csv", "not finite"),
+    ],
+)
+def test_garbled_line_fails(case, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        corners_values(case)
+
+
+def test_unknown_row_and_unit_fail():
+    specs = datasheet.read_specs()
+    with pytest.raises(datasheet.DatasheetError, match="nokit_r .* is not in the specification"):
+        datasheet.check_rows(corners_values("sheet_unknown_row.csv"), specs)
+    with pytest.raises(datasheet.DatasheetError, match="given in 'kohm'"):
+        datasheet.check_rows(corners_values("sheet_wrong_unit.csv"), specs)
+
+
+def test_main_fails_on_missing_or_garbled_input(tmp_path):
+    out = tmp_path / "datasheet.md"
+    signoff = str(CASES / "sheet_signoff.csv")
+    print("writing a datasheet from a missing and from a garbled corner table")
+    assert datasheet.main(["bp_term", "--signoff", signoff, "--corners", str(tmp_path / "none.csv"), "--out", str(out)]) == 1
+    garbled = str(CASES / "sheet_garbled_value.csv")
+    assert datasheet.main(["bp_term", "--signoff", signoff, "--corners", garbled, "--out", str(out)]) == 1
+    assert not out.exists()
+
+
+def test_cell_without_rows_fails(tmp_path):
+    out = tmp_path / "datasheet.md"
+    arguments = ["--signoff", str(CASES / "sheet_signoff.csv"), "--corners", str(CASES / "sheet_corners.csv")]
+    assert datasheet.main(["nokit_cell", *arguments, "--out", str(out)]) == 1
+
+
+# Whole datasheets
+
+def test_datasheet_header_names_generator(tmp_path):
+    text = write(tmp_path, "sheet_signoff.csv", "sheet_corners.csv")
+    assert text.startswith("<!-- Generated by make datasheet (python -m bondpitch.views.datasheet bp_term)")
+
+
+def test_datasheet_worst_across_files(tmp_path):
+    print("signoff holds the greatest term_r and vdd standby, the corner runs the least term_r and iovdd standby")
+    text = write(tmp_path, "sheet_signoff.csv", "sheet_corners.csv")
+    assert line_of(text, "| term_r (least)")[3:7] == ["88.1", "ohm", "ff temp=-40 vcm=0.05", "make corners case"]
+    assert line_of(text, "| term_r (greatest)")[3:6] == ["108.2", "ohm", "ss vcm=2.35"]
+    assert line_of(text, "| term_r (greatest)")[6].startswith("signoff run")
+    assert line_of(text, "| iovdd |")[:5] == ["iovdd", "0.004", "at most 1", "uA", "ff temp=125"]
+    assert line_of(text, "| vdd |")[:5] == ["vdd", "0.02", "at most 1", "uA", "ss temp=125"]
+
+
+def test_datasheet_worst_across_files_reversed(tmp_path):
+    print("the corner runs hold the greatest term_r and vdd standby, signoff the least term_r and iovdd standby")
+    text = write(tmp_path, "sheet_signoff_reversed.csv", "sheet_corners_reversed.csv")
+    assert line_of(text, "| term_r (least)")[3:6] == ["86.5", "ohm", "tt vcm=0.05"]
+    assert line_of(text, "| term_r (greatest)")[3:7] == ["112", "ohm", "ff temp=125 vcm=2.35", "make corners case"]
+    assert line_of(text, "| iovdd |")[:5] == ["iovdd", "0.009", "at most 1", "uA", "tt temp=125"]
+    assert line_of(text, "| vdd |")[:5] == ["vdd", "0.05", "at most 1", "uA", "tt temp=125"]
+
+
+def test_datasheet_states_missing_figures(tmp_path):
+    text = write(tmp_path, "sheet_signoff.csv", "sheet_corners.csv")
+    for row in ("term_pad_leak", "term_pad_off", "term_vdd_loss"):
+        assert line_of(text, f"| {row} |")[3] == "not measured"
