@@ -120,7 +120,7 @@ def layout(name: str, kit: Path, rules, frame, layers) -> Drawing:
 def views(name: str, cell: Drawing, frame) -> None:
     description = read_cell(name)
     pins = description["pins"]
-    write_lef(cell, pins, frame.site.name, BUILD / "lef" / f"{name}.lef", class_line="BLOCK", generator=GENERATOR)
+    write_lef(cell, pins, frame.site.name, BUILD / "lef" / f"{name}.lef", class_line="PAD INOUT", generator=GENERATOR)
     write_model(BUILD / "verilog" / f"{name}.v", termination_model(name, pins, GENERATOR))
 
 

@@ -4,7 +4,7 @@ BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
 MACRO bp_term
-    CLASS BLOCK ;
+    CLASS PAD INOUT ;
     ORIGIN 0.000 0.000 ;
     FOREIGN bp_term 0.000 0.000 ;
     SIZE 160.000 BY 180.000 ;
