@@ -1,6 +1,7 @@
 # bondpitch library
 
 PYTHON ?= python3.11
+export PDK_ROOT ?= /opt/pdk
 VENV := .venv
 HDL_VENV := .venv-hdl21
 PY := $(VENV)/bin/python
@@ -8,7 +9,7 @@ CELLS := bp_term
 CELL ?= bp_term
 CONFIG := signoff/bondpitch.toml
 
-.PHONY: all venvs library cell extract characterise views unit test signoff corners clean
+.PHONY: all venvs library cell extract characterise views unit test signoff corners detector clean
 
 all: library
 
@@ -53,11 +54,22 @@ unit: venvs
 signoff:
 	signoff run $(CONFIG)
 
-test: unit characterise
+# The unit tests run last, because some compare figures with the extracted netlist and the sign-off values.
+test: characterise
 	signoff run $(CONFIG)
+	$(PY) -m pytest
 
 corners: library
 	$(PY) -m bondpitch.bench.corners $(CELLS)
+
+# datasheet from signoff's values and the corner runs
+.PHONY: datasheet
+datasheet:
+	$(PY) -m bondpitch.views.datasheet $(CELLS)
+
+# trip points of the vdd-present detector and the enable delay
+detector: extract
+	$(PY) -m bondpitch.bench.detector
 
 clean:
 	rm -rf build

@@ -82,6 +82,18 @@ def moved(block: PlacedBlock, dx: int, dy: int) -> PlacedBlock:
                        dict(block.tracks))
 
 
+def check_clear(drawing: Drawing, block: str, cell: Drawing, frame) -> None:
+    bounds = drawing.bounds()
+
+    # keep every block clear of the side keep-outs
+    for shape in drawing.shapes:
+        depth = frame.depth(shape.layer, shape.box.y0, shape.box.y1)
+        if shape.box.x0 < depth or shape.box.x1 > cell.width - depth:
+            raise BuildError(f"block {block} of {cell.name} reaches into the side keep-out on {shape.layer}")
+    if bounds.y0 < 0 or bounds.y1 > cell.height:
+        raise BuildError(f"block {block} of {cell.name} lies outside the frame")
+
+
 def layout(name: str, kit: Path, rules, frame, layers) -> Drawing:
     description = read_cell(name)
     stick = parse_stick(ROOT / "cells" / name / f"{name}.stick")
@@ -97,15 +109,7 @@ def layout(name: str, kit: Path, rules, frame, layers) -> Drawing:
     blocks = []
     for block in stick.blocks:
         placed = compact(block, rules)
-        bounds = placed.drawing.bounds()
-
-        # keep every block clear of the side keep-outs
-        for shape in placed.drawing.shapes:
-            depth = frame.depth(shape.layer, shape.box.y0, shape.box.y1)
-            if shape.box.x0 < depth or shape.box.x1 > cell.width - depth:
-                raise BuildError(f"block {block.name} of {name} reaches into the side keep-out on {shape.layer}")
-        if bounds.y0 < 0 or bounds.y1 > cell.height:
-            raise BuildError(f"block {block.name} of {name} lies outside the frame")
+        check_clear(placed.drawing, block.name, cell, frame)
         blocks.append(placed)
 
     # route and merge
@@ -173,14 +177,21 @@ def _write_netlist(name: str, text: str) -> None:
 
 
 def commit_views(names: list[str]) -> None:
+    # find every view before copying any, so that a refusal leaves the tree alone
+    copies = []
     for folder, pattern in (("lef", "{}.lef"), ("cdl", "{}.cdl"), ("verilog", "{}.v")):
         for name in names:
             source = BUILD / folder / pattern.format(name)
             if not source.is_file():
                 raise BuildError(f"{source} is not built")
-            shutil.copy(source, ROOT / folder / source.name)
-    for source in sorted((BUILD / "lib").glob("*.lib")):
-        shutil.copy(source, ROOT / "lib" / source.name)
+            copies.append((source, ROOT / folder / source.name))
+    libraries = sorted((BUILD / "lib").glob("*.lib"))
+    if not libraries:
+        raise BuildError(f"no Liberty file is built in {BUILD / 'lib'}")
+    copies += [(source, ROOT / "lib" / source.name) for source in libraries]
+
+    for source, target in copies:
+        shutil.copy(source, target)
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -16,7 +16,7 @@ from bondpitch.kit.rules import MissingRule, Rules, load_rules
 from bondpitch.layout.frame import draw_frame
 from bondpitch.layout.geometry import Box, Drawing
 from bondpitch.layout.placed import Anchor, Channel, PlacedBlock, Terminal
-from bondpitch.layout.route import ChannelFull, RoutingError, UnroutedNet, metal_rules, route
+from bondpitch.layout.route import REACH, ChannelFull, Router, RoutingError, UnroutedNet, metal_rules, route
 from bondpitch.layout.write import write_gds
 
 BUILD = Path(__file__).parent.parent / "build" / "routetest"
@@ -302,3 +302,95 @@ def test_wide_line_spacing_in_both_orders(kit, swap):
         pair = (wide, narrow) if swap else (narrow, wide)
         print(f"width {width} nm, run {length} nm: {metal.spacing(*pair)} nm")
         assert metal.spacing(*pair) == expected
+
+
+# Bridges between close pieces of one net
+
+def bridge_router(kit) -> Router:
+    return Router(Drawing("bp_bridgetest", 20000, 20000), kit[0], {"Metal1": 0})
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_close_metal1_of_one_net_is_bridged(kit, swap):
+    rules = kit[0]
+    metal = metal_rules(rules, "Metal1")
+    first = Box(5000, 5000, 6000, 5300)
+    probe = Box(6000, 5000, 7000, 5300)
+    space = metal.spacing(first, probe)
+    for gap_nm, bridged in ((space - rules.grid_nm, True), (space, False)):
+        second = probe.moved(gap_nm, 0)
+        router = bridge_router(kit)
+        for box in ((second, first) if swap else (first, second)):
+            router.put("Metal1", box, "padp")
+        shapes = [shape.box for shape in router.cell.on("Metal1")]
+        print(f"gap {gap_nm} nm against {space} nm: {len(shapes)} Metal1 shapes")
+        assert (first.union(second) in shapes) == bridged
+        assert len(shapes) == (3 if bridged else 2)
+
+
+def test_bridge_onto_foreign_net_fails(kit):
+    router = bridge_router(kit)
+    router.put("Metal1", Box(6600, 5000, 7100, 5500), "padn")
+
+    # two diagonal pieces whose bridge covers the padn piece in the corner
+    router.put("Metal1", Box(5000, 5000, 6000, 6000), "padp")
+    with pytest.raises(ChannelFull, match="the Metal1 of padp near .* can't join its own metal .*padn at"):
+        router.put("Metal1", Box(6100, 6100, 7100, 7100), "padp")
+
+
+# Risers beside their channel
+
+RISER_TERMINALS = [("left", 0, "padp", 22000, False), ("left", 0, "padp", 30000, True)]
+
+
+def fenced(kit, fence_x1: int) -> Drawing:
+    # block Metal3 over channel 0 from the left edge, so that the track's riser must land to the right
+    fence = Box(0, CHANNEL_Y[0] - 1000, fence_x1, CHANNEL_Y[0] + 3000)
+    cell, blocks, anchors, margins = build(kit, terminals=RISER_TERMINALS, extra=[("Metal3", fence, "vdd")])
+    anchors = [anchor for anchor in anchors if anchor.net == "padp"]
+    route(cell, blocks, anchors, kit[0], margins)
+    for block in blocks:
+        cell.shapes += block.drawing.shapes
+    return cell
+
+
+def track_riser(cell: Drawing) -> Box:
+    low, high = CHANNEL_Y[0], CHANNEL_Y[0] + 2000
+    columns = [shape.box for shape in cell.on("Metal3")
+               if shape.net == "padp" and shape.box.y0 < high and shape.box.y1 > low]
+    assert len(columns) == 1, f"expected one riser on the channel 0 track, found {columns}"
+    return columns[0]
+
+
+def test_riser_lands_beside_its_channel(kit):
+    right = BLOCK_X["left"][1]
+    cell = fenced(kit, right + 2000)
+    column = track_riser(cell)
+    print(f"riser at x {column.x0} to {column.x1} nm, channel ends at {right} nm")
+    assert column.x0 >= right
+
+    # run the Metal2 track on under the riser's Via2
+    low, high = CHANNEL_Y[0], CHANNEL_Y[0] + 2000
+    landing = [shape.box for shape in cell.on("Via2") if shape.net == "padp" and low <= shape.box.y0 < high]
+    assert landing and all(column.x0 <= via.x0 and via.x1 <= column.x1 for via in landing)
+    tracks = [shape.box for shape in cell.on("Metal2") if shape.net == "padp" and low <= shape.box.y0 < high]
+    print(f"padp Metal2 in channel 0: {tracks}")
+    assert any(track.x0 <= 22000 and track.x1 >= max(via.x1 for via in landing) for track in tracks)
+    check_connected(cell, {"padp"})
+
+
+def test_riser_reach_just_past_the_limit(kit):
+    rules = kit[0]
+    right = BLOCK_X["left"][1]
+    baseline = right + 2000
+    landed = track_riser(fenced(kit, baseline)).x0
+
+    # move the fence so that the riser lands exactly REACH past the channel, then one grid step further
+    width = Router(Drawing("probe", 1, 1), rules, {}).riser_width(2)
+    limit = right - width + REACH
+    shift = limit - landed
+    column = track_riser(fenced(kit, baseline + shift))
+    print(f"riser at x {column.x0} nm with the limit at {limit} nm")
+    assert column.x0 == limit
+    with pytest.raises(UnroutedNet, match="no free Metal3 column for its riser from its track in left channel 0"):
+        fenced(kit, baseline + shift + rules.grid_nm)

@@ -26,10 +26,17 @@ def spec_corners(path: Path = LIMITS) -> list[Corner]:
     try:
         with path.open("rb") as handle:
             corners = tomllib.load(handle)["corner"]
-        return [Corner(c["name"], c["process"], float(c["vdd"]), float(c["params"]["vddio"]), float(c["temp"]),
-                       c.get("res", "typ"), c.get("cap", "typ")) for c in corners]
+        return [Corner(c["name"], c["process"], number(c["vdd"]), number(c["params"]["vddio"]), number(c["temp"]),
+                       c.get("res", "typ"), c.get("cap", "typ"), c.get("hbt", "typ")) for c in corners]
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise CharacteriseError(f"{path} has no readable [[corner]] tables: {error!r}") from None
+
+
+def number(value) -> float:
+    # refuse text and booleans, which float() would take
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise TypeError(f"{value!r} is not a number")
+    return float(value)
 
 
 def read_cell(name: str) -> dict:

@@ -27,7 +27,8 @@ def kit_io_spice(kit_cdl: Path, out: Path) -> Path:
     # The kit CDL writes them as ideal R elements with a model comment, which LVS can't match.
     if not kit_cdl.is_file():
         raise ArrayError(f"kit CDL not found: {kit_cdl}")
-    pattern = re.compile(r"^(R\S+)\s+(\S+)\s+(\S+)\s+\S+\s+\$SUB=(\S+)\s+\$\[res_(\w+)\]\s+(.*)$")
+    pattern = re.compile(r"^(R\S+)\s+(\S+)\s+(\S+)\s+\S+\s+\$SUB=(\S+)\s+\$\[res_(\w+)\]\s+(.*)$",
+                         re.IGNORECASE)
     lines = []
     for line in kit_cdl.read_text().splitlines():
         match = pattern.match(line)
@@ -35,7 +36,7 @@ def kit_io_spice(kit_cdl: Path, out: Path) -> Path:
             name, first, second, substrate, model, rest = match.groups()
             params = " ".join(p for p in rest.split() if p.split("=")[0] in ("w", "l", "m", "b"))
             lines.append(f"X{name} {first} {second} {substrate} {model} {params}")
-        elif line.startswith("R") and "$[" in line:
+        elif line[:1] in ("R", "r") and "$[" in line:
             raise ArrayError(f"unparsed resistor line in {kit_cdl}: {line}")
         else:
             lines.append(line)
@@ -81,7 +82,7 @@ def build_array(name: str, slots: list[Slot], our_gds: dict[str, Path], kit_gds:
     # place left to right
     ports = list(shared)
     x = 0
-    rails_labelled = False
+    labelled: set[str] = set()
     for slot in slots:
         cell = cells[slot.cell]
         trans = db.Trans(db.Trans.M90, x + slot.width, 0) if slot.mirrored else db.Trans(x, 0)
@@ -94,17 +95,19 @@ def build_array(name: str, slots: list[Slot], our_gds: dict[str, Path], kit_gds:
                 top.shapes(index).insert(db.Text(f"{slot.tag}_{net}", db.Trans(x + round(lx * 1000), round(ly * 1000))))
                 ports.append(f"{slot.tag}_{net}")
         else:
+            fresh = set()
             for layer, text in cell_labels(layout, cell):
                 moved = text.transformed(trans)
                 if text.string in shared:
-                    # the rails join by abutment, so label them once
-                    if not rails_labelled:
+                    # the rails join by abutment, so label each on the first cell that has it
+                    if text.string not in labelled:
                         top.shapes(layer).insert(moved)
+                        fresh.add(text.string)
                     continue
                 top.shapes(layer).insert(db.Text(f"{slot.tag}_{text.string}", moved.trans))
                 if f"{slot.tag}_{text.string}" not in ports:
                     ports.append(f"{slot.tag}_{text.string}")
-            rails_labelled = True
+            labelled |= fresh
         x += slot.width
 
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,4 @@
+# Specification without corners
+
+kind = "cells"
+kit = "ihp-sg13g2"

@@ -1,0 +1,3 @@
+# Schematic that writes no netlist
+
+print("elaborating bp_silent")

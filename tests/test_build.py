@@ -1,0 +1,183 @@
+# Cell builder tests
+
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+from bondpitch import build
+from bondpitch.kit.frame import load_frame
+from bondpitch.kit.kit import kit_root
+from bondpitch.kit.rules import load_rules
+from bondpitch.layout.geometry import Box, Drawing
+from bondpitch.layout.placed import Channel, PlacedBlock, Terminal
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def frame():
+    root = kit_root()
+    return load_frame(root, load_rules(root))
+
+
+@pytest.fixture
+def tree(tmp_path, monkeypatch):
+    # point the builder at an empty tree and run schematics with this Python
+    root = tmp_path / "tree"
+    for folder in ("cells", "lef", "cdl", "verilog", "lib"):
+        (root / folder).mkdir(parents=True)
+    monkeypatch.setattr(build, "ROOT", root)
+    monkeypatch.setattr(build, "BUILD", root / "build")
+    monkeypatch.setattr(build, "hdl_python", lambda: Path(sys.executable))
+    return root
+
+
+# Moving a block
+
+def test_moved_shifts_everything():
+    drawing = Drawing("blk", 5000, 4000)
+    drawing.add("Metal1", Box(0, 0, 1000, 200), "a")
+    drawing.add("Activ", Box(100, 300, 900, 800))
+    drawing.pin("a", "Metal1", Box(0, 0, 300, 200))
+    block = PlacedBlock("blk", drawing, [Terminal("a", Box(400, 0, 700, 200), 1)],
+                        [Channel(1, Box(0, 1000, 5000, 3000))], {(1, "a"): 0})
+    shifted = build.moved(block, 20000, -500)
+    print(f"moved shapes {[shape.box for shape in shifted.drawing.shapes]}")
+    assert [(s.layer, s.box, s.net) for s in shifted.drawing.shapes] == [
+        ("Metal1", Box(20000, -500, 21000, -300), "a"), ("Activ", Box(20100, -200, 20900, 300), None)]
+    assert [(p.net, p.layer, p.box) for p in shifted.drawing.pins] == [("a", "Metal1", Box(20000, -500, 20300, -300))]
+    assert shifted.terminals == [Terminal("a", Box(20400, -500, 20700, -300), 1)]
+    assert shifted.channels == [Channel(1, Box(20000, 500, 25000, 2500))]
+    assert shifted.tracks == {(1, "a"): 0} and shifted.tracks is not block.tracks
+    assert (shifted.drawing.width, shifted.drawing.height) == (5000, 4000)
+
+    # leave the original alone
+    assert block.drawing.shapes[0].box == Box(0, 0, 1000, 200)
+
+
+# Side keep-outs
+
+def frame_cell(frame) -> Drawing:
+    return Drawing("bp_keepout", 2 * frame.pitch, frame.height)
+
+
+def lone(layer: str, box: Box) -> Drawing:
+    drawing = Drawing("blk")
+    drawing.add(layer, box)
+    return drawing
+
+
+@pytest.mark.parametrize("y0, y1", [(10000, 11000), (62000, 63000)])
+def test_keepout_depth_on_both_sides(frame, y0, y1):
+    cell = frame_cell(frame)
+    depth = frame.depth("Metal1", y0, y1)
+    print(f"Metal1 keep-out between y {y0} and {y1} nm: {depth} nm")
+    assert depth > 0
+
+    # accept a block that touches the keep-out, refuse one a nanometre into it
+    build.check_clear(lone("Metal1", Box(depth, y0, depth + 500, y1)), "left", cell, frame)
+    build.check_clear(lone("Metal1", Box(cell.width - depth - 500, y0, cell.width - depth, y1)), "right", cell, frame)
+    with pytest.raises(build.BuildError, match="block left of bp_keepout reaches into the side keep-out on Metal1"):
+        build.check_clear(lone("Metal1", Box(depth - 1, y0, depth + 500, y1)), "left", cell, frame)
+    with pytest.raises(build.BuildError, match="block right of bp_keepout reaches into the side keep-out on Metal1"):
+        build.check_clear(lone("Metal1", Box(cell.width - depth - 500, y0, cell.width - depth + 1, y1)), "right",
+                          cell, frame)
+
+
+def test_keepout_depth_follows_y(frame):
+    cell = frame_cell(frame)
+    deep, shallow = frame.depth("Metal1", 10000, 11000), frame.depth("Metal1", 62000, 63000)
+    assert deep > shallow
+    box = Box(shallow, 62000, shallow + 500, 63000)
+    build.check_clear(lone("Metal1", box), "blk", cell, frame)
+    with pytest.raises(build.BuildError, match="side keep-out on Metal1"):
+        build.check_clear(lone("Metal1", box.moved(0, -52000)), "blk", cell, frame)
+
+
+def test_block_outside_the_frame_fails(frame):
+    cell = frame_cell(frame)
+    x = frame.margin("Metal2") + 1000
+    build.check_clear(lone("Metal2", Box(x, 0, x + 500, cell.height)), "blk", cell, frame)
+    for box in (Box(x, -5, x + 500, 1000), Box(x, cell.height - 1000, x + 500, cell.height + 5)):
+        with pytest.raises(build.BuildError, match="block blk of bp_keepout lies outside the frame"):
+            build.check_clear(lone("Metal2", box), "blk", cell, frame)
+
+
+def test_empty_block_fails(frame):
+    with pytest.raises(ValueError, match="blk has no shapes"):
+        build.check_clear(Drawing("blk"), "blk", frame_cell(frame), frame)
+
+
+# Cell description and schematic
+
+def test_missing_cell_description_fails(tree):
+    with pytest.raises(build.BuildError, match=r"no cell description .*cells/nokit_cell/cell.toml"):
+        build.read_cell("nokit_cell")
+
+
+def schematic_case(tree: Path, name: str, case: str) -> None:
+    folder = tree / "cells" / name
+    folder.mkdir()
+    shutil.copy(CASES / case, folder / "schematic.py")
+
+
+def test_schematic_writes_netlist_and_cdl(tree):
+    schematic_case(tree, "bp_good", "schematic_writes.py")
+    netlist = build.schematic("bp_good")
+    cdl = (tree / "build" / "cdl" / "bp_good.cdl").read_text()
+    print(cdl)
+    assert netlist == tree / "build" / "bp_good" / "bp_good.spice"
+    assert cdl.startswith("* bp_good netlist, written by cells/bp_good/schematic.py through bondpitch.build")
+    assert ".subckt bp_good a b" in cdl
+
+
+def test_schematic_that_exits_fails_with_its_output(tree):
+    schematic_case(tree, "bp_fail", "schematic_exits.py")
+    with pytest.raises(build.BuildError, match=r"(?s)schematic.py failed:\nelaborating bp_fail\n"
+                                               r"bp_fail: port nokit_en is not connected"):
+        build.schematic("bp_fail")
+    assert not (tree / "build" / "cdl" / "bp_fail.cdl").exists()
+
+
+def test_schematic_without_netlist_fails(tree):
+    schematic_case(tree, "bp_silent", "schematic_silent.py")
+    with pytest.raises(build.BuildError, match=r"wrote no .*bp_silent.spice"):
+        build.schematic("bp_silent")
+
+
+# Committing views
+
+def built(tree: Path, *names: str) -> None:
+    for name in names:
+        path = tree / "build" / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"{name}\n")
+
+
+def test_commit_views_copies_every_view(tree):
+    built(tree, "lef/bp_term.lef", "cdl/bp_term.cdl", "verilog/bp_term.v", "lib/bondpitch_tt.lib",
+          "lib/bondpitch_ss.lib")
+    build.commit_views(["bp_term"])
+    for path in ("lef/bp_term.lef", "cdl/bp_term.cdl", "verilog/bp_term.v", "lib/bondpitch_tt.lib",
+                 "lib/bondpitch_ss.lib"):
+        assert (tree / path).read_text() == f"{path}\n"
+
+
+@pytest.mark.parametrize("missing", ["lef/bp_term.lef", "cdl/bp_term.cdl", "verilog/bp_term.v"])
+def test_commit_views_refuses_a_view_not_built(tree, missing):
+    views = [path for path in ("lef/bp_term.lef", "cdl/bp_term.cdl", "verilog/bp_term.v") if path != missing]
+    built(tree, *views, "lib/bondpitch_tt.lib")
+    with pytest.raises(build.BuildError, match=f"{missing} is not built"):
+        build.commit_views(["bp_term"])
+
+    # copy nothing when one view is missing
+    assert not any(list((tree / folder).iterdir()) for folder in ("lef", "cdl", "verilog", "lib"))
+
+
+def test_commit_views_refuses_without_liberty(tree):
+    built(tree, "lef/bp_term.lef", "cdl/bp_term.cdl", "verilog/bp_term.v")
+    with pytest.raises(build.BuildError, match="no Liberty file is built"):
+        build.commit_views(["bp_term"])
+    assert not (tree / "lef" / "bp_term.lef").exists()

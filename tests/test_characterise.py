@@ -1,0 +1,122 @@
+# Characterisation tests
+
+import math
+import os
+from pathlib import Path
+
+import pytest
+
+from bondpitch.bench import characterise
+from bondpitch.bench.run import Job, run_many
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+NETLIST = ROOT / "build" / "extracted" / "bp_term.spice"
+RUNS = ROOT / "build" / "tests" / "characterise"
+
+
+# Corners
+
+def test_spec_corners_reads_the_specification():
+    corners = {corner.name: corner for corner in characterise.spec_corners()}
+    print(f"corners {corners}")
+    assert list(corners) == ["tt", "ss"]
+    tt, ss = corners["tt"], corners["ss"]
+    assert (tt.process, tt.vdd, tt.vddio, tt.temp) == ("tt", 1.2, 3.3, 25.0)
+    assert (tt.res, tt.cap, tt.hbt) == ("typ", "typ", "typ")
+    assert (ss.process, ss.vdd, ss.vddio, ss.temp) == ("ss", 1.08, 3.0, 125.0)
+    assert (ss.res, ss.cap, ss.hbt) == ("wcs", "wcs", "wcs")
+
+
+def test_spec_corners_missing_file_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="no specification .*nokit.toml"):
+        characterise.spec_corners(tmp_path / "nokit.toml")
+
+
+@pytest.mark.parametrize("case", ["characterise_garbled.toml", "characterise_no_vddio.toml",
+                                  "characterise_text_temp.toml", "characterise_no_corner.toml"])
+def test_spec_corners_garbled_file_fails(case):
+    with pytest.raises(characterise.CharacteriseError, match=f"{case} has no readable \\[\\[corner\\]\\] tables"):
+        characterise.spec_corners(CASES / case)
+
+
+# Plausibility
+
+def fake_runs(monkeypatch, value: float) -> None:
+    figures = {"padp_pf": [0.9], "padn_pf": [0.9], "en_pf": [value], "bias_pf": [0.02]}
+    monkeypatch.setattr(characterise, "run_many", lambda jobs: [figures for _ in jobs])
+
+
+@pytest.mark.parametrize("value", [1e-6, 99.99])
+def test_plausible_capacitance_passes(tmp_path, monkeypatch, value):
+    fake_runs(monkeypatch, value)
+    netlist = tmp_path / "bp_term.spice"
+    netlist.write_text("* stand-in\n")
+    table = characterise.capacitances("bp_term", netlist, characterise.spec_corners())
+    assert table["tt"]["en"] == value and table["ss"]["padp"] == 0.9
+
+
+@pytest.mark.parametrize("value", [0.0, -0.01, 100.0])
+def test_implausible_capacitance_fails(tmp_path, monkeypatch, value):
+    fake_runs(monkeypatch, value)
+    netlist = tmp_path / "bp_term.spice"
+    netlist.write_text("* stand-in\n")
+    with pytest.raises(characterise.CharacteriseError, match=f"bp_term pin en at tt: capacitance {value} pF"):
+        characterise.capacitances("bp_term", netlist, characterise.spec_corners())
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="no extracted netlist .*nokit.spice"):
+        characterise.capacitances("bp_term", tmp_path / "nokit.spice", characterise.spec_corners())
+
+
+# Second simulation of the Liberty capacitance
+
+def extracted() -> Path:
+    if not NETLIST.is_file():
+        message = f"{NETLIST} is missing; run make extract first"
+        if os.environ.get("CI"):
+            pytest.fail(message)
+        pytest.skip(message)
+    return NETLIST
+
+
+def test_missing_extraction_fails_in_ci(tmp_path, monkeypatch):
+    monkeypatch.setattr(f"{__name__}.NETLIST", tmp_path / "nokit.spice")
+    monkeypatch.setenv("CI", "true")
+    with pytest.raises(pytest.fail.Exception, match="nokit.spice is missing; run make extract first"):
+        extracted()
+    monkeypatch.delenv("CI")
+    with pytest.raises(pytest.skip.Exception, match="nokit.spice is missing"):
+        extracted()
+
+
+def trapezoid(xs: list[float], ys: list[float]) -> float:
+    return sum((x1 - x0) * (y0 + y1) / 2 for x0, x1, y0, y1 in zip(xs, xs[1:], ys, ys[1:]))
+
+
+def test_pin_capacitance_matches_ac_analysis():
+    netlist = extracted()
+    tt = next(corner for corner in characterise.spec_corners() if corner.name == "tt")
+    expect_charge = {"padp_pf": 1, "en_pf": 1}
+    expect_ac = {"padp_ac_pf": 1, "en_fraction": 11, "en_ac_pf": 11}
+    jobs = [Job(characterise.DECK, tt, netlist, expect=expect_charge, root=RUNS),
+            Job(CASES / "pin_cap_ac.sp", tt, netlist, expect=expect_ac, root=RUNS)]
+    print(f"running {characterise.DECK.name} and pin_cap_ac.sp at tt on {netlist}")
+    charge, ac = run_many(jobs, workers=2)
+
+    # compare padp at its 1.2 V midpoint
+    padp, padp_ac = charge["padp_pf"][0], ac["padp_ac_pf"][0]
+    print(f"padp: {padp:.4f} pF by charge, {padp_ac:.4f} pF by AC at 1 MHz")
+    assert math.isclose(padp, padp_ac, rel_tol=0.10), f"padp {padp} pF against {padp_ac} pF"
+
+    # average the en AC capacitance over the full swing
+    # The AC samples miss the charge that the level shifter couples back into en when it snaps over, so the
+    # charge figure is expected above the average. A band of 0.75 to 1.5 still fails a figure off by a factor of 2.
+    en = charge["en_pf"][0]
+    fractions, values = ac["en_fraction"], ac["en_ac_pf"]
+    assert fractions[0] == 0 and fractions[-1] == 1
+    en_ac = trapezoid(fractions, values)
+    ratio = en / en_ac
+    print(f"en: {en * 1000:.2f} fF by charge, {en_ac * 1000:.2f} fF by AC over 0 to vdd, ratio {ratio:.3f}")
+    assert 0.75 <= ratio <= 1.5, f"en {en} pF against {en_ac} pF"

@@ -1,0 +1,214 @@
+# View writer tests
+
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from bondpitch.layout.geometry import Box, Drawing
+from bondpitch.views.lef import LefError, lef_text, write_lef
+from bondpitch.views.liberty import CellTiming, Corner, LibertyError, library_text, write_liberty
+from bondpitch.views.verilog import termination_model, write_model
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+PINS = {
+    "iovdd": {"direction": "inout", "use": "power", "voltage": "vddio"},
+    "iovss": {"direction": "inout", "use": "ground"},
+    "vdd": {"direction": "inout", "use": "power", "voltage": "vdd"},
+    "vss": {"direction": "inout", "use": "ground"},
+    "padp": {"direction": "inout", "use": "signal"},
+    "padn": {"direction": "inout", "use": "signal"},
+    "en": {"direction": "input", "use": "signal", "domain": "vdd"},
+}
+SIGNALS = ["padp", "padn", "en"]
+CAPACITANCE = {"padp": 0.9467, "padn": 0.8912, "en": 0.0348}
+CORNER = Corner("ss", "ss", 1.08, 3.0, 125.0)
+
+
+def tool(name: str) -> str:
+    path = shutil.which(name)
+    assert path, f"{name} is not on PATH, so this check cannot run"
+    return path
+
+
+def drawing(width: int = 160000, height: int = 180000) -> Drawing:
+    cell = Drawing("bp_viewtest", width, height)
+    for index, net in enumerate(PINS):
+        x = 5000 + index * 20000
+        cell.add("Metal2", Box(x, 0, x + 2000, 3000), net)
+        cell.pin(net, "Metal2", Box(x, 0, x + 2000, 3000))
+    cell.pin("padp", "Metal3", Box(5000, 0, 75000, 3000))
+
+    # leave one Metal4 piece and one Metal2 piece outside every pin
+    cell.add("Metal4", Box(1000, 90000, 159000, 95000), "iovss")
+    cell.add("Metal2", Box(20000, 50000, 30000, 52000), "mid")
+    cell.add("Metal3", Box(5000, 0, 75000, 3000), "padp")
+    return cell
+
+
+def blocks(text: str, keyword: str) -> dict[str, str]:
+    found = re.findall(rf"^  {keyword} (\S+)\n(.*?)^  END \1$", text, re.MULTILINE | re.DOTALL)
+    return dict(found)
+
+
+def obstruction_layers(text: str) -> dict[str, list[str]]:
+    section = re.search(r"^  OBS\n(.*?)^  END$", text, re.MULTILINE | re.DOTALL)
+    assert section, "no OBS section"
+    layers: dict[str, list[str]] = {}
+    for layer, rect in re.findall(r"LAYER (\S+) ;\n\s+(RECT [^;]*;)", section.group(1)):
+        layers.setdefault(layer, []).append(rect)
+    return layers
+
+
+# LEF
+
+def test_lef_writes_every_pin_with_its_rects(tmp_path):
+    path = write_lef(drawing(), PINS, "sg13g2_ioSite", tmp_path / "bp_viewtest.lef", "PAD INOUT", "bondpitch.test")
+    text = path.read_text()
+    pins = blocks(text, "PIN")
+    print(f"pins written: {list(pins)}")
+    assert list(pins) == list(PINS)
+    assert "LAYER Metal2 ;\n        RECT 5.000 0.000 7.000 3.000 ;" in pins["iovdd"]
+    assert "LAYER Metal3 ;\n        RECT 5.000 0.000 75.000 3.000 ;" in pins["padp"]
+    assert "DIRECTION INPUT ;" in pins["en"] and "USE POWER ;" in pins["vdd"]
+    assert "SIZE 160.000 BY 180.000 ;" in text and "CLASS PAD INOUT ;" in text
+
+
+def test_lef_header_names_the_generator():
+    text = lef_text(drawing(), PINS, "sg13g2_ioSite", "BLOCK", "bondpitch.test")
+    assert text.splitlines()[0] == "# bp_viewtest abstract, written by bondpitch.test; do not edit"
+
+
+def test_lef_obstructs_metal_that_no_pin_covers():
+    layers = obstruction_layers(lef_text(drawing(), PINS, "sg13g2_ioSite", "BLOCK", "bondpitch.test"))
+    print(f"obstructed layers: {layers}")
+    assert layers["Metal4"] == ["RECT 1.000 90.000 159.000 95.000 ;"]
+    assert layers["Metal2"] == ["RECT 5.000 0.000 127.000 52.000 ;"]
+
+    # a layer whose metal all lies under pins needs no obstruction
+    assert "Metal3" not in layers
+
+
+def test_lef_port_without_pin_shape_fails():
+    cell = drawing()
+    cell.pins = [pin for pin in cell.pins if pin.net != "en"]
+    with pytest.raises(LefError, match="ports without a pin shape: en"):
+        lef_text(cell, PINS, "sg13g2_ioSite", "BLOCK", "bondpitch.test")
+
+
+@pytest.mark.parametrize("width, height", [(0, 180000), (160000, 0)])
+def test_lef_drawing_without_size_fails(width, height):
+    with pytest.raises(LefError, match="has no size"):
+        lef_text(drawing(width, height), PINS, "sg13g2_ioSite", "BLOCK", "bondpitch.test")
+
+
+def test_lef_smallest_size_is_written():
+    text = lef_text(drawing(1, 1), PINS, "sg13g2_ioSite", "BLOCK", "bondpitch.test")
+    assert "SIZE 0.001 BY 0.001 ;" in text
+
+
+# Liberty
+
+def timing(capacitance=CAPACITANCE) -> CellTiming:
+    return CellTiming("bp_viewtest", 28800.0, PINS, dict(capacitance))
+
+
+def test_liberty_has_the_corner():
+    text = library_text("bondpitch_ss", [timing()], CORNER, "bondpitch.test")
+    assert text.startswith("/* bondpitch_ss, written by bondpitch.test; do not edit */")
+    for line in ("nom_voltage : 1.08 ;", "nom_temperature : 125.0 ;", "operating_conditions (ss) {",
+                 "voltage : 1.08 ;", "temperature : 125.0 ;", "voltage_map (vdd, 1.08) ;",
+                 "voltage_map (iovdd, 3.0) ;", "default_operating_conditions : ss ;"):
+        assert line in text, f"missing {line!r}"
+
+
+def test_liberty_gives_every_signal_pin_a_capacitance():
+    text = library_text("bondpitch_ss", [timing()], CORNER, "bondpitch.test")
+    for name in SIGNALS:
+        body = re.search(rf"pin \({name}\) {{(.*?)}}", text, re.DOTALL)
+        assert body, f"no pin {name}"
+        assert f"capacitance : {CAPACITANCE[name]:.5f} ;" in body.group(1)
+    assert "related_power_pin : vdd ;" in re.search(r"pin \(en\) {(.*?)}", text, re.DOTALL).group(1)
+    assert "related_power_pin : iovdd ;" in re.search(r"pin \(padp\) {(.*?)}", text, re.DOTALL).group(1)
+
+
+def test_liberty_supplies_are_pg_pins():
+    text = library_text("bondpitch_ss", [timing()], CORNER, "bondpitch.test")
+    for name, kind in (("iovdd", "primary_power"), ("vdd", "primary_power"), ("iovss", "primary_ground"),
+                       ("vss", "primary_ground")):
+        assert re.search(rf"pg_pin \({name}\) {{\s*voltage_name : {name} ;\s*pg_type : {kind} ;", text)
+        assert not re.search(rf"^\s+pin \({name}\)", text, re.MULTILINE)
+
+
+def test_liberty_pin_without_capacitance_fails():
+    capacitance = dict(CAPACITANCE)
+    del capacitance["padn"]
+    with pytest.raises(LibertyError, match="no measured capacitance for pin padn"):
+        library_text("bondpitch_ss", [timing(capacitance)], CORNER, "bondpitch.test")
+
+
+def test_liberty_parses_in_opensta(tmp_path):
+    sta = tool("sta")
+    path = write_liberty(tmp_path / "bondpitch_ss.lib", "bondpitch_ss", [timing()], CORNER, "bondpitch.test")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nreport_lib_cell bp_viewtest\n")
+    print(f"reading {path} with {sta}")
+    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                            timeout=60)
+    output = result.stdout + result.stderr
+    print(output)
+    assert result.returncode == 0 and "Error" not in output and "Warning" not in output
+    assert re.search(r"padp bidirect 0\.95", output) and re.search(r"en input 0\.03", output)
+    assert re.search(r"iovdd power", output) and re.search(r"vss ground", output)
+
+
+def test_liberty_garbled_file_fails_in_opensta(tmp_path):
+    sta = tool("sta")
+    text = library_text("bondpitch_ss", [timing()], CORNER, "bondpitch.test").rstrip().removesuffix("}")
+    path = tmp_path / "garbled.lib"
+    path.write_text(text)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\n")
+    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode != 0
+
+
+# Verilog
+
+def bp_term_pins() -> dict[str, dict]:
+    with (ROOT / "cells" / "bp_term" / "cell.toml").open("rb") as handle:
+        return tomllib.load(handle)["pins"]
+
+
+def test_verilog_model_switches_with_en(tmp_path):
+    iverilog, vvp = tool("iverilog"), tool("vvp")
+    model = write_model(tmp_path / "bp_term.v", termination_model("bp_term", bp_term_pins(), "bondpitch.test"))
+    binary = tmp_path / "term.vvp"
+    compiled = subprocess.run([iverilog, "-g2012", "-o", str(binary), str(model), str(CASES / "term_model_tb.v")],
+                              capture_output=True, text=True, timeout=60)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+
+    # run the testbench
+    result = subprocess.run([vvp, "-n", str(binary)], capture_output=True, text=True, timeout=60)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    assert "FAIL" not in result.stdout
+    assert result.stdout.count("PASS") == 10
+    assert "term_model_tb done" in result.stdout
+
+
+def test_verilog_model_reads_in_yosys_under_synthesis(tmp_path):
+    yosys = tool("yosys")
+    model = write_model(tmp_path / "bp_term.v", termination_model("bp_term", bp_term_pins(), "bondpitch.test"))
+
+    # count the ports, with = because yosys treats an empty module as a box
+    command = (f"read_verilog -DSYNTHESIS {model}; hierarchy -top bp_term; "
+               "select -assert-count 8 =bp_term/i:* =bp_term/o:*")
+    result = subprocess.run([yosys, "-q", "-p", command], capture_output=True, text=True, timeout=60)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0

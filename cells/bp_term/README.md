@@ -51,25 +51,27 @@ The two resistors total 88.1 Ω at tt. At ss and 125 °C the rppd sheet and its 
 
 The only sg13_lv devices are the input inverter, so the off sg13_lv width is 0.5 µm.
 
-The NAND drives about 6 pF of PMOS gate. From `en` to the gate state takes 5 to 16 ns over tt, ss and ff.
+The NAND drives the gates of 3200 µm of PMOS. From `en` to `en_h` takes 10 to 23 ns to close the gate and 4 to 10 ns to open it over the nine corners below.
 
 ## Vdd-present detector
 
-The trip point is the vdd at which `lost` crosses iovdd/2 in a slow vdd ramp of 100 µs, once rising with the pull-up disarmed and once falling with it armed.
+The trip point is the vdd at which `lost` crosses half of iovdd in a slow vdd ramp of 100 µs, once rising with the pull-up disarmed and once falling with it armed. With en high and vdd present, the armed pull-up conducts into the sense NMOS, which is the current in the third column. In standby the pull-up is disarmed and the detector draws only leakage. The delay is taken from `en` at half of vdd to `en_h` at half of iovdd, on the extracted netlist.
 
-| corner | rising trip (V) | falling trip (V) | armed pull-up current at vdd 1.32 V (µA) |
-|---|---|---|---|
-| tt 25 °C | 0.909 | 0.887 | 7.7 |
-| ss 125 °C | 0.884 | 0.860 | 4.2 |
-| ss −40 °C | 0.984 | 0.951 | 7.1 |
-| ff 125 °C | 0.793 | 0.787 | 7.4 |
-| ff −40 °C | 0.885 | 0.859 | 12.6 |
-| sf −40 °C | 0.956 | 0.933 | 8.2 |
-| sf 125 °C | 0.856 | 0.844 | 4.8 |
-| fs 125 °C | 0.821 | 0.806 | 6.6 |
-| fs −40 °C | 0.914 | 0.882 | 11.2 |
+These figures come from `make detector` (`bondpitch/bench/detector.py`, decks `vdd_ok_trip.sp` and `enable_delay.sp` in `bondpitch/bench/decks/`). The trip runs on the schematic netlist, because the extracted netlist is flat and holds no `bp_vdd_ok`. sf and fs run with vdd 1.2 V and iovdd 3.3 V.
 
-With en high and vdd present, the armed pull-up conducts into the sense NMOS, which is the current in the last column. In standby the pull-up is disarmed and the detector draws only leakage. The whole cell in standby draws 2.2 pA from iovdd at tt 25 °C and 2.3 nA at ff 125 °C (term_standby, `iovdd_ua`).
+| corner | rising trip (V) | falling trip (V) | armed pull-up (µA) | en to en_h on (ns) | off (ns) |
+|---|---|---|---|---|---|
+| tt 25 °C | 0.909 | 0.887 | 7.69 | 14.3 | 6.1 |
+| ss 125 °C | 0.884 | 0.858 | 4.21 | 23.3 | 10.3 |
+| ss -40 °C | 0.985 | 0.951 | 7.13 | 13.3 | 7.1 |
+| ff 125 °C | 0.793 | 0.787 | 7.39 | 16.6 | 6.3 |
+| ff -40 °C | 0.885 | 0.860 | 12.57 | 10.0 | 4.2 |
+| sf -40 °C | 0.985 | 0.963 | 10.08 | 11.3 | 5.3 |
+| sf 125 °C | 0.888 | 0.880 | 5.91 | 19.2 | 7.7 |
+| fs 125 °C | 0.791 | 0.770 | 5.45 | 19.5 | 8.0 |
+| fs -40 °C | 0.888 | 0.853 | 9.27 | 11.3 | 5.4 |
+
+Every trip point lies between 0.73 V and 1.08 V.
 
 ## Benches
 

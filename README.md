@@ -1,0 +1,98 @@
+# bondpitch_synth
+
+bondpitch_synth builds differential I/O cells for IHP SG13G2 that drop into an sg13g2_io pad ring. You describe each cell by an Hdl21 module and a stick diagram. The tool reads the design rules and the pad frame from the process kit, compacts and routes the sticks into a layout, and writes the GDS, LEF, CDL, Verilog and Liberty views. The kit's own verification, run through the `signoff` command, decides whether a cell is finished.
+
+The first cell is `bp_term`, a switchable 100 Ω differential termination two pad pitches wide (160 µm by 180 µm). The rest of the LVDS link is listed in `signoff/pending` until it is built.
+
+## Getting started
+
+You need a machine with the tools below on `PATH` and the kit under `$PDK_ROOT` (default `/opt/pdk`). Two commands do all the set-up on a fresh clone:
+
+```
+make          # builds the library: every cell, its abutment arrays and views under build/
+make test     # unit tests, rebuild, extraction, characterisation and the whole sign-off
+```
+
+Both create the two Python venvs they need (`.venv` for the tool, `.venv-hdl21` for Hdl21, which pins its own dependencies).
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: kit DRC and LVS, extraction, LEF, Liberty, the specification rows, rebuilt views and faults |
+| python3.11 | the tool and its tests |
+| ngspice 45 | benches and characterisation |
+| Magic and Netgen | extraction and LVS, called by `signoff` |
+| KLayout | the kit's DRC deck, called by `signoff`, and the `klayout` Python module |
+| Yosys, OpenSTA, Icarus Verilog | reading the Liberty and Verilog views in the tests |
+
+`signoff run signoff/bondpitch.toml` prints a verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails stands in `signoff/pending` with its reason, which is the state of the library while cells of the plan are missing. No release is made while `signoff/pending` holds a row.
+
+The Python packages come from PyPI: klayout, gdstk, numpy, scipy and pytest for the tool, and hdl21 7.0.0 with ihp-hdl21 7.0.0 for the schematics. Every package that the plan names is served, so no replacement was needed.
+
+## Flow
+
+| step | input | output | code |
+|---|---|---|---|
+| schematic | `cells/NAME/schematic.py` | `build/NAME/NAME.spice`, `cdl/NAME.cdl` | Hdl21 in `.venv-hdl21` |
+| rules | the kit's KLayout rule table | a `Rules` object on the 5 nm grid | `bondpitch/kit/rules.py` |
+| frame | the sg13g2_io LEF and the side strips of its GDS | pitch, height, ring tracks, pad and core pins, side keep-outs | `bondpitch/kit/frame.py` |
+| sticks | `cells/NAME/NAME.stick` | blocks of strips | `bondpitch/stick/` |
+| compaction | blocks, rules | devices, taps, wells and Metal1 terminals at minimum legal spacing | `bondpitch/layout/compact.py` |
+| frame drawing | frame, rules | rails, bias track, pad and core pins | `bondpitch/layout/frame.py` |
+| routing | terminals, frame anchors | Metal1 stubs, Metal2 tracks, Metal3 risers, Metal4 trunks and the via stacks to the rails | `bondpitch/layout/route.py` |
+| layout | all of the above | `build/gds/NAME.gds` | `bondpitch/layout/write.py` |
+| arrays | the cell and the kit's pad cells | `build/gds/NAME_abut.gds`, `build/gds/NAME_kit.gds` | `bondpitch/layout/arrays.py` |
+| views | layout, cell description | LEF, Verilog | `bondpitch/views/` |
+| extraction | layout, schematic | `build/extracted/NAME.spice` | `signoff extract` |
+| characterisation | extracted netlist | Liberty per sign-off corner | `bondpitch/bench/characterise.py` |
+| sign-off | everything above | verdict, `build/signoff/bondpitch/spec/values.csv` | `signoff run signoff/bondpitch.toml` |
+
+Nothing in the flow is typed in by hand. A rule, layer, macro or pin that the kit does not provide stops the build with an error that names it.
+
+The router uses Metal1 and Metal2 inside each block and Metal3 and Metal4 between blocks and to the frame. Metal3 and Metal4 are free because the library carries its rails on Metal5, TopMetal1 and TopMetal2 only.
+
+### Stick diagrams
+
+A stick file is plain text, with one block of strips at a time:
+
+```
+block gate_n at 60 8
+strip n hv_nmos w=10u l=0.45u
+n: | side_p {[en_h] side_n [en_h] side_p}*20 |
+track m2 0 side_p
+```
+
+A bare name is a diffusion contact on that net, `[net]` is a poly crossing with its gate net, `~` is diffusion without a contact, `|` ends the diffusion and `.` leaves a column without diffusion. A group in braces followed by `*N` is written out N times. Strip kinds are `hv_nmos`, `hv_pmos`, `lv_nmos`, `lv_pmos` and `rppd`, and a PMOS strip takes `well=NET`. Taps are added along every strip, and each block is placed with its lower left corner at the given point in µm.
+
+## Views
+
+| view | committed | generator |
+|---|---|---|
+| LEF | `lef/NAME.lef` | `bondpitch.build` |
+| CDL | `cdl/NAME.cdl` | `cells/NAME/schematic.py` through `bondpitch.build` |
+| Verilog | `verilog/NAME.v` | `bondpitch.build` |
+| Liberty | `lib/bondpitch_tt.lib`, `lib/bondpitch_ss.lib` | `bondpitch.bench.characterise` |
+
+Every committed view names its generator in its header, and `signoff` compares it with the one just built. After a change, `make views` copies the built views over the committed ones. The LEF uses `CLASS PAD INOUT` on `SITE sg13g2_ioSite`, so you must read the kit's `sg13g2_io.lef` before it.
+
+## Cells
+
+| cell | pitches | function | state |
+|---|---|---|---|
+| `bp_term` | 2 | switchable differential termination between `padp` and `padn` | built; drc, lvs and every specification row of the cell pass |
+
+`cells/bp_term/README.md` describes the circuit, its sizes and its detector. `doc/design_review.rst` keeps the findings of the plan's reviews, `doc/ci_budget.md` the measured CI time, and `doc/datasheet.md` the figures over every corner that was run.
+
+### Abutment
+
+Each cell is signed off beside itself in every side-by-side flip (`NAME_abut`) and between a kit `sg13g2_IOPadIn` and a kit `sg13g2_Filler200` on either side (`NAME_kit`). Note that two bondpitch cells must not be placed across a single `sg13g2_Filler200`. Their TopMetal2 bias tracks would then be 1 µm apart, where TM2.b needs 2 µm.
+
+## Tests
+
+`make test` runs the unit tests with pytest, rebuilds every cell, extracts and characterises it, and runs `signoff run signoff/bondpitch.toml` whole. `.ci/run` installs what it uses, runs `make test` with an empty HOME and prints `signoff/pending`. Other targets:
+
+| target | does |
+|---|---|
+| `make cell CELL=NAME` | rebuilds one cell without its arrays, as the faults do |
+| `make corners` | runs the benches at the corners that CI leaves out |
+| `make detector` | trip points of the vdd-present detector and the enable delay at nine corners |
+| `make views` | copies the built views over the committed ones |
