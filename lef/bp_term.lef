@@ -180,7 +180,7 @@ MACRO bp_term
   END bias
   OBS
     LAYER Metal1 ;
-      RECT 9.015 8.065 144.115 159.505 ;
+      RECT 9.015 8.065 144.295 159.505 ;
     LAYER Metal2 ;
       RECT 5.000 0.000 155.000 180.000 ;
     LAYER Metal3 ;

@@ -51,14 +51,14 @@ library (bondpitch_ss) {
     }
     pin (padp) {
       direction : inout ;
-      capacitance : 0.98064 ;
+      capacitance : 0.98095 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (padn) {
       direction : inout ;
-      capacitance : 0.93824 ;
+      capacitance : 0.93862 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;

@@ -51,14 +51,14 @@ library (bondpitch_tt) {
     }
     pin (padp) {
       direction : inout ;
-      capacitance : 0.94665 ;
+      capacitance : 0.94506 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (padn) {
       direction : inout ;
-      capacitance : 0.89083 ;
+      capacitance : 0.88940 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;

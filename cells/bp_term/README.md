@@ -1,6 +1,6 @@
 # bp_term
 
-The switchable termination places two rppd resistors and a thick-oxide transmission gate in series between `padp` and `padn`. With `en` high the gate closes and the pads see about 92 Ω at tt. With `en` low the gate opens and no pad has a path to iovdd, iovss or the other pad.
+The switchable termination places two rppd resistors and a thick-oxide transmission gate in series between `padp` and `padn`. With `en` high the gate closes and the pads see about 97 Ω at tt (`doc/datasheet.md` gives term_r at every corner). With `en` low the gate opens and no pad has a path to iovdd, iovss or the other pad.
 
 ## Ports
 
@@ -28,7 +28,7 @@ Every MOS is drawn as fingers of one width. Widths and lengths are in µm.
 
 | block | device | kind | finger w | l | fingers | function |
 |---|---|---|---|---|---|---|
-| bp_term | r_p, r_n | rppd | 20 | 3.12 | 1 | termination, 44.05 Ω each at tt |
+| bp_term | r_p, r_n | rppd | 20 | 3.30 | 1 | termination, 46.4 Ω each at tt |
 | bp_term | gate_n | sg13_hv_nmos | 10 | 0.45 | 40 | gate, low common modes |
 | bp_term | gate_p_p, gate_p_n | sg13_hv_pmos | 10 | 0.40 | 160 | gate, high common modes, well on `well` |
 | bp_term | nand_p_q, nand_p_ok | sg13_hv_pmos | 5 | 0.45 | 1 | gate drive NAND, drives the PMOS gates |
@@ -47,7 +47,7 @@ Every MOS is drawn as fingers of one width. Widths and lengths are in µm.
 | bp_vdd_ok | keep_low, keep_low_foot | sg13_hv_nmos | 0.3 | 10 | 1 | keeper, low side, stacked |
 | bp_vdd_ok | invert_p, invert_n | sg13_hv_pmos, sg13_hv_nmos | 0.5 | 0.45 | 1 | `ok` |
 
-The two resistors total 88.1 Ω at tt. At ss and 125 °C the rppd sheet and its temperature coefficient raise them by about 12 %, and the gate adds up to 20 Ω near 2.35 V where only the PMOS conducts. The PMOS width was set so that this corner stays below 110 Ω, and the NMOS width so that the gate is below 10 Ω at tt over the whole common-mode range. A wider resistor would move ff with bcs resistors below 85 Ω, and a narrower one would move ss towards 115 Ω.
+The two resistors total 92.8 Ω at tt (hand calculation of `tests/test_term_hand.py` from the kit's rppd sheet and head resistance). At ss and 125 °C the rppd sheet and its temperature coefficient raise them, and the gate's resistance grows near 2.35 V, where only the PMOS conducts. The NMOS width was set so that the gate is below 10 Ω at tt over the whole common-mode range, and the PMOS width so that the gate stays small near 2.35 V at ss. The resistor length centres term_r between its two extremes, ff at −40 °C with bcs resistors (lowest) and ss at 125 °C and 2.35 V (highest).
 
 The only sg13_lv devices are the input inverter, so the off sg13_lv width is 0.5 µm.
 
@@ -87,20 +87,4 @@ PDK_ROOT=/opt/pdk .venv/bin/python -m bondpitch.bench.run benches/term_dc.sp \
 
 ## Results
 
-These are schematic figures from the runner (`--corner tt --corner tt@125 --corner ss --corner ff --corner ss@-40`). ss uses wcs and ff uses bcs resistors.
-
-| figure | tt 25 °C | tt 125 °C | ss 125 °C | ff 125 °C | ss −40 °C | limit |
-|---|---|---|---|---|---|---|
-| term_r at 0.05 V (Ω) | 91.56 | 93.90 | 102.84 | 85.06 | 98.86 | 85 to 115 |
-| term_r at 1.2 V (Ω) | 92.37 | 94.80 | 104.96 | 85.39 | 100.57 | 85 to 115 |
-| term_r at 1.8 V (Ω) | 93.52 | 95.92 | 107.94 | 85.78 | 104.10 | 85 to 115 |
-| term_r at 2.35 V (Ω) | 95.58 | 97.87 | 108.25 | 86.82 | 104.06 | 85 to 115 |
-| standby iovdd (µA) | 2.2e-6 | 5.6e-4 | 1.7e-4 | 2.3e-3 | 2.7e-8 | 1.0 |
-| standby vdd (µA) | 1.2e-5 | 3.9e-4 | 3.7e-5 | 2.1e-3 | 1.0e-6 | 1.0 |
-| worst pad_leak (µA) | 2.9e-4 | 0.056 | 0.020 | 0.193 | 6.7e-8 | 1.0 |
-| worst pad_off (µA) | 2.0e-7 | 8.0e-6 | 8.0e-6 | 8.1e-6 | 2.1e-8 | 1.0 |
-| vdd loss, iovdd (µA) | 0.0047 | 0.079 | 0.049 | 0.103 | 3.8e-5 | 1.0 |
-| 10 ns iovdd ramp (µA) | 0.0050 | 0.084 | 0.063 | 0.108 | 8.2e-5 | 1.0 |
-| 1 ms iovdd ramp (µA) | 6.8e-6 | 0.0081 | 0.0061 | 0.014 | 4.5e-10 | 1.0 |
-
-The worst pad leakage is with the pads at opposite rails, through the off gate. ff with bcs resistors sits 0.06 Ω above the lower limit at 0.05 V, and it is not a specification corner.
+The figures of the extracted layout at the sign-off corners and at every corner of `make corners` are in `doc/datasheet.md`, with the run and corner of each.
