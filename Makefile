@@ -59,7 +59,7 @@ test: characterise
 	signoff run $(CONFIG)
 	$(PY) -m pytest
 
-corners: library
+corners: extract
 	$(PY) -m bondpitch.bench.corners $(CELLS)
 
 # datasheet from signoff's values and the corner runs

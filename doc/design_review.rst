@@ -56,7 +56,7 @@ First review
      - The termination fails at ss and at high common mode
      - A 100/200 µm gate read 125.6 Ω at ss, and a 230/460 µm gate 120.6 Ω at 1.8 to 2.1 V.
      - high
-     - The PMOS sit in a well tied to their middle node, the gate is below 10 Ω at tt, the resistors total 88 Ω, and term_r is run over the whole common-mode range.
+     - The PMOS sit in a well tied to their middle node, the gate is below 10 Ω at tt, the resistors total 92.8 Ω at tt and are centred between ff at −40 °C and ss at 125 °C, and term_r is run over the whole common-mode range.
      - spec row term_r at 0.05, 1.2, 1.8 and 2.35 V; ``tests/test_term_hand.py`` (rppd sheet and head resistance plus the gate)
    * - 8
      - The common-mode reference drifts across cells
@@ -122,10 +122,10 @@ Second review
      - not built yet: ``plan:cell:bp_predrv``
    * - 3
      - The switched-off termination conducts through its PMOS well in one polarity
-     - With one PMOS whose well is on one side, padp at 3.3 V and padn at 0 V, the well junction conducts.
+     - With one PMOS whose well is on the padn side, en low, padp at 3.3 V and padn at 0 V, the gate drew 12.5 mA from padp at tt, and 0.4 nA with the pads exchanged (schematic, ``tests/test_review_cases.py``). The case held.
      - high
      - ``bp_term`` uses two series PMOS in one n-well tied to their shared node, and ``term_standby`` runs opposite rails in both polarities.
-     - spec row term_pad_leak
+     - spec row term_pad_leak; ``tests/test_review_cases.py`` keeps the rejected gate
    * - 4
      - ``p2c`` floats in standby
      - A core gate on a floating ``p2c`` draws tens of µA.

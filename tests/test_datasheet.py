@@ -136,23 +136,32 @@ def test_datasheet_header_names_generator(tmp_path):
 def test_datasheet_worst_across_files(tmp_path):
     print("signoff holds the greatest term_r and vdd standby, the corner runs the least term_r and iovdd standby")
     text = write(tmp_path, "sheet_signoff.csv", "sheet_corners.csv")
-    assert line_of(text, "| term_r (least)")[3:7] == ["88.1", "ohm", "ff temp=-40 vcm=0.05", "make corners case"]
-    assert line_of(text, "| term_r (greatest)")[3:6] == ["108.2", "ohm", "ss vcm=2.35"]
-    assert line_of(text, "| term_r (greatest)")[6].startswith("signoff run")
-    assert line_of(text, "| iovdd |")[:5] == ["iovdd", "0.004", "at most 1", "uA", "ff temp=125"]
-    assert line_of(text, "| vdd |")[:5] == ["vdd", "0.02", "at most 1", "uA", "ss temp=125"]
+    assert line_of(text, "| term_r (least)")[3:8] == ["88.1", "ohm", "yes", "ff temp=-40 vcm=0.05", "make corners case"]
+    assert line_of(text, "| term_r (greatest)")[3:7] == ["108.2", "ohm", "yes", "ss vcm=2.35"]
+    assert line_of(text, "| term_r (greatest)")[7].startswith("signoff run")
+    assert line_of(text, "| iovdd |")[:6] == ["iovdd", "0.004", "at most 1", "uA", "yes", "ff temp=125"]
+    assert line_of(text, "| vdd |")[:6] == ["vdd", "0.02", "at most 1", "uA", "yes", "ss temp=125"]
 
 
 def test_datasheet_worst_across_files_reversed(tmp_path):
     print("the corner runs hold the greatest term_r and vdd standby, signoff the least term_r and iovdd standby")
     text = write(tmp_path, "sheet_signoff_reversed.csv", "sheet_corners_reversed.csv")
-    assert line_of(text, "| term_r (least)")[3:6] == ["86.5", "ohm", "tt vcm=0.05"]
-    assert line_of(text, "| term_r (greatest)")[3:7] == ["112", "ohm", "ff temp=125 vcm=2.35", "make corners case"]
-    assert line_of(text, "| iovdd |")[:5] == ["iovdd", "0.009", "at most 1", "uA", "tt temp=125"]
-    assert line_of(text, "| vdd |")[:5] == ["vdd", "0.05", "at most 1", "uA", "tt temp=125"]
+    assert line_of(text, "| term_r (least)")[3:7] == ["86.5", "ohm", "yes", "tt vcm=0.05"]
+    assert line_of(text, "| term_r (greatest)")[3:8] == ["112", "ohm", "yes", "ff temp=125 vcm=2.35", "make corners case"]
+    assert line_of(text, "| iovdd |")[:6] == ["iovdd", "0.009", "at most 1", "uA", "yes", "tt temp=125"]
+    assert line_of(text, "| vdd |")[:6] == ["vdd", "0.05", "at most 1", "uA", "yes", "tt temp=125"]
 
 
 def test_datasheet_states_missing_figures(tmp_path):
     text = write(tmp_path, "sheet_signoff.csv", "sheet_corners.csv")
     for row in ("term_pad_leak", "term_pad_off", "term_vdd_loss"):
         assert line_of(text, f"| {row} |")[3] == "not measured"
+
+
+@pytest.mark.parametrize("spec, value, answer", [
+    (RANGE, 85.0, "yes"), (RANGE, 84.999, "no"), (RANGE, 115.0, "yes"), (RANGE, 115.001, "no"),
+    (CEILING, 1.0, "yes"), (CEILING, 1.001, "no"),
+    (FLOOR, 200.0, "yes"), (FLOOR, 199.9, "no"),
+])
+def test_met_just_inside_and_past_each_limit(spec, value, answer):
+    assert datasheet.met(spec, value) == answer

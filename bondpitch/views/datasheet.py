@@ -143,17 +143,24 @@ def limit_text(spec: Spec) -> str:
     return f"at least {number(spec.low)}"
 
 
+def met(spec: Spec, value: float) -> str:
+    # say whether a value lies inside the row's limits
+    low = spec.low is None or value >= spec.low
+    high = spec.high is None or value <= spec.high
+    return "yes" if low and high else "no"
+
+
 def figure_lines(spec: Spec, values: list[Value]) -> list[str]:
     lines = []
     picks = worst(spec, values)
     for sense, pick in picks:
         name = f"{spec.name} ({sense})" if len(picks) > 1 else spec.name
         if pick is None:
-            lines.append(f"| {name} | {spec.about} | {limit_text(spec)} | not measured | {spec.unit} | | |")
+            lines.append(f"| {name} | {spec.about} | {limit_text(spec)} | not measured | {spec.unit} | no | | |")
         else:
             lines.append(
                 f"| {name} | {spec.about} | {limit_text(spec)} | {number(pick.value)} | {spec.unit} "
-                f"| {pick.where} | {pick.run} |"
+                f"| {met(spec, pick.value)} | {pick.where} | {pick.run} |"
             )
     return lines
 
@@ -220,8 +227,8 @@ def render(cells: list[str], specs: dict[str, Spec], values: list[Value], comman
             "",
             f"## {cell}",
             "",
-            "| Row | Figure | Limit | Worst | Unit | Corner | Run |",
-            "|---|---|---|---|---|---|---|",
+            "| Row | Figure | Limit | Worst | Unit | Met | Corner | Run |",
+            "|---|---|---|---|---|---|---|---|",
         ]
         for spec in rows:
             lines += figure_lines(spec, values)
@@ -231,18 +238,19 @@ def render(cells: list[str], specs: dict[str, Spec], values: list[Value], comman
             "",
             f"### Standby current of {cell}",
             "",
-            "| Supply | Worst | Limit | Unit | Corner | Run |",
-            "|---|---|---|---|---|---|",
+            "| Supply | Worst | Limit | Unit | Met | Corner | Run |",
+            "|---|---|---|---|---|---|---|",
         ]
         for supply, spec in standby_rows(cell, specs).items():
             found = [value for value in values if value.row == spec.name]
             if found:
                 pick = greatest(found)
                 lines.append(
-                    f"| {supply} | {number(pick.value)} | {limit_text(spec)} | {spec.unit} | {pick.where} | {pick.run} |"
+                    f"| {supply} | {number(pick.value)} | {limit_text(spec)} | {spec.unit} | {met(spec, pick.value)} "
+                    f"| {pick.where} | {pick.run} |"
                 )
             else:
-                lines.append(f"| {supply} | not measured | {limit_text(spec)} | {spec.unit} | | |")
+                lines.append(f"| {supply} | not measured | {limit_text(spec)} | {spec.unit} | no | | |")
 
     # count the values of each run
     lines += ["", "## Runs", "", "| Run | Values |", "|---|---|"]

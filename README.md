@@ -82,6 +82,15 @@ Every committed view names its generator in its header, and `signoff` compares i
 
 `cells/bp_term/README.md` describes the circuit, its sizes and its detector. `doc/design_review.rst` keeps the findings of the plan's reviews, `doc/ci_budget.md` the measured CI time, and `doc/datasheet.md` the figures over every corner that was run.
 
+The plan's other cells are not built yet and stand in `signoff/pending`. These rules from the second review of the plan bind them:
+
+| cell | rule |
+|---|---|
+| every pad cell | Each pad gets ESD protection: a diode from iovss, a clamp to iovss that stays off at 3.6 V, and series resistance to receiver gates, inside the leakage rows. |
+| `bp_predrv` | The pull-up is a PMOS whose n-well and off-state gate both follow the higher of iovdd and the pad. |
+| `bp_lvds_rx`, `bp_lvds_rx_t`, `bp_lvds_rx_hys`, `bp_failsafe` | `p2c` is held low while en is low. Only the pads are high-impedance, in the Verilog and Liberty views too. |
+| `bp_lvds_rx_t` | The rx_pw bench sends a single one and a single zero at common modes 0.05, 1.2 and 2.35 V and prints the width furthest from 100 %. |
+
 ### Abutment
 
 Each cell is signed off beside itself in every side-by-side flip (`NAME_abut`) and between a kit `sg13g2_IOPadIn` and a kit `sg13g2_Filler200` on either side (`NAME_kit`). Note that two bondpitch cells must not be placed across a single `sg13g2_Filler200`. Their TopMetal2 bias tracks would then be 1 µm apart, where TM2.b needs 2 µm.
@@ -94,5 +103,6 @@ Each cell is signed off beside itself in every side-by-side flip (`NAME_abut`) a
 |---|---|
 | `make cell CELL=NAME` | rebuilds one cell without its arrays, as the faults do |
 | `make corners` | runs the benches at the corners that CI leaves out |
+| `make datasheet` | writes `doc/datasheet.md` from signoff's values and the corner runs |
 | `make detector` | trip points of the vdd-present detector and the enable delay at nine corners |
 | `make views` | copies the built views over the committed ones |
