@@ -1,12 +1,10 @@
 # Cell builder
 
 import argparse
-import os
 import shutil
 import subprocess
 import sys
 import tomllib
-from dataclasses import replace
 from pathlib import Path
 
 from bondpitch.kit.frame import load_frame, macro_width
@@ -16,7 +14,7 @@ from bondpitch.kit.rules import load_rules
 from bondpitch.layout.arrays import Slot, array_netlist, build_array, kit_io_spice
 from bondpitch.layout.compact import compact
 from bondpitch.layout.frame import draw_frame, frame_anchors
-from bondpitch.layout.geometry import Box, Drawing, Pin, Shape
+from bondpitch.layout.geometry import Drawing, Pin, Shape
 from bondpitch.layout.placed import Channel, PlacedBlock, Terminal
 from bondpitch.layout.route import route
 from bondpitch.layout.write import write_gds

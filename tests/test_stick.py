@@ -112,3 +112,27 @@ def test_repeat_group_is_written_out():
 def test_bad_repeat_fails(name):
     with pytest.raises(StickError, match=f"{name}.stick:4"):
         parse_stick(CASES / f"{name}.stick")
+
+
+def test_use_places_and_renames_another_file():
+    cell = parse_stick(CASES / "use" / "top.stick")
+    assert [block.name for block in cell.blocks] == ["own", "bp_part_pair"]
+    pair = cell.blocks[1]
+    assert (pair.x, pair.y) == (10000, 20000)
+    assert pair.rows["n"].entries[0] == Contact("c")
+    assert pair.rows["n"].entries[1] == Gate("b")
+    assert pair.strips[1].well == "iovdd"
+    assert pair.tracks[0].net == "c"
+
+
+@pytest.mark.parametrize("name, words", [
+    ("absent", "no stick file"),
+    ("loop", "loop.stick uses itself"),
+    ("unknown_port", "has no net nothing"),
+    ("twice", "defined twice"),
+    ("no_at", "expected 'use FILE at X Y"),
+    ("bad_rename", "expected PORT=NET"),
+])
+def test_bad_use_fails(name, words):
+    with pytest.raises(StickError, match=words):
+        parse_stick(CASES / "use" / f"{name}.stick")

@@ -296,7 +296,7 @@ def _draw_mos(frame: _Frame, columns: _Columns, index: int, rules: _Rules):
     items = frame.items
     metal = max(r("Cnt.a"), r("M1.a"))
     rows = _contact_rows(r, 0, w, r("Cnt.c"))
-    metal_low, metal_high = rows[0][0] - r("M1.c1"), rows[-1][1] + r("M1.c1")
+    metal_high = rows[-1][1] + r("M1.c1")
     has_gates = any(isinstance(entry, Gate) for entry in entries)
 
     # Raise the gate pads until their Metal1 clears the diffusion Metal1 by M1.b.

@@ -30,6 +30,7 @@ class _Reader:
     def __init__(self, path: str):
         self.path = path
         self.line = 0
+        self.within: tuple[Path, ...] = ()
 
     def fail(self, message: str, line: int | None = None):
         raise StickError(f"{self.path}:{self.line if line is None else line}: {message}")
@@ -60,15 +61,16 @@ class _Reader:
         return value
 
 
-def parse_stick(path: str | Path) -> StickCell:
+def parse_stick(path: str | Path, within: tuple[Path, ...] = ()) -> StickCell:
     path = Path(path)
     if not path.is_file():
         raise StickError(f"{path}: no such stick file")
-    return parse_text(path.read_text(), str(path))
+    return parse_text(path.read_text(), str(path), within + (path.resolve(),))
 
 
-def parse_text(text: str, path: str = "<stick>") -> StickCell:
+def parse_text(text: str, path: str = "<stick>", within: tuple[Path, ...] = ()) -> StickCell:
     reader = _Reader(path)
+    reader.within = within
     cell = None
     block = None
 
@@ -99,6 +101,11 @@ def parse_text(text: str, path: str = "<stick>") -> StickCell:
                 reader.fail(f"block '{name}' defined twice")
             block = Block(name, reader.microns(words[3], "x"), reader.microns(words[4], "y"), line=number)
             cell.blocks.append(block)
+            continue
+        # sub-block from another stick file
+        if words[0] == "use":
+            cell.blocks += _use(reader, cell, words)
+            block = None
             continue
         if block is None:
             reader.fail(f"'{words[0]}' outside a block")
@@ -244,6 +251,50 @@ def _row(reader: _Reader, block: Block, line: str):
         empty = isinstance(entries[index], Empty) or isinstance(entries[index + 1], Empty)
         joined.append(not apart and not empty)
     block.rows[label] = Row(label, entries, joined, reader.line)
+
+
+def _use(reader: _Reader, cell: StickCell, words: list[str]) -> list[Block]:
+    # read 'use FILE at X Y [PORT=NET ...]', placing the file's blocks at X Y
+    if len(words) < 5 or words[2] != "at":
+        reader.fail("expected 'use FILE at X Y [PORT=NET ...]'")
+    source = Path(reader.path).parent / words[1]
+    dx, dy = reader.microns(words[3], "x"), reader.microns(words[4], "y")
+    renames = {}
+    for word in words[5:]:
+        port, _, net = word.partition("=")
+        if not net:
+            reader.fail(f"expected PORT=NET, not '{word}'")
+        renames[reader.net(port)] = reader.net(net)
+    if not source.is_file():
+        reader.fail(f"no stick file {source}")
+    if source.resolve() in reader.within:
+        reader.fail(f"{source.name} uses itself")
+    used = parse_stick(source, reader.within)
+
+    # rename nets and blocks, then move the blocks
+    def net(name: str) -> str:
+        return renames.get(name, name)
+
+    unknown = set(renames) - {entry.net for block in used.blocks for row in block.rows.values()
+                              for entry in row.entries if isinstance(entry, (Contact, Gate))}
+    unknown -= {strip.well for block in used.blocks for strip in block.strips}
+    if unknown:
+        reader.fail(f"{source.name} has no net {', '.join(sorted(unknown))}")
+    blocks = []
+    for block in used.blocks:
+        name = f"{used.name}_{block.name}"
+        if any(other.name == name for other in cell.blocks):
+            reader.fail(f"block '{name}' defined twice")
+        rows = {}
+        for label, row in block.rows.items():
+            entries = [type(entry)(net(entry.net)) if isinstance(entry, (Contact, Gate)) else entry
+                       for entry in row.entries]
+            rows[label] = Row(row.strip, entries, list(row.joined), row.line)
+        strips = [Strip(strip.name, strip.kind, strip.w, strip.l, net(strip.well) if strip.well else None, strip.line)
+                  for strip in block.strips]
+        tracks = [Track(track.layer, track.index, net(track.net), track.line) for track in block.tracks]
+        blocks.append(Block(name, block.x + dx, block.y + dy, strips, rows, tracks, reader.line))
+    return blocks
 
 
 def _check_block(reader: _Reader, block: Block):

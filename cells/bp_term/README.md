@@ -20,7 +20,7 @@ The gate is one sg13_hv NMOS in parallel with two sg13_hv PMOS in series. Both P
 
 `en` is inverted on vdd and shifted to iovdd by `bp_ls_up`, a cross-coupled shifter whose long PMOS loads lose to the input pair at 1.08 V of gate drive. Two small cross-coupled NMOS make it a full latch, because with vdd absent both inputs are low and one output would otherwise float. `bp_vdd_ok` watches vdd. Its node `lost` is pulled down by an NMOS whose gate is vdd and pulled up by a weak PMOS that is armed only while the shifter output is high. A keeper pair latches `lost` in either state. While `lost` is high the shifter output is reset low. The gate drive is `en_hb = not (en_q and ok)`, with `en_h` its inverse, so the gate opens as soon as vdd is gone.
 
-Both sub-blocks live in `cells/common/` so that later cells can reuse them.
+Both sub-blocks live in `cells/common/`, as Hdl21 modules and as stick files that `bp_term.stick` places with `use`, so that later cells can reuse them.
 
 ## Devices
 
