@@ -51,7 +51,7 @@ First review
      - 576 transients would add about 24 minutes on 2 cores.
      - high
      - Small tables, explicit maximum steps, the datasheet read from signoff's values, faults rebuilding one cell, and a timed run on two cores.
-     - ``doc/ci_budget.md``
+     - ``doc/ci_budget.md``: a timed run of the steps of ``make test`` on two cores took 14.7 minutes (clean clone of commit 58ec5c7)
    * - 7
      - The termination fails at ss and at high common mode
      - A 100/200 µm gate read 125.6 Ω at ss, and a 230/460 µm gate 120.6 Ω at 1.8 to 2.1 V.
