@@ -9,7 +9,7 @@ CELLS := bp_term
 CELL ?= bp_term
 CONFIG := signoff/bondpitch.toml
 
-.PHONY: all venvs library cell extract characterise views unit test signoff corners detector clean
+.PHONY: all venvs library cell extract characterise views unit test signoff corners detector rc-check clean
 
 all: library
 
@@ -70,6 +70,10 @@ datasheet:
 # trip points of the vdd-present detector and the enable delay
 detector: extract
 	$(PY) -m bondpitch.bench.detector
+
+# term_r with and without wire resistance in the extraction
+rc-check: extract
+	$(PY) -m bondpitch.bench.rc_check
 
 clean:
 	rm -rf build

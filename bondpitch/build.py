@@ -14,7 +14,7 @@ from bondpitch.kit.rules import load_rules
 from bondpitch.layout.arrays import Slot, array_netlist, build_array, kit_io_spice
 from bondpitch.layout.compact import compact
 from bondpitch.layout.frame import draw_frame, frame_anchors
-from bondpitch.layout.geometry import Drawing, Pin, Shape
+from bondpitch.layout.geometry import Box, Drawing, Pin, Shape
 from bondpitch.layout.placed import Channel, PlacedBlock, Terminal
 from bondpitch.layout.route import route
 from bondpitch.layout.write import write_gds
@@ -92,6 +92,21 @@ def check_clear(drawing: Drawing, block: str, cell: Drawing, frame) -> None:
         raise BuildError(f"block {block} of {cell.name} lies outside the frame")
 
 
+def extent(block: PlacedBlock) -> Box:
+    bounds = block.drawing.bounds()
+    for channel in block.channels:
+        bounds = bounds.union(channel.box)
+    return bounds
+
+
+def check_apart(blocks: list[PlacedBlock]) -> None:
+    # stop on blocks whose shapes or channels overlap
+    for index, first in enumerate(blocks):
+        for second in blocks[index + 1:]:
+            if extent(first).overlaps(extent(second)):
+                raise BuildError(f"blocks {first.name} and {second.name} overlap")
+
+
 def layout(name: str, kit: Path, rules, frame, layers) -> Drawing:
     description = read_cell(name)
     stick = parse_stick(ROOT / "cells" / name / f"{name}.stick")
@@ -109,11 +124,13 @@ def layout(name: str, kit: Path, rules, frame, layers) -> Drawing:
         placed = compact(block, rules)
         check_clear(placed.drawing, block.name, cell, frame)
         blocks.append(placed)
+    check_apart(blocks)
 
     # route and merge
     anchors = frame_anchors(frame, cell, description["pads"], core, description.get("bias", True))
     margins = {layer: frame.margin(layer) for layer in ROUTED_LAYERS}
-    route(cell, blocks, anchors, rules, margins)
+    wide = {net: round(width * 1000) for net, width in description.get("wide", {}).items()}
+    route(cell, blocks, anchors, rules, margins, wide)
     for block in blocks:
         cell.shapes += block.drawing.shapes
     return cell

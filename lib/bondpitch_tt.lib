@@ -51,21 +51,21 @@ library (bondpitch_tt) {
     }
     pin (padp) {
       direction : inout ;
-      capacitance : 0.94506 ;
+      capacitance : 1.01326 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (padn) {
       direction : inout ;
-      capacitance : 0.88940 ;
+      capacitance : 0.95663 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (en) {
       direction : input ;
-      capacitance : 0.03479 ;
+      capacitance : 0.03480 ;
       related_power_pin : vdd ;
       related_ground_pin : vss ;
     }

@@ -181,3 +181,20 @@ def test_commit_views_refuses_without_liberty(tree):
     with pytest.raises(build.BuildError, match="no Liberty file is built"):
         build.commit_views(["bp_term"])
     assert not (tree / "lef" / "bp_term.lef").exists()
+
+
+def test_overlapping_blocks_fail_in_both_orders():
+    from bondpitch.build import BuildError, check_apart
+    from bondpitch.layout.geometry import Box, Drawing
+    from bondpitch.layout.placed import Channel, PlacedBlock
+
+    def block(name, x0):
+        drawing = Drawing(name)
+        drawing.add("Activ", Box(x0, 0, x0 + 1000, 1000))
+        return PlacedBlock(name, drawing, channels=[Channel(0, Box(x0, 1000, x0 + 1000, 2000))])
+
+    # touching is allowed, one nanometre of overlap is not
+    check_apart([block("left", 0), block("right", 1000)])
+    for pair in ([block("left", 0), block("right", 999)], [block("right", 999), block("left", 0)]):
+        with pytest.raises(BuildError, match="overlap"):
+            check_apart(pair)

@@ -196,3 +196,15 @@ def test_block_is_placed_at_its_origin():
         bounds = bounds.union(channel.box)
     assert (bounds.x0, bounds.y0) == (10000, 20000)
     assert (bounds.width, bounds.height) == (placed.drawing.width, placed.drawing.height)
+
+
+def test_resistor_head_metal_takes_the_head_width():
+    from bondpitch.stick import parse_text
+    rules = rules_with()
+    for head, least in ((None, rules.nm("M1.a")), (1500, 1500)):
+        option = f" head={head / 1000}u" if head else ""
+        cell = parse_text(f"cell bp_r\nblock r at 0 0\nstrip r rppd w=5u l=3.3u{option}\nr: | a ~ b |\n")
+        placed = compact(cell.blocks[0], rules)
+        widths = [s.box.width for s in placed.drawing.shapes if s.layer == "Metal1" and s.net in ("a", "b")]
+        print(f"head {head}: Metal1 widths {sorted(set(widths))}")
+        assert widths and min(widths) >= least

@@ -394,3 +394,38 @@ def test_riser_reach_just_past_the_limit(kit):
     assert column.x0 == limit
     with pytest.raises(UnroutedNet, match="no free Metal3 column for its riser from its track in left channel 0"):
         fenced(kit, baseline + shift + rules.grid_nm)
+
+
+def test_via_pitch_widens_past_the_array_limit(kit):
+    from bondpitch.layout.route import cut_rules
+    rules = kit[0]
+    cut = cut_rules(rules, "Via3")
+    small, large = rules.nm("Vn.a") + rules.nm("Vn.b"), rules.nm("Vn.a") + rules.nm("Vn.b1")
+    limit = int(rules["Vn.b1_nr"])
+    assert cut.pitch(limit, limit) == small
+    assert cut.pitch(limit + 1, limit + 1) == large
+    assert cut.pitch(limit + 1, 1) == small
+    assert cut.pitch(1, limit + 1) == small
+    assert cut.extent(limit + 1, 2) == (limit + 1) * cut.size + limit * (small - cut.size)
+    assert cut.extent(limit + 1) == (limit + 1) * cut.size + limit * (large - cut.size)
+
+
+def test_wide_net_gets_wide_risers_trunks_and_via_rows(kit):
+    print("routing padp as a 4 µm wide net")
+    rules = kit[0]
+    cell, blocks, anchors, margins = build(kit)
+    route(cell, blocks, anchors, rules, margins, wide={"padp": 4000})
+
+    # risers and trunk of padp are at least 4 µm across, others stay narrow
+    risers = [s.box for s in cell.shapes if s.layer == "Metal3" and s.net == "padp" and s.box.height > s.box.width]
+    trunks = [s.box for s in cell.shapes if s.layer == "Metal4" and s.net == "padp" and s.box.y0 > 0]
+    assert risers and min(box.width for box in risers) >= 4000
+    assert trunks and min(box.height for box in trunks) >= 4000
+    narrow = [s.box for s in cell.shapes if s.layer == "Metal3" and s.net == "c2p" and s.box.height > s.box.width]
+    assert narrow and max(box.width for box in narrow) < 4000
+
+    # every padp terminal lands on more than one Via1 only where its terminal is wide enough
+    via1 = [s.box for s in cell.shapes if s.layer == "Via1" and s.net == "padp"]
+    assert len(via1) >= 2
+    via3 = [s.box for s in cell.shapes if s.layer == "Via3" and s.net == "padp"]
+    assert len(via3) > 9

@@ -136,3 +136,18 @@ def test_use_places_and_renames_another_file():
 def test_bad_use_fails(name, words):
     with pytest.raises(StickError, match=words):
         parse_stick(CASES / "use" / f"{name}.stick")
+
+
+def test_resistor_head_metal_option():
+    cell = parse_text("cell bp_r\nblock r at 0 0\nstrip r rppd w=5u l=3.3u head=1.5u\nr: | a ~ b |\n")
+    assert cell.blocks[0].strips[0].head == 1500
+
+
+@pytest.mark.parametrize("line, words", [
+    ("strip n hv_nmos w=1u l=0.45u head=1u", "only allowed on a resistor strip"),
+    ("strip r rppd w=5u l=3.3u head=1", "has no unit"),
+])
+def test_bad_head_option_fails(line, words):
+    row = "n: | a [g] b |" if "nmos" in line else "r: | a ~ b |"
+    with pytest.raises(StickError, match=words):
+        parse_text(f"cell bp_r\nblock r at 0 0\n{line}\n{row}\n")

@@ -486,8 +486,10 @@ def _draw_rppd(frame: _Frame, columns: _Columns, index: int, rules: _Rules):
             items.append(_Item("GatPoly", head, entry.net))
             for low, high in rows:
                 items.append(_Item("Cont", Box(x0, low, x0 + r("Cnt.a"), high)))
-            mx0 = x0 + r.half(r("Cnt.a")) - r.half(metal)
-            items.append(_Item("Metal1", Box(mx0, -frame.below, mx0 + metal, metal_high), entry.net, "contact", "below"))
+            # widen the head metal where the strip asks for it, to carry the current along the head
+            width = max(metal, strip.head or 0)
+            mx0 = x0 + r.half(r("Cnt.a")) - r.half(width)
+            items.append(_Item("Metal1", Box(mx0, -frame.below, mx0 + width, metal_high), entry.net, "contact", "below"))
 
         # Draw EXTBlock in the layout, because Magic writes rppd without it and both extractors need it.
         body = _bounds(poly)

@@ -51,9 +51,18 @@ class Cut:
     space: int
     side: int
     end: int
+    wide_space: int = 0
+    limit: int = 0
 
-    def extent(self, count: int) -> int:
-        return count * self.size + (count - 1) * self.space
+    def pitch(self, cols: int, rows: int) -> int:
+        # arrays of more than `limit` rows and columns need the wider spacing
+        crowded = self.limit and cols > self.limit and rows > self.limit
+        return self.size + (max(self.space, self.wide_space) if crowded else self.space)
+
+    def extent(self, count: int, across: int | None = None) -> int:
+        # span of `count` cuts in a row of an array `across` cuts deep (square by default)
+        across = count if across is None else across
+        return count * self.size + (count - 1) * (self.pitch(count, across) - self.size)
 
 
 @dataclass(frozen=True)
@@ -126,19 +135,22 @@ def cut_rules(rules, layer: str) -> Cut:
     # The table has no endcap rule for the upper metal of a via, so the lower
     # metal's endcap is kept on both metals.
     end = max(side, rules.nm(f"{name}.c1"))
-    return Cut(rules.nm(f"{name}.a"), rules.nm(f"{name}.b"), side, end)
+    return Cut(rules.nm(f"{name}.a"), rules.nm(f"{name}.b"), side, end, rules.nm(f"{name}.b1"),
+               int(rules[f"{name}.b1_nr"]))
 
 
-def route(cell: Drawing, blocks: list[PlacedBlock], anchors: list[Anchor], rules, margins: dict[str, int]) -> None:
-    Router(cell, rules, margins).run(blocks, anchors)
+def route(cell: Drawing, blocks: list[PlacedBlock], anchors: list[Anchor], rules, margins: dict[str, int],
+          wide: dict[str, int] | None = None) -> None:
+    Router(cell, rules, margins, wide).run(blocks, anchors)
 
 
 class Router:
-    def __init__(self, cell: Drawing, rules, margins: dict[str, int]):
+    def __init__(self, cell: Drawing, rules, margins: dict[str, int], wide: dict[str, int] | None = None):
         if cell.width <= 0 or cell.height <= 0:
             raise RoutingError(f"cell {cell.name} has no width or height")
         self.cell = cell
         self.margins = margins
+        self.wide = dict(wide or {})
         self.grid = rules.nm("grid")
         self.metals = {layer: metal_rules(rules, layer) for layer in METALS}
         self.cuts = {layer: cut_rules(rules, layer) for layer in VIAS}
@@ -221,7 +233,7 @@ class Router:
 
     def array(self, layer: str, x0: int, y0: int, cols: int, rows: int) -> list[Box]:
         cut = self.cuts[layer]
-        step = cut.size + cut.space
+        step = cut.pitch(cols, rows)
         return [Box(x0 + i * step, y0 + j * step, x0 + i * step + cut.size, y0 + j * step + cut.size)
                 for i in range(cols) for j in range(rows)]
 
@@ -330,21 +342,30 @@ class Router:
         stub_width = max(m1.width, via1.size + 2 * via1.side)
         for terminal in sorted(terminals, key=lambda terminal: terminal.box):
             track = tracks[terminal.net]
-            x = self.down((terminal.box.x0 + terminal.box.x1) // 2 - via1.size // 2)
+
+            # put a row of Via1 across a wide net's terminal, one via elsewhere
+            count = 1
+            if terminal.net in self.wide:
+                step = via1.size + via1.space
+                count = max(1, (terminal.box.width - 2 * via1.side + via1.space) // step)
+            row = via1.size + (count - 1) * (via1.size + via1.space)
+            x = self.down((terminal.box.x0 + terminal.box.x1) // 2 - row // 2)
             y = track.y0 + self.offset(width, via1.size)
-            via = Box(x, y, x + via1.size, y + via1.size)
-            x0 = x - self.offset(stub_width, via1.size)
+            vias = [Box(x + i * (via1.size + via1.space), y, x + i * (via1.size + via1.space) + via1.size,
+                        y + via1.size) for i in range(count)]
+            span = max(stub_width, row + 2 * via1.side)
+            x0 = x - self.offset(span, row)
             if terminal.box.y0 >= centre:
-                stub = Box(x0, via.y0 - via1.end, x0 + stub_width, max(terminal.box.y0, via.y1 + via1.end))
+                stub = Box(x0, y - via1.end, x0 + span, max(terminal.box.y0, y + via1.size + via1.end))
             else:
-                stub = Box(x0, min(terminal.box.y1, via.y0 - via1.end), x0 + stub_width, via.y1 + via1.end)
-            for layer, shape in (("Metal1", stub), ("Via1", via)):
+                stub = Box(x0, min(terminal.box.y1, y - via1.end), x0 + span, y + via1.size + via1.end)
+            for layer, shape in [("Metal1", stub)] + [("Via1", via) for via in vias]:
                 found = self.blocker(layer, shape, terminal.net)
                 if found:
                     raise ChannelFull(f"{name}: the {layer} of {terminal.net} at x {um(x)} µm "
                                       f"clashes with {self.describe(found)}")
                 self.put(layer, shape, terminal.net)
-            track.vias.append(via)
+            track.vias += vias
             track.terminals += 1
 
     # nets and trunks
@@ -370,14 +391,15 @@ class Router:
                                            "or anchor to reach")
                 continue
 
-            cuts = 2 if pads or rails else 1
+            cuts = self.fit(self.wide[net]) if net in self.wide else 2 if pads or rails else 1
             plans.append(NetPlan(net, cuts, tracks, pads, cores[0] if cores else None, rails,
                                  biases[0] if biases else None))
         return plans
 
     def trunk_height(self, plan: NetPlan) -> int:
         via3, via4 = self.cuts["Via3"], self.cuts["Via4"]
-        height = max(self.metals["Metal4"].width, via3.extent(plan.cuts) + 2 * via3.side)
+        height = max(self.metals["Metal4"].width, via3.extent(plan.cuts) + 2 * via3.side,
+                     self.up(self.wide.get(plan.net, 0)))
         if plan.rails or plan.bias:
             height = max(height, via4.extent(plan.cuts) + 2 * via4.side)
         return height
@@ -428,6 +450,17 @@ class Router:
 
     # risers
 
+    def fit(self, width: int) -> int:
+        # count the Via2 and Via3 that fit across a wide net's metal
+        cut = self.cuts["Via3"]
+        count = 1
+        while cut.extent(count + 1) + 2 * cut.side <= width:
+            count += 1
+        return count
+
+    def plan_width(self, plan: NetPlan) -> int:
+        return max(self.riser_width(plan.cuts), self.up(self.wide.get(plan.net, 0)))
+
     def riser_width(self, cuts: int) -> int:
         via2, via3 = self.cuts["Via2"], self.cuts["Via3"]
         return max(self.metals["Metal3"].width, via3.extent(cuts) + 2 * via3.side, via2.extent(cuts) + 2 * via2.side)
@@ -438,11 +471,11 @@ class Router:
 
     def riser(self, plan: NetPlan, ends: list, span: tuple[int, int] | None, low: int, high: int,
               prefer: int, what: str, extend: Track | None = None) -> None:
-        width = self.riser_width(plan.cuts)
+        width = self.plan_width(plan)
         ys = [] if span is None else list(span)
         for layer, y0, rows, _ in ends:
             cut = self.cuts[layer]
-            ys += [y0 - cut.end, y0 + cut.extent(rows) + cut.end]
+            ys += [y0 - cut.end, y0 + cut.extent(rows, plan.cuts) + cut.end]
         column = self.to_area(Box(0, min(ys), width, max(ys)), "Metal3", vertical=True)
 
         # try columns from the preferred x outwards
@@ -461,8 +494,8 @@ class Router:
             shapes = [("Metal3", box)]
             for layer, y0, rows, owner in ends:
                 cut = self.cuts[layer]
-                cols = plan.cuts if layer == "Via3" or owner is None else 1
-                left = x0 + self.offset(width, cut.extent(cols))
+                cols = plan.cuts
+                left = x0 + self.offset(width, cut.extent(cols, rows))
                 shapes += [(layer, via) for via in self.array(layer, left, y0, cols, rows)]
             if extend is not None:
                 shapes += self.extension(extend, [shape for layer, shape in shapes if layer == "Via2"])
@@ -475,7 +508,7 @@ class Router:
             for layer, y0, rows, owner in ends:
                 if owner is not None:
                     owner.vias += [shape for name, shape in shapes if name == layer and shape.y0 >= y0
-                                   and shape.y1 <= y0 + self.cuts[layer].extent(rows)]
+                                   and shape.y1 <= y0 + self.cuts[layer].extent(rows, plan.cuts)]
             return
         reason = f"no free Metal3 column for its riser {what} between x {um(low)} and {um(high + width)} µm"
         if first:
@@ -496,7 +529,7 @@ class Router:
         return (sum(xs) // len(xs) if xs else self.cell.width // 2) - width // 2
 
     def land_anchors(self, plan: NetPlan) -> None:
-        width = self.riser_width(plan.cuts)
+        width = self.plan_width(plan)
         via2 = self.cuts["Via2"]
 
         # land pads on their Metal3
@@ -527,7 +560,7 @@ class Router:
 
     def join_trunks(self, plan: NetPlan) -> None:
         trunks = sorted((trunk for trunk in self.trunks if trunk.net == plan.net), key=lambda trunk: trunk.y0)
-        width = self.riser_width(plan.cuts)
+        width = self.plan_width(plan)
         for lower, upper in zip(trunks, trunks[1:]):
             ends = [self.trunk_end(lower, plan.cuts), self.trunk_end(upper, plan.cuts)]
             self.riser(plan, ends, None, 0, self.cell.width, self.track_x(plan, width),
@@ -536,7 +569,7 @@ class Router:
     def raise_track(self, plan: NetPlan, track: Track) -> None:
         trunk = self.nearest_trunk(plan.net, (track.y0 + track.y1) // 2)
         via2 = self.cuts["Via2"]
-        width = self.riser_width(plan.cuts)
+        width = self.plan_width(plan)
         xs = [(via.x0 + via.x1) // 2 for via in track.vias]
         landing = track.y0 + self.offset(track.y1 - track.y0, via2.size)
         ends = [self.trunk_end(trunk, plan.cuts), ("Via2", landing, 1, track)]
@@ -576,8 +609,8 @@ class Router:
         if trunk.kind == "rail":
             step = via4.size + via4.space
             cols = (box.width - 2 * via4.end + via4.space) // step
-            left = box.x0 + self.offset(box.width, via4.extent(cols))
-            bottom = trunk.y0 + self.offset(trunk.y1 - trunk.y0, via4.extent(rows))
+            left = box.x0 + self.offset(box.width, via4.extent(cols, rows))
+            bottom = trunk.y0 + self.offset(trunk.y1 - trunk.y0, via4.extent(rows, cols))
             for via in self.array("Via4", left, bottom, cols, rows):
                 self.put("Via4", via, trunk.net)
         elif trunk.kind == "bias":

@@ -38,6 +38,7 @@ class Strip:
     l: int
     well: str | None = None
     line: int = 0
+    head: int | None = None
 
     @property
     def polarity(self) -> str:

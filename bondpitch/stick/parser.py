@@ -7,6 +7,7 @@ from pathlib import Path
 from bondpitch.stick.model import (
     KINDS,
     MOS_KINDS,
+    RESISTOR_KINDS,
     Block,
     Contact,
     Empty,
@@ -142,7 +143,7 @@ def _strip(reader: _Reader, block: Block, words: list[str]):
     options = {}
     for word in words[3:]:
         key, sep, value = word.partition("=")
-        if not sep or key not in ("w", "l", "well"):
+        if not sep or key not in ("w", "l", "well", "head"):
             reader.fail(f"bad strip option '{word}'")
         if key in options:
             reader.fail(f"option '{key}' given twice")
@@ -160,9 +161,16 @@ def _strip(reader: _Reader, block: Block, words: list[str]):
     elif kind in MOS_KINDS and kind.endswith("pmos"):
         well = "iovdd" if kind.startswith("hv_") else "vdd"
 
+    # check the resistor head metal
+    head = None
+    if "head" in options:
+        if kind not in RESISTOR_KINDS:
+            reader.fail(f"head= is only allowed on a resistor strip, not on {kind}")
+        head = reader.size(options["head"], "head width")
+
     width = reader.size(options["w"], "width")
     length = reader.size(options["l"], "length")
-    block.strips.append(Strip(name, kind, width, length, well, reader.line))
+    block.strips.append(Strip(name, kind, width, length, well, reader.line, head))
 
 
 def _track(reader: _Reader, block: Block, words: list[str]):
@@ -290,8 +298,8 @@ def _use(reader: _Reader, cell: StickCell, words: list[str]) -> list[Block]:
             entries = [type(entry)(net(entry.net)) if isinstance(entry, (Contact, Gate)) else entry
                        for entry in row.entries]
             rows[label] = Row(row.strip, entries, list(row.joined), row.line)
-        strips = [Strip(strip.name, strip.kind, strip.w, strip.l, net(strip.well) if strip.well else None, strip.line)
-                  for strip in block.strips]
+        strips = [Strip(strip.name, strip.kind, strip.w, strip.l, net(strip.well) if strip.well else None, strip.line,
+                        strip.head) for strip in block.strips]
         tracks = [Track(track.layer, track.index, net(track.net), track.line) for track in block.tracks]
         blocks.append(Block(name, block.x + dx, block.y + dy, strips, rows, tracks, reader.line))
     return blocks

@@ -35,5 +35,5 @@ def lv_pmos(finger: float, length: float = 0.13, fingers: int = 1):
     return _mos(kit.LV_PMOS, finger, length, fingers)
 
 
-def rppd(width: float, length: float):
-    return kit.RPPD(w=_micro(width), l=_micro(length), m=1)
+def rppd(width: float, length: float, segments: int = 1):
+    return kit.RPPD(w=_micro(width), l=_micro(length), m=segments)

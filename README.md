@@ -48,7 +48,7 @@ The Python packages come from PyPI: klayout, gdstk, numpy, scipy and pytest for 
 
 Nothing in the flow is typed in by hand. A rule, layer, macro or pin that the kit does not provide stops the build with an error that names it.
 
-The router uses Metal1 and Metal2 inside each block and Metal3 and Metal4 between blocks and to the frame. Metal3 and Metal4 are free because the library carries its rails on Metal5, TopMetal1 and TopMetal2 only.
+The router uses Metal1 and Metal2 inside each block and Metal3 and Metal4 between blocks and to the frame. Metal3 and Metal4 are free because the library carries its rails on Metal5, TopMetal1 and TopMetal2 only. Nets that carry the link current are listed with a width in the `[wide]` table of the cell's `cell.toml`, and the router gives them risers and trunks of that width, rows of vias at every landing, and a row of Via1 across each of their terminals.
 
 ### Stick diagrams
 
@@ -61,7 +61,7 @@ n: | side_p {[en_h] side_n [en_h] side_p}*20 |
 track m2 0 side_p
 ```
 
-A bare name is a diffusion contact on that net, `[net]` is a poly crossing with its gate net, `~` is diffusion without a contact, `|` ends the diffusion and `.` leaves a column without diffusion. A group in braces followed by `*N` is written out N times. Strip kinds are `hv_nmos`, `hv_pmos`, `lv_nmos`, `lv_pmos` and `rppd`, and a PMOS strip takes `well=NET`. Taps are added along every strip, and each block is placed with its lower left corner at the given point in µm. A line `use ../common/bp_vdd_ok.stick at 100 125 arm_b=en_qb` places every block of another stick file at that point, with its ports renamed to the nets of the cell. The level shifter and the vdd-present detector are kept in `cells/common/` in this way, so that later cells reuse them.
+A bare name is a diffusion contact on that net, `[net]` is a poly crossing with its gate net, `~` is diffusion without a contact, `|` ends the diffusion and `.` leaves a column without diffusion. A group in braces followed by `*N` is written out N times. Strip kinds are `hv_nmos`, `hv_pmos`, `lv_nmos`, `lv_pmos` and `rppd`. A PMOS strip takes `well=NET`, and a resistor strip takes `head=W`, the Metal1 width over each of its heads. Taps are added along every strip, and each block is placed with its lower left corner at the given point in µm. A line `use ../common/bp_vdd_ok.stick at 100 125 arm_b=en_qb` places every block of another stick file at that point, with its ports renamed to the nets of the cell. The level shifter and the vdd-present detector are kept in `cells/common/` in this way, so that later cells reuse them.
 
 ## Views
 
@@ -104,5 +104,6 @@ Each cell is signed off beside itself in every side-by-side flip (`NAME_abut`) a
 | `make cell CELL=NAME` | rebuilds one cell without its arrays, as the faults do |
 | `make corners` | runs the benches at the corners that CI leaves out |
 | `make datasheet` | writes `doc/datasheet.md` from signoff's values and the corner runs |
+| `make rc-check` | extracts `bp_term` again with wire resistance and compares the termination with the sign-off netlist |
 | `make detector` | trip points of the vdd-present detector and the enable delay at nine corners |
 | `make views` | copies the built views over the committed ones |

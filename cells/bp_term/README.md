@@ -28,7 +28,7 @@ Every MOS is drawn as fingers of one width. Widths and lengths are in µm.
 
 | block | device | kind | finger w | l | fingers | function |
 |---|---|---|---|---|---|---|
-| bp_term | r_p, r_n | rppd | 20 | 3.30 | 1 | termination, 46.4 Ω each at tt |
+| bp_term | r_p, r_n | rppd | 5 | 3.30 | 4 in parallel | termination, 46.4 Ω each at tt |
 | bp_term | gate_n | sg13_hv_nmos | 10 | 0.45 | 40 | gate, low common modes |
 | bp_term | gate_p_p, gate_p_n | sg13_hv_pmos | 10 | 0.40 | 160 | gate, high common modes, well on `well` |
 | bp_term | nand_p_q, nand_p_ok | sg13_hv_pmos | 5 | 0.45 | 1 | gate drive NAND, drives the PMOS gates |
@@ -52,6 +52,19 @@ The two resistors total 92.8 Ω at tt (hand calculation of `tests/test_term_hand
 The only sg13_lv devices are the input inverter, so the off sg13_lv width is 0.5 µm.
 
 The NAND drives the gates of 3200 µm of PMOS. From `en` to `en_h` takes 10 to 23 ns to close the gate and 4 to 10 ns to open it over the nine corners below.
+
+## Layout
+
+The cell fills two pad pitches. The resistors sit beside their pads, the NMOS of the gate between them, the PMOS in four blocks of two strips above, and the enable logic near the top, under the core pin `en`. Each resistor is drawn as four 5 µm segments in parallel that share their heads, with 1.5 µm of Metal1 on every head (`head=1.5u`). The nets of the termination path (`padp`, `padn`, `side_p`, `side_n`) are routed 4 µm wide on Metal3 and Metal4 with via arrays (`[wide]` in `cell.toml`). With single vias, which the kit's extraction table puts at 9 Ω each, and minimum-width risers, the wiring had nearly tripled the termination.
+
+Sign-off simulates a netlist extracted with capacitance only, as signoff does by default. `make rc-check` extracts the cell again with wire resistance and compares the two at 1.2 V common mode:
+
+| netlist | tt (Ω) | ss (Ω) |
+|---|---|---|
+| capacitance only | 96.9 | 110.0 |
+| with wire resistance | 118.7 | 131.3 |
+
+Most of the difference sits on the resistors that join each rppd head terminal to its metal in the extracted netlist (6.9 Ω or more each), although the kit's rppd model already holds the head resistance of its contacts. The split between that and the real wiring is not resolved, so the row stays open in `signoff/pending` (`plan:rc:term_r`).
 
 ## Vdd-present detector
 
