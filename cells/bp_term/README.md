@@ -57,20 +57,20 @@ The NAND drives the gates of 3200 µm of PMOS. From `en` to `en_h` takes 10 to 2
 
 The cell fills two pad pitches. The resistors sit beside their pads, the NMOS of the gate between them, the PMOS in four blocks of two strips above, and the enable logic near the top, under the core pin `en`. Each resistor is drawn as four 5 µm segments in parallel that share their heads, with 1.5 µm of Metal1 on every head (`head=1.5u`). The nets of the termination path (`padp`, `padn`, `side_p`, `side_n`) are routed 4 µm wide on Metal3 and Metal4 with via arrays (`[wide]` in `cell.toml`). With single vias, which the kit's extraction table puts at 9 Ω each, and minimum-width risers, the wiring had nearly tripled the termination.
 
-Sign-off simulates a netlist extracted with capacitance only, as signoff does by default. `make rc-check` extracts the cell again with wire resistance and compares the two at 1.2 V common mode:
+Sign-off simulates a netlist extracted with capacitance only, as signoff does by default. `make rc-check` extracts the cell again with wire resistance and compares the two at 1.2 V common mode (run at commit 852b9f6):
 
 | netlist | tt (Ω) | ss (Ω) |
 |---|---|---|
 | capacitance only | 96.9 | 110.0 |
 | with wire resistance | 118.7 | 131.3 |
 
-Most of the difference sits on the resistors that join each rppd head terminal to its metal in the extracted netlist (6.9 Ω or more each), although the kit's rppd model already holds the head resistance of its contacts. The split between that and the real wiring is not resolved, so the row stays open in `signoff/pending` (`plan:rc:term_r`).
+Most of the difference sits on the resistors that join each rppd head terminal to its metal in the extracted netlist (6.9 Ω or more each). Magic marks the extracted rppd with `postsim=1`, for which the kit's model leaves out 4.5 Ω·µm/w of its head resistance (0.9 Ω for a 5 µm head) and expects the extraction to supply it, so the extraction adds several times what the model leaves out. The row stays open in `signoff/pending` (`plan:rc:term_r`).
 
 ## Vdd-present detector
 
 The trip point is the vdd at which `lost` crosses half of iovdd in a slow vdd ramp of 100 µs, once rising with the pull-up disarmed and once falling with it armed. With en high and vdd present, the armed pull-up conducts into the sense NMOS, which is the current in the third column. In standby the pull-up is disarmed and the detector draws only leakage. The delay is taken from `en` at half of vdd to `en_h` at half of iovdd, on the extracted netlist.
 
-These figures come from `make detector` (`bondpitch/bench/detector.py`, decks `vdd_ok_trip.sp` and `enable_delay.sp` in `bondpitch/bench/decks/`). The trip runs on the schematic netlist, because the extracted netlist is flat and holds no `bp_vdd_ok`. sf and fs run with vdd 1.2 V and iovdd 3.3 V.
+These figures come from `make detector` at commit 852b9f6 (`bondpitch/bench/detector.py`, decks `vdd_ok_trip.sp` and `enable_delay.sp` in `bondpitch/bench/decks/`). The trip runs on the schematic netlist, because the extracted netlist is flat and holds no `bp_vdd_ok`. sf and fs run with vdd 1.2 V and iovdd 3.3 V.
 
 | corner | rising trip (V) | falling trip (V) | armed pull-up (µA) | en to en_h on (ns) | off (ns) |
 |---|---|---|---|---|---|
@@ -79,7 +79,7 @@ These figures come from `make detector` (`bondpitch/bench/detector.py`, decks `v
 | ss -40 °C | 0.985 | 0.951 | 7.13 | 13.3 | 7.1 |
 | ff 125 °C | 0.793 | 0.787 | 7.39 | 16.6 | 6.3 |
 | ff -40 °C | 0.885 | 0.860 | 12.57 | 10.0 | 4.2 |
-| sf -40 °C | 0.985 | 0.963 | 10.08 | 11.3 | 5.3 |
+| sf -40 °C | 0.985 | 0.963 | 10.08 | 11.3 | 5.2 |
 | sf 125 °C | 0.888 | 0.880 | 5.91 | 19.2 | 7.7 |
 | fs 125 °C | 0.791 | 0.770 | 5.45 | 19.5 | 8.0 |
 | fs -40 °C | 0.888 | 0.853 | 9.27 | 11.3 | 5.4 |
