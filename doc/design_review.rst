@@ -56,7 +56,7 @@ First review
      - The termination fails at ss and at high common mode
      - A 100/200 µm gate read 125.6 Ω at ss, and a 230/460 µm gate 120.6 Ω at 1.8 to 2.1 V.
      - high
-     - The PMOS sit in a well tied to their middle node, the gate is below 10 Ω at tt, the resistors total 92.8 Ω at tt and are centred between ff at −40 °C and ss at 125 °C, and term_r is run over the whole common-mode range.
+     - The PMOS sit in a well tied to their middle node, the gate is below 10 Ω at tt, the resistors total 92.7 Ω at tt and are centred between ff at −40 °C and ss at 125 °C, and term_r is run over the whole common-mode range.
      - spec row term_r at 0.05, 1.2, 1.8 and 2.35 V; ``tests/test_term_hand.py`` (rppd sheet and head resistance plus the gate)
    * - 8
      - The common-mode reference drifts across cells

@@ -101,8 +101,9 @@ def test_term_r_matches_hand_calculation(netlist, tmp_path):
     constants = rppd_constants()
     resistors = cell_lines(netlist, "xr_")
     assert len(resistors) == 2, "bp_term should hold two rppd resistors"
-    sizes = [re.search(r"\bw=([\d.]+)u l=([\d.]+)u", line).groups() for line in resistors]
-    resistance = sum(resistor_ohm(float(width), float(length), constants) for width, length in sizes)
+    sizes = [re.search(r"\bw=([\d.]+)u l=([\d.]+)u m=(\d+)", line).groups() for line in resistors]
+    resistance = sum(resistor_ohm(float(width), float(length), constants) / int(segments)
+                     for width, length, segments in sizes)
 
     # Measure the gate alone at the same common mode
     gate = cell_lines(netlist, "xgate_")

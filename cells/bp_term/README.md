@@ -47,7 +47,7 @@ Every MOS is drawn as fingers of one width. Widths and lengths are in µm.
 | bp_vdd_ok | keep_low, keep_low_foot | sg13_hv_nmos | 0.3 | 10 | 1 | keeper, low side, stacked |
 | bp_vdd_ok | invert_p, invert_n | sg13_hv_pmos, sg13_hv_nmos | 0.5 | 0.45 | 1 | `ok` |
 
-The two resistors total 92.8 Ω at tt (hand calculation of `tests/test_term_hand.py` from the kit's rppd sheet and head resistance). At ss and 125 °C the rppd sheet and its temperature coefficient raise them, and the gate's resistance grows near 2.35 V, where only the PMOS conducts. The NMOS width was set so that the gate is below 10 Ω at tt over the whole common-mode range, and the PMOS width so that the gate stays small near 2.35 V at ss. The resistor length centres term_r between its two extremes, ff at −40 °C with bcs resistors (lowest) and ss at 125 °C and 2.35 V (highest).
+The two resistors total 92.7 Ω at tt (hand calculation of `tests/test_term_hand.py` from the kit's rppd sheet and head resistance). At ss and 125 °C the rppd sheet and its temperature coefficient raise them, and the gate's resistance grows near 2.35 V, where only the PMOS conducts. The NMOS width was set so that the gate is below 10 Ω at tt over the whole common-mode range, and the PMOS width so that the gate stays small near 2.35 V at ss. The resistor length centres term_r between its two extremes, ff at −40 °C with bcs resistors (lowest) and ss at 125 °C and 2.35 V (highest).
 
 The only sg13_lv devices are the input inverter, so the off sg13_lv width is 0.5 µm.
 
