@@ -33,7 +33,7 @@ vpadp3 padp3 0 1.25
 vpadn3 padn3 0 1.15
 
 * Allow more Newton steps for the operating point
-* At -40 C the floating gate well defeats the default limit, and the transient fallback leaves about 1 uA of unsettled current.
+* At -40 C the floating gate well defeats the default limit, and the transient fallback can leave currents unsettled at the microampere level.
 .option itl1=1000
 
 .control

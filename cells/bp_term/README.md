@@ -96,7 +96,7 @@ PDK_ROOT=/opt/pdk .venv/bin/python -m bondpitch.bench.run benches/term_dc.sp \
     --netlist build/bp_term/bp_term.spice --corner tt --corner ss --at vcm=0.05,1.2,1.8,2.35 -j 2
 ```
 
-`--corner ss@-40` runs a corner at another temperature. The standby and power-sequence decks raise `itl1` because the gate's n-well floats in standby and the default operating point falls back to a transient that leaves about 1 µA unsettled at ss and −40 °C.
+`--corner ss@-40` runs a corner at another temperature. The standby and power-sequence decks raise `itl1`, because the gate's n-well floats in standby and the default operating point can fall back to a transient whose currents have not settled to the microampere level.
 
 ## Results
 
