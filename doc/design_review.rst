@@ -112,13 +112,13 @@ Second review
      - No pad has ESD protection
      - A 2 kV discharge into a pad has no safe path, and the pad-side gates break.
      - high
-     - Not fixed yet. Every pad cell needs a diode from iovss, a clamp to iovss that stays off at 3.6 V, and series resistance to receiver gates, within the leakage rows. The rule is added to the cell rules of the plan.
+     - Not fixed yet. Every pad cell needs a diode from iovss, a clamp to iovss that stays off at 3.6 V, and series resistance to receiver gates, within the leakage rows. The rule is written into the README's rules for the planned cells.
      - ``plan:esd`` in ``signoff/pending``
    * - 2
      - No pull-up that the pad rules allow can work in ``bp_predrv``
      - An NMOS pull-up has 0.4 V of drive at the 4 mA point, and a PMOS with its well on the pad shorts iovdd to a low pad.
      - medium
-     - ``bp_predrv`` needs a PMOS whose well and off-state gate follow the higher of iovdd and the pad.
+     - ``bp_predrv`` needs a PMOS whose well and off-state gate follow the higher of iovdd and the pad. The rule is written into the README's rules for the planned cells.
      - not built yet: ``plan:cell:bp_predrv``
    * - 3
      - The switched-off termination conducts through its PMOS well in one polarity
