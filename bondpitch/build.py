@@ -26,10 +26,6 @@ ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 GENERATOR = "bondpitch.build"
 ROUTED_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
-KIT_LABELS = {
-    "sg13g2_IOPadIn": [("pad", "Metal2", 40.0, 1.5), ("p2c", "Metal2", 40.0, 179.0)],
-    "sg13g2_Filler200": [],
-}
 
 
 class BuildError(RuntimeError):
@@ -153,7 +149,7 @@ def arrays(name: str, kit: Path, frame) -> None:
     kit_ports = {"sg13g2_IOPadIn": ["iovdd", "iovss", "p2c", "pad", "vdd", "vss"],
                  "sg13g2_Filler200": ["iovdd", "iovss", "vdd", "vss"]}
     kit_width = {cell: macro_width(kit, cell) for cell in kit_ports}
-    labels = {cell: [(net, _text_layer(layer), x, y) for net, layer, x, y in places] for cell, places in KIT_LABELS.items()}
+    labels = kit_labels(frame, load_layers(kit))
 
     # beside itself in every side-by-side flip
     shared = ("iovdd", "iovss", "vdd", "vss", "bias")
@@ -181,8 +177,17 @@ def arrays(name: str, kit: Path, frame) -> None:
                                         [BUILD / name / f"{name}.spice", kit_spice]))
 
 
-def _text_layer(name: str) -> tuple[int, int]:
-    return load_layers(kit_root()).text(name)
+def centre_um(box: Box) -> tuple[float, float]:
+    return (box.x0 + box.x1) / 2000, (box.y0 + box.y1) / 2000
+
+
+def kit_labels(frame, layers) -> dict[str, list[tuple[str, tuple[int, int], float, float]]]:
+    # label the kit pad cell's pins where its LEF puts them, the filler has none
+    pad = frame.pad.on("Metal2")[0]
+    core = frame.core_pin.metal2
+    text = layers.text("Metal2")
+    return {"sg13g2_IOPadIn": [("pad", text, *centre_um(pad)), ("p2c", text, *centre_um(core))],
+            "sg13g2_Filler200": []}
 
 
 def _write_netlist(name: str, text: str) -> None:

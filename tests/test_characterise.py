@@ -29,14 +29,18 @@ def test_spec_corners_reads_the_specification():
 
 
 def test_spec_corners_missing_file_fails(tmp_path):
-    with pytest.raises(characterise.CharacteriseError, match="no specification .*nokit.toml"):
+    with pytest.raises(characterise.CharacteriseError, match="specification .*nokit.toml is missing"):
         characterise.spec_corners(tmp_path / "nokit.toml")
 
 
-@pytest.mark.parametrize("case", ["characterise_garbled.toml", "characterise_no_vddio.toml",
-                                  "characterise_text_temp.toml", "characterise_no_corner.toml"])
-def test_spec_corners_garbled_file_fails(case):
-    with pytest.raises(characterise.CharacteriseError, match=f"{case} has no readable \\[\\[corner\\]\\] tables"):
+@pytest.mark.parametrize("case, words", [
+    ("characterise_garbled.toml", "is not readable TOML"),
+    ("characterise_no_vddio.toml", "corner ss has no number for params.vddio"),
+    ("characterise_text_temp.toml", "corner tt has no number for temp"),
+    ("characterise_no_corner.toml", "has no \\[\\[corner\\]\\] tables"),
+])
+def test_spec_corners_garbled_file_fails(case, words):
+    with pytest.raises(characterise.CharacteriseError, match=f"{case}.* {words}|{case} {words}"):
         characterise.spec_corners(CASES / case)
 
 

@@ -5,7 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from bondpitch.bench.run import Corner, Job, run_many
+from bondpitch.bench.run import BenchError, Corner, Job, read_corners, run_many
 from bondpitch.views.liberty import CellTiming, Corner as LibertyCorner, write_liberty
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -21,22 +21,10 @@ class CharacteriseError(RuntimeError):
 
 def spec_corners(path: Path = LIMITS) -> list[Corner]:
     # take the sign-off corners from the specification
-    if not path.is_file():
-        raise CharacteriseError(f"no specification {path}")
     try:
-        with path.open("rb") as handle:
-            corners = tomllib.load(handle)["corner"]
-        return [Corner(c["name"], c["process"], number(c["vdd"]), number(c["params"]["vddio"]), number(c["temp"]),
-                       c.get("res", "typ"), c.get("cap", "typ"), c.get("hbt", "typ")) for c in corners]
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise CharacteriseError(f"{path} has no readable [[corner]] tables: {error!r}") from None
-
-
-def number(value) -> float:
-    # refuse text and booleans, which float() would take
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise TypeError(f"{value!r} is not a number")
-    return float(value)
+        return list(read_corners(path).values())
+    except BenchError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def read_cell(name: str) -> dict:
