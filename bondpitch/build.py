@@ -15,7 +15,7 @@ from bondpitch.layout.arrays import Slot, array_netlist, build_array, kit_io_spi
 from bondpitch.layout.compact import compact
 from bondpitch.layout.frame import draw_frame, frame_anchors
 from bondpitch.layout.geometry import Box, Drawing, Pin, Shape
-from bondpitch.layout.placed import Channel, PlacedBlock, Terminal
+from bondpitch.layout.placed import Band, Channel, PlacedBlock, Terminal
 from bondpitch.layout.route import route
 from bondpitch.layout.write import write_gds
 from bondpitch.stick.parser import parse_stick
@@ -73,7 +73,9 @@ def moved(block: PlacedBlock, dx: int, dy: int) -> PlacedBlock:
     return PlacedBlock(block.name, drawing,
                        [Terminal(t.net, t.box.moved(dx, dy), t.channel) for t in block.terminals],
                        [Channel(c.index, c.box.moved(dx, dy)) for c in block.channels],
-                       dict(block.tracks))
+                       dict(block.tracks),
+                       [Band(b.net, b.side, b.box.moved(dx, dy), tuple(box.moved(dx, dy) for box in b.targets))
+                        for b in block.bands])
 
 
 def check_clear(drawing: Drawing, block: str, cell: Drawing, frame) -> None:

@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from bondpitch.layout.geometry import Box, Drawing
-from bondpitch.layout.placed import Channel, PlacedBlock, Terminal
+from bondpitch.layout.placed import Band, Channel, PlacedBlock, Terminal
 from bondpitch.stick.model import KINDS, MOS_KINDS, Block, Contact, Empty, Gate, Plain, Strip
 
 LAYERS = ("Activ", "GatPoly", "PolyRes", "Cont", "Metal1", "pSD", "NWell", "ThickGateOx", "SalBlock", "EXTBlock")
@@ -145,6 +145,7 @@ class _Columns:
     def __init__(self, block: Block, rules: _Rules):
         self.rules = rules
         self.strips = block.strips
+        self.combed = {comb.net for comb in block.combs}
         self.entries, self.joined = order_columns(block)
         self.count = len(self.entries[0])
         self.runs = [_runs(entries, joined) for entries, joined in zip(self.entries, self.joined)]
@@ -159,6 +160,16 @@ class _Columns:
         if isinstance(entry, Plain) and strip.polarity == "r":
             return strip.l
         return 0
+
+    def metal_width(self, strip: Strip, entry) -> int:
+        # widen combed Metal1 to take Via1, and resistor heads to their head width
+        r = self.rules
+        width = max(r("Cnt.a"), r("M1.a"))
+        if strip.polarity == "r":
+            width = max(width, strip.head or 0)
+        if isinstance(entry, Contact) and entry.net in self.combed:
+            width = max(width, r("V1.a") + 2 * r("V1.c"))
+        return r.up(width)
 
     def pad_width(self, strip: Strip) -> int:
         r = self.rules
@@ -244,7 +255,8 @@ class _Columns:
             # diffusion contact Metal1
             contacts = [i for i, entry in enumerate(entries) if isinstance(entry, Contact)]
             for i, j in zip(contacts, contacts[1:]):
-                need(i, j, metal + r("M1.b"))
+                left, right = self.metal_width(strip, entries[i]), self.metal_width(strip, entries[j])
+                need(i, j, left - r.half(left) + r("M1.b") + r.half(right))
 
         centres = []
         for j in range(self.count):
@@ -321,9 +333,18 @@ def _draw_mos(frame: _Frame, columns: _Columns, index: int, rules: _Rules):
     frame.below = max(frame.below, r.up(-(-r.area("M1.d") // metal)) - metal_high)
     bottom, top = -frame.below, w + frame.above
 
-    def contact_column(x0: int, net: str, tag: str):
+    def contact_column(x0: int, net: str, tag: str, entry=None):
         for low, high in rows:
             items.append(_Item("Cont", Box(x0, low, x0 + r("Cnt.a"), high)))
+
+        # keep combed Metal1 over the diffusion, since its band collects it there
+        if entry is not None and entry.net in columns.combed:
+            width = columns.metal_width(strip, entry)
+            low = rows[0][0] - r("M1.c1")
+            high = max(metal_high, low + r.up(-(-r.area("M1.d") // width)))
+            mx0 = x0 + r.half(r("Cnt.a")) - r.half(width)
+            items.append(_Item("Metal1", Box(mx0, low, mx0 + width, high), net, "comb"))
+            return
         mx0 = x0 + r.half(r("Cnt.a")) - r.half(metal)
         items.append(_Item("Metal1", Box(mx0, bottom, mx0 + metal, metal_high), net, tag, "below"))
 
@@ -336,7 +357,7 @@ def _draw_mos(frame: _Frame, columns: _Columns, index: int, rules: _Rules):
         items.append(_Item("Activ", runs[-1], None, strip.polarity + "fet"))
         for i in run:
             if isinstance(entries[i], Contact):
-                contact_column(columns.left(strip, entries[i], centres[i]), entries[i].net, "contact")
+                contact_column(columns.left(strip, entries[i], centres[i]), entries[i].net, "contact", entries[i])
 
     # gates and pads
     pad = columns.pad_width(strip)
@@ -487,9 +508,13 @@ def _draw_rppd(frame: _Frame, columns: _Columns, index: int, rules: _Rules):
             for low, high in rows:
                 items.append(_Item("Cont", Box(x0, low, x0 + r("Cnt.a"), high)))
             # widen the head metal where the strip asks for it, to carry the current along the head
-            width = max(metal, strip.head or 0)
+            width = columns.metal_width(strip, entry)
             mx0 = x0 + r.half(r("Cnt.a")) - r.half(width)
-            items.append(_Item("Metal1", Box(mx0, -frame.below, mx0 + width, metal_high), entry.net, "contact", "below"))
+            box = Box(mx0, -frame.below, mx0 + width, metal_high)
+            if entry.net in columns.combed:
+                items.append(_Item("Metal1", box, entry.net, "comb"))
+            else:
+                items.append(_Item("Metal1", box, entry.net, "contact", "below"))
 
         # Draw EXTBlock in the layout, because Magic writes rppd without it and both extractors need it.
         body = _bounds(poly)
@@ -656,6 +681,7 @@ def compact(block: Block, rules, layers=None) -> PlacedBlock:
             if item.side:
                 terminals.append((item.net, box, index + (item.side == "above")))
     _merge_columns(placed, frames, origins, columns, r)
+    bands = _bands(block, frames, origins, r)
     _merge_covers(placed, frames, origins, "NWell", lambda a, b: a.well is not None and a.well == b.well)
     _merge_covers(placed, frames, origins, "ThickGateOx", lambda a, b: a.thick and b.thick)
 
@@ -673,11 +699,48 @@ def compact(block: Block, rules, layers=None) -> PlacedBlock:
     ]
     result = PlacedBlock(block.name, drawing, tracks=hints, channels=channels)
     result.terminals = [Terminal(net, box.moved(dx, dy), channel) for net, box, channel in terminals]
+    result.bands = [Band(band.net, band.side, band.box.moved(dx, dy), tuple(box.moved(dx, dy) for box in band.targets))
+                    for band in bands]
     bounds = drawing.bounds()
     for channel in channels:
         bounds = bounds.union(channel.box)
     drawing.width, drawing.height = bounds.width, bounds.height
     return result
+
+
+def _bands(block: Block, frames: list[_Frame], origins: list[int], rules: _Rules) -> list[Band]:
+    # split each strip's height among its combed nets, lowest first in comb order
+    r = rules
+    sides = {comb.net: comb.side for comb in block.combs}
+    order = [comb.net for comb in block.combs]
+    inset = r.up(-(-r("Mn.b") // 2))
+    bands = []
+    for frame, origin in zip(frames, origins):
+        targets: dict[str, list[Box]] = {}
+        for item in frame.items:
+            if item.tag == "comb":
+                targets.setdefault(item.net, []).append(item.box.moved(0, origin))
+        nets = [net for net in order if net in targets]
+        if not nets:
+            continue
+
+        # keep the bands a wide-metal space from the channel tracks and from each other
+        w = frame.strip.w
+        rough = w // len(nets)
+        space = r("Mn.f") if rough > r("Mn.f_w") else r("Mn.e")
+        low = origin + max(0, space - frame.below - inset)
+        high = origin + w - max(0, space - frame.above - inset)
+        height = (high - low - (len(nets) - 1) * space) // len(nets) // r.grid * r.grid
+        least = r("V1.a") + 2 * r("V1.c1")
+        if height < least:
+            raise CompactError(f"strip '{frame.strip.name}' is too narrow for {len(nets)} combed bands")
+        end = r("V1.c1")
+        for position, net in enumerate(nets):
+            y0 = low + position * (height + space)
+            x0 = min(box.x0 for box in targets[net]) - end
+            x1 = max(box.x1 for box in targets[net]) + end
+            bands.append(Band(net, sides[net], Box(x0, y0, x1, y0 + height), tuple(targets[net])))
+    return bands
 
 
 def _mirrored(frame: _Frame) -> _Frame:

@@ -18,6 +18,14 @@ class Channel:
     box: Box
 
 
+@dataclass(frozen=True)
+class Band:
+    net: str
+    side: str
+    box: Box
+    targets: tuple[Box, ...]
+
+
 @dataclass
 class PlacedBlock:
     name: str
@@ -25,6 +33,7 @@ class PlacedBlock:
     terminals: list[Terminal] = field(default_factory=list)
     channels: list[Channel] = field(default_factory=list)
     tracks: dict[tuple[int, str], int] = field(default_factory=dict)
+    bands: list[Band] = field(default_factory=list)
 
 
 @dataclass(frozen=True)

@@ -4,7 +4,7 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 
 from bondpitch.layout.geometry import Box, Drawing, um
-from bondpitch.layout.placed import Anchor, Channel, PlacedBlock, Terminal
+from bondpitch.layout.placed import Anchor, Band, Channel, PlacedBlock, Terminal
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
@@ -159,9 +159,11 @@ class Router:
         self.shapes: dict[str, list[tuple[Box, str | None]]] = defaultdict(list)
         self.tracks: list[Track] = []
         self.trunks: list[Trunk] = []
+        self.combed: set[str] = set()
 
     def run(self, blocks: list[PlacedBlock], anchors: list[Anchor]) -> None:
         self.load(blocks, anchors)
+        self.lay_combs(blocks, anchors)
         for block in blocks:
             self.lay_channels(block)
         for track in self.tracks:
@@ -368,6 +370,128 @@ class Router:
             track.vias += vias
             track.terminals += 1
 
+    # combs
+
+    def lay_combs(self, blocks: list[PlacedBlock], anchors: list[Anchor]) -> None:
+        bands: dict[str, list[tuple[PlacedBlock, Band]]] = defaultdict(list)
+        for block in blocks:
+            for band in block.bands:
+                bands[band.net].append((block, band))
+        for net, found in sorted(bands.items()):
+            self.lay_comb(net, found, [anchor for anchor in anchors if anchor.net == net])
+            self.combed.add(net)
+
+    def lay_comb(self, net: str, found: list[tuple[PlacedBlock, Band]], anchors: list[Anchor]) -> None:
+        if net not in self.wide:
+            raise UnroutedNet(net, "it is combed but has no width in the [wide] table for its spine")
+        others = sorted({anchor.kind for anchor in anchors} - {"pad"})
+        if others:
+            raise UnroutedNet(net, f"it is combed, and a comb reaches only pads, not {', '.join(others)}")
+        width = self.up(self.wide[net])
+
+        # place the spine between the blocks whose bands run towards it, a wide Metal2 space from their own bands
+        clear = max(self.metals["Metal2"].spaces)
+        lefts = [self.extent(block).x0 for block, band in found if band.side == "left"]
+        rights = [self.extent(block).x1 for block, band in found if band.side == "right"]
+        if lefts and rights:
+            low, high = self.up(max(rights) + clear), self.down(min(lefts) - clear)
+            if high - low < width:
+                raise UnroutedNet(net, f"its {um(width)} µm spine does not fit between x {um(low)} and {um(high)} µm")
+            x0 = low + self.offset(high - low, width)
+        elif lefts:
+            x0 = self.down(min(lefts) - clear - width)
+        else:
+            x0 = self.up(max(rights) + clear)
+        y0 = min(band.box.y0 for _, band in found)
+        y1 = max(band.box.y1 for _, band in found)
+
+        # run the spine down onto the pads it crosses
+        for pad in anchors:
+            if pad.box.x0 > x0 or pad.box.x1 < x0 + width:
+                raise UnroutedNet(net, f"its spine at x {um(x0)} µm does not lie over its pad at "
+                                       f"x {um(pad.box.x0)} to {um(pad.box.x1)} µm")
+            y0, y1 = min(y0, pad.box.y0), max(y1, pad.box.y1)
+        spine = Box(x0, y0, x0 + width, y1)
+
+        # draw bands out to the spine, with Via1 onto every target
+        via1, via2 = self.cuts["Via1"], self.cuts["Via2"]
+        bands, cuts, rows = [], [], []
+        for block, band in found:
+            box = band.box.union(Box(spine.x0, band.box.y0, spine.x1, band.box.y1))
+            bands.append(box)
+            rows.append((box.y0, box.y1, block.name))
+            for target in band.targets:
+                vias = self.fill("Via1", max(target.x0 + via1.side, box.x0 + via1.end), max(target.y0, box.y0) + via1.end,
+                                 min(target.x1 - via1.side, box.x1 - via1.end), min(target.y1, box.y1) - via1.end)
+                if not vias:
+                    raise UnroutedNet(net, f"no Via1 fits where its band in {block.name} crosses its Metal1 "
+                                           f"at x {um(target.x0)} µm")
+                cuts += [("Via1", via) for via in vias]
+
+        # join bands that meet the spine closer than their spacing into one run of Metal2 with one Via2 array
+        reach = max(self.metals["Metal2"].spaces)
+        merged: list[list] = []
+        for low, high, name in sorted(rows):
+            if merged and low - merged[-1][1] < reach:
+                merged[-1][1] = max(merged[-1][1], high)
+            else:
+                merged.append([low, high, name])
+        fills = [Box(spine.x0, low, spine.x1, high) for low, high, _ in merged]
+        for low, high, name in merged:
+            vias = self.fill("Via2", spine.x0 + via2.end, low + via2.end, spine.x1 - via2.end, high - via2.end)
+            if not vias:
+                raise UnroutedNet(net, f"no Via2 fits where its band in {name} meets its spine")
+            cuts += [("Via2", via) for via in vias]
+
+        # check everything before drawing, since the bands meet their own net only over the spine
+        shapes = [("Metal3", spine)] + [("Metal2", box) for box in fills + bands] + cuts
+        for layer, shape in shapes:
+            found_blocker = self.blocker(layer, shape, net)
+            if found_blocker:
+                raise UnroutedNet(net, f"its comb {layer} at ({um(shape.x0)}, {um(shape.y0)}) µm clashes with "
+                                       f"{self.describe(found_blocker)}")
+        self.check_notches(net, bands, fills)
+        for layer, shape in shapes:
+            self.shapes[layer].append((shape, net))
+            self.cell.add(layer, shape, net)
+
+    def check_notches(self, net: str, bands: list[Box], fills: list[Box]) -> None:
+        # refuse two pieces of a comb closer than their spacing unless a spine fill closes the gap
+        metal = self.metals["Metal2"]
+        pieces = bands + fills
+        for index, first in enumerate(pieces):
+            for second in pieces[index + 1:]:
+                if touches(first, second) or gap(first, second) >= metal.spacing(first, second):
+                    continue
+                hole = Box(min(first.x1, second.x1, max(first.x0, second.x0)), min(first.y1, second.y1, max(first.y0, second.y0)),
+                           max(first.x0, second.x0, min(first.x1, second.x1)), max(first.y0, second.y0, min(first.y1, second.y1)))
+                if not any(fill.x0 <= hole.x0 and hole.x1 <= fill.x1 and fill.y0 <= hole.y0 and hole.y1 <= fill.y1
+                           for fill in fills):
+                    raise ChannelFull(f"the comb of {net} leaves a Metal2 notch at ({um(hole.x0)}, {um(hole.y0)}) µm "
+                                      "that its spine does not close")
+
+    def fill(self, layer: str, x0: int, y0: int, x1: int, y1: int) -> list[Box]:
+        # fill an area with the largest array of cuts that fits, centred
+        cut = self.cuts[layer]
+        width, height = x1 - x0, y1 - y0
+        if width < cut.size or height < cut.size:
+            return []
+        cols = (width + cut.space) // (cut.size + cut.space)
+        rows = (height + cut.space) // (cut.size + cut.space)
+        while cols > 1 and cut.extent(cols, rows) > width:
+            cols -= 1
+        while rows > 1 and cut.extent(rows, cols) > height:
+            rows -= 1
+        left = self.up(x0 + self.offset(width, cut.extent(cols, rows)))
+        bottom = self.up(y0 + self.offset(height, cut.extent(rows, cols)))
+        return self.array(layer, left, bottom, cols, rows)
+
+    def extent(self, block: PlacedBlock) -> Box:
+        bounds = block.drawing.bounds()
+        for piece in [channel.box for channel in block.channels] + [band.box for band in block.bands]:
+            bounds = bounds.union(piece)
+        return bounds
+
     # nets and trunks
 
     def plan(self, anchors: list[Anchor]) -> list[NetPlan]:
@@ -375,6 +499,12 @@ class Router:
         for net in sorted({track.net for track in self.tracks} | {anchor.net for anchor in anchors}):
             tracks = [track for track in self.tracks if track.net == net]
             mine = [anchor for anchor in anchors if anchor.net == net]
+
+            # leave combed nets to their combs
+            if net in self.combed:
+                if tracks:
+                    raise UnroutedNet(net, f"it is combed in one block and has a channel track in {tracks[0].name}")
+                continue
             pads = [anchor for anchor in mine if anchor.kind == "pad"]
             rails = sorted((anchor for anchor in mine if anchor.kind == "rail"), key=lambda anchor: anchor.box.y0)
             cores = sorted((anchor for anchor in mine if anchor.kind == "core"),

@@ -67,6 +67,13 @@ class Track:
     line: int = 0
 
 
+@dataclass(frozen=True)
+class Comb:
+    net: str
+    side: str
+    line: int = 0
+
+
 @dataclass
 class Block:
     name: str
@@ -76,6 +83,7 @@ class Block:
     rows: dict[str, Row] = field(default_factory=dict)
     tracks: list[Track] = field(default_factory=list)
     line: int = 0
+    combs: list[Comb] = field(default_factory=list)
 
     @property
     def columns(self) -> int:

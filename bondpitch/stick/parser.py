@@ -9,6 +9,7 @@ from bondpitch.stick.model import (
     MOS_KINDS,
     RESISTOR_KINDS,
     Block,
+    Comb,
     Contact,
     Empty,
     Gate,
@@ -21,6 +22,7 @@ from bondpitch.stick.model import (
 
 NET = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 TRACK_LAYERS = ("m1", "m2")
+COMB_SIDES = ("left", "right")
 
 
 class StickError(ValueError):
@@ -115,6 +117,8 @@ def parse_text(text: str, path: str = "<stick>", within: tuple[Path, ...] = ()) 
             _strip(reader, block, words)
         elif words[0] == "track":
             _track(reader, block, words)
+        elif words[0] == "comb":
+            _comb(reader, block, words)
         elif words[0].endswith(":") or ":" in words[0]:
             _row(reader, block, line)
         else:
@@ -181,6 +185,17 @@ def _track(reader: _Reader, block: Block, words: list[str]):
     if not words[2].isdigit():
         reader.fail(f"bad track index '{words[2]}'")
     block.tracks.append(Track(words[1], int(words[2]), reader.net(words[3]), reader.line))
+
+
+def _comb(reader: _Reader, block: Block, words: list[str]):
+    if len(words) != 3:
+        reader.fail("expected 'comb NET left|right'")
+    net = reader.net(words[1])
+    if words[2] not in COMB_SIDES:
+        reader.fail(f"comb side '{words[2]}' is not left or right")
+    if any(comb.net == net for comb in block.combs):
+        reader.fail(f"net '{net}' is combed twice in block '{block.name}'")
+    block.combs.append(Comb(net, words[2], reader.line))
 
 
 def _tokens(reader: _Reader, text: str) -> list[str]:
@@ -301,7 +316,8 @@ def _use(reader: _Reader, cell: StickCell, words: list[str]) -> list[Block]:
         strips = [Strip(strip.name, strip.kind, strip.w, strip.l, net(strip.well) if strip.well else None, strip.line,
                         strip.head) for strip in block.strips]
         tracks = [Track(track.layer, track.index, net(track.net), track.line) for track in block.tracks]
-        blocks.append(Block(name, block.x + dx, block.y + dy, strips, rows, tracks, reader.line))
+        combs = [Comb(net(comb.net), comb.side, comb.line) for comb in block.combs]
+        blocks.append(Block(name, block.x + dx, block.y + dy, strips, rows, tracks, reader.line, combs))
     return blocks
 
 
@@ -318,6 +334,12 @@ def _check_block(reader: _Reader, block: Block):
         detail = ", ".join(f"{row.strip}={len(row.entries)}" for row in block.rows.values())
         first = min(row.line for row in block.rows.values())
         reader.fail(f"rows of block '{block.name}' have unequal column counts ({detail})", first)
+
+    # find a contact for every combed net
+    contacts = {entry.net for row in block.rows.values() for entry in row.entries if isinstance(entry, Contact)}
+    for comb in block.combs:
+        if comb.net not in contacts:
+            reader.fail(f"combed net '{comb.net}' has no contact in block '{block.name}'", comb.line)
 
     # check resistor rows
     kinds = {strip.name: strip.kind for strip in block.strips}
