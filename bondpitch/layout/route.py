@@ -4,6 +4,7 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 
 from bondpitch.layout.geometry import Box, Drawing, um
+from bondpitch.layout.index import ShapeIndex
 from bondpitch.layout.placed import Anchor, Channel, PlacedBlock, Terminal
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
@@ -11,6 +12,9 @@ VIAS = ["Via1", "Via2", "Via3", "Via4"]
 REACH = 40000
 PAD_LAYERS = ["Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 KINDS = {"pad", "core", "rail", "bias"}
+
+# Index buckets are 2 µm square, the fastest of 0.5 to 20 µm when bp_term was routed.
+BUCKET = 2000
 
 
 class RoutingError(Exception):
@@ -156,7 +160,12 @@ class Router:
         self.cuts = {layer: cut_rules(rules, layer) for layer in VIAS}
         self.top_vias = {name: TopVia(*(rules.nm(f"{rule}.{step}") for step in "abcd"))
                          for name, rule in (("TopVia1", "TV1"), ("TopVia2", "TV2"))}
-        self.shapes: dict[str, list[tuple[Box, str | None]]] = defaultdict(list)
+
+        # find the widest spacing each layer can ask, which bounds every shape search
+        self.reaches = {layer: max(metal.spaces) for layer, metal in self.metals.items()}
+        self.reaches |= {layer: cut.space for layer, cut in self.cuts.items()}
+        self.reaches |= {name: via.space for name, via in self.top_vias.items()}
+        self.shapes: dict[str, ShapeIndex] = defaultdict(lambda: ShapeIndex(BUCKET))
         self.tracks: list[Track] = []
         self.trunks: list[Trunk] = []
 
@@ -201,12 +210,18 @@ class Router:
             return self.top_vias[layer].space
         return self.cuts[layer].space
 
+    def reach(self, layer: str) -> int:
+        if layer not in self.reaches:
+            raise RoutingError(f"the router has no spacing rule for {layer}")
+        return self.reaches[layer]
+
     def blocker(self, layer: str, box: Box, net: str) -> tuple[Box, str] | None:
+        reach = self.reach(layer)
         if layer in self.metals:
             margin = self.margin(layer)
             if box.x0 < margin or box.x1 > self.cell.width - margin:
                 return Box(margin, 0, self.cell.width - margin, self.cell.height), "the side margin"
-        for other, owner in self.shapes[layer]:
+        for other, owner in self.shapes[layer].near(box, reach):
             if owner == net and (layer in self.metals or box == other):
                 continue
             if gap(box, other) < self.spacing(layer, box, other):
@@ -214,13 +229,14 @@ class Router:
         return None
 
     def put(self, layer: str, box: Box, net: str) -> None:
+        reach = self.reach(layer)
         self.shapes[layer].append((box, net))
         self.cell.add(layer, box, net)
 
         # close a gap to own metal nearer than the spacing, since a notch fails DRC like a short
         if layer not in self.metals:
             return
-        for other, owner in list(self.shapes[layer]):
+        for other, owner in self.shapes[layer].near(box, reach):
             if owner != net or touches(box, other) or gap(box, other) >= self.spacing(layer, box, other):
                 continue
             bridge = box.union(other)
