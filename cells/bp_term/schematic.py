@@ -46,8 +46,8 @@ class bp_term:
     gate_p_n = hv_pmos(10.0, length=0.4, fingers=160)(d=side_n, g=en_hb, s=well, b=well)
 
     # Termination resistors
-    r_p = rppd(5.0, 3.30, segments=4)(p=padp, n=side_p, b=iovss)
-    r_n = rppd(5.0, 3.30, segments=4)(p=side_n, n=padn, b=iovss)
+    r_p = rppd(10.0, 6.6, segments=4)(p=padp, n=side_p, b=iovss)
+    r_n = rppd(10.0, 6.6, segments=4)(p=side_n, n=padn, b=iovss)
 
 
 def flatten(text: str) -> str:
