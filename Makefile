@@ -9,7 +9,7 @@ CELLS := bp_term
 CELL ?= bp_term
 CONFIG := signoff/bondpitch.toml
 
-.PHONY: all venvs library cell extract characterise views unit test signoff corners detector rc-check clean
+.PHONY: all venvs library cell extract characterise views unit test signoff corners detector rc-check density clean
 
 all: library
 
@@ -74,6 +74,10 @@ detector: extract
 # term_r with and without wire resistance in the extraction
 rc-check: extract
 	$(PY) -m bondpitch.bench.rc_check
+
+# current density along the termination path at the largest tail current
+density: venvs
+	$(PY) -m bondpitch.bench.density
 
 clean:
 	rm -rf build

@@ -105,5 +105,6 @@ Each cell is signed off beside itself in every side-by-side flip (`NAME_abut`) a
 | `make corners` | runs the benches at the corners that CI leaves out |
 | `make datasheet` | writes `doc/datasheet.md` from signoff's values and the corner runs |
 | `make rc-check` | extracts `bp_term` again with wire resistance and compares the termination with the sign-off netlist |
+| `make density` | rates every element of the `bp_term` termination path against the kit's DC current limits at the largest tail current |
 | `make detector` | trip points of the vdd-present detector and the enable delay at nine corners |
 | `make views` | copies the built views over the committed ones |
