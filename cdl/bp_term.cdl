@@ -35,6 +35,6 @@ xdrive_n en_h en_hb iovss iovss sg13_hv_nmos w=2.5u l=0.45u ng=1 m=1
 xgate_n side_p en_h side_n iovss sg13_hv_nmos w=400u l=0.45u ng=40 m=1
 xgate_p_p well en_hb side_p well sg13_hv_pmos w=1600u l=0.4u ng=160 m=1
 xgate_p_n side_n en_hb well well sg13_hv_pmos w=1600u l=0.4u ng=160 m=1
-xr_p padp side_p iovss rppd w=5u l=3.3u m=4
-xr_n side_n padn iovss rppd w=5u l=3.3u m=4
+xr_p padp side_p iovss rppd w=10u l=6.6u m=4
+xr_n side_n padn iovss rppd w=10u l=6.6u m=4
 .ends

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second reading of the plan added five cases. This table keeps every finding with its failing case, severity, fix and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+The plan was reviewed before any design work, and a second reading of the plan added five cases. After the first cell was built, its figures were probed on the extracted layout and the bias contract of the plan was reviewed, which added findings 14 to 18 and two rows of the specification. This table keeps every finding with its failing case, severity, fix and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
 
 First review
 ------------
@@ -138,3 +138,47 @@ Second review
      - medium
      - The rx_pw bench sends a single one and a single zero at 0.05, 1.2 and 2.35 V and prints the width furthest from 100 %.
      - not built yet: ``bondpitch:spec:rx_pw``
+
+First cell and bias contract
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 7 25 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 14
+     - The termination meets term_r only without wire resistance
+     - ``bp_term`` at 1cf7c5f read 96.9 Ω at tt and 110.0 Ω at ss with capacitance only, and 118.7 Ω and 131.3 Ω with wire resistance. The rppd heads were not the cause. The gate's 40 NMOS fingers were collected by Metal2 tracks 0.21 µm wide running along the strip.
+     - high
+     - ``bp_term`` and ``bp_term_abut`` are signed off with ``parasitics = "rc"``. The gate was laid out again with its nets combed: every source and drain is strapped over its finger by a Metal2 band with Via1 arrays, and the bands meet Metal3 spines between the resistors and the gate. The wiring share is held to 6 Ω at tt. ``bp_term_kit`` stays on capacitance only, because Magic's resistance extraction crashes on it (``plan:rc:bp_term_kit``).
+     - spec row term_r on the resistive netlist; ``make rc-check`` and ``tests/test_rc_check.py``; ``make density`` and ``tests/test_density.py`` for the current density of the path
+   * - 15
+     - A consumer that wakes or sleeps disturbs every live consumer on the bias line
+     - A second driver cutting its tail at the unit gates dropped a live driver's tail from 3.55 mA to 0.20 mA for 180 ns, and every row still passed, because no bench had two consumers.
+     - high
+     - One unit gate per consumer, a local diode, the cut after the diode, and a bias line decoupled in the bias cell. ``bp_term`` has no device on the bias line.
+     - not built yet: ``bondpitch:spec:tx_share``
+   * - 16
+     - bias_start never starts the core from standby
+     - A start-up that fires on the iovdd edge left the core at 0.05 nA when en rose with iovdd settled.
+     - high
+     - bias_start adds en rising with iovdd settled at 3.0 and 3.6 V and vdd rising after iovdd.
+     - not built yet: ``bondpitch:spec:bias_start``
+   * - 17
+     - bias_start as a 0/1 flag passes a core that never starts
+     - A core with no start-up read 89.1 pA at 10 µs and 84.9 pA at 100 µs, within 10 % of its own end value.
+     - medium
+     - bias_start is the unit current in µA 10 µs after each start, held to 40 to 60 µA.
+     - not built yet: ``bondpitch:spec:bias_start``, with a planted stuck core in the tests when the bias cell is built
+   * - 18
+     - Enable timing assumes a live bias line
+     - A driver enabled together with the bias cell can miss its tail for the 10 µs that bias_start allows.
+     - medium
+     - The bias cell's en rises at least 10 µs before any consumer's en, stated in the datasheet and the bias cell's README.
+     - not built yet: ``plan:cell:bp_bias``

@@ -180,9 +180,9 @@ MACRO bp_term
   END bias
   OBS
     LAYER Metal1 ;
-      RECT 9.015 8.065 156.940 159.505 ;
+      RECT 10.635 8.065 139.640 159.505 ;
     LAYER Metal2 ;
-      RECT 5.000 0.000 156.950 180.000 ;
+      RECT 5.000 0.000 155.000 180.000 ;
     LAYER Metal3 ;
       RECT 5.000 0.000 155.000 180.000 ;
     LAYER Metal4 ;

@@ -165,3 +165,30 @@ def test_datasheet_states_missing_figures(tmp_path):
 ])
 def test_met_just_inside_and_past_each_limit(spec, value, answer):
     assert datasheet.met(spec, value) == answer
+
+
+# Extraction named per cell
+
+@pytest.mark.parametrize("setting, words", [("rc", "with wire resistance"), ("c", "with capacitance only")])
+def test_extraction_of_a_cell_is_named(setting, words):
+    config = {"cell": [{"name": "bp_term", "parasitics": setting}, {"name": "other"}]}
+    assert datasheet.extraction("bp_term", config) == f"The figures of `bp_term` are simulated on its layout extracted {words}."
+
+
+def test_extraction_falls_back_to_the_library_setting():
+    config = {"library": {"parasitics": "rc"}, "cell": [{"name": "bp_term"}]}
+    assert "with wire resistance" in datasheet.extraction("bp_term", config)
+
+
+@pytest.mark.parametrize("config, words", [
+    ({"cell": []}, "0 \\[\\[cell\\]\\] entries named bp_term"),
+    ({"cell": [{"name": "bp_term", "parasitics": "rcc"}]}, "neither rc nor c"),
+])
+def test_unknown_extraction_fails(config, words):
+    with pytest.raises(datasheet.DatasheetError, match=words):
+        datasheet.extraction("bp_term", config)
+
+
+def test_written_datasheet_names_the_sign_off_extraction(tmp_path):
+    text = write(tmp_path, "sheet_signoff.csv", "sheet_corners.csv")
+    assert "The figures of `bp_term` are simulated on its layout extracted with wire resistance." in text

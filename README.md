@@ -38,7 +38,7 @@ The Python packages come from PyPI: klayout, gdstk, numpy, scipy and pytest for 
 | sticks | `cells/NAME/NAME.stick` | blocks of strips | `bondpitch/stick/` |
 | compaction | blocks, rules | devices, taps, wells and Metal1 terminals at minimum legal spacing | `bondpitch/layout/compact.py` |
 | frame drawing | frame, rules | rails, bias track, pad and core pins | `bondpitch/layout/frame.py` |
-| routing | terminals, frame anchors | Metal1 stubs, Metal2 tracks, Metal3 risers, Metal4 trunks and the via stacks to the rails | `bondpitch/layout/route.py` |
+| routing | terminals, bands, frame anchors | combs, Metal1 stubs, Metal2 tracks, Metal3 risers, Metal4 trunks and the via stacks to the rails | `bondpitch/layout/route.py` |
 | layout | all of the above | `build/gds/NAME.gds` | `bondpitch/layout/write.py` |
 | arrays | the cell and the kit's pad cells | `build/gds/NAME_abut.gds`, `build/gds/NAME_kit.gds` | `bondpitch/layout/arrays.py` |
 | views | layout, cell description | LEF, Verilog | `bondpitch/views/` |
@@ -48,20 +48,21 @@ The Python packages come from PyPI: klayout, gdstk, numpy, scipy and pytest for 
 
 Nothing in the flow is typed in by hand. A rule, layer, macro or pin that the kit does not provide stops the build with an error that names it.
 
-The router uses Metal1 and Metal2 inside each block and Metal3 and Metal4 between blocks and to the frame. Metal3 and Metal4 are free because the library carries its rails on Metal5, TopMetal1 and TopMetal2 only. Nets that carry the link current are listed with a width in the `[wide]` table of the cell's `cell.toml`, and the router gives them risers and trunks of that width, rows of vias at every landing, and a row of Via1 across each of their terminals.
+The router uses Metal1 and Metal2 inside each block and Metal3 and Metal4 between blocks and to the frame. Metal3 and Metal4 are free because the library carries its rails on Metal5, TopMetal1 and TopMetal2 only. Nets that carry the link current are combed. Each of their contacts gets Metal1 wide enough for Via1, a Metal2 band over every strip that holds them collects those contacts with Via1 arrays, and the bands run out to a Metal3 spine between the blocks, joined by one Via2 array for each run of bands. A spine that crosses its pad runs down onto the pad pin. The spine's width is the net's entry in the `[wide]` table of the cell's `cell.toml`. A combed net reaches only pads, so a net that also has a channel track or a core pin stops the build. Other nets listed in `[wide]` get risers and trunks of that width, rows of vias at every landing, and a row of Via1 across each of their terminals.
 
 ### Stick diagrams
 
 A stick file is plain text, with one block of strips at a time:
 
 ```
-block gate_n at 60 8
+block gate_n at 59.5 8
 strip n hv_nmos w=10u l=0.45u
 n: | side_p {[en_h] side_n [en_h] side_p}*20 |
-track m2 0 side_p
+comb side_p left
+comb side_n right
 ```
 
-A bare name is a diffusion contact on that net, `[net]` is a poly crossing with its gate net, `~` is diffusion without a contact, `|` ends the diffusion and `.` leaves a column without diffusion. A group in braces followed by `*N` is written out N times. Strip kinds are `hv_nmos`, `hv_pmos`, `lv_nmos`, `lv_pmos` and `rppd`. A PMOS strip takes `well=NET`, and a resistor strip takes `head=W`, the Metal1 width over each of its heads. Taps are added along every strip, and each block is placed with its lower left corner at the given point in µm. A line `use ../common/bp_vdd_ok.stick at 100 125 arm_b=en_qb` places every block of another stick file at that point, with its ports renamed to the nets of the cell. The level shifter and the vdd-present detector are kept in `cells/common/` in this way, so that later cells reuse them.
+A bare name is a diffusion contact on that net, `[net]` is a poly crossing with its gate net, `~` is diffusion without a contact, `|` ends the diffusion and `.` leaves a column without diffusion. A group in braces followed by `*N` is written out N times. A line `comb NET left` (or `right`) combs the net in that block. Its band takes a share of each strip's height, the first comb line lowest, and runs out of the block on that side to the net's spine. A line `track m2 N NET` puts the net on Metal2 track N of every channel it reaches. Strip kinds are `hv_nmos`, `hv_pmos`, `lv_nmos`, `lv_pmos` and `rppd`. A PMOS strip takes `well=NET`, and a resistor strip takes `head=W`, the Metal1 width over each of its heads. Taps are added along every strip, and each block is placed with its lower left corner at the given point in µm. A line `use ../common/bp_vdd_ok.stick at 100 125 arm_b=en_qb` places every block of another stick file at that point, with its ports renamed to the nets of the cell. The level shifter and the vdd-present detector are kept in `cells/common/` in this way, so that later cells reuse them.
 
 ## Views
 
@@ -78,7 +79,7 @@ Every committed view names its generator in its header, and `signoff` compares i
 
 | cell | pitches | function | state |
 |---|---|---|---|
-| `bp_term` | 2 | switchable differential termination between `padp` and `padn` | built; drc, lvs and every specification row of the cell pass on the capacitance-only extraction (`plan:rc:term_r` stays open) |
+| `bp_term` | 2 | switchable differential termination between `padp` and `padn` | built; drc, lvs and every specification row of the cell and its arrays pass on the extraction with wire resistance |
 
 `cells/bp_term/README.md` describes the circuit, its sizes and its detector. `doc/design_review.rst` keeps the findings of the plan's reviews, `doc/ci_budget.md` the measured CI time, and `doc/datasheet.md` the figures over every corner that was run.
 
@@ -104,7 +105,7 @@ Each cell is signed off beside itself in every side-by-side flip (`NAME_abut`) a
 | `make cell CELL=NAME` | rebuilds one cell without its arrays, as the faults do |
 | `make corners` | runs the benches at the corners that CI leaves out |
 | `make datasheet` | writes `doc/datasheet.md` from signoff's values and the corner runs |
-| `make rc-check` | extracts `bp_term` again with wire resistance and compares the termination with the sign-off netlist |
+| `make rc-check` | extracts `bp_term` again with capacitance only and reports the wiring share of term_r, which must stay within 6 Ω at tt |
 | `make density` | rates every element of the `bp_term` termination path against the kit's DC current limits at the largest tail current |
 | `make detector` | trip points of the vdd-present detector and the enable delay at nine corners |
 | `make views` | copies the built views over the committed ones |
