@@ -25,7 +25,7 @@ xinvert_n ok lost iovss iovss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 xen_inv_p en_b en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 xen_inv_n en_b en vss iovss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xshift iovdd iovss en en_b lost en_q en_qb bp_ls_up
-xdetect iovdd iovss vdd en_qb lost ok bp_vdd_ok
+xdetect iovdd iovss vdd en_hb lost ok bp_vdd_ok
 xnand_p_q en_hb en_q iovdd iovdd sg13_hv_pmos w=5u l=0.45u ng=1 m=1
 xnand_p_ok en_hb ok iovdd iovdd sg13_hv_pmos w=5u l=0.45u ng=1 m=1
 xnand_n_q en_hb en_q nand_mid iovss sg13_hv_nmos w=5u l=0.45u ng=1 m=1

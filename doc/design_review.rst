@@ -20,8 +20,8 @@ First review
      - Enable level shifters have no off default
      - A cross-coupled shifter held its output at 3.30 V for 58 µs after vdd and en fell, and could power up enabled with vdd absent.
      - high
-     - Every enable into iovdd is gated by the vdd-present detector ``bp_vdd_ok`` (trip between 0.73 V and 1.08 V, no static current in standby). In ``bp_term`` the shifter is a full latch and is reset while vdd is absent.
-     - spec row term_vdd_loss (bench ``term_pwrseq``: vdd lost while enabled, iovdd ramped in 10 ns and 1 ms with vdd at 0 V)
+     - Every enable into iovdd is gated by the vdd-present detector ``bp_vdd_ok`` (trip between 0.73 V and 1.08 V, no static current in standby). In ``bp_term`` the shifter is a full latch and is reset while vdd is absent, and the detector's pull-up is armed by the gate drive, not by the shifter's complement output.
+     - spec row term_vdd_loss (bench ``term_pwrseq``: vdd lost while enabled, iovdd ramped in 10 ns and 1 ms with vdd at 0 V); ``tests/test_vdd_rise.py`` (vdd rising with en high closes the gate at ss and tt, and a detector armed by the shifter's complement stays latched off)
    * - 2
      - Common-mode sense resistors stay across the pads in standby
      - 2 × 10 kΩ across the pads draw 150 µA at opposite rails.

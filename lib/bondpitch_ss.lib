@@ -51,21 +51,21 @@ library (bondpitch_ss) {
     }
     pin (padp) {
       direction : inout ;
-      capacitance : 1.06537 ;
+      capacitance : 1.06417 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (padn) {
       direction : inout ;
-      capacitance : 1.05228 ;
+      capacitance : 1.05277 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (en) {
       direction : input ;
-      capacitance : 0.02984 ;
+      capacitance : 0.02988 ;
       related_power_pin : vdd ;
       related_ground_pin : vss ;
     }

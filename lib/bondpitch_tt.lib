@@ -51,21 +51,21 @@ library (bondpitch_tt) {
     }
     pin (padp) {
       direction : inout ;
-      capacitance : 1.02962 ;
+      capacitance : 1.02692 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (padn) {
       direction : inout ;
-      capacitance : 1.00473 ;
+      capacitance : 1.00364 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (en) {
       direction : input ;
-      capacitance : 0.03447 ;
+      capacitance : 0.03445 ;
       related_power_pin : vdd ;
       related_ground_pin : vss ;
     }

@@ -29,7 +29,7 @@ class bp_term:
 
     # Shift up and watch vdd
     shift = bp_ls_up(iovdd=iovdd, iovss=iovss, en=en, en_b=en_b, reset=lost, q=en_q, q_b=en_qb)
-    detect = bp_vdd_ok(iovdd=iovdd, iovss=iovss, vdd=vdd, arm_b=en_qb, lost=lost, ok=ok)
+    detect = bp_vdd_ok(iovdd=iovdd, iovss=iovss, vdd=vdd, arm_b=en_hb, lost=lost, ok=ok)
 
     # Gate drive, en_hb = not (en_q and ok)
     nand_p_q = hv_pmos(5.0)(d=en_hb, g=en_q, s=iovdd, b=iovdd)

@@ -62,7 +62,7 @@ comb side_p left
 comb side_n right
 ```
 
-A bare name is a diffusion contact on that net, `[net]` is a poly crossing with its gate net, `~` is diffusion without a contact, `|` ends the diffusion and `.` leaves a column without diffusion. A group in braces followed by `*N` is written out N times. A line `comb NET left` (or `right`) combs the net in that block. Its band takes a share of each strip's height, the first comb line lowest, and runs out of the block on that side to the net's spine. A line `track m2 N NET` puts the net on Metal2 track N of every channel it reaches. Strip kinds are `hv_nmos`, `hv_pmos`, `lv_nmos`, `lv_pmos` and `rppd`. A PMOS strip takes `well=NET`, and a resistor strip takes `head=W`, the Metal1 width over each of its heads. Taps are added along every strip, and each block is placed with its lower left corner at the given point in µm. A line `use ../common/bp_vdd_ok.stick at 100 125 arm_b=en_qb` places every block of another stick file at that point, with its ports renamed to the nets of the cell. The level shifter and the vdd-present detector are kept in `cells/common/` in this way, so that later cells reuse them.
+A bare name is a diffusion contact on that net, `[net]` is a poly crossing with its gate net, `~` is diffusion without a contact, `|` ends the diffusion and `.` leaves a column without diffusion. A group in braces followed by `*N` is written out N times. A line `comb NET left` (or `right`) combs the net in that block. Its band takes a share of each strip's height, the first comb line lowest, and runs out of the block on that side to the net's spine. A line `track m2 N NET` puts the net on Metal2 track N of every channel it reaches. Strip kinds are `hv_nmos`, `hv_pmos`, `lv_nmos`, `lv_pmos` and `rppd`. A PMOS strip takes `well=NET`, and a resistor strip takes `head=W`, the Metal1 width over each of its heads. Taps are added along every strip, and each block is placed with its lower left corner at the given point in µm. A line `use ../common/bp_vdd_ok.stick at 100 125 arm_b=en_hb` places every block of another stick file at that point, with its ports renamed to the nets of the cell. The level shifter and the vdd-present detector are kept in `cells/common/` in this way, so that later cells reuse them.
 
 ## Views
 
@@ -94,7 +94,7 @@ The plan's other cells are not built yet and stand in `signoff/pending`. These r
 
 ### Abutment
 
-Each cell is signed off beside itself in every side-by-side flip (`NAME_abut`) and between a kit `sg13g2_IOPadIn` and a kit `sg13g2_Filler200` on either side (`NAME_kit`). Note that two bondpitch cells must not be placed across a single `sg13g2_Filler200`. Their TopMetal2 bias tracks would then be 1 µm apart, where TM2.b needs 2 µm.
+Each cell is signed off beside itself in every side-by-side flip (`NAME_abut`) and between a kit `sg13g2_IOPadIn` and a kit `sg13g2_Filler200` on either side (`NAME_kit`). Cells whose pads carry the link current and their arrays are signed off on a netlist extracted with wire resistance (`parasitics = "rc"` in `signoff/bondpitch.toml`). `NAME_kit` keeps capacitance only, because Magic's resistance extraction crashes on that array (`plan:rc:bp_term_kit`). Note that two bondpitch cells must not be placed across a single `sg13g2_Filler200`. Their TopMetal2 bias tracks would then be 1 µm apart, where TM2.b needs 2 µm.
 
 ## Tests
 

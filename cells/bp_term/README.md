@@ -1,6 +1,6 @@
 # bp_term
 
-The switchable termination places two rppd resistors and a thick-oxide transmission gate in series between `padp` and `padn`. With `en` high the gate closes and the pads see about 97 Ω at tt (`doc/datasheet.md` gives term_r at every corner). With `en` low the gate opens and no pad has a path to iovdd, iovss or the other pad.
+The switchable termination places two rppd resistors and a thick-oxide transmission gate in series between `padp` and `padn`. With `en` high the gate closes and the pads see about 97 Ω at tt on the layout extracted with wire resistance (`doc/datasheet.md` gives term_r at every corner). With `en` low the gate opens and no pad has a path to iovdd, iovss or the other pad.
 
 ## Ports
 
@@ -18,7 +18,9 @@ The switchable termination places two rppd resistors and a thick-oxide transmiss
 
 The gate is one sg13_hv NMOS in parallel with two sg13_hv PMOS in series. Both PMOS sit in one n-well that is tied to their shared node (`well`). With the gate off and the pads at opposite rails, the well follows the higher pad through its own junction and the PMOS on the lower side stays off, so neither pad reaches the other or iovdd. A single PMOS with its well on one side would conduct through that well junction.
 
-`en` is inverted on vdd and shifted to iovdd by `bp_ls_up`, a cross-coupled shifter whose long PMOS loads lose to the input pair at 1.08 V of gate drive. Two small cross-coupled NMOS make it a full latch, because with vdd absent both inputs are low and one output would otherwise float. `bp_vdd_ok` watches vdd. Its node `lost` is pulled down by an NMOS whose gate is vdd and pulled up by a weak PMOS that is armed only while the shifter output is high. A keeper pair latches `lost` in either state. While `lost` is high the shifter output is reset low. The gate drive is `en_hb = not (en_q and ok)`, with `en_h` its inverse, so the gate opens as soon as vdd is gone.
+`en` is inverted on vdd and shifted to iovdd by `bp_ls_up`, a cross-coupled shifter whose long PMOS loads lose to the input pair at 1.08 V of gate drive. Two small cross-coupled NMOS make it a full latch, because with vdd absent both inputs are low and one output would otherwise float. `bp_vdd_ok` watches vdd. Its node `lost` is pulled down by an NMOS whose gate is vdd and pulled up by a weak PMOS that is armed only while the gate drive `en_hb` is low. A keeper pair latches `lost` in either state. While `lost` is high the shifter output is reset low. The gate drive is `en_hb = not (en_q and ok)`, with `en_h` its inverse, so the gate opens as soon as vdd is gone.
+
+The pull-up must not be armed by the shifter's own complement output. With vdd rising while `en` is already high, the reset and the set input then hold both shifter outputs low, the armed pull-up helps the keeper hold `lost` high, and at ss the sense NMOS never wins at 1.08 V, so the gate stays open for good. `make corners` found this at 80e6bd9, where term_r read 207 Ω at ss and −40 °C because one operating point of the bench settled in that state. `tests/test_vdd_rise.py` raises vdd with `en` following it at ss −40 °C, ss 125 °C and tt, and keeps the old connection as a planted copy that must stay open.
 
 Both sub-blocks live in `cells/common/`, as Hdl21 modules and as stick files that `bp_term.stick` places with `use`, so that later cells can reuse them.
 
@@ -28,7 +30,7 @@ Every MOS is drawn as fingers of one width. Widths and lengths are in µm.
 
 | block | device | kind | finger w | l | fingers | function |
 |---|---|---|---|---|---|---|
-| bp_term | r_p, r_n | rppd | 5 | 3.30 | 4 in parallel | termination, 46.4 Ω each at tt |
+| bp_term | r_p, r_n | rppd | 10 | 6.6 | 4 in parallel | termination, 44.6 Ω each at tt |
 | bp_term | gate_n | sg13_hv_nmos | 10 | 0.45 | 40 | gate, low common modes |
 | bp_term | gate_p_p, gate_p_n | sg13_hv_pmos | 10 | 0.40 | 160 | gate, high common modes, well on `well` |
 | bp_term | nand_p_q, nand_p_ok | sg13_hv_pmos | 5 | 0.45 | 1 | gate drive NAND, drives the PMOS gates |
@@ -47,7 +49,7 @@ Every MOS is drawn as fingers of one width. Widths and lengths are in µm.
 | bp_vdd_ok | keep_low, keep_low_foot | sg13_hv_nmos | 0.3 | 10 | 1 | keeper, low side, stacked |
 | bp_vdd_ok | invert_p, invert_n | sg13_hv_pmos, sg13_hv_nmos | 0.5 | 0.45 | 1 | `ok` |
 
-The two resistors total 92.7 Ω at tt (hand calculation of `tests/test_term_hand.py` from the kit's rppd sheet and head resistance). At ss and 125 °C the rppd sheet and its temperature coefficient raise them, and the gate's resistance grows near 2.35 V, where only the PMOS conducts. The NMOS width was set so that the gate is below 10 Ω at tt over the whole common-mode range, and the PMOS width so that the gate stays small near 2.35 V at ss. The resistor length centres term_r between its two extremes, ff at −40 °C with bcs resistors (lowest) and ss at 125 °C and 2.35 V (highest).
+The two resistors total 89.3 Ω at tt and the gate adds 4.4 Ω at 1.2 V (hand calculation of `tests/test_term_hand.py` from the kit's rppd sheet and head resistance, with the gate simulated alone). At ss and 125 °C the rppd sheet and its temperature coefficient raise them, and the gate's resistance grows near 2.35 V, where only the PMOS conducts. The NMOS width was set so that the gate is below 10 Ω at tt over the whole common-mode range, and the PMOS width so that the gate stays small near 2.35 V at ss. The resistor length centres term_r on the resistive netlist between its two extremes, ff at −40 °C with bcs resistors (lowest) and ss at 125 °C and 2.35 V (highest). The segments are 10 µm wide, twice the width of the first layout at the same length-to-width ratio, so that each head has twice the contacts.
 
 The only sg13_lv devices are the input inverter, so the off sg13_lv width is 0.5 µm.
 
@@ -55,16 +57,41 @@ The NAND drives the gates of 3200 µm of PMOS. From `en` to `en_h` takes 10 to 2
 
 ## Layout
 
-The cell fills two pad pitches. The resistors sit beside their pads, the NMOS of the gate between them, the PMOS in four blocks of two strips above, and the enable logic near the top, under the core pin `en`. Each resistor is drawn as four 5 µm segments in parallel that share their heads, with 1.5 µm of Metal1 on every head (`head=1.5u`). The nets of the termination path (`padp`, `padn`, `side_p`, `side_n`) are routed 4 µm wide on Metal3 and Metal4 with via arrays (`[wide]` in `cell.toml`). With single vias, which the kit's extraction table puts at 9 Ω each, and minimum-width risers, the wiring had nearly tripled the termination.
+The cell fills two pad pitches. The termination path runs from left to right along the bottom: the padp spine, `r_p`, the side_p spine, the gate, the side_n spine, `r_n` and the padn spine. The gate is one NMOS strip of 40 fingers under eight PMOS strips of 40 fingers, so that every strip stays within LU.a of the taps at its two ends. The enable logic sits near the top, under the core pin `en`.
 
-Sign-off simulates a netlist extracted with capacitance only, as signoff does by default. `make rc-check` extracts the cell again with wire resistance and compares the two at 1.2 V common mode (run at commit 852b9f6):
+The four nets of the path are combed (`comb` lines in `bp_term.stick`). Every source and drain of the gate and every resistor head carries Metal1 over its whole finger width. A Metal2 band over each strip takes those contacts through Via1 arrays, the side_p band in the lower half of the strip and the side_n band in the upper half. The bands run out of the strips sideways to Metal3 spines in the gaps between the blocks, 12 µm wide for side_p and side_n and 8 µm for the pad spines, which run down onto the pad pins. The termination current therefore crosses each strip from one band to the other, and no current runs along a narrow track. Each resistor is four rppd segments in parallel, with 2.5 µm of Metal1 on every head.
+
+### Wire resistance
+
+The cell and its abutment array `bp_term_abut` are signed off on a netlist extracted with wire resistance (`parasitics = "rc"`). `make rc-check` extracts the cell again with capacitance only and reports the difference, the wiring share, which must stay within 6 Ω at tt. At 1.2 V common mode it gives (run at commit dc5fa42):
 
 | netlist | tt (Ω) | ss (Ω) |
 |---|---|---|
-| capacitance only | 96.9 | 110.0 |
-| with wire resistance | 118.7 | 131.3 |
+| capacitance only | 93.5 | 107.0 |
+| with wire resistance | 96.7 | 110.2 |
+| wiring share | 3.3 | 3.2 |
 
-Most of the difference sits on the resistors that join each rppd head terminal to its metal in the extracted netlist (6.9 Ω or more each). Magic marks the extracted rppd with `postsim=1`, for which the kit's model leaves out 4.5 Ω·µm/w of its head resistance (0.9 Ω for a 5 µm head) and expects the extraction to supply it, so the extraction adds several times what the model leaves out. The row stays open in `signoff/pending` (`plan:rc:term_r`).
+The first layout of the cell read 96.9 Ω at tt with capacitance only and 118.7 Ω with wire resistance, and 131.3 Ω at ss, over the 115 Ω limit. A probe of that layout (commit 1cf7c5f) showed that the rppd heads were not the cause. Setting Magic's rppd terminal resistance to the model's own 4.5 Ω·µm changed term_r by under 0.01 Ω, and each resistor group dropped what the kit's model gives. The gate's fingers were strapped by Metal1 0.16 µm wide and collected by Metal2 tracks 0.21 µm wide that ran along the strips, about 13 Ω end to end, so side_p and side_n each spread over about 10 Ω. The combed layout replaced those tracks.
+
+`bp_term_kit` stays on capacitance only, because Magic's resistance extraction crashes on it (`plan:rc:bp_term_kit` in `signoff/pending`). Its kit_r row is judged on that netlist, and the cell itself carries every resistive row.
+
+### Current density
+
+The kit gives DC current limits at 105 °C in the SG13G2 Process Specification (section 2.15, Maximum Current Densities, and section 2.8 for the rppd body). `make density` rates every element of the path at the specification's largest tail current, 4.54 mA. It takes the whole current through the NMOS alone (0.05 V common mode) and through the PMOS alone (2.35 V), split evenly over the fingers, and rates every spine, band and Via2 array for the whole current. The tightest elements are (run at commit 80e6bd9):
+
+| element | layout | current at 4.54 mA | limit |
+|---|---|---|---|
+| pad spine, Metal3 | 8 µm | 4.54 mA | 16 mA |
+| resistor band, Metal2 | 4.78 µm | 4.54 mA | 9.56 mA |
+| pad Via2 array onto the spine | 170 cuts | 4.54 mA | 68 mA |
+| middle resistor head, Metal1 | 2.5 µm | 2.27 mA | 2.5 mA |
+| middle resistor head, Cont | 29 | 2.27 mA | 8.7 mA |
+| middle resistor head, Via1 | 50 | 2.27 mA | 20 mA |
+| rppd segment body | 10 µm | 1.14 mA | 12 mA |
+| NMOS contact column, Metal1 | 0.21 µm | 0.227 mA | 0.36 mA |
+| NMOS contact column, Via1 | 11 | 0.227 mA | 4.4 mA |
+
+All 30 elements that the report rates are within their limits. `tests/test_density.py` runs the report on the layout in CI.
 
 ## Vdd-present detector
 
