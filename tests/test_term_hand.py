@@ -1,7 +1,6 @@
 # Termination hand calculation
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -10,7 +9,6 @@ from bondpitch.bench import run as bench
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
-HDL21_PYTHON = ROOT / ".venv-hdl21/bin/python"
 
 # The hand figure leaves out the r3_cmc width offset and the field and self-heating terms of
 # rppd, each well under 0.1 % here. A 2 % band holds those and still fails a factor of 2 in
@@ -81,23 +79,14 @@ def test_missing_model_constant_fails():
         section(".LIB res_typ\n.ENDL res_typ\n", "res_nokit")
 
 
-@pytest.fixture(scope="module")
-def netlist(tmp_path_factory) -> Path:
-    if not HDL21_PYTHON.exists():
-        raise AssertionError(f"{HDL21_PYTHON} is missing, so the schematic cannot be built")
-    folder = tmp_path_factory.mktemp("schematic")
-    print("building the bp_term schematic netlist")
-    subprocess.run([str(HDL21_PYTHON), str(ROOT / "cells/bp_term/schematic.py"), str(folder)], check=True)
-    return folder / "bp_term.spice"
-
-
 def cell_lines(netlist: Path, prefix: str) -> list[str]:
     text = netlist.read_text()
     body = text[text.index(".subckt bp_term ") :]
     return [line for line in body.splitlines() if line.startswith(prefix)]
 
 
-def test_term_r_matches_hand_calculation(netlist, tmp_path):
+def test_term_r_matches_hand_calculation(term_schematic, tmp_path):
+    netlist = term_schematic
     constants = rppd_constants()
     resistors = cell_lines(netlist, "xr_")
     assert len(resistors) == 2, "bp_term should hold two rppd resistors"

@@ -1,29 +1,16 @@
 # Enable after vdd rises with en high
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from bondpitch.bench.run import Job, corner_of, run
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
-HDL21_PYTHON = ROOT / ".venv-hdl21/bin/python"
 
 # The gate passes about 1 mA with the pads 100 mV apart, and picoamperes when it stays open.
 ON_MA = 0.5
-
-
-@pytest.fixture(scope="module")
-def schematic(tmp_path_factory) -> Path:
-    if not HDL21_PYTHON.exists():
-        raise AssertionError(f"{HDL21_PYTHON} is missing, so the schematic cannot be built")
-    folder = tmp_path_factory.mktemp("schematic")
-    print("building the bp_term schematic netlist")
-    subprocess.run([str(HDL21_PYTHON), str(ROOT / "cells/bp_term/schematic.py"), str(folder)], check=True)
-    return folder / "bp_term.spice"
 
 
 def armed_by_shifter(schematic: Path, folder: Path) -> Path:
@@ -43,13 +30,13 @@ def pad_current(netlist: Path, corner: str, folder: Path) -> float:
 
 
 @pytest.mark.parametrize("corner", ["ss@-40", "ss@125", "tt@25"])
-def test_gate_closes_after_vdd_rises_with_en_high(schematic, tmp_path, corner):
-    current = pad_current(schematic, corner, tmp_path)
+def test_gate_closes_after_vdd_rises_with_en_high(term_schematic, tmp_path, corner):
+    current = pad_current(term_schematic, corner, tmp_path)
     print(f"{corner}: {current:.3g} mA through the gate 40 us after vdd rose")
     assert current > ON_MA
 
 
-def test_shifter_armed_detector_stays_latched_at_ss(schematic, tmp_path):
-    current = pad_current(armed_by_shifter(schematic, tmp_path), "ss@-40", tmp_path)
+def test_shifter_armed_detector_stays_latched_at_ss(term_schematic, tmp_path):
+    current = pad_current(armed_by_shifter(term_schematic, tmp_path), "ss@-40", tmp_path)
     print(f"planted copy at ss -40 C: {current:.3g} mA through the gate")
     assert current < 1e-3

@@ -5,7 +5,6 @@ import csv
 import datetime
 import itertools
 import math
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -169,14 +168,9 @@ def measure(
 
 def run_name() -> str:
     try:
-        commit = subprocess.run(
-            ["git", "-C", str(ROOT), "describe", "--always", "--dirty", "--abbrev=7"],
-            capture_output=True,
-            text=True,
-            check=True,
-        ).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise CornersError(f"git cannot name the commit of this run: {error}") from None
+        commit = bench.commit()
+    except bench.BenchError as error:
+        raise CornersError(str(error)) from None
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     return f"make corners {stamp} {commit}"
 

@@ -1,7 +1,6 @@
 # Current density of the termination path
 
 import math
-import subprocess
 import sys
 import tomllib
 from collections import Counter, defaultdict
@@ -9,12 +8,13 @@ from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
+from bondpitch.bench.run import BenchError, commit
 from bondpitch.build import ROOT, BuildError, layout
 from bondpitch.kit.frame import load_frame
 from bondpitch.kit.kit import KitError, kit_root
 from bondpitch.kit.layers import load_layers
 from bondpitch.kit.rules import load_rules
-from bondpitch.layout.compact import CompactError, compact, order_columns
+from bondpitch.layout.compact import CompactError, compact, diffusion_runs, order_columns
 from bondpitch.layout.geometry import Box, Drawing, Shape
 from bondpitch.layout.route import RoutingError, touches
 from bondpitch.stick.model import Block, Contact, Empty, Gate, Plain, StickCell
@@ -189,18 +189,6 @@ def strips(block: Block) -> list[tuple]:
     return list(zip(block.strips, entries, joined))
 
 
-def runs(entries: list, joined: list[bool]) -> list[list[int]]:
-    found = []
-    for index, entry in enumerate(entries):
-        if isinstance(entry, Empty):
-            continue
-        if found and index > 0 and joined[index - 1]:
-            found[-1].append(index)
-        else:
-            found.append([index])
-    return found
-
-
 def beside(entries: list, run: list[int], position: int) -> list:
     return [entries[column] for column in run[max(0, position - 1):position] + run[position + 1:position + 2]]
 
@@ -209,7 +197,7 @@ def resistor_shares(block: Block) -> tuple[list[Column], int]:
     # find the nets each body joins and the bodies each head touches
     heads, bodies = [], []
     for index, (strip, entries, joined) in enumerate(strips(block)):
-        for run in runs(entries, joined):
+        for run in diffusion_runs(entries, joined):
             for position, column in enumerate(run):
                 entry, around = entries[column], beside(entries, run, position)
                 if isinstance(entry, Contact):
@@ -256,7 +244,7 @@ def gate_shares(block: Block) -> list[Column]:
     # count the gates of each series stage
     stages = Counter()
     for strip, entries, joined in rows:
-        for run in runs(entries, joined):
+        for run in diffusion_runs(entries, joined):
             for position, column in enumerate(run):
                 if isinstance(entries[column], Gate):
                     stages[stage(block, strip, entries, run, position)] += 1
@@ -265,7 +253,7 @@ def gate_shares(block: Block) -> list[Column]:
     # give each column the even shares of the gates beside it
     columns = []
     for index, (strip, entries, joined) in enumerate(rows):
-        for run in runs(entries, joined):
+        for run in diffusion_runs(entries, joined):
             for position, column in enumerate(run):
                 if not isinstance(entries[column], Contact):
                     continue
@@ -530,15 +518,9 @@ def table(checks: list[Check], current: float) -> str:
 
 def run_name() -> str:
     try:
-        commit = subprocess.run(
-            ["git", "-C", str(ROOT), "describe", "--always", "--dirty", "--abbrev=7"],
-            capture_output=True,
-            text=True,
-            check=True,
-        ).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise DensityError(f"git cannot name the commit of this run: {error}") from None
-    return f"`make density` at commit {commit}"
+        return f"`make density` at commit {commit()}"
+    except BenchError as error:
+        raise DensityError(str(error)) from None
 
 
 def main() -> int:

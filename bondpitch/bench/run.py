@@ -199,6 +199,15 @@ class Job:
         return folder
 
 
+def commit() -> str:
+    # name the commit of a run, marked dirty when the tree has changes
+    try:
+        return subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty", "--abbrev=7"],
+                              capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise BenchError(f"git cannot name the commit of this run: {error}") from None
+
+
 def kit_root() -> Path:
     # stop when the kit cannot be found
     pdk_root = os.environ.get("PDK_ROOT")

@@ -129,7 +129,7 @@ def order_columns(block: Block) -> tuple[list[list], list[list[bool]]]:
 
 # Column spacing
 
-def _runs(entries: list, joined: list[bool]) -> list[list[int]]:
+def diffusion_runs(entries: list, joined: list[bool]) -> list[list[int]]:
     runs = []
     for index, entry in enumerate(entries):
         if isinstance(entry, Empty):
@@ -148,7 +148,7 @@ class _Columns:
         self.combed = {comb.net for comb in block.combs}
         self.entries, self.joined = order_columns(block)
         self.count = len(self.entries[0])
-        self.runs = [_runs(entries, joined) for entries, joined in zip(self.entries, self.joined)]
+        self.runs = [diffusion_runs(entries, joined) for entries, joined in zip(self.entries, self.joined)]
         self.centres = self._solve()
 
     def width(self, strip: Strip, entry) -> int:
