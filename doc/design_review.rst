@@ -51,7 +51,7 @@ First review
      - 576 transients would add about 24 minutes on 2 cores.
      - high
      - Small tables, explicit maximum steps, the datasheet read from signoff's values, faults rebuilding one cell, and a timed run on two cores.
-     - ``doc/ci_budget.md``: a timed run of the steps of ``make test`` on two cores took 14.7 minutes (clean clone of commit 58ec5c7)
+     - ``doc/ci_budget.md``: a timed run of the steps of ``make test`` on two cores took 34.5 minutes (clean clone of commit 35f846f)
    * - 7
      - The termination fails at ss and at high common mode
      - A 100/200 µm gate read 125.6 Ω at ss, and a 230/460 µm gate 120.6 Ω at 1.8 to 2.1 V.
@@ -157,7 +157,7 @@ First cell and bias contract
      - ``bp_term`` at 1cf7c5f read 96.9 Ω at tt and 110.0 Ω at ss with capacitance only, and 118.7 Ω and 131.3 Ω with wire resistance. The rppd heads were not the cause. The gate's 40 NMOS fingers were collected by Metal2 tracks 0.21 µm wide running along the strip.
      - high
      - ``bp_term`` and ``bp_term_abut`` are signed off with ``parasitics = "rc"``. The gate was laid out again with its nets combed: every source and drain is strapped over its finger by a Metal2 band with Via1 arrays, and the bands meet Metal3 spines between the resistors and the gate. The wiring share is held to 6 Ω at tt. ``bp_term_kit`` stays on capacitance only, because Magic's resistance extraction crashes on it (``plan:rc:bp_term_kit``).
-     - spec row term_r on the resistive netlist; ``make rc-check`` and ``tests/test_rc_check.py``; ``make density`` and ``tests/test_density.py`` for the current density of the path
+     - spec row term_r on the resistive netlist (86.2 Ω to 113.9 Ω over every corner in ``doc/datasheet.md``); ``make rc-check`` at 35f846f (wiring share 3.3 Ω at tt) and ``tests/test_rc_check.py``; ``make density`` and ``tests/test_density.py`` for the current density of the path
    * - 15
      - A consumer that wakes or sleeps disturbs every live consumer on the bias line
      - A second driver cutting its tail at the unit gates dropped a live driver's tail from 3.55 mA to 0.20 mA for 180 ns, and every row still passed, because no bench had two consumers.

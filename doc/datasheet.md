@@ -22,26 +22,28 @@ The sign-off corners are run by `signoff run signoff/bondpitch.toml`, and `make 
 
 ## bp_term
 
+The figures of `bp_term` are simulated on its layout extracted with wire resistance.
+
 | Row | Figure | Limit | Worst | Unit | Met | Corner | Run |
 |---|---|---|---|---|---|---|---|
-| term_r (least) | differential resistance with en high | 85 to 115 | 86.27 | ohm | yes | ff temp=-40 vcm=0.05 | make corners 2026-12-19 21:09 UTC 852b9f6 |
-| term_r (greatest) | differential resistance with en high | 85 to 115 | 113.3 | ohm | yes | ss vcm=2.35 | signoff run 2026-12-19 21:07 UTC |
-| term_standby_iovdd | iovdd current with en low, bias line live, pads held at 1.2 V through 50 ohm each | at most 1 | 0.002202 | uA | yes | ff temp=125 | make corners 2026-12-19 21:09 UTC 852b9f6 |
-| term_standby_vdd | vdd current with en low, bias line live, pads held at 1.2 V through 50 ohm each | at most 1 | 0.002098 | uA | yes | ff temp=125 | make corners 2026-12-19 21:09 UTC 852b9f6 |
-| term_pad_leak | current into each pad with en low: pads at 0 V, at iovdd, at opposite rails, and at 3.6 V with iovdd 3.0 V | at most 1 | 0.1798 | uA | yes | ff temp=125 | make corners 2026-12-19 21:09 UTC 852b9f6 |
-| term_pad_off | current into each pad with iovdd and vdd at 0 V, both pads at the same voltage from 0 to 2.4 V | at most 1 | 8.12e-06 | uA | yes | ff temp=125 | make corners 2026-12-19 21:09 UTC 852b9f6 |
-| term_vdd_loss | iovdd current 1 us after vdd falls to 0 V while enabled, and with iovdd ramping while vdd is 0 V | at most 1 | 0.01548 | uA | yes | ff temp=125 | make corners 2026-12-19 21:09 UTC 852b9f6 |
+| term_r (least) | differential resistance with en high | 85 to 115 | 86.15 | ohm | yes | ff temp=-40 vcm=1.2 | make corners 2026-12-20 01:14 UTC 35f846f |
+| term_r (greatest) | differential resistance with en high | 85 to 115 | 113.9 | ohm | yes | ss vcm=2.35 | signoff run 2026-12-20 01:46 UTC |
+| term_standby_iovdd | iovdd current with en low, bias line live, pads held at 1.2 V through 50 ohm each | at most 1 | 0.002202 | uA | yes | ff temp=125 | make corners 2026-12-20 01:14 UTC 35f846f |
+| term_standby_vdd | vdd current with en low, bias line live, pads held at 1.2 V through 50 ohm each | at most 1 | 0.002098 | uA | yes | ff temp=125 | make corners 2026-12-20 01:14 UTC 35f846f |
+| term_pad_leak | current into each pad with en low: pads at 0 V, at iovdd, at opposite rails, and at 3.6 V with iovdd 3.0 V | at most 1 | 0.1798 | uA | yes | ff temp=125 | make corners 2026-12-20 01:14 UTC 35f846f |
+| term_pad_off | current into each pad with iovdd and vdd at 0 V, both pads at the same voltage from 0 to 2.4 V | at most 1 | 8.152e-06 | uA | yes | ff temp=125 | make corners 2026-12-20 01:14 UTC 35f846f |
+| term_vdd_loss | iovdd current 1 us after vdd falls to 0 V while enabled, and with iovdd ramping while vdd is 0 V | at most 1 | 0.01549 | uA | yes | ff temp=125 | make corners 2026-12-20 01:14 UTC 35f846f |
 
 ### Standby current of bp_term
 
 | Supply | Worst | Limit | Unit | Met | Corner | Run |
 |---|---|---|---|---|---|---|
-| iovdd | 0.002202 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-19 21:09 UTC 852b9f6 |
-| vdd | 0.002098 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-19 21:09 UTC 852b9f6 |
+| iovdd | 0.002202 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-20 01:14 UTC 35f846f |
+| vdd | 0.002098 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-20 01:14 UTC 35f846f |
 
 ## Runs
 
 | Run | Values |
 |---|---|
-| signoff run 2026-12-19 21:07 UTC | 80 |
-| make corners 2026-12-19 21:09 UTC 852b9f6 | 169 |
+| signoff run 2026-12-20 01:46 UTC | 84 |
+| make corners 2026-12-20 01:14 UTC 35f846f | 169 |

@@ -53,17 +53,17 @@ The two resistors total 89.3 Ω at tt and the gate adds 4.4 Ω at 1.2 V (hand ca
 
 The only sg13_lv devices are the input inverter, so the off sg13_lv width is 0.5 µm.
 
-The NAND drives the gates of 3200 µm of PMOS. From `en` to `en_h` takes 10 to 23 ns to close the gate and 4 to 10 ns to open it over the nine corners below.
+The NAND drives the gates of 3200 µm of PMOS. From `en` to `en_h` takes 10 to 24 ns to close the gate and 4 to 11 ns to open it over the nine corners below.
 
 ## Layout
 
-The cell fills two pad pitches. The termination path runs from left to right along the bottom: the padp spine, `r_p`, the side_p spine, the gate, the side_n spine, `r_n` and the padn spine. The gate is one NMOS strip of 40 fingers under eight PMOS strips of 40 fingers, so that every strip stays within LU.a of the taps at its two ends. The enable logic sits near the top, under the core pin `en`.
+The cell fills two pad pitches. The termination path runs from left to right: the padp spine, `r_p`, the side_p spine, the gate, the side_n spine, `r_n` and the padn spine. The resistors sit at the bottom over their pads. The gate is a column of one NMOS strip of 40 fingers under eight PMOS strips of 40 fingers, which reaches about 115 µm, and every strip stays within LU.a of the taps at its two ends. The enable logic sits near the top, under the core pin `en`.
 
 The four nets of the path are combed (`comb` lines in `bp_term.stick`). Every source and drain of the gate and every resistor head carries Metal1 over its whole finger width. A Metal2 band over each strip takes those contacts through Via1 arrays, the side_p band in the lower half of the strip and the side_n band in the upper half. The bands run out of the strips sideways to Metal3 spines in the gaps between the blocks, 12 µm wide for side_p and side_n and 8 µm for the pad spines, which run down onto the pad pins. The termination current therefore crosses each strip from one band to the other, and no current runs along a narrow track. Each resistor is four rppd segments in parallel, with 2.5 µm of Metal1 on every head.
 
 ### Wire resistance
 
-The cell and its abutment array `bp_term_abut` are signed off on a netlist extracted with wire resistance (`parasitics = "rc"`). `make rc-check` extracts the cell again with capacitance only and reports the difference, the wiring share, which must stay within 6 Ω at tt. At 1.2 V common mode it gives (run at commit dc5fa42):
+The cell and its abutment array `bp_term_abut` are signed off on a netlist extracted with wire resistance (`parasitics = "rc"`). `make rc-check` extracts the cell again with capacitance only and reports the difference, the wiring share, which must stay within 6 Ω at tt. At 1.2 V common mode it gives (run at commit 35f846f):
 
 | netlist | tt (Ω) | ss (Ω) |
 |---|---|---|
@@ -77,7 +77,7 @@ The first layout of the cell read 96.9 Ω at tt with capacitance only and 118.7 
 
 ### Current density
 
-The kit gives DC current limits at 105 °C in the SG13G2 Process Specification (section 2.15, Maximum Current Densities, and section 2.8 for the rppd body). `make density` rates every element of the path at the specification's largest tail current, 4.54 mA. It takes the whole current through the NMOS alone (0.05 V common mode) and through the PMOS alone (2.35 V), split evenly over the fingers, and rates every spine, band and Via2 array for the whole current. The tightest elements are (run at commit 80e6bd9):
+The kit gives DC current limits at 105 °C in the SG13G2 Process Specification (section 2.15, Maximum Current Densities, and section 2.8 for the rppd body). `make density` rates every element of the path at the specification's largest tail current, 4.54 mA. It takes the whole current through the NMOS alone (0.05 V common mode) and through the PMOS alone (2.35 V), split evenly over the fingers, and rates every spine, band and Via2 array for the whole current. The tightest elements are (run at commit 35f846f):
 
 | element | layout | current at 4.54 mA | limit |
 |---|---|---|---|
@@ -97,19 +97,19 @@ All 30 elements that the report rates are within their limits. `tests/test_densi
 
 The trip point is the vdd at which `lost` crosses half of iovdd in a slow vdd ramp of 100 µs, once rising with the pull-up disarmed and once falling with it armed. With en high and vdd present, the armed pull-up conducts into the sense NMOS, which is the current in the third column. In standby the pull-up is disarmed and the detector draws only leakage. The delay is taken from `en` at half of vdd to `en_h` at half of iovdd, on the extracted netlist.
 
-These figures come from `make detector` at commit 852b9f6 (`bondpitch/bench/detector.py`, decks `vdd_ok_trip.sp` and `enable_delay.sp` in `bondpitch/bench/decks/`). The trip runs on the schematic netlist, because the extracted netlist is flat and holds no `bp_vdd_ok`. sf and fs run with vdd 1.2 V and iovdd 3.3 V.
+These figures come from `make detector` at commit 35f846f (`bondpitch/bench/detector.py`, decks `vdd_ok_trip.sp` and `enable_delay.sp` in `bondpitch/bench/decks/`). The trip runs on the schematic netlist, because the extracted netlist is flat and holds no `bp_vdd_ok`. The delay runs on the netlist extracted with wire resistance. sf and fs run with vdd 1.2 V and iovdd 3.3 V.
 
 | corner | rising trip (V) | falling trip (V) | armed pull-up (µA) | en to en_h on (ns) | off (ns) |
 |---|---|---|---|---|---|
-| tt 25 °C | 0.909 | 0.887 | 7.69 | 14.3 | 6.1 |
-| ss 125 °C | 0.884 | 0.858 | 4.21 | 23.3 | 10.3 |
-| ss -40 °C | 0.985 | 0.951 | 7.13 | 13.3 | 7.1 |
-| ff 125 °C | 0.793 | 0.787 | 7.39 | 16.6 | 6.3 |
-| ff -40 °C | 0.885 | 0.860 | 12.57 | 10.0 | 4.2 |
-| sf -40 °C | 0.985 | 0.963 | 10.08 | 11.3 | 5.2 |
-| sf 125 °C | 0.888 | 0.880 | 5.91 | 19.2 | 7.7 |
-| fs 125 °C | 0.791 | 0.770 | 5.45 | 19.5 | 8.0 |
-| fs -40 °C | 0.888 | 0.853 | 9.27 | 11.3 | 5.4 |
+| tt 25 °C | 0.909 | 0.887 | 7.69 | 14.4 | 6.5 |
+| ss 125 °C | 0.884 | 0.858 | 4.21 | 23.5 | 10.8 |
+| ss -40 °C | 0.985 | 0.951 | 7.13 | 13.5 | 7.5 |
+| ff 125 °C | 0.793 | 0.787 | 7.39 | 16.9 | 6.8 |
+| ff -40 °C | 0.885 | 0.860 | 12.57 | 10.3 | 4.5 |
+| sf -40 °C | 0.985 | 0.963 | 10.08 | 11.6 | 5.5 |
+| sf 125 °C | 0.888 | 0.880 | 5.91 | 19.4 | 8.2 |
+| fs 125 °C | 0.791 | 0.770 | 5.45 | 19.8 | 8.4 |
+| fs -40 °C | 0.888 | 0.853 | 9.27 | 11.4 | 5.7 |
 
 Every trip point lies between 0.73 V and 1.08 V.
 
