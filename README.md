@@ -79,7 +79,7 @@ Every committed view names its generator in its header, and `signoff` compares i
 
 | cell | pitches | function | state |
 |---|---|---|---|
-| `bp_term` | 2 | switchable differential termination between `padp` and `padn` | built; drc, lvs and every specification row of the cell and its arrays pass on the extraction with wire resistance |
+| `bp_term` | 2 | switchable differential termination between `padp` and `padn` | built; drc, lvs and every specification row of the cell and its arrays pass, on the extraction with wire resistance except for `bp_term_kit` (`plan:rc:bp_term_kit`) |
 
 `cells/bp_term/README.md` describes the circuit, its sizes and its detector. `doc/design_review.rst` keeps the findings of the plan's reviews, `doc/ci_budget.md` the measured CI time, and `doc/datasheet.md` the figures over every corner that was run.
 
