@@ -199,3 +199,31 @@ def test_notch_between_bands_needs_a_fill(kit, filled):
         return
     with pytest.raises(ChannelFull, match="Metal2 notch at \\(10.0, 2.0\\)"):
         router.check_notches("net", [lower, upper], fills)
+
+
+# Via spacing inside a comb
+
+@pytest.mark.parametrize("combed, words", [(True, "comb a left"), (False, "comb b right")])
+def test_combed_contacts_side_by_side_keep_a_via_space(kit, combed, words):
+    rules, _ = kit
+    text = f"cell c\nblock b at 0 0\nstrip n hv_nmos w=2u l=0.45u\nn: | a a [g] b |\n{words}\n"
+    placed = compact(parse_text(text).blocks[0], rules)
+    metal = sorted(shape.box for shape in placed.drawing.shapes if shape.layer == "Metal1" and shape.net == "a"
+                   and shape.box.y0 >= 0)[:2]
+    pitch = metal[1].x0 + metal[1].width // 2 - metal[0].x0 - metal[0].width // 2
+    print(f"contacts of a {pitch} nm apart, combed {combed}")
+    if combed:
+        assert pitch == rules.nm("V1.a") + rules.nm("V1.b")
+    else:
+        assert pitch < rules.nm("V1.a") + rules.nm("V1.b")
+
+
+@pytest.mark.parametrize("space, passes", [(220, True), (215, False)])
+def test_comb_cuts_just_inside_their_spacing_fail(kit, space, passes):
+    router = Router(Drawing("c", 100000, 100000), kit[0], {layer: 0 for layer in LAYERS})
+    cuts = [("Via1", Box(1000, 1000, 1190, 1190)), ("Via1", Box(1190 + space, 1000, 1380 + space, 1190))]
+    if passes:
+        router.check_cuts("net", cuts)
+        return
+    with pytest.raises(UnroutedNet, match="its comb Via1 at \\(1.405, 1.0\\) µm lies 0.215 µm from another"):
+        router.check_cuts("net", cuts)

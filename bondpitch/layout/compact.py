@@ -258,6 +258,10 @@ class _Columns:
                 left, right = self.metal_width(strip, entries[i]), self.metal_width(strip, entries[j])
                 need(i, j, left - r.half(left) + r("M1.b") + r.half(right))
 
+                # keep the Via1 columns of two combed contacts a via space apart
+                if entries[i].net in self.combed and entries[j].net in self.combed:
+                    need(i, j, r("V1.a") + r("V1.b"))
+
         centres = []
         for j in range(self.count):
             position = centres[-1] if centres else 0

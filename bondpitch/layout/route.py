@@ -406,7 +406,7 @@ class Router:
         width = self.up(self.wide[net])
 
         # place the spine between the blocks whose bands run towards it, a wide Metal2 space from their own bands
-        clear = max(self.metals["Metal2"].spaces)
+        clear = self.reach("Metal2")
         lefts = [self.extent(block).x0 for block, band in found if band.side == "left"]
         rights = [self.extent(block).x1 for block, band in found if band.side == "right"]
         if lefts and rights:
@@ -445,10 +445,9 @@ class Router:
                 cuts += [("Via1", via) for via in vias]
 
         # join bands that meet the spine closer than their spacing into one run of Metal2 with one Via2 array
-        reach = max(self.metals["Metal2"].spaces)
         merged: list[list] = []
         for low, high, name in sorted(rows):
-            if merged and low - merged[-1][1] < reach:
+            if merged and low - merged[-1][1] < clear:
                 merged[-1][1] = max(merged[-1][1], high)
             else:
                 merged.append([low, high, name])
@@ -467,6 +466,7 @@ class Router:
                 raise UnroutedNet(net, f"its comb {layer} at ({um(shape.x0)}, {um(shape.y0)}) µm clashes with "
                                        f"{self.describe(found_blocker)}")
         self.check_notches(net, bands, fills)
+        self.check_cuts(net, cuts)
         for layer, shape in shapes:
             self.shapes[layer].append((shape, net))
             self.cell.add(layer, shape, net)
@@ -485,6 +485,16 @@ class Router:
                            for fill in fills):
                     raise ChannelFull(f"the comb of {net} leaves a Metal2 notch at ({um(hole.x0)}, {um(hole.y0)}) µm "
                                       "that its spine does not close")
+
+    def check_cuts(self, net: str, cuts: list[tuple[str, Box]]) -> None:
+        # refuse cuts of one comb closer than their spacing, which the shapes already placed cannot show
+        placed = defaultdict(lambda: ShapeIndex(BUCKET))
+        for layer, box in cuts:
+            for other, _ in placed[layer].near(box, self.reach(layer)):
+                if gap(box, other) < self.spacing(layer, box, other):
+                    raise UnroutedNet(net, f"its comb {layer} at ({um(box.x0)}, {um(box.y0)}) µm lies "
+                                           f"{um(round(gap(box, other)))} µm from another")
+            placed[layer].append((box, net))
 
     def fill(self, layer: str, x0: int, y0: int, x1: int, y1: int) -> list[Box]:
         # fill an area with the largest array of cuts that fits, centred
