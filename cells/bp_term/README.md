@@ -71,7 +71,7 @@ The cell and its abutment array `bp_term_abut` are signed off on a netlist extra
 | with wire resistance | 96.7 | 110.2 |
 | wiring share | 3.3 | 3.2 |
 
-The first layout of the cell read 96.9 Ω at tt with capacitance only and 118.7 Ω with wire resistance, and 131.3 Ω at ss, over the 115 Ω limit. A probe of that layout (commit 1cf7c5f) showed that the rppd heads were not the cause. Setting Magic's rppd terminal resistance to the model's own 4.5 Ω·µm changed term_r by under 0.01 Ω, and each resistor group dropped what the kit's model gives. The gate's fingers were strapped by Metal1 0.16 µm wide and collected by Metal2 tracks 0.21 µm wide that ran along the strips, about 13 Ω end to end, so side_p and side_n each spread over about 10 Ω. The combed layout replaced those tracks.
+`make rc-check` on the first layout of the cell (commit 1cf7c5f) read 96.9 Ω at tt with capacitance only and 118.7 Ω with wire resistance, and 131.3 Ω at ss, over the 115 Ω limit. A probe of that layout (commit 1cf7c5f) showed that the rppd heads were not the cause. Setting Magic's rppd terminal resistance to the model's own 4.5 Ω·µm changed term_r by under 0.01 Ω, and each resistor group dropped what the kit's model gives. The gate's fingers were strapped by Metal1 0.16 µm wide and collected by Metal2 tracks 0.21 µm wide that ran along the strips, about 13 Ω end to end, so side_p and side_n each spread over about 10 Ω. The combed layout replaced those tracks.
 
 `bp_term_kit` stays on capacitance only, because Magic's resistance extraction crashes on it (`plan:rc:bp_term_kit` in `signoff/pending`). Its kit_r row is judged on that netlist, and the cell itself carries every resistive row.
 
