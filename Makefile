@@ -6,10 +6,12 @@ VENV := .venv
 HDL_VENV := .venv-hdl21
 PY := $(VENV)/bin/python
 CELLS := bp_term
+# cells with a schematic and benches but no layout yet
+SCHEMATICS := bp_bias
 CELL ?= bp_term
 CONFIG := signoff/bondpitch.toml
 
-.PHONY: all venvs library cell extract characterise views unit test signoff corners detector rc-check density clean
+.PHONY: all venvs library cell schematic extract characterise views unit test signoff corners detector rc-check density clean
 
 all: library
 
@@ -31,10 +33,15 @@ venvs: $(VENV)/.done $(HDL_VENV)/.done
 # every cell, its arrays and its views
 library: venvs
 	$(PY) -m bondpitch.build $(CELLS)
+	$(PY) -m bondpitch.build --schematic-only $(SCHEMATICS)
 
 # one cell alone, as the faults rebuild it
 cell: venvs
 	$(PY) -m bondpitch.build --no-arrays $(CELL)
+
+# one cell's schematic alone, for cells without layout
+schematic: venvs
+	$(PY) -m bondpitch.build --schematic-only $(CELL)
 
 # extracted netlists for characterisation
 extract: library
@@ -60,7 +67,7 @@ test: characterise
 	$(PY) -m pytest
 
 corners: extract
-	$(PY) -m bondpitch.bench.corners $(CELLS)
+	$(PY) -m bondpitch.bench.corners $(CELLS) $(addprefix --schematic ,$(SCHEMATICS))
 
 # datasheet from signoff's values and the corner runs
 .PHONY: datasheet

@@ -221,10 +221,18 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--no-arrays", action="store_true", help="build the cells alone")
     parser.add_argument("--commit-views", action="store_true", help="copy the built views into the tree")
+    parser.add_argument("--schematic-only", action="store_true", help="write the schematic netlists and CDL alone")
     options = parser.parse_args(argv)
 
     if options.commit_views:
         commit_views(options.cells)
+        return 0
+
+    # cells whose layout is not drawn yet
+    if options.schematic_only:
+        for name in options.cells:
+            print(f"build: {name} schematic")
+            schematic(name)
         return 0
 
     # read the kit

@@ -9,11 +9,19 @@ ROOT = Path(__file__).resolve().parents[1]
 HDL21_PYTHON = ROOT / ".venv-hdl21/bin/python"
 
 
-@pytest.fixture(scope="session")
-def term_schematic(tmp_path_factory) -> Path:
+def build_schematic(cell: str, folder: Path) -> Path:
     if not HDL21_PYTHON.exists():
         raise AssertionError(f"{HDL21_PYTHON} is missing, so the schematic cannot be built")
-    folder = tmp_path_factory.mktemp("schematic")
-    print("building the bp_term schematic netlist")
-    subprocess.run([str(HDL21_PYTHON), str(ROOT / "cells/bp_term/schematic.py"), str(folder)], check=True)
-    return folder / "bp_term.spice"
+    print(f"building the {cell} schematic netlist")
+    subprocess.run([str(HDL21_PYTHON), str(ROOT / f"cells/{cell}/schematic.py"), str(folder)], check=True)
+    return folder / f"{cell}.spice"
+
+
+@pytest.fixture(scope="session")
+def term_schematic(tmp_path_factory) -> Path:
+    return build_schematic("bp_term", tmp_path_factory.mktemp("schematic"))
+
+
+@pytest.fixture(scope="session")
+def bias_schematic(tmp_path_factory) -> Path:
+    return build_schematic("bp_bias", tmp_path_factory.mktemp("bias_schematic"))

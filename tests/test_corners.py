@@ -116,6 +116,25 @@ def test_measure_fails_on_missing_netlist(tmp_path):
         corners.measure([row], tiny_benches(), tmp_path / "nokit.spice", [locked()["tt"]], [], tmp_path)
 
 
+def test_measure_names_the_schematic_netlist(tmp_path):
+    row = corners.Row("tiny_other", "tiny_ok", "other_ua", "uA")
+    print("running tiny_ok at tt as a cell without layout")
+    records = corners.measure([row], tiny_benches(), CELL, [locked()["tt"]], [], tmp_path, kind="schematic")
+    assert [record["netlist"] for record in records] == ["schematic"]
+
+
+def test_missing_schematic_names_make_library(tmp_path):
+    row = corners.Row("tiny_supply", "tiny_ok", "supply_ua", "uA")
+    with pytest.raises(corners.CornersError, match=r"schematic netlist .*nokit.spice is missing \(make library"):
+        corners.measure([row], tiny_benches(), tmp_path / "nokit.spice", [locked()["tt"]], [], tmp_path,
+                        kind="schematic")
+
+
+def test_main_without_cells_fails(tmp_path):
+    print("running make corners with no cell named")
+    assert corners.main(["--out", str(tmp_path)]) == 1
+
+
 def test_measure_fails_on_missing_figure(tmp_path):
     row = corners.Row("tiny_gone", "tiny_ok", "gone_ua", "uA")
     with pytest.raises(bench.BenchError, match="gone_ua is missing"):

@@ -138,9 +138,11 @@ def measure(
     swept: list[bench.Corner],
     root: Path,
     workers: int | None = None,
+    kind: str = "layout",
 ) -> list[dict]:
     if not netlist.is_file():
-        raise CornersError(f"the extracted netlist {netlist} is missing (make extract writes it)")
+        made_by = "make extract" if kind == "layout" else "make library"
+        raise CornersError(f"the {kind} netlist {netlist} is missing ({made_by} writes it)")
 
     # share one run among every row that needs it
     jobs: dict[tuple, bench.Job] = {}
@@ -161,7 +163,7 @@ def measure(
     for row, corner, at, key in wanted:
         for value in results[key][row.figure]:
             records.append(
-                {"row": row.name, "where": where(corner, at), "value": f"{value:.6g}", "unit": row.unit, "netlist": "layout"}
+                {"row": row.name, "where": where(corner, at), "value": f"{value:.6g}", "unit": row.unit, "netlist": kind}
             )
     return records
 
@@ -188,7 +190,9 @@ def write_values(records: list[dict], run: str, path: Path) -> None:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m bondpitch.bench.corners")
-    parser.add_argument("cells", nargs="+")
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--schematic", action="append", default=[], metavar="CELL",
+                        help="a cell without layout, run on its schematic netlist")
     parser.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice runs, at most the core count")
     parser.add_argument("--out", type=Path, default=OUT)
     args = parser.parse_args(argv)
@@ -202,7 +206,10 @@ def main(argv: list[str] | None = None) -> int:
         config = read_toml(CONFIG)
         specs = read_specs(config)
         records = []
-        for cell in args.cells:
+        if not args.cells and not args.schematic:
+            raise CornersError("name at least one cell")
+        listed = [(cell, "layout") for cell in args.cells] + [(cell, "schematic") for cell in args.schematic]
+        for cell, kind in listed:
             benches = cell_benches(config, cell)
             print(f"{cell}: benches {', '.join(benches)}", flush=True)
             rows = spec_rows(specs, benches)
@@ -215,8 +222,11 @@ def main(argv: list[str] | None = None) -> int:
             labels = ", ".join(where(corner, {}) for corner in (swept if any(row.swept for row in rows) else plain))
             print(f"{cell}: {len(rows)} rows at {labels}", flush=True)
 
-            netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
-            records += measure(rows, benches, netlist, plain, swept, args.out / "runs" / cell, args.jobs)
+            if kind == "layout":
+                netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+            else:
+                netlist = ROOT / "build" / cell / f"{cell}.spice"
+            records += measure(rows, benches, netlist, plain, swept, args.out / "runs" / cell, args.jobs, kind)
     except (CornersError, bench.BenchError) as error:
         print(f"FAIL: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,5 @@
 # bp_term schematic
 
-import re
 import sys
 from io import StringIO
 from pathlib import Path
@@ -11,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from common.devices import hv_nmos, hv_pmos, lv_nmos, lv_pmos, rppd  # noqa: E402
 from common.level_shift import bp_ls_up  # noqa: E402
+from common.netlist import flatten  # noqa: E402
 from common.vdd_ok import bp_vdd_ok  # noqa: E402
 
 
@@ -50,29 +50,12 @@ class bp_term:
     r_n = rppd(10.0, 6.6, segments=4)(p=side_n, n=padn, b=iovss)
 
 
-def flatten(text: str) -> str:
-    # Rejoin continuation lines and drop the quotes around values, because Magic and netgen write one instance per line with plain numbers.
-    joined = re.sub(r"\n\+\s*", " ", text)
-    lines = ["* bp_term schematic netlist from cells/bp_term/schematic.py"]
-    for line in joined.splitlines():
-        line = re.sub(r"\s+", " ", re.sub(r"'([^']*)'", r"\1", line)).strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.upper().startswith(".SUBCKT"):
-            lines.extend(["", ".subckt" + line[7:]])
-        elif line.upper().startswith(".ENDS"):
-            lines.append(".ends")
-        else:
-            lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
 def write(folder: Path) -> Path:
     buffer = StringIO()
     h.netlist(bp_term, buffer, fmt="spice")
     target = folder / "bp_term.spice"
     folder.mkdir(parents=True, exist_ok=True)
-    target.write_text(flatten(buffer.getvalue()))
+    target.write_text(flatten(buffer.getvalue(), "bp_term"))
     return target
 
 

@@ -37,3 +37,18 @@ def lv_pmos(finger: float, length: float = 0.13, fingers: int = 1):
 
 def rppd(width: float, length: float, segments: int = 1):
     return kit.RPPD(w=_micro(width), l=_micro(length), m=segments)
+
+
+def hv_ncap(finger: float, length: float, fingers: int = 1):
+    # connect as d = s = b, the plate, with the gate on the other node
+    return _mos(kit.HV_NMOS, finger, length, fingers)
+
+
+def pnp_mpa(count: int = 1):
+    # The kit's model takes its emitter area from a and p and ignores w and l, so every unit is the 1 x 2 um default.
+    return kit.PNPMPA(w=_micro(1.0), l=_micro(2.0), m=count)
+
+
+def bias_unit():
+    # one unit gate of the bias line, 50 uA at a 1.2 V drain
+    return hv_nmos(5.0, length=2.0, fingers=2)

@@ -1,0 +1,24 @@
+bp_bias unit mirror current with en high
+xdut iovdd iovss vdd vss en bias bp_bias
+
+* Supplies and enable
+vio iovdd 0 {vddio}
+vcore vdd 0 {vdd}
+vioss iovss 0 0
+vcoress vss 0 0
+ven en 0 {vdd}
+
+* One consumer's unit gate, drain held at 1.2 V
+xunit drain bias iovss iovss sg13_hv_nmos w=10u l=2u ng=2 m=1
+vdrain drain 0 1.2
+
+.control
+op
+let iref_ua = -i(vdrain) * 1e6
+echo "iref_ua = $&iref_ua"
+
+* Bandgap voltage of the core, from side_b and the emitter of the eight-unit pnp
+let vbg = v(xdut.side_b) + 8 * (v(xdut.side_b) - v(xdut.emitter_b))
+echo "vbg_v = $&vbg"
+.endc
+.end

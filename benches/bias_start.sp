@@ -1,0 +1,67 @@
+bp_bias unit mirror current 10 us after each start
+xdut iovdd iovss vdd vss en bias bp_bias
+
+* First case: iovdd ramps in 10 ns from 1 us, with vdd and en high
+vio iovdd 0 pwl(0 0 1u 0 1.01u {vddio})
+vcore vdd 0 pwl(0 {vdd} 1 {vdd})
+ven en 0 pwl(0 {vdd} 1 {vdd})
+vioss iovss 0 0
+vcoress vss 0 0
+
+* Supply levels of the corner, for the later cases' sources
+vlevel_io level_io 0 {vddio}
+vlevel_core level_core 0 {vdd}
+
+* One consumer's unit gate, drain held at 1.2 V
+xunit drain bias iovss iovss sg13_hv_nmos w=10u l=2u ng=2 m=1
+vdrain drain 0 1.2
+
+.option itl1=1000
+
+.control
+* Iovdd ramps of 10 ns, 1 us and 1 ms, read 10 us after iovdd arrives
+tran 2n 11.01u 0 5n
+meas tran ramp_fast find i(vdrain) at=11.01u > meas.log
+let iref_ua = -ramp_fast * 1e6
+echo "iref_ua = $&iref_ua"
+let rail = v(level_io)[0]
+set rail_v = $&rail
+let core = v(level_core)[0]
+set core_v = $&core
+
+alter @vio[pwl] = [ 0 0 1u 0 2u $rail_v ]
+tran 2n 12u 0 5n
+meas tran ramp_mid find i(vdrain) at=12u > meas.log
+let iref_ua = -ramp_mid * 1e6
+echo "iref_ua = $&iref_ua"
+
+alter @vio[pwl] = [ 0 0 1u 0 1.001m $rail_v ]
+tran 20n 1.011m 0 200n
+meas tran ramp_slow find i(vdrain) at=1.011m > meas.log
+let iref_ua = -ramp_slow * 1e6
+echo "iref_ua = $&iref_ua"
+
+* En rising at 5 us with iovdd settled at 3.0 and 3.6 V
+alter @ven[pwl] = [ 0 0 5u 0 5.01u $core_v ]
+alter @vio[pwl] = [ 0 3.0 1 3.0 ]
+tran 2n 15.01u 0 5n
+meas tran en_low find i(vdrain) at=15.01u > meas.log
+let iref_ua = -en_low * 1e6
+echo "iref_ua = $&iref_ua"
+
+alter @vio[pwl] = [ 0 3.6 1 3.6 ]
+tran 2n 15.01u 0 5n
+meas tran en_high find i(vdrain) at=15.01u > meas.log
+let iref_ua = -en_high * 1e6
+echo "iref_ua = $&iref_ua"
+
+* Vdd rising in 1 us from 5 us after iovdd, with en following vdd
+alter @vio[pwl] = [ 0 $rail_v 1 $rail_v ]
+alter @vcore[pwl] = [ 0 0 5u 0 6u $core_v ]
+alter @ven[pwl] = [ 0 0 5u 0 6u $core_v ]
+tran 2n 16u 0 5n
+meas tran vdd_late find i(vdrain) at=16u > meas.log
+let iref_ua = -vdd_late * 1e6
+echo "iref_ua = $&iref_ua"
+.endc
+.end

@@ -1,0 +1,115 @@
+# bp_bias schematic
+
+import sys
+from io import StringIO
+from pathlib import Path
+
+import hdl21 as h
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from common.devices import bias_unit, hv_ncap, hv_nmos, hv_pmos, lv_nmos, lv_pmos, pnp_mpa, rppd  # noqa: E402
+from common.level_shift import bp_ls_up  # noqa: E402
+from common.netlist import flatten  # noqa: E402
+from common.vdd_ok import bp_vdd_ok  # noqa: E402
+
+SEGMENT_WIDTH = 1.0
+SEGMENT_LENGTH = 26.3
+SHUNT_SEGMENTS = 8
+
+
+@h.module
+class bp_bias:
+    iovdd, iovss, vdd, vss = h.Ports(4)
+    en = h.Input()
+    bias = h.Output()
+
+    en_b, en_q, en_qb, lost, ok = h.Signals(5)
+    en_h, en_hb, nand_mid = h.Signals(3)
+    gate, side_a, side_b, emitter_b, tail, amp, mirror = h.Signals(7)
+    kick, kick_mirror, kick_foot = h.Signals(3)
+
+    # Invert en in the core domain
+    en_inv_p = lv_pmos(0.5)(d=en_b, g=en, s=vdd, b=vdd)
+    en_inv_n = lv_nmos(0.3)(d=en_b, g=en, s=vss, b=iovss)
+
+    # Shift up and watch vdd
+    shift = bp_ls_up(iovdd=iovdd, iovss=iovss, en=en, en_b=en_b, reset=lost, q=en_q, q_b=en_qb)
+    detect = bp_vdd_ok(iovdd=iovdd, iovss=iovss, vdd=vdd, arm_b=en_hb, lost=lost, ok=ok)
+
+    # Enable, en_hb = not (en_q and ok)
+    nand_p_q = hv_pmos(2.0)(d=en_hb, g=en_q, s=iovdd, b=iovdd)
+    nand_p_ok = hv_pmos(2.0)(d=en_hb, g=ok, s=iovdd, b=iovdd)
+    nand_n_q = hv_nmos(2.0)(d=en_hb, g=en_q, s=nand_mid, b=iovss)
+    nand_n_ok = hv_nmos(2.0)(d=nand_mid, g=ok, s=iovss, b=iovss)
+    drive_p = hv_pmos(2.0)(d=en_h, g=en_hb, s=iovdd, b=iovdd)
+    drive_n = hv_nmos(1.0)(d=en_h, g=en_hb, s=iovss, b=iovss)
+
+    # PMOS mirror
+    # side_a takes 6 units against 5 on side_b, so that at currents too low for the diodes the amplifier still raises the current.
+    mirror_in = hv_pmos(8.0, length=4.0, fingers=5)(d=gate, g=gate, s=iovdd, b=iovdd)
+    mirror_a = hv_pmos(8.0, length=4.0, fingers=6)(d=side_a, g=gate, s=iovdd, b=iovdd)
+    mirror_b = hv_pmos(8.0, length=4.0, fingers=5)(d=side_b, g=gate, s=iovdd, b=iovdd)
+    mirror_out = hv_pmos(8.0, length=4.0, fingers=10)(d=bias, g=gate, s=iovdd, b=iovdd)
+    mirror_tail = hv_pmos(8.0, length=4.0, fingers=2)(d=tail, g=gate, s=iovdd, b=iovdd)
+    drive = hv_nmos(10.0, length=2.0, fingers=2)(d=gate, g=amp, s=iovss, b=iovss)
+
+    # Bandgap core, one unit against eight
+    q_a = pnp_mpa(1)(c=iovss, b=iovss, e=side_a)
+    q_b = pnp_mpa(8)(c=iovss, b=iovss, e=emitter_b)
+    r_ptat = rppd(SEGMENT_WIDTH, SEGMENT_LENGTH)(p=side_b, n=emitter_b, b=iovss)
+
+    # Amplifier, PMOS pair into an NMOS mirror
+    amp_a = hv_pmos(2.0, length=4.0)(d=mirror, g=side_a, s=tail, b=iovdd)
+    amp_b = hv_pmos(2.0, length=4.0)(d=amp, g=side_b, s=tail, b=iovdd)
+    load_a = hv_nmos(2.0, length=2.0)(d=mirror, g=mirror, s=iovss, b=iovss)
+    load_b = hv_nmos(2.0, length=2.0)(d=amp, g=mirror, s=iovss, b=iovss)
+    compensate = hv_ncap(10.0, 10.0, fingers=9)(d=iovss, g=amp, s=iovss, b=iovss)
+
+    # Output diode and line decoupling
+    line = bias_unit()(d=bias, g=bias, s=iovss, b=iovss)
+    decouple = hv_ncap(10.0, 10.0, fingers=20)(d=iovss, g=bias, s=iovss, b=iovss)
+
+    # Start-up, kick is high while the line is low
+    # The sense PMOS runs from vdd, so that with the line up its gate drive is under 0.4 V and it draws nothing.
+    sense_p = hv_pmos(0.3, length=2.0)(d=kick, g=bias, s=vdd, b=vdd)
+    sense_n = hv_nmos(1.0, length=1.0)(d=kick, g=bias, s=iovss, b=iovss)
+    kick_n = hv_nmos(0.3, length=1.0)(d=kick_mirror, g=kick, s=kick_foot, b=iovss)
+    kick_en = hv_nmos(1.0)(d=kick_foot, g=en_h, s=iovss, b=iovss)
+    kick_in = hv_pmos(2.0, length=1.0)(d=kick_mirror, g=kick_mirror, s=iovdd, b=iovdd)
+    kick_out = hv_pmos(2.0, length=1.0)(d=amp, g=kick_mirror, s=iovdd, b=iovdd)
+
+    # Power-down
+    off_gate = hv_pmos(1.0)(d=gate, g=en_h, s=iovdd, b=iovdd)
+    off_amp = hv_nmos(1.0)(d=amp, g=en_hb, s=iovss, b=iovss)
+    off_line = hv_nmos(1.0)(d=bias, g=en_hb, s=iovss, b=iovss)
+
+
+def shunt(module, side: str) -> None:
+    # add one shunt resistor as a chain of segments from the side node to iovss
+    nodes = [getattr(module, side)]
+    for index in range(1, SHUNT_SEGMENTS):
+        nodes.append(module.add(h.Signal(name=f"{side}_{index}")))
+    nodes.append(module.iovss)
+    for index in range(SHUNT_SEGMENTS):
+        resistor = rppd(SEGMENT_WIDTH, SEGMENT_LENGTH)(p=nodes[index], n=nodes[index + 1], b=module.iovss)
+        module.add(resistor, name=f"r_{side}_{index}")
+
+
+shunt(bp_bias, "side_a")
+shunt(bp_bias, "side_b")
+
+
+def write(folder: Path) -> Path:
+    buffer = StringIO()
+    h.netlist(bp_bias, buffer, fmt="spice")
+    target = folder / "bp_bias.spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    target.write_text(flatten(buffer.getvalue(), "bp_bias"))
+    return target
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: schematic.py OUTDIR")
+    print(f"wrote {write(Path(sys.argv[1]))}")

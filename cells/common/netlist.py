@@ -1,0 +1,20 @@
+# Schematic netlist text
+
+import re
+
+
+def flatten(text: str, cell: str) -> str:
+    # Rejoin continuation lines and drop the quotes around values, because Magic and netgen write one instance per line with plain numbers.
+    joined = re.sub(r"\n\+\s*", " ", text)
+    lines = [f"* {cell} schematic netlist from cells/{cell}/schematic.py"]
+    for line in joined.splitlines():
+        line = re.sub(r"\s+", " ", re.sub(r"'([^']*)'", r"\1", line)).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.upper().startswith(".SUBCKT"):
+            lines.extend(["", ".subckt" + line[7:]])
+        elif line.upper().startswith(".ENDS"):
+            lines.append(".ends")
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,43 @@
+# Bias core start-up
+
+import re
+from pathlib import Path
+
+import pytest
+
+from bondpitch.bench.run import BENCH_FIGURES, Job, corner_of, run
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "bias_start.sp"
+LEAST_UA = 40.0
+
+
+def without_start_up(schematic: Path, folder: Path) -> Path:
+    # Deliberate test bug, on a copy of the netlist: the start-up device that charges the
+    # amplifier output is removed, so the core has only its zero-current state to rest in.
+    text = schematic.read_text()
+    planted, count = re.subn(r"^xkick_out .*\n", "", text, flags=re.M)
+    assert count == 1, "the bp_bias schematic has no start-up device kick_out"
+    copy = folder / "bp_bias_no_start.spice"
+    copy.write_text("* deliberate test bug: kick_out removed\n" + planted)
+    return copy
+
+
+def starts(netlist: Path, corner: str, folder: Path) -> list[float]:
+    job = Job(DECK, corner_of(corner), netlist, expect=BENCH_FIGURES["bias_start"], root=folder)
+    return run(job)["iref_ua"]
+
+
+def test_every_start_reaches_the_unit_current(bias_schematic, tmp_path):
+    currents = starts(bias_schematic, "ss@-40", tmp_path)
+    print("ss -40 C, six starts: " + ", ".join(f"{value:.2f}" for value in currents) + " uA")
+    assert len(currents) == 6
+    assert min(currents) >= LEAST_UA
+
+
+@pytest.mark.parametrize("corner", ["tt@25", "ss@125"])
+def test_core_without_start_up_stays_at_zero(bias_schematic, tmp_path, corner):
+    currents = starts(without_start_up(bias_schematic, tmp_path), corner, tmp_path)
+    print(f"planted copy at {corner}: " + ", ".join(f"{value:.3g}" for value in currents) + " uA")
+    assert len(currents) == 6
+    assert max(currents) < LEAST_UA
