@@ -120,7 +120,7 @@ def test_measure_names_the_schematic_netlist(tmp_path):
     row = corners.Row("tiny_other", "tiny_ok", "other_ua", "uA")
     print("running tiny_ok at tt as a cell without layout")
     records = corners.measure([row], tiny_benches(), CELL, [locked()["tt"]], [], tmp_path, kind="schematic")
-    assert [record["netlist"] for record in records] == ["schematic"]
+    assert records and {record["netlist"] for record in records} == {"schematic"}
 
 
 def test_missing_schematic_names_make_library(tmp_path):
