@@ -11,7 +11,7 @@ SCHEMATICS := bp_bias
 CELL ?= bp_term
 CONFIG := signoff/bondpitch.toml
 
-.PHONY: all venvs library cell schematic extract characterise views unit test signoff corners detector rc-check density clean
+.PHONY: all venvs library cell schematic extract characterise views unit test signoff corners detector rc-check density bias-share clean
 
 all: library
 
@@ -81,6 +81,10 @@ detector: extract
 # term_r with and without wire resistance in the extraction
 rc-check: extract
 	$(PY) -m bondpitch.bench.rc_check
+
+# bias line deviation with two consumers, over decoupling sizes
+bias-share: library
+	$(PY) -m bondpitch.bench.share
 
 # current density along the termination path at the largest tail current
 density: venvs

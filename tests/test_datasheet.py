@@ -192,3 +192,19 @@ def test_unknown_extraction_fails(config, words):
 def test_written_datasheet_names_the_sign_off_extraction(tmp_path):
     text = write(tmp_path, "sheet_signoff.csv", "sheet_corners.csv")
     assert "The figures of `bp_term` are simulated on its layout extracted with wire resistance." in text
+
+
+def test_schematic_figures_stay_out_of_the_datasheet(tmp_path):
+    print("signoff holds a term_r of 150 ohm on the schematic and a bias row of a cell not asked for")
+    text = write(tmp_path, "sheet_signoff_schematic.csv", "sheet_corners.csv")
+    assert line_of(text, "| term_r (greatest)")[3] == "108.2"
+    assert "bias_iref" not in text
+    plain = write(tmp_path, "sheet_signoff.csv", "sheet_corners.csv")
+    counts = [line.split("|")[-2] for line in text.split("## Runs")[1].splitlines() if line.startswith("| ")]
+    plain_counts = [line.split("|")[-2] for line in plain.split("## Runs")[1].splitlines() if line.startswith("| ")]
+    assert counts == plain_counts
+
+
+def test_unknown_netlist_kind_fails():
+    with pytest.raises(datasheet.DatasheetError, match="sheet_netlist_unknown.csv:2 has netlist 'extracted'"):
+        datasheet.read_values(CASES / "sheet_netlist_unknown.csv", datasheet.SIGNOFF_COLUMNS, "case")

@@ -17,6 +17,7 @@ CORNER_VALUES = ROOT / "build" / "corners" / "values.csv"
 TARGET = ROOT / "doc" / "datasheet.md"
 SIGNOFF_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 SUPPLIES = ("iovdd", "vdd")
+NETLISTS = ("layout", "schematic")
 
 
 class DatasheetError(RuntimeError):
@@ -30,6 +31,7 @@ class Value:
     value: float
     unit: str
     run: str
+    netlist: str = "layout"
 
 
 @dataclass(frozen=True)
@@ -67,7 +69,10 @@ def read_values(path: Path, columns: list[str], run: str | None = None) -> list[
         name = record.get("run", run)
         if not name:
             raise DatasheetError(f"{path}:{number} names no run")
-        values.append(Value(record["row"], record["where"], value, record["unit"], name))
+        netlist = record.get("netlist", "layout")
+        if netlist not in NETLISTS:
+            raise DatasheetError(f"{path}:{number} has netlist {netlist!r}, not one of {', '.join(NETLISTS)}")
+        values.append(Value(record["row"], record["where"], value, record["unit"], name, netlist))
     return values
 
 
@@ -229,6 +234,10 @@ def render(cells: list[str], specs: dict[str, Spec], values: list[Value], comman
         "",
     ]
     lines += corner_table(bench.read_corners())
+
+    # state layout figures only, and only of the cells asked for
+    wanted = {spec.name for spec in specs.values() if spec.cell in cells}
+    values = [value for value in values if value.netlist == "layout" and value.row in wanted]
 
     for cell in cells:
         rows = [spec for spec in specs.values() if spec.cell == cell]

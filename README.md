@@ -2,7 +2,7 @@
 
 bondpitch_synth builds differential I/O cells for IHP SG13G2 that drop into an sg13g2_io pad ring. You describe each cell by an Hdl21 module and a stick diagram. The tool reads the design rules and the pad frame from the process kit, compacts and routes the sticks into a layout, and writes the GDS, LEF, CDL, Verilog and Liberty views. The kit's own verification, run through the `signoff` command, decides whether a cell is finished.
 
-The first cell is `bp_term`, a switchable 100 Ω differential termination two pad pitches wide (160 µm by 180 µm). The rest of the LVDS link is listed in `signoff/pending` until it is built.
+The first cell is `bp_term`, a switchable 100 Ω differential termination two pad pitches wide (160 µm by 180 µm). The bias cell `bp_bias` has its schematic and benches, and its layout follows. The rest of the LVDS link is listed in `signoff/pending` until it is built.
 
 ## Getting started
 
@@ -80,8 +80,9 @@ Every committed view names its generator in its header, and `signoff` compares i
 | cell | pitches | function | state |
 |---|---|---|---|
 | `bp_term` | 2 | switchable differential termination between `padp` and `padn` | built; drc, lvs and every specification row of the cell and its arrays pass, on the extraction with wire resistance except for `bp_term_kit` (`plan:rc:bp_term_kit`) |
+| `bp_bias` | 1 | bandgap-referenced current for the ring, on the bias line, with power-down | schematic and benches built; every bias row passes on the schematic at tt and ss and at the corners of `make corners`; the layout is not drawn yet (`plan:cell:bp_bias`) |
 
-`cells/bp_term/README.md` describes the circuit, its sizes and its detector. `doc/design_review.rst` keeps the findings of the plan's reviews, `doc/ci_budget.md` the measured CI time, and `doc/datasheet.md` the figures over every corner that was run.
+`cells/bp_term/README.md` describes the termination's circuit, its sizes and its detector. `cells/bp_bias/README.md` describes the bias core, its start-up, the unit gate that every consumer puts on the line and the rules for using it. `doc/design_review.rst` keeps the findings of the plan's reviews, `doc/ci_budget.md` the measured CI time, and `doc/datasheet.md` the figures over every corner that was run.
 
 The plan's other cells are not built yet and stand in `signoff/pending`. These rules from the second review of the plan bind them:
 
@@ -103,9 +104,11 @@ Each cell is signed off beside itself in every side-by-side flip (`NAME_abut`) a
 | target | does |
 |---|---|
 | `make cell CELL=NAME` | rebuilds one cell without its arrays, as the faults do |
+| `make schematic CELL=NAME` | writes the schematic netlist of a cell that has no layout yet |
 | `make corners` | runs the benches at the corners that CI leaves out |
 | `make datasheet` | writes `doc/datasheet.md` from signoff's values and the corner runs |
 | `make rc-check` | extracts `bp_term` again with capacitance only and reports the wiring share of term_r, which must stay within 6 Ω at tt |
 | `make density` | rates every element of the `bp_term` termination path against the kit's DC current limits at the largest tail current |
 | `make detector` | trip points of the vdd-present detector and the enable delay at nine corners |
+| `make bias-share` | the bias line's deviation with two consumers, one toggling, for four sizes of the line's decoupling |
 | `make views` | copies the built views over the committed ones |
