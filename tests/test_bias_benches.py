@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-DECKS = ["bias_dc", "bias_start", "bias_standby", "bias_pwrseq", "bias_share"]
+DECKS = ["bias_dc", "bias_start", "bias_standby", "bias_pwrseq", "bias_share", "bias_step"]
 UNIT = re.compile(r"^xunit\w* \S+ bias iovss iovss (sg13_hv_nmos w=\S+ l=\S+ ng=\d+ m=\d+)$", re.M)
 
 

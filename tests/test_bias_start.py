@@ -41,3 +41,39 @@ def test_core_without_start_up_stays_at_zero(bias_schematic, tmp_path, corner):
     print(f"planted copy at {corner}: " + ", ".join(f"{value:.3g}" for value in currents) + " uA")
     assert len(currents) == 6
     assert max(currents) < LEAST_UA
+
+
+# Loop recovery after a charge step on the amplifier output
+
+STEP = ROOT / "benches" / "bias_step.sp"
+LARGEST_DIP_PCT = 1.0
+
+
+def without_compensation(schematic: Path, folder: Path) -> Path:
+    # Deliberate test bug, on a copy of the netlist: the amplifier's compensation capacitor is removed.
+    text = schematic.read_text()
+    planted, count = re.subn(r"^xcompensate .*\n", "", text, flags=re.M)
+    assert count == 1, "the bp_bias schematic has no compensation capacitor"
+    copy = folder / "bp_bias_no_compensation.spice"
+    copy.write_text("* deliberate test bug: compensate removed\n" + planted)
+    return copy
+
+
+def recovery(netlist: Path, corner: str, folder: Path) -> dict:
+    job = Job(STEP, corner_of(corner), netlist, expect=BENCH_FIGURES["bias_step"], root=folder)
+    figures = run(job)
+    return {name: values[0] for name, values in figures.items()}
+
+
+@pytest.mark.parametrize("corner", ["ss@-40", "ff@125"])
+def test_loop_recovers_without_a_dip(bias_schematic, tmp_path, corner):
+    figures = recovery(bias_schematic, corner, tmp_path)
+    print(f"{corner}: step {figures['step_pct']:.1f} %, dip {figures['dip_pct']:.3f} %")
+    assert figures["step_pct"] > 5, "the step did not move the loop, so the dip says nothing"
+    assert figures["dip_pct"] < LARGEST_DIP_PCT
+
+
+def test_loop_without_compensation_dips(bias_schematic, tmp_path):
+    figures = recovery(without_compensation(bias_schematic, tmp_path), "ff@125", tmp_path)
+    print(f"planted copy at ff 125 C: step {figures['step_pct']:.1f} %, dip {figures['dip_pct']:.2f} %")
+    assert figures["dip_pct"] > LARGEST_DIP_PCT

@@ -171,6 +171,7 @@ BENCH_FIGURES = {
     "bias_start": {"iref_ua": 6},
     "bias_standby": {"iovdd_ua": 1, "vdd_ua": 1, "line_mv": 1, "unit_ua": 1},
     "bias_pwrseq": {"iovdd_ua": 4},
+    "bias_step": {"step_pct": 1, "dip_pct": 1, "shift_pct": 1},
 }
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")

@@ -34,7 +34,7 @@ where V_e is the emitter voltage of the eight-unit pnp. Each shunt is eight rppd
 
 `side_a` takes six mirror units against five on `side_b`. Below the point where the pnp diodes conduct, the shunts carry all current and the two sides would sit at one voltage, where the amplifier has no defined output. The extra unit lifts `side_a` above `side_b` there, so the amplifier always raises the current until the diodes take over. In regulation it moves the amplifier's input by under 1 mV.
 
-The amplifier is an sg13_hv PMOS pair into an NMOS mirror, with its tail from the PMOS mirror. A 9-finger 10 µm × 10 µm NMOS gate capacitor on its output (`compensate`) sets the dominant pole. The loop settles without ringing after every start of `bias_start`.
+The amplifier is an sg13_hv PMOS pair into an NMOS mirror, with its tail from the PMOS mirror. A 9-finger 10 µm × 10 µm NMOS gate capacitor on its output (`compensate`) sets the dominant pole. `benches/bias_step.sp` pushes 1 µA into the amplifier output for 200 ns once the core has settled. The unit current rises by 26 % to 33 % and returns with no dip under its settled value at tt, ss −40 °C and ff 125 °C, while a copy without `compensate` dips by 3 % to 8 % (`tests/test_bias_start.py`).
 
 ### Start-up
 
