@@ -298,7 +298,7 @@ def _check_strip(strip: Strip, rules: _Rules):
     least = max(r("Act.a"), r("Cnt.a") + 2 * r("Cnt.c"))
     if strip.w < least:
         raise CompactError(f"strip '{strip.name}': finger width {strip.w} nm is under the minimum {least} nm")
-    rule = {"hv_nmos": "Gat.a3", "hv_pmos": "Gat.a4"}.get(strip.kind, "Gat.a")
+    rule = {"hv_nmos": "Gat.a3", "hv_pmos": "Gat.a4", "hv_ncap": "Gat.a3", "hv_pcap": "Gat.a4"}.get(strip.kind, "Gat.a")
     if strip.l < r(rule):
         raise CompactError(f"strip '{strip.name}': gate length {strip.l} nm is under {rule} ({r(rule)} nm)")
 

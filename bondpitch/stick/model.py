@@ -2,7 +2,8 @@
 
 from dataclasses import dataclass, field
 
-MOS_KINDS = ("hv_nmos", "hv_pmos", "lv_nmos", "lv_pmos")
+CAP_KINDS = ("hv_ncap", "hv_pcap")
+MOS_KINDS = ("hv_nmos", "hv_pmos", "lv_nmos", "lv_pmos") + CAP_KINDS
 RESISTOR_KINDS = ("rppd",)
 KINDS = MOS_KINDS + RESISTOR_KINDS
 
@@ -44,11 +45,15 @@ class Strip:
     def polarity(self) -> str:
         if self.kind in RESISTOR_KINDS:
             return "r"
-        return "p" if self.kind.endswith("pmos") else "n"
+        return "p" if self.kind.endswith(("pmos", "pcap")) else "n"
 
     @property
     def thick(self) -> bool:
         return self.kind.startswith("hv_")
+
+    @property
+    def cap(self) -> bool:
+        return self.kind in CAP_KINDS
 
 
 @dataclass

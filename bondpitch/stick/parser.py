@@ -19,6 +19,7 @@ from bondpitch.stick.model import (
     Strip,
     Track,
 )
+from bondpitch.stick.caps import check_caps
 
 NET = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 TRACK_LAYERS = ("m1", "m2")
@@ -348,3 +349,4 @@ def _check_block(reader: _Reader, block: Block):
             reader.fail(f"resistor strip '{row.strip}' has a poly crossing", row.line)
         if all(isinstance(entry, Empty) for entry in row.entries):
             reader.fail(f"row '{row.strip}' is empty", row.line)
+    check_caps(reader, block)

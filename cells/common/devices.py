@@ -37,3 +37,19 @@ def lv_pmos(finger: float, length: float = 0.13, fingers: int = 1):
 
 def rppd(width: float, length: float, segments: int = 1):
     return kit.RPPD(w=_micro(width), l=_micro(length), m=segments)
+
+
+def _cap(device, finger: float, length: float, fingers: int, shortest: str):
+    # check the gate length of a MOS capacitor
+    gate = Decimal(str(length))
+    if not Decimal(shortest) <= gate <= 10:
+        raise ValueError(f"capacitor gate length {length} um is outside {shortest} to 10 um")
+    return _mos(device, finger, length, fingers)
+
+
+def hv_ncap(finger: float, length: float, fingers: int = 1):
+    return _cap(kit.HV_NMOS, finger, length, fingers, "0.45")
+
+
+def hv_pcap(finger: float, length: float, fingers: int = 1):
+    return _cap(kit.HV_PMOS, finger, length, fingers, "0.4")
