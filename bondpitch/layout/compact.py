@@ -3,6 +3,7 @@
 from dataclasses import dataclass, field
 
 from bondpitch.layout.geometry import Box, Drawing
+from bondpitch.layout.matched import MismatchError, check_matches
 from bondpitch.layout.placed import Band, Channel, PlacedBlock, Terminal
 from bondpitch.stick.model import KINDS, MOS_KINDS, Block, Contact, Empty, Gate, Plain, Strip
 
@@ -108,8 +109,14 @@ def order_columns(block: Block) -> tuple[list[list], list[list[bool]]]:
             )
             start = index
 
-    # chain segments greedily, written order first
+    # Keep a matched block's written order, because the greedy chain below would regroup its segments.
     chain = segments.pop(0)
+    if block.matches:
+        for segment in segments:
+            chain = _join(chain, segment, _shares(chain.last(), segment.first()))
+        return chain.entries, chain.joined
+
+    # chain segments greedily, written order first
     while segments:
         choice = None
         for position, segment in enumerate(segments):
@@ -672,6 +679,13 @@ def compact(block: Block, rules, layers=None) -> PlacedBlock:
         origins.append(y + frame.below)
         y = origins[-1] + frame.strip.w + frame.above
     channel_boxes.append((y, y + heights[-1]))
+
+    # check matched groups on the drawn columns
+    middles = [origin + frame.strip.w // 2 for frame, origin in zip(frames, origins)]
+    try:
+        check_matches(block, columns.entries, columns.runs, columns.centres, middles)
+    except MismatchError as error:
+        raise CompactError(str(error)) from None
 
     # gather shapes in block coordinates
     drawing = Drawing(block.name)

@@ -79,6 +79,19 @@ class Comb:
     line: int = 0
 
 
+@dataclass(frozen=True)
+class Match:
+    nets: tuple[str, ...]
+    order: str
+    dummy: str | None = None
+    line: int = 0
+    path: str = ""
+
+    @property
+    def where(self) -> str:
+        return f"{self.path}:{self.line}"
+
+
 @dataclass
 class Block:
     name: str
@@ -89,6 +102,7 @@ class Block:
     tracks: list[Track] = field(default_factory=list)
     line: int = 0
     combs: list[Comb] = field(default_factory=list)
+    matches: list[Match] = field(default_factory=list)
 
     @property
     def columns(self) -> int:

@@ -13,6 +13,7 @@ from bondpitch.stick.model import (
     Contact,
     Empty,
     Gate,
+    Match,
     Plain,
     Row,
     StickCell,
@@ -20,6 +21,7 @@ from bondpitch.stick.model import (
     Track,
 )
 from bondpitch.stick.caps import check_caps
+from bondpitch.stick.matched import check_matches, read_match
 
 NET = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 TRACK_LAYERS = ("m1", "m2")
@@ -120,6 +122,8 @@ def parse_text(text: str, path: str = "<stick>", within: tuple[Path, ...] = ()) 
             _track(reader, block, words)
         elif words[0] == "comb":
             _comb(reader, block, words)
+        elif words[0] == "match":
+            read_match(reader, block, words)
         elif words[0].endswith(":") or ":" in words[0]:
             _row(reader, block, line)
         else:
@@ -318,7 +322,9 @@ def _use(reader: _Reader, cell: StickCell, words: list[str]) -> list[Block]:
                         strip.head) for strip in block.strips]
         tracks = [Track(track.layer, track.index, net(track.net), track.line) for track in block.tracks]
         combs = [Comb(net(comb.net), comb.side, comb.line) for comb in block.combs]
-        blocks.append(Block(name, block.x + dx, block.y + dy, strips, rows, tracks, reader.line, combs))
+        matches = [Match(tuple(net(name) for name in match.nets), match.order, match.dummy and net(match.dummy),
+                         match.line, match.path) for match in block.matches]
+        blocks.append(Block(name, block.x + dx, block.y + dy, strips, rows, tracks, reader.line, combs, matches))
     return blocks
 
 
@@ -350,3 +356,4 @@ def _check_block(reader: _Reader, block: Block):
         if all(isinstance(entry, Empty) for entry in row.entries):
             reader.fail(f"row '{row.strip}' is empty", row.line)
     check_caps(reader, block)
+    check_matches(reader, block)
