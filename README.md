@@ -64,6 +64,44 @@ comb side_n right
 
 A bare name is a diffusion contact on that net, `[net]` is a poly crossing with its gate net, `~` is diffusion without a contact, `|` ends the diffusion and `.` leaves a column without diffusion. A group in braces followed by `*N` is written out N times. A line `comb NET left` (or `right`) combs the net in that block. Its band takes a share of each strip's height, the first comb line lowest, and runs out of the block on that side to the net's spine. A line `track m2 N NET` puts the net on Metal2 track N of every channel it reaches. Strip kinds are `hv_nmos`, `hv_pmos`, `lv_nmos`, `lv_pmos` and `rppd`. A PMOS strip takes `well=NET`, and a resistor strip takes `head=W`, the Metal1 width over each of its heads. Taps are added along every strip, and each block is placed with its lower left corner at the given point in µm. A line `use ../common/bp_vdd_ok.stick at 100 125 arm_b=en_hb` places every block of another stick file at that point, with its ports renamed to the nets of the cell. The level shifter and the vdd-present detector are kept in `cells/common/` in this way, so that later cells reuse them.
 
+#### Capacitor strips
+
+An `hv_ncap` strip draws a thick-oxide NMOS capacitor. Every diffusion contact of its row carries the plate net and every gate carries the other plate, so the row below decouples `bias` to `iovss` with two gates 8 µm long. An `hv_pcap` strip is the PMOS counterpart, and its n-well is tied to its plate. The parser refuses a capacitor row with two plate nets, two gate nets or its gate on the plate.
+
+```
+strip c hv_ncap w=5u l=8u
+c: | iovss [bias] iovss [bias] iovss |
+```
+
+In the schematic, `hv_ncap(finger, length, fingers)` and `hv_pcap` from `cells/common/devices.py` return the kit's `sg13_hv_nmos` and `sg13_hv_pmos`, whose drain, source and body you put on the plate, as in `hv_ncap(5.0, 8.0, fingers=2)(d=iovss, g=bias, s=iovss, b=iovss)`. The helpers accept gates up to 10 µm long. Note that taps stand only at the two ends of a strip, so LU.b (20 µm) limits its length. Four gates of 9.44 µm are the most that fit on one strip, and a capacitor of tens of pF takes many strips or blocks.
+
+#### Matched groups
+
+A line `match NET NET ... centroid` or `match NET NET ... interdigitated`, with an optional `dummy=NET`, states that the named devices of the block are matched. You still write the order in the rows, and the compactor checks it on the drawn columns. A gate belongs to a named net when its gate or one of its diffusion contacts carries it, and a resistor segment belongs to it when one of its heads does. The block keeps its written column order, because the usual chaining of diffusion segments would regroup the devices.
+
+```
+block pair at 6 6
+strip n hv_nmos w=2u l=1u
+n: | iovss [iovss] iovss [g] da [g] iovss {[g] db [g] iovss}*2 [g] da [g] iovss [iovss] iovss |
+match da db centroid dummy=iovss
+
+block res at 6 6
+strip r rppd w=1u l=4u
+r: | iovss ~ iovss | {| a1 ~ a2 | | b1 ~ b2 |}*2 | iovss ~ iovss |
+match a1 b1 interdigitated dummy=iovss
+```
+
+| order | the compactor refuses the block when |
+|---|---|
+| either | the named nets differ in their count of gates or segments, or lie on strips of different kind or size |
+| `centroid` | their centroids lie apart in x, or in y over stacked strips |
+| `interdigitated` | a row does not cycle through the nets in groups of one size, at least two groups of each net |
+| `dummy=NET` | a row has no dummy right beside the group at either end. A MOS dummy is a gate on NET that shares the group's diffusion and has a contact on NET. A resistor dummy is a segment with both heads on NET. |
+
+Every refusal names the file and line of the `match` line. Keep a MOS dummy shorted, with its gate and both contacts on NET as above, because LVS drops shorted dummies and the schematic then needs no dummy device.
+
+`python -m bondpitch.layout.standalone FILE.stick OUT.gds` builds a stick file alone, routed through its own channels and labelled on Metal2. The test arrays in `tests/cases/` (`cap_case`, `pair_case` and `rppd_case`) are built in this way, run through the kit's DRC deck and extracted with `signoff extract tests/cases/matched_extract.toml` against the schematics that `tests/cases/matched_schematics.py` writes. Note that an array of resistors alone has no substrate tap. Magic extracts the bodies of `rppd_case` on `untied_substrate`, and the match with its schematic, whose bodies are on `iovss`, still passes, so this check does not see a missing tap.
+
 ## Views
 
 | view | committed | generator |
