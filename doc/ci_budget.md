@@ -30,3 +30,5 @@ Inside the sign-off run the checks overlap. Its own report gave these times for 
 The extraction with wire resistance made every transient of the cell several times slower than on the capacitance-only netlist of the first layout, where the whole sign-off took 387 s. The power-sequence bench runs one copy of the cell through its three cases in turn, because three copies side by side made one matrix three times the size, and its first run on the resistive netlist had not finished after 30 minutes. The pin-capacitance deck takes a 20 ps step limit, which reads the same charge as 5 ps to 0.1 %.
 
 The unit tests take far longer than the plan's two minutes, because six of them run the kit's DRC deck on generated test cells, several run benches of the cell on its schematic, and one builds `bp_term` for the current-density report. They still leave the whole run inside the limit. Each later cell adds its own extraction, benches and faults, so this table must be measured again when a cell is added.
+
+The tests of capacitor strips and match lines run the DRC deck four more times. In one run at commit 395fbd7, with `--mp=2` but not pinned to two cores, `tests/test_matched_drc.py` took 9 minutes alone and the whole unit suite 21 minutes, which brings a whole `.ci/run` to about 42 minutes if the other steps keep the times above.
