@@ -4,7 +4,8 @@ from dataclasses import dataclass, field
 
 MOS_KINDS = ("hv_nmos", "hv_pmos", "lv_nmos", "lv_pmos")
 RESISTOR_KINDS = ("rppd",)
-KINDS = MOS_KINDS + RESISTOR_KINDS
+BIPOLAR_KINDS = ("pnp_mpa",)
+KINDS = MOS_KINDS + RESISTOR_KINDS + BIPOLAR_KINDS
 
 
 @dataclass(frozen=True)
@@ -44,6 +45,8 @@ class Strip:
     def polarity(self) -> str:
         if self.kind in RESISTOR_KINDS:
             return "r"
+        if self.kind in BIPOLAR_KINDS:
+            return "pnp"
         return "p" if self.kind.endswith("pmos") else "n"
 
     @property
@@ -74,6 +77,12 @@ class Comb:
     line: int = 0
 
 
+@dataclass(frozen=True)
+class Centroid:
+    nets: tuple[str, ...]
+    line: int = 0
+
+
 @dataclass
 class Block:
     name: str
@@ -84,10 +93,14 @@ class Block:
     tracks: list[Track] = field(default_factory=list)
     line: int = 0
     combs: list[Comb] = field(default_factory=list)
+    # rows of units of each pnp_mpa strip, bottom row first
+    arrays: dict[str, list[Row]] = field(default_factory=dict)
+    centroids: list[Centroid] = field(default_factory=list)
 
     @property
     def columns(self) -> int:
-        return len(next(iter(self.rows.values())).entries) if self.rows else 0
+        rows = list(self.rows.values()) + [row for rows in self.arrays.values() for row in rows]
+        return len(rows[0].entries) if rows else 0
 
 
 @dataclass

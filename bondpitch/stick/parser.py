@@ -5,10 +5,12 @@ from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from bondpitch.stick.model import (
+    BIPOLAR_KINDS,
     KINDS,
     MOS_KINDS,
     RESISTOR_KINDS,
     Block,
+    Centroid,
     Comb,
     Contact,
     Empty,
@@ -119,6 +121,8 @@ def parse_text(text: str, path: str = "<stick>", within: tuple[Path, ...] = ()) 
             _track(reader, block, words)
         elif words[0] == "comb":
             _comb(reader, block, words)
+        elif words[0] == "centroid":
+            _centroid(reader, block, words)
         elif words[0].endswith(":") or ":" in words[0]:
             _row(reader, block, line)
         else:
@@ -142,17 +146,21 @@ def _strip(reader: _Reader, block: Block, words: list[str]):
         reader.fail(f"unknown strip kind '{kind}' (known: {', '.join(KINDS)})")
     if any(strip.name == name for strip in block.strips):
         reader.fail(f"strip '{name}' defined twice in block '{block.name}'")
+    # keep a pnp array alone in its block, since its base well and collector ring enclose the block
+    if block.strips and (kind in BIPOLAR_KINDS or any(strip.kind in BIPOLAR_KINDS for strip in block.strips)):
+        reader.fail(f"a {BIPOLAR_KINDS[0]} strip must be the only strip of its block '{block.name}'")
 
     # read options
     options = {}
     for word in words[3:]:
         key, sep, value = word.partition("=")
-        if not sep or key not in ("w", "l", "well", "head"):
+        if not sep or key not in ("w", "l", "well", "head", "base"):
             reader.fail(f"bad strip option '{word}'")
         if key in options:
             reader.fail(f"option '{key}' given twice")
         options[key] = value
-    for key in ("w", "l"):
+    needed = ("w", "l", "base") if kind in BIPOLAR_KINDS else ("w", "l")
+    for key in needed:
         if key not in options:
             reader.fail(f"strip '{name}' has no {key}=")
 
@@ -164,6 +172,12 @@ def _strip(reader: _Reader, block: Block, words: list[str]):
         well = reader.net(options["well"])
     elif kind in MOS_KINDS and kind.endswith("pmos"):
         well = "iovdd" if kind.startswith("hv_") else "vdd"
+
+    # take the base net as the well net of a pnp array
+    if "base" in options:
+        if kind not in BIPOLAR_KINDS:
+            reader.fail(f"base= is only allowed on a {BIPOLAR_KINDS[0]} strip, not on {kind}")
+        well = reader.net(options["base"])
 
     # check the resistor head metal
     head = None
@@ -196,6 +210,15 @@ def _comb(reader: _Reader, block: Block, words: list[str]):
     if any(comb.net == net for comb in block.combs):
         reader.fail(f"net '{net}' is combed twice in block '{block.name}'")
     block.combs.append(Comb(net, words[2], reader.line))
+
+
+def _centroid(reader: _Reader, block: Block, words: list[str]):
+    if len(words) < 3:
+        reader.fail("expected 'centroid NET NET ...'")
+    nets = tuple(reader.net(word) for word in words[1:])
+    if len(set(nets)) != len(nets):
+        reader.fail("a centroid line names a net twice")
+    block.centroids.append(Centroid(nets, reader.line))
 
 
 def _tokens(reader: _Reader, text: str) -> list[str]:
@@ -249,6 +272,9 @@ def _row(reader: _Reader, block: Block, line: str):
     label = label.strip()
     if not any(strip.name == label for strip in block.strips):
         reader.fail(f"row for unknown strip '{label}' in block '{block.name}'")
+    if any(strip.name == label and strip.kind in BIPOLAR_KINDS for strip in block.strips):
+        _unit_row(reader, block, label, rest)
+        return
     if label in block.rows:
         reader.fail(f"second row for strip '{label}'")
 
@@ -276,6 +302,23 @@ def _row(reader: _Reader, block: Block, line: str):
     block.rows[label] = Row(label, entries, joined, reader.line)
 
 
+def _unit_row(reader: _Reader, block: Block, label: str, text: str):
+    # read one row of a pnp array, an emitter net or '.' for each site
+    entries = []
+    for token in _tokens(reader, text):
+        if token == ".":
+            entries.append(Empty())
+        elif token == "|" or token == "~" or token.startswith("["):
+            reader.fail(f"a {BIPOLAR_KINDS[0]} row holds emitter nets and '.', not '{token}'")
+        else:
+            entries.append(Contact(reader.net(token)))
+    if not entries:
+        reader.fail(f"row '{label}' has no columns")
+    if all(isinstance(entry, Empty) for entry in entries):
+        reader.fail(f"row '{label}' is empty")
+    block.arrays.setdefault(label, []).append(Row(label, entries, [False] * (len(entries) - 1), reader.line))
+
+
 def _use(reader: _Reader, cell: StickCell, words: list[str]) -> list[Block]:
     # read 'use FILE at X Y [PORT=NET ...]', placing the file's blocks at X Y
     if len(words) < 5 or words[2] != "at":
@@ -298,26 +341,30 @@ def _use(reader: _Reader, cell: StickCell, words: list[str]) -> list[Block]:
     def net(name: str) -> str:
         return renames.get(name, name)
 
-    unknown = set(renames) - {entry.net for block in used.blocks for row in block.rows.values()
-                              for entry in row.entries if isinstance(entry, (Contact, Gate))}
+    written = [row for block in used.blocks for row in block.rows.values()]
+    written += [row for block in used.blocks for found in block.arrays.values() for row in found]
+    unknown = set(renames) - {entry.net for row in written for entry in row.entries if isinstance(entry, (Contact, Gate))}
     unknown -= {strip.well for block in used.blocks for strip in block.strips}
     if unknown:
         reader.fail(f"{source.name} has no net {', '.join(sorted(unknown))}")
+
+    def renamed(row: Row) -> Row:
+        entries = [type(entry)(net(entry.net)) if isinstance(entry, (Contact, Gate)) else entry for entry in row.entries]
+        return Row(row.strip, entries, list(row.joined), row.line)
+
     blocks = []
     for block in used.blocks:
         name = f"{used.name}_{block.name}"
         if any(other.name == name for other in cell.blocks):
             reader.fail(f"block '{name}' defined twice")
-        rows = {}
-        for label, row in block.rows.items():
-            entries = [type(entry)(net(entry.net)) if isinstance(entry, (Contact, Gate)) else entry
-                       for entry in row.entries]
-            rows[label] = Row(row.strip, entries, list(row.joined), row.line)
+        rows = {label: renamed(row) for label, row in block.rows.items()}
+        arrays = {label: [renamed(row) for row in found] for label, found in block.arrays.items()}
+        centroids = [Centroid(tuple(net(name) for name in centroid.nets), centroid.line) for centroid in block.centroids]
         strips = [Strip(strip.name, strip.kind, strip.w, strip.l, net(strip.well) if strip.well else None, strip.line,
                         strip.head) for strip in block.strips]
         tracks = [Track(track.layer, track.index, net(track.net), track.line) for track in block.tracks]
         combs = [Comb(net(comb.net), comb.side, comb.line) for comb in block.combs]
-        blocks.append(Block(name, block.x + dx, block.y + dy, strips, rows, tracks, reader.line, combs))
+        blocks.append(Block(name, block.x + dx, block.y + dy, strips, rows, tracks, reader.line, combs, arrays, centroids))
     return blocks
 
 
@@ -325,8 +372,13 @@ def _check_block(reader: _Reader, block: Block):
     if not block.strips:
         reader.fail(f"block '{block.name}' has no strip", block.line)
     for strip in block.strips:
-        if strip.name not in block.rows:
+        if strip.name not in block.rows and strip.name not in block.arrays:
             reader.fail(f"strip '{strip.name}' has no row", strip.line)
+    if block.centroids and not block.arrays:
+        reader.fail(f"a centroid line needs a {BIPOLAR_KINDS[0]} strip in block '{block.name}'", block.centroids[0].line)
+    if block.arrays and (block.combs or block.tracks):
+        line = min(item.line for item in block.combs + block.tracks)
+        reader.fail(f"comb and track lines are not taken in a {BIPOLAR_KINDS[0]} block", line)
 
     # compare column counts
     counts = {len(row.entries) for row in block.rows.values()}
@@ -334,6 +386,10 @@ def _check_block(reader: _Reader, block: Block):
         detail = ", ".join(f"{row.strip}={len(row.entries)}" for row in block.rows.values())
         first = min(row.line for row in block.rows.values())
         reader.fail(f"rows of block '{block.name}' have unequal column counts ({detail})", first)
+    for label, found in block.arrays.items():
+        for row in found[1:]:
+            if len(row.entries) != len(found[0].entries):
+                reader.fail(f"row of '{label}' has {len(row.entries)} sites, its first row {len(found[0].entries)}", row.line)
 
     # find a contact for every combed net
     contacts = {entry.net for row in block.rows.values() for entry in row.entries if isinstance(entry, Contact)}
