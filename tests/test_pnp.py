@@ -1,9 +1,12 @@
 # PNP array tests
 
+import shutil
 from pathlib import Path
 
 import pytest
 
+from bondpitch.kit.kit import KitError, kit_root
+from bondpitch.kit.magic import CIFIN, load_pnp_recognition
 from bondpitch.stick import Centroid, Contact, StickError, parse_stick
 
 CASES = Path(__file__).parent / "cases"
@@ -54,3 +57,25 @@ def test_use_renames_array_nets_and_centroids():
     assert rows[0].entries == [Contact("vb"), Contact("e1"), Contact("vb")]
     assert block.centroids[0].nets == ("e1", "e2")
     assert (block.x, block.y) == (5000, 10000)
+
+
+# Magic's recognition read from the kit
+
+def test_recognition_comes_from_the_kit():
+    recognition = load_pnp_recognition(kit_root())
+    print(f"Magic reach {recognition.reach} nm, nBuLay shrink {recognition.narrow} nm from {recognition.source}")
+    assert (recognition.reach, recognition.narrow) == (1050, 1140)
+
+
+@pytest.mark.parametrize("name, words", [
+    (None, "kit file libs.tech/magic/ihp-sg13g2-cifin.tech is missing"),
+    ("magic_no_pnparea", "has no templayer pnparea"),
+    ("magic_centimicrons", "does not give its distances in nanometers"),
+])
+def test_unreadable_recognition_fails(tmp_path, name, words):
+    if name:
+        target = tmp_path / CIFIN
+        target.parent.mkdir(parents=True)
+        shutil.copy(CASES / f"{name}.tech", target)
+    with pytest.raises(KitError, match=words):
+        load_pnp_recognition(tmp_path)
