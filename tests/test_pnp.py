@@ -6,10 +6,40 @@ from pathlib import Path
 import pytest
 
 from bondpitch.kit.kit import KitError, kit_root
-from bondpitch.kit.magic import CIFIN, load_pnp_recognition
-from bondpitch.stick import Centroid, Contact, StickError, parse_stick
+from bondpitch.kit.layers import load_layers
+from bondpitch.kit.magic import CIFIN, PnpRecognition, load_pnp_recognition
+from bondpitch.kit.rules import load_rules
+from bondpitch.layout.compact import CompactError, compact
+from bondpitch.layout.geometry import Box
+from bondpitch.layout.pnp import compact_array, kit_recognition
+from bondpitch.stick import Centroid, Contact, Empty, StickError, parse_stick
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
+PORTS = ["e1", "e2", "vb", "iovss"]
+
+
+@pytest.fixture(scope="module")
+def kit():
+    root = kit_root()
+    return load_rules(root), load_layers(root)
+
+
+def block_of(name: str):
+    return parse_stick(CASES / f"{name}.stick").blocks[0]
+
+
+def emitters(placed, net: str | None = None) -> list[Box]:
+    # take the p+ Activ inside the base well
+    implants = [shape.box for shape in placed.drawing.on("pSD")]
+    well = placed.drawing.on("NWell")[0].box
+    found = [shape for shape in placed.drawing.on("Activ") if net in (None, shape.net) and shape.box.overlaps(well)
+             and any(inside(shape.box, implant) for implant in implants)]
+    return sorted(shape.box for shape in found)
+
+
+def inside(box: Box, outer: Box) -> bool:
+    return outer.x0 <= box.x0 and box.x1 <= outer.x1 and outer.y0 <= box.y0 and box.y1 <= outer.y1
 
 
 # Stick format
@@ -57,6 +87,103 @@ def test_use_renames_array_nets_and_centroids():
     assert rows[0].entries == [Contact("vb"), Contact("e1"), Contact("vb")]
     assert block.centroids[0].nets == ("e1", "e2")
     assert (block.x, block.y) == (5000, 10000)
+
+
+# Compaction
+
+def test_units_sit_on_a_grid_apart_for_magic(kit):
+    rules, layers = kit
+    placed = compact(block_of("pnp_array"), rules, layers)
+    reach = kit_recognition().reach
+    boxes = emitters(placed)
+    xs = sorted({box.x0 for box in boxes})
+    ys = sorted({box.y0 for box in boxes})
+    gaps_x = {b - a - 1000 for a, b in zip(xs, xs[1:])}
+    gaps_y = {b - a - 2000 for a, b in zip(ys, ys[1:])}
+    print(f"{len(boxes)} emitters, gaps across {gaps_x} nm, up {gaps_y} nm, Magic reach {reach} nm")
+    assert len(boxes) == 25 and len(xs) == 5 and len(ys) == 5
+    assert len(gaps_x) == 1 and min(gaps_x) > 2 * reach
+    assert min(gaps_y) > 2 * reach
+
+
+def test_each_emitter_has_its_narrow_nbulay(kit):
+    rules, layers = kit
+    placed = compact(block_of("pnp_array"), rules, layers)
+    markers = [shape.box for shape in placed.drawing.on("nBuLay")]
+    limit = 2 * kit_recognition().narrow
+    print(f"{len(markers)} nBuLay markers, widths {sorted({box.width for box in markers})} nm, limit {limit} nm")
+    assert len(markers) == 25
+    for box in emitters(placed):
+        assert any(inside(box, marker) for marker in markers)
+    assert all(min(box.width, box.height) < limit for box in markers)
+
+
+def test_every_terminal_touches_a_clear_channel(kit):
+    rules, layers = kit
+    placed = compact(block_of("pnp_array"), rules, layers)
+    metal = placed.drawing.on("Metal1")
+    nets = {terminal.net for terminal in placed.terminals}
+    print(f"{len(placed.terminals)} terminals on {sorted(nets)} in {len(placed.channels)} channels")
+    assert nets == set(PORTS)
+    for channel in placed.channels:
+        assert not any(shape.box.overlaps(channel.box) for shape in metal)
+    for terminal in placed.terminals:
+        channel = placed.channels[terminal.channel].box
+        assert terminal.box.y1 == channel.y0 or terminal.box.y0 == channel.y1
+        assert channel.x0 <= terminal.box.x0 and terminal.box.x1 <= channel.x1
+
+
+def test_wider_magic_reach_widens_the_pitch(kit):
+    rules, layers = kit
+    base = kit_recognition()
+    wider = PnpRecognition(base.reach + 50, base.narrow)
+    plain = emitters(compact_array(block_of("pnp_array"), rules, layers, base))
+    grown = emitters(compact_array(block_of("pnp_array"), rules, layers, wider))
+    pitch = plain[5].x0 - plain[0].x0
+    print(f"pitch {pitch} nm at reach {base.reach} nm, {grown[5].x0 - grown[0].x0} nm at {wider.reach} nm")
+    assert grown[5].x0 - grown[0].x0 == pitch + 100
+
+
+def test_two_and_sixteen_share_a_centroid(kit):
+    rules, layers = kit
+    placed = compact(block_of("pnp_two_sixteen"), rules, layers)
+    print(f"e1 emitters {len(emitters(placed, 'e1'))}, e2 emitters {len(emitters(placed, 'e2'))}")
+    assert len(emitters(placed, "e1")) == 2 and len(emitters(placed, "e2")) == 16
+
+
+@pytest.mark.parametrize("name, words", [
+    ("pnp_off_centre", "line 8: the units of e1, e2 do not share one centroid (e1 at column 1, row 2; "
+                       "e2 at column 2.125, row 2"),
+    ("pnp_centroid_absent", "line 6: centroid net e3 has no unit in the array"),
+])
+def test_unmet_centroid_fails_on_its_line(kit, name, words):
+    rules, layers = kit
+    with pytest.raises(CompactError) as caught:
+        compact(block_of(name), rules, layers)
+    print(f"{name}: {caught.value}")
+    assert words in str(caught.value)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("pnp_wide_emitter", "2300 x 2300 nm emitter is 2280 nm or more in both directions, so Magic would not extract"),
+    ("pnp_narrow_emitter", "emitter 700 x 2000 nm is under NBL.a (1000 nm)"),
+])
+def test_emitter_outside_magic_marker_fails(kit, name, words):
+    rules, layers = kit
+    with pytest.raises(CompactError) as caught:
+        compact(block_of(name), rules, layers)
+    print(f"{name}: {caught.value}")
+    assert words in str(caught.value)
+
+
+def test_block_of_empty_sites_keeps_its_grid(kit):
+    rules, layers = kit
+    block = block_of("pnp_array")
+    block.arrays["q"][0].entries[0] = Empty()
+    placed = compact(block, rules, layers)
+    print(f"{len(emitters(placed))} emitters with one empty site")
+    assert len(emitters(placed)) == 24
+    assert emitters(placed)[0] == emitters(compact(block_of("pnp_array"), rules, layers))[1]
 
 
 # Magic's recognition read from the kit

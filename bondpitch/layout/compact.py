@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from bondpitch.layout.geometry import Box, Drawing
 from bondpitch.layout.placed import Band, Channel, PlacedBlock, Terminal
-from bondpitch.stick.model import KINDS, MOS_KINDS, Block, Contact, Empty, Gate, Plain, Strip
+from bondpitch.stick.model import BIPOLAR_KINDS, KINDS, MOS_KINDS, Block, Contact, Empty, Gate, Plain, Strip
 
 LAYERS = ("Activ", "GatPoly", "PolyRes", "Cont", "Metal1", "pSD", "NWell", "ThickGateOx", "SalBlock", "EXTBlock")
 
@@ -613,6 +613,11 @@ def compact(block: Block, rules, layers=None) -> PlacedBlock:
     r = _Rules(rules)
     if not block.strips:
         raise CompactError(f"block '{block.name}' has no strip")
+    # draw pnp arrays in their own module, which imports this one
+    if any(strip.kind in BIPOLAR_KINDS for strip in block.strips):
+        from bondpitch.layout.pnp import compact_array
+
+        return compact_array(block, rules, layers)
     for strip in block.strips:
         _check_strip(strip, r)
         if strip.name not in block.rows:
