@@ -1,6 +1,8 @@
 # PNP array tests
 
+import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -16,6 +18,7 @@ from bondpitch.stick import Centroid, Contact, Empty, StickError, parse_stick
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
+HDL21_PYTHON = ROOT / ".venv-hdl21/bin/python"
 PORTS = ["e1", "e2", "vb", "iovss"]
 
 
@@ -206,3 +209,36 @@ def test_unreadable_recognition_fails(tmp_path, name, words):
         shutil.copy(CASES / f"{name}.tech", target)
     with pytest.raises(KitError, match=words):
         load_pnp_recognition(tmp_path)
+
+
+# Schematic helper
+
+def test_schematic_helper_writes_the_matched_line():
+    if not HDL21_PYTHON.exists():
+        raise AssertionError(f"{HDL21_PYTHON} is missing, so the helper cannot run")
+    script = (
+        "import io, sys\n"
+        f"sys.path.insert(0, {str(ROOT / 'cells')!r})\n"
+        "import hdl21 as h\n"
+        "from common.devices import pnp_mpa\n"
+        "@h.module\n"
+        "class probe:\n"
+        "    e2, vb, iovss = h.Ports(3)\n"
+        "    q2 = pnp_mpa(1.0, 2.0, 8)(c=iovss, b=vb, e=e2)\n"
+        "buffer = io.StringIO()\n"
+        "h.netlist(probe, buffer, fmt='spice')\n"
+        "print(buffer.getvalue())\n"
+        "try:\n"
+        "    pnp_mpa(0.7, 2.0)\n"
+        "except ValueError as error:\n"
+        "    print('refused:', error)\n"
+    )
+    print("netlisting pnp_mpa(1.0, 2.0, 8) with Hdl21")
+    result = subprocess.run([str(HDL21_PYTHON), "-c", script], capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    joined = re.sub(r"\s*\n\+\s*", " ", result.stdout).replace("'", "")
+    written = next(line.strip() for line in joined.splitlines() if line.startswith("xq2"))
+    print(written)
+    assert written == "xq2 iovss vb e2 pnpMPA w=1u l=2u m=8"
+    assert written in (CASES / "pnp_array.spice").read_text()
+    assert "refused: pnpMPA emitter 0.7 x 2.0 um would simulate as 1 x 2 um" in result.stdout

@@ -37,3 +37,10 @@ def lv_pmos(finger: float, length: float = 0.13, fingers: int = 1):
 
 def rppd(width: float, length: float, segments: int = 1):
     return kit.RPPD(w=_micro(width), l=_micro(length), m=segments)
+
+
+def pnp_mpa(width: float, length: float, count: int = 1):
+    # Keep the 1 x 2 um emitter, because the kit's model takes only its area a (default 2p) and ignores w and l.
+    if Decimal(str(width)) != 1 or Decimal(str(length)) != 2:
+        raise ValueError(f"pnpMPA emitter {width} x {length} um would simulate as 1 x 2 um; use 1 x 2 um units")
+    return kit.PNPMPA(w=_micro(width), l=_micro(length), m=count)
