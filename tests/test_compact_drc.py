@@ -19,7 +19,7 @@ CASES = Path(__file__).parent / "cases"
 BUILD = Path(__file__).parent.parent / "build" / "compacttest"
 
 
-def _drc(gds: Path, top: str) -> dict[str, int]:
+def _drc(gds: Path, top: str, options: list[str] | None = None) -> dict[str, int]:
     python = os.environ.get("PYTHON_EXE")
     assert python, "PYTHON_EXE is not set, so the kit DRC cannot run"
     script = KIT / "libs.tech/klayout/tech/drc/run_drc.py"
@@ -27,6 +27,7 @@ def _drc(gds: Path, top: str) -> dict[str, int]:
     run = BUILD / f"drc_{top}"
     shutil.rmtree(run, ignore_errors=True)
     command = [python, str(script), f"--path={gds}", f"--topcell={top}", f"--run_dir={run}", "--no_density", "--mp=2"]
+    command += options or []
     print("running", " ".join(command))
     subprocess.run(command, capture_output=True, text=True, timeout=600)
     reports = list(run.glob("*.lyrdb"))
