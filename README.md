@@ -62,7 +62,24 @@ comb side_p left
 comb side_n right
 ```
 
-A bare name is a diffusion contact on that net, `[net]` is a poly crossing with its gate net, `~` is diffusion without a contact, `|` ends the diffusion and `.` leaves a column without diffusion. A group in braces followed by `*N` is written out N times. A line `comb NET left` (or `right`) combs the net in that block. Its band takes a share of each strip's height, the first comb line lowest, and runs out of the block on that side to the net's spine. A line `track m2 N NET` puts the net on Metal2 track N of every channel it reaches. Strip kinds are `hv_nmos`, `hv_pmos`, `lv_nmos`, `lv_pmos` and `rppd`. A PMOS strip takes `well=NET`, and a resistor strip takes `head=W`, the Metal1 width over each of its heads. Taps are added along every strip, and each block is placed with its lower left corner at the given point in µm. A line `use ../common/bp_vdd_ok.stick at 100 125 arm_b=en_hb` places every block of another stick file at that point, with its ports renamed to the nets of the cell. The level shifter and the vdd-present detector are kept in `cells/common/` in this way, so that later cells reuse them.
+A bare name is a diffusion contact on that net, `[net]` is a poly crossing with its gate net, `~` is diffusion without a contact, `|` ends the diffusion and `.` leaves a column without diffusion. A group in braces followed by `*N` is written out N times. A line `comb NET left` (or `right`) combs the net in that block. Its band takes a share of each strip's height, the first comb line lowest, and runs out of the block on that side to the net's spine. A line `track m2 N NET` puts the net on Metal2 track N of every channel it reaches. Strip kinds are `hv_nmos`, `hv_pmos`, `lv_nmos`, `lv_pmos`, `rppd` and `pnp_mpa`. A PMOS strip takes `well=NET`, and a resistor strip takes `head=W`, the Metal1 width over each of its heads. Taps are added along every strip, and each block is placed with its lower left corner at the given point in µm. A line `use ../common/bp_vdd_ok.stick at 100 125 arm_b=en_hb` places every block of another stick file at that point, with its ports renamed to the nets of the cell. The level shifter and the vdd-present detector are kept in `cells/common/` in this way, so that later cells reuse them.
+
+A `pnp_mpa` strip draws an array of the kit's pnpMPA, a vertical PNP whose collector is the substrate. It takes the emitter size and the base net, and each of its row lines adds a row of units to the array, the first line lowest:
+
+```
+block bg at 20 60
+strip q pnp_mpa w=1u l=2u base=vb
+q: vb vb vb vb vb
+q: vb e2 e2 e2 vb
+q: vb e2 e1 e2 vb
+q: vb e2 e2 e2 vb
+q: vb vb vb vb vb
+centroid e1 e2
+```
+
+Each name is a unit with its emitter on that net, and `.` leaves a site empty. A unit whose emitter is on the base net, or on any other net you name, is a dummy. The units share one n-well, which is their base, with ntap columns between the columns of units and at both ends. A ptap ring on `iovss` around the well takes the collector current. A line `centroid e1 e2` makes the compactor check that the units of the named nets share one centroid, and the build stops with the line number where they do not. The strip must be the only strip of its block, and its block takes no `comb` or `track` lines.
+
+Use 1 µm by 2 µm emitters. The kit's ngspice model of pnpMPA takes only the emitter area `a`, whose default is 2 µm², and ignores `w` and `l`, so `pnp_mpa()` in `cells/common/devices.py` refuses any other size. Note that the kit's PCell defaults to a 0.7 µm wide emitter. Magic extracts each unit as `pnpMPA a=2p p=6u`, and `signoff` compares the area with the schematic's, so one unit matches `xq1 iovss vb e1 pnpMPA w=1u l=2u m=1` and the dummies must be in the schematic too. Magic takes a p+ island as an emitter only over an nBuLay that is narrower than 2.28 µm one way, and it loses an emitter whose base area (the emitter grown by 1.05 µm) touches another one. The compactor reads both values from the kit's Magic technology, draws nBuLay over each emitter and keeps the emitters more than 2.1 µm apart.
 
 ## Views
 
