@@ -87,6 +87,13 @@ def test_garbled_strip_or_row_names_its_line(name, line, words):
     assert words in str(caught.value)
 
 
+def test_repeated_groups_fill_an_array_row():
+    rows = parse_stick(CASES / "pnp_repeat.stick").blocks[0].arrays["q"]
+    print(f"rows {[[entry.net for entry in row.entries] for row in rows]}")
+    assert [len(row.entries) for row in rows] == [5, 5, 5]
+    assert rows[1].entries == [Contact("vb"), Contact("e2"), Contact("e1"), Contact("e2"), Contact("vb")]
+
+
 def test_use_renames_array_nets_and_centroids():
     block = parse_stick(CASES / "use" / "pnp_top.stick").blocks[0]
     rows = block.arrays["q"]
