@@ -219,8 +219,9 @@ def test_unreadable_recognition_fails(tmp_path, name, words):
         target = tmp_path / CIFIN
         target.parent.mkdir(parents=True)
         shutil.copy(CASES / f"{name}.tech", target)
-    with pytest.raises(KitError, match=words):
+    with pytest.raises(KitError, match=words) as caught:
         load_pnp_recognition(tmp_path)
+    print(f"{name or 'no cifinput'}: {caught.value}")
 
 
 # Schematic helper
