@@ -55,8 +55,8 @@ class bp_bias:
     drive = hv_nmos(10.0, length=2.0, fingers=2)(d=gate, g=amp, s=iovss, b=iovss)
 
     # Bandgap core, one unit against eight
-    q_a = pnp_mpa(1)(c=iovss, b=iovss, e=side_a)
-    q_b = pnp_mpa(8)(c=iovss, b=iovss, e=emitter_b)
+    q_a = pnp_mpa(1.0, 2.0, 1)(c=iovss, b=iovss, e=side_a)
+    q_b = pnp_mpa(1.0, 2.0, 8)(c=iovss, b=iovss, e=emitter_b)
     r_ptat = rppd(SEGMENT_WIDTH, SEGMENT_LENGTH)(p=side_b, n=emitter_b, b=iovss)
 
     # Amplifier, PMOS pair into an NMOS mirror

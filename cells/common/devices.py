@@ -55,9 +55,11 @@ def hv_pcap(finger: float, length: float, fingers: int = 1):
     return _cap(kit.HV_PMOS, finger, length, fingers, "0.4")
 
 
-def pnp_mpa(count: int = 1):
-    # The kit's model takes its emitter area from a and p and ignores w and l, so every unit is the 1 x 2 um default.
-    return kit.PNPMPA(w=_micro(1.0), l=_micro(2.0), m=count)
+def pnp_mpa(width: float, length: float, count: int = 1):
+    # Keep the 1 x 2 um emitter, because the kit's model takes only its area a (default 2p) and ignores w and l.
+    if Decimal(str(width)) != 1 or Decimal(str(length)) != 2:
+        raise ValueError(f"pnpMPA emitter {width} x {length} um would simulate as 1 x 2 um; use 1 x 2 um units")
+    return kit.PNPMPA(w=_micro(width), l=_micro(length), m=count)
 
 
 def bias_unit():
