@@ -54,6 +54,7 @@ characterise: extract
 # copy the built views over the committed ones
 views: characterise
 	$(PY) -m bondpitch.build --commit-views $(CELLS)
+	$(PY) -m bondpitch.build --commit-views --schematic-only $(SCHEMATICS)
 
 unit: venvs
 	$(PY) -m pytest

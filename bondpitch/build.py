@@ -198,19 +198,21 @@ def _write_netlist(name: str, text: str) -> None:
     path.write_text(text)
 
 
-def commit_views(names: list[str]) -> None:
+def commit_views(names: list[str], schematic_only: bool = False) -> None:
     # find every view before copying any, so that a refusal leaves the tree alone
     copies = []
-    for folder, pattern in (("lef", "{}.lef"), ("cdl", "{}.cdl"), ("verilog", "{}.v")):
+    views = (("cdl", "{}.cdl"),) if schematic_only else (("lef", "{}.lef"), ("cdl", "{}.cdl"), ("verilog", "{}.v"))
+    for folder, pattern in views:
         for name in names:
             source = BUILD / folder / pattern.format(name)
             if not source.is_file():
                 raise BuildError(f"{source} is not built")
             copies.append((source, ROOT / folder / source.name))
-    libraries = sorted((BUILD / "lib").glob("*.lib"))
-    if not libraries:
-        raise BuildError(f"no Liberty file is built in {BUILD / 'lib'}")
-    copies += [(source, ROOT / "lib" / source.name) for source in libraries]
+    if not schematic_only:
+        libraries = sorted((BUILD / "lib").glob("*.lib"))
+        if not libraries:
+            raise BuildError(f"no Liberty file is built in {BUILD / 'lib'}")
+        copies += [(source, ROOT / "lib" / source.name) for source in libraries]
 
     for source, target in copies:
         shutil.copy(source, target)
@@ -225,7 +227,7 @@ def main(argv: list[str] | None = None) -> int:
     options = parser.parse_args(argv)
 
     if options.commit_views:
-        commit_views(options.cells)
+        commit_views(options.cells, options.schematic_only)
         return 0
 
     # cells whose layout is not drawn yet

@@ -198,3 +198,15 @@ def test_overlapping_blocks_fail_in_both_orders():
     for pair in ([block("left", 0), block("right", 999)], [block("right", 999), block("left", 0)]):
         with pytest.raises(BuildError, match="overlap"):
             check_apart(pair)
+
+
+def test_commit_views_of_a_schematic_copies_the_cdl_alone(tree):
+    built(tree, "cdl/bp_bias.cdl")
+    build.commit_views(["bp_bias"], schematic_only=True)
+    assert (tree / "cdl" / "bp_bias.cdl").read_text() == "cdl/bp_bias.cdl\n"
+    assert not any(list((tree / folder).iterdir()) for folder in ("lef", "verilog", "lib"))
+
+
+def test_commit_views_of_a_schematic_refuses_a_missing_cdl(tree):
+    with pytest.raises(build.BuildError, match="bp_nokit.cdl is not built"):
+        build.commit_views(["bp_nokit"], schematic_only=True)
