@@ -30,11 +30,11 @@ The core is a current-mode bandgap. A PMOS mirror drives two sides. `side_a` fee
 
 I_b = V_BG / R_shunt, with V_BG = V_b + (R_shunt / R_ptat) (V_b − V_e),
 
-where V_e is the emitter voltage of the eight-unit pnp. Each shunt is eight rppd segments of 1 µm × 26.3 µm and the PTAT resistor is one such segment, so the ratio is exactly 8 and the resistors match by construction. With that ratio the bandgap voltage rises by about 170 ppm/K, which cancels the rppd's own coefficient, so the current stays within 0.6 % from −40 °C to 125 °C at tt. The output mirror has twice the width of `side_b`'s and drives the output diode `line`, which is one unit gate. The unit gates of the consumers copy that diode.
+where V_e is the emitter voltage of the eight-unit pnp. Each shunt is eight rppd segments of 1 µm × 26.3 µm and the PTAT resistor is one such segment, so the ratio is exactly 8 and the resistors match by construction. The ratio was chosen so that the bandgap voltage rises with temperature about as fast as the rppd's resistance (170 ppm/K in the kit's model), so the current at tt changes by under 1 % between −40 °C and 125 °C (bias_iref/schematic in `signoff run`). The output mirror has twice the width of `side_b`'s and drives the output diode `line`, which is one unit gate. The unit gates of the consumers copy that diode.
 
 `side_a` takes six mirror units against five on `side_b`. Below the point where the pnp diodes conduct, the shunts carry all current and the two sides would sit at one voltage, where the amplifier has no defined output. The extra unit lifts `side_a` above `side_b` there, so the amplifier always raises the current until the diodes take over. In regulation it moves the amplifier's input by under 1 mV.
 
-The amplifier is an sg13_hv PMOS pair into an NMOS mirror, with its tail from the PMOS mirror. A 9-finger 10 µm × 10 µm NMOS gate capacitor on its output (`compensate`) sets the dominant pole. `benches/bias_step.sp` pushes 1 µA into the amplifier output for 200 ns once the core has settled. The unit current rises by 26 % to 33 % and returns with no dip under its settled value at tt, ss −40 °C and ff 125 °C, while a copy without `compensate` dips by 3 % to 8 % (`tests/test_bias_start.py`).
+The amplifier is an sg13_hv PMOS pair into an NMOS mirror, with its tail from the PMOS mirror. A 9-finger 10 µm × 10 µm NMOS gate capacitor on its output (`compensate`) sets the dominant pole. `benches/bias_step.sp` pushes 1 µA into the amplifier output for 200 ns once the core has settled. In `tests/test_bias_start.py` at 5d435c9 the unit current rose by 32.7 % at ss −40 °C and 26.1 % at ff 125 °C and returned with no dip under its settled value, while a copy without `compensate` dipped by 8.1 % at ff 125 °C.
 
 ### Start-up
 
@@ -48,7 +48,7 @@ The start-up charges the amplifier output rather than pulling the mirror gate. A
 
 ### Decoupling
 
-`decouple`, twenty fingers of 10 µm × 10 µm sg13_hv NMOS gate on the line (8.3 pF at 1.05 V and tt), holds the line against a consumer that wakes or sleeps. It was sized with `benches/bias_share.sp`, which puts two consumer stand-ins on the line (a unit gate switched into a local diode each) and toggles the second one's `en` while the first is live. `python -m bondpitch.bench.share` rewrites the finger count in a copy of the netlist. The live unit's deviation from its settled current on the schematic, at 58bd348 with this schematic:
+`decouple`, twenty fingers of 10 µm × 10 µm sg13_hv NMOS gate on the line (8.3 pF at 1.05 V and tt), holds the line against a consumer that wakes or sleeps. It was sized with `benches/bias_share.sp`, which puts two consumer stand-ins on the line (a unit gate switched into a local diode each) and toggles the second one's `en` while the first is live. `python -m bondpitch.bench.share` rewrites the finger count in a copy of the netlist. The live unit's deviation from its settled current on the schematic, from `make bias-share` at 5d435c9:
 
 | decoupling fingers | tt 25 °C | ss −40 °C | ss 125 °C | ff 125 °C | sf −40 °C |
 |---|---|---|---|---|---|
@@ -96,4 +96,18 @@ The kit's pnpMPA model takes its emitter area from its `a` and `p` parameters an
 
 ## Figures on the schematic
 
-`tests/test_bias_hand.py` compares the settled current at tt and 25 °C with twice V_BG over eight segments whose resistance comes from the kit's rppd sheet and head resistance, using the bench's own V_BG. At 58bd348 with this schematic it read V_BG = 1.372 V, a hand figure of 49.95 µA and a bench figure of 50.44 µA.
+`signoff run` holds every bias row to the schematic at tt and ss, at −40 °C and 125 °C where the row names them, and reports it as ROW/schematic until the layout exists. `make corners` adds the corners below. The run `make corners 2026-12-20 09:41 UTC 5d435c9` gave these figures (currents of the unit gate in µA over every iovdd and start of the row, standby and vdd-loss currents as the greatest in nA):
+
+| corner | bias_iref (µA) | bias_start (µA) | standby iovdd (nA) | standby vdd (nA) | vdd loss, iovdd (nA) |
+|---|---|---|---|---|---|
+| ff −40 °C | 55.95 to 55.99 | 55.95 to 55.99 | 0.30 | 0.02 | 0.46 |
+| ff 125 °C | 56.30 to 56.34 | 56.29 to 56.35 | 7.44 | 2.12 | 7.92 |
+| sf −40 °C | 50.07 to 50.10 | 50.06 to 50.11 | 0.03 | 0.01 | 0.41 |
+| fs −40 °C | 50.20 to 50.24 | 50.21 to 50.24 | under 0.01 | under 0.01 | 0.41 |
+| ss −40 °C | 45.44 to 45.47 | 45.44 to 45.47 | under 0.01 | under 0.01 | 0.38 |
+| tt 125 °C | 50.33 to 50.36 | 50.33 to 50.37 | 2.61 | 0.40 | |
+| ss 125 °C | 45.64 to 45.67 | 45.64 to 45.74 | 1.43 | 0.04 | |
+
+The limits are 40 to 60 µA for bias_iref and bias_start and 1 µA for the three standby rows. bias_vdd_loss is not swept over temperature, so `make corners` runs it at the five plain corners only. The spread of the current follows the rppd corners (±10 % in sheet resistance), and every start of bias_start ends within 0.1 µA of bias_iref at its corner.
+
+`tests/test_bias_hand.py` compares the settled current at tt and 25 °C with twice V_BG over eight segments whose resistance comes from the kit's rppd sheet and head resistance, using the bench's own V_BG. At 5d435c9 it read V_BG = 1.372 V, a hand figure of 49.95 µA and a bench figure of 50.44 µA.
