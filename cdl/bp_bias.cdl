@@ -22,16 +22,6 @@ xinvert_n ok lost iovss iovss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 .ends
 
 .subckt bp_bias iovdd iovss vdd vss en bias
-xen_inv_p en_b en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-xen_inv_n en_b en vss iovss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xshift iovdd iovss en en_b lost en_q en_qb bp_ls_up
-xdetect iovdd iovss vdd en_hb lost ok bp_vdd_ok
-xnand_p_q en_hb en_q iovdd iovdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-xnand_p_ok en_hb ok iovdd iovdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-xnand_n_q en_hb en_q nand_mid iovss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xnand_n_ok nand_mid ok iovss iovss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xdrive_p en_h en_hb iovdd iovdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-xdrive_n en_h en_hb iovss iovss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 xmirror_in gate gate iovdd iovdd sg13_hv_pmos w=40u l=4u ng=5 m=1
 xmirror_a side_a gate iovdd iovdd sg13_hv_pmos w=48u l=4u ng=6 m=1
 xmirror_b side_b gate iovdd iovdd sg13_hv_pmos w=40u l=4u ng=5 m=1
@@ -57,6 +47,16 @@ xkick_out amp kick_mirror iovdd iovdd sg13_hv_pmos w=2u l=1u ng=1 m=1
 xoff_gate gate en_h iovdd iovdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 xoff_amp amp en_hb iovss iovss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 xoff_line bias en_hb iovss iovss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xen_inv_p en_b en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xen_inv_n en_b en vss iovss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xshift iovdd iovss en en_b lost en_q en_qb bp_ls_up
+xdetect iovdd iovss vdd en_hb lost ok bp_vdd_ok
+xnand_p_q en_hb en_q iovdd iovdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+xnand_p_ok en_hb ok iovdd iovdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+xnand_n_q en_hb en_q nand_mid iovss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xnand_n_ok nand_mid ok iovss iovss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xdrive_p en_h en_hb iovdd iovdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+xdrive_n en_h en_hb iovss iovss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 xr_side_a_0 side_a side_a_1 iovss rppd w=1u l=26.3u m=1
 xr_side_a_1 side_a_1 side_a_2 iovss rppd w=1u l=26.3u m=1
 xr_side_a_2 side_a_2 side_a_3 iovss rppd w=1u l=26.3u m=1

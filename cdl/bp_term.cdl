@@ -22,6 +22,11 @@ xinvert_n ok lost iovss iovss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 .ends
 
 .subckt bp_term iovdd iovss vdd vss padp padn en bias
+xgate_n side_p en_h side_n iovss sg13_hv_nmos w=400u l=0.45u ng=40 m=1
+xgate_p_p well en_hb side_p well sg13_hv_pmos w=1600u l=0.4u ng=160 m=1
+xgate_p_n side_n en_hb well well sg13_hv_pmos w=1600u l=0.4u ng=160 m=1
+xr_p padp side_p iovss rppd w=10u l=6.6u m=4
+xr_n side_n padn iovss rppd w=10u l=6.6u m=4
 xen_inv_p en_b en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 xen_inv_n en_b en vss iovss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xshift iovdd iovss en en_b lost en_q en_qb bp_ls_up
@@ -32,9 +37,4 @@ xnand_n_q en_hb en_q nand_mid iovss sg13_hv_nmos w=5u l=0.45u ng=1 m=1
 xnand_n_ok nand_mid ok iovss iovss sg13_hv_nmos w=5u l=0.45u ng=1 m=1
 xdrive_p en_h en_hb iovdd iovdd sg13_hv_pmos w=5u l=0.45u ng=1 m=1
 xdrive_n en_h en_hb iovss iovss sg13_hv_nmos w=2.5u l=0.45u ng=1 m=1
-xgate_n side_p en_h side_n iovss sg13_hv_nmos w=400u l=0.45u ng=40 m=1
-xgate_p_p well en_hb side_p well sg13_hv_pmos w=1600u l=0.4u ng=160 m=1
-xgate_p_n side_n en_hb well well sg13_hv_pmos w=1600u l=0.4u ng=160 m=1
-xr_p padp side_p iovss rppd w=10u l=6.6u m=4
-xr_n side_n padn iovss rppd w=10u l=6.6u m=4
 .ends

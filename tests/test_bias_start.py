@@ -12,15 +12,19 @@ DECK = ROOT / "benches" / "bias_start.sp"
 LEAST_UA = 40.0
 
 
-def without_start_up(schematic: Path, folder: Path) -> Path:
-    # Deliberate test bug, on a copy of the netlist: the start-up device that charges the
-    # amplifier output is removed, so the core has only its zero-current state to rest in.
+def planted(schematic: Path, folder: Path, instance: str) -> Path:
+    # Deliberate test bug, on a copy of the netlist: one device of the core is removed.
     text = schematic.read_text()
-    planted, count = re.subn(r"^xkick_out .*\n", "", text, flags=re.M)
-    assert count == 1, "the bp_bias schematic has no start-up device kick_out"
-    copy = folder / "bp_bias_no_start.spice"
-    copy.write_text("* deliberate test bug: kick_out removed\n" + planted)
+    copy_text, count = re.subn(rf"^x{instance} .*\n", "", text, flags=re.M)
+    assert count == 1, f"the bp_bias schematic has no device {instance}"
+    copy = folder / f"bp_bias_without_{instance}.spice"
+    copy.write_text(f"* deliberate test bug: {instance} removed\n" + copy_text)
     return copy
+
+
+def without_start_up(schematic: Path, folder: Path) -> Path:
+    # the start-up device that charges the amplifier output, so only the zero-current state is left
+    return planted(schematic, folder, "kick_out")
 
 
 def starts(netlist: Path, corner: str, folder: Path) -> list[float]:
@@ -50,13 +54,7 @@ LARGEST_DIP_PCT = 1.0
 
 
 def without_compensation(schematic: Path, folder: Path) -> Path:
-    # Deliberate test bug, on a copy of the netlist: the amplifier's compensation capacitor is removed.
-    text = schematic.read_text()
-    planted, count = re.subn(r"^xcompensate .*\n", "", text, flags=re.M)
-    assert count == 1, "the bp_bias schematic has no compensation capacitor"
-    copy = folder / "bp_bias_no_compensation.spice"
-    copy.write_text("* deliberate test bug: compensate removed\n" + planted)
-    return copy
+    return planted(schematic, folder, "compensate")
 
 
 def recovery(netlist: Path, corner: str, folder: Path) -> dict:

@@ -170,20 +170,10 @@ def test_two_and_sixteen_share_a_centroid(kit):
     ("pnp_off_centre", "line 8: the units of e1, e2 do not share one centroid (e1 at column 1, row 2; "
                        "e2 at column 2.125, row 2"),
     ("pnp_centroid_absent", "line 6: centroid net e3 has no unit in the array"),
-])
-def test_unmet_centroid_fails_on_its_line(kit, name, words):
-    rules, layers = kit
-    with pytest.raises(CompactError) as caught:
-        compact(block_of(name), rules, layers)
-    print(f"{name}: {caught.value}")
-    assert words in str(caught.value)
-
-
-@pytest.mark.parametrize("name, words", [
     ("pnp_wide_emitter", "2300 x 2300 nm emitter is 2280 nm or more in both directions, so Magic would not extract"),
     ("pnp_narrow_emitter", "emitter 700 x 2000 nm is under NBL.a (1000 nm)"),
 ])
-def test_emitter_outside_magic_marker_fails(kit, name, words):
+def test_compactor_refuses_on_its_line(kit, name, words):
     rules, layers = kit
     with pytest.raises(CompactError) as caught:
         compact(block_of(name), rules, layers)

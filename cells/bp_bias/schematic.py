@@ -8,10 +8,9 @@ import hdl21 as h
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from common.devices import bias_unit, hv_ncap, hv_nmos, hv_pmos, lv_nmos, lv_pmos, pnp_mpa, rppd  # noqa: E402
-from common.level_shift import bp_ls_up  # noqa: E402
+from common.devices import bias_unit, hv_ncap, hv_nmos, hv_pmos, pnp_mpa, rppd  # noqa: E402
+from common.enable import add_enable  # noqa: E402
 from common.netlist import flatten  # noqa: E402
-from common.vdd_ok import bp_vdd_ok  # noqa: E402
 
 SEGMENT_WIDTH = 1.0
 SEGMENT_LENGTH = 26.3
@@ -24,26 +23,9 @@ class bp_bias:
     en = h.Input()
     bias = h.Output()
 
-    en_b, en_q, en_qb, lost, ok = h.Signals(5)
-    en_h, en_hb, nand_mid = h.Signals(3)
+    en_h, en_hb = h.Signals(2)
     gate, side_a, side_b, emitter_b, tail, amp, mirror = h.Signals(7)
     kick, kick_mirror, kick_foot = h.Signals(3)
-
-    # Invert en in the core domain
-    en_inv_p = lv_pmos(0.5)(d=en_b, g=en, s=vdd, b=vdd)
-    en_inv_n = lv_nmos(0.3)(d=en_b, g=en, s=vss, b=iovss)
-
-    # Shift up and watch vdd
-    shift = bp_ls_up(iovdd=iovdd, iovss=iovss, en=en, en_b=en_b, reset=lost, q=en_q, q_b=en_qb)
-    detect = bp_vdd_ok(iovdd=iovdd, iovss=iovss, vdd=vdd, arm_b=en_hb, lost=lost, ok=ok)
-
-    # Enable, en_hb = not (en_q and ok)
-    nand_p_q = hv_pmos(2.0)(d=en_hb, g=en_q, s=iovdd, b=iovdd)
-    nand_p_ok = hv_pmos(2.0)(d=en_hb, g=ok, s=iovdd, b=iovdd)
-    nand_n_q = hv_nmos(2.0)(d=en_hb, g=en_q, s=nand_mid, b=iovss)
-    nand_n_ok = hv_nmos(2.0)(d=nand_mid, g=ok, s=iovss, b=iovss)
-    drive_p = hv_pmos(2.0)(d=en_h, g=en_hb, s=iovdd, b=iovdd)
-    drive_n = hv_nmos(1.0)(d=en_h, g=en_hb, s=iovss, b=iovss)
 
     # PMOS mirror
     # side_a takes 6 units against 5 on side_b, so that at currents too low for the diodes the amplifier still raises the current.
@@ -83,6 +65,9 @@ class bp_bias:
     off_gate = hv_pmos(1.0)(d=gate, g=en_h, s=iovdd, b=iovdd)
     off_amp = hv_nmos(1.0)(d=amp, g=en_hb, s=iovss, b=iovss)
     off_line = hv_nmos(1.0)(d=bias, g=en_hb, s=iovss, b=iovss)
+
+
+add_enable(bp_bias, 2.0, 2.0, 1.0)
 
 
 def shunt(module, side: str) -> None:

@@ -3,10 +3,10 @@
 import re
 
 
-def flatten(text: str, cell: str) -> str:
+def flatten(text: str, cell: str, source: str = "") -> str:
     # Rejoin continuation lines and drop the quotes around values, because Magic and netgen write one instance per line with plain numbers.
     joined = re.sub(r"\n\+\s*", " ", text)
-    lines = [f"* {cell} schematic netlist from cells/{cell}/schematic.py"]
+    lines = [f"* {cell} schematic netlist from {source or f'cells/{cell}/schematic.py'}"]
     for line in joined.splitlines():
         line = re.sub(r"\s+", " ", re.sub(r"'([^']*)'", r"\1", line)).strip()
         if not line or line.startswith("*"):

@@ -1,6 +1,5 @@
 # Schematics of the capacitor and matched test arrays
 
-import re
 import sys
 from io import StringIO
 from pathlib import Path
@@ -10,6 +9,7 @@ import hdl21 as h
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "cells"))
 
 from common.devices import hv_ncap, hv_nmos, hv_pcap, rppd  # noqa: E402
+from common.netlist import flatten  # noqa: E402
 
 # The dummies of the arrays are shorted on iovss, and LVS drops shorted dummies, so no schematic here holds them.
 
@@ -41,30 +41,13 @@ class bp_rppd_case:
     b = rppd(1.0, 4.0, segments=2)(p=b1, n=b2, b=iovss)
 
 
-def flatten(name: str, text: str) -> str:
-    # write one instance per line with plain numbers, as the extracted netlists have them
-    joined = re.sub(r"\n\+\s*", " ", text)
-    lines = [f"* {name} schematic netlist from tests/cases/matched_schematics.py"]
-    for line in joined.splitlines():
-        line = re.sub(r"\s+", " ", re.sub(r"'([^']*)'", r"\1", line)).strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.upper().startswith(".SUBCKT"):
-            lines.extend(["", ".subckt" + line[7:]])
-        elif line.upper().startswith(".ENDS"):
-            lines.append(".ends")
-        else:
-            lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
 def main(folder: Path):
     folder.mkdir(parents=True, exist_ok=True)
     for module in (bp_cap_case, bp_pair_case, bp_rppd_case):
         buffer = StringIO()
         h.netlist(module, buffer, fmt="spice")
         target = folder / f"{module.name}.spice"
-        target.write_text(flatten(module.name, buffer.getvalue()))
+        target.write_text(flatten(buffer.getvalue(), module.name, "tests/cases/matched_schematics.py"))
         print(f"wrote {target}")
 
 
