@@ -5,6 +5,9 @@ from pathlib import Path
 
 import pytest
 
+from drc_cases import BUILD, CLEAN, PLANTED, build_cases
+from drc_tile import run_tile
+
 ROOT = Path(__file__).resolve().parents[1]
 HDL21_PYTHON = ROOT / ".venv-hdl21/bin/python"
 
@@ -25,3 +28,18 @@ def term_schematic(tmp_path_factory) -> Path:
 @pytest.fixture(scope="session")
 def bias_schematic(tmp_path_factory) -> Path:
     return build_schematic("bp_bias", tmp_path_factory.mktemp("bias_schematic"))
+
+
+@pytest.fixture(scope="session")
+def drc_cases():
+    return build_cases(CLEAN | PLANTED)
+
+
+@pytest.fixture(scope="session")
+def clean_tile(drc_cases):
+    return run_tile("bp_drc_clean", list(CLEAN), drc_cases, BUILD / "drctile")
+
+
+@pytest.fixture(scope="session")
+def planted_tile(drc_cases):
+    return run_tile("bp_drc_planted", list(PLANTED), drc_cases, BUILD / "drctile")

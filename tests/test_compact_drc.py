@@ -1,9 +1,7 @@
 # Compactor kit DRC
 
 import os
-import shutil
 import subprocess
-import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import pytest
@@ -19,35 +17,10 @@ CASES = Path(__file__).parent / "cases"
 BUILD = Path(__file__).parent.parent / "build" / "compacttest"
 
 
-def _drc(gds: Path, top: str, options: list[str] | None = None) -> dict[str, int]:
-    python = os.environ.get("PYTHON_EXE")
-    assert python, "PYTHON_EXE is not set, so the kit DRC cannot run"
-    script = KIT / "libs.tech/klayout/tech/drc/run_drc.py"
-    assert script.is_file(), f"{script} is missing"
-    run = BUILD / f"drc_{top}"
-    shutil.rmtree(run, ignore_errors=True)
-    command = [python, str(script), f"--path={gds}", f"--topcell={top}", f"--run_dir={run}", "--no_density", "--mp=2"]
-    command += options or []
-    print("running", " ".join(command))
-    subprocess.run(command, capture_output=True, text=True, timeout=600)
-    reports = list(run.glob("*.lyrdb"))
-    assert reports, f"DRC of {top} wrote no report in {run}"
-    counts = {}
-    for report in reports:
-        for item in ElementTree.parse(report).getroot().iter("item"):
-            rule = item.findtext("category").strip("'")
-            counts[rule] = counts.get(rule, 0) + 1
-    return counts
-
-
 @pytest.mark.parametrize("name", ["hv_pair", "lv_pair", "rppd", "mixed"])
-def test_kit_drc_is_clean(name):
-    cell = parse_stick(CASES / f"{name}.stick")
-    placed = compact(cell.blocks[0], load_rules(KIT), load_layers(KIT))
-    placed.drawing.name = cell.name
-    gds = write_gds(placed.drawing, load_layers(KIT), BUILD / f"{cell.name}.gds")
-    counts = _drc(gds, cell.name)
-    print(f"{cell.name}: {sum(counts.values())} DRC errors {counts}")
+def test_kit_drc_is_clean(clean_tile, name):
+    counts = clean_tile.of(name)
+    print(f"{name}: {sum(counts.values())} DRC errors {counts}")
     assert counts == {}
 
 

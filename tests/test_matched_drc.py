@@ -1,56 +1,27 @@
 # Capacitor and matched arrays against the kit
 
 import subprocess
-from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from bondpitch.kit.kit import kit_root
-from bondpitch.kit.layers import load_layers
-from bondpitch.kit.rules import load_rules
-from bondpitch.layout.standalone import build_alone
-from bondpitch.layout.write import write_gds
-from bondpitch.stick import parse_stick
-from test_compact_drc import _drc
-
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-BUILD = ROOT / "build" / "matchtest"
 CONFIG = "tests/cases/matched_extract.toml"
 NAMES = ["cap_case", "pair_case", "rppd_case"]
 
 
-@pytest.fixture(scope="module")
-def kit():
-    root = kit_root()
-    return load_rules(root), load_layers(root)
-
-
-@pytest.fixture(scope="module")
-def built(kit):
-    # build every case alone, routed and labelled, where the extraction configuration reads it
-    rules, layers = kit
-    cells = {}
-    for name in NAMES:
-        cell = build_alone(parse_stick(CASES / f"{name}.stick"), rules)
-        gds = write_gds(cell, layers, BUILD / f"{cell.name}.gds")
-        print(f"built {gds}")
-        cells[name] = cell
-    return cells
-
-
 @pytest.mark.parametrize("name", NAMES)
-def test_kit_drc_is_clean(built, name):
-    cell = built[name]
-    counts = _drc(BUILD / f"{cell.name}.gds", cell.name)
-    print(f"{cell.name}: {sum(counts.values())} DRC errors {counts}")
+def test_kit_drc_is_clean(clean_tile, name):
+    counts = clean_tile.of(name)
+    print(f"{name}: {sum(counts.values())} DRC errors {counts}")
     assert counts == {}
 
 
 @pytest.mark.parametrize("name", NAMES)
-def test_extraction_matches_the_schematic(built, name):
-    cell = built[name].name
+def test_extraction_matches_the_schematic(drc_cases, name):
+    # reuse the GDS that the DRC tile was built from, where the extraction configuration reads it
+    drc_cases[name].path()
+    cell = drc_cases[name].cell
     netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
     netlist.unlink(missing_ok=True)
     command = ["signoff", "extract", CONFIG, cell]
@@ -63,18 +34,7 @@ def test_extraction_matches_the_schematic(built, name):
     assert netlist.is_file(), f"signoff extract wrote no {netlist}"
 
 
-def test_dummy_gate_one_step_into_cnt_f_fails_drc(kit):
-    rules, layers = kit
-    cell = build_alone(parse_stick(CASES / "pair_case.stick"), rules)
-    cell.name = "bp_pair_nudged"
-
-    # move the left dummy gate one grid step towards its right-hand contact
-    left = min(shape.box.x0 for shape in cell.shapes if shape.layer == "GatPoly" and shape.net == "iovss")
-    step = rules.grid_nm
-    cell.shapes = [replace(shape, box=shape.box.moved(step, 0))
-                   if shape.layer == "GatPoly" and shape.box.x0 == left else shape for shape in cell.shapes]
-    print(f"left dummy gate moved {step} nm to the right")
-    gds = write_gds(cell, layers, BUILD / f"{cell.name}.gds")
-    counts = _drc(gds, cell.name)
-    print(f"{cell.name}: {counts}")
+def test_dummy_gate_one_step_into_cnt_f_fails_drc(planted_tile):
+    counts = planted_tile.of("pair_nudged")
+    print(f"bp_pair_nudged: {counts}")
     assert set(counts) == {"Cnt.f"}

@@ -12,17 +12,13 @@ from bondpitch.kit.layers import load_layers
 from bondpitch.kit.magic import CIFIN, PnpRecognition, load_pnp_recognition
 from bondpitch.kit.rules import load_rules
 from bondpitch.layout.compact import CompactError, compact
-from bondpitch.layout.geometry import Box, Drawing
-from bondpitch.layout.placed import Anchor
+from bondpitch.layout.geometry import Box
 from bondpitch.layout.pnp import compact_array, kit_recognition
-from bondpitch.layout.route import METALS, route
-from bondpitch.layout.write import write_gds
 from bondpitch.stick import Centroid, Contact, Empty, StickError, parse_stick
-from test_compact_drc import _drc
+from drc_cases import arrays_apart
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
-BUILD = ROOT / "build" / "pnptest"
 HDL21_PYTHON = ROOT / ".venv-hdl21/bin/python"
 PORTS = ["e1", "e2", "vb", "iovss"]
 
@@ -259,33 +255,13 @@ def test_schematic_helper_writes_the_matched_line():
 
 # Kit DRC and extraction
 
-def routed_cell(name: str, rules, layers) -> Path:
-    # place the array in a cell of its own with a Metal3 pin for each port above it, and route it
-    placed = compact(block_of(name), rules, layers)
-    margin = 5000
-    cell = Drawing(name, placed.drawing.width + 2 * margin, placed.drawing.height + 3 * margin)
-    anchors = []
-    step = cell.width // len(PORTS)
-    for index, net in enumerate(PORTS):
-        x0 = (index * step + step // 2 - 1000) // 5 * 5
-        box = Box(x0, cell.height - 2500, x0 + 2000, cell.height - 500)
-        cell.add("Metal3", box, net)
-        cell.pin(net, "Metal3", box)
-        anchors.append(Anchor(net, "Metal3", box, "core"))
-    route(cell, [placed], anchors, rules, {layer: 0 for layer in METALS})
-    cell.shapes += placed.drawing.shapes
-    return write_gds(cell, layers, BUILD / f"{name}.gds")
-
-
 @pytest.fixture(scope="module")
-def array_gds(kit):
-    rules, layers = kit
-    print("routing pnp_array into build/pnptest")
-    return routed_cell("pnp_array", rules, layers)
+def array_gds(drc_cases):
+    return drc_cases["pnp_array"].path()
 
 
-def test_array_passes_kit_drc(array_gds):
-    counts = _drc(array_gds, "pnp_array")
+def test_array_passes_kit_drc(clean_tile):
+    counts = clean_tile.of("pnp_array")
     print(f"pnp_array: {sum(counts.values())} DRC errors {counts}")
     assert counts == {}
 
@@ -308,34 +284,20 @@ def test_array_extraction_matches_its_schematic(array_gds):
     assert emitters_found == {"e1": 1, "e2": 8, "vb": 16}
 
 
-def pair_gap(name: str, rules, layers) -> tuple[Path, int]:
-    cell = parse_stick(CASES / f"{name}.stick")
-    drawing = Drawing(cell.name)
-    wells = []
-    for block in cell.blocks:
-        placed = compact(block, rules, layers)
-        drawing.shapes += placed.drawing.shapes
-        wells += [shape.box for shape in placed.drawing.on("NWell")]
-    left, right = sorted(wells)
-    return write_gds(drawing, layers, BUILD / f"{cell.name}.gds"), right.x0 - left.x1
-
-
-def test_arrays_under_nw_b1_apart_fail_drc(kit):
+def test_arrays_under_nw_b1_apart_fail_drc(kit, planted_tile):
     rules, layers = kit
-    gds, gap = pair_gap("pnp_pair_close", rules, layers)
+    _, gap = arrays_apart("pnp_pair_close", rules, layers)
     print(f"base wells {gap} nm apart, NW.b1 {rules.nm('NW.b1')} nm")
     assert gap == rules.nm("NW.b1") - 5
-    counts = _drc(gds, "pnp_pair_close")
+    counts = planted_tile.of("pnp_pair_close")
     print(f"pnp_pair_close: {counts}")
     assert set(counts) == {"NW.b1"}
 
 
-def test_arrays_nw_b1_apart_pass_the_nwell_table(kit):
-    # Run the kit deck's nwell table alone, which holds NW.b1, to keep this companion case short.
+def test_arrays_nw_b1_apart_pass_drc(kit, clean_tile, planted_tile):
     rules, layers = kit
-    gds, gap = pair_gap("pnp_pair", rules, layers)
+    _, gap = arrays_apart("pnp_pair", rules, layers)
     print(f"base wells {gap} nm apart, NW.b1 {rules.nm('NW.b1')} nm")
     assert gap == rules.nm("NW.b1")
-    assert _drc(gds, "pnp_pair", ["--table=nwell"]) == {}
-    close, _ = pair_gap("pnp_pair_close", rules, layers)
-    assert _drc(close, "pnp_pair_close", ["--table=nwell"]) == {"NW.b1": 1}
+    assert clean_tile.of("pnp_pair") == {}
+    assert planted_tile.of("pnp_pair_close") == {"NW.b1": 1}
