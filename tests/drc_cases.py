@@ -4,10 +4,12 @@ import traceback
 from dataclasses import replace
 from pathlib import Path
 
+from bondpitch.kit.frame import load_frame
 from bondpitch.kit.kit import kit_root
 from bondpitch.kit.layers import load_layers
 from bondpitch.kit.rules import load_rules
 from bondpitch.layout.compact import compact
+from bondpitch.layout.frame import draw_frame
 from bondpitch.layout.geometry import Box, Drawing
 from bondpitch.layout.placed import Anchor
 from bondpitch.layout.route import METALS, route
@@ -72,6 +74,20 @@ def arrays_apart(name: str, rules, layers) -> tuple[Drawing, int]:
     return drawing, right.x0 - left.x1
 
 
+def routed_frame(name: str, rules, layers) -> Drawing:
+    # draw the router's own test cell
+    from test_route import routed
+
+    return routed((rules, load_frame(kit_root(), rules), layers))
+
+
+def frame_alone(name: str, rules, layers) -> Drawing:
+    # draw the frame cell of the writer tests
+    from test_write import CORE_PINS
+
+    return draw_frame(Drawing("bp_frametest"), load_frame(kit_root(), rules), rules, 2, ["padp", "padn"], CORE_PINS)
+
+
 def alone(name: str, rules, layers) -> Drawing:
     return build_alone(parse_stick(CASES / f"{name}.stick"), rules)
 
@@ -91,6 +107,8 @@ CLEAN = {
     "rppd_case": (alone, "matchtest"),
     "pnp_array": (routed_array, "pnptest"),
     "pnp_pair": (array_pair, "pnptest"),
+    "routed_frame": (routed_frame, "routetest"),
+    "frame": (frame_alone, "frametest"),
 }
 PLANTED = {
     "pair_nudged": (nudged_pair, "matchtest"),

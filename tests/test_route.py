@@ -1,10 +1,6 @@
 # Router tests
 
-import os
-import subprocess
-import xml.etree.ElementTree as ElementTree
 from dataclasses import replace
-from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -17,9 +13,7 @@ from bondpitch.layout.frame import draw_frame
 from bondpitch.layout.geometry import Box, Drawing
 from bondpitch.layout.placed import Anchor, Channel, PlacedBlock, Terminal
 from bondpitch.layout.route import REACH, ChannelFull, Router, RoutingError, UnroutedNet, metal_rules, route
-from bondpitch.layout.write import write_gds
 
-BUILD = Path(__file__).parent.parent / "build" / "routetest"
 LAYERS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1",
           "TopMetal1", "TopVia2", "TopMetal2"]
 CUTS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4"),
@@ -245,34 +239,9 @@ def test_unknown_anchor_kind_fails(kit):
         route(cell, blocks, anchors, kit[0], margins)
 
 
-def test_routed_cell_passes_kit_drc(kit):
-    python = os.environ.get("PYTHON_EXE")
-    assert python, "PYTHON_EXE is not set, so the kit's DRC cannot run"
-    deck = kit_root() / "libs.tech/klayout/tech/drc/run_drc.py"
-    assert deck.is_file(), f"{deck} is missing"
-
-    # write the cell and run the deck
-    # Global density is left out with the kit's own switch, because an unfilled
-    # cell fragment cannot meet it and fill is not the router's job.
-    cell = routed(kit)
-    path = write_gds(cell, kit[2], BUILD / "bp_routetest.gds")
-    run_dir = BUILD / "drc"
-    print(f"running the kit's DRC on {path}")
-    command = [python, str(deck), f"--path={path}", f"--topcell={cell.name}", f"--run_dir={run_dir}",
-               "--disable_extra_rules", "--no_density", "--mp=2"]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=1800)
-    (BUILD / "drc.log").write_text(result.stdout + result.stderr)
-    assert result.returncode == 0, f"run_drc.py failed, see {BUILD / 'drc.log'}"
-
-    # count markers per rule
-    reports = sorted(run_dir.glob("*.lyrdb"))
-    assert reports, f"no DRC report in {run_dir}"
-    counts = {}
-    for report in reports:
-        for item in ElementTree.parse(report).getroot().iter("item"):
-            rule = item.findtext("category").strip("'")
-            counts[rule] = counts.get(rule, 0) + 1
-    print(f"DRC markers: {counts or 'none'}")
+def test_routed_cell_passes_kit_drc(clean_tile):
+    counts = clean_tile.of("routed_frame")
+    print(f"bp_routetest: DRC markers {counts or 'none'}")
     assert not counts, f"DRC markers: {counts}"
 
 

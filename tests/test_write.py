@@ -1,25 +1,20 @@
 # Frame drawing and GDS writer tests
 
-import os
-import shutil
-import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 import klayout.db as db
-import klayout.rdb as rdb
 import pytest
 
 from bondpitch.kit.frame import GDS, RAIL_LAYERS, load_frame
-from bondpitch.kit.kit import KitError, kit_root
+from bondpitch.kit.kit import kit_root
 from bondpitch.kit.layers import MissingLayer, load_layers
 from bondpitch.kit.rules import load_rules
 from bondpitch.layout.frame import BIAS_NET, FrameError, draw_frame, rail_bands
 from bondpitch.layout.geometry import Box, Drawing, Instance
 from bondpitch.layout.write import WriteError, write_gds, write_gds_gdstk
 
-BUILD = Path(__file__).resolve().parents[1] / "build" / "frametest"
 CORE_PINS = [("p2c", 39975), ("en", 119975)]
 
 
@@ -215,21 +210,7 @@ def test_pin_without_pin_purpose(kit, tmp_path, writer):
 
 # kit DRC on a frame-only cell
 
-def test_frame_cell_passes_kit_drc(kit, drawing):
-    root, _, layers, _ = kit
-    python = os.environ.get("PYTHON_EXE")
-    if not python or not Path(python).is_file():
-        raise KitError("PYTHON_EXE does not name the Python that runs the kit's DRC")
-    path = write_gds(drawing, layers, BUILD / "frame.gds")
-    run_dir = BUILD / "drc"
-    shutil.rmtree(run_dir, ignore_errors=True)
-    command = [python, str(root / "libs.tech/klayout/tech/drc/run_drc.py"), f"--path={path}",
-               f"--topcell={drawing.name}", f"--run_dir={run_dir}", "--mp=2", "--disable_extra_rules", "--no_density"]
-    print("running the kit DRC without density rules:", " ".join(command))
-    result = subprocess.run(command, capture_output=True, text=True, timeout=900)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    databases = sorted(run_dir.glob(f"frame_{drawing.name}_*.lyrdb"))
-    assert databases, f"the kit DRC wrote no result database in {run_dir}"
-    report = rdb.ReportDatabase("drc")
-    report.load(str(databases[-1]))
-    assert report.num_items() == 0, f"{report.num_items()} DRC errors in {databases[-1]}"
+def test_frame_cell_passes_kit_drc(clean_tile):
+    counts = clean_tile.of("frame")
+    print(f"bp_frametest: {sum(counts.values())} DRC errors {counts}")
+    assert counts == {}
