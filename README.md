@@ -167,3 +167,15 @@ Each cell is signed off beside itself in every side-by-side flip (`NAME_abut`) a
 | `make detector` | trip points of the vdd-present detector and the enable delay at nine corners |
 | `make bias-share` | the bias line's deviation with two consumers, one toggling, for four sizes of the line's decoupling |
 | `make views` | copies the built views over the committed ones |
+
+### Kit DRC in the unit tests
+
+The unit tests run the kit's DRC deck twice per session. Every generated test cell that must pass it is placed in the tile `bp_drc_clean`, and every cell with a planted fault in the tile `bp_drc_planted`, side by side and 40 µm apart, which is twice the reach of LU.a. Both tiles and their reports are written to `build/drctile/`. A test reads the markers that lie whole inside its own cell's box, which reaches 10 µm beyond the cell.
+
+| tile | cell | expected markers |
+|---|---|---|
+| `bp_drc_clean` | `bp_hvpair`, `bp_lvpair`, `bp_res`, `bp_mixed`, `bp_cap_case`, `bp_pair_case`, `bp_rppd_case`, `pnp_array`, `pnp_pair`, `bp_routetest`, `bp_frametest` | none |
+| `bp_drc_planted` | `bp_pair_nudged` (a dummy gate one grid step into Cnt.f) | Cnt.f only |
+| `bp_drc_planted` | `pnp_pair_close` (two base wells 1795 nm apart) | exactly one NW.b1 |
+
+A marker that lies in no box or on two, a table of the deck that does not complete, and a report that is missing or cannot be read fail every test of that tile. A cell that cannot be built fails only its own tests. To add a case, you add its builder to `CLEAN` or `PLANTED` in `tests/drc_cases.py` and look its markers up with `clean_tile.of(name)` or `planted_tile.of(name)`.
