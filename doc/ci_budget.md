@@ -29,6 +29,15 @@ Inside the sign-off run the checks overlap. Its own report gave these times for 
 
 The extraction with wire resistance made every transient of the cell several times slower than on the capacitance-only netlist of the first layout, where the whole sign-off took 387 s. The power-sequence bench runs one copy of the cell through its three cases in turn, because three copies side by side made one matrix three times the size, and its first run on the resistive netlist had not finished after 30 minutes. The pin-capacitance deck takes a 20 ps step limit, which reads the same charge as 5 ps to 0.1 %.
 
-The unit tests take far longer than the plan's two minutes, because six of them run the kit's DRC deck on generated test cells, several run benches of the cell on its schematic, and one builds `bp_term` for the current-density report. They still leave the whole run inside the limit. Each later cell adds its own extraction, benches and faults, so this table must be measured again when a cell is added.
+The unit tests take far longer than the plan's two minutes, because they run the kit's DRC deck on generated test cells, several run benches of the cell on its schematic, and one builds `bp_term` for the current-density report. They still leave the whole run inside the limit. Each later cell adds its own extraction, benches and faults, so this table must be measured again when a cell is added.
 
-The tests of capacitor strips and match lines run the DRC deck four more times. In one run at commit 395fbd7, with `--mp=2` but not pinned to two cores, `tests/test_matched_drc.py` took 9 minutes alone and the whole unit suite 21 minutes, which brings a whole `.ci/run` to about 42 minutes if the other steps keep the times above.
+The unit tests run the kit's DRC deck twice, once on the tile `bp_drc_clean`, which holds every generated test cell that must pass it, and once on the tile `bp_drc_planted`, which holds the cells with a planted fault. The README describes both tiles. Before commit e2ced8e the deck ran once per test cell, 14 times in all (two of them with the nwell table alone), and the whole unit suite took 21 minutes in one run at commit 395fbd7 that was not pinned to two cores. A run of the deck takes 80 to 130 s on two cores whatever the size of the layout, because most of that time is the start-up of its 38 tables.
+
+The test files that use the deck were timed together in one pytest session at each commit, pinned to two cores with `taskset -c 0,1` while other jobs ran on the machine. They are `tests/test_compact_drc.py`, `tests/test_matched_drc.py`, `tests/test_pnp.py`, `tests/test_route.py` and `tests/test_write.py`, and at e2ced8e also the attribution tests in `tests/test_drc_tile.py`.
+
+| commit | deck runs | tests | measured on 2 cores |
+|---|---|---|---|
+| 67cb9a4, one run per test cell | 14 | 85 | 1174 s (19.6 min) |
+| e2ced8e, two tiles | 2 | 113 | 253 s (4.2 min) |
+
+At commit e2ced8e the whole unit suite (`PDK_ROOT=/opt/pdk taskset -c 0,1 .venv/bin/python -m pytest -q`) took 479 s (8.0 min) on two cores, with 550 tests passed. Two more tests were skipped, because `build/extracted/bp_term.spice` had not been built in that checkout: `test_pin_capacitance_matches_ac_analysis` and `test_term_r_agrees_with_signoff`. In CI they run after the extraction, so the unit-test step of `.ci/run` takes longer than this figure by their own time.
