@@ -41,3 +41,8 @@ The test files that use the deck were timed together in one pytest session at ea
 | e2ced8e, two tiles | 2 | 113 | 253 s (4.2 min) |
 
 At commit e2ced8e the whole unit suite (`PDK_ROOT=/opt/pdk taskset -c 0,1 .venv/bin/python -m pytest -q`) took 479 s (8.0 min) on two cores, with 550 tests passed. Two more tests were skipped, because `build/extracted/bp_term.spice` had not been built in that checkout: `test_pin_capacitance_matches_ac_analysis` and `test_term_r_agrees_with_signoff`. In CI they run after the extraction, so the unit-test step of `.ci/run` takes longer than this figure by their own time.
+
+## Whole runs with the bias cell
+
+A whole `.ci/run` on a clean clone of commit a8ed044, the first with the bias cell's schematic, its benches and fault and the two DRC tiles, pinned to two cores with `taskset -c 4,5` and `CI=true`, took 1964 s (32.7 min). Its unit tests (552 passed, none skipped) took 503 s, and the sign-off reported 355 s for logic and 264 s for faults, which now rebuild `bp_term` twice and the bias schematic once. A run on a clean clone of commit dc65639, before the tiles, took 2942 s (49.0 min), of which the unit tests took 1696 s.
+

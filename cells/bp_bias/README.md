@@ -30,7 +30,7 @@ The core is a current-mode bandgap. A PMOS mirror drives two sides. `side_a` fee
 
 I_b = V_BG / R_shunt, with V_BG = V_b + (R_shunt / R_ptat) (V_b − V_e),
 
-where V_e is the emitter voltage of the eight-unit pnp. Each shunt is eight rppd segments of 1 µm × 26.3 µm and the PTAT resistor is one such segment, so the ratio is exactly 8 and the resistors match by construction. The ratio was chosen so that the bandgap voltage rises with temperature about as fast as the rppd's resistance (170 ppm/K in the kit's model), so the current at tt changes by under 1 % between −40 °C and 125 °C (bias_iref/schematic in `signoff run`). The output mirror has twice the width of `side_b`'s and drives the output diode `line`, which is one unit gate. The unit gates of the consumers copy that diode.
+where V_e is the emitter voltage of the eight-unit pnp. Each shunt is eight rppd segments of 1 µm × 26.3 µm and the PTAT resistor is one such segment, so the ratio is exactly 8 and the resistors match by construction. The ratio was chosen so that the bandgap voltage rises with temperature about as fast as the rppd's resistance (170 ppm/K in the kit's model), so the current at tt changes by under 0.5 % between −40 °C and 125 °C. The signoff run of `.ci/run` at a8ed044 read bias_iref/schematic at tt as 50.13 to 50.17 µA at −40 °C and 50.33 to 50.36 µA at 125 °C over iovdd 3.0 to 3.6 V. The output mirror has twice the width of `side_b`'s and drives the output diode `line`, which is one unit gate. The unit gates of the consumers copy that diode.
 
 `side_a` takes six mirror units against five on `side_b`. Below the point where the pnp diodes conduct, the shunts carry all current and the two sides would sit at one voltage, where the amplifier has no defined output. The extra unit lifts `side_a` above `side_b` there, so the amplifier always raises the current until the diodes take over. In regulation it moves the amplifier's input by under 1 mV.
 
