@@ -14,7 +14,7 @@ from bondpitch.kit.rules import load_rules
 from bondpitch.layout.compact import CompactError, compact
 from bondpitch.layout.geometry import Box
 from bondpitch.layout.pnp import compact_array, kit_recognition
-from bondpitch.stick import Centroid, Contact, Empty, StickError, parse_stick
+from bondpitch.stick import Centroid, Contact, Empty, parse_stick
 from drc_cases import arrays_apart
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -60,27 +60,6 @@ def test_reads_an_array_with_its_centroid():
     assert rows[2].entries[2] == Contact("e1")
     assert sum(entry == Contact("e2") for row in rows for entry in row.entries) == 8
     assert block.centroids == [Centroid(("e1", "e2"), 10)]
-
-
-@pytest.mark.parametrize(
-    "name, line, words",
-    [
-        ("pnp_no_base", 3, "strip 'q' has no base="),
-        ("pnp_well_option", 3, "well= is only allowed on a PMOS strip"),
-        ("pnp_base_on_mos", 3, "base= is only allowed on a pnp_mpa strip"),
-        ("pnp_mixed_block", 4, "must be the only strip of its block"),
-        ("pnp_bad_row", 5, "a pnp_mpa row holds emitter nets and '.', not '[e1]'"),
-        ("pnp_short_row", 5, "row of 'q' has 2 sites, its first row 3"),
-        ("pnp_lone_centroid", 5, "expected 'centroid NET NET ...'"),
-    ],
-)
-def test_garbled_strip_or_row_names_its_line(name, line, words):
-    path = CASES / f"{name}.stick"
-    with pytest.raises(StickError) as caught:
-        parse_stick(path)
-    print(f"{name}: {caught.value}")
-    assert str(caught.value).startswith(f"{path}:{line}: ")
-    assert words in str(caught.value)
 
 
 def test_repeated_groups_fill_an_array_row():

@@ -64,6 +64,13 @@ def test_several_blocks_keep_their_own_strips():
         ("strip_no_row", 4, "strip 'p' has no row"),
         ("bad_net", 4, "'3b' is not an identifier"),
         ("nmos_well", 3, "well= is only allowed on a PMOS strip"),
+        ("pnp_no_base", 3, "strip 'q' has no base="),
+        ("pnp_well_option", 3, "well= is only allowed on a PMOS strip"),
+        ("pnp_base_on_mos", 3, "base= is only allowed on a pnp_mpa strip"),
+        ("pnp_mixed_block", 4, "must be the only strip of its block"),
+        ("pnp_bad_row", 5, "a pnp_mpa row holds emitter nets and '.', not '[e1]'"),
+        ("pnp_short_row", 5, "row of 'q' has 2 sites, its first row 3"),
+        ("pnp_lone_centroid", 5, "expected 'centroid NET NET ...'"),
     ],
 )
 def test_errors_name_file_line_and_fault(name, line, words):

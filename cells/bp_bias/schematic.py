@@ -1,7 +1,6 @@
 # bp_bias schematic
 
 import sys
-from io import StringIO
 from pathlib import Path
 
 import hdl21 as h
@@ -10,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from common.devices import bias_unit, hv_ncap, hv_nmos, hv_pmos, pnp_mpa, rppd  # noqa: E402
 from common.enable import add_enable  # noqa: E402
-from common.netlist import flatten  # noqa: E402
+from common.netlist import write  # noqa: E402
 
 SEGMENT_WIDTH = 1.0
 SEGMENT_LENGTH = 26.3
@@ -85,16 +84,7 @@ shunt(bp_bias, "side_a")
 shunt(bp_bias, "side_b")
 
 
-def write(folder: Path) -> Path:
-    buffer = StringIO()
-    h.netlist(bp_bias, buffer, fmt="spice")
-    target = folder / "bp_bias.spice"
-    folder.mkdir(parents=True, exist_ok=True)
-    target.write_text(flatten(buffer.getvalue(), "bp_bias"))
-    return target
-
-
 if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit("usage: schematic.py OUTDIR")
-    print(f"wrote {write(Path(sys.argv[1]))}")
+    print(f"wrote {write(bp_bias, Path(sys.argv[1]))}")

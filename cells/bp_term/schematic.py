@@ -1,7 +1,6 @@
 # bp_term schematic
 
 import sys
-from io import StringIO
 from pathlib import Path
 
 import hdl21 as h
@@ -10,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from common.devices import hv_nmos, hv_pmos, rppd  # noqa: E402
 from common.enable import add_enable  # noqa: E402
-from common.netlist import flatten  # noqa: E402
+from common.netlist import write  # noqa: E402
 
 
 @h.module
@@ -35,16 +34,7 @@ class bp_term:
 add_enable(bp_term, 5.0, 5.0, 2.5)
 
 
-def write(folder: Path) -> Path:
-    buffer = StringIO()
-    h.netlist(bp_term, buffer, fmt="spice")
-    target = folder / "bp_term.spice"
-    folder.mkdir(parents=True, exist_ok=True)
-    target.write_text(flatten(buffer.getvalue(), "bp_term"))
-    return target
-
-
 if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit("usage: schematic.py OUTDIR")
-    print(f"wrote {write(Path(sys.argv[1]))}")
+    print(f"wrote {write(bp_term, Path(sys.argv[1]))}")

@@ -1,6 +1,10 @@
 # Schematic netlist text
 
 import re
+from io import StringIO
+from pathlib import Path
+
+import hdl21 as h
 
 
 def flatten(text: str, cell: str, source: str = "") -> str:
@@ -18,3 +22,12 @@ def flatten(text: str, cell: str, source: str = "") -> str:
         else:
             lines.append(line)
     return "\n".join(lines) + "\n"
+
+
+def write(module: h.Module, folder: Path) -> Path:
+    buffer = StringIO()
+    h.netlist(module, buffer, fmt="spice")
+    target = folder / f"{module.name}.spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    target.write_text(flatten(buffer.getvalue(), module.name))
+    return target
