@@ -20,5 +20,11 @@ echo "iref_ua = $&iref_ua"
 * Bandgap voltage of the core, from side_b and the emitter of the eight-unit pnp
 let vbg = v(xdut.side_b) + 8 * (v(xdut.side_b) - v(xdut.emitter_b))
 echo "vbg_v = $&vbg"
+
+* Start-up node and amplifier input offset, both near zero once the core runs
+let kick_mv = v(xdut.kick) * 1e3
+let offset_mv = (v(xdut.side_a) - v(xdut.side_b)) * 1e3
+echo "kick_mv = $&kick_mv"
+echo "offset_mv = $&offset_mv"
 .endc
 .end

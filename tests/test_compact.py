@@ -145,7 +145,7 @@ def test_track_hint_for_a_missing_net_fails():
 
 # Channels and terminals
 
-@pytest.mark.parametrize("name", ["hv_pair", "lv_pair", "mixed", "rppd", "rppd_chain"])
+@pytest.mark.parametrize("name", ["hv_pair", "lv_pair", "mixed", "rppd", "rppd_chain", "pnp_array"])
 def test_terminals_touch_clear_channels(name):
     placed = compact(block_of(name), rules_with())
     metal = placed.drawing.on("Metal1")
