@@ -26,5 +26,7 @@ let kick_mv = v(xdut.kick) * 1e3
 let offset_mv = (v(xdut.side_a) - v(xdut.side_b)) * 1e3
 echo "kick_mv = $&kick_mv"
 echo "offset_mv = $&offset_mv"
+let line_v = v(bias)
+echo "line_v = $&line_v"
 .endc
 .end
