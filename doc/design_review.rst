@@ -162,7 +162,7 @@ First cell and bias contract
      - A consumer that wakes or sleeps disturbs every live consumer on the bias line
      - A second driver cutting its tail at the unit gates dropped a live driver's tail from 3.55 mA to 0.20 mA for 180 ns, and every row still passed, because no bench had two consumers.
      - high
-     - One unit gate per consumer, a local diode, the cut after the diode, and a bias line decoupled in the bias cell. ``bp_term`` has no device on the bias line. ``bp_bias`` decouples its line with about 9 pF of sg13_hv NMOS gate, sized with two consumer stand-ins on one line (``benches/bias_share.sp``, ``python -m bondpitch.bench.share``, table in ``cells/bp_bias/README.md``).
+     - One unit gate per consumer, a local diode, the cut after the diode, and a bias line decoupled in the bias cell. ``bp_term`` has no device on the bias line. ``bp_bias`` decouples its line with 2000 µm² of sg13_hv NMOS gate, sized with two consumer stand-ins on one line (``benches/bias_share.sp``, ``python -m bondpitch.bench.share``, table in ``cells/bp_bias/README.md``).
      - ``bias_share`` run on the schematic of ``bp_bias``; the driver's own row is not built yet (``bondpitch:spec:tx_share``)
    * - 16
      - bias_start never starts the core from standby

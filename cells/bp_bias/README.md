@@ -13,7 +13,7 @@ The layout is not drawn yet. Every figure below comes from the schematic netlist
 | vdd | 1.2 V | supply of the input inverter and of the start-up sense PMOS, sensed by the detector |
 | vss | 0 V | source of the sg13_lv NMOS only |
 | en | 1.2 V | runs the core when high |
-| bias | about 1.05 V | bias line, the gate voltage of the unit mirror |
+| bias | 1.02 to 1.09 V | bias line, the gate voltage of the unit mirror |
 
 ## Using the bias line
 
@@ -32,13 +32,13 @@ I_b = V_BG / R_shunt, with V_BG = V_b + (R_shunt / R_ptat) (V_b − V_e),
 
 where V_e is the emitter voltage of the eight-unit pnp. Each shunt is eight rppd segments of 1 µm × 26.3 µm and the PTAT resistor is one such segment, so the ratio is exactly 8 and the resistors match by construction. The ratio was chosen so that the bandgap voltage rises with temperature about as fast as the rppd's resistance (170 ppm/K in the kit's model), so the current at tt changes by under 0.5 % between −40 °C and 125 °C. The signoff run of `.ci/run` at a8ed044 read bias_iref/schematic at tt as 50.13 to 50.17 µA at −40 °C and 50.33 to 50.36 µA at 125 °C over iovdd 3.0 to 3.6 V. The output mirror has twice the width of `side_b`'s and drives the output diode `line`, which is one unit gate. The unit gates of the consumers copy that diode.
 
-`side_a` takes six mirror units against five on `side_b`. Below the point where the pnp diodes conduct, the shunts carry all current and the two sides would sit at one voltage, where the amplifier has no defined output. The extra unit lifts `side_a` above `side_b` there, so the amplifier always raises the current until the diodes take over. In regulation it moves the amplifier's input by under 1 mV.
+`side_a` takes six mirror units against five on `side_b`. Below the point where the pnp diodes conduct, the shunts carry all current and the two sides would sit at one voltage, where the amplifier has no defined output. The extra unit lifts `side_a` above `side_b` there, so the amplifier always raises the current until the diodes take over. In regulation the amplifier then holds `side_a` 1.7 mV to 3.5 mV below `side_b`. That offset grows with temperature much as the pnp voltage difference does, and the resistor ratio was chosen with it in place.
 
 The amplifier is an sg13_hv PMOS pair into an NMOS mirror, with its tail from the PMOS mirror. A 9-finger 10 µm × 10 µm NMOS gate capacitor on its output (`compensate`) sets the dominant pole. `benches/bias_step.sp` pushes 1 µA into the amplifier output for 200 ns once the core has settled. In `tests/test_bias_start.py` at 5d435c9 the unit current rose by 32.7 % at ss −40 °C and 26.1 % at ff 125 °C and returned with no dip under its settled value, while a copy without `compensate` dipped by 8.1 % at ff 125 °C.
 
 ### Start-up
 
-The sense pair `sense_p` and `sense_n` is an inverter of the line on vdd. While the line is low, `kick` is at vdd and `kick_n` draws a few microamperes from the PMOS pair `kick_in` and `kick_out`, which charge the amplifier output until `drive` conducts. The line then rises, `sense_n` pulls `kick` low and the start-up is off. With the line up, `sense_p` sees a gate drive of vdd less the line, under 0.4 V, so neither device draws current once the core runs. Because the start-up senses the line and not a supply edge, it acts on every start: iovdd ramps with `en` high, `en` rising with iovdd settled, and vdd rising after iovdd. `kick_en` opens the path while `en` is low.
+The sense pair `sense_p` and `sense_n` is an inverter of the line on vdd. While the line is low, `kick` is at vdd and `kick_n` draws current from the PMOS pair `kick_in` and `kick_out`, which charge the amplifier output until `drive` conducts. The line then rises, `sense_n` pulls `kick` low and the start-up is off. With the line up, `sense_p` sees a gate drive of vdd less the line, at most 0.30 V, well under its threshold, and `kick` stays within 0.02 mV of iovss, so `kick_n` is off once the core runs. Because the start-up senses the line and not a supply edge, it acts on every start: iovdd ramps with `en` high, `en` rising with iovdd settled, and vdd rising after iovdd. `kick_en` opens the path while `en` is low.
 
 The start-up charges the amplifier output rather than pulling the mirror gate. A pull on the mirror gate would raise the line through `mirror_out` while the amplifier output, slowed by `compensate`, is still below the threshold of `drive`, so the sense would release a core that cannot hold its own current.
 
@@ -48,7 +48,7 @@ The start-up charges the amplifier output rather than pulling the mirror gate. A
 
 ### Decoupling
 
-`decouple`, twenty fingers of 10 µm × 10 µm sg13_hv NMOS gate on the line (8.3 pF at 1.05 V and tt), holds the line against a consumer that wakes or sleeps. It was sized with `benches/bias_share.sp`, which puts two consumer stand-ins on the line (a unit gate switched into a local diode each) and toggles the second one's `en` while the first is live. `python -m bondpitch.bench.share` rewrites the finger count in a copy of the netlist. The live unit's deviation from its settled current on the schematic, from `make bias-share` at 5d435c9:
+`decouple`, twenty fingers of 10 µm × 10 µm sg13_hv NMOS gate on the line (2000 µm² of gate), holds the line against a consumer that wakes or sleeps. It was sized with `benches/bias_share.sp`, which puts two consumer stand-ins on the line (a unit gate switched into a local diode each) and toggles the second one's `en` while the first is live. `python -m bondpitch.bench.share` rewrites the finger count in a copy of the netlist. The live unit's deviation from its settled current on the schematic, from `make bias-share` at 5d435c9:
 
 | decoupling fingers | tt 25 °C | ss −40 °C | ss 125 °C | ff 125 °C | sf −40 °C |
 |---|---|---|---|---|---|
@@ -95,6 +95,8 @@ Widths and lengths are in µm. Every MOS is sg13_hv unless named otherwise.
 The kit's pnpMPA model takes its emitter area from its `a` and `p` parameters and ignores `w` and `l`, so every unit is the 1 µm × 2 µm default and a larger pnp is made of units in parallel. The only sg13_lv devices are the input inverter.
 
 ## Figures on the schematic
+
+The line voltage, the amplifier offset and the start-up node above come from `benches/bias_dc.sp` at 80e9c6e (`python -m bondpitch.bench.run` at tt, ss, ff, sf and fs over −40 °C to 125 °C, iovdd 3.0 and 3.6 V). Over that run the unit current read 45.44 µA (ss −40 °C) to 56.34 µA (ff 125 °C).
 
 `signoff run` holds every bias row to the schematic at tt and ss, at −40 °C and 125 °C where the row names them, and reports it as ROW/schematic until the layout exists. `make corners` adds the corners below. The run `make corners 2026-12-20 09:41 UTC 5d435c9` gave these figures (currents of the unit gate in µA over every iovdd and start of the row, standby and vdd-loss currents as the greatest in nA):
 
