@@ -20,7 +20,7 @@ from bondpitch.layout.route import route
 from bondpitch.layout.write import write_gds
 from bondpitch.stick.parser import parse_stick
 from bondpitch.views.lef import write_lef
-from bondpitch.views.verilog import termination_model, write_model
+from bondpitch.views.verilog import model_text, write_model
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
@@ -134,11 +134,14 @@ def layout(name: str, kit: Path, rules, frame, layers) -> Drawing:
     return cell
 
 
+def model(name: str) -> Path:
+    return write_model(BUILD / "verilog" / f"{name}.v", model_text(name, read_cell(name), GENERATOR))
+
+
 def views(name: str, cell: Drawing, frame) -> None:
-    description = read_cell(name)
-    pins = description["pins"]
+    pins = read_cell(name)["pins"]
     write_lef(cell, pins, frame.site.name, BUILD / "lef" / f"{name}.lef", class_line="PAD INOUT", generator=GENERATOR)
-    write_model(BUILD / "verilog" / f"{name}.v", termination_model(name, pins, GENERATOR))
+    model(name)
 
 
 def arrays(name: str, kit: Path, frame) -> None:

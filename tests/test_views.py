@@ -11,7 +11,7 @@ import pytest
 from bondpitch.layout.geometry import Box, Drawing
 from bondpitch.views.lef import LefError, lef_text, write_lef
 from bondpitch.views.liberty import CellTiming, Corner, LibertyError, library_text, write_liberty
-from bondpitch.views.verilog import termination_model, write_model
+from bondpitch.views.verilog import ModelError, model_text, write_model
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -180,14 +180,19 @@ def test_liberty_garbled_file_fails_in_opensta(tmp_path):
 
 # Verilog
 
-def bp_term_pins() -> dict[str, dict]:
-    with (ROOT / "cells" / "bp_term" / "cell.toml").open("rb") as handle:
-        return tomllib.load(handle)["pins"]
+def cell_description(name: str) -> dict:
+    with (ROOT / "cells" / name / "cell.toml").open("rb") as handle:
+        return tomllib.load(handle)
+
+
+def test_verilog_term_model_equals_the_committed_one():
+    text = model_text("bp_term", cell_description("bp_term"), "bondpitch.build")
+    assert text == (ROOT / "verilog" / "bp_term.v").read_text()
 
 
 def test_verilog_model_switches_with_en(tmp_path):
     iverilog, vvp = tool("iverilog"), tool("vvp")
-    model = write_model(tmp_path / "bp_term.v", termination_model("bp_term", bp_term_pins(), "bondpitch.test"))
+    model = write_model(tmp_path / "bp_term.v", model_text("bp_term", cell_description("bp_term"), "bondpitch.test"))
     binary = tmp_path / "term.vvp"
     compiled = subprocess.run([iverilog, "-g2012", "-o", str(binary), str(model), str(CASES / "term_model_tb.v")],
                               capture_output=True, text=True, timeout=60)
@@ -204,7 +209,7 @@ def test_verilog_model_switches_with_en(tmp_path):
 
 def test_verilog_model_reads_in_yosys_under_synthesis(tmp_path):
     yosys = tool("yosys")
-    model = write_model(tmp_path / "bp_term.v", termination_model("bp_term", bp_term_pins(), "bondpitch.test"))
+    model = write_model(tmp_path / "bp_term.v", model_text("bp_term", cell_description("bp_term"), "bondpitch.test"))
 
     # count the ports, with = because yosys treats an empty module as a box
     command = (f"read_verilog -DSYNTHESIS {model}; hierarchy -top bp_term; "
@@ -212,3 +217,26 @@ def test_verilog_model_reads_in_yosys_under_synthesis(tmp_path):
     result = subprocess.run([yosys, "-q", "-p", command], capture_output=True, text=True, timeout=60)
     print(result.stdout + result.stderr)
     assert result.returncode == 0
+
+
+@pytest.mark.parametrize("case, message", [
+    ("model_none.toml", r"model_none: cell.toml has no \[model\] table"),
+    ("model_unknown_kind.toml", r"model_unknown_kind: \[model\] kind 'pulldown' is not one of drive, switch"),
+    ("model_unknown_key.toml", r"model_unknown_key: \[model\] has unknown key 'delay' for kind 'switch'"),
+    ("model_missing_key.toml", r"model_missing_key: \[model\] of kind 'drive' has no key 'low'"),
+    ("model_unknown_pin.toml", r"model_unknown_pin: \[model\] enable names 'nokit_en', which is not in \[pins\]"),
+    ("model_input_driven.toml", r"model_input_driven: \[model\] pin names en, which must be an output, not input"),
+    ("model_high_two.toml", r"model_high_two: \[model\] high must be 0 or 1, not 2"),
+    ("model_low_negative.toml", r"model_low_negative: \[model\] low must be 0 or 1, not -1"),
+    ("model_text_value.toml", r"model_text_value: \[model\] high must be 0 or 1, not '1'"),
+    ("model_true_value.toml", r"model_true_value: \[model\] high must be 0 or 1, not True"),
+    ("model_one_pin.toml", r"model_one_pin: \[model\] pins must name two different pins, not \['padp'\]"),
+    ("model_three_pins.toml", r"model_three_pins: \[model\] pins must name two different pins"),
+])
+def test_verilog_garbled_model_fails(case, message):
+    with (CASES / case).open("rb") as handle:
+        description = tomllib.load(handle)
+    print(f"writing the model of {case}")
+    with pytest.raises(ModelError, match=message):
+        model_text(case.removesuffix(".toml"), description, "bondpitch.test")
+

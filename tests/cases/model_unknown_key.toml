@@ -1,0 +1,12 @@
+# Switch model with a key that no kind has
+
+[pins]
+padp = {direction = "inout", use = "signal"}
+padn = {direction = "inout", use = "signal"}
+en = {direction = "input", use = "signal", domain = "vdd"}
+
+[model]
+kind = "switch"
+enable = "en"
+pins = ["padp", "padn"]
+delay = 1
