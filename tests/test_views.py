@@ -207,13 +207,31 @@ def test_verilog_model_switches_with_en(tmp_path):
     assert "term_model_tb done" in result.stdout
 
 
-def test_verilog_model_reads_in_yosys_under_synthesis(tmp_path):
+def test_verilog_bias_model_follows_en(tmp_path):
+    iverilog, vvp = tool("iverilog"), tool("vvp")
+    model = write_model(tmp_path / "bp_bias.v", model_text("bp_bias", cell_description("bp_bias"), "bondpitch.test"))
+    binary = tmp_path / "bias.vvp"
+    compiled = subprocess.run([iverilog, "-g2012", "-o", str(binary), str(model), str(CASES / "bias_model_tb.v")],
+                              capture_output=True, text=True, timeout=60)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+
+    # run the testbench
+    result = subprocess.run([vvp, "-n", str(binary)], capture_output=True, text=True, timeout=60)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    assert "FAIL" not in result.stdout
+    assert result.stdout.count("PASS") == 6
+    assert "bias_model_tb done" in result.stdout
+
+
+@pytest.mark.parametrize("name, ports", [("bp_term", 8), ("bp_bias", 6)])
+def test_verilog_model_reads_in_yosys_under_synthesis(tmp_path, name, ports):
     yosys = tool("yosys")
-    model = write_model(tmp_path / "bp_term.v", model_text("bp_term", cell_description("bp_term"), "bondpitch.test"))
+    model = write_model(tmp_path / f"{name}.v", model_text(name, cell_description(name), "bondpitch.test"))
 
     # count the ports, with = because yosys treats an empty module as a box
-    command = (f"read_verilog -DSYNTHESIS {model}; hierarchy -top bp_term; "
-               "select -assert-count 8 =bp_term/i:* =bp_term/o:*")
+    command = (f"read_verilog -DSYNTHESIS {model}; hierarchy -top {name}; "
+               f"select -assert-count {ports} ={name}/i:* ={name}/o:*")
     result = subprocess.run([yosys, "-q", "-p", command], capture_output=True, text=True, timeout=60)
     print(result.stdout + result.stderr)
     assert result.returncode == 0
@@ -240,3 +258,9 @@ def test_verilog_garbled_model_fails(case, message):
     with pytest.raises(ModelError, match=message):
         model_text(case.removesuffix(".toml"), description, "bondpitch.test")
 
+
+def test_verilog_drive_levels_at_their_limits():
+    description = cell_description("bp_bias")
+    description["model"].update(high=0, low=1)
+    text = model_text("bp_bias", description, "bondpitch.test")
+    assert "  assign bias = en === 1'b1 ? 1'b0 : en === 1'b0 ? 1'b1 : 1'bx;\n" in text
