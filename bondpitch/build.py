@@ -204,7 +204,9 @@ def _write_netlist(name: str, text: str) -> None:
 def commit_views(names: list[str], schematic_only: bool = False) -> None:
     # find every view before copying any, so that a refusal leaves the tree alone
     copies = []
-    views = (("cdl", "{}.cdl"),) if schematic_only else (("lef", "{}.lef"), ("cdl", "{}.cdl"), ("verilog", "{}.v"))
+    views = (("cdl", "{}.cdl"), ("verilog", "{}.v"))
+    if not schematic_only:
+        views = (("lef", "{}.lef"),) + views
     for folder, pattern in views:
         for name in names:
             source = BUILD / folder / pattern.format(name)
@@ -226,7 +228,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--no-arrays", action="store_true", help="build the cells alone")
     parser.add_argument("--commit-views", action="store_true", help="copy the built views into the tree")
-    parser.add_argument("--schematic-only", action="store_true", help="write the schematic netlists and CDL alone")
+    parser.add_argument("--schematic-only", action="store_true",
+                        help="write the schematic netlists, CDL and Verilog models alone")
     options = parser.parse_args(argv)
 
     if options.commit_views:
@@ -234,10 +237,14 @@ def main(argv: list[str] | None = None) -> int:
         return 0
 
     # cells whose layout is not drawn yet
+    # Their models are written too, because the model needs no layout and every committed model is compared with a
+    # built one.
     if options.schematic_only:
         for name in options.cells:
             print(f"build: {name} schematic")
             schematic(name)
+            print(f"build: {name} model")
+            model(name)
         return 0
 
     # read the kit

@@ -12,7 +12,9 @@ from bondpitch.kit.kit import kit_root
 from bondpitch.kit.rules import load_rules
 from bondpitch.layout.geometry import Box, Drawing
 from bondpitch.layout.placed import Channel, PlacedBlock, Terminal
+from bondpitch.views.verilog import ModelError
 
+REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 
 
@@ -200,13 +202,55 @@ def test_overlapping_blocks_fail_in_both_orders():
             check_apart(pair)
 
 
-def test_commit_views_of_a_schematic_copies_the_cdl_alone(tree):
-    built(tree, "cdl/bp_bias.cdl")
+def test_commit_views_of_a_schematic_copies_the_cdl_and_model_alone(tree):
+    built(tree, "cdl/bp_bias.cdl", "verilog/bp_bias.v")
     build.commit_views(["bp_bias"], schematic_only=True)
     assert (tree / "cdl" / "bp_bias.cdl").read_text() == "cdl/bp_bias.cdl\n"
-    assert not any(list((tree / folder).iterdir()) for folder in ("lef", "verilog", "lib"))
+    assert (tree / "verilog" / "bp_bias.v").read_text() == "verilog/bp_bias.v\n"
+    assert not any(list((tree / folder).iterdir()) for folder in ("lef", "lib"))
 
 
 def test_commit_views_of_a_schematic_refuses_a_missing_cdl(tree):
     with pytest.raises(build.BuildError, match="bp_nokit.cdl is not built"):
         build.commit_views(["bp_nokit"], schematic_only=True)
+
+
+def test_commit_views_of_a_schematic_refuses_a_missing_model(tree):
+    built(tree, "cdl/bp_bias.cdl")
+    with pytest.raises(build.BuildError, match="bp_bias.v is not built"):
+        build.commit_views(["bp_bias"], schematic_only=True)
+    assert not (tree / "cdl" / "bp_bias.cdl").exists()
+
+
+# Verilog models
+
+def described(tree: Path, name: str, source: Path) -> None:
+    folder = tree / "cells" / name
+    folder.mkdir(exist_ok=True)
+    shutil.copy(source, folder / "cell.toml")
+
+
+@pytest.mark.parametrize("name", ["bp_term", "bp_bias"])
+def test_model_equals_the_committed_one(tree, name):
+    described(tree, name, REPO / "cells" / name / "cell.toml")
+    path = build.model(name)
+    print(f"built {path}")
+    assert path == tree / "build" / "verilog" / f"{name}.v"
+    assert path.read_text() == (REPO / "verilog" / f"{name}.v").read_text()
+
+
+def test_schematic_only_build_writes_the_model(tree):
+    schematic_case(tree, "bp_good", "schematic_writes.py")
+    described(tree, "bp_good", REPO / "cells" / "bp_bias" / "cell.toml")
+    assert build.main(["--schematic-only", "bp_good"]) == 0
+    text = (tree / "build" / "verilog" / "bp_good.v").read_text()
+    assert text.startswith("// bp_good model, written by bondpitch.build; do not edit\n")
+    assert "module bp_good (iovdd, iovss, vdd, vss, en, bias);" in text
+
+
+def test_schematic_only_build_without_model_fails(tree):
+    schematic_case(tree, "bp_plain", "schematic_writes.py")
+    described(tree, "bp_plain", CASES / "model_none.toml")
+    with pytest.raises(ModelError, match=r"bp_plain: cell.toml has no \[model\] table"):
+        build.main(["--schematic-only", "bp_plain"])
+    assert not (tree / "build" / "verilog" / "bp_plain.v").exists()

@@ -130,6 +130,15 @@ Every refusal names the file and line of the `match` line. Keep a MOS dummy shor
 
 Every committed view names its generator in its header, and `signoff` compares it with the one just built. After a change, `make views` copies the built views over the committed ones. The LEF uses `CLASS PAD INOUT` on `SITE sg13g2_ioSite`, so you must read the kit's `sg13g2_io.lef` before it.
 
+The Verilog model is written from the `[model]` table of the cell's `cell.toml`, which gives one of the two kinds below. The behaviour stands inside `` `ifndef SYNTHESIS``, so synthesis sees every cell as a black box.
+
+| kind | keys | model |
+|---|---|---|
+| `switch` | `enable`, `pins` (two inout pins) | the two pins are joined by an `rtranif1` while `enable` is 1 |
+| `drive` | `enable`, `pin` (an output), `high` and `low` (0 or 1) | `pin` is driven to `high` while `enable` is 1, to `low` while it is 0, and to x while it is x or z |
+
+The `enable` pin must be an input. A missing table or key, an unknown key or kind, a pin that is not in `[pins]` and any other level stop the build with the cell's name. A cell without layout gets its CDL and its model from `make schematic`, and `make views` copies both.
+
 ## Cells
 
 | cell | pitches | function | state |
@@ -159,7 +168,7 @@ Each cell is signed off beside itself in every side-by-side flip (`NAME_abut`) a
 | target | does |
 |---|---|
 | `make cell CELL=NAME` | rebuilds one cell without its arrays, as the faults do |
-| `make schematic CELL=NAME` | writes the schematic netlist of a cell that has no layout yet |
+| `make schematic CELL=NAME` | writes the schematic netlist, CDL and Verilog model of a cell that has no layout yet |
 | `make corners` | runs the benches at the corners that CI leaves out |
 | `make datasheet` | writes `doc/datasheet.md` from signoff's values and the corner runs |
 | `make rc-check` | extracts `bp_term` again with capacitance only and reports the wiring share of term_r, which must stay within 6 Ω at tt |
