@@ -5,9 +5,9 @@ export PDK_ROOT ?= /opt/pdk
 VENV := .venv
 HDL_VENV := .venv-hdl21
 PY := $(VENV)/bin/python
-CELLS := bp_term
+CELLS := bp_term bp_bias
 # cells with a schematic and benches but no layout yet
-SCHEMATICS := bp_bias
+SCHEMATICS :=
 CELL ?= bp_term
 CONFIG := signoff/bondpitch.toml
 
@@ -33,7 +33,7 @@ venvs: $(VENV)/.done $(HDL_VENV)/.done
 # every cell, its arrays and its views
 library: venvs
 	$(PY) -m bondpitch.build $(CELLS)
-	$(PY) -m bondpitch.build --schematic-only $(SCHEMATICS)
+	$(if $(SCHEMATICS),$(PY) -m bondpitch.build --schematic-only $(SCHEMATICS))
 
 # one cell alone, as the faults rebuild it
 cell: venvs
@@ -54,7 +54,7 @@ characterise: extract
 # copy the built views over the committed ones
 views: characterise
 	$(PY) -m bondpitch.build --commit-views $(CELLS)
-	$(PY) -m bondpitch.build --commit-views --schematic-only $(SCHEMATICS)
+	$(if $(SCHEMATICS),$(PY) -m bondpitch.build --commit-views --schematic-only $(SCHEMATICS))
 
 unit: venvs
 	$(PY) -m pytest

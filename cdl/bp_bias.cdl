@@ -30,14 +30,15 @@ xmirror_tail tail gate iovdd iovdd sg13_hv_pmos w=16u l=4u ng=2 m=1
 xdrive gate amp iovss iovss sg13_hv_nmos w=20u l=2u ng=2 m=1
 xq_a iovss iovss side_a pnpMPA w=1u l=2u m=1
 xq_b iovss iovss emitter_b pnpMPA w=1u l=2u m=8
-xr_ptat side_b emitter_b iovss rppd w=1u l=26.3u m=1
-xamp_a mirror side_a tail iovdd sg13_hv_pmos w=2u l=4u ng=1 m=1
-xamp_b amp side_b tail iovdd sg13_hv_pmos w=2u l=4u ng=1 m=1
+xq_dummy iovss iovss iovss pnpMPA w=1u l=2u m=16
+xamp_a mirror side_a tail iovdd sg13_hv_pmos w=2u l=4u ng=2 m=1
+xamp_b amp side_b tail iovdd sg13_hv_pmos w=2u l=4u ng=2 m=1
+xamp_dummy mirror iovdd iovdd iovdd sg13_hv_pmos w=2u l=4u ng=2 m=1
 xload_a mirror mirror iovss iovss sg13_hv_nmos w=2u l=2u ng=1 m=1
 xload_b amp mirror iovss iovss sg13_hv_nmos w=2u l=2u ng=1 m=1
 xcompensate iovss amp iovss iovss sg13_hv_nmos w=90u l=10u ng=9 m=1
 xline bias bias iovss iovss sg13_hv_nmos w=10u l=2u ng=2 m=1
-xdecouple iovss bias iovss iovss sg13_hv_nmos w=200u l=10u ng=20 m=1
+xdecouple iovss bias iovss iovss sg13_hv_nmos w=90u l=10u ng=9 m=1
 xsense_p kick bias vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=1
 xsense_n kick bias iovss iovss sg13_hv_nmos w=1u l=1u ng=1 m=1
 xkick_n kick_mirror kick kick_foot iovss sg13_hv_nmos w=0.3u l=1u ng=1 m=1
@@ -57,20 +58,38 @@ xnand_n_q en_hb en_q nand_mid iovss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 xnand_n_ok nand_mid ok iovss iovss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 xdrive_p en_h en_hb iovdd iovdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 xdrive_n en_h en_hb iovss iovss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-xr_side_a_0 side_a side_a_1 iovss rppd w=1u l=26.3u m=1
-xr_side_a_1 side_a_1 side_a_2 iovss rppd w=1u l=26.3u m=1
-xr_side_a_2 side_a_2 side_a_3 iovss rppd w=1u l=26.3u m=1
-xr_side_a_3 side_a_3 side_a_4 iovss rppd w=1u l=26.3u m=1
-xr_side_a_4 side_a_4 side_a_5 iovss rppd w=1u l=26.3u m=1
-xr_side_a_5 side_a_5 side_a_6 iovss rppd w=1u l=26.3u m=1
-xr_side_a_6 side_a_6 side_a_7 iovss rppd w=1u l=26.3u m=1
-xr_side_a_7 side_a_7 iovss iovss rppd w=1u l=26.3u m=1
-xr_side_b_0 side_b side_b_1 iovss rppd w=1u l=26.3u m=1
-xr_side_b_1 side_b_1 side_b_2 iovss rppd w=1u l=26.3u m=1
-xr_side_b_2 side_b_2 side_b_3 iovss rppd w=1u l=26.3u m=1
-xr_side_b_3 side_b_3 side_b_4 iovss rppd w=1u l=26.3u m=1
-xr_side_b_4 side_b_4 side_b_5 iovss rppd w=1u l=26.3u m=1
-xr_side_b_5 side_b_5 side_b_6 iovss rppd w=1u l=26.3u m=1
-xr_side_b_6 side_b_6 side_b_7 iovss rppd w=1u l=26.3u m=1
-xr_side_b_7 side_b_7 iovss iovss rppd w=1u l=26.3u m=1
+xr_side_a_0 side_a side_a_1 iovss rppd w=1u l=13.15u m=1
+xr_side_a_1 side_a_1 side_a_2 iovss rppd w=1u l=13.15u m=1
+xr_side_a_2 side_a_2 side_a_3 iovss rppd w=1u l=13.15u m=1
+xr_side_a_3 side_a_3 side_a_4 iovss rppd w=1u l=13.15u m=1
+xr_side_a_4 side_a_4 side_a_5 iovss rppd w=1u l=13.15u m=1
+xr_side_a_5 side_a_5 side_a_6 iovss rppd w=1u l=13.15u m=1
+xr_side_a_6 side_a_6 side_a_7 iovss rppd w=1u l=13.15u m=1
+xr_side_a_7 side_a_7 side_a_8 iovss rppd w=1u l=13.15u m=1
+xr_side_a_8 side_a_8 side_a_9 iovss rppd w=1u l=13.15u m=1
+xr_side_a_9 side_a_9 side_a_10 iovss rppd w=1u l=13.15u m=1
+xr_side_a_10 side_a_10 side_a_11 iovss rppd w=1u l=13.15u m=1
+xr_side_a_11 side_a_11 side_a_12 iovss rppd w=1u l=13.15u m=1
+xr_side_a_12 side_a_12 side_a_13 iovss rppd w=1u l=13.15u m=1
+xr_side_a_13 side_a_13 side_a_14 iovss rppd w=1u l=13.15u m=1
+xr_side_a_14 side_a_14 side_a_15 iovss rppd w=1u l=13.15u m=1
+xr_side_a_15 side_a_15 iovss iovss rppd w=1u l=13.15u m=1
+xr_side_b_0 side_b side_b_1 iovss rppd w=1u l=13.15u m=1
+xr_side_b_1 side_b_1 side_b_2 iovss rppd w=1u l=13.15u m=1
+xr_side_b_2 side_b_2 side_b_3 iovss rppd w=1u l=13.15u m=1
+xr_side_b_3 side_b_3 side_b_4 iovss rppd w=1u l=13.15u m=1
+xr_side_b_4 side_b_4 side_b_5 iovss rppd w=1u l=13.15u m=1
+xr_side_b_5 side_b_5 side_b_6 iovss rppd w=1u l=13.15u m=1
+xr_side_b_6 side_b_6 side_b_7 iovss rppd w=1u l=13.15u m=1
+xr_side_b_7 side_b_7 side_b_8 iovss rppd w=1u l=13.15u m=1
+xr_side_b_8 side_b_8 side_b_9 iovss rppd w=1u l=13.15u m=1
+xr_side_b_9 side_b_9 side_b_10 iovss rppd w=1u l=13.15u m=1
+xr_side_b_10 side_b_10 side_b_11 iovss rppd w=1u l=13.15u m=1
+xr_side_b_11 side_b_11 side_b_12 iovss rppd w=1u l=13.15u m=1
+xr_side_b_12 side_b_12 side_b_13 iovss rppd w=1u l=13.15u m=1
+xr_side_b_13 side_b_13 side_b_14 iovss rppd w=1u l=13.15u m=1
+xr_side_b_14 side_b_14 side_b_15 iovss rppd w=1u l=13.15u m=1
+xr_side_b_15 side_b_15 iovss iovss rppd w=1u l=13.15u m=1
+xr_ptat_0 side_b ptat_1 iovss rppd w=1u l=13.15u m=1
+xr_ptat_1 ptat_1 emitter_b iovss rppd w=1u l=13.15u m=1
 .ends

@@ -11,9 +11,11 @@ from common.devices import bias_unit, hv_ncap, hv_nmos, hv_pmos, pnp_mpa, rppd  
 from common.enable import add_enable  # noqa: E402
 from common.netlist import write  # noqa: E402
 
+# The core resistors are rows of 1 x 13.15 um rppd segments, two matched segments a row between dummies.
 SEGMENT_WIDTH = 1.0
-SEGMENT_LENGTH = 26.3
-SHUNT_SEGMENTS = 8
+SEGMENT_LENGTH = 13.15
+SHUNT_SEGMENTS = 16
+PTAT_SEGMENTS = 2
 
 
 @h.module
@@ -38,18 +40,21 @@ class bp_bias:
     # Bandgap core, one unit against eight
     q_a = pnp_mpa(1.0, 2.0, 1)(c=iovss, b=iovss, e=side_a)
     q_b = pnp_mpa(1.0, 2.0, 8)(c=iovss, b=iovss, e=emitter_b)
-    r_ptat = rppd(SEGMENT_WIDTH, SEGMENT_LENGTH)(p=side_b, n=emitter_b, b=iovss)
+    # the ring of 16 dummy units round the 3 x 3 array, emitter on the base
+    q_dummy = pnp_mpa(1.0, 2.0, 16)(c=iovss, b=iovss, e=iovss)
 
     # Amplifier, PMOS pair into an NMOS mirror
-    amp_a = hv_pmos(2.0, length=4.0)(d=mirror, g=side_a, s=tail, b=iovdd)
-    amp_b = hv_pmos(2.0, length=4.0)(d=amp, g=side_b, s=tail, b=iovdd)
+    # The pair is two fingers a side in common centroid; its end dummies are off PMOS on the mirror node.
+    amp_a = hv_pmos(1.0, length=4.0, fingers=2)(d=mirror, g=side_a, s=tail, b=iovdd)
+    amp_b = hv_pmos(1.0, length=4.0, fingers=2)(d=amp, g=side_b, s=tail, b=iovdd)
+    amp_dummy = hv_pmos(1.0, length=4.0, fingers=2)(d=mirror, g=iovdd, s=iovdd, b=iovdd)
     load_a = hv_nmos(2.0, length=2.0)(d=mirror, g=mirror, s=iovss, b=iovss)
     load_b = hv_nmos(2.0, length=2.0)(d=amp, g=mirror, s=iovss, b=iovss)
     compensate = hv_ncap(10.0, 10.0, fingers=9)(d=iovss, g=amp, s=iovss, b=iovss)
 
     # Output diode and line decoupling
     line = bias_unit()(d=bias, g=bias, s=iovss, b=iovss)
-    decouple = hv_ncap(10.0, 10.0, fingers=20)(d=iovss, g=bias, s=iovss, b=iovss)
+    decouple = hv_ncap(10.0, 10.0, fingers=9)(d=iovss, g=bias, s=iovss, b=iovss)
 
     # Start-up, kick is high while the line is low
     # The sense PMOS runs from vdd, so that with the line up its gate drive is under 0.4 V and it draws nothing.
@@ -69,19 +74,20 @@ class bp_bias:
 add_enable(bp_bias, 2.0, 2.0, 1.0)
 
 
-def shunt(module, side: str) -> None:
-    # add one shunt resistor as a chain of segments from the side node to iovss
-    nodes = [getattr(module, side)]
-    for index in range(1, SHUNT_SEGMENTS):
-        nodes.append(module.add(h.Signal(name=f"{side}_{index}")))
-    nodes.append(module.iovss)
-    for index in range(SHUNT_SEGMENTS):
+def chain(module, name: str, start: str, end: str, segments: int) -> None:
+    # add one resistor as a chain of segments from start to end, the inner nodes named after the chain
+    nodes = [getattr(module, start)]
+    for index in range(1, segments):
+        nodes.append(module.add(h.Signal(name=f"{name}_{index}")))
+    nodes.append(getattr(module, end))
+    for index in range(segments):
         resistor = rppd(SEGMENT_WIDTH, SEGMENT_LENGTH)(p=nodes[index], n=nodes[index + 1], b=module.iovss)
-        module.add(resistor, name=f"r_{side}_{index}")
+        module.add(resistor, name=f"r_{name}_{index}")
 
 
-shunt(bp_bias, "side_a")
-shunt(bp_bias, "side_b")
+chain(bp_bias, "side_a", "side_a", "iovss", SHUNT_SEGMENTS)
+chain(bp_bias, "side_b", "side_b", "iovss", SHUNT_SEGMENTS)
+chain(bp_bias, "ptat", "side_b", "emitter_b", PTAT_SEGMENTS)
 
 
 if __name__ == "__main__":
