@@ -51,14 +51,14 @@ library (bondpitch_tt) {
     }
     pin (padp) {
       direction : inout ;
-      capacitance : 1.02692 ;
+      capacitance : 1.02871 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (padn) {
       direction : inout ;
-      capacitance : 1.00364 ;
+      capacitance : 1.00533 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
@@ -72,6 +72,40 @@ library (bondpitch_tt) {
     pin (bias) {
       direction : input ;
       capacitance : 0.02423 ;
+      related_power_pin : iovdd ;
+      related_ground_pin : iovss ;
+    }
+  }
+  cell (bp_bias) {
+    area : 14400.000 ;
+    dont_touch : true ;
+    dont_use : true ;
+    is_macro_cell : true ;
+    pg_pin (iovdd) {
+      voltage_name : iovdd ;
+      pg_type : primary_power ;
+    }
+    pg_pin (iovss) {
+      voltage_name : iovss ;
+      pg_type : primary_ground ;
+    }
+    pg_pin (vdd) {
+      voltage_name : vdd ;
+      pg_type : primary_power ;
+    }
+    pg_pin (vss) {
+      voltage_name : vss ;
+      pg_type : primary_ground ;
+    }
+    pin (en) {
+      direction : input ;
+      capacitance : 0.04661 ;
+      related_power_pin : vdd ;
+      related_ground_pin : vss ;
+    }
+    pin (bias) {
+      direction : output ;
+      capacitance : 4.03925 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
     }

@@ -1,6 +1,7 @@
 # Characterisation tests
 
 import math
+import re
 import os
 from pathlib import Path
 
@@ -12,6 +13,9 @@ from bondpitch.bench.run import Job, run_many
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 NETLIST = ROOT / "build" / "extracted" / "bp_term.spice"
+BIAS_NETLIST = ROOT / "build" / "extracted" / "bp_bias.spice"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_parm.lib"
+EPSILON_0 = 8.854e-12
 RUNS = ROOT / "build" / "tests" / "characterise"
 
 
@@ -104,9 +108,9 @@ def test_pin_capacitance_matches_ac_analysis():
     tt = next(corner for corner in characterise.spec_corners() if corner.name == "tt")
     expect_charge = {"padp_pf": 1, "en_pf": 1}
     expect_ac = {"padp_ac_pf": 1, "en_fraction": 11, "en_ac_pf": 11}
-    jobs = [Job(characterise.DECK, tt, netlist, expect=expect_charge, root=RUNS),
+    jobs = [Job(characterise.DECKS / "pin_cap_bp_term.sp", tt, netlist, expect=expect_charge, root=RUNS),
             Job(CASES / "pin_cap_ac.sp", tt, netlist, expect=expect_ac, root=RUNS)]
-    print(f"running {characterise.DECK.name} and pin_cap_ac.sp at tt on {netlist}")
+    print(f"running pin_cap_bp_term.sp and pin_cap_ac.sp at tt on {netlist}")
     charge, ac = run_many(jobs, workers=2)
 
     # compare padp at its 1.2 V midpoint
@@ -124,3 +128,57 @@ def test_pin_capacitance_matches_ac_analysis():
     ratio = en / en_ac
     print(f"en: {en * 1000:.2f} fF by charge, {en_ac * 1000:.2f} fF by AC over 0 to vdd, ratio {ratio:.3f}")
     assert 0.75 <= ratio <= 1.5, f"en {en} pF against {en_ac} pF"
+
+
+# Bias line capacitance
+
+def hv_oxide_farad_per_um2(models: Path = MODELS) -> float:
+    # read the sg13_hv NMOS oxide thickness from the kit's model card
+    if not models.is_file():
+        raise AssertionError(f"{models} is missing")
+    found = re.search(r"toxo\s*=\s*'([0-9.eE+-]+)\*sg13g2_hv_nmos_toxo'", models.read_text())
+    if not found:
+        raise AssertionError(f"no sg13_hv NMOS toxo in {models}")
+    return 3.9 * EPSILON_0 / float(found.group(1)) * 1e-12
+
+
+def gate_area_um2(netlist: Path, net: str) -> float:
+    # sum W x L of every MOS whose gate is on the net
+    area = 0.0
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0].upper().startswith("X") or "sg13_" not in line or words[2] != net:
+            continue
+        sizes = dict(re.findall(r"\b([wl])=([0-9.]+)u\b", line))
+        if set(sizes) != {"w", "l"}:
+            raise AssertionError(f"no w and l in {line}")
+        area += float(sizes["w"]) * float(sizes["l"])
+    return area
+
+
+def test_hv_oxide_fails_without_the_model_card(tmp_path):
+    garbled = tmp_path / "nokit_moshv_mod.lib"
+    garbled.write_text("* no oxide here\n")
+    for path in (tmp_path / "missing.lib", garbled):
+        with pytest.raises(AssertionError):
+            hv_oxide_farad_per_um2(path)
+
+
+def test_bias_line_capacitance_matches_its_gate_area():
+    if not BIAS_NETLIST.is_file():
+        message = f"{BIAS_NETLIST} is missing; run make extract first"
+        if os.environ.get("CI"):
+            pytest.fail(message)
+        pytest.skip(message)
+    tt = next(corner for corner in characterise.spec_corners() if corner.name == "tt")
+    print(f"running pin_cap_bp_bias.sp at tt on {BIAS_NETLIST}")
+    figures = run_many([Job(characterise.DECKS / "pin_cap_bp_bias.sp", tt, BIAS_NETLIST,
+                            expect={"en_pf": 1, "bias_pf": 1}, root=RUNS)])[0]
+
+    # compare with the oxide capacitance of the gates on the line
+    # Inversion and poly depletion take a few percent off the oxide figure, and junctions add a little.
+    area = gate_area_um2(BIAS_NETLIST, "bias")
+    hand = area * hv_oxide_farad_per_um2() * 1e12
+    measured = figures["bias_pf"][0]
+    print(f"bias: {measured:.3f} pF by AC, {hand:.3f} pF from {area:.1f} um2 of gate")
+    assert 0.8 <= measured / hand <= 1.1, f"bias {measured} pF against {hand} pF"

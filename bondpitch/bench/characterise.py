@@ -10,7 +10,7 @@ from bondpitch.views.liberty import CellTiming, Corner as LibertyCorner, write_l
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "bondpitch.limits.toml"
-DECK = Path(__file__).parent / "decks" / "pin_cap.sp"
+DECKS = Path(__file__).parent / "decks"
 GENERATOR = "bondpitch.bench.characterise"
 LIBRARY = "bondpitch"
 
@@ -42,7 +42,10 @@ def capacitances(name: str, netlist: Path, corners: list[Corner]) -> dict[str, d
         raise CharacteriseError(f"no extracted netlist {netlist}; run signoff extract first")
     pins = signal_pins(read_cell(name))
     expect = {f"{pin}_pf": 1 for pin in pins}
-    jobs = [Job(DECK, corner, netlist, expect=expect, root=ROOT / "build" / "characterise" / name) for corner in corners]
+    deck = DECKS / f"pin_cap_{name}.sp"
+    if not deck.is_file():
+        raise CharacteriseError(f"no pin capacitance deck {deck.name} for {name}")
+    jobs = [Job(deck, corner, netlist, expect=expect, root=ROOT / "build" / "characterise" / name) for corner in corners]
     results = run_many(jobs)
     table = {}
     for corner, figures in zip(corners, results):
