@@ -208,3 +208,38 @@ def test_schematic_figures_stay_out_of_the_datasheet(tmp_path):
 def test_unknown_netlist_kind_fails():
     with pytest.raises(datasheet.DatasheetError, match="sheet_netlist_unknown.csv:2 has netlist 'extracted'"):
         datasheet.read_values(CASES / "sheet_netlist_unknown.csv", datasheet.SIGNOFF_COLUMNS, "case")
+
+
+# Rules of use
+
+def test_usage_notes_are_read_from_the_cell(tmp_path):
+    folder = tmp_path / "cells" / "bp_case"
+    folder.mkdir(parents=True)
+    (folder / "cell.toml").write_text('[datasheet]\nnotes = ["Raise en first."]\n')
+    print("reading one note")
+    assert datasheet.usage_notes("bp_case", tmp_path) == ["Raise en first."]
+    (folder / "cell.toml").write_text("pitches = 1\n")
+    assert datasheet.usage_notes("bp_case", tmp_path) == []
+
+
+@pytest.mark.parametrize("text", ['[datasheet]\nnotes = "Raise en first."\n', '[datasheet]\nnotes = [""]\n',
+                                  '[datasheet]\nnotes = [3]\n', "[datasheet\n"])
+def test_garbled_usage_notes_fail(tmp_path, text):
+    folder = tmp_path / "cells" / "bp_case"
+    folder.mkdir(parents=True)
+    (folder / "cell.toml").write_text(text)
+    print(f"reading {text!r}")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.usage_notes("bp_case", tmp_path)
+
+
+def test_missing_cell_description_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="is missing"):
+        datasheet.usage_notes("nokit_cell", tmp_path)
+
+
+def test_bias_rules_reach_the_datasheet():
+    notes = datasheet.usage_notes("bp_bias")
+    print(notes)
+    assert any("at least 10 µs before" in note for note in notes)
+    assert any("each side of a pad ring" in note for note in notes)

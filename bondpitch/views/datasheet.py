@@ -5,6 +5,7 @@ import csv
 import datetime
 import math
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -213,6 +214,22 @@ def extraction(cell: str, config: dict) -> str:
     return f"The figures of `{cell}` are simulated on its layout extracted {kinds[setting]}."
 
 
+def usage_notes(cell: str, root: Path = ROOT) -> list[str]:
+    # read the rules of use from the cell description
+    path = root / "cells" / cell / "cell.toml"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    try:
+        with path.open("rb") as handle:
+            description = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    notes = description.get("datasheet", {}).get("notes", [])
+    if not isinstance(notes, list) or not all(isinstance(note, str) and note.strip() for note in notes):
+        raise DatasheetError(f"{path}: datasheet.notes must be a list of sentences")
+    return notes
+
+
 def render(cells: list[str], specs: dict[str, Spec], values: list[Value], command: str,
            config: dict | None = None) -> str:
     lines = [
@@ -248,6 +265,9 @@ def render(cells: list[str], specs: dict[str, Spec], values: list[Value], comman
         lines += ["", f"## {cell}", ""]
         if config is not None:
             lines += [extraction(cell, config), ""]
+        notes = usage_notes(cell)
+        if notes:
+            lines += [f"- {note}" for note in notes] + [""]
         lines += [
             "| Row | Figure | Limit | Worst | Unit | Met | Corner | Run |",
             "|---|---|---|---|---|---|---|---|",
