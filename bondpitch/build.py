@@ -1,6 +1,7 @@
 # Cell builder
 
 import argparse
+import re
 import shutil
 import subprocess
 import sys
@@ -11,7 +12,7 @@ from bondpitch.kit.frame import load_frame, macro_width
 from bondpitch.kit.kit import kit_root
 from bondpitch.kit.layers import load_layers
 from bondpitch.kit.rules import load_rules
-from bondpitch.layout.arrays import Slot, array_netlist, build_array, kit_io_spice
+from bondpitch.layout.arrays import SUPPLIES, Slot, array_netlist, build_array, kit_io_spice
 from bondpitch.layout.compact import compact
 from bondpitch.layout.frame import draw_frame, frame_anchors
 from bondpitch.layout.geometry import Box, Drawing, Pin, Shape
@@ -26,6 +27,12 @@ ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 GENERATOR = "bondpitch.build"
 ROUTED_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+ARRAY_KEYS = {"name", "slots"}
+SLOT_KEYS = {"tag", "cell", "flipped"}
+
+# kit cells that an array can hold, with their ports in the order of the kit CDL
+KIT_PORTS = {"sg13g2_IOPadIn": ["iovdd", "iovss", "p2c", "pad", "vdd", "vss"],
+             "sg13g2_Filler200": ["iovdd", "iovss", "vdd", "vss"]}
 
 
 class BuildError(RuntimeError):
@@ -36,8 +43,11 @@ def read_cell(name: str) -> dict:
     path = ROOT / "cells" / name / "cell.toml"
     if not path.is_file():
         raise BuildError(f"no cell description {path}")
-    with path.open("rb") as handle:
-        return tomllib.load(handle)
+    try:
+        with path.open("rb") as handle:
+            return tomllib.load(handle)
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise BuildError(f"{path} is not readable TOML: {error}") from None
 
 
 def hdl_python() -> Path:
@@ -144,42 +154,104 @@ def views(name: str, cell: Drawing, frame) -> None:
     model(name)
 
 
-def arrays(name: str, kit: Path, frame) -> None:
+def read_arrays(name: str, pitch: int, kit_widths: dict[str, int]) -> dict[str, list[Slot]]:
     description = read_cell(name)
-    width = description["pitches"] * frame.pitch
-    ports = list(description["pins"])
-    ours = {name: BUILD / "gds" / f"{name}.gds"}
-    kit_gds = kit / "libs.ref/sg13g2_io/gds/sg13g2_io.gds"
-    kit_spice = kit_io_spice(kit / "libs.ref/sg13g2_io/cdl/sg13g2_io.cdl", BUILD / "kit" / "sg13g2_io.spice")
-    kit_ports = {"sg13g2_IOPadIn": ["iovdd", "iovss", "p2c", "pad", "vdd", "vss"],
-                 "sg13g2_Filler200": ["iovdd", "iovss", "vdd", "vss"]}
-    kit_width = {cell: macro_width(kit, cell) for cell in kit_ports}
+    tables = description.get("array", [])
+    if not isinstance(tables, list) or not all(isinstance(table, dict) for table in tables):
+        raise BuildError(f"{name}: array must be a list of [[array]] tables")
+
+    arrays: dict[str, list[Slot]] = {}
+    for number, table in enumerate(tables, 1):
+        # check the keys of the array
+        for key in table:
+            if key not in ARRAY_KEYS:
+                raise BuildError(f"{name}: [[array]] {number} has unknown key {key!r}")
+        for key in sorted(ARRAY_KEYS):
+            if key not in table:
+                raise BuildError(f"{name}: [[array]] {number} has no key {key!r}")
+        suffix = table["name"]
+        if not isinstance(suffix, str) or not re.fullmatch(r"[a-z]+", suffix):
+            raise BuildError(f"{name}: [[array]] {number} name must be lower-case letters, not {suffix!r}")
+        array = f"{name}_{suffix}"
+        if array in arrays:
+            raise BuildError(f"{name}: [[array]] {number} repeats the name {suffix!r}")
+        entries = table["slots"]
+        if not isinstance(entries, list) or not entries or not all(isinstance(entry, dict) for entry in entries):
+            raise BuildError(f"{array}: slots must be a list of tables, one a slot")
+
+        # resolve each slot's cell and width
+        slots = [_slot(array, name, entry, pitch, kit_widths) for entry in entries]
+        tags = [slot.tag for slot in slots]
+        for tag in tags:
+            if tags.count(tag) > 1:
+                raise BuildError(f"{array}: tag {tag!r} is given to {tags.count(tag)} slots")
+        if not any(slot.cell == name for slot in slots):
+            raise BuildError(f"{array}: no slot holds {name}")
+        arrays[array] = slots
+    return arrays
+
+
+def _slot(array: str, name: str, entry: dict, pitch: int, kit_widths: dict[str, int]) -> Slot:
+    for key in entry:
+        if key not in SLOT_KEYS:
+            raise BuildError(f"{array}: a slot has unknown key {key!r}")
+    tag = entry.get("tag")
+    if tag is None:
+        raise BuildError(f"{array}: a slot has no key 'tag'")
+    if not isinstance(tag, str) or not re.fullmatch(r"[a-z]+", tag):
+        raise BuildError(f"{array}: tag must be lower-case letters, not {tag!r}")
+    flipped = entry.get("flipped", False)
+    if not isinstance(flipped, bool):
+        raise BuildError(f"{array}: slot {tag} flipped must be true or false, not {flipped!r}")
+    cell = entry.get("cell", name)
+    if not isinstance(cell, str):
+        raise BuildError(f"{array}: slot {tag} cell must be a name, not {cell!r}")
+
+    # a kit cell, or a cell of the library
+    if cell in kit_widths:
+        return Slot(cell, flipped, tag, kit_widths[cell], kit=True)
+    if not (ROOT / "cells" / cell / "cell.toml").is_file():
+        raise BuildError(f"{array}: slot {tag} holds {cell}, which is neither a kit cell "
+                         f"({', '.join(sorted(kit_widths))}) nor a cell with a description")
+    return Slot(cell, flipped, tag, read_cell(cell)["pitches"] * pitch)
+
+
+def shared_nets(slots: list[Slot]) -> tuple[str, ...]:
+    # share the bias track only in a row of our own cells
+    # A kit cell has no bias track, so each of our cells beside one keeps its bias as its own port.
+    if any(slot.kit for slot in slots):
+        return SUPPLIES
+    return SUPPLIES + ("bias",)
+
+
+def arrays(name: str, kit: Path, frame, built: list[str]) -> list[str]:
+    kit_widths = {cell: macro_width(kit, cell) for cell in KIT_PORTS}
+    plans = read_arrays(name, frame.pitch, kit_widths)
     labels = kit_labels(frame, load_layers(kit))
+    kit_gds = kit / "libs.ref/sg13g2_io/gds/sg13g2_io.gds"
 
-    # beside itself in every side-by-side flip
-    shared = ("iovdd", "iovss", "vdd", "vss", "bias")
-    slots = [Slot(name, False, "a", width), Slot(name, False, "b", width),
-             Slot(name, True, "c", width), Slot(name, False, "d", width)]
-    array = f"{name}_abut"
-    order = build_array(array, slots, ours, kit_gds, labels, BUILD / "gds" / f"{array}.gds", shared)
-    _write_netlist(array, array_netlist(array, order, slots, {name: ports}, shared,
-                                        [BUILD / name / f"{name}.spice"]))
+    for array, slots in plans.items():
+        # our cells in the order they first appear
+        ours = list(dict.fromkeys(slot.cell for slot in slots if not slot.kit))
+        for cell in ours:
+            if cell not in built:
+                raise BuildError(f"{array} holds {cell}, which this run does not build; build {cell} with {name}")
+        ports = {cell: list(read_cell(cell)["pins"]) for cell in ours}
+        includes = [BUILD / cell / f"{cell}.spice" for cell in ours]
 
-    # between a kit IOPadIn and a kit Filler200, on either side
-    # Two of our cells are never put across one Filler200, because their bias tracks would be 1 µm apart.
-    shared = ("iovdd", "iovss", "vdd", "vss")
-    pad, filler = "sg13g2_IOPadIn", "sg13g2_Filler200"
-    slots = [Slot(pad, False, "k", kit_width[pad], kit=True),
-             Slot(name, False, "a", width),
-             Slot(filler, False, "f", kit_width[filler], kit=True),
-             Slot(pad, False, "m", kit_width[pad], kit=True),
-             Slot(filler, False, "g", kit_width[filler], kit=True),
-             Slot(name, True, "b", width),
-             Slot(pad, False, "n", kit_width[pad], kit=True)]
-    array = f"{name}_kit"
-    order = build_array(array, slots, ours, kit_gds, labels, BUILD / "gds" / f"{array}.gds", shared)
-    _write_netlist(array, array_netlist(array, order, slots, {name: ports, **kit_ports}, shared,
-                                        [BUILD / name / f"{name}.spice", kit_spice]))
+        shared = shared_nets(slots)
+        if any(slot.kit for slot in slots):
+            ports |= KIT_PORTS
+            includes.append(kit_io_spice(kit / "libs.ref/sg13g2_io/cdl/sg13g2_io.cdl",
+                                         BUILD / "kit" / "sg13g2_io.spice"))
+
+        # place the row and write its netlist
+        row = " ".join(f"{slot.tag}={slot.cell}{' flipped' if slot.mirrored else ''}" for slot in slots)
+        print(f"build: {array}: {row}")
+        gds = {cell: BUILD / "gds" / f"{cell}.gds" for cell in ours}
+        order = build_array(array, slots, gds, kit_gds, labels, BUILD / "gds" / f"{array}.gds", shared)
+        _write_netlist(array, array_netlist(array, order, slots, ports, shared, includes))
+    return list(plans)
 
 
 def centre_um(box: Box) -> tuple[float, float]:
@@ -261,9 +333,13 @@ def main(argv: list[str] | None = None) -> int:
         write_gds(cell, layers, BUILD / "gds" / f"{name}.gds")
         print(f"build: {name} views")
         views(name, cell, frame)
-        if not options.no_arrays:
+
+    # arrays after every cell, because an array can hold two of them
+    if not options.no_arrays:
+        for name in options.cells:
             print(f"build: {name} abutment arrays")
-            arrays(name, kit, frame)
+            if not arrays(name, kit, frame, options.cells):
+                print(f"build: {name} describes no arrays")
     return 0
 
 

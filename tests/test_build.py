@@ -7,9 +7,10 @@ from pathlib import Path
 import pytest
 
 from bondpitch import build
-from bondpitch.kit.frame import load_frame
+from bondpitch.kit.frame import load_frame, macro_width
 from bondpitch.kit.kit import kit_root
 from bondpitch.kit.rules import load_rules
+from bondpitch.layout.arrays import Slot
 from bondpitch.layout.geometry import Box, Drawing
 from bondpitch.layout.placed import Channel, PlacedBlock, Terminal
 from bondpitch.views.verilog import ModelError
@@ -254,3 +255,88 @@ def test_schematic_only_build_without_model_fails(tree):
     with pytest.raises(ModelError, match=r"bp_plain: cell.toml has no \[model\] table"):
         build.main(["--schematic-only", "bp_plain"])
     assert not (tree / "build" / "verilog" / "bp_plain.v").exists()
+
+
+# Array descriptions
+
+@pytest.fixture(scope="module")
+def kit_widths():
+    root = kit_root()
+    return {cell: macro_width(root, cell) for cell in build.KIT_PORTS}
+
+
+def test_term_arrays_are_unchanged(frame, kit_widths):
+    width = 2 * frame.pitch
+    pad, filler = kit_widths["sg13g2_IOPadIn"], kit_widths["sg13g2_Filler200"]
+    arrays = build.read_arrays("bp_term", frame.pitch, kit_widths)
+    for array, slots in arrays.items():
+        print(f"{array}: {slots}")
+
+    # read the slots that the builder wrote into its own code before the arrays were described
+    assert list(arrays) == ["bp_term_abut", "bp_term_kit"]
+    assert arrays["bp_term_abut"] == [Slot("bp_term", False, "a", width), Slot("bp_term", False, "b", width),
+                                      Slot("bp_term", True, "c", width), Slot("bp_term", False, "d", width)]
+    assert arrays["bp_term_kit"] == [Slot("sg13g2_IOPadIn", False, "k", pad, kit=True),
+                                     Slot("bp_term", False, "a", width),
+                                     Slot("sg13g2_Filler200", False, "f", filler, kit=True),
+                                     Slot("sg13g2_IOPadIn", False, "m", pad, kit=True),
+                                     Slot("sg13g2_Filler200", False, "g", filler, kit=True),
+                                     Slot("bp_term", True, "b", width),
+                                     Slot("sg13g2_IOPadIn", False, "n", pad, kit=True)]
+    assert build.shared_nets(arrays["bp_term_abut"]) == ("iovdd", "iovss", "vdd", "vss", "bias")
+    assert build.shared_nets(arrays["bp_term_kit"]) == ("iovdd", "iovss", "vdd", "vss")
+
+
+def test_mixed_array_takes_each_cell_width(tree):
+    described(tree, "bp_case", CASES / "array_mixed.toml")
+    described(tree, "bp_term", REPO / "cells" / "bp_term" / "cell.toml")
+    arrays = build.read_arrays("bp_case", 80000, {"sg13g2_IOPadIn": 80000, "sg13g2_Filler200": 20000})
+    print(arrays)
+    assert arrays["bp_case_abut"] == [Slot("bp_case", True, "a", 80000), Slot("bp_term", False, "s", 160000),
+                                      Slot("bp_case", False, "b", 80000)]
+    assert arrays["bp_case_kit"] == [Slot("sg13g2_IOPadIn", False, "k", 80000, kit=True),
+                                     Slot("bp_case", False, "a", 80000),
+                                     Slot("sg13g2_Filler200", False, "f", 20000, kit=True)]
+    assert "bias" in build.shared_nets(arrays["bp_case_abut"])
+    assert "bias" not in build.shared_nets(arrays["bp_case_kit"])
+
+
+def test_cell_without_arrays_has_none(tree):
+    described(tree, "bp_case", CASES / "array_none.toml")
+    assert build.read_arrays("bp_case", 80000, {}) == {}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("array_no_slots.toml", r"bp_case: \[\[array\]\] 1 has no key 'slots'"),
+    ("array_no_name.toml", r"bp_case: \[\[array\]\] 1 has no key 'name'"),
+    ("array_no_tag.toml", r"bp_case_abut: a slot has no key 'tag'"),
+    ("array_unknown_key.toml", r"bp_case: \[\[array\]\] 1 has unknown key 'shared'"),
+    ("array_slot_unknown_key.toml", r"bp_case_abut: a slot has unknown key 'mirrored'"),
+    ("array_flipped_text.toml", r"bp_case_abut: slot c flipped must be true or false, not 'yes'"),
+    ("array_nokit.toml", r"bp_case_kit: slot k holds nokit, which is neither a kit cell "
+                         r"\(sg13g2_Filler200, sg13g2_IOPadIn\) nor a cell with a description"),
+    ("array_repeated_tag.toml", r"bp_case_abut: tag 'a' is given to 2 slots"),
+    ("array_bad_tag.toml", r"bp_case_abut: tag must be lower-case letters, not 'A1'"),
+    ("array_empty_tag.toml", r"bp_case_abut: tag must be lower-case letters, not ''"),
+    ("array_kit_only.toml", r"bp_case_kit: no slot holds bp_case"),
+    ("array_repeated_name.toml", r"bp_case: \[\[array\]\] 2 repeats the name 'abut'"),
+    ("array_bad_name.toml", r"bp_case: \[\[array\]\] 1 name must be lower-case letters, not 'Abut'"),
+    ("array_text.toml", r"bp_case: array must be a list of \[\[array\]\] tables"),
+    ("array_single_table.toml", r"bp_case: array must be a list of \[\[array\]\] tables"),
+    ("array_empty_slots.toml", r"bp_case_abut: slots must be a list of tables, one a slot"),
+    ("array_slot_text.toml", r"bp_case_abut: slots must be a list of tables, one a slot"),
+    ("array_broken.toml", r"cells/bp_case/cell.toml is not readable TOML"),
+])
+def test_garbled_array_fails(tree, case, message):
+    described(tree, "bp_case", CASES / case)
+    print(f"reading {case}")
+    with pytest.raises(build.BuildError, match=message):
+        build.read_arrays("bp_case", 80000, {"sg13g2_IOPadIn": 80000, "sg13g2_Filler200": 20000})
+
+
+def test_array_of_a_cell_not_built_fails(tree, frame):
+    described(tree, "bp_case", CASES / "array_mixed.toml")
+    described(tree, "bp_term", REPO / "cells" / "bp_term" / "cell.toml")
+    with pytest.raises(build.BuildError, match="bp_case_abut holds bp_term, which this run does not build"):
+        build.arrays("bp_case", kit_root(), frame, ["bp_case"])
+    assert not (tree / "build" / "gds").exists()

@@ -1,0 +1,9 @@
+# Array with no slot
+
+pitches = 1
+pads = []
+core = ["en"]
+
+[[array]]
+name = "abut"
+slots = []

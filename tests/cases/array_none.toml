@@ -1,0 +1,6 @@
+# Cell without arrays
+
+pitches = 1
+pads = []
+core = ["en"]
+

@@ -1,0 +1,7 @@
+# Array given as text
+
+pitches = 1
+pads = []
+core = ["en"]
+
+array = "abut"
