@@ -40,7 +40,7 @@ The Python packages come from PyPI: klayout, gdstk, numpy, scipy and pytest for 
 | frame drawing | frame, rules | rails, bias track, pad and core pins | `bondpitch/layout/frame.py` |
 | routing | terminals, bands, frame anchors | combs, Metal1 stubs, Metal2 tracks, Metal3 risers, Metal4 trunks and the via stacks to the rails | `bondpitch/layout/route.py` |
 | layout | all of the above | `build/gds/NAME.gds` | `bondpitch/layout/write.py` |
-| arrays | the cell and the kit's pad cells | `build/gds/NAME_abut.gds`, `build/gds/NAME_kit.gds` | `bondpitch/layout/arrays.py` |
+| arrays | `[[array]]` tables of `cells/NAME/cell.toml`, the cells and the kit's pad cells | `build/gds/NAME_abut.gds`, `build/gds/NAME_kit.gds` | `bondpitch/layout/arrays.py` |
 | views | layout, cell description | LEF, Verilog | `bondpitch/views/` |
 | extraction | layout, schematic | `build/extracted/NAME.spice` | `signoff extract` |
 | characterisation | extracted netlist | Liberty per sign-off corner | `bondpitch/bench/characterise.py` |
@@ -160,6 +160,29 @@ The plan's other cells are not built yet and stand in `signoff/pending`. These r
 ### Abutment
 
 Each cell is signed off beside itself in every side-by-side flip (`NAME_abut`) and between a kit `sg13g2_IOPadIn` and a kit `sg13g2_Filler200` on either side (`NAME_kit`). Cells whose pads carry the link current and their arrays are signed off on a netlist extracted with wire resistance (`parasitics = "rc"` in `signoff/bondpitch.toml`). `NAME_kit` keeps capacitance only, because Magic's resistance extraction crashes on that array (`plan:rc:bp_term_kit`). Note that two bondpitch cells must not be placed across a single `sg13g2_Filler200`. Their TopMetal2 bias tracks would then be 1 µm apart, where TM2.b needs 2 µm.
+
+The arrays of a cell are described by `[[array]]` tables in its `cell.toml`. Each table gives the row from left to right, and the array cell is named `NAME_` followed by the table's `name`:
+
+```
+[[array]]
+name = "abut"
+slots = [
+    {tag = "a"},
+    {tag = "b"},
+    {tag = "c", flipped = true},
+    {tag = "d"},
+]
+```
+
+| key | value |
+|---|---|
+| `name` | lower-case letters, one name per table |
+| `slots` | one inline table per slot, at least one of which holds the cell itself |
+| `tag` | lower-case letters, unique in the row, put before the slot's own ports (`c_en`) |
+| `cell` | the described cell, another cell of the library, `sg13g2_IOPadIn` or `sg13g2_Filler200` (the described cell if left out) |
+| `flipped` | `true` mirrors the slot about its own vertical axis (default `false`) |
+
+In a row of the library's cells alone, the bias track joins by abutment and the array has a single `bias` port. In a row that holds a kit cell, every cell keeps its own bias port (`a_bias`), because the kit cells have no bias track. An array that holds a second cell of the library must be built in the same run as that cell, as `make library` does. A missing or unknown key, a value of the wrong kind, a repeated tag or name, a cell that is neither a kit cell nor described, and an array that does not hold its own cell stop the build with the cell's or the array's name. A cell without `[[array]]` tables gets no arrays, and the build says so.
 
 ## Tests
 
