@@ -2,7 +2,7 @@
 
 bondpitch_synth builds differential I/O cells for IHP SG13G2 that drop into an sg13g2_io pad ring. You describe each cell by an Hdl21 module and a stick diagram. The tool reads the design rules and the pad frame from the process kit, compacts and routes the sticks into a layout, and writes the GDS, LEF, CDL, Verilog and Liberty views. The kit's own verification, run through the `signoff` command, decides whether a cell is finished.
 
-The first cell is `bp_term`, a switchable 100 Ω differential termination two pad pitches wide (160 µm by 180 µm). The bias cell `bp_bias` has its schematic and benches, and its layout follows. The rest of the LVDS link is listed in `signoff/pending` until it is built.
+The first cells are `bp_term`, a switchable 100 Ω differential termination two pad pitches wide (160 µm by 180 µm), and `bp_bias`, the bandgap-referenced bias cell of the ring, one pitch wide (80 µm by 180 µm). The rest of the LVDS link is listed in `signoff/pending` until it is built.
 
 ## Getting started
 
@@ -144,7 +144,7 @@ The `enable` pin must be an input. A missing table or key, an unknown key or kin
 | cell | pitches | function | state |
 |---|---|---|---|
 | `bp_term` | 2 | switchable differential termination between `padp` and `padn` | built; drc, lvs and every specification row of the cell and its arrays pass, on the extraction with wire resistance except for `bp_term_kit` (`plan:rc:bp_term_kit`) |
-| `bp_bias` | 1 | bandgap-referenced current for the ring, on the bias line, with power-down | schematic and benches built; every bias row passes on the schematic at tt and ss and at the corners of `make corners`; the layout is not drawn yet (`plan:cell:bp_bias`) |
+| `bp_bias` | 1 | bandgap-referenced current for the ring, on the bias line, with power-down | built; drc, lvs and every bias row pass on the extracted layout, and its arrays `bp_bias_abut` and `bp_bias_kit` pass drc, lvs and their bench rows |
 
 `cells/bp_term/README.md` describes the termination's circuit, its sizes and its detector. `cells/bp_bias/README.md` describes the bias core, its start-up, the unit gate that every consumer puts on the line and the rules for using it. `doc/design_review.rst` keeps the findings of the plan's reviews, `doc/ci_budget.md` the measured CI time, and `doc/datasheet.md` the figures over every corner that was run.
 
@@ -159,7 +159,7 @@ The plan's other cells are not built yet and stand in `signoff/pending`. These r
 
 ### Abutment
 
-Each cell is signed off beside itself in every side-by-side flip (`NAME_abut`) and between a kit `sg13g2_IOPadIn` and a kit `sg13g2_Filler200` on either side (`NAME_kit`). Cells whose pads carry the link current and their arrays are signed off on a netlist extracted with wire resistance (`parasitics = "rc"` in `signoff/bondpitch.toml`). `NAME_kit` keeps capacitance only, because Magic's resistance extraction crashes on that array (`plan:rc:bp_term_kit`). Note that two bondpitch cells must not be placed across a single `sg13g2_Filler200`. Their TopMetal2 bias tracks would then be 1 µm apart, where TM2.b needs 2 µm.
+Each cell is signed off beside itself in every side-by-side flip (`NAME_abut`) and between a kit `sg13g2_IOPadIn` and a kit `sg13g2_Filler200` on either side (`NAME_kit`). Cells whose pads carry the link current and their arrays are signed off on a netlist extracted with wire resistance (`parasitics = "rc"` in `signoff/bondpitch.toml`). `bp_term_kit` keeps capacitance only, because Magic's resistance extraction crashes on that array (`plan:rc:bp_term_kit`). The bias cell and its arrays keep capacitance only, since their benches are DC and bp_term's wire resistance is signed off in `bp_term` and `bp_term_abut`. `bp_bias_abut` puts six bias cells in every flip and two `bp_term` among them, so that each side of each cell meets the other cell. Note that two bondpitch cells must not be placed across a single `sg13g2_Filler200`. Their TopMetal2 bias tracks would then be 1 µm apart, where TM2.b needs 2 µm.
 
 The arrays of a cell are described by `[[array]]` tables in its `cell.toml`. Each table gives the row from left to right, and the array cell is named `NAME_` followed by the table's `name`:
 
