@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "bias_share.sp"
 NETLIST = ROOT / "build" / "bp_bias" / "bp_bias.spice"
 CORNERS = ["tt@25", "ss@-40", "ss@125", "ff@125", "sf@-40"]
-FINGERS = [0, 5, 10, 20]
+FINGERS = [0, 5, 9, 10, 20]
 FIGURES = {"live_ua": 1, "low_pct": 1, "high_pct": 1}
 DECAP = re.compile(r"^(xdecouple \S+ \S+ \S+ \S+ sg13_hv_nmos) w=(\S+)u l=(\S+) ng=(\d+) m=1$", re.MULTILINE)
 
@@ -30,7 +30,7 @@ def variant(text: str, fingers: int) -> str:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m bondpitch.bench.share")
-    parser.add_argument("--fingers", type=int, action="append", help="decoupling fingers, default: 0 5 10 20")
+    parser.add_argument("--fingers", type=int, action="append", help="decoupling fingers, default: 0 5 9 10 20")
     parser.add_argument("--corner", action="append", help="corner@temp, default: five corners")
     parser.add_argument("-j", "--jobs", type=int, default=None)
     options = parser.parse_args(argv)

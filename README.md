@@ -174,7 +174,7 @@ Each cell is signed off beside itself in every side-by-side flip (`NAME_abut`) a
 | `make rc-check` | extracts `bp_term` again with capacitance only and reports the wiring share of term_r, which must stay within 6 Ω at tt |
 | `make density` | rates every element of the `bp_term` termination path against the kit's DC current limits at the largest tail current |
 | `make detector` | trip points of the vdd-present detector and the enable delay at nine corners |
-| `make bias-share` | the bias line's deviation with two consumers, one toggling, for four sizes of the line's decoupling |
+| `make bias-share` | the bias line's deviation with two consumers, one toggling, for five sizes of the line's decoupling, the built one (9 fingers) among them |
 | `make views` | copies the built views over the committed ones |
 
 ### Kit DRC in the unit tests
