@@ -1,5 +1,6 @@
 # Shared test fixtures
 
+import os
 import subprocess
 from pathlib import Path
 
@@ -10,6 +11,7 @@ from drc_tile import run_tile
 
 ROOT = Path(__file__).resolve().parents[1]
 HDL21_PYTHON = ROOT / ".venv-hdl21/bin/python"
+EXTRACTED = ROOT / "build" / "extracted"
 
 
 def build_schematic(cell: str, folder: Path) -> Path:
@@ -28,6 +30,23 @@ def term_schematic(tmp_path_factory) -> Path:
 @pytest.fixture(scope="session")
 def bias_schematic(tmp_path_factory) -> Path:
     return build_schematic("bp_bias", tmp_path_factory.mktemp("bias_schematic"))
+
+
+def extracted_netlist(cell: str, folder: Path = EXTRACTED) -> Path:
+    # make test runs make extract before the tests, so in CI a missing netlist is a failure
+    netlist = folder / f"{cell}.spice"
+    if not netlist.is_file():
+        message = f"{netlist} is missing; run make extract first"
+        if os.environ.get("CI"):
+            pytest.fail(message)
+        pytest.skip(message)
+    print(f"taking the extracted {cell} netlist {netlist}")
+    return netlist
+
+
+@pytest.fixture(scope="session")
+def bias_extracted() -> Path:
+    return extracted_netlist("bp_bias")
 
 
 @pytest.fixture(scope="session")

@@ -1,19 +1,24 @@
 # Bias current hand calculation
 
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
+from conftest import extracted_netlist
 from test_term_hand import resistor_ohm, rppd_constants
 
 from bondpitch.bench import run as bench
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+DC_DECK = ROOT / "benches" / "bias_dc.sp"
 
-# The design: each shunt resistor is eight rppd segments of 1 x 26.3 um, the PTAT resistor one
-# segment, and the output mirror gives twice the current of side_b.
-SEGMENT = (1.0, 26.3)
-SHUNT_SEGMENTS = 8
+# The design: each shunt resistor is sixteen rppd segments of 1 x 13.15 um, the PTAT resistor two
+# such segments, and the output mirror gives twice the current of side_b.
+SEGMENT = (1.0, 13.15)
+SHUNT_SEGMENTS = 16
+PTAT_SEGMENTS = 2
 MIRROR_RATIO = 2.0
 
 # The hand figure leaves out channel-length modulation between the output diode at about 1.05 V
@@ -21,20 +26,219 @@ MIRROR_RATIO = 2.0
 # and still fails a factor of 2 in the resistors or the mirror.
 TOLERANCE = 0.05
 
+# bias_dc builds V_BG with a fixed shunt-to-PTAT ratio, whose error would pass straight into the
+# hand figure, so the netlist's own ratio must match it far inside the 5 % band.
+RATIO_TOLERANCE = 0.001
 
-def hand_current_ua(vbg: float, constants: dict) -> float:
-    shunt = SHUNT_SEGMENTS * resistor_ohm(*SEGMENT, constants)
-    return MIRROR_RATIO * vbg / shunt * 1e6
+# Chains end only on these nets, and every other net of a chain must join exactly two segments.
+CHAIN_ENDS = ("iovss", "side_a", "side_b", "emitter_b")
+
+
+class NetlistError(AssertionError):
+    pass
+
+
+@dataclass(frozen=True)
+class Segment:
+    name: str
+    ends: tuple[str, str]
+    width: float
+    length: float
+
+
+@dataclass
+class CoreResistors:
+    shunt_a: list[Segment]
+    shunt_b: list[Segment]
+    ptat: list[Segment]
+    dummies: int
+
+
+# Netlist reading
+
+def micrometres(value: str, where: str) -> float:
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(u?)", value)
+    if not match:
+        raise NetlistError(f"{where}: {value!r} is not a length")
+    number = float(match.group(1))
+    return number if match.group(2) else number * 1e6
+
+
+def device_lines(netlist: Path, cell: str = "bp_bias") -> list[str]:
+    # take the cell's subcircuit, continuation lines joined
+    if not netlist.is_file():
+        raise NetlistError(f"the netlist {netlist} is missing")
+    lines = []
+    for line in netlist.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    starts = [number for number, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\s", line, re.I)]
+    if len(starts) != 1:
+        raise NetlistError(f"{netlist} holds {len(starts)} subcircuits {cell}, expected one")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if re.match(r"\.ends\b", line, re.I):
+            return body
+        body.append(line)
+    raise NetlistError(f"{netlist}: the subcircuit {cell} has no .ends")
+
+
+def parameters(tokens: list[str], where: str) -> dict[str, str]:
+    found = {}
+    for token in tokens:
+        name, equals, value = token.partition("=")
+        if not equals or not name or not value:
+            raise NetlistError(f"{where}: {token!r} is not a parameter")
+        found[name.lower()] = value
+    return found
+
+
+def rppd_segments(netlist: Path) -> list[Segment]:
+    segments = []
+    for line in device_lines(netlist):
+        tokens = line.split()
+        if "rppd" not in (token.lower() for token in tokens):
+            continue
+        where = f"{netlist.name}: {line.strip()}"
+        if len(tokens) < 5 or not tokens[0].lower().startswith("x") or tokens[4].lower() != "rppd":
+            raise NetlistError(f"{where}: an rppd line wants name, two ends, body and model")
+        found = parameters(tokens[5:], where)
+        if "w" not in found or "l" not in found:
+            raise NetlistError(f"{where}: the segment has no w or no l")
+        if found.get("m", "1") != "1":
+            raise NetlistError(f"{where}: m={found['m']} is not one segment")
+        segments.append(Segment(tokens[0], (tokens[1], tokens[2]), micrometres(found["w"], where),
+                                micrometres(found["l"], where)))
+    return segments
+
+
+# Chain walk
+
+def walk(start: str, first: Segment, touching: dict[str, list[Segment]], where: str) -> tuple[list[Segment], str]:
+    # follow segments from start until a chain end, refusing open, branching or looping chains
+    chain = [first]
+    node = first.ends[1] if first.ends[0] == start else first.ends[0]
+    while node not in CHAIN_ENDS:
+        joined = touching[node]
+        if len(joined) != 2:
+            raise NetlistError(f"{where}: the chain from {start} meets {len(joined)} segment(s) at {node}, "
+                               "so it does not close")
+        following = joined[1] if joined[0] is chain[-1] else joined[0]
+        if following in chain:
+            raise NetlistError(f"{where}: the chain from {start} loops at {node}")
+        chain.append(following)
+        node = following.ends[1] if following.ends[0] == node else following.ends[0]
+    return chain, node
+
+
+def chains_from(start: str, touching: dict[str, list[Segment]], where: str) -> list[tuple[list[Segment], str]]:
+    return [walk(start, segment, touching, where) for segment in touching.get(start, [])]
+
+
+def core_resistors(netlist: Path) -> CoreResistors:
+    segments = rppd_segments(netlist)
+    where = netlist.name
+
+    # set the dummies apart
+    dummies = [segment for segment in segments if segment.ends == ("iovss", "iovss")]
+    live = [segment for segment in segments if segment.ends != ("iovss", "iovss")]
+    touching: dict[str, list[Segment]] = {}
+    for segment in live:
+        for node in set(segment.ends):
+            touching.setdefault(node, []).append(segment)
+
+    # walk the shunt of side_a
+    from_a = chains_from("side_a", touching, where)
+    if [end for _, end in from_a] != ["iovss"]:
+        raise NetlistError(f"{where}: side_a reaches {[end for _, end in from_a]} through rppd, expected one "
+                           "chain to iovss")
+    shunt_a = from_a[0][0]
+
+    # walk the PTAT resistor from emitter_b, and the shunt and the PTAT resistor from side_b
+    from_emitter = chains_from("emitter_b", touching, where)
+    if [end for _, end in from_emitter] != ["side_b"]:
+        raise NetlistError(f"{where}: emitter_b reaches {[end for _, end in from_emitter]} through rppd, "
+                           "expected one chain to side_b")
+    ptat = from_emitter[0][0]
+    from_b = chains_from("side_b", touching, where)
+    if sorted(end for _, end in from_b) != ["emitter_b", "iovss"]:
+        raise NetlistError(f"{where}: side_b reaches {sorted(end for _, end in from_b)} through rppd, "
+                           "expected one chain to emitter_b and one to iovss")
+    shunt_b = next(chain for chain, end in from_b if end == "iovss")
+
+    # refuse segments that no chain holds
+    held = {id(segment) for segment in shunt_a + shunt_b + ptat}
+    stray = [segment.name for segment in live if id(segment) not in held]
+    if stray:
+        raise NetlistError(f"{where}: the rppd segments {', '.join(stray)} belong to no chain and are no dummies")
+    return CoreResistors(shunt_a, shunt_b, ptat, len(dummies))
+
+
+# Hand figure
+
+def chain_ohm(chain: list[Segment], constants: dict) -> float:
+    return sum(resistor_ohm(segment.width, segment.length, constants) for segment in chain)
+
+
+def hand_current_ua(vbg: float, shunt_ohm: float) -> float:
+    return MIRROR_RATIO * vbg / shunt_ohm * 1e6
 
 
 def agrees(simulated: float, hand: float) -> bool:
     return abs(simulated / hand - 1) <= TOLERANCE
 
 
+def bench_ratio(deck: Path = DC_DECK) -> float:
+    match = re.search(r"^let vbg = v\(xdut\.side_b\) \+ ([\d.]+) \* \(v\(xdut\.side_b\) - v\(xdut\.emitter_b\)\)$",
+                      deck.read_text(), re.M)
+    if not match:
+        raise NetlistError(f"{deck.name} does not build vbg from side_b and emitter_b")
+    return float(match.group(1))
+
+
+def check_ratio(resistors: CoreResistors, constants: dict, ratio: float) -> None:
+    shunt_a, shunt_b = chain_ohm(resistors.shunt_a, constants), chain_ohm(resistors.shunt_b, constants)
+    if abs(shunt_a / shunt_b - 1) > RATIO_TOLERANCE:
+        raise NetlistError(f"the shunts differ, {shunt_a:.1f} ohm on side_a and {shunt_b:.1f} ohm on side_b")
+    read = shunt_b / chain_ohm(resistors.ptat, constants)
+    if abs(read / ratio - 1) > RATIO_TOLERANCE:
+        raise NetlistError(f"the shunt is {read:.4f} times the PTAT resistor, bias_dc builds V_BG with {ratio:g}")
+
+
+def settled_against_hand(netlist: Path, folder: Path) -> tuple[float, float]:
+    # run bias_dc at tt and 25 C, and work the hand figure from the resistors of the same netlist
+    resistors = core_resistors(netlist)
+    constants = rppd_constants()
+    check_ratio(resistors, constants, bench_ratio())
+    corner = bench.CORNERS["tt"]
+    print(f"running bias_dc at tt, 25 C, iovdd 3.3 V on {netlist}")
+    figures = bench.run(bench.Job(DC_DECK, corner, netlist, {"vddio": 3.3}, {"iref_ua": 1, "vbg_v": 1}, folder))
+    simulated, vbg = figures["iref_ua"][0], figures["vbg_v"][0]
+    shunt = chain_ohm(resistors.shunt_b, constants)
+    hand = hand_current_ua(vbg, shunt)
+    print(f"shunt {len(resistors.shunt_b)} segments, {shunt:.1f} ohm, vbg {vbg:.4f} V, "
+          f"hand {hand:.2f} uA, bench {simulated:.2f} uA")
+    return simulated, hand
+
+
+def stated_design(resistors: CoreResistors) -> None:
+    counts = (len(resistors.shunt_a), len(resistors.shunt_b), len(resistors.ptat))
+    print(f"segments: side_a {counts[0]}, side_b {counts[1]}, PTAT {counts[2]}, dummies {resistors.dummies}")
+    assert counts == (SHUNT_SEGMENTS, SHUNT_SEGMENTS, PTAT_SEGMENTS)
+    sizes = {(segment.width, segment.length) for segment in resistors.shunt_a + resistors.shunt_b + resistors.ptat}
+    assert sizes == {SEGMENT}
+
+
+# Formula and band
+
 def test_hand_current_on_round_numbers():
     constants = {"sheet": 100.0, "head": 0.0, "width_offset": 0.0}
-    # 8 segments of 2630 ohm make 21.04 kohm, and 1.2 V gives 57.03 uA a side
-    assert hand_current_ua(1.2, constants) == pytest.approx(2 * 1.2 / 21040 * 1e6)
+    chain = [Segment(f"r{index}", ("a", "b"), *SEGMENT) for index in range(SHUNT_SEGMENTS)]
+    # 16 segments of 1315 ohm make 21.04 kohm, and 1.2 V gives 57.03 uA a side
+    assert chain_ohm(chain, constants) == pytest.approx(21040)
+    assert hand_current_ua(1.2, 21040) == pytest.approx(2 * 1.2 / 21040 * 1e6)
 
 
 def test_agreement_band_edges_and_factor_of_two():
@@ -46,12 +250,78 @@ def test_agreement_band_edges_and_factor_of_two():
     assert not agrees(50, 100)
 
 
+def test_bench_ratio_is_read_from_bias_dc():
+    assert bench_ratio() == SHUNT_SEGMENTS / PTAT_SEGMENTS
+    with pytest.raises(NetlistError, match="does not build vbg"):
+        bench_ratio(CASES / "tiny_ok.sp")
+
+
+# Chain walk on written cases
+
+def test_chains_read_in_either_orientation():
+    resistors = core_resistors(CASES / "bias_chains.spice")
+    for name in ("shunt_a", "shunt_b", "ptat"):
+        print(f"{name}: " + " ".join(segment.name for segment in getattr(resistors, name)))
+    assert [segment.name for segment in resistors.shunt_a] == ["X7", "X2", "X9"]
+    assert [segment.name for segment in resistors.shunt_b] == ["X3", "X11", "X5"]
+    assert [segment.name for segment in resistors.ptat] == ["X4"]
+    assert resistors.dummies == 2
+    # the PTAT segment is 2 um wide and 5 um long, so a swapped w and l shows
+    assert (resistors.ptat[0].width, resistors.ptat[0].length) == (2.0, 5.0)
+    assert resistors.shunt_b[2].length == pytest.approx(13.15)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("bias_chain_open.spice", "meets 1 segment\\(s\\) at net_b_2, so it does not close"),
+    ("bias_chain_branch.spice", "meets 3 segment\\(s\\) at net_a_1"),
+    ("bias_chain_ptat_to_iovss.spice", "emitter_b reaches \\[\\] through rppd"),
+    ("bias_chain_stray.spice", "X20 belong to no chain"),
+    ("bias_chain_other_cell.spice", "holds 0 subcircuits bp_bias"),
+    ("bias_chain_no_ends.spice", "the subcircuit bp_bias has no .ends"),
+    ("bias_chain_garbled.spice", "'13.15q' is not a length"),
+    ("bias_chain_short_line.spice", "wants name, two ends, body and model"),
+    ("bias_chain_no_length.spice", "has no w or no l"),
+    ("bias_chain_parallel.spice", "m=2 is not one segment"),
+])
+def test_broken_chains_fail(case, words):
+    with pytest.raises(NetlistError, match=words):
+        core_resistors(CASES / case)
+
+
+def test_missing_netlist_fails():
+    with pytest.raises(NetlistError, match="nokit.spice is missing"):
+        core_resistors(CASES / "nokit.spice")
+
+
+def test_ratio_edges_and_sides():
+    constants = {"sheet": 100.0, "head": 0.0, "width_offset": 0.0}
+    resistors = core_resistors(CASES / "bias_chains.spice")
+    # 3 segments of 1315 ohm against one of 250 ohm
+    read = 3 * 1315 / 250
+    check_ratio(resistors, constants, read * (1 + 0.99 * RATIO_TOLERANCE))
+    with pytest.raises(NetlistError, match="times the PTAT resistor"):
+        check_ratio(resistors, constants, read * (1 + 1.01 * RATIO_TOLERANCE))
+    with pytest.raises(NetlistError, match="times the PTAT resistor"):
+        check_ratio(resistors, constants, read * (1 - 1.01 * RATIO_TOLERANCE))
+    with pytest.raises(NetlistError, match="times the PTAT resistor"):
+        check_ratio(resistors, constants, read / 2)
+
+
+@pytest.mark.parametrize("side", ["shunt_a", "shunt_b"])
+def test_unequal_shunts_fail_either_way(side):
+    constants = {"sheet": 100.0, "head": 0.0, "width_offset": 0.0}
+    resistors = core_resistors(CASES / "bias_chains.spice")
+    chain = getattr(resistors, side)
+    chain[0] = Segment(chain[0].name, chain[0].ends, 1.0, 13.15 * 1.01)
+    with pytest.raises(NetlistError, match="the shunts differ"):
+        check_ratio(resistors, constants, 3 * 1315 / 250)
+
+
+# Schematic netlist
+
 def test_schematic_holds_the_stated_design(bias_schematic):
-    text = bias_schematic.read_text()
-    body = text[text.index(".subckt bp_bias "):]
-    shunts = re.findall(r"^xr_side_[ab]_\d+ .* rppd w=([\d.]+)u l=([\d.]+)u m=1$", body, re.M)
-    assert len(shunts) == 2 * SHUNT_SEGMENTS
-    assert {(float(w), float(l)) for w, l in shunts} == {SEGMENT}
+    stated_design(core_resistors(bias_schematic))
+    body = "\n".join(device_lines(bias_schematic))
     out = re.search(r"^xmirror_out \S+ gate iovdd iovdd sg13_hv_pmos w=([\d.]+)u", body, re.M)
     side = re.search(r"^xmirror_b \S+ gate iovdd iovdd sg13_hv_pmos w=([\d.]+)u", body, re.M)
     assert out and side
@@ -59,11 +329,28 @@ def test_schematic_holds_the_stated_design(bias_schematic):
 
 
 def test_settled_current_matches_vbg_over_r(bias_schematic, tmp_path):
-    corner = bench.CORNERS["tt"]
-    print("running bias_dc at tt, 25 C, iovdd 3.3 V")
-    figures = bench.run(bench.Job(ROOT / "benches/bias_dc.sp", corner, bias_schematic, {"vddio": 3.3},
-                                  {"iref_ua": 1, "vbg_v": 1}, tmp_path))
-    simulated, vbg = figures["iref_ua"][0], figures["vbg_v"][0]
-    hand = hand_current_ua(vbg, rppd_constants())
-    print(f"vbg {vbg:.4f} V, hand {hand:.2f} uA, bench {simulated:.2f} uA")
+    simulated, hand = settled_against_hand(bias_schematic, tmp_path)
     assert agrees(simulated, hand)
+
+
+# Extracted netlist
+
+def test_extracted_holds_the_stated_design(bias_extracted):
+    resistors = core_resistors(bias_extracted)
+    stated_design(resistors)
+    # 17 rows of a dummy at each end
+    assert resistors.dummies == 34
+
+
+def test_extracted_current_matches_vbg_over_r(bias_extracted, tmp_path):
+    simulated, hand = settled_against_hand(bias_extracted, tmp_path)
+    assert agrees(simulated, hand)
+
+
+def test_missing_extraction_fails_in_ci(tmp_path, monkeypatch):
+    monkeypatch.setenv("CI", "true")
+    with pytest.raises(pytest.fail.Exception, match="nokit.spice is missing; run make extract first"):
+        extracted_netlist("nokit", tmp_path)
+    monkeypatch.delenv("CI")
+    with pytest.raises(pytest.skip.Exception, match="nokit.spice is missing"):
+        extracted_netlist("nokit", tmp_path)
