@@ -1,13 +1,16 @@
 # Bias core start-up
 
+import math
 import re
 from pathlib import Path
 
 import pytest
+from test_bias_hand import NetlistError, micrometres, parameters
 
 from bondpitch.bench.run import BENCH_FIGURES, Job, corner_of, run
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
 DECK = ROOT / "benches" / "bias_start.sp"
 LEAST_UA = 40.0
 
@@ -43,6 +46,101 @@ def test_every_start_reaches_the_unit_current(bias_schematic, tmp_path):
 def test_core_without_start_up_stays_at_zero(bias_schematic, tmp_path, corner):
     currents = starts(without_start_up(bias_schematic, tmp_path), corner, tmp_path)
     print(f"planted copy at {corner}: " + ", ".join(f"{value:.3g}" for value in currents) + " uA")
+    assert len(currents) == 6
+    assert max(currents) < LEAST_UA
+
+
+# Start-up on the extracted netlist
+
+def logical_lines(lines: list[str]) -> list[tuple[int, int, str]]:
+    # join continuation lines, keeping the span of each
+    joined = []
+    for number, line in enumerate(lines):
+        if line.startswith("+") and joined:
+            start, _, text = joined[-1]
+            joined[-1] = (start, number + 1, text + " " + line[1:])
+        else:
+            joined.append((number, number + 1, line))
+    return joined
+
+
+def is_kick_out(text: str) -> bool:
+    # an sg13_hv_pmos of 2 x 1 um from iovdd to amp, its gate on the kick mirror, drain and source either way
+    tokens = text.split()
+    if len(tokens) < 6 or not tokens[0].lower().startswith("x") or tokens[5] != "sg13_hv_pmos":
+        return False
+    drain, gate, source, body = tokens[1:5]
+    if gate != "kick_mirror" or body != "iovdd" or {drain, source} != {"amp", "iovdd"}:
+        return False
+    sizes = parameters(tokens[6:], text)
+    if "w" not in sizes or "l" not in sizes:
+        raise NetlistError(f"{text}: the PMOS has no w or no l")
+    return math.isclose(micrometres(sizes["w"], text), 2.0) and math.isclose(micrometres(sizes["l"], text), 1.0)
+
+
+def kick_out_span(lines: list[str], where: str) -> tuple[int, int]:
+    found = [(start, end) for start, end, text in logical_lines(lines) if is_kick_out(text)]
+    if len(found) != 1:
+        raise NetlistError(f"{where} holds {len(found)} devices with kick_out's terminals, expected one")
+    return found[0]
+
+
+def without_kick_out(netlist: Path, folder: Path) -> Path:
+    # Deliberate test bug, on a copy of the extracted netlist: the start-up's output PMOS is removed.
+    if not netlist.is_file():
+        raise NetlistError(f"the netlist {netlist} is missing")
+    lines = netlist.read_text().splitlines()
+    start, end = kick_out_span(lines, netlist.name)
+    print(f"removing {lines[start].split()[0]} from a copy of {netlist.name}")
+    copy = folder / f"{netlist.stem}_without_kick_out.spice"
+    copy.write_text("\n".join(["* deliberate test bug: kick_out removed"] + lines[:start] + lines[end:]) + "\n")
+    return copy
+
+
+@pytest.mark.parametrize("case, name", [("kick_out_source_first.spice", "X12"),
+                                        ("kick_out_drain_first.spice", "X13")])
+def test_kick_out_found_by_its_terminals(case, name):
+    lines = (CASES / case).read_text().splitlines()
+    start, end = kick_out_span(lines, case)
+    print(f"{case}: {lines[start]}")
+    assert lines[start].split()[0] == name and end == start + 1
+
+
+@pytest.mark.parametrize("case, count", [("kick_out_none.spice", 0), ("kick_out_two.spice", 2)])
+def test_kick_out_not_single_fails(case, count):
+    with pytest.raises(NetlistError, match=f"{case} holds {count} devices with kick_out's terminals"):
+        kick_out_span((CASES / case).read_text().splitlines(), case)
+
+
+def test_kick_out_copy_drops_only_its_lines(tmp_path):
+    copy = without_kick_out(CASES / "kick_out_continued.spice", tmp_path)
+    text = copy.read_text()
+    print(text)
+    assert "kick_mirror amp" not in text and "+ w=2u" not in text
+    assert "X11 kick_mirror kick_mirror iovdd iovdd" in text and "X14 " in text
+
+
+def test_kick_out_missing_netlist_fails(tmp_path):
+    with pytest.raises(NetlistError, match="nokit.spice is missing"):
+        without_kick_out(CASES / "nokit.spice", tmp_path)
+
+
+def test_terminals_find_the_named_kick_out(bias_schematic):
+    lines = bias_schematic.read_text().splitlines()
+    start, _ = kick_out_span(lines, bias_schematic.name)
+    assert lines[start].startswith("xkick_out ")
+
+
+def test_every_start_reaches_the_unit_current_extracted(bias_extracted, tmp_path):
+    currents = starts(bias_extracted, "ss@-40", tmp_path)
+    print("extracted, ss -40 C, six starts: " + ", ".join(f"{value:.2f}" for value in currents) + " uA")
+    assert len(currents) == 6
+    assert min(currents) >= LEAST_UA
+
+
+def test_extracted_core_without_start_up_stays_at_zero(bias_extracted, tmp_path):
+    currents = starts(without_kick_out(bias_extracted, tmp_path), "tt@25", tmp_path)
+    print("planted extracted copy at tt@25: " + ", ".join(f"{value:.3g}" for value in currents) + " uA")
     assert len(currents) == 6
     assert max(currents) < LEAST_UA
 
