@@ -227,7 +227,9 @@ def stated_design(resistors: CoreResistors) -> None:
     counts = (len(resistors.shunt_a), len(resistors.shunt_b), len(resistors.ptat))
     print(f"segments: side_a {counts[0]}, side_b {counts[1]}, PTAT {counts[2]}, dummies {resistors.dummies}")
     assert counts == (SHUNT_SEGMENTS, SHUNT_SEGMENTS, PTAT_SEGMENTS)
-    sizes = {(segment.width, segment.length) for segment in resistors.shunt_a + resistors.shunt_b + resistors.ptat}
+    # round to the nanometre, as a length written in metres reads back a hair off
+    sizes = {(round(segment.width, 3), round(segment.length, 3))
+             for segment in resistors.shunt_a + resistors.shunt_b + resistors.ptat}
     assert sizes == {SEGMENT}
 
 
@@ -308,13 +310,19 @@ def test_ratio_edges_and_sides():
 
 
 @pytest.mark.parametrize("side", ["shunt_a", "shunt_b"])
-def test_unequal_shunts_fail_either_way(side):
+@pytest.mark.parametrize("scale, passes", [(1 + 0.99 * RATIO_TOLERANCE, True), (1 + 1.01 * RATIO_TOLERANCE, False),
+                                           (1 - 1.01 * RATIO_TOLERANCE, False)])
+def test_unequal_shunts_fail_either_way(side, scale, passes):
     constants = {"sheet": 100.0, "head": 0.0, "width_offset": 0.0}
     resistors = core_resistors(CASES / "bias_chains.spice")
-    chain = getattr(resistors, side)
-    chain[0] = Segment(chain[0].name, chain[0].ends, 1.0, 13.15 * 1.01)
-    with pytest.raises(NetlistError, match="the shunts differ"):
+    stretched = [Segment(segment.name, segment.ends, segment.width, segment.length * scale)
+                 for segment in getattr(resistors, side)]
+    setattr(resistors, side, stretched)
+    if passes:
         check_ratio(resistors, constants, 3 * 1315 / 250)
+    else:
+        with pytest.raises(NetlistError, match="the shunts differ"):
+            check_ratio(resistors, constants, 3 * 1315 / 250)
 
 
 # Schematic netlist
