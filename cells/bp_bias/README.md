@@ -2,7 +2,7 @@
 
 The bias cell makes a bandgap-referenced current on iovdd and puts the gate voltage of an NMOS mirror on the bias line. Every other cell of the ring takes its currents from that line. With `en` high, one unit gate on the line carries 50 µA with its drain at 1.2 V. With `en` low or vdd absent, the core and its start-up are off and the line is pulled to iovss.
 
-The layout is not drawn yet. Every figure below comes from the schematic netlist (`build/bp_bias/bp_bias.spice`, written by `cells/bp_bias/schematic.py`), and the layout rows stand in `signoff/pending`.
+The figures below come from two netlists, which every run names. The schematic netlist (`build/bp_bias/bp_bias.spice`) is written by `cells/bp_bias/schematic.py`. The extracted netlist (`build/extracted/bp_bias.spice`) is written from the layout by `signoff extract signoff/bondpitch.toml bp_bias`, with capacitance only.
 
 ## Ports
 
@@ -30,15 +30,17 @@ The core is a current-mode bandgap. A PMOS mirror drives two sides. `side_a` fee
 
 I_b = V_BG / R_shunt, with V_BG = V_b + (R_shunt / R_ptat) (V_b − V_e),
 
-where V_e is the emitter voltage of the eight-unit pnp. Each shunt is eight rppd segments of 1 µm × 26.3 µm and the PTAT resistor is one such segment, so the ratio is exactly 8 and the resistors match by construction. The ratio was chosen so that the bandgap voltage rises with temperature about as fast as the rppd's resistance (170 ppm/K in the kit's model), so the current at tt changes by under 0.5 % between −40 °C and 125 °C. The signoff run of `.ci/run` at a8ed044 read bias_iref/schematic at tt as 50.13 to 50.17 µA at −40 °C and 50.33 to 50.36 µA at 125 °C over iovdd 3.0 to 3.6 V. The output mirror has twice the width of `side_b`'s and drives the output diode `line`, which is one unit gate. The unit gates of the consumers copy that diode.
+where V_e is the emitter voltage of the eight-unit pnp. Each shunt is sixteen rppd segments of 1 µm × 13.15 µm in series and the PTAT resistor is two such segments, so the ratio is exactly 8 and the resistors match by construction. The ratio was chosen so that the bandgap voltage rises with temperature about as fast as the rppd's resistance (170 ppm/K in the kit's model), so the current at tt changes by under 0.7 % between −40 °C and 125 °C. In the bias_dc run on the extracted netlist (see Figures), the unit current at tt read 49.56 to 49.59 µA at −40 °C and 49.84 to 49.87 µA at 125 °C over iovdd 3.0 and 3.6 V. A segment of 13.15 µm carries the same two heads as one of twice its length, so the shunt has 1 % more resistance than eight segments of 26.3 µm and the current is about 1 % lower. The output mirror has twice the width of `side_b`'s and drives the output diode `line`, which is one unit gate. The unit gates of the consumers copy that diode.
 
-`side_a` takes six mirror units against five on `side_b`. Below the point where the pnp diodes conduct, the shunts carry all current and the two sides would sit at one voltage, where the amplifier has no defined output. The extra unit lifts `side_a` above `side_b` there, so the amplifier always raises the current until the diodes take over. In regulation the amplifier then holds `side_a` 1.7 mV to 3.5 mV below `side_b`. That offset grows with temperature much as the pnp voltage difference does, and the resistor ratio was chosen with it in place.
+`side_a` takes six mirror units against five on `side_b`. Below the point where the pnp diodes conduct, the shunts carry all current and the two sides would sit at one voltage, where the amplifier has no defined output. The extra unit lifts `side_a` above `side_b` there, so the amplifier always raises the current until the diodes take over. In regulation the amplifier then holds `side_a` 1.6 mV to 3.4 mV below `side_b`. That offset grows with temperature much as the pnp voltage difference does, and the resistor ratio was chosen with it in place.
 
-The amplifier is an sg13_hv PMOS pair into an NMOS mirror, with its tail from the PMOS mirror. A 9-finger 10 µm × 10 µm NMOS gate capacitor on its output (`compensate`) sets the dominant pole. `benches/bias_step.sp` pushes 1 µA into the amplifier output for 200 ns once the core has settled. In `tests/test_bias_start.py` at 5d435c9 the unit current rose by 32.7 % at ss −40 °C and 26.1 % at ff 125 °C and returned with no dip under its settled value, while a copy without `compensate` dipped by 8.1 % at ff 125 °C.
+The amplifier is an sg13_hv PMOS pair of two 1 µm fingers a side into an NMOS mirror, with its tail from the PMOS mirror. Two off PMOS fingers with their drains on `mirror` are the pair's end dummies. A 9-finger 10 µm × 10 µm NMOS gate capacitor on its output (`compensate`) sets the dominant pole. `benches/bias_step.sp` pushes 1 µA into the amplifier output for 200 ns once the core has settled. The unit current rises by 27 % to 34 % and returns with no dip under its settled value (see Figures). In the pytest run of `tests/test_bias_start.py` at efbd092 (2026-12-20 14:05 UTC), a copy of the schematic netlist without `compensate` rose by 73.7 % and dipped by 18.3 % at ff 125 °C.
 
 ### Start-up
 
 The sense pair `sense_p` and `sense_n` is an inverter of the line on vdd. While the line is low, `kick` is at vdd and `kick_n` draws current from the PMOS pair `kick_in` and `kick_out`, which charge the amplifier output until `drive` conducts. The line then rises, `sense_n` pulls `kick` low and the start-up is off. With the line up, `sense_p` sees a gate drive of vdd less the line, at most 0.30 V, well under its threshold, and `kick` stays within 0.02 mV of iovss, so `kick_n` is off once the core runs. Because the start-up senses the line and not a supply edge, it acts on every start: iovdd ramps with `en` high, `en` rising with iovdd settled, and vdd rising after iovdd. `kick_en` opens the path while `en` is low.
+
+Without `kick_out`, the core stays at zero current. In the same pytest run, every start of `benches/bias_start.sp` read under 0.04 µA on a copy of the schematic netlist without `xkick_out` (tt 25 °C and ss 125 °C) and under 0.004 µA on a copy of the extracted netlist without the device that has `kick_out`'s terminals (tt 25 °C). The unplanted netlists read 44.95 to 44.99 µA (schematic, ss −40 °C) and 49.87 to 49.90 µA (extracted, tt 25 °C) at every start.
 
 The start-up charges the amplifier output rather than pulling the mirror gate. A pull on the mirror gate would raise the line through `mirror_out` while the amplifier output, slowed by `compensate`, is still below the threshold of `drive`, so the sense would release a core that cannot hold its own current.
 
@@ -48,16 +50,22 @@ The start-up charges the amplifier output rather than pulling the mirror gate. A
 
 ### Decoupling
 
-`decouple`, twenty fingers of 10 µm × 10 µm sg13_hv NMOS gate on the line (2000 µm² of gate), holds the line against a consumer that wakes or sleeps. It was sized with `benches/bias_share.sp`, which puts two consumer stand-ins on the line (a unit gate switched into a local diode each) and toggles the second one's `en` while the first is live. `python -m bondpitch.bench.share` rewrites the finger count in a copy of the netlist. The live unit's deviation from its settled current on the schematic, from `make bias-share` at 5d435c9:
+`decouple`, nine fingers of 10 µm × 10 µm sg13_hv NMOS gate on the line (900 µm² of gate), holds the line against a consumer that wakes or sleeps. The decoupling was cut from twenty fingers to nine, so that the cell fits one pitch (see Layout). The size was studied with `benches/bias_share.sp`, which puts two consumer stand-ins on the line (a unit gate switched into a local diode each) and toggles the second one's `en` while the first is live. `python -m bondpitch.bench.share` rewrites the finger count in a copy of the schematic netlist. The table gives the live unit's lowest and highest deviation from its settled current. The rows on the schematic come from `make bias-share` with three workers (2026-12-20 13:12 UTC, 0ff554b). The extracted row comes from `python -m bondpitch.bench.run benches/bias_share.sp --netlist build/extracted/bp_bias.spice` at the same five corners with `-j 3` (2026-12-20 13:30 UTC, 8c25560).
 
 | decoupling fingers | tt 25 °C | ss −40 °C | ss 125 °C | ff 125 °C | sf −40 °C |
 |---|---|---|---|---|---|
-| 0 | −9.0 / +10.0 % | −9.3 / +10.4 % | −7.3 / +8.7 % | −8.2 / +9.5 % | −9.8 / +11.0 % |
-| 5 | −2.2 / +2.2 % | −2.2 / +2.3 % | −1.8 / +1.9 % | −2.0 / +2.1 % | −2.3 / +2.4 % |
-| 10 | −1.3 / +1.3 % | −1.3 / +1.3 % | −1.1 / +1.1 % | −1.2 / +1.2 % | −1.4 / +1.4 % |
-| 20 | −0.7 / +0.7 % | −0.7 / +0.8 % | −0.6 / +0.6 % | −0.7 / +0.7 % | −0.8 / +0.8 % |
+| 0 | −8.99 / +10.00 % | −9.35 / +10.42 % | −7.60 / +8.68 % | −8.25 / +9.47 % | −9.86 / +11.07 % |
+| 5 | −2.15 / +2.22 % | −2.19 / +2.28 % | −1.82 / +1.85 % | −1.99 / +2.05 % | −2.33 / +2.40 % |
+| 9, as built | −1.37 / +1.39 % | −1.39 / +1.45 % | −1.14 / +1.21 % | −1.27 / +1.29 % | −1.49 / +1.50 % |
+| 9, extracted | −1.32 / +1.34 % | −1.33 / +1.36 % | −1.10 / +1.12 % | −1.23 / +1.25 % | −1.43 / +1.45 % |
+| 10 | −1.26 / +1.28 % | −1.28 / +1.34 % | −1.06 / +1.11 % | −1.17 / +1.19 % | −1.37 / +1.39 % |
+| 20 | −0.70 / +0.70 % | −0.72 / +0.78 % | −0.59 / +0.63 % | −0.67 / +0.66 % | −0.76 / +0.79 % |
 
-Doubling the capacitance from 10 to 20 fingers halves the deviation, as the charge that a unit gate moves when its drain swings is fixed. Twenty fingers cost about 2000 µm².
+At the built nine fingers, the live unit stays within 1.5 % of its settled current at every corner. The deviation follows the inverse of the line's capacitance, because the charge that a unit gate moves when its drain swings is fixed. At tt, the lowest deviations of the 10- and 20-finger rows fit 1 / (C_0 + n C_finger) with C_0 equal to 2.5 fingers, which predicts −1.37 % at nine fingers, as read. The extracted netlist deviates about 4 % less, because the wiring adds capacitance to the line.
+
+## Layout
+
+The cell is one pad pitch wide (80 µm × 180 µm) and is drawn from `cells/bp_bias/bp_bias.stick`. The pnp array is 3 × 3 units, with the `side_a` unit in the centre of the eight `side_b` units, in a ring of 16 dummy units. The core resistors stand in 17 rows, and each row holds two matched segments between a dummy segment at either end. Rows of the shunts carry one segment of each side, in swapped order from one row to the next, so every pair of rows is in common centroid. The last row holds the two PTAT segments. The PMOS mirror is placed in four strips. The amplifier pair is in common centroid (`side_a`, `side_b`, `side_b`, `side_a`) between its two dummies. The decoupling and the compensation are placed in strips of three 10 µm × 10 µm gates, three strips each, because a fourth gate would put the middle of a strip past LU.b from its taps at the two ends.
 
 ## Devices
 
@@ -73,13 +81,15 @@ Widths and lengths are in µm. Every MOS is sg13_hv unless named otherwise.
 | drive | nmos | 10 | 2 | 2 | mirror input, gate on the amplifier output |
 | q_a | pnpMPA | 1 × 2 emitter | | 1 | `side_a` diode |
 | q_b | pnpMPA | 1 × 2 emitter | | 8 | `side_b` diode |
-| r_ptat | rppd | 1 | 26.3 | 1 | PTAT resistor |
-| r_side_a_*, r_side_b_* | rppd | 1 | 26.3 | 8 in series each | shunts |
-| amp_a, amp_b | pmos | 2 | 4 | 1 | amplifier pair |
+| q_dummy | pnpMPA | 1 × 2 emitter | | 16 | ring of dummies, emitter on iovss |
+| r_ptat_* | rppd | 1 | 13.15 | 2 in series | PTAT resistor |
+| r_side_a_*, r_side_b_* | rppd | 1 | 13.15 | 16 in series each | shunts |
+| amp_a, amp_b | pmos | 1 | 4 | 2 | amplifier pair |
+| amp_dummy | pmos | 1 | 4 | 2 | end dummies of the pair, gate and source on iovdd, drain on `mirror` |
 | load_a, load_b | nmos | 2 | 2 | 1 | amplifier mirror load |
 | compensate | nmos capacitor | 10 | 10 | 9 | amplifier output |
 | line | nmos | 5 | 2 | 2 | output diode, one unit gate |
-| decouple | nmos capacitor | 10 | 10 | 20 | bias line |
+| decouple | nmos capacitor | 10 | 10 | 9 | bias line |
 | sense_p | pmos, well on vdd | 0.3 | 2 | 1 | start-up sense |
 | sense_n | nmos | 1 | 1 | 1 | start-up sense |
 | kick_n | nmos | 0.3 | 1 | 1 | start-up current |
@@ -94,22 +104,64 @@ Widths and lengths are in µm. Every MOS is sg13_hv unless named otherwise.
 
 The kit's pnpMPA model takes its emitter area from its `a` and `p` parameters and ignores `w` and `l`, so every unit is the 1 µm × 2 µm default and a larger pnp is made of units in parallel. The only sg13_lv devices are the input inverter.
 
-## Figures on the schematic
+## Figures
 
-The line voltage, the amplifier offset and the start-up node above come from `benches/bias_dc.sp` at 80e9c6e (`python -m bondpitch.bench.run` at tt, ss, ff, sf and fs over −40 °C to 125 °C, iovdd 3.0 and 3.6 V). Over that run the unit current read 45.44 µA (ss −40 °C) to 56.34 µA (ff 125 °C).
+Every figure in this section comes from `python -m bondpitch.bench.run` (`PDK_ROOT=/opt/pdk`), with one ngspice thread a run and at most three runs at once. `NETLIST` stands for either netlist.
 
-`signoff run` holds every bias row to the schematic at tt and ss, at −40 °C and 125 °C where the row names them, and reports it as ROW/schematic until the layout exists. `make corners` adds the corners below. The run `make corners 2026-12-20 09:41 UTC 5d435c9` gave these figures (currents of the unit gate in µA over every iovdd and start of the row, standby and vdd-loss currents as the greatest in nA):
+### Operating point
+
+The table comes from the extracted netlist, over iovdd 3.0 and 3.6 V (`benches/bias_dc.sp --netlist NETLIST --corner tt@-40 --corner tt@125` and so on for ss, ff, sf and fs, `--at vddio=3.0,3.6 -j 3`, 2026-12-20 13:22 UTC, 8c25560). The schematic netlist gave the same figures within 0.0001 µA and 0.0003 mV in the same run, because the extraction adds only capacitance. V_BG is side_b's voltage plus eight times the voltage across the PTAT resistor, and the offset is `side_a` less `side_b`.
+
+| corner | unit current (µA) | V_BG (V) | line (V) | offset (mV) | kick (mV) |
+|---|---|---|---|---|---|
+| tt −40 °C | 49.56 to 49.59 | 1.351 | 1.056 | −1.81 to −1.73 | under 0.001 |
+| tt 125 °C | 49.84 to 49.87 | 1.396 | 1.047 | −3.05 to −2.98 | 0.001 |
+| ss −40 °C | 44.96 to 44.99 | 1.347 to 1.348 | 1.093 | −1.69 to −1.61 | under 0.001 |
+| ss 125 °C | 45.24 to 45.26 | 1.392 to 1.393 | 1.077 to 1.078 | −2.80 to −2.74 | under 0.001 |
+| ff −40 °C | 55.24 to 55.28 | 1.357 | 1.020 | −1.97 to −1.88 | under 0.001 |
+| ff 125 °C | 55.69 to 55.73 | 1.405 to 1.406 | 1.018 | −3.40 to −3.32 | 0.017 |
+| sf −40 °C | 49.50 to 49.53 | 1.350 to 1.351 | 1.084 | −1.76 to −1.68 | under 0.001 |
+| sf 125 °C | 49.77 to 49.80 | 1.395 | 1.075 | −2.95 to −2.89 | 0.001 |
+| fs −40 °C | 49.63 to 49.66 | 1.351 to 1.352 | 1.028 | −1.87 to −1.78 | under 0.001 |
+| fs 125 °C | 49.92 to 49.95 | 1.397 | 1.018 | −3.17 to −3.09 | 0.001 |
+
+### Loop recovery
+
+`benches/bias_step.sp` ran at the same ten corners on both netlists (`--corner tt@-40` and so on, `-j 3`, 2026-12-20 13:23 UTC on the schematic and 13:24 UTC on the extracted netlist, 8c25560). The table gives the rise of the unit current during the step. After the step, the current never fell more than 0.0013 % under its settled value, and it ended within 0.0013 % of it.
+
+| corner | step, schematic (%) | step, extracted (%) |
+|---|---|---|
+| tt −40 °C | 32.08 | 31.52 |
+| tt 125 °C | 29.36 | 28.57 |
+| ss −40 °C | 33.95 | 33.33 |
+| ss 125 °C | 31.09 | 30.20 |
+| ff −40 °C | 30.24 | 29.73 |
+| ff 125 °C | 27.55 | 26.84 |
+| sf −40 °C | 32.07 | 31.51 |
+| sf 125 °C | 29.41 | 28.61 |
+| fs −40 °C | 32.11 | 31.55 |
+| fs 125 °C | 29.32 | 28.54 |
+
+The extracted netlist steps about 2 % less, because the wiring adds capacitance to the amplifier output.
+
+### Rows of the specification
+
+The limits are 40 to 60 µA for bias_iref and bias_start and 1 µA for the standby and vdd-loss rows. `make corners` runs these rows at the corners below, but a run of `python -m bondpitch.bench.corners --schematic bp_bias -j 3` at efbd092 (2026-12-20) stopped at bias_start at sf −40 °C and wrote no values. The table was therefore made by one `python -m bondpitch.bench.run` a bench and corner on the extracted netlist (`benches/bias_start.sp`, `benches/bias_standby.sp` and `benches/bias_pwrseq.sp`, `-j 1`, three at once, 2026-12-20 13:56 UTC, efbd092), with bias_iref from the operating-point run above. Currents of the unit gate are in µA over every iovdd and start of the row, and standby and vdd-loss currents are the greatest, in nA.
 
 | corner | bias_iref (µA) | bias_start (µA) | standby iovdd (nA) | standby vdd (nA) | vdd loss, iovdd (nA) |
 |---|---|---|---|---|---|
-| ff −40 °C | 55.95 to 55.99 | 55.95 to 55.99 | 0.30 | 0.02 | 0.46 |
-| ff 125 °C | 56.30 to 56.34 | 56.29 to 56.35 | 7.44 | 2.12 | 7.92 |
-| sf −40 °C | 50.07 to 50.10 | 50.06 to 50.11 | 0.03 | 0.01 | 0.41 |
-| fs −40 °C | 50.20 to 50.24 | 50.21 to 50.24 | under 0.01 | under 0.01 | 0.41 |
-| ss −40 °C | 45.44 to 45.47 | 45.44 to 45.47 | under 0.01 | under 0.01 | 0.38 |
-| tt 125 °C | 50.33 to 50.36 | 50.33 to 50.37 | 2.61 | 0.40 | |
-| ss 125 °C | 45.64 to 45.67 | 45.64 to 45.74 | 1.43 | 0.04 | |
+| ff −40 °C | 55.24 to 55.28 | 55.18 to 55.30 | 0.09 | 0.02 | 1.44 |
+| ff 125 °C | 55.69 to 55.73 | 55.70 to 55.76 | 5.19 | 2.11 | 6.34 |
+| sf −40 °C | 49.50 to 49.53 | 49.50 to 49.55 | 0.01 | 0.01 | 1.32 |
+| fs −40 °C | 49.63 to 49.66 | 49.63 to 49.66 | under 0.01 | under 0.01 | 1.32 |
+| ss −40 °C | 44.96 to 44.99 | no figure, see below | under 0.01 | under 0.01 | 1.20 |
+| tt 125 °C | 49.84 to 49.87 | 49.86 | 2.27 | 0.39 | |
+| ss 125 °C | 45.24 to 45.26 | 45.24 to 45.26 | 1.42 | 0.04 | |
 
-The limits are 40 to 60 µA for bias_iref and bias_start and 1 µA for the three standby rows. bias_vdd_loss is not swept over temperature, so `make corners` runs it at the five plain corners only. The spread of the current follows the rppd corners (±10 % in sheet resistance), and every start of bias_start ends within 0.1 µA of bias_iref at its corner.
+bias_vdd_loss is not swept over temperature, so it is run at the five plain corners only. The spread of the current follows the rppd corners (±10 % in sheet resistance), and every start that was read ends within 0.1 µA of bias_iref at its corner. The same runs on the schematic netlist agree with the table within 0.1 µA, and within 2.5 nA for the standby and vdd-loss currents.
 
-`tests/test_bias_hand.py` compares the settled current at tt and 25 °C with twice V_BG over eight segments whose resistance comes from the kit's rppd sheet and head resistance, using the bench's own V_BG. At 5d435c9 it read V_BG = 1.372 V, a hand figure of 49.95 µA and a bench figure of 50.44 µA.
+Note that two starts could not be read, both the fifth start of bias_start (`en` rising with iovdd settled at 3.6 V). On the extracted netlist at ss −40 °C, the operating point before that start converges only by ngspice's transient fallback after gmin and source stepping fail, and the bench runner counts a failed source stepping as an error. The six starts of that run printed 44.96 to 45.02 µA. On the schematic netlist at sf −40 °C, ngspice stops that start at 5.008 µs with a timestep too small on `gate`, so the bench prints no current for it. The design is unchanged by these runs, and both starts stay open.
+
+### Hand calculation
+
+`tests/test_bias_hand.py` compares the settled current at tt and 25 °C with twice V_BG over the resistance of `side_b`'s shunt, worked from the kit's rppd sheet and head resistance and using the bench's own V_BG. On the schematic netlist, the shunt is the sixteen segments of the design. On the extracted netlist, the test reads the segments from the netlist itself. It follows the rppd chains from `side_a`, `side_b` and `emitter_b` to their ends, refuses a chain that is open or branches, and sets apart the segments that have both ends on iovss as dummies. It also checks that the shunts are equal and that the shunt is eight times the PTAT resistor, as bias_dc assumes for V_BG. In the pytest run at efbd092 (2026-12-20 14:05 UTC), the extracted netlist held 16, 16 and 2 segments of 1 µm × 13.15 µm and 34 dummies. Both netlists read V_BG = 1.371 V, a shunt of 55.50 kΩ, a hand figure of 49.40 µA and a bench figure of 49.89 µA, which the test accepts within 5 %.
