@@ -106,7 +106,7 @@ The kit's pnpMPA model takes its emitter area from its `a` and `p` parameters an
 
 ## Figures
 
-Every figure in this section comes from `python -m bondpitch.bench.run` (`PDK_ROOT=/opt/pdk`), with one ngspice thread a run and at most three runs at once. `NETLIST` stands for either netlist.
+Every simulated figure in this section, apart from the hand calculation, comes from `python -m bondpitch.bench.run` (`PDK_ROOT=/opt/pdk`), with one ngspice thread a run and at most three runs at once. `NETLIST` stands for either netlist.
 
 ### Operating point
 
