@@ -19,11 +19,22 @@ vdrain drain 0 1.2
 .option itl1=1000
 
 .control
+* Start times run from the end of each start's edge, 10 us before its read point, to the first time
+* the unit current reaches 90 % of its read value, and are negative when it arrives during a slow edge.
+* A core under 10 uA at the read point has not started, so 1e9 is printed in place of a time.
+
 * Iovdd ramps of 10 ns, 1 us and 1 ms, read 10 us after iovdd arrives
 tran 2n 11.01u 0 5n
 meas tran ramp_fast find i(vdrain) at=11.01u > meas.log
 let iref_ua = -ramp_fast * 1e6
 echo "iref_ua = $&iref_ua"
+let start_us = 1e9
+if iref_ua > 10
+  let limit = 0.9 * ramp_fast
+  meas tran reach_fast when i(vdrain)=$&limit fall=1 > meas.log
+  let start_us = (reach_fast - 1.01u) * 1e6
+end
+echo "start_us = $&start_us"
 let rail = v(level_io)[0]
 set rail_v = $&rail
 let core = v(level_core)[0]
@@ -34,12 +45,26 @@ tran 2n 12u 0 5n
 meas tran ramp_mid find i(vdrain) at=12u > meas.log
 let iref_ua = -ramp_mid * 1e6
 echo "iref_ua = $&iref_ua"
+let start_us = 1e9
+if iref_ua > 10
+  let limit = 0.9 * ramp_mid
+  meas tran reach_mid when i(vdrain)=$&limit fall=1 > meas.log
+  let start_us = (reach_mid - 2u) * 1e6
+end
+echo "start_us = $&start_us"
 
 alter @vio[pwl] = [ 0 0 1u 0 1.001m $rail_v ]
 tran 20n 1.011m 0 200n
 meas tran ramp_slow find i(vdrain) at=1.011m > meas.log
 let iref_ua = -ramp_slow * 1e6
 echo "iref_ua = $&iref_ua"
+let start_us = 1e9
+if iref_ua > 10
+  let limit = 0.9 * ramp_slow
+  meas tran reach_slow when i(vdrain)=$&limit fall=1 > meas.log
+  let start_us = (reach_slow - 1.001m) * 1e6
+end
+echo "start_us = $&start_us"
 
 * En rising at 5 us with iovdd settled at 3.0 and 3.6 V
 alter @ven[pwl] = [ 0 0 5u 0 5.01u $core_v ]
@@ -48,12 +73,26 @@ tran 2n 15.01u 0 5n
 meas tran en_low find i(vdrain) at=15.01u > meas.log
 let iref_ua = -en_low * 1e6
 echo "iref_ua = $&iref_ua"
+let start_us = 1e9
+if iref_ua > 10
+  let limit = 0.9 * en_low
+  meas tran reach_en_low when i(vdrain)=$&limit fall=1 > meas.log
+  let start_us = (reach_en_low - 5.01u) * 1e6
+end
+echo "start_us = $&start_us"
 
 alter @vio[pwl] = [ 0 3.6 1 3.6 ]
 tran 2n 15.01u 0 5n
 meas tran en_high find i(vdrain) at=15.01u > meas.log
 let iref_ua = -en_high * 1e6
 echo "iref_ua = $&iref_ua"
+let start_us = 1e9
+if iref_ua > 10
+  let limit = 0.9 * en_high
+  meas tran reach_en_high when i(vdrain)=$&limit fall=1 > meas.log
+  let start_us = (reach_en_high - 5.01u) * 1e6
+end
+echo "start_us = $&start_us"
 
 * Vdd rising in 1 us from 5 us after iovdd, with en following vdd
 alter @vio[pwl] = [ 0 $rail_v 1 $rail_v ]
@@ -63,5 +102,12 @@ tran 2n 16u 0 5n
 meas tran vdd_late find i(vdrain) at=16u > meas.log
 let iref_ua = -vdd_late * 1e6
 echo "iref_ua = $&iref_ua"
+let start_us = 1e9
+if iref_ua > 10
+  let limit = 0.9 * vdd_late
+  meas tran reach_vdd_late when i(vdrain)=$&limit fall=1 > meas.log
+  let start_us = (reach_vdd_late - 6u) * 1e6
+end
+echo "start_us = $&start_us"
 .endc
 .end
