@@ -81,8 +81,12 @@ if iref_ua > 10
 end
 echo "start_us = $&start_us"
 
+* Raise gmin for this start alone, because at ss -40 C the extracted netlist's operating point with
+* en low at 3.6 V does not converge at the default 1e-12 and the runner refuses the transient fallback.
 alter @vio[pwl] = [ 0 3.6 1 3.6 ]
+option gmin=1e-11
 tran 2n 15.01u 0 5n
+option gmin=1e-12
 meas tran en_high find i(vdrain) at=15.01u > meas.log
 let iref_ua = -en_high * 1e6
 echo "iref_ua = $&iref_ua"
