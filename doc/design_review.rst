@@ -162,23 +162,23 @@ First cell and bias contract
      - A consumer that wakes or sleeps disturbs every live consumer on the bias line
      - A second driver cutting its tail at the unit gates dropped a live driver's tail from 3.55 mA to 0.20 mA for 180 ns, and every row still passed, because no bench had two consumers.
      - high
-     - One unit gate per consumer, a local diode, the cut after the diode, and a bias line decoupled in the bias cell. ``bp_term`` has no device on the bias line. ``bp_bias`` decouples its line with 2000 µm² of sg13_hv NMOS gate, sized with two consumer stand-ins on one line (``benches/bias_share.sp``, ``python -m bondpitch.bench.share``, table in ``cells/bp_bias/README.md``).
-     - ``bias_share`` run on the schematic of ``bp_bias``; the driver's own row is not built yet (``bondpitch:spec:tx_share``)
+     - One unit gate per consumer, a local diode, the cut after the diode, and a bias line decoupled in the bias cell. ``bp_term`` has no device on the bias line. ``bp_bias`` decouples its line with 900 µm² of sg13_hv NMOS gate, sized with two consumer stand-ins on one line (``benches/bias_share.sp``, ``python -m bondpitch.bench.share``, table in ``cells/bp_bias/README.md``). The live unit stays within 1.5 % at every corner of that table. The first schematic had 2000 µm², which did not fit one pitch.
+     - ``bias_share`` run on the schematic and the extracted netlist of ``bp_bias``; the driver's own row is not built yet (``bondpitch:spec:tx_share``)
    * - 16
      - bias_start never starts the core from standby
      - A start-up that fires on the iovdd edge left the core at 0.05 nA when en rose with iovdd settled.
      - high
      - bias_start adds en rising with iovdd settled at 3.0 and 3.6 V and vdd rising after iovdd. The start-up of ``bp_bias`` senses the bias line itself, so it acts on every start whatever the supply order.
-     - spec row bias_start on the schematic of ``bp_bias`` (six starts at tt and ss, −40 and 125 °C) and in ``make corners``; ``tests/test_bias_start.py``. The layout row is pending (``bondpitch:spec:bias_start``).
+     - spec row bias_start on the extracted layout of ``bp_bias`` (six starts at tt and ss, −40 and 125 °C) and in ``make corners``; ``tests/test_bias_start.py``
    * - 17
      - bias_start as a 0/1 flag passes a core that never starts
      - A core with no start-up read 89.1 pA at 10 µs and 84.9 pA at 100 µs, within 10 % of its own end value.
      - medium
      - bias_start is the unit current in µA 10 µs after each start, held to 40 to 60 µA.
-     - spec row bias_start; the fault ``bias_no_start`` in ``signoff/bondpitch.toml`` and ``tests/test_bias_start.py`` remove the start-up device from a copy, and the six starts then read under 0.1 µA
+     - spec row bias_start; the fault ``bias_no_start`` in ``signoff/bondpitch.toml`` removes the start-up device from a copy of the schematic and the layout, and ``tests/test_bias_start.py`` from copies of the schematic and the extracted netlist; the six starts then read under 0.1 µA
    * - 18
      - Enable timing assumes a live bias line
      - A driver enabled together with the bias cell can miss its tail for the 10 µs that bias_start allows.
      - medium
      - The bias cell's en rises at least 10 µs before any consumer's en, stated in the datasheet and the bias cell's README.
-     - ``cells/bp_bias/README.md`` states the rule; the datasheet entry waits for the bias layout (``plan:cell:bp_bias``)
+     - ``cells/bp_bias/README.md`` and ``doc/datasheet.md`` state the rule, the datasheet from the ``[datasheet]`` notes of ``cells/bp_bias/cell.toml`` (``tests/test_datasheet.py``)
