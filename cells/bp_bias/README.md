@@ -42,6 +42,8 @@ The sense pair `sense_p` and `sense_n` is an inverter of the line on vdd. While 
 
 Without `kick_out`, the core stays at zero current. In the same pytest run, every start of `benches/bias_start.sp` read under 0.04 µA on a copy of the schematic netlist without `xkick_out` (tt 25 °C and ss 125 °C) and under 0.004 µA on a copy of the extracted netlist without the device that has `kick_out`'s terminals (tt 25 °C). The unplanted netlists read 44.95 to 44.99 µA (schematic, ss −40 °C) and 49.87 to 49.90 µA (extracted, tt 25 °C) at every start.
 
+Every start reaches 90 % of its current within 0.62 µs of the end of its edge, at every corner of signoff and `make corners` (en rising at iovdd 3.0 V, ss 125 °C, is the slowest). `start_times.md` gives the six start times at each corner and iovdd, with their runs.
+
 The start-up charges the amplifier output rather than pulling the mirror gate. A pull on the mirror gate would raise the line through `mirror_out` while the amplifier output, slowed by `compensate`, is still below the threshold of `drive`, so the sense would release a core that cannot hold its own current.
 
 ### Enable and standby
@@ -146,7 +148,7 @@ The extracted netlist steps about 2 % less, because the wiring adds capacitance 
 
 ### Rows of the specification
 
-The limits are 40 to 60 µA for bias_iref and bias_start and 1 µA for the standby and vdd-loss rows. `make corners` runs these rows at the corners below, but a run of `python -m bondpitch.bench.corners --schematic bp_bias -j 3` at efbd092 (2026-12-20) stopped at bias_start at sf −40 °C and wrote no values. The table was therefore made by one `python -m bondpitch.bench.run` a bench and corner on the extracted netlist (`benches/bias_start.sp`, `benches/bias_standby.sp` and `benches/bias_pwrseq.sp`, `-j 1`, three at once, 2026-12-20 13:56 UTC, efbd092), with bias_iref from the operating-point run above. Currents of the unit gate are in µA over every iovdd and start of the row, and standby and vdd-loss currents are the greatest, in nA.
+`signoff run` holds every bias row to the extracted netlist at tt and ss, at −40 °C and 125 °C where the row names them, and `make corners` adds the corners below. The limits are 40 to 60 µA for bias_iref and bias_start and 1 µA for the standby and vdd-loss rows. The run `make corners 2026-12-20 14:29 UTC ed64b19` gave these figures. Currents of the unit gate are in µA over every iovdd and start of the row, and standby and vdd-loss currents are the greatest, in nA.
 
 | corner | bias_iref (µA) | bias_start (µA) | standby iovdd (nA) | standby vdd (nA) | vdd loss, iovdd (nA) |
 |---|---|---|---|---|---|
@@ -154,13 +156,13 @@ The limits are 40 to 60 µA for bias_iref and bias_start and 1 µA for the stand
 | ff 125 °C | 55.69 to 55.73 | 55.70 to 55.76 | 5.19 | 2.11 | 6.34 |
 | sf −40 °C | 49.50 to 49.53 | 49.50 to 49.55 | 0.01 | 0.01 | 1.32 |
 | fs −40 °C | 49.63 to 49.66 | 49.63 to 49.66 | under 0.01 | under 0.01 | 1.32 |
-| ss −40 °C | 44.96 to 44.99 | no figure, see below | under 0.01 | under 0.01 | 1.20 |
+| ss −40 °C | 44.96 to 44.99 | 44.96 to 45.02 | under 0.01 | under 0.01 | 1.20 |
 | tt 125 °C | 49.84 to 49.87 | 49.86 | 2.27 | 0.39 | |
 | ss 125 °C | 45.24 to 45.26 | 45.24 to 45.26 | 1.42 | 0.04 | |
 
-bias_vdd_loss is not swept over temperature, so it is run at the five plain corners only. The spread of the current follows the rppd corners (±10 % in sheet resistance), and every start that was read ends within 0.1 µA of bias_iref at its corner. The same runs on the schematic netlist agree with the table within 0.1 µA, and within 2.5 nA for the standby and vdd-loss currents.
+bias_vdd_loss is not swept over temperature, so it is run at the five plain corners only. The spread of the current follows the rppd corners (±10 % in sheet resistance), and every start ends within 0.1 µA of bias_iref at its corner. `doc/datasheet.md` gives the worst of each row over these corners and signoff's own.
 
-Note that two starts could not be read, both the fifth start of bias_start (`en` rising with iovdd settled at 3.6 V). On the extracted netlist at ss −40 °C, the operating point before that start converges only by ngspice's transient fallback after gmin and source stepping fail, and the bench runner counts a failed source stepping as an error. The six starts of that run printed 44.96 to 45.02 µA. On the schematic netlist at sf −40 °C, ngspice stops that start at 5.008 µs with a timestep too small on `gate`, so the bench prints no current for it. The design is unchanged by these runs, and both starts stay open.
+The fifth start of bias_start (`en` rising with iovdd settled at 3.6 V) runs with gmin raised to 1e-11, and the bench sets it back to 1e-12 afterwards. With the default, its operating point on the extracted netlist at ss −40 °C failed gmin and source stepping, and the schematic netlist at sf −40 °C stopped with a timestep too small on `gate` at 5.008 µs. With the raised gmin, the other starts print the same figures, and the fifth moved in the sixth digit at the corners that were compared.
 
 ### Hand calculation
 
