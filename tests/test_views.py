@@ -190,38 +190,28 @@ def test_verilog_term_model_equals_the_committed_one():
     assert text == (ROOT / "verilog" / "bp_term.v").read_text()
 
 
-def test_verilog_model_switches_with_en(tmp_path):
+def simulate_model(tmp_path, cell: str, bench: str) -> str:
+    # compile the written model with its testbench and run it
     iverilog, vvp = tool("iverilog"), tool("vvp")
-    model = write_model(tmp_path / "bp_term.v", model_text("bp_term", cell_description("bp_term"), "bondpitch.test"))
-    binary = tmp_path / "term.vvp"
-    compiled = subprocess.run([iverilog, "-g2012", "-o", str(binary), str(model), str(CASES / "term_model_tb.v")],
+    model = write_model(tmp_path / f"{cell}.v", model_text(cell, cell_description(cell), "bondpitch.test"))
+    binary = tmp_path / f"{cell}.vvp"
+    compiled = subprocess.run([iverilog, "-g2012", "-o", str(binary), str(model), str(CASES / f"{bench}.v")],
                               capture_output=True, text=True, timeout=60)
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr
-
-    # run the testbench
     result = subprocess.run([vvp, "-n", str(binary)], capture_output=True, text=True, timeout=60)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
     assert "FAIL" not in result.stdout
-    assert result.stdout.count("PASS") == 10
-    assert "term_model_tb done" in result.stdout
+    assert f"{bench} done" in result.stdout
+    return result.stdout
+
+
+def test_verilog_model_switches_with_en(tmp_path):
+    assert simulate_model(tmp_path, "bp_term", "term_model_tb").count("PASS") == 10
 
 
 def test_verilog_bias_model_follows_en(tmp_path):
-    iverilog, vvp = tool("iverilog"), tool("vvp")
-    model = write_model(tmp_path / "bp_bias.v", model_text("bp_bias", cell_description("bp_bias"), "bondpitch.test"))
-    binary = tmp_path / "bias.vvp"
-    compiled = subprocess.run([iverilog, "-g2012", "-o", str(binary), str(model), str(CASES / "bias_model_tb.v")],
-                              capture_output=True, text=True, timeout=60)
-    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
-
-    # run the testbench
-    result = subprocess.run([vvp, "-n", str(binary)], capture_output=True, text=True, timeout=60)
-    print(result.stdout)
-    assert result.returncode == 0, result.stderr
-    assert "FAIL" not in result.stdout
-    assert result.stdout.count("PASS") == 6
-    assert "bias_model_tb done" in result.stdout
+    assert simulate_model(tmp_path, "bp_bias", "bias_model_tb").count("PASS") == 6
 
 
 @pytest.mark.parametrize("name, ports", [("bp_term", 8), ("bp_bias", 6)])
