@@ -131,10 +131,10 @@ def test_terminals_find_the_named_kick_out(bias_schematic):
     assert lines[start].startswith("xkick_out ")
 
 
-@pytest.mark.parametrize("corner", ["ss@-40", "tt@25"])
-def test_every_start_reaches_the_unit_current_extracted(bias_extracted, tmp_path, corner):
-    currents = starts(bias_extracted, corner, tmp_path)
-    print(f"extracted, {corner}, six starts: " + ", ".join(f"{value:.2f}" for value in currents) + " uA")
+# The unplanted copy runs at the planted copy's corner only, because signoff's bias_start row takes the others.
+def test_every_start_reaches_the_unit_current_extracted(bias_extracted, tmp_path):
+    currents = starts(bias_extracted, "tt@25", tmp_path)
+    print("extracted, tt@25, six starts: " + ", ".join(f"{value:.2f}" for value in currents) + " uA")
     assert len(currents) == 6
     assert min(currents) >= LEAST_UA
 
