@@ -46,3 +46,18 @@ At commit e2ced8e the whole unit suite (`PDK_ROOT=/opt/pdk taskset -c 0,1 .venv/
 
 A whole `.ci/run` on a clean clone of commit a8ed044, the first with the bias cell's schematic, its benches and fault and the two DRC tiles, pinned to two cores with `taskset -c 4,5` and `CI=true`, took 1964 s (32.7 min). Its unit tests (552 passed, none skipped) took 503 s, and the sign-off reported 355 s for logic and 264 s for faults, which now rebuild `bp_term` twice and the bias schematic once. A run on a clean clone of commit dc65639, before the tiles, took 2942 s (49.0 min), of which the unit tests took 1696 s.
 
+
+## Whole run with the bias layout
+
+A whole `.ci/run` on a clean clone of commit 865d482, the first with the bias cell's layout, its arrays `bp_bias_abut` and `bp_bias_kit` and their benches, pinned to two cores with `taskset -c 4,5` and `CI=true`, took 3154 s (52.6 min). Its unit tests (651 passed, none skipped) took 892 s. The sign-off's own report gave these times, which overlap:
+
+| check | time |
+|---|---|
+| drc (six layouts) | 391 s |
+| lvs | 216 s |
+| pex | 208 s |
+| logic (the benches that stand in for the two cells and their four arrays) | 716 s |
+| spec | 1253 s |
+| faults (rule_lowered, stick_crossing_dropped and bias_no_start, which now rebuilds the bias layout) | 768 s |
+
+Three unit tests ran `benches/bias_start.sp` on the extracted bias netlist, and took 140 s, 105 s and 103 s on two cores (`pytest --durations`, same commit). The one at ss −40 °C repeated signoff's bias_start row on the same netlist, so it was dropped after this run, and the two at tt 25 °C (the netlist and its stuck-core copy) stay. That leaves about 10 minutes of margin, so the next cell must bring its own savings or a measurement that shows it fits.
