@@ -62,4 +62,4 @@ A whole `.ci/run` on a clean clone of commit 865d482, the first with the bias ce
 
 Three unit tests ran `benches/bias_start.sp` on the extracted bias netlist, and took 140 s, 105 s and 103 s on two cores (`pytest --durations`, same commit). The one at ss −40 °C repeated signoff's bias_start row on the same netlist, so it was dropped after this run, and the two at tt 25 °C (the netlist and its stuck-core copy) stay.
 
-A second whole run, on a clean clone of f6f17ea with that test dropped and pinned the same way, took 3463 s (57.7 min), with 650 unit tests in 1066 s and the sign-off's faults in 843 s and spec in 1336 s. No other job ran on the machine's cores during that run, so the two runs differ by 5 minutes on the same work. The margin under the 60-minute limit is therefore 2 to 7 minutes, and the next cell must bring its own savings before it adds checks. The unit tests run one ngspice job at a time, so the bias start tests, which take about 20 s to 105 s each, leave the second core idle.
+A second whole run, on a clean clone of f6f17ea with that test dropped and pinned the same way, took 3463 s (57.7 min), with 650 unit tests in 1066 s and the sign-off's faults in 843 s and spec in 1336 s. No other job ran on the machine's cores during that run, and it ran one test fewer, yet it took 5 minutes longer than the first. The margin under the 60-minute limit is therefore 2 to 7 minutes, and the next cell must bring its own savings before it adds checks. The unit tests run one ngspice job at a time, so the bias start tests, which take about 20 s to 105 s each, leave the second core idle.
