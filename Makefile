@@ -5,13 +5,15 @@ export PDK_ROOT ?= /opt/pdk
 VENV := .venv
 HDL_VENV := .venv-hdl21
 PY := $(VENV)/bin/python
-CELLS := bp_term bp_bias
+# cells with a layout, read from the library description that the arrays are built from
+CELLS := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open("cells/library.toml", "rb"))["cells"]))')
+$(if $(CELLS),,$(error cells/library.toml lists no cells or cannot be read))
 # cells with a schematic and benches but no layout yet
 SCHEMATICS :=
 CELL ?= bp_term
 CONFIG := signoff/bondpitch.toml
 
-.PHONY: all venvs library cell schematic extract characterise views unit test signoff corners detector rc-check density bias-share clean
+.PHONY: all venvs library decks cell schematic extract characterise views unit test signoff corners detector rc-check density bias-share clean
 
 all: library
 
@@ -34,6 +36,10 @@ venvs: $(VENV)/.done $(HDL_VENV)/.done
 library: venvs
 	$(PY) -m bondpitch.build $(CELLS)
 	$(if $(SCHEMATICS),$(PY) -m bondpitch.build --schematic-only $(SCHEMATICS))
+
+# array benches written from the library description
+decks: venvs
+	$(PY) -m bondpitch.build --write-decks
 
 # one cell alone, as the faults rebuild it
 cell: venvs

@@ -6,13 +6,17 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from bondpitch.kit.frame import load_frame, macro_width
 from bondpitch.kit.kit import kit_root
 from bondpitch.kit.layers import load_layers
 from bondpitch.kit.rules import load_rules
-from bondpitch.layout.arrays import SUPPLIES, Slot, array_netlist, build_array, kit_io_spice
+from bondpitch.bench.arrays import GENERATOR as DECK_GENERATOR
+from bondpitch.bench.arrays import DeckError, array_deck
+from bondpitch.layout.arrays import (SUPPLIES, ArrayError, Slot, array_netlist, array_ports, build_array,
+                                     kit_io_spice, kit_row_pattern, row_pattern, tagged)
 from bondpitch.layout.compact import compact
 from bondpitch.layout.frame import draw_frame, frame_anchors
 from bondpitch.layout.geometry import Box, Drawing, Pin, Shape
@@ -27,8 +31,12 @@ ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 GENERATOR = "bondpitch.build"
 ROUTED_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
-ARRAY_KEYS = {"name", "slots"}
-SLOT_KEYS = {"tag", "cell", "flipped"}
+LIBRARY = "cells/library.toml"
+LIBRARY_KEYS = {"cells", "row", "kit_row"}
+ARRAY_KEYS = {"name", "deck"}
+PATTERNS = ("row", "kit_row")
+CELL_NAME = re.compile(r"bp_[a-z]+(_[a-z]+)*")
+DECK_PATH = re.compile(r"benches/[a-z][a-z_]*\.sp")
 
 # kit cells that an array can hold, with their ports in the order of the kit CDL
 KIT_PORTS = {"sg13g2_IOPadIn": ["iovdd", "iovss", "p2c", "pad", "vdd", "vss"],
@@ -37,6 +45,19 @@ KIT_PORTS = {"sg13g2_IOPadIn": ["iovdd", "iovss", "p2c", "pad", "vdd", "vss"],
 
 class BuildError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class ArrayPlan:
+    pattern: str
+    name: str
+    deck: str
+
+
+@dataclass(frozen=True)
+class Library:
+    cells: list[str]
+    plans: dict[str, ArrayPlan]
 
 
 def read_cell(name: str) -> dict:
@@ -154,66 +175,89 @@ def views(name: str, cell: Drawing, frame) -> None:
     model(name)
 
 
-def read_arrays(name: str, pitch: int, kit_widths: dict[str, int]) -> dict[str, list[Slot]]:
-    description = read_cell(name)
-    tables = description.get("array", [])
-    if not isinstance(tables, list) or not all(isinstance(table, dict) for table in tables):
-        raise BuildError(f"{name}: array must be a list of [[array]] tables")
-
-    arrays: dict[str, list[Slot]] = {}
-    for number, table in enumerate(tables, 1):
-        # check the keys of the array
-        for key in table:
-            if key not in ARRAY_KEYS:
-                raise BuildError(f"{name}: [[array]] {number} has unknown key {key!r}")
-        for key in sorted(ARRAY_KEYS):
-            if key not in table:
-                raise BuildError(f"{name}: [[array]] {number} has no key {key!r}")
-        suffix = table["name"]
-        if not isinstance(suffix, str) or not re.fullmatch(r"[a-z]+", suffix):
-            raise BuildError(f"{name}: [[array]] {number} name must be lower-case letters, not {suffix!r}")
-        array = f"{name}_{suffix}"
-        if array in arrays:
-            raise BuildError(f"{name}: [[array]] {number} repeats the name {suffix!r}")
-        entries = table["slots"]
-        if not isinstance(entries, list) or not entries or not all(isinstance(entry, dict) for entry in entries):
-            raise BuildError(f"{array}: slots must be a list of tables, one a slot")
-
-        # resolve each slot's cell and width
-        slots = [_slot(array, name, entry, pitch, kit_widths) for entry in entries]
-        tags = [slot.tag for slot in slots]
-        for tag in tags:
-            if tags.count(tag) > 1:
-                raise BuildError(f"{array}: tag {tag!r} is given to {tags.count(tag)} slots")
-        if not any(slot.cell == name for slot in slots):
-            raise BuildError(f"{array}: no slot holds {name}")
-        arrays[array] = slots
-    return arrays
+def library_error(message: str) -> BuildError:
+    return BuildError(f"{LIBRARY}: {message}")
 
 
-def _slot(array: str, name: str, entry: dict, pitch: int, kit_widths: dict[str, int]) -> Slot:
-    for key in entry:
-        if key not in SLOT_KEYS:
-            raise BuildError(f"{array}: a slot has unknown key {key!r}")
-    tag = entry.get("tag")
-    if tag is None:
-        raise BuildError(f"{array}: a slot has no key 'tag'")
-    if not isinstance(tag, str) or not re.fullmatch(r"[a-z]+", tag):
-        raise BuildError(f"{array}: tag must be lower-case letters, not {tag!r}")
-    flipped = entry.get("flipped", False)
-    if not isinstance(flipped, bool):
-        raise BuildError(f"{array}: slot {tag} flipped must be true or false, not {flipped!r}")
-    cell = entry.get("cell", name)
-    if not isinstance(cell, str):
-        raise BuildError(f"{array}: slot {tag} cell must be a name, not {cell!r}")
+def check_keys(table: dict, keys: set[str], where: str) -> None:
+    for key in table:
+        if key not in keys:
+            raise library_error(f"{where} has unknown key {key!r}")
+    for key in sorted(keys):
+        if key not in table:
+            raise library_error(f"{where} has no key {key!r}")
 
-    # a kit cell, or a cell of the library
-    if cell in kit_widths:
-        return Slot(cell, flipped, tag, kit_widths[cell], kit=True)
-    if not (ROOT / "cells" / cell / "cell.toml").is_file():
-        raise BuildError(f"{array}: slot {tag} holds {cell}, which is neither a kit cell "
-                         f"({', '.join(sorted(kit_widths))}) nor a cell with a description")
-    return Slot(cell, flipped, tag, read_cell(cell)["pitches"] * pitch)
+
+def read_library() -> Library:
+    path = ROOT / LIBRARY
+    if not path.is_file():
+        raise BuildError(f"no library description {path}")
+    try:
+        with path.open("rb") as handle:
+            description = tomllib.load(handle)
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise BuildError(f"{path} is not readable TOML: {error}") from None
+    check_keys(description, LIBRARY_KEYS, "the description")
+
+    # check the cell list
+    cells = description["cells"]
+    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
+        raise library_error(f"cells must be a list of cell names, not {cells!r}")
+    for cell in cells:
+        if not CELL_NAME.fullmatch(cell):
+            raise library_error(f"cell name must be bp_ and lower-case words, not {cell!r}")
+        if cells.count(cell) > 1:
+            raise library_error(f"{cell} is listed {cells.count(cell)} times")
+        if not (ROOT / "cells" / cell / "cell.toml").is_file():
+            raise library_error(f"{cell} has no description cells/{cell}/cell.toml")
+
+    # check both arrays
+    plans = {}
+    for pattern in PATTERNS:
+        table = description[pattern]
+        if not isinstance(table, dict):
+            raise library_error(f"{pattern} must be a table, not {table!r}")
+        check_keys(table, ARRAY_KEYS, f"[{pattern}]")
+        name, deck = table["name"], table["deck"]
+        if not isinstance(name, str) or not CELL_NAME.fullmatch(name):
+            raise library_error(f"[{pattern}] name must be bp_ and lower-case words, not {name!r}")
+        if not isinstance(deck, str) or not DECK_PATH.fullmatch(deck):
+            raise library_error(f"[{pattern}] deck must be a path benches/NAME.sp, not {deck!r}")
+        taken = cells + [plan.name for plan in plans.values()]
+        if name in taken:
+            raise library_error(f"[{pattern}] repeats the name {name!r}")
+        if deck in [plan.deck for plan in plans.values()]:
+            raise library_error(f"[{pattern}] repeats the deck {deck!r}")
+        plans[pattern] = ArrayPlan(pattern, name, deck)
+    return Library(cells, plans)
+
+
+def read_member(cell: str) -> dict:
+    # read the pins and width that an array needs, and the cell's side of the bias line
+    description = read_cell(cell)
+    for key in ("pitches", "pins"):
+        if key not in description:
+            raise BuildError(f"{cell}: cell.toml has no key {key!r}")
+    pitches, pins = description["pitches"], description["pins"]
+    if not isinstance(pitches, int) or isinstance(pitches, bool) or pitches < 1:
+        raise BuildError(f"{cell}: pitches must be a whole number of at least 1, not {pitches!r}")
+    if not isinstance(pins, dict) or not all(isinstance(pin, dict) for pin in pins.values()):
+        raise BuildError(f"{cell}: pins must be a table of pin tables")
+    if "bias" in pins and pins["bias"].get("direction") not in ("input", "output"):
+        raise BuildError(f"{cell}: pin bias must be an input or an output, not {pins['bias'].get('direction')!r}")
+    return description
+
+
+def plan_arrays(library: Library, pitch: int, kit_widths: dict[str, int]) -> dict[str, list[Slot]]:
+    widths = dict(kit_widths)
+    for cell in library.cells:
+        widths[cell] = read_member(cell)["pitches"] * pitch
+    patterns = {"row": row_pattern, "kit_row": kit_row_pattern}
+    try:
+        return {plan.name: tagged(plan.name, patterns[plan.pattern](library.cells), widths)
+                for plan in library.plans.values()}
+    except ArrayError as error:
+        raise BuildError(str(error)) from None
 
 
 def shared_nets(slots: list[Slot]) -> tuple[str, ...]:
@@ -224,34 +268,77 @@ def shared_nets(slots: list[Slot]) -> tuple[str, ...]:
     return SUPPLIES + ("bias",)
 
 
-def arrays(name: str, kit: Path, frame, built: list[str]) -> list[str]:
+def cell_ports(cells: list[str]) -> dict[str, list[str]]:
+    return {cell: list(read_cell(cell)["pins"]) for cell in cells} | KIT_PORTS
+
+
+def arrays(kit: Path, frame, built: list[str]) -> list[str]:
+    library = read_library()
     kit_widths = {cell: macro_width(kit, cell) for cell in KIT_PORTS}
-    plans = read_arrays(name, frame.pitch, kit_widths)
+    plans = plan_arrays(library, frame.pitch, kit_widths)
     labels = kit_labels(frame, load_layers(kit))
     kit_gds = kit / "libs.ref/sg13g2_io/gds/sg13g2_io.gds"
+    ports = cell_ports(library.cells)
+
+    # refuse before anything is written, so that a stale deck or a missing cell leaves no array behind
+    for cell in library.cells:
+        if cell not in built:
+            raise BuildError(f"{', '.join(plans)} hold {cell}, which this run does not build; "
+                             f"build every cell of {LIBRARY}")
+    check_decks(library, plans, ports)
 
     for array, slots in plans.items():
-        # our cells in the order they first appear
-        ours = list(dict.fromkeys(slot.cell for slot in slots if not slot.kit))
-        for cell in ours:
-            if cell not in built:
-                raise BuildError(f"{array} holds {cell}, which this run does not build; build {cell} with {name}")
-        ports = {cell: list(read_cell(cell)["pins"]) for cell in ours}
-        includes = [BUILD / cell / f"{cell}.spice" for cell in ours]
-
         shared = shared_nets(slots)
+        includes = [BUILD / cell / f"{cell}.spice" for cell in library.cells]
         if any(slot.kit for slot in slots):
-            ports |= KIT_PORTS
             includes.append(kit_io_spice(kit / "libs.ref/sg13g2_io/cdl/sg13g2_io.cdl",
                                          BUILD / "kit" / "sg13g2_io.spice"))
 
         # place the row and write its netlist
-        row = " ".join(f"{slot.tag}={slot.cell}{' flipped' if slot.mirrored else ''}" for slot in slots)
+        row = " ".join(f"{slot.tag}{' flipped' if slot.mirrored else ''}" for slot in slots)
         print(f"build: {array}: {row}")
-        gds = {cell: BUILD / "gds" / f"{cell}.gds" for cell in ours}
-        order = build_array(array, slots, gds, kit_gds, labels, BUILD / "gds" / f"{array}.gds", shared)
+        gds = {cell: BUILD / "gds" / f"{cell}.gds" for cell in library.cells}
+        order = array_ports(array, slots, ports, shared)
+        labelled = build_array(array, slots, gds, kit_gds, labels, BUILD / "gds" / f"{array}.gds", shared)
+        if sorted(labelled) != sorted(order):
+            missing = sorted(set(order) - set(labelled))
+            extra = sorted(set(labelled) - set(order))
+            raise BuildError(f"{array}: the labels of the layout differ from the cells' pins "
+                             f"(unlabelled {missing}, not a pin {extra})")
         _write_netlist(array, array_netlist(array, order, slots, ports, shared, includes))
     return list(plans)
+
+
+def decks(library: Library, plans: dict[str, list[Slot]], ports: dict[str, list[str]]) -> dict[str, str]:
+    texts = {}
+    for plan in library.plans.values():
+        slots = plans[plan.name]
+        order = array_ports(plan.name, slots, ports, shared_nets(slots))
+        try:
+            texts[plan.deck] = array_deck(plan.pattern, plan.name, slots, order, ports)
+        except DeckError as error:
+            raise BuildError(str(error)) from None
+    return texts
+
+
+def check_decks(library: Library, plans: dict[str, list[Slot]], ports: dict[str, list[str]]) -> None:
+    # compare each committed array bench with the one written from the description
+    for deck, text in decks(library, plans, ports).items():
+        path = ROOT / deck
+        if not path.is_file() or path.read_text() != text:
+            raise BuildError(f"{deck} differs from the deck that {DECK_GENERATOR} writes from {LIBRARY}; "
+                             f"run make decks")
+
+
+def write_decks(kit: Path, frame) -> list[str]:
+    library = read_library()
+    kit_widths = {cell: macro_width(kit, cell) for cell in KIT_PORTS}
+    plans = plan_arrays(library, frame.pitch, kit_widths)
+    written = []
+    for deck, text in decks(library, plans, cell_ports(library.cells)).items():
+        (ROOT / deck).write_text(text)
+        written.append(deck)
+    return written
 
 
 def centre_um(box: Box) -> tuple[float, float]:
@@ -297,12 +384,16 @@ def commit_views(names: list[str], schematic_only: bool = False) -> None:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="bondpitch.build")
-    parser.add_argument("cells", nargs="+")
+    parser.add_argument("cells", nargs="*")
     parser.add_argument("--no-arrays", action="store_true", help="build the cells alone")
     parser.add_argument("--commit-views", action="store_true", help="copy the built views into the tree")
     parser.add_argument("--schematic-only", action="store_true",
                         help="write the schematic netlists, CDL and Verilog models alone")
+    parser.add_argument("--write-decks", action="store_true",
+                        help=f"write the array benches from {LIBRARY} and build nothing")
     options = parser.parse_args(argv)
+    if not options.cells and not options.write_decks:
+        parser.error("name at least one cell")
 
     if options.commit_views:
         commit_views(options.cells, options.schematic_only)
@@ -325,6 +416,11 @@ def main(argv: list[str] | None = None) -> int:
     layers = load_layers(kit)
     frame = load_frame(kit, rules)
 
+    if options.write_decks:
+        for deck in write_decks(kit, frame):
+            print(f"build: wrote {deck}")
+        return 0
+
     for name in options.cells:
         print(f"build: {name} schematic")
         schematic(name)
@@ -334,12 +430,10 @@ def main(argv: list[str] | None = None) -> int:
         print(f"build: {name} views")
         views(name, cell, frame)
 
-    # arrays after every cell, because an array can hold two of them
+    # arrays after every cell, because each holds every cell of the library
     if not options.no_arrays:
-        for name in options.cells:
-            print(f"build: {name} abutment arrays")
-            if not arrays(name, kit, frame, options.cells):
-                print(f"build: {name} describes no arrays")
+        print(f"build: abutment arrays of {LIBRARY}")
+        arrays(kit, frame, options.cells)
     return 0
 
 

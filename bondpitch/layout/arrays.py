@@ -7,6 +7,9 @@ from pathlib import Path
 import klayout.db as db
 
 SUPPLIES = ("iovdd", "iovss", "vdd", "vss")
+PAD = "sg13g2_IOPadIn"
+FILLER = "sg13g2_Filler200"
+KIT_STEMS = {PAD: "iopad", FILLER: "filler"}
 
 
 class ArrayError(ValueError):
@@ -20,6 +23,58 @@ class Slot:
     tag: str
     width: int
     kit: bool = False
+
+
+def row_pattern(cells: list[str]) -> list[tuple[str, bool]]:
+    # put each cell flipped, plain, plain, flipped, so that it meets itself left to left, right to left and right to right
+    # The flipped ends put each cell's left side against the next cell's right side, and one more flipped copy of the
+    # first cell closes the ring, so that both sides of every cell meet another cell.
+    pattern = []
+    for cell in cells:
+        pattern += [(cell, True), (cell, False), (cell, False), (cell, True)]
+    if len(cells) > 1:
+        pattern.append((cells[0], True))
+    return pattern
+
+
+def kit_row_pattern(cells: list[str]) -> list[tuple[str, bool]]:
+    # place each cell twice between pad cells, with a filler on its right side in both flips
+    # Two of our cells are never put across one Filler200, because their bias tracks would be 1 µm apart.
+    pattern = [(PAD, False)]
+    for cell in cells:
+        pattern += [(cell, False), (FILLER, False), (PAD, False), (FILLER, False), (cell, True), (PAD, False)]
+    return pattern
+
+
+def stem(cell: str) -> str:
+    return KIT_STEMS.get(cell, cell.removeprefix("bp_"))
+
+
+def tagged(array: str, pattern: list[tuple[str, bool]], widths: dict[str, int]) -> list[Slot]:
+    # tag each slot with its cell's stem and count, so that ports read term1_padp and iopad2_pad
+    counts: dict[str, int] = {}
+    slots = []
+    for cell, flipped in pattern:
+        if cell not in widths:
+            raise ArrayError(f"{array}: no width for {cell}")
+        counts[cell] = counts.get(cell, 0) + 1
+        slots.append(Slot(cell, flipped, f"{stem(cell)}{counts[cell]}", widths[cell], kit=cell in KIT_STEMS))
+
+    # refuse a cell whose stem takes another cell's tags
+    tags = [slot.tag for slot in slots]
+    for tag in tags:
+        if tags.count(tag) > 1:
+            raise ArrayError(f"{array}: tag {tag!r} is given to {tags.count(tag)} slots")
+    return slots
+
+
+def array_ports(array: str, slots: list[Slot], cell_ports: dict[str, list[str]], shared: tuple[str, ...]) -> list[str]:
+    ports = list(shared)
+    for slot in slots:
+        if slot.cell not in cell_ports:
+            raise ArrayError(f"{array}: no port list for {slot.cell}")
+        ports += [f"{slot.tag}_{port}" for port in cell_ports[slot.cell] if port not in shared and port not in SUPPLIES]
+    return ports
 
 
 def kit_io_spice(kit_cdl: Path, out: Path) -> Path:
@@ -120,7 +175,7 @@ def array_netlist(name: str, ports: list[str], slots: list[Slot], cell_ports: di
     lines = [f"* {name}, written by bondpitch.layout.arrays"]
     lines += [f".include {path}" for path in includes]
     lines.append(f".subckt {name} {' '.join(ports)}")
-    for index, slot in enumerate(slots):
+    for slot in slots:
         if slot.cell not in cell_ports:
             raise ArrayError(f"no port list for {slot.cell}")
         nets = []
@@ -129,6 +184,6 @@ def array_netlist(name: str, ports: list[str], slots: list[Slot], cell_ports: di
                 nets.append(port)
             else:
                 nets.append(f"{slot.tag}_{port}")
-        lines.append(f"x{index} {' '.join(nets)} {slot.cell}")
+        lines.append(f"x{slot.tag} {' '.join(nets)} {slot.cell}")
     lines += [".ends", ""]
     return "\n".join(lines)
