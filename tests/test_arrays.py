@@ -7,7 +7,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from bondpitch.layout.arrays import ArrayError, Slot, array_netlist, build_array, kit_io_spice
+from bondpitch.layout.arrays import (FILLER, PAD, ArrayError, Slot, array_netlist, array_ports, build_array,
+                                     kit_io_spice, kit_row_pattern, row_pattern, tagged)
 
 CASES = Path(__file__).parent / "cases"
 SHARED = ("iovdd", "iovss", "vdd", "vss")
@@ -21,6 +22,127 @@ def kit_cdl() -> Path:
     path = Path(root) / "ihp-sg13g2/libs.ref/sg13g2_io/cdl/sg13g2_io.cdl"
     assert path.is_file(), f"{path} is missing"
     return path
+
+
+# Slot patterns
+
+LIBRARY = ["bp_term", "bp_bias", "bp_case"]
+
+
+def test_row_pattern_grows_with_each_cell():
+    for count in range(1, 4):
+        print(f"{LIBRARY[:count]}: {row_pattern(LIBRARY[:count])}")
+    assert row_pattern(["bp_term"]) == [("bp_term", True), ("bp_term", False), ("bp_term", False), ("bp_term", True)]
+    assert row_pattern(LIBRARY[:2]) == row_pattern(["bp_term"]) + [
+        ("bp_bias", True), ("bp_bias", False), ("bp_bias", False), ("bp_bias", True), ("bp_term", True)]
+    assert row_pattern(LIBRARY) == row_pattern(LIBRARY[:2])[:-1] + [
+        ("bp_case", True), ("bp_case", False), ("bp_case", False), ("bp_case", True), ("bp_term", True)]
+
+
+def test_kit_row_pattern_grows_with_each_cell():
+    for count in range(1, 4):
+        print(f"{LIBRARY[:count]}: {kit_row_pattern(LIBRARY[:count])}")
+    assert kit_row_pattern(["bp_term"]) == [(PAD, False), ("bp_term", False), (FILLER, False), (PAD, False),
+                                            (FILLER, False), ("bp_term", True), (PAD, False)]
+    for count in (2, 3):
+        cell = LIBRARY[count - 1]
+        assert kit_row_pattern(LIBRARY[:count]) == kit_row_pattern(LIBRARY[:count - 1]) + [
+            (cell, False), (FILLER, False), (PAD, False), (FILLER, False), (cell, True), (PAD, False)]
+
+
+def junctions(pattern: list[tuple[str, bool]]) -> set[tuple[tuple[str, str], tuple[str, str]]]:
+    # name the side that each slot turns to its neighbour, the left or right side of the unflipped cell
+    met = set()
+    for (left, left_flipped), (right, right_flipped) in zip(pattern, pattern[1:]):
+        facing_right = "left" if left_flipped else "right"
+        facing_left = "right" if right_flipped else "left"
+        met.add(((left, facing_right), (right, facing_left)))
+    return met
+
+
+def meets(met: set, cell: str, side: str) -> set[tuple[str, str]]:
+    # what one side of a cell meets, with the neighbour's side as seen from the neighbour's own left and right
+    found = {second for first, second in met if first == (cell, side)}
+    return found | {first for first, second in met if second == (cell, side)}
+
+
+@pytest.mark.parametrize("count", [1, 2, 3])
+def test_row_sides_meet_themselves_and_another_cell(count):
+    cells = LIBRARY[:count]
+    met = junctions(row_pattern(cells))
+    for cell in cells:
+        for side in ("left", "right"):
+            print(f"{cell} {side} meets {sorted(meets(met, cell, side))}")
+
+    # every side-by-side flip of a cell with itself
+    for cell in cells:
+        assert ((cell, "right"), (cell, "left")) in met
+        assert ((cell, "right"), (cell, "right")) in met
+        assert ((cell, "left"), (cell, "left")) in met
+
+    # both sides of every cell against another cell of the library
+    for cell in cells:
+        for side in ("left", "right"):
+            others = {other for other, _ in meets(met, cell, side) if other != cell}
+            assert others or count == 1, f"the {side} side of {cell} meets no other cell"
+
+
+@pytest.mark.parametrize("count", [1, 2, 3])
+def test_kit_row_sides_meet_both_kit_strips(count):
+    cells = LIBRARY[:count]
+    met = junctions(kit_row_pattern(cells))
+    for cell in cells:
+        for side in ("left", "right"):
+            print(f"{cell} {side} meets {sorted(meets(met, cell, side))}")
+
+    # both edge strips of the pad cell and both sides of the filler at each side of each cell
+    wanted = {(PAD, "left"), (PAD, "right"), (FILLER, "left"), (FILLER, "right")}
+    for cell in cells:
+        for side in ("left", "right"):
+            missing = wanted - meets(met, cell, side)
+            assert not missing, f"the {side} side of {cell} never meets {sorted(missing)}"
+
+
+def test_kit_row_puts_no_two_cells_across_one_filler():
+    pattern = kit_row_pattern(LIBRARY)
+    for index in range(1, len(pattern) - 1):
+        if pattern[index][0] == FILLER:
+            neighbours = (pattern[index - 1][0], pattern[index + 1][0])
+            assert PAD in neighbours, f"slot {index} puts {neighbours} across one filler"
+
+
+# Slot tags and ports
+
+def test_tags_count_each_cell():
+    slots = tagged("bp_kit_row", kit_row_pattern(["bp_term"]),
+                   {"bp_term": 160000, PAD: 80000, FILLER: 20000})
+    print([slot.tag for slot in slots])
+    assert [slot.tag for slot in slots] == ["iopad1", "term1", "filler1", "iopad2", "filler2", "term2", "iopad3"]
+    assert [slot.kit for slot in slots] == [True, False, True, True, True, False, True]
+
+
+def test_tag_of_two_cells_fails():
+    with pytest.raises(ArrayError, match="bp_kit_row: tag 'iopad1' is given to 2 slots"):
+        tagged("bp_kit_row", kit_row_pattern(["bp_iopad"]), {"bp_iopad": 80000, PAD: 80000, FILLER: 20000})
+
+
+def test_cell_without_width_fails():
+    with pytest.raises(ArrayError, match="bp_row: no width for bp_bias"):
+        tagged("bp_row", row_pattern(["bp_term", "bp_bias"]), {"bp_term": 160000})
+
+
+def test_array_ports_keep_shared_nets_once():
+    slots = [Slot("bp_cell", False, "cell1", 80000), Slot("bp_cell", True, "cell2", 80000)]
+    ports = array_ports("bp_row", slots, {"bp_cell": ["iovdd", "vss", "en", "bias"]}, SHARED + ("bias",))
+    print(ports)
+    assert ports == ["iovdd", "iovss", "vdd", "vss", "bias", "cell1_en", "cell2_en"]
+    ports = array_ports("bp_kit_row", slots, {"bp_cell": ["iovdd", "vss", "en", "bias"]}, SHARED)
+    assert ports == ["iovdd", "iovss", "vdd", "vss", "cell1_en", "cell1_bias", "cell2_en", "cell2_bias"]
+
+
+def test_array_ports_of_a_cell_without_pins_fail():
+    with pytest.raises(ArrayError, match="bp_row: no port list for bp_cell"):
+        array_ports("bp_row", [Slot("bp_cell", False, "cell1", 80000)], {}, SHARED)
 
 
 # Kit netlist
@@ -76,8 +198,8 @@ def test_array_netlist_suffixes_own_nets():
     lines = text.splitlines()
     assert lines[1] == ".include /tmp/bp_cell.spice"
     assert ".subckt bp_cell_abut iovdd vss bias a_padp b_padp" in lines
-    assert "x0 iovdd vss a_padp bias vdd bp_cell" in lines
-    assert "x1 iovdd vss b_padp bias vdd bp_cell" in lines
+    assert "xa iovdd vss a_padp bias vdd bp_cell" in lines
+    assert "xb iovdd vss b_padp bias vdd bp_cell" in lines
     assert lines[-1] == ".ends"
 
 

@@ -2,6 +2,7 @@
 
 import shutil
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -257,7 +258,10 @@ def test_schematic_only_build_without_model_fails(tree):
     assert not (tree / "build" / "verilog" / "bp_plain.v").exists()
 
 
-# Array descriptions
+# Library description
+
+WIDTHS = {"sg13g2_IOPadIn": 80000, "sg13g2_Filler200": 20000}
+
 
 @pytest.fixture(scope="module")
 def kit_widths():
@@ -265,78 +269,169 @@ def kit_widths():
     return {cell: macro_width(root, cell) for cell in build.KIT_PORTS}
 
 
-def test_term_arrays_are_unchanged(frame, kit_widths):
-    width = 2 * frame.pitch
+def describe_library(tree: Path, case: str, extra: dict[str, Path] | None = None) -> None:
+    # describe the library, the two built cells and any extra cell in the empty tree
+    shutil.copy(CASES / case, tree / "cells" / "library.toml")
+    cells = {"bp_term": REPO / "cells" / "bp_term" / "cell.toml", "bp_bias": REPO / "cells" / "bp_bias" / "cell.toml"}
+    for name, source in cells.items() | (extra or {}).items():
+        described(tree, name, source)
+
+
+def test_library_arrays_are_read_from_the_description(frame, kit_widths):
+    term, bias = 2 * frame.pitch, frame.pitch
     pad, filler = kit_widths["sg13g2_IOPadIn"], kit_widths["sg13g2_Filler200"]
-    arrays = build.read_arrays("bp_term", frame.pitch, kit_widths)
-    for array, slots in arrays.items():
-        print(f"{array}: {slots}")
+    plans = build.plan_arrays(build.read_library(), frame.pitch, kit_widths)
+    for array, slots in plans.items():
+        print(f"{array}: {' '.join(slot.tag + ('/f' if slot.mirrored else '') for slot in slots)}")
 
-    # read the slots that the builder wrote into its own code before the arrays were described
-    assert list(arrays) == ["bp_term_abut", "bp_term_kit"]
-    assert arrays["bp_term_abut"] == [Slot("bp_term", False, "a", width), Slot("bp_term", False, "b", width),
-                                      Slot("bp_term", True, "c", width), Slot("bp_term", False, "d", width)]
-    assert arrays["bp_term_kit"] == [Slot("sg13g2_IOPadIn", False, "k", pad, kit=True),
-                                     Slot("bp_term", False, "a", width),
-                                     Slot("sg13g2_Filler200", False, "f", filler, kit=True),
-                                     Slot("sg13g2_IOPadIn", False, "m", pad, kit=True),
-                                     Slot("sg13g2_Filler200", False, "g", filler, kit=True),
-                                     Slot("bp_term", True, "b", width),
-                                     Slot("sg13g2_IOPadIn", False, "n", pad, kit=True)]
-    assert build.shared_nets(arrays["bp_term_abut"]) == ("iovdd", "iovss", "vdd", "vss", "bias")
-    assert build.shared_nets(arrays["bp_term_kit"]) == ("iovdd", "iovss", "vdd", "vss")
-
-
-def test_mixed_array_takes_each_cell_width(tree):
-    described(tree, "bp_case", CASES / "array_mixed.toml")
-    described(tree, "bp_term", REPO / "cells" / "bp_term" / "cell.toml")
-    arrays = build.read_arrays("bp_case", 80000, {"sg13g2_IOPadIn": 80000, "sg13g2_Filler200": 20000})
-    print(arrays)
-    assert arrays["bp_case_abut"] == [Slot("bp_case", True, "a", 80000), Slot("bp_term", False, "s", 160000),
-                                      Slot("bp_case", False, "b", 80000)]
-    assert arrays["bp_case_kit"] == [Slot("sg13g2_IOPadIn", False, "k", 80000, kit=True),
-                                     Slot("bp_case", False, "a", 80000),
-                                     Slot("sg13g2_Filler200", False, "f", 20000, kit=True)]
-    assert "bias" in build.shared_nets(arrays["bp_case_abut"])
-    assert "bias" not in build.shared_nets(arrays["bp_case_kit"])
+    assert list(plans) == ["bp_row", "bp_kit_row"]
+    assert plans["bp_row"] == [Slot("bp_term", True, "term1", term), Slot("bp_term", False, "term2", term),
+                               Slot("bp_term", False, "term3", term), Slot("bp_term", True, "term4", term),
+                               Slot("bp_bias", True, "bias1", bias), Slot("bp_bias", False, "bias2", bias),
+                               Slot("bp_bias", False, "bias3", bias), Slot("bp_bias", True, "bias4", bias),
+                               Slot("bp_term", True, "term5", term)]
+    assert plans["bp_kit_row"] == [Slot("sg13g2_IOPadIn", False, "iopad1", pad, kit=True),
+                                   Slot("bp_term", False, "term1", term),
+                                   Slot("sg13g2_Filler200", False, "filler1", filler, kit=True),
+                                   Slot("sg13g2_IOPadIn", False, "iopad2", pad, kit=True),
+                                   Slot("sg13g2_Filler200", False, "filler2", filler, kit=True),
+                                   Slot("bp_term", True, "term2", term),
+                                   Slot("sg13g2_IOPadIn", False, "iopad3", pad, kit=True),
+                                   Slot("bp_bias", False, "bias1", bias),
+                                   Slot("sg13g2_Filler200", False, "filler3", filler, kit=True),
+                                   Slot("sg13g2_IOPadIn", False, "iopad4", pad, kit=True),
+                                   Slot("sg13g2_Filler200", False, "filler4", filler, kit=True),
+                                   Slot("bp_bias", True, "bias2", bias),
+                                   Slot("sg13g2_IOPadIn", False, "iopad5", pad, kit=True)]
+    assert build.shared_nets(plans["bp_row"]) == ("iovdd", "iovss", "vdd", "vss", "bias")
+    assert build.shared_nets(plans["bp_kit_row"]) == ("iovdd", "iovss", "vdd", "vss")
 
 
-def test_cell_without_arrays_has_none(tree):
-    described(tree, "bp_case", CASES / "array_none.toml")
-    assert build.read_arrays("bp_case", 80000, {}) == {}
+def test_added_cell_grows_both_arrays(tree):
+    describe_library(tree, "library_good.toml")
+    before = build.plan_arrays(build.read_library(), 80000, WIDTHS)
+    describe_library(tree, "library_grown.toml", {"bp_case": CASES / "member_case.toml"})
+    after = build.plan_arrays(build.read_library(), 80000, WIDTHS)
+    for array, slots in after.items():
+        print(f"{array}: {' '.join(slot.tag + ('/f' if slot.mirrored else '') for slot in slots)}")
+
+    # the row takes the new cell in both flips before the closing copy of the first cell
+    case = [Slot("bp_case", True, "case1", 80000), Slot("bp_case", False, "case2", 80000),
+            Slot("bp_case", False, "case3", 80000), Slot("bp_case", True, "case4", 80000)]
+    assert after["bp_row"] == before["bp_row"][:8] + case + before["bp_row"][8:]
+
+    # the kit row takes it twice, after the last pad cell, and ends on a pad cell
+    pad = lambda number: Slot("sg13g2_IOPadIn", False, f"iopad{number}", 80000, kit=True)
+    filler = lambda number: Slot("sg13g2_Filler200", False, f"filler{number}", 20000, kit=True)
+    assert after["bp_kit_row"] == before["bp_kit_row"] + [Slot("bp_case", False, "case1", 80000), filler(5), pad(6),
+                                                          filler(6), Slot("bp_case", True, "case2", 80000), pad(7)]
+
+
+def test_added_cell_takes_its_own_ports(tree):
+    describe_library(tree, "library_grown.toml", {"bp_case": CASES / "member_case.toml"})
+    plans = build.plan_arrays(build.read_library(), 80000, WIDTHS)
+    ports = build.cell_ports(["bp_term", "bp_bias", "bp_case"])
+    row = build.array_ports("bp_row", plans["bp_row"], ports, build.shared_nets(plans["bp_row"]))
+    kit = build.array_ports("bp_kit_row", plans["bp_kit_row"], ports, build.shared_nets(plans["bp_kit_row"]))
+    print(f"bp_row ports {row}")
+    print(f"bp_kit_row ports {kit}")
+    assert row[:5] == ["iovdd", "iovss", "vdd", "vss", "bias"]
+    assert [port for port in row if port.startswith("case")] == ["case1_en", "case2_en", "case3_en", "case4_en"]
+    assert [port for port in kit if port.startswith("case")] == ["case1_en", "case1_bias", "case2_en", "case2_bias"]
 
 
 @pytest.mark.parametrize("case, message", [
-    ("array_no_slots.toml", r"bp_case: \[\[array\]\] 1 has no key 'slots'"),
-    ("array_no_name.toml", r"bp_case: \[\[array\]\] 1 has no key 'name'"),
-    ("array_no_tag.toml", r"bp_case_abut: a slot has no key 'tag'"),
-    ("array_unknown_key.toml", r"bp_case: \[\[array\]\] 1 has unknown key 'shared'"),
-    ("array_slot_unknown_key.toml", r"bp_case_abut: a slot has unknown key 'mirrored'"),
-    ("array_flipped_text.toml", r"bp_case_abut: slot c flipped must be true or false, not 'yes'"),
-    ("array_nokit.toml", r"bp_case_kit: slot k holds nokit, which is neither a kit cell "
-                         r"\(sg13g2_Filler200, sg13g2_IOPadIn\) nor a cell with a description"),
-    ("array_repeated_tag.toml", r"bp_case_abut: tag 'a' is given to 2 slots"),
-    ("array_bad_tag.toml", r"bp_case_abut: tag must be lower-case letters, not 'A1'"),
-    ("array_empty_tag.toml", r"bp_case_abut: tag must be lower-case letters, not ''"),
-    ("array_kit_only.toml", r"bp_case_kit: no slot holds bp_case"),
-    ("array_repeated_name.toml", r"bp_case: \[\[array\]\] 2 repeats the name 'abut'"),
-    ("array_bad_name.toml", r"bp_case: \[\[array\]\] 1 name must be lower-case letters, not 'Abut'"),
-    ("array_text.toml", r"bp_case: array must be a list of \[\[array\]\] tables"),
-    ("array_single_table.toml", r"bp_case: array must be a list of \[\[array\]\] tables"),
-    ("array_empty_slots.toml", r"bp_case_abut: slots must be a list of tables, one a slot"),
-    ("array_slot_text.toml", r"bp_case_abut: slots must be a list of tables, one a slot"),
-    ("array_broken.toml", r"cells/bp_case/cell.toml is not readable TOML"),
+    ("library_no_cells.toml", r"cells/library.toml: the description has no key 'cells'"),
+    ("library_no_row.toml", r"cells/library.toml: the description has no key 'row'"),
+    ("library_row_no_deck.toml", r"cells/library.toml: \[row\] has no key 'deck'"),
+    ("library_unknown_key.toml", r"cells/library.toml: the description has unknown key 'flipped'"),
+    ("library_row_unknown_key.toml", r"cells/library.toml: \[row\] has unknown key 'slots'"),
+    ("library_cells_text.toml", r"cells/library.toml: cells must be a list of cell names, not 'bp_term bp_bias'"),
+    ("library_cells_empty.toml", r"cells/library.toml: cells must be a list of cell names, not \[\]"),
+    ("library_cell_number.toml", r"cells/library.toml: cells must be a list of cell names, not \['bp_term', 2\]"),
+    ("library_cell_bad_name.toml", r"cells/library.toml: cell name must be bp_ and lower-case words, not 'Bp_bias'"),
+    ("library_cell_digit.toml", r"cells/library.toml: cell name must be bp_ and lower-case words, not 'bp_term2'"),
+    ("library_nokit.toml", r"cells/library.toml: bp_nokit has no description cells/bp_nokit/cell.toml"),
+    ("library_repeated_cell.toml", r"cells/library.toml: bp_term is listed 2 times"),
+    ("library_repeated_name.toml", r"cells/library.toml: \[kit_row\] repeats the name 'bp_row'"),
+    ("library_name_of_cell.toml", r"cells/library.toml: \[row\] repeats the name 'bp_bias'"),
+    ("library_name_number.toml", r"cells/library.toml: \[row\] name must be bp_ and lower-case words, not 1"),
+    ("library_repeated_deck.toml", r"cells/library.toml: \[kit_row\] repeats the deck 'benches/row_dc.sp'"),
+    ("library_bad_deck.toml", r"cells/library.toml: \[row\] deck must be a path benches/NAME.sp, not 'build/row_dc.sp'"),
+    ("library_row_text.toml", r"cells/library.toml: row must be a table, not 'bp_row'"),
+    ("library_row_list.toml", r"cells/library.toml: row must be a table, not \[\{"),
+    ("library_broken.toml", r"cells/library.toml is not readable TOML"),
 ])
-def test_garbled_array_fails(tree, case, message):
-    described(tree, "bp_case", CASES / case)
+def test_garbled_library_fails(tree, case, message):
+    describe_library(tree, case)
     print(f"reading {case}")
     with pytest.raises(build.BuildError, match=message):
-        build.read_arrays("bp_case", 80000, {"sg13g2_IOPadIn": 80000, "sg13g2_Filler200": 20000})
+        build.plan_arrays(build.read_library(), 80000, WIDTHS)
+
+
+def test_missing_library_fails(tree):
+    with pytest.raises(build.BuildError, match="no library description .*cells/library.toml"):
+        build.read_library()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("member_bias_inout.toml", r"bp_case: pin bias must be an input or an output, not 'inout'"),
+    ("member_no_pitches.toml", r"bp_case: cell.toml has no key 'pitches'"),
+    ("member_pitches_text.toml", r"bp_case: pitches must be a whole number of at least 1, not 'two'"),
+])
+def test_garbled_member_fails(tree, case, message):
+    describe_library(tree, "library_grown.toml", {"bp_case": CASES / case})
+    print(f"reading {case} as bp_case")
+    with pytest.raises(build.BuildError, match=message):
+        build.plan_arrays(build.read_library(), 80000, WIDTHS)
+
+
+def test_cell_with_the_kit_tags_fails(tree):
+    describe_library(tree, "library_iopad.toml", {"bp_iopad": CASES / "member_case.toml"})
+    with pytest.raises(build.BuildError, match="bp_kit_row: tag 'iopad1' is given to 2 slots"):
+        build.plan_arrays(build.read_library(), 80000, WIDTHS)
 
 
 def test_array_of_a_cell_not_built_fails(tree, frame):
-    described(tree, "bp_case", CASES / "array_mixed.toml")
-    described(tree, "bp_term", REPO / "cells" / "bp_term" / "cell.toml")
-    with pytest.raises(build.BuildError, match="bp_case_abut holds bp_term, which this run does not build"):
-        build.arrays("bp_case", kit_root(), frame, ["bp_case"])
+    describe_library(tree, "library_good.toml")
+    with pytest.raises(build.BuildError, match="bp_row, bp_kit_row hold bp_bias, which this run does not build"):
+        build.arrays(kit_root(), frame, ["bp_term"])
     assert not (tree / "build" / "gds").exists()
+
+
+# Array benches
+
+def test_committed_decks_equal_the_written_ones(frame, kit_widths):
+    library = build.read_library()
+    plans = build.plan_arrays(library, frame.pitch, kit_widths)
+    texts = build.decks(library, plans, build.cell_ports(library.cells))
+    for deck, text in texts.items():
+        print(f"comparing {deck}")
+        assert (REPO / deck).read_text() == text
+    assert sorted(texts) == ["benches/kit_row_dc.sp", "benches/row_dc.sp"]
+
+
+def test_stale_deck_fails(tree, frame):
+    describe_library(tree, "library_good.toml")
+    (tree / "benches").mkdir()
+    (tree / "benches" / "row_dc.sp").write_text((REPO / "benches" / "row_dc.sp").read_text())
+    (tree / "benches" / "kit_row_dc.sp").write_text("bp_kit_row left over from a smaller library\n.end\n")
+    with pytest.raises(build.BuildError, match="benches/kit_row_dc.sp differs from the deck that "
+                                               "bondpitch.bench.arrays writes"):
+        build.arrays(kit_root(), frame, ["bp_term", "bp_bias"])
+    assert not (tree / "build" / "gds").exists()
+
+
+def test_signoff_ports_follow_the_description(frame, kit_widths):
+    # the ports that signoff is given must be the arrays' own, in their order
+    with (REPO / "signoff" / "bondpitch.toml").open("rb") as handle:
+        config = tomllib.load(handle)
+    library = build.read_library()
+    plans = build.plan_arrays(library, frame.pitch, kit_widths)
+    ports = build.cell_ports(library.cells)
+    for array, slots in plans.items():
+        entries = [entry for entry in config["cell"] if entry["name"] == array]
+        print(f"{array}: {len(entries)} [[cell]] entries")
+        assert len(entries) == 1
+        assert entries[0]["ports"].split() == build.array_ports(array, slots, ports, build.shared_nets(slots))
+    assert [cell for cell in config["library"]["cells"] if cell not in library.cells] == list(plans)

@@ -1,9 +1,0 @@
-# Tag with a capital and a digit
-
-pitches = 1
-pads = []
-core = ["en"]
-
-[[array]]
-name = "abut"
-slots = [{tag = "A1"}]

@@ -1,9 +1,0 @@
-# Empty tag
-
-pitches = 1
-pads = []
-core = ["en"]
-
-[[array]]
-name = "abut"
-slots = [{tag = ""}]

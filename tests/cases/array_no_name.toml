@@ -1,8 +1,0 @@
-# Array without its name
-
-pitches = 1
-pads = []
-core = ["en"]
-
-[[array]]
-slots = [{tag = "a"}]

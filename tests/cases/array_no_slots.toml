@@ -1,8 +1,0 @@
-# Array without its slots
-
-pitches = 1
-pads = []
-core = ["en"]
-
-[[array]]
-name = "abut"

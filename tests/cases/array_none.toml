@@ -1,6 +1,0 @@
-# Cell without arrays
-
-pitches = 1
-pads = []
-core = ["en"]
-

@@ -1,9 +1,0 @@
-# Slot with a misspelt key
-
-pitches = 1
-pads = []
-core = ["en"]
-
-[[array]]
-name = "abut"
-slots = [{tag = "a", mirrored = true}]

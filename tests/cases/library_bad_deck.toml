@@ -1,0 +1,10 @@
+# Deck outside benches
+cells = ["bp_term", "bp_bias"]
+
+[row]
+name = "bp_row"
+deck = "build/row_dc.sp"
+
+[kit_row]
+name = "bp_kit_row"
+deck = "benches/kit_row_dc.sp"

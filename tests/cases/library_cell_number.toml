@@ -1,0 +1,10 @@
+# Cell given as a number
+cells = ["bp_term", 2]
+
+[row]
+name = "bp_row"
+deck = "benches/row_dc.sp"
+
+[kit_row]
+name = "bp_kit_row"
+deck = "benches/kit_row_dc.sp"

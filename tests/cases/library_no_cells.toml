@@ -1,0 +1,9 @@
+# Description without its cell list
+
+[row]
+name = "bp_row"
+deck = "benches/row_dc.sp"
+
+[kit_row]
+name = "bp_kit_row"
+deck = "benches/kit_row_dc.sp"

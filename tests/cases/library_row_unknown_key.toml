@@ -1,0 +1,11 @@
+# Row with a misspelt key
+cells = ["bp_term", "bp_bias"]
+
+[row]
+name = "bp_row"
+deck = "benches/row_dc.sp"
+slots = []
+
+[kit_row]
+name = "bp_kit_row"
+deck = "benches/kit_row_dc.sp"
