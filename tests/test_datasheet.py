@@ -243,3 +243,4 @@ def test_bias_rules_reach_the_datasheet():
     print(notes)
     assert any("at least 10 µs before" in note for note in notes)
     assert any("each side of a pad ring" in note for note in notes)
+    assert any("shares a line by abutment from one enable" in note for note in notes)
