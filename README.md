@@ -9,7 +9,7 @@ The first cells are `bp_term`, a switchable 100 Ω differential termination two 
 You need a machine with the tools below on `PATH` and the kit under `$PDK_ROOT` (default `/opt/pdk`). Two commands do all the set-up on a fresh clone:
 
 ```
-make          # builds the library: every cell, its abutment arrays and views under build/
+make          # builds the library: every cell, the abutment arrays and views under build/
 make test     # unit tests, rebuild, extraction, characterisation and the whole sign-off
 ```
 
@@ -40,7 +40,7 @@ The Python packages come from PyPI: klayout, gdstk, numpy, scipy and pytest for 
 | frame drawing | frame, rules | rails, bias track, pad and core pins | `bondpitch/layout/frame.py` |
 | routing | terminals, bands, frame anchors | combs, Metal1 stubs, Metal2 tracks, Metal3 risers, Metal4 trunks and the via stacks to the rails | `bondpitch/layout/route.py` |
 | layout | all of the above | `build/gds/NAME.gds` | `bondpitch/layout/write.py` |
-| arrays | `[[array]]` tables of `cells/NAME/cell.toml`, the cells and the kit's pad cells | `build/gds/NAME_abut.gds`, `build/gds/NAME_kit.gds` | `bondpitch/layout/arrays.py` |
+| arrays | `cells/library.toml`, the cells and the kit's pad cells | `build/gds/bp_row.gds`, `build/gds/bp_kit_row.gds`, and a check of `benches/row_dc.sp` and `benches/kit_row_dc.sp` | `bondpitch/layout/arrays.py`, `bondpitch/bench/arrays.py` |
 | views | layout, cell description | LEF, Verilog | `bondpitch/views/` |
 | extraction | layout, schematic | `build/extracted/NAME.spice` | `signoff extract` |
 | characterisation | extracted netlist | Liberty per sign-off corner | `bondpitch/bench/characterise.py` |
@@ -159,30 +159,50 @@ The plan's other cells are not built yet and stand in `signoff/pending`. These r
 
 ### Abutment
 
-Each cell is signed off beside itself in every side-by-side flip (`NAME_abut`) and between a kit `sg13g2_IOPadIn` and a kit `sg13g2_Filler200` on either side (`NAME_kit`). Cells whose pads carry the link current and their arrays are signed off on a netlist extracted with wire resistance (`parasitics = "rc"` in `signoff/bondpitch.toml`). `bp_term_kit` keeps capacitance only, because Magic's resistance extraction crashes on that array (`plan:rc:bp_term_kit`). The bias cell and its arrays keep capacitance only, since their benches are DC and bp_term's wire resistance is signed off in `bp_term` and `bp_term_abut`. `bp_bias_abut` puts six bias cells in every flip and two `bp_term` among them, so that each side of each cell meets the other cell. Note that two bondpitch cells must not be placed across a single `sg13g2_Filler200`. Their TopMetal2 bias tracks would then be 1 µm apart, where TM2.b needs 2 µm.
+Abutment is signed off on two array cells that hold every cell of the library. They are listed in `signoff/bondpitch.toml` like any other cell, and the schematic of the kit row includes the kit's CDL.
 
-The arrays of a cell are described by `[[array]]` tables in its `cell.toml`. Each table gives the row from left to right, and the array cell is named `NAME_` followed by the table's `name`:
+| array | slots, left to right | bias line |
+|---|---|---|
+| `bp_row` | for each cell in turn: the cell flipped, plain, plain and flipped; then the first cell flipped once more | one `bias` port, joined by abutment |
+| `bp_kit_row` | `sg13g2_IOPadIn`, then for each cell in turn: the cell, `sg13g2_Filler200`, `sg13g2_IOPadIn`, `sg13g2_Filler200`, the cell flipped, `sg13g2_IOPadIn` | a port of each cell's own (`bias1_bias`), because the kit cells carry no bias track |
+
+In `bp_row` each cell meets itself left side to left side, right to left and right to right. The last copy of each cell puts its left side against the right side of the next cell in the list, and the closing copy of the first cell meets the left side of the last cell, so both sides of every cell meet another cell of the library. In `bp_kit_row` the left side of each cell meets both edge strips of `sg13g2_IOPadIn`, whose shapes differ, and its right side meets both sides of `sg13g2_Filler200`. Note that the right side of a cell never meets `sg13g2_IOPadIn` in this row, and its left side never meets the filler.
+
+Two cells of the library must never be placed across a single `sg13g2_Filler200`. Their TopMetal2 bias tracks would then be 1 µm apart, where TM2.b needs 2 µm.
+
+Both arrays keep capacitance-only extraction, because abutment joins only the rails and the bias track. `bp_term` signs off its own pad-to-device wiring on the netlist extracted with wire resistance.
+
+The library is described in `cells/library.toml`, which `make`, `make extract` and `make characterise` also read for their cell list:
 
 ```
-[[array]]
-name = "abut"
-slots = [
-    {tag = "a"},
-    {tag = "b"},
-    {tag = "c", flipped = true},
-    {tag = "d"},
-]
+cells = ["bp_term", "bp_bias"]
+
+[row]
+name = "bp_row"
+deck = "benches/row_dc.sp"
+
+[kit_row]
+name = "bp_kit_row"
+deck = "benches/kit_row_dc.sp"
 ```
 
 | key | value |
 |---|---|
-| `name` | lower-case letters, one name per table |
-| `slots` | one inline table per slot, at least one of which holds the cell itself |
-| `tag` | lower-case letters, unique in the row, put before the slot's own ports (`c_en`) |
-| `cell` | the described cell, another cell of the library, `sg13g2_IOPadIn` or `sg13g2_Filler200` (the described cell if left out) |
-| `flipped` | `true` mirrors the slot about its own vertical axis (default `false`) |
+| `cells` | every cell with a layout, in the order that the arrays hold them, each `bp_` and lower-case words joined by `_`, each described by `cells/NAME/cell.toml` |
+| `row`, `kit_row` | a table of `name`, the array cell's name, which no cell and not the other array may take, and `deck`, its bench (`benches/NAME.sp`) |
 
-In a row of the library's cells alone, the bias track joins by abutment and the array has a single `bias` port. In a row that holds a kit cell, every cell keeps its own bias port (`a_bias`), because the kit cells have no bias track. An array that holds a second cell of the library must be built in the same run as that cell, as `make library` does. A missing or unknown key, a value of the wrong kind, a repeated tag or name, a cell that is neither a kit cell nor described, and an array that does not hold its own cell stop the build with the cell's or the array's name. A cell without `[[array]]` tables gets no arrays, and the build says so.
+Each slot is tagged with its cell's name without `bp_` and a count, so the array's ports read `term2_padp` and `iopad3_pad` and its instances `xterm2`. A bench probes a cell's inner nets by that instance name (`v(xdut.xbias2.side_b)`), which does not depend on how Magic numbers the instances. A slot's width and pins come from `pitches` and `[pins]` of its `cell.toml`. A cell whose `bias` pin is an output is a bias cell, and a cell whose `bias` pin is an input is a consumer.
+
+The two benches are written from the description by `bondpitch.bench.arrays` and committed with that generator named in their header. `make library` stops when a committed bench differs from the one written now, and `make decks` writes both again.
+
+| bench | every en high | every en low | rows |
+|---|---|---|---|
+| `row_dc` | differential resistance of each termination at 1.2 V common mode, bandgap voltage of each bias core over that of a lone `bp_bias`, current of one consumer's unit gate on the shared line | current of that unit gate and the line voltage | `row_r`, `row_core`, `row_iref`, `row_off` |
+| `kit_row_dc` | differential resistance of each termination, current of one unit gate on each bias cell's own line, with each consumer's bias port held at 0.9 V | current of each unit gate and each line's voltage | `kit_row_r`, `kit_row_iref`, `kit_row_off` |
+
+Every bias cell in `bp_row` is enabled, because bias cells that share a line must share their enable. A bias cell with `en` low pulls the shared line to iovss.
+
+To add a cell, you put it in `cells`, give it a reading in `READINGS` of `bondpitch/bench/arrays.py` (a termination or a bias cell, or a new kind), run `make decks`, and copy the arrays' new port lists into `signoff/bondpitch.toml`. A unit test compares those port lists with the description. A missing or unknown key, a value of the wrong kind, a cell name of another form or without a description, a cell listed twice, an array named like a cell or like the other array, two arrays on one deck, a `bias` pin that is neither an input nor an output, a tag taken by two slots, a cell that the bench has no reading for, and a cell that the run does not build stop the build with the name of the description, the cell or the array.
 
 ## Tests
 
@@ -190,7 +210,8 @@ In a row of the library's cells alone, the bias track joins by abutment and the 
 
 | target | does |
 |---|---|
-| `make cell CELL=NAME` | rebuilds one cell without its arrays, as the faults do |
+| `make cell CELL=NAME` | rebuilds one cell without the arrays, as the faults do |
+| `make decks` | writes the array benches again from `cells/library.toml` |
 | `make schematic CELL=NAME` | writes the schematic netlist, CDL and Verilog model of a cell that has no layout yet |
 | `make corners` | runs the benches at the corners that CI leaves out |
 | `make datasheet` | writes `doc/datasheet.md` from signoff's values and the corner runs |

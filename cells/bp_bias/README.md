@@ -23,6 +23,7 @@ The unit gate is an sg13_hv NMOS of two 5 µm fingers with a 2 µm gate length (
 - Cut the consumer's own currents with its own `en`, between the unit drain and the local diode or after the diode. Never switch, load or pull the line itself.
 - Raise the bias cell's `en` at least 10 µs before any consumer's `en`. The consumers' enable arcs are characterised with the line live, and bias_start allows the line 10 µs to settle.
 - Give each side of a pad ring its own bias cell, because the kit's `sg13g2_Corner` covers TopMetal2 whole and the line cannot pass it.
+- Drive every bias cell that shares a line by abutment from one enable. A bias cell with `en` low pulls the shared line to iovss.
 
 ## Design
 

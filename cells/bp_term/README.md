@@ -63,7 +63,7 @@ The four nets of the path are combed (`comb` lines in `bp_term.stick`). Every so
 
 ### Wire resistance
 
-The cell and its abutment array `bp_term_abut` are signed off on a netlist extracted with wire resistance (`parasitics = "rc"`). `make rc-check` extracts the cell again with capacitance only and reports the difference, the wiring share, which must stay within 6 Ω at tt. At 1.2 V common mode it gives (run at commit 35f846f):
+The cell is signed off on a netlist extracted with wire resistance (`parasitics = "rc"`). `make rc-check` extracts the cell again with capacitance only and reports the difference, the wiring share, which must stay within 6 Ω at tt. At 1.2 V common mode it gives (run at commit 35f846f):
 
 | netlist | tt (Ω) | ss (Ω) |
 |---|---|---|
@@ -73,7 +73,7 @@ The cell and its abutment array `bp_term_abut` are signed off on a netlist extra
 
 `make rc-check` on the first layout of the cell (commit 1cf7c5f) read 96.9 Ω at tt with capacitance only and 118.7 Ω with wire resistance, and 131.3 Ω at ss, over the 115 Ω limit. A probe of that layout (commit 1cf7c5f) showed that the rppd heads were not the cause. Setting Magic's rppd terminal resistance to the model's own 4.5 Ω·µm changed term_r by under 0.01 Ω, and each resistor group dropped what the kit's model gives. The gate's fingers were strapped by Metal1 0.16 µm wide and collected by Metal2 tracks 0.21 µm wide that ran along the strips, about 13 Ω end to end, so side_p and side_n each spread over about 10 Ω. The combed layout replaced those tracks.
 
-`bp_term_kit` stays on capacitance only, because Magic's resistance extraction crashes on it (`plan:rc:bp_term_kit` in `signoff/pending`). Its kit_r row is judged on that netlist, and the cell itself carries every resistive row.
+The library arrays `bp_row` and `bp_kit_row` keep capacitance only, because abutment joins only the rails and the bias track. Their termination rows (row_r and kit_row_r) are judged on that netlist, and the cell itself carries every resistive row.
 
 ### Current density
 
