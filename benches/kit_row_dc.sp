@@ -37,6 +37,12 @@ vdrain_bias1 drain_bias1 0 1.2
 xunit_bias2 drain_bias2 bias2_bias iovss iovss sg13_hv_nmos w=10u l=2u ng=2 m=1
 vdrain_bias2 drain_bias2 0 1.2
 
+* Shunt every node to ground through 1 Tohm, which adds 1.2 pA to a unit drain current
+.option rshunt=1e12
+
+* Sparse solver
+.option klu
+
 .control
 op
 

@@ -40,10 +40,11 @@ xref_bias iovdd iovss vdd vss vdd ref_bias bp_bias
 xrefunit_bias refdrain_bias ref_bias iovss iovss sg13_hv_nmos w=10u l=2u ng=2 m=1
 vrefdrain_bias refdrain_bias 0 1.2
 
-* Shunt every node to ground through 1 Tohm
-* It keeps the operating point with every enable low out of gmin stepping, and adds 1.2 pA to the
-* unit drain current.
+* Shunt every node to ground through 1 Tohm, which adds 1.2 pA to a unit drain current
 .option rshunt=1e12
+
+* Sparse solver
+.option klu
 
 .control
 op

@@ -7,6 +7,14 @@ UNIT = "sg13_hv_nmos w=10u l=2u ng=2 m=1"
 PAD_VOLTS = (1.25, 1.15)
 CONSUMER_BIAS = 0.9
 
+# Without the shunt, the operating point with every enable low failed gmin and source stepping and fell back to a
+# transient, whose line currents are not settled.
+SHUNT = ["", "* Shunt every node to ground through 1 Tohm, which adds 1.2 pA to a unit drain current",
+         ".option rshunt=1e12"]
+
+# Use KLU, because every figure of both benches agreed with the default solver's at tt and ss.
+SOLVER = ["", "* Sparse solver", ".option klu"]
+
 # what each cell of the library shows in an array bench
 READINGS = {"bp_term": "termination", "bp_bias": "bias"}
 
@@ -109,9 +117,7 @@ def row_deck(array: str, slots: list[Slot], ports: list[str], cell_ports: dict[s
         lines += [f"xrefunit_{name} refdrain_{name} ref_{name} iovss iovss {UNIT}",
                   f"vrefdrain_{name} refdrain_{name} 0 1.2"]
 
-    lines += ["", "* Shunt every node to ground through 1 Tohm",
-              "* It keeps the operating point with every enable low out of gmin stepping, and adds 1.2 pA to the",
-              "* unit drain current.", ".option rshunt=1e12"]
+    lines += SHUNT + SOLVER
 
     lines += ["", ".control", "op", "let iref_ua = -i(vdrain) * 1e6", 'echo "iref_ua = $&iref_ua"']
     lines += ["", "* Bandgap voltage of each core over its lone reference, near 0 for a core that does not run"]
@@ -133,7 +139,7 @@ def kit_row_deck(array: str, slots: list[Slot], ports: list[str], cell_ports: di
     sources = [slot for slot in slots if not slot.kit and reading(array, slot) == "bias"]
     lines = [f"{array} figures of every cell beside the kit pad cells and fillers, each on its own bias port"]
     lines += [f"* Written by {GENERATOR} from cells/library.toml; do not edit, run make decks"]
-    lines += instance(array, ports) + [""] + supplies() + drives(array, slots, cell_ports, shared)
+    lines += instance(array, ports) + [""] + supplies() + drives(array, slots, cell_ports, shared) + SHUNT + SOLVER
 
     lines += ["", ".control", "op"]
     if sources:
