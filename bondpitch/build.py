@@ -16,7 +16,7 @@ from bondpitch.kit.rules import load_rules
 from bondpitch.bench.arrays import GENERATOR as DECK_GENERATOR
 from bondpitch.bench.arrays import DeckError, array_deck
 from bondpitch.layout.arrays import (SUPPLIES, ArrayError, Slot, array_netlist, array_ports, build_array,
-                                     kit_io_spice, kit_row_pattern, row_pattern, tagged)
+                                     check_labels, kit_io_spice, kit_row_pattern, row_pattern, tagged)
 from bondpitch.layout.compact import compact
 from bondpitch.layout.frame import draw_frame, frame_anchors
 from bondpitch.layout.geometry import Box, Drawing, Pin, Shape
@@ -300,11 +300,10 @@ def arrays(kit: Path, frame, built: list[str]) -> list[str]:
         gds = {cell: BUILD / "gds" / f"{cell}.gds" for cell in library.cells}
         order = array_ports(array, slots, ports, shared)
         labelled = build_array(array, slots, gds, kit_gds, labels, BUILD / "gds" / f"{array}.gds", shared)
-        if sorted(labelled) != sorted(order):
-            missing = sorted(set(order) - set(labelled))
-            extra = sorted(set(labelled) - set(order))
-            raise BuildError(f"{array}: the labels of the layout differ from the cells' pins "
-                             f"(unlabelled {missing}, not a pin {extra})")
+        try:
+            check_labels(array, labelled, order)
+        except ArrayError as error:
+            raise BuildError(str(error)) from None
         _write_netlist(array, array_netlist(array, order, slots, ports, shared, includes))
     return list(plans)
 

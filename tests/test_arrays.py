@@ -7,8 +7,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from bondpitch.bench.arrays import READINGS, DeckError, array_deck
 from bondpitch.layout.arrays import (FILLER, PAD, ArrayError, Slot, array_netlist, array_ports, build_array,
-                                     kit_io_spice, kit_row_pattern, row_pattern, tagged)
+                                     check_labels, kit_io_spice, kit_row_pattern, row_pattern, tagged)
 
 CASES = Path(__file__).parent / "cases"
 SHARED = ("iovdd", "iovss", "vdd", "vss")
@@ -143,6 +144,86 @@ def test_array_ports_keep_shared_nets_once():
 def test_array_ports_of_a_cell_without_pins_fail():
     with pytest.raises(ArrayError, match="bp_row: no port list for bp_cell"):
         array_ports("bp_row", [Slot("bp_cell", False, "cell1", 80000)], {}, SHARED)
+
+
+@pytest.mark.parametrize("labelled, message", [
+    (["iovdd", "bias", "cell1_en"], r"unlabelled \['cell2_en'\], not a pin \[\]"),
+    (["iovdd", "bias", "cell1_en", "cell2_en", "cell2_bias"], r"unlabelled \[\], not a pin \['cell2_bias'\]"),
+])
+def test_labels_that_differ_from_the_ports_fail(labelled, message):
+    with pytest.raises(ArrayError, match=r"bp_row: the labels of the layout differ from the cells' pins \(" + message):
+        check_labels("bp_row", labelled, ["iovdd", "bias", "cell1_en", "cell2_en"])
+
+
+def test_labels_in_another_order_pass():
+    check_labels("bp_row", ["cell2_en", "bias", "iovdd", "cell1_en"], ["iovdd", "bias", "cell1_en", "cell2_en"])
+
+
+# Array benches
+
+PORTS = {"bp_term": ["iovdd", "iovss", "vdd", "vss", "padp", "padn", "en", "bias"],
+         "bp_bias": ["iovdd", "iovss", "vdd", "vss", "en", "bias"],
+         "bp_case": ["iovdd", "iovss", "vdd", "vss", "en", "bias"],
+         "bp_odd": ["iovdd", "iovss", "vdd", "vss", "padp", "trim", "bias"],
+         PAD: ["iovdd", "iovss", "p2c", "pad", "vdd", "vss"], FILLER: ["iovdd", "iovss", "vdd", "vss"]}
+WIDTHS = {"bp_term": 160000, "bp_bias": 80000, "bp_case": 80000, "bp_odd": 80000, PAD: 80000, FILLER: 20000}
+ROW_SHARED = SHARED + ("bias",)
+
+
+def deck(pattern: str, cells: list[str]) -> str:
+    array, shape, shared = {"row": ("bp_row", row_pattern, ROW_SHARED),
+                            "kit_row": ("bp_kit_row", kit_row_pattern, SHARED)}[pattern]
+    slots = tagged(array, shape(cells), WIDTHS)
+    return array_deck(pattern, array, slots, array_ports(array, slots, PORTS, shared), PORTS)
+
+
+def test_row_deck_reads_every_cell():
+    text = deck("row", ["bp_term", "bp_bias"])
+    print(text)
+    lines = text.splitlines()
+    assert lines[1].startswith("* Written by bondpitch.bench.arrays")
+    assert lines[2].startswith("xdut iovdd iovss vdd vss bias term1_padp ") and lines[2].endswith(" bp_row")
+    assert [line for line in lines if line.startswith("echo")].count('echo "r_ohm = $&r_term3"') == 1
+    assert sum(line.startswith('echo "r_ohm') for line in lines) == 5
+    assert sum(line.startswith('echo "core_ratio') for line in lines) == 4
+    assert "let core_bias4 = (v(xdut.xbias4.side_b) + 8 * (v(xdut.xbias4.side_b) - v(xdut.xbias4.emitter_b)))" \
+           " / vref_bias" in lines
+    assert sum(line.startswith("alter ven_") for line in lines) == 9
+    assert lines.index(".option klu") < lines.index(".control")
+
+
+def test_kit_row_deck_reads_each_line():
+    text = deck("kit_row", ["bp_term", "bp_bias"])
+    print(text)
+    lines = text.splitlines()
+    assert "vbias_term2 term2_bias 0 0.9" in lines
+    assert "xunit_bias2 drain_bias2 bias2_bias iovss iovss sg13_hv_nmos w=10u l=2u ng=2 m=1" in lines
+    assert "vpad_iopad5 iopad5_pad 0 0" in lines
+    assert sum(line.startswith('echo "iref_ua') for line in lines) == 2
+    assert sum(line.startswith('echo "off_ua') for line in lines) == 2
+    assert sum(line.startswith('echo "line_mv') for line in lines) == 2
+    assert not any("p2c 0" in line for line in lines)
+
+
+@pytest.mark.parametrize("pattern, cells, message", [
+    ("row", ["bp_term", "bp_case"], "bp_row: the bench has no reading for bp_case"),
+    ("kit_row", ["bp_case", "bp_bias"], "bp_kit_row: the bench has no reading for bp_case"),
+    ("row", ["bp_term"], "bp_row holds no bias cell, so its line has no source"),
+])
+def test_cell_without_a_reading_fails(pattern, cells, message):
+    with pytest.raises(DeckError, match=message):
+        deck(pattern, cells)
+
+
+def test_port_the_bench_does_not_know_fails(monkeypatch):
+    monkeypatch.setitem(READINGS, "bp_odd", "termination")
+    with pytest.raises(DeckError, match="bp_row: the bench does not know port trim of bp_odd"):
+        deck("row", ["bp_odd", "bp_bias"])
+
+
+def test_unknown_pattern_fails():
+    with pytest.raises(DeckError, match="bp_ring: no bench is written for the pattern 'ring'"):
+        array_deck("ring", "bp_ring", [], [], PORTS)
 
 
 # Kit netlist

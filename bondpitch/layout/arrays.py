@@ -77,6 +77,15 @@ def array_ports(array: str, slots: list[Slot], cell_ports: dict[str, list[str]],
     return ports
 
 
+def check_labels(array: str, labelled: list[str], ports: list[str]) -> None:
+    # every port of the netlist needs its label in the layout, and every label a port
+    missing = sorted(set(ports) - set(labelled))
+    extra = sorted(set(labelled) - set(ports))
+    if missing or extra:
+        raise ArrayError(f"{array}: the labels of the layout differ from the cells' pins "
+                         f"(unlabelled {missing}, not a pin {extra})")
+
+
 def kit_io_spice(kit_cdl: Path, out: Path) -> Path:
     # rewrite the kit's rppd elements as the three-terminal rppd device that the extraction gives
     # The kit CDL writes them as ideal R elements with a model comment, which LVS can't match.
