@@ -143,8 +143,8 @@ The `enable` pin must be an input. A missing table or key, an unknown key or kin
 
 | cell | pitches | function | state |
 |---|---|---|---|
-| `bp_term` | 2 | switchable differential termination between `padp` and `padn` | built; drc, lvs and every specification row of the cell and its arrays pass, on the extraction with wire resistance except for `bp_term_kit` (`plan:rc:bp_term_kit`) |
-| `bp_bias` | 1 | bandgap-referenced current for the ring, on the bias line, with power-down | built; drc, lvs and every bias row pass on the extracted layout, and its arrays `bp_bias_abut` and `bp_bias_kit` pass drc, lvs and their bench rows |
+| `bp_term` | 2 | switchable differential termination between `padp` and `padn` | built; drc, lvs and every specification row of the cell pass on the extraction with wire resistance, and its termination passes in both library arrays |
+| `bp_bias` | 1 | bandgap-referenced current for the ring, on the bias line, with power-down | built; drc and lvs pass, every bias row but bias_iref_mc (pending) passes on the extracted layout, and its cores and lines pass in both library arrays |
 
 `cells/bp_term/README.md` describes the termination's circuit, its sizes and its detector. `cells/bp_bias/README.md` describes the bias core, its start-up, the unit gate that every consumer puts on the line and the rules for using it. `doc/design_review.rst` keeps the findings of the plan's reviews, `doc/ci_budget.md` the measured CI time, and `doc/datasheet.md` the figures over every corner that was run.
 
@@ -201,6 +201,22 @@ The two benches are written from the description by `bondpitch.bench.arrays` and
 | `kit_row_dc` | differential resistance of each termination, current of one unit gate on each bias cell's own line, with each consumer's bias port held at 0.9 V | current of each unit gate and each line's voltage | `kit_row_r`, `kit_row_iref`, `kit_row_off` |
 
 Every bias cell in `bp_row` is enabled, because bias cells that share a line must share their enable. A bias cell with `en` low pulls the shared line to iovss.
+
+Both benches shunt every node to ground through 1 TΩ (`.option rshunt=1e12`), which adds 1.2 pA to a unit drain current. Without it, the default solver's operating point of `kit_row_dc` with every enable low failed gmin and source stepping at tt and fell back to a transient (`signoff sim` at commit 48e90bd). Both benches use the KLU solver (`.option klu`), because every figure agreed with the default solver's to six digits at tt and ss (`signoff sim` of each bench on one core, decks of commit 2f2f67a with and without the option).
+
+In the run of `signoff run signoff/bondpitch.toml --only drc,lvs,pex,spec,logic` at commit 2f2f67a, drc and lvs of both arrays passed and their rows read:
+
+| row | cells read | tt | ss |
+|---|---|---|---|
+| `row_r` | 5 terminations | 93.485 Ω | 106.975 Ω |
+| `row_core` | 4 bias cores | 1.000 | 1.000 |
+| `row_iref` | the shared line | 49.891 µA | 45.237 µA |
+| `row_off` | the shared line | 1.27 pA | 26.0 pA |
+| `kit_row_r` | 2 terminations | 93.485 Ω | 106.975 Ω |
+| `kit_row_iref` | 2 lines | 49.891 µA | 45.237 µA |
+| `kit_row_off` | 2 lines | 1.27 pA | 26.0 pA |
+
+Each row read the same value in every cell of its array, to the six digits that the bench prints.
 
 To add a cell, you put it in `cells`, give it a reading in `READINGS` of `bondpitch/bench/arrays.py` (a termination or a bias cell, or a new kind), run `make decks`, and copy the arrays' new port lists into `signoff/bondpitch.toml`. A unit test compares those port lists with the description. A missing or unknown key, a value of the wrong kind, a cell name of another form or without a description, a cell listed twice, an array named like a cell or like the other array, two arrays on one deck, a `bias` pin that is neither an input nor an output, a tag taken by two slots, a cell that the bench has no reading for, and a cell that the run does not build stop the build with the name of the description, the cell or the array.
 
