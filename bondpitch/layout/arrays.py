@@ -26,7 +26,7 @@ class Slot:
 
 
 def row_pattern(cells: list[str]) -> list[tuple[str, bool]]:
-    # put each cell flipped, plain, plain, flipped, so that it meets itself left to left, right to left and right to right
+    # put each cell flipped, plain, plain, flipped, so that it meets itself left to left, right to left, right to right
     # The flipped ends put each cell's left side against the next cell's right side, and one more flipped copy of the
     # first cell closes the ring, so that both sides of every cell meet another cell.
     pattern = []
