@@ -44,11 +44,14 @@ def test_kit_row_pattern_grows_with_each_cell():
     for count in range(1, 4):
         print(f"{LIBRARY[:count]}: {kit_row_pattern(LIBRARY[:count])}")
     assert kit_row_pattern(["bp_term"]) == [(PAD, False), ("bp_term", False), (FILLER, False), (PAD, False),
-                                            (FILLER, False), ("bp_term", True), (PAD, False)]
+                                            (FILLER, False), ("bp_term", True), (PAD, False),
+                                            ("bp_term", True), (FILLER, False), (PAD, False),
+                                            (FILLER, False), ("bp_term", False), (PAD, False)]
     for count in (2, 3):
         cell = LIBRARY[count - 1]
         assert kit_row_pattern(LIBRARY[:count]) == kit_row_pattern(LIBRARY[:count - 1]) + [
-            (cell, False), (FILLER, False), (PAD, False), (FILLER, False), (cell, True), (PAD, False)]
+            (cell, False), (FILLER, False), (PAD, False), (FILLER, False), (cell, True), (PAD, False),
+            (cell, True), (FILLER, False), (PAD, False), (FILLER, False), (cell, False), (PAD, False)]
 
 
 def junctions(pattern: list[tuple[str, bool]]) -> set[tuple[tuple[str, str], tuple[str, str]]]:
@@ -118,8 +121,10 @@ def test_tags_count_each_cell():
     slots = tagged("bp_kit_row", kit_row_pattern(["bp_term"]),
                    {"bp_term": 160000, PAD: 80000, FILLER: 20000})
     print([slot.tag for slot in slots])
-    assert [slot.tag for slot in slots] == ["iopad1", "term1", "filler1", "iopad2", "filler2", "term2", "iopad3"]
-    assert [slot.kit for slot in slots] == [True, False, True, True, True, False, True]
+    assert [slot.tag for slot in slots] == ["iopad1", "term1", "filler1", "iopad2", "filler2", "term2", "iopad3",
+                                            "term3", "filler3", "iopad4", "filler4", "term4", "iopad5"]
+    assert [slot.kit for slot in slots] == [True, False, True, True, True, False, True,
+                                            False, True, True, True, False, True]
 
 
 def test_tag_of_two_cells_fails():

@@ -38,11 +38,14 @@ def row_pattern(cells: list[str]) -> list[tuple[str, bool]]:
 
 
 def kit_row_pattern(cells: list[str]) -> list[tuple[str, bool]]:
-    # place each cell twice between pad cells, with a filler on its right side in both flips
-    # Two of our cells are never put across one Filler200, because their bias tracks would be 1 µm apart.
+    # place each cell four times between pad cells, the plan's group and then its mirror
+    # The plan's group alone turns only the left side of a cell to the pad cell, so the mirror group turns the
+    # right side to both of its edge strips and the left side to the filler. Two of our cells are never put across
+    # one Filler200, because their bias tracks would be 1 µm apart.
     pattern = [(PAD, False)]
     for cell in cells:
         pattern += [(cell, False), (FILLER, False), (PAD, False), (FILLER, False), (cell, True), (PAD, False)]
+        pattern += [(cell, True), (FILLER, False), (PAD, False), (FILLER, False), (cell, False), (PAD, False)]
     return pattern
 
 
