@@ -203,10 +203,11 @@ def test_kit_row_deck_reads_each_line():
     lines = text.splitlines()
     assert "vbias_term2 term2_bias 0 0.9" in lines
     assert "xunit_bias2 drain_bias2 bias2_bias iovss iovss sg13_hv_nmos w=10u l=2u ng=2 m=1" in lines
-    assert "vpad_iopad5 iopad5_pad 0 0" in lines
-    assert sum(line.startswith('echo "iref_ua') for line in lines) == 2
-    assert sum(line.startswith('echo "off_ua') for line in lines) == 2
-    assert sum(line.startswith('echo "line_mv') for line in lines) == 2
+    assert "vpad_iopad9 iopad9_pad 0 0" in lines
+    assert sum(line.startswith('echo "r_ohm') for line in lines) == 4
+    assert sum(line.startswith('echo "iref_ua') for line in lines) == 4
+    assert sum(line.startswith('echo "off_ua') for line in lines) == 4
+    assert sum(line.startswith('echo "line_mv') for line in lines) == 4
     assert not any("p2c 0" in line for line in lines)
 
 

@@ -297,12 +297,24 @@ def test_library_arrays_are_read_from_the_description(frame, kit_widths):
                                    Slot("sg13g2_Filler200", False, "filler2", filler, kit=True),
                                    Slot("bp_term", True, "term2", term),
                                    Slot("sg13g2_IOPadIn", False, "iopad3", pad, kit=True),
-                                   Slot("bp_bias", False, "bias1", bias),
+                                   Slot("bp_term", True, "term3", term),
                                    Slot("sg13g2_Filler200", False, "filler3", filler, kit=True),
                                    Slot("sg13g2_IOPadIn", False, "iopad4", pad, kit=True),
                                    Slot("sg13g2_Filler200", False, "filler4", filler, kit=True),
+                                   Slot("bp_term", False, "term4", term),
+                                   Slot("sg13g2_IOPadIn", False, "iopad5", pad, kit=True),
+                                   Slot("bp_bias", False, "bias1", bias),
+                                   Slot("sg13g2_Filler200", False, "filler5", filler, kit=True),
+                                   Slot("sg13g2_IOPadIn", False, "iopad6", pad, kit=True),
+                                   Slot("sg13g2_Filler200", False, "filler6", filler, kit=True),
                                    Slot("bp_bias", True, "bias2", bias),
-                                   Slot("sg13g2_IOPadIn", False, "iopad5", pad, kit=True)]
+                                   Slot("sg13g2_IOPadIn", False, "iopad7", pad, kit=True),
+                                   Slot("bp_bias", True, "bias3", bias),
+                                   Slot("sg13g2_Filler200", False, "filler7", filler, kit=True),
+                                   Slot("sg13g2_IOPadIn", False, "iopad8", pad, kit=True),
+                                   Slot("sg13g2_Filler200", False, "filler8", filler, kit=True),
+                                   Slot("bp_bias", False, "bias4", bias),
+                                   Slot("sg13g2_IOPadIn", False, "iopad9", pad, kit=True)]
     assert build.shared_nets(plans["bp_row"]) == ("iovdd", "iovss", "vdd", "vss", "bias")
     assert build.shared_nets(plans["bp_kit_row"]) == ("iovdd", "iovss", "vdd", "vss")
 
@@ -320,11 +332,13 @@ def test_added_cell_grows_both_arrays(tree):
             Slot("bp_case", False, "case3", 80000), Slot("bp_case", True, "case4", 80000)]
     assert after["bp_row"] == before["bp_row"][:8] + case + before["bp_row"][8:]
 
-    # the kit row takes it twice, after the last pad cell, and ends on a pad cell
+    # the kit row takes it four times, after the last pad cell, and ends on a pad cell
     pad = lambda number: Slot("sg13g2_IOPadIn", False, f"iopad{number}", 80000, kit=True)
     filler = lambda number: Slot("sg13g2_Filler200", False, f"filler{number}", 20000, kit=True)
-    assert after["bp_kit_row"] == before["bp_kit_row"] + [Slot("bp_case", False, "case1", 80000), filler(5), pad(6),
-                                                          filler(6), Slot("bp_case", True, "case2", 80000), pad(7)]
+    assert after["bp_kit_row"] == before["bp_kit_row"] + [
+        Slot("bp_case", False, "case1", 80000), filler(9), pad(10), filler(10), Slot("bp_case", True, "case2", 80000),
+        pad(11), Slot("bp_case", True, "case3", 80000), filler(11), pad(12), filler(12),
+        Slot("bp_case", False, "case4", 80000), pad(13)]
 
 
 def test_added_cell_takes_its_own_ports(tree):
@@ -337,7 +351,8 @@ def test_added_cell_takes_its_own_ports(tree):
     print(f"bp_kit_row ports {kit}")
     assert row[:5] == ["iovdd", "iovss", "vdd", "vss", "bias"]
     assert [port for port in row if port.startswith("case")] == ["case1_en", "case2_en", "case3_en", "case4_en"]
-    assert [port for port in kit if port.startswith("case")] == ["case1_en", "case1_bias", "case2_en", "case2_bias"]
+    assert [port for port in kit if port.startswith("case")] == ["case1_en", "case1_bias", "case2_en", "case2_bias",
+                                                                 "case3_en", "case3_bias", "case4_en", "case4_bias"]
 
 
 @pytest.mark.parametrize("case, message", [
