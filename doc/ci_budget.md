@@ -63,3 +63,22 @@ A whole `.ci/run` on a clean clone of commit 865d482, the first with the bias ce
 Three unit tests ran `benches/bias_start.sp` on the extracted bias netlist, and took 140 s, 105 s and 103 s on two cores (`pytest --durations`, same commit). The one at ss −40 °C repeated signoff's bias_start row on the same netlist, so it was dropped after this run, and the two at tt 25 °C (the netlist and its stuck-core copy) stay.
 
 A second whole run, on a clean clone of f6f17ea with that test dropped and pinned the same way, took 3463 s (57.7 min), with 650 unit tests in 1066 s and the sign-off's faults in 843 s and spec in 1336 s. No other job ran on the machine's cores during that run, and it ran one test fewer, yet it took 5 minutes longer than the first. The margin under the 60-minute limit is therefore 2 to 7 minutes, and the next cell must bring its own savings before it adds checks. The unit tests run one ngspice job at a time, so the bias start tests, which take about 20 s to 105 s each, leave the second core idle.
+
+## Baseline before the CI repair
+
+A whole `.ci/run` on a clean clone of commit 88c8215, with the locked row bias_iref_mc added, pinned to two cores with `taskset -c 0,1`, with an empty HOME and `CI=true`, took 32.0 minutes up to the end of `signoff run` (1720 s). The run stopped there with SIGNOFF FAIL, because the bias_dc bench that stands in for `bp_bias` in the logic check also judges bias_iref_mc, which was not yet on the pending list. The unit tests were then run alone in the same clone and pinned the same way (`pytest --durations=0`): 650 passed in 669 s, one at a time.
+
+These were the ten most expensive items of that run. A bench or deck time is the wall time of its run folder inside the sign-off run, where both cores were shared by several runs.
+
+| item | time |
+|---|---|
+| signoff's spec check, every row at tt and ss | 1153 s |
+| signoff's logic check, the stand-in bench of each cell at tt and ss | 732 s |
+| fault `bias_no_start`, bias_start at six points on the rebuilt bias cell | 418 s |
+| kit DRC deck on all six layouts | 406 s |
+| fault `rule_lowered`, kit DRC deck on all six layouts again | 373 s |
+| `tests/test_bias_start.py`, five starts on the extracted and stuck-core bias netlists among them | 323 s |
+| `term_pwrseq` at ss and at tt, resistive `bp_term` | 265 s and 260 s |
+| extraction of `bp_bias_abut` | 176 s |
+| `bias_start` at ss and −40 °C | 177 s |
+| `line_abut_dc` at tt | 159 s |
