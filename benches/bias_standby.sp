@@ -12,6 +12,8 @@ ven en 0 0
 xunit drain bias iovss iovss sg13_hv_nmos w=10u l=2u ng=2 m=1
 vdrain drain 0 1.2
 
+.option klu
+
 .control
 op
 let iovdd_ua = abs(i(vio)) * 1e6

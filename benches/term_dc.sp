@@ -17,6 +17,8 @@ edriven driven cm diff 0 -0.5
 vmeterp drivep padp 0
 vmetern driven padn 0
 
+.option klu
+
 .control
 op
 let v_step = v(padp) - v(padn)

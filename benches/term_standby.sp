@@ -18,6 +18,7 @@ rholdn sourcen padn 50
 * Allow more Newton steps for the operating point
 * At -40 C the floating gate well defeats the default limit, and the transient fallback can leave currents unsettled at the microampere level.
 .option itl1=1000
+.option klu
 
 .control
 * Supply currents with the pads at 1.2 V
