@@ -15,9 +15,14 @@ ven en 0 pwl(0 0 1u 0 1.01u {vdd} 3u {vdd} 3.01u 0)
 vpadp padp 0 1.25
 vpadn padn 0 1.15
 
+* Marker whose corners are breakpoints, to shorten the steps where a figure is read
+vmark mark 0 pwl(0 0 1 0)
+rmark mark 0 1meg
+
 * Allow more Newton steps for the operating point
 * At -40 C the floating gate well defeats the default limit, and the transient fallback can leave currents unsettled at the microampere level.
 .option itl1=1000
+.option klu
 
 .control
 * Take the supply levels from the operating point, for the later cases' sources
@@ -25,8 +30,17 @@ op
 let rail = v(iovdd)
 set rail_v = $&rail
 
-* Lose vdd while enabled, with a 2 ns step limit
-tran 1n 4.1u 0 2n
+* Lose vdd while enabled, with marker corners every 20 ns from the fall to the last reading
+* The corners hold the steps at 2 to 8 ns where iovdd is read, and 20 ns steps serve the rest. With 20 ns
+* steps throughout, step noise raised the tt reading from 5 pA to 2.4 nA.
+set marks = ( 0 0 )
+let mark = 2.99u
+while mark < 4.02u
+  set marks = ( $marks $&mark 0 )
+  let mark = mark + 20n
+end
+alter @vmark[pwl] = [ $marks ]
+tran 1n 4.02u 0 20n
 
 * Average iovdd over the last 50 ns before each reading, because the transient current carries step noise
 meas tran loss_avg avg i(vio) from=3.96u to=4.01u > meas.log
@@ -42,6 +56,8 @@ if abs(loss_pad) > 1e-6
 end
 
 * Ramp iovdd in 10 ns with vdd and en at 0
+* Keep the 2 ns step limit here. A 10 ns limit, with the run ended at 1.11 us, let the gate come up on after the ramp at tt.
+alter @vmark[pwl] = [ 0 0 1 0 ]
 alter @vcore[pwl] = [ 0 0 1 0 ]
 alter @ven[pwl] = [ 0 0 1 0 ]
 alter @vio[pwl] = [ 0 0 100n 0 110n $rail_v ]
@@ -54,9 +70,9 @@ if abs(ramp_pad) > 1e-6
   echo "Error: the gate came up on after the fast ramp"
 end
 
-* Ramp iovdd in 1 ms with a coarse step limit
+* Ramp iovdd in 1 ms with a coarse step limit, whose steps shorten again at the end of the ramp
 alter @vio[pwl] = [ 0 0 1u 0 1.001m $rail_v ]
-tran 10n 1.002m 0 200n
+tran 1u 1.002m 0 5u
 meas tran slow_avg avg i(vio) from=1.0015m to=1.002m > meas.log
 meas tran slow_pad find i(vpadp) at=1.0019m > meas.log
 let slow_ua = abs(slow_avg) * 1e6
