@@ -15,11 +15,26 @@ vdrain drain 0 1.2
 * Supply level of the corner, for the later cases' sources
 vlevel_io level_io 0 {vddio}
 
+* Marker whose corners are breakpoints, to shorten the steps where a figure is read
+vmark mark 0 pwl(0 0 1 0)
+rmark mark 0 1meg
+
 .option itl1=1000
+.option klu
 
 .control
-* Lose vdd while enabled, read 1 us later
-tran 2n 21.01u 0 5n
+* Lose vdd while enabled, read 1 us later, with marker corners every 20 ns from the fall to the reading
+* The corners hold the steps at 2 to 8 ns after the fall, and 100 ns steps serve the 20 us before it. With
+* 20 ns steps throughout, step noise raised the ss reading from 1.9 nA to 7.7 nA.
+* The run ends 10 ns past the read window, because the average fails when the last step falls just short of it.
+set marks = ( 0 0 )
+let mark = 19.99u
+while mark < 21.02u
+  set marks = ( $marks $&mark 0 )
+  let mark = mark + 20n
+end
+alter @vmark[pwl] = [ $marks ]
+tran 2n 21.02u 0 100n
 meas tran on_unit find i(vdrain) at=19.9u > meas.log
 meas tran loss_avg avg i(vio) from=20.96u to=21.01u > meas.log
 let loss_ua = abs(loss_avg) * 1e6
@@ -31,6 +46,7 @@ let rail = v(level_io)[0]
 set rail_v = $&rail
 
 * Ramp iovdd in 10 ns with vdd and en at 0, read 1 us after it arrives
+alter @vmark[pwl] = [ 0 0 1 0 ]
 alter @vcore[pwl] = [ 0 0 1 0 ]
 alter @ven[pwl] = [ 0 0 1 0 ]
 alter @vio[pwl] = [ 0 0 100n 0 110n $rail_v ]
@@ -41,7 +57,7 @@ echo "iovdd_ua = $&fast_ua"
 
 * Ramp iovdd in 1 ms, read across its middle and 1 us after it arrives
 alter @vio[pwl] = [ 0 0 1u 0 1.001m $rail_v ]
-tran 20n 1.002m 0 200n
+tran 1u 1.002m 0 5u
 meas tran slow_mid avg i(vio) from=0.45m to=0.55m > meas.log
 meas tran slow_avg avg i(vio) from=1.0015m to=1.002m > meas.log
 let mid_ua = abs(slow_mid) * 1e6
