@@ -15,6 +15,8 @@ ven en 0 pwl(0 {en_level*vdd} 20n {en_level*vdd} 20.1n {vdd})
 * A small-signal current into the line, which adds nothing at its operating point
 iline 0 bias dc 0 ac 1
 
+.option klu
+
 .control
 tran 20p 40n 0 20p
 meas tran q_en integ i(ven) from=19.5n to=39.5n

@@ -13,6 +13,8 @@ vpadn padn 0 pwl(0 1.1 8n 1.1 8.1n 1.3)
 vbias bias 0 pwl(0 0.8 14n 0.8 14.1n 1.0)
 ven en 0 pwl(0 0 20n 0 20.1n {vdd})
 
+.option klu
+
 * A 20 ps step reads the same charge as 5 ps to 0.1 % and keeps the resistive netlist's run short.
 .control
 tran 20p 40n 0 20p
