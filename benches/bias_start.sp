@@ -17,6 +17,7 @@ xunit drain bias iovss iovss sg13_hv_nmos w=10u l=2u ng=2 m=1
 vdrain drain 0 1.2
 
 .option itl1=1000
+.option klu
 
 .control
 * Start times run from the end of each start's edge, 10 us before its read point, to the first time
@@ -24,7 +25,8 @@ vdrain drain 0 1.2
 * A core under 10 uA at the read point has not started, so 1e9 is printed in place of a time.
 
 * Iovdd ramps of 10 ns, 1 us and 1 ms, read 10 us after iovdd arrives
-tran 2n 11.01u 0 5n
+* Steps of up to 10 ns hold each start time within 1 % of a 5 ns run at tt, where 20 ns moved the last one by 1.7 %.
+tran 2n 11.01u 0 10n
 meas tran ramp_fast find i(vdrain) at=11.01u > meas.log
 let iref_ua = -ramp_fast * 1e6
 echo "iref_ua = $&iref_ua"
@@ -41,7 +43,7 @@ let core = v(level_core)[0]
 set core_v = $&core
 
 alter @vio[pwl] = [ 0 0 1u 0 2u $rail_v ]
-tran 2n 12u 0 5n
+tran 2n 12u 0 10n
 meas tran ramp_mid find i(vdrain) at=12u > meas.log
 let iref_ua = -ramp_mid * 1e6
 echo "iref_ua = $&iref_ua"
@@ -53,23 +55,62 @@ if iref_ua > 10
 end
 echo "start_us = $&start_us"
 
+* The 1 ms ramp runs twice. The first run, with steps of up to 5 us, finds the start. The second puts
+* corners on the ramp's own line every 400 ns from 15 us before to 5 us after it, and each corner is a
+* breakpoint, so the steps are short only where the start time is read. An abrupt start is then placed
+* as closely as with a 200 ns step limit over the whole ramp.
 alter @vio[pwl] = [ 0 0 1u 0 1.001m $rail_v ]
-tran 20n 1.011m 0 200n
-meas tran ramp_slow find i(vdrain) at=1.011m > meas.log
-let iref_ua = -ramp_slow * 1e6
-echo "iref_ua = $&iref_ua"
-let start_us = 1e9
-if iref_ua > 10
-  let limit = 0.9 * ramp_slow
-  meas tran reach_slow when i(vdrain)=$&limit fall=1 > meas.log
-  let start_us = (reach_slow - 1.001m) * 1e6
+foreach pass 1 2
+  tran 1u 1.011m 0 5u
+  meas tran ramp_slow find i(vdrain) at=1.011m > meas.log
+  let iref_ua = -ramp_slow * 1e6
+  let start_us = 1e9
+  if iref_ua > 10
+    let limit = 0.9 * ramp_slow
+    meas tran reach_slow when i(vdrain)=$&limit fall=1 > meas.log
+    let start_us = (reach_slow - 1.001m) * 1e6
+  else
+    break
+  end
+  if $pass = 2
+    break
+  end
+
+  * corners along the ramp around the start, the ramp's end among them
+  set corners = ( 0 0 1u 0 )
+  let ramp_end = 1.001m
+  let placed = 0
+  let corner = reach_slow - 15u
+  while corner < reach_slow + 5u
+    if corner > ramp_end
+      if placed = 0
+        set corners = ( $corners 1.001m $rail_v )
+        let placed = 1
+      end
+    end
+    if abs(corner - ramp_end) > 100n
+      if corner > 1.1u
+        let level = $rail_v * (corner - 1u) / 1m
+        if corner > ramp_end
+          let level = $rail_v
+        end
+        set corners = ( $corners $&corner $&level )
+      end
+    end
+    let corner = corner + 400n
+  end
+  if placed = 0
+    set corners = ( $corners 1.001m $rail_v )
+  end
+  alter @vio[pwl] = [ $corners ]
 end
+echo "iref_ua = $&iref_ua"
 echo "start_us = $&start_us"
 
 * En rising at 5 us with iovdd settled at 3.0 and 3.6 V
 alter @ven[pwl] = [ 0 0 5u 0 5.01u $core_v ]
 alter @vio[pwl] = [ 0 3.0 1 3.0 ]
-tran 2n 15.01u 0 5n
+tran 2n 15.01u 0 10n
 meas tran en_low find i(vdrain) at=15.01u > meas.log
 let iref_ua = -en_low * 1e6
 echo "iref_ua = $&iref_ua"
@@ -85,7 +126,7 @@ echo "start_us = $&start_us"
 * en low at 3.6 V does not converge at the default 1e-12 and the runner refuses the transient fallback.
 alter @vio[pwl] = [ 0 3.6 1 3.6 ]
 option gmin=1e-11
-tran 2n 15.01u 0 5n
+tran 2n 15.01u 0 10n
 option gmin=1e-12
 meas tran en_high find i(vdrain) at=15.01u > meas.log
 let iref_ua = -en_high * 1e6
@@ -102,7 +143,7 @@ echo "start_us = $&start_us"
 alter @vio[pwl] = [ 0 $rail_v 1 $rail_v ]
 alter @vcore[pwl] = [ 0 0 5u 0 6u $core_v ]
 alter @ven[pwl] = [ 0 0 5u 0 6u $core_v ]
-tran 2n 16u 0 5n
+tran 2n 16u 0 10n
 meas tran vdd_late find i(vdrain) at=16u > meas.log
 let iref_ua = -vdd_late * 1e6
 echo "iref_ua = $&iref_ua"

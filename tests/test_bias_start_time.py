@@ -23,7 +23,8 @@ COLUMNS = ["time", *STIMULI, "i(vdrain)"]
 
 # Python interpolates the same samples as the deck's measure, so only the printed digits part the two.
 WAVEFORM_BAND_US = 0.002
-# The slow start takes steps of up to 200 ns, which place the stand-in's turn-on and lag to a few tens of ns.
+# The slow start's second run has a breakpoint every 400 ns around the start, which places the stand-in's
+# turn-on and lag to a few tens of ns.
 HAND_BAND_US = 0.05
 
 
@@ -43,7 +44,7 @@ def with_waveforms(folder: Path) -> Path:
         copy.append(line)
         if line == ".control":
             copy += ["set wr_singlescale", "set wr_vecnames"]
-        if line.startswith("tran "):
+        if line.lstrip().startswith("tran "):
             count += 1
             copy.append(f"wrdata start_{count}.txt " + " ".join(COLUMNS[1:]))
     assert count == 6, f"{DECK.name} holds {count} transients, expected 6"
