@@ -25,7 +25,9 @@ vdrain drain 0 1.2
 * A core under 10 uA at the read point has not started, so 1e9 is printed in place of a time.
 
 * Iovdd ramps of 10 ns, 1 us and 1 ms, read 10 us after iovdd arrives
-* Steps of up to 10 ns hold each start time within 1 % of a 5 ns run at tt, where 20 ns moved the last one by 1.7 %.
+* Steps of up to 10 ns hold the start times within 1 % of a 5 ns run, where 20 ns moved the last one by 1.7 % at tt.
+* The 1 us ramp keeps 5 ns, because its start falls near the ramp's end at ss, and 10 ns moved that start
+* time by 1 ns, 6 % of its 16 ns at 125 C.
 tran 2n 11.01u 0 10n
 meas tran ramp_fast find i(vdrain) at=11.01u > meas.log
 let iref_ua = -ramp_fast * 1e6
@@ -43,7 +45,7 @@ let core = v(level_core)[0]
 set core_v = $&core
 
 alter @vio[pwl] = [ 0 0 1u 0 2u $rail_v ]
-tran 2n 12u 0 10n
+tran 2n 12u 0 5n
 meas tran ramp_mid find i(vdrain) at=12u > meas.log
 let iref_ua = -ramp_mid * 1e6
 echo "iref_ua = $&iref_ua"
