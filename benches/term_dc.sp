@@ -17,7 +17,11 @@ edriven driven cm diff 0 -0.5
 vmeterp drivep padp 0
 vmetern driven padn 0
 
-.option klu
+* Keep the default solver. Magic numbers the resistive netlist's nodes afresh on every extraction. On
+* one of two extractions of the same layout, KLU's operating point fell back to a transient at vcm 1.8
+* and 2.35 V, tt and ss, after gmin and source stepping failed, read 97.224 against 97.8108 ohm at tt
+* vcm 1.8 V, and took 62 to 114 s a point against 3.5 to 10.6 s. On the other both solvers agreed to six digits.
+.option sparse
 
 .control
 op
