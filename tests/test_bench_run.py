@@ -1,5 +1,6 @@
 # Bench runner tests
 
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -100,8 +101,43 @@ def test_corner_label_and_folder(tmp_path):
     assert cold.process == "ss" and cold.temp == -40 and cold.res == "wcs"
     assert cold.label == "ss_-40C"
     assert bench.corner_of("ss").label == "ss"
+    assert bench.corner_of("ss").folder == "ss_125C"
     folder = job(tmp_path, "tiny_ok.sp", "ss@-40", at={"vcm": 1.2}).folder
     assert folder == tmp_path / "ss_-40C" / "tiny_ok" / "vcm=1.2"
+
+
+@pytest.mark.parametrize("first, second", [("ss", "ss@-40"), ("ss@-40", "ss"), ("tt@27", "tt@27.0000001")])
+def test_corners_apart_in_temperature_get_their_own_folders(tmp_path, first, second):
+    jobs = [job(tmp_path, "tiny_ok.sp", corner, {"supply_ua": 1}) for corner in (first, second)]
+    print(f"{first} runs in {jobs[0].folder}, {second} in {jobs[1].folder}")
+    assert jobs[0].folder != jobs[1].folder
+    for each in jobs:
+        bench.run(each)
+    for each in jobs:
+        assert f".temp {bench.exact(each.corner.temp)}\n" in (each.folder / "deck.sp").read_text()
+
+
+def test_corners_apart_outside_the_label_get_their_own_folders(tmp_path):
+    slow = bench.corner_of("ss")
+    typical_models = dataclasses.replace(slow, res="typ", cap="typ", hbt="typ")
+    other_supply = dataclasses.replace(slow, vdd=1.2)
+    corners = [slow, typical_models, other_supply]
+    assert len({corner.label for corner in corners}) == 1
+    folders = [bench.Job(CASES / "tiny_ok.sp", corner, CELL, {}, {}, tmp_path).folder for corner in corners]
+    print("folders " + ", ".join(str(folder.relative_to(tmp_path)) for folder in folders))
+    assert len(set(folders)) == 3
+    assert folders[1].parent.name == "ss_125C_res=typ_cap=typ_hbt=typ"
+
+
+def test_parameter_points_get_their_own_folders(tmp_path):
+    points = [{"vdd": 1.2}, {"vdd": 1.2000001}]
+    jobs = [job(tmp_path, "tiny_ok.sp", "tt", {"supply_ua": 1}, at) for at in points]
+    print(f"parameter points run in {jobs[0].folder} and {jobs[1].folder}")
+    assert jobs[0].folder != jobs[1].folder
+    figures = [bench.run(each)["supply_ua"][0] for each in jobs]
+    for each, at in zip(jobs, points):
+        assert f".param vdd={bench.exact(at['vdd'])}\n" in (each.folder / "deck.sp").read_text()
+    assert figures[0] == pytest.approx(1200.0, rel=1e-6)
 
 
 def test_locked_corners_come_from_the_limits_file():
@@ -215,7 +251,7 @@ def test_run_prints_figures_at_each_corner(tmp_path):
     assert typical["supply_ua"] == [pytest.approx(1200.0, rel=1e-6)]
     assert typical["other_ua"] == [pytest.approx(3300.0, rel=1e-6)] * 2
     assert slow["supply_ua"] == [pytest.approx(1080.0, rel=1e-6)]
-    assert (tmp_path / "tt" / "tiny_ok" / "run.log").exists()
+    assert (tmp_path / "tt_25C" / "tiny_ok" / "run.log").exists()
 
 
 def test_run_fails_on_garbled_output(tmp_path):

@@ -111,8 +111,9 @@ def start_from_waveform(wave: dict[str, np.ndarray]) -> tuple[float, float, floa
 
 
 def test_start_times_match_the_written_waveforms(bias_schematic, tmp_path):
-    figures = bench_figures(bias_schematic, tmp_path, with_waveforms(tmp_path))
-    folder = tmp_path / corner_of(POINT).label / "bias_start_waveforms" / f"vddio={VDDIO:g}"
+    deck = with_waveforms(tmp_path)
+    figures = bench_figures(bias_schematic, tmp_path, deck)
+    folder = Job(deck, corner_of(POINT), bias_schematic, {"vddio": VDDIO}, root=tmp_path).folder
     for number, (printed, current) in enumerate(zip(figures["start_us"], figures["iref_ua"]), start=1):
         event_us, start_us, final_ua = start_from_waveform(read_waveform(folder / f"start_{number}.txt"))
         print(f"start {number}: edge ends at {event_us:.3f} us, bench {printed:.4f} us, "

@@ -107,7 +107,9 @@ def test_measure_shares_runs_and_names_corners(tmp_path):
         ("tiny_other", "tt temp=30", pytest.approx(3400.0)),
         ("tiny_other", "tt temp=30", pytest.approx(3400.0)),
     ]
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["ss_110C", "tt_30C"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == [
+        "ss_110C_vdd=1.05_vddio=2.9", "tt_30C_vdd=1.25_vddio=3.4"
+    ]
 
 
 def test_measure_fails_on_missing_netlist(tmp_path):

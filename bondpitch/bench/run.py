@@ -46,6 +46,24 @@ class Corner:
             return self.name
         return f"{self.name}_{self.temp:g}C"
 
+    @property
+    def folder(self) -> str:
+        # The label drops the locked temperature and every field but the name, so the folder
+        # spells out the exact temperature and each field that differs from the named corner.
+        default = CORNERS.get(self.name)
+        parts = [self.name, f"{exact(self.temp)}C"]
+        for key in ("process", "vdd", "vddio", "res", "cap", "hbt"):
+            value = getattr(self, key)
+            if default is None or getattr(default, key) != value:
+                parts.append(f"{key}={exact(value) if isinstance(value, float) else value}")
+        return "_".join(parts)
+
+
+def exact(value: float) -> str:
+    # write a number so that it reads back the same, without a trailing .0
+    text = repr(float(value))
+    return text.removesuffix(".0")
+
 
 # Corners that make corners adds to the locked tt and ss, as name, temperature, whether only
 # rows swept over temperature take it, and for a process corner that the locked file lacks its
@@ -198,9 +216,9 @@ class Job:
 
     @property
     def folder(self) -> Path:
-        folder = self.root / self.corner.label / self.bench
+        folder = self.root / self.corner.folder / self.bench
         if self.at:
-            folder = folder / "_".join(f"{key}={value:g}" for key, value in sorted(self.at.items()))
+            folder = folder / "_".join(f"{key}={exact(value)}" for key, value in sorted(self.at.items()))
         return folder
 
 
@@ -242,10 +260,10 @@ def header(corner: Corner, netlist: Path, at: dict, kit: Path) -> str:
         if not re.search(rf"^\s*\.lib\s+{section}\s*$", path.read_text(), re.IGNORECASE | re.MULTILINE):
             raise BenchError(f"{path} has no section {section}")
         lines.append(f".lib {path} {section}")
-    lines.append(f".temp {corner.temp:g}")
+    lines.append(f".temp {exact(corner.temp)}")
     params = {"vdd": corner.vdd, "vddio": corner.vddio}
     params.update(at)
-    lines.extend(f".param {name}={value:g}" for name, value in params.items())
+    lines.extend(f".param {name}={exact(value)}" for name, value in params.items())
     lines.append(f".include {netlist.resolve()}")
     return "\n".join(lines) + "\n"
 
