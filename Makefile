@@ -11,7 +11,7 @@ SCHEMATICS :=
 CELL ?= bp_term
 CONFIG := signoff/bondpitch.toml
 
-.PHONY: all venvs library cell schematic extract characterise views unit test signoff corners detector rc-check density bias-share clean
+.PHONY: all venvs library cell schematic extract characterise views drc-tiles unit test signoff corners detector rc-check density bias-share clean
 
 all: library
 
@@ -56,16 +56,21 @@ views: characterise
 	$(PY) -m bondpitch.build --commit-views $(CELLS)
 	$(if $(SCHEMATICS),$(PY) -m bondpitch.build --commit-views --schematic-only $(SCHEMATICS))
 
-unit: venvs
-	$(PY) -m pytest
+# kit DRC of the test cases, both tiles at once, for the unit tests to read
+drc-tiles: venvs
+	$(PY) tests/drc_tiles.py
+
+# -n auto takes the cores that taskset leaves to pytest (see tests/conftest.py)
+unit: venvs drc-tiles
+	$(PY) -m pytest -n auto
 
 signoff:
 	signoff run $(CONFIG)
 
 # The unit tests run last, because some compare figures with the extracted netlist and the sign-off values.
-test: characterise
+test: characterise drc-tiles
 	signoff run $(CONFIG)
-	$(PY) -m pytest
+	$(PY) -m pytest -n auto
 
 corners: extract
 	$(PY) -m bondpitch.bench.corners $(CELLS) $(addprefix --schematic ,$(SCHEMATICS))

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from drc_cases import BUILD, CLEAN, PLANTED, build_cases
-from drc_tile import run_tile
+from drc_cases import BUILD, CLEAN, PLANTED, sources_digest
+from drc_tile import read_cases, read_run
 
 ROOT = Path(__file__).resolve().parents[1]
 HDL21_PYTHON = ROOT / ".venv-hdl21/bin/python"
@@ -49,16 +49,32 @@ def bias_extracted() -> Path:
     return extracted_netlist("bp_bias")
 
 
-@pytest.fixture(scope="session")
-def drc_cases():
-    return build_cases(CLEAN | PLANTED)
+def pytest_xdist_auto_num_workers(config) -> int:
+    # take the cores that taskset leaves this process, which os.cpu_count ignores
+    return len(os.sched_getaffinity(0))
+
+
+# Kit DRC tiles
+# make drc-tiles builds the cases and runs the deck on both tiles before pytest, and the tests
+# read its records, because session fixtures run once in every xdist worker.
+TILES = BUILD / "drctile"
 
 
 @pytest.fixture(scope="session")
-def clean_tile(drc_cases):
-    return run_tile("bp_drc_clean", list(CLEAN), drc_cases, BUILD / "drctile")
+def drc_sources() -> str:
+    return sources_digest()
 
 
 @pytest.fixture(scope="session")
-def planted_tile(drc_cases):
-    return run_tile("bp_drc_planted", list(PLANTED), drc_cases, BUILD / "drctile")
+def drc_cases(drc_sources):
+    return read_cases(list(CLEAN | PLANTED), TILES / "cases.json", drc_sources)
+
+
+@pytest.fixture(scope="session")
+def clean_tile(drc_sources):
+    return read_run("bp_drc_clean", TILES / "bp_drc_clean.json", drc_sources)
+
+
+@pytest.fixture(scope="session")
+def planted_tile(drc_sources):
+    return read_run("bp_drc_planted", TILES / "bp_drc_planted.json", drc_sources)

@@ -1,5 +1,6 @@
 # Test cells for the kit DRC tiles
 
+import hashlib
 import traceback
 from dataclasses import replace
 from pathlib import Path
@@ -114,6 +115,20 @@ PLANTED = {
     "pair_nudged": (nudged_pair, "matchtest"),
     "pnp_pair_close": (array_pair, "pnptest"),
 }
+
+
+# Files that the cases and tiles are made from
+# The tests refuse results made from other files, so that pytest run alone after a change does not
+# read the tiles of the old tree.
+SOURCES = ["bondpitch/**/*.py", "bondpitch/**/*.toml", "tests/drc_cases.py", "tests/drc_tile.py",
+           "tests/drc_tiles.py", "tests/test_route.py", "tests/test_write.py", "tests/cases/*.stick"]
+
+
+def sources_digest(root: Path = ROOT) -> str:
+    digest = hashlib.sha256()
+    for path in sorted({path for pattern in SOURCES for path in root.glob(pattern) if path.is_file()}):
+        digest.update(path.relative_to(root).as_posix().encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
 
 
 def build_cases(cases: dict) -> dict[str, Built]:

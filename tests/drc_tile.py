@@ -1,5 +1,6 @@
 # Kit DRC on tiles of test cells
 
+import json
 import math
 import os
 import re
@@ -302,3 +303,113 @@ def run_tile(name: str, keys: list[str], built: dict[str, Built], folder: Path) 
     for key, rules in run.counts.items():
         print(f"tile {name}, {key}: {rules or 'clean'}")
     return run
+
+
+# Results of the make step
+
+def write_run(run: TileRun, path: Path, sources: str) -> None:
+    record = {
+        "name": run.name,
+        "sources": sources,
+        "boxes": {case: [box.x0, box.y0, box.x1, box.y1] for case, box in run.boxes.items()},
+        "counts": run.counts,
+        "failed": run.failed,
+        "error": run.error,
+    }
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(".partial")
+    partial.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+    partial.replace(path)
+
+
+def read_record(path: Path, sources: str) -> dict:
+    if not path.is_file():
+        raise TileError(f"{path} is missing; run make drc-tiles first")
+    try:
+        record = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise TileError(f"{path} is not readable JSON: {error}") from None
+    if not isinstance(record, dict):
+        raise TileError(f"{path} holds no record")
+    if record.get("sources") != sources:
+        raise TileError(f"{path} was made from other sources than these; run make drc-tiles again")
+    return record
+
+
+def _table(value, where: str) -> dict:
+    if not isinstance(value, dict):
+        raise TileError(f"{where} is not a table")
+    return value
+
+
+def _whole(value, where: str) -> int:
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise TileError(f"{where} is not a whole number")
+    return value
+
+
+def _text(value, where: str) -> str:
+    if not isinstance(value, str):
+        raise TileError(f"{where} is not text")
+    return value
+
+
+def read_run(name: str, path: Path, sources: str) -> TileRun:
+    # a result that cannot be read fails every test of its tile
+    try:
+        record = read_record(path, sources)
+        if record.get("name") != name:
+            raise TileError(f"{path} holds tile {record.get('name')!r}, not {name}")
+        boxes = {}
+        for case, values in _table(record.get("boxes"), f"{path} boxes").items():
+            if not isinstance(values, list) or len(values) != 4:
+                raise TileError(f"{path} box of {case} is not four numbers")
+            boxes[case] = Box(*(_whole(value, f"{path} box of {case}") for value in values))
+        counts = {}
+        for case, rules in _table(record.get("counts"), f"{path} counts").items():
+            counts[case] = {_text(rule, f"{path} rule of {case}"): _whole(count, f"{path} count of {case} {rule}")
+                            for rule, count in _table(rules, f"{path} counts of {case}").items()}
+        failed = {case: _text(error, f"{path} error of {case}")
+                  for case, error in _table(record.get("failed"), f"{path} failed").items()}
+        error = record.get("error")
+        if error is not None:
+            error = _text(error, f"{path} error")
+        if error is None and set(counts) != set(boxes):
+            raise TileError(f"{path} counts markers for other cases than it places")
+    except (TileError, ValueError) as error:
+        return TileRun(name, error=f"{type(error).__name__}: {error}")
+    return TileRun(name, boxes, counts, failed, error)
+
+
+def write_cases(built: dict[str, Built], path: Path, sources: str) -> None:
+    record = {
+        "sources": sources,
+        "cases": {key: {"cell": case.cell, "gds": str(case.gds) if case.gds else None, "error": case.error}
+                  for key, case in built.items()},
+    }
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(".partial")
+    partial.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+    partial.replace(path)
+
+
+def read_cases(keys: list[str], path: Path, sources: str) -> dict[str, Built]:
+    # a case that the record lacks or cannot give fails only its own tests
+    try:
+        cases = _table(read_record(path, sources).get("cases"), f"{path} cases")
+    except TileError as error:
+        return {key: Built(key, error=f"TileError: {error}") for key in keys}
+    built = {}
+    for key in keys:
+        entry = cases.get(key)
+        if not isinstance(entry, dict):
+            built[key] = Built(key, error=f"TileError: {path} holds no case {key}")
+        elif entry.get("error") is not None:
+            built[key] = Built(key, error=str(entry["error"]))
+        elif not isinstance(entry.get("cell"), str) or not isinstance(entry.get("gds"), str):
+            built[key] = Built(key, error=f"TileError: {path} gives case {key} no cell or no GDS")
+        elif not Path(entry["gds"]).is_file():
+            built[key] = Built(key, error=f"TileError: {entry['gds']} of case {key} is missing")
+        else:
+            built[key] = Built(key, entry["cell"], Path(entry["gds"]))
+    return built

@@ -1,5 +1,6 @@
 # DRC tile attribution
 
+import json
 from pathlib import Path
 
 import pytest
@@ -8,7 +9,9 @@ from bondpitch.kit.kit import kit_root
 from bondpitch.kit.layers import load_layers
 from bondpitch.layout.geometry import Box, Drawing
 from bondpitch.layout.write import write_gds
-from drc_tile import GAP, MARGIN, Built, TileError, TileRun, transform, build_tile, counts_by_box, run_deck, run_tile
+from drc_cases import sources_digest
+from drc_tile import (GAP, MARGIN, Built, TileError, TileRun, build_tile, counts_by_box, read_cases, read_run,
+                      run_deck, run_tile, transform, write_cases, write_run)
 
 CASES = Path(__file__).parent / "cases"
 A = Box(0, 0, 10000, 10000)
@@ -107,3 +110,116 @@ def test_tile_keeps_cases_apart(tmp_path):
     # refuse a second cell of the same name
     with pytest.raises(TileError, match="already holds a cell named bp_left"):
         build_tile("bp_tile", {"one": cases["bp_left"], "two": cases["bp_left"]}, tmp_path / "twice.gds")
+
+
+# Records of make drc-tiles
+
+SOURCES = "sources of this tree"
+
+
+def test_tile_record_reads_back(tmp_path):
+    run = TileRun("bp_tile", boxes={"a": A, "b": B}, counts={"a": {"M1.b": 2}, "b": {}}, failed={"c": "CompactError: no room"})
+    write_run(run, tmp_path / "bp_tile.json", SOURCES)
+    read = read_run("bp_tile", tmp_path / "bp_tile.json", SOURCES)
+    print(f"read back {read}")
+    assert read == run
+    assert read.of("a") == {"M1.b": 2} and read.of("b") == {}
+    with pytest.raises(AssertionError, match="c was not built, so tile bp_tile does not hold it: CompactError"):
+        read.of("c")
+
+
+def test_failed_tile_record_fails_every_case(tmp_path):
+    run = TileRun("bp_tile", boxes={"a": A, "b": B}, error="TileError: table sealring of the kit DRC did not complete")
+    write_run(run, tmp_path / "bp_tile.json", SOURCES)
+    read = read_run("bp_tile", tmp_path / "bp_tile.json", SOURCES)
+    for case in ("a", "b"):
+        with pytest.raises(AssertionError, match="gives no result: TileError: table sealring"):
+            read.of(case)
+
+
+def garble(record: dict, key: str, value) -> dict:
+    record = dict(record)
+    if value is None:
+        del record[key]
+    else:
+        record[key] = value
+    return record
+
+
+GOOD = {"name": "bp_tile", "sources": SOURCES, "boxes": {"a": [0, 0, 10000, 10000]}, "counts": {"a": {}},
+        "failed": {}, "error": None}
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "bp_tile.json is missing; run make drc-tiles first"),
+    ("{\"name\": \"bp_tile\",", "is not readable JSON"),
+    ("[]", "holds no record"),
+    (json.dumps(garble(GOOD, "sources", "sources of another tree")), "made from other sources than these"),
+    (json.dumps(garble(GOOD, "sources", None)), "made from other sources than these"),
+    (json.dumps(garble(GOOD, "name", "bp_other")), "holds tile 'bp_other', not bp_tile"),
+    (json.dumps(garble(GOOD, "boxes", None)), "boxes is not a table"),
+    (json.dumps(garble(GOOD, "boxes", {"a": [0, 0, 10000]})), "box of a is not four numbers"),
+    (json.dumps(garble(GOOD, "boxes", {"a": [0, 0, 10000, "x"]})), "box of a is not a whole number"),
+    (json.dumps(garble(GOOD, "boxes", {"a": [10, 0, 0, 10]})), "box has negative size"),
+    (json.dumps(garble(GOOD, "counts", {"a": {"M1.b": "2"}})), "count of a M1.b is not a whole number"),
+    (json.dumps(garble(GOOD, "counts", {"a": {}, "b": {}})), "counts markers for other cases than it places"),
+    (json.dumps(garble(GOOD, "failed", {"c": 3})), "error of c is not text"),
+    (json.dumps(garble(GOOD, "error", 1)), "error is not text"),
+])
+def test_missing_or_garbled_tile_record_fails_every_case(tmp_path, text, words):
+    path = tmp_path / "bp_tile.json"
+    if text is not None:
+        path.write_text(text)
+    read = read_run("bp_tile", path, SOURCES)
+    print(f"read {read}")
+    with pytest.raises(AssertionError, match=f"kit DRC of tile bp_tile gives no result: .*{words}"):
+        read.of("a")
+
+
+def test_case_record_reads_back(tmp_path):
+    gds = tmp_path / "bp_a.gds"
+    gds.write_bytes(b"stand-in")
+    built = {"a": Built("a", "bp_a", gds), "b": Built("b", error="CompactError: no room")}
+    write_cases(built, tmp_path / "cases.json", SOURCES)
+    read = read_cases(["a", "b", "c"], tmp_path / "cases.json", SOURCES)
+    print(f"read back {read}")
+    assert read["a"] == built["a"] and read["a"].path() == gds
+    with pytest.raises(AssertionError, match="b was not built: CompactError: no room"):
+        read["b"].path()
+    with pytest.raises(AssertionError, match="c was not built: TileError: .* holds no case c"):
+        read["c"].path()
+
+    # a GDS that has gone fails its own case only
+    gds.unlink()
+    read = read_cases(["a"], tmp_path / "cases.json", SOURCES)
+    with pytest.raises(AssertionError, match="bp_a.gds of case a is missing"):
+        read["a"].path()
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "cases.json is missing; run make drc-tiles first"),
+    ("not json", "is not readable JSON"),
+    (json.dumps({"sources": "sources of another tree", "cases": {}}), "made from other sources than these"),
+    (json.dumps({"sources": SOURCES, "cases": []}), "cases is not a table"),
+    (json.dumps({"sources": SOURCES, "cases": {"a": {"cell": "bp_a"}}}), "gives case a no cell or no GDS"),
+])
+def test_missing_or_garbled_case_record_fails_its_cases(tmp_path, text, words):
+    path = tmp_path / "cases.json"
+    if text is not None:
+        path.write_text(text)
+    read = read_cases(["a"], path, SOURCES)
+    with pytest.raises(AssertionError, match=f"a was not built: TileError: .*{words}"):
+        read["a"].path()
+
+
+def test_sources_digest_follows_every_listed_file(tmp_path):
+    for name in ("bondpitch/kit/rules.py", "tests/drc_tile.py", "tests/cases/pair_case.stick"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text("first\n")
+    first = sources_digest(tmp_path)
+    (tmp_path / "tests/cases/pair_case.stick").write_text("second\n")
+    changed = sources_digest(tmp_path)
+    (tmp_path / "tests/cases/notes.txt").write_text("not a source\n")
+    print(f"digests {first[:12]}, {changed[:12]}")
+    assert changed != first
+    assert sources_digest(tmp_path) == changed
