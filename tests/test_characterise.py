@@ -16,7 +16,6 @@ NETLIST = ROOT / "build" / "extracted" / "bp_term.spice"
 BIAS_NETLIST = ROOT / "build" / "extracted" / "bp_bias.spice"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_parm.lib"
 EPSILON_0 = 8.854e-12
-RUNS = ROOT / "build" / "tests" / "characterise"
 
 
 # Corners
@@ -103,13 +102,13 @@ def trapezoid(xs: list[float], ys: list[float]) -> float:
     return sum((x1 - x0) * (y0 + y1) / 2 for x0, x1, y0, y1 in zip(xs, xs[1:], ys, ys[1:]))
 
 
-def test_pin_capacitance_matches_ac_analysis():
+def test_pin_capacitance_matches_ac_analysis(tmp_path):
     netlist = extracted()
     tt = next(corner for corner in characterise.spec_corners() if corner.name == "tt")
     expect_charge = {"padp_pf": 1, "en_pf": 1}
     expect_ac = {"padp_ac_pf": 1, "en_fraction": 11, "en_ac_pf": 11}
-    jobs = [Job(characterise.DECKS / "pin_cap_bp_term.sp", tt, netlist, expect=expect_charge, root=RUNS),
-            Job(CASES / "pin_cap_ac.sp", tt, netlist, expect=expect_ac, root=RUNS)]
+    jobs = [Job(characterise.DECKS / "pin_cap_bp_term.sp", tt, netlist, expect=expect_charge, root=tmp_path),
+            Job(CASES / "pin_cap_ac.sp", tt, netlist, expect=expect_ac, root=tmp_path)]
     print(f"running pin_cap_bp_term.sp and pin_cap_ac.sp at tt on {netlist}")
     charge, ac = run_many(jobs, workers=2)
 
@@ -164,7 +163,7 @@ def test_hv_oxide_fails_without_the_model_card(tmp_path):
             hv_oxide_farad_per_um2(path)
 
 
-def test_bias_line_capacitance_matches_its_gate_area():
+def test_bias_line_capacitance_matches_its_gate_area(tmp_path):
     if not BIAS_NETLIST.is_file():
         message = f"{BIAS_NETLIST} is missing; run make extract first"
         if os.environ.get("CI"):
@@ -173,7 +172,7 @@ def test_bias_line_capacitance_matches_its_gate_area():
     tt = next(corner for corner in characterise.spec_corners() if corner.name == "tt")
     print(f"running pin_cap_bp_bias.sp at tt on {BIAS_NETLIST}")
     figures = run_many([Job(characterise.DECKS / "pin_cap_bp_bias.sp", tt, BIAS_NETLIST,
-                            expect={"en_pf": 1, "bias_pf": 1}, root=RUNS)])[0]
+                            expect={"en_pf": 1, "bias_pf": 1}, root=tmp_path)])[0]
 
     # compare with the oxide capacitance of the gates on the line
     # Inversion and poly depletion take a few percent off the oxide figure, and junctions add a little.

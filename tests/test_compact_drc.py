@@ -14,7 +14,6 @@ from bondpitch.stick import parse_stick
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 CASES = Path(__file__).parent / "cases"
-BUILD = Path(__file__).parent.parent / "build" / "compacttest"
 
 
 @pytest.mark.parametrize("name", ["hv_pair", "lv_pair", "rppd", "mixed"])
@@ -24,13 +23,12 @@ def test_kit_drc_is_clean(clean_tile, name):
     assert counts == {}
 
 
-def test_magic_finds_the_devices():
+def test_magic_finds_the_devices(tmp_path):
     cell = parse_stick(CASES / "mixed.stick")
     layers = load_layers(KIT)
     placed = compact(cell.blocks[0], load_rules(KIT), layers)
     placed.drawing.name = cell.name
-    run = BUILD / "magic"
-    run.mkdir(parents=True, exist_ok=True)
+    run = tmp_path
     gds = write_gds(placed.drawing, layers, run / f"{cell.name}.gds")
 
     # extract with the kit's Magic setup
@@ -63,13 +61,12 @@ def test_magic_finds_the_devices():
     }
 
 
-def test_magic_finds_the_resistor():
+def test_magic_finds_the_resistor(tmp_path):
     cell = parse_stick(CASES / "rppd.stick")
     layers = load_layers(KIT)
     placed = compact(cell.blocks[0], load_rules(KIT), layers)
     placed.drawing.name = cell.name
-    run = BUILD / "magic"
-    run.mkdir(parents=True, exist_ok=True)
+    run = tmp_path
     gds = write_gds(placed.drawing, layers, run / f"{cell.name}.gds")
     script = run / f"{cell.name}.tcl"
     script.write_text(
