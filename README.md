@@ -186,10 +186,16 @@ In a row of the library's cells alone, the bias track joins by abutment and the 
 
 ## Tests
 
-`make test` runs the unit tests with pytest, rebuilds every cell, extracts and characterises it, and runs `signoff run signoff/bondpitch.toml` whole. `.ci/run` installs what it uses, runs `make test` with an empty HOME and prints `signoff/pending`. Other targets:
+`make test` rebuilds every cell, extracts and characterises it, runs the kit DRC on the test cells (`make drc-tiles`), runs `signoff run signoff/bondpitch.toml` whole and then the unit tests. `.ci/run` installs what it uses, runs `make test` with an empty HOME and prints `signoff/pending`.
+
+The unit tests run in parallel with pytest-xdist, one worker for each core that the process may use. `-n auto` takes that count from the process's CPU affinity, so `taskset -c 0,1 make unit` runs two workers. Every test writes under its own `tmp_path`, except the extraction tests, each of which writes only the files of its own case. Some tests compare a figure with the extracted netlists or with signoff's `build/signoff/bondpitch/spec/values.csv`, so `make unit` alone needs `make extract` and a sign-off run first.
+
+Other targets:
 
 | target | does |
 |---|---|
+| `make unit` | runs the kit DRC on the test cells and the unit tests, without the rebuild and sign-off |
+| `make drc-tiles` | builds the test cells and runs the kit DRC on their two tiles |
 | `make cell CELL=NAME` | rebuilds one cell without its arrays, as the faults do |
 | `make schematic CELL=NAME` | writes the schematic netlist, CDL and Verilog model of a cell that has no layout yet |
 | `make corners` | runs the benches at the corners that CI leaves out |
@@ -202,7 +208,7 @@ In a row of the library's cells alone, the bias track joins by abutment and the 
 
 ### Kit DRC in the unit tests
 
-The unit tests run the kit's DRC deck twice per session. Every generated test cell that must pass it is placed in the tile `bp_drc_clean`, and every cell with a planted fault in the tile `bp_drc_planted`, side by side and 40 µm apart, which is twice the reach of LU.a. Both tiles and their reports are written to `build/drctile/`. A test reads the markers that lie whole inside its own cell's box, which reaches 10 µm beyond the cell.
+The kit's DRC deck runs on two tiles of test cells. Every generated test cell that must pass it is placed in the tile `bp_drc_clean`, and every cell with a planted fault in the tile `bp_drc_planted`, side by side and 40 µm apart, which is twice the reach of LU.a. `make drc-tiles` builds the cells and both tiles, runs the deck on the two tiles at once and writes the tiles, their reports and a record of each tile's markers to `build/drctile/`. `make unit` and `make test` run it before pytest, and the tests only read the records. The deck is not run from a session fixture, because pytest-xdist runs such a fixture once in every worker, and the workers would then delete each other's reports. A test reads the markers that lie whole inside its own cell's box, which reaches 10 µm beyond the cell.
 
 | tile | cell | expected markers |
 |---|---|---|
@@ -210,4 +216,4 @@ The unit tests run the kit's DRC deck twice per session. Every generated test ce
 | `bp_drc_planted` | `bp_pair_nudged` (a dummy gate one grid step into Cnt.f) | Cnt.f only |
 | `bp_drc_planted` | `pnp_pair_close` (two base wells 1795 nm apart) | exactly one NW.b1 |
 
-A marker that lies in no box or on two, a table of the deck that does not complete, and a report that is missing or cannot be read fail every test of that tile. A cell that cannot be built fails only its own tests. To add a case, you add its builder to `CLEAN` or `PLANTED` in `tests/drc_cases.py` and look its markers up with `clean_tile.of(name)` or `planted_tile.of(name)`.
+A marker that lies in no box or on two, a table of the deck that does not complete, and a report or record that is missing or cannot be read fail every test of that tile. A cell that cannot be built fails only its own tests. Each record holds a digest of the files that the cells are built from (`SOURCES` in `tests/drc_cases.py`), and the tests refuse a record of other files. After a change, run `make drc-tiles` again before you run pytest alone. To add a case, you add its builder to `CLEAN` or `PLANTED` in `tests/drc_cases.py` and look its markers up with `clean_tile.of(name)` or `planted_tile.of(name)`.
