@@ -60,9 +60,10 @@ views: characterise
 drc-tiles: venvs
 	$(PY) tests/drc_tiles.py
 
-# -n auto takes the cores that taskset leaves to pytest (see tests/conftest.py)
+# -n auto takes the cores that taskset leaves to pytest (see tests/conftest.py), and worksteal
+# hands queued tests to an idle worker, because a few bench tests take minutes.
 unit: venvs drc-tiles
-	$(PY) -m pytest -n auto
+	$(PY) -m pytest -n auto --dist worksteal
 
 signoff:
 	signoff run $(CONFIG)
@@ -70,7 +71,7 @@ signoff:
 # The unit tests run last, because some compare figures with the extracted netlist and the sign-off values.
 test: characterise drc-tiles
 	signoff run $(CONFIG)
-	$(PY) -m pytest -n auto
+	$(PY) -m pytest -n auto --dist worksteal
 
 corners: extract
 	$(PY) -m bondpitch.bench.corners $(CELLS) $(addprefix --schematic ,$(SCHEMATICS))

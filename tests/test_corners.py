@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 CELL = CASES / "tiny_cell.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "bp_term.spice"
+BIAS_EXTRACTED = ROOT / "build" / "extracted" / "bp_bias.spice"
 IN_CI = os.environ.get("CI") == "true"
 
 # Both runs use the same netlist, models and deck, so only solver tolerance separates them.
@@ -161,34 +162,74 @@ def test_failed_run_leaves_no_values(tmp_path):
 
 
 # Second simulation of a signed-off figure
+# One point of each runner path that signoff also simulates: a row at the corner's own temperature
+# (term_r) and a row swept over temperature (bias_iref, at make corners' tt 125 C).
+
+def place(where: str) -> tuple:
+    name, *settings = where.split()
+    return name, tuple(sorted((key, float(value)) for key, value in (setting.split("=") for setting in settings)))
+
+
+def test_place_reads_either_order():
+    assert place("tt temp=125 vddio=3.3") == place("tt vddio=3.30 temp=125") == ("tt", (("temp", 125.0), ("vddio", 3.3)))
+    assert place("tt vcm=1.2") != place("ss vcm=1.2")
+
+
+def signed(row: str, where: str) -> float:
+    if not datasheet.SIGNOFF_VALUES.exists():
+        pytest.fail(f"{datasheet.SIGNOFF_VALUES} is missing; run signoff run signoff/bondpitch.toml first")
+    values = [value.value for value in datasheet.read_signoff(datasheet.SIGNOFF_VALUES)
+              if value.row == row and place(value.where) == place(where)]
+    assert len(values) == 1, f"signoff's values hold {len(values)} {row} values at {where}"
+    return values[0]
+
+
+def runner_row(cell: str, name: str, at: tuple):
+    config = corners.read_toml(corners.CONFIG)
+    benches = corners.cell_benches(config, cell)
+    rows = [row for row in corners.spec_rows(corners.read_specs(config), benches) if row.name == name]
+    assert len(rows) == 1
+    return benches, dataclasses.replace(rows[0], at=at)
+
+
+def extracted(cell: str) -> Path:
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+    if not netlist.exists():
+        pytest.fail(f"{netlist} is missing; run make extract before the tests")
+    return netlist
+
 
 @pytest.mark.skipif(not EXTRACTED.exists() and not IN_CI, reason="build/extracted/bp_term.spice is not built")
 def test_term_r_agrees_with_signoff(tmp_path):
-    if not EXTRACTED.exists():
-        pytest.fail(f"{EXTRACTED} is missing; run make extract before the tests")
-    if not datasheet.SIGNOFF_VALUES.exists():
-        pytest.fail(f"{datasheet.SIGNOFF_VALUES} is missing; run signoff run signoff/bondpitch.toml first")
-
-    # take signoff's own figure
-    signed = [
-        value.value
-        for value in datasheet.read_signoff(datasheet.SIGNOFF_VALUES)
-        if value.row == "term_r" and value.where == "tt vcm=1.2"
-    ]
-    assert len(signed) == 1, f"signoff's values hold {len(signed)} term_r values at tt vcm=1.2"
+    netlist = extracted("bp_term")
+    expected = signed("term_r", "tt vcm=1.2")
 
     # run the same point through the corner runner
-    config = corners.read_toml(corners.CONFIG)
-    benches = corners.cell_benches(config, "bp_term")
-    rows = [row for row in corners.spec_rows(corners.read_specs(config), benches) if row.name == "term_r"]
-    assert len(rows) == 1
-    row = dataclasses.replace(rows[0], at=(("vcm", (1.2,)),))
+    benches, row = runner_row("bp_term", "term_r", (("vcm", (1.2,)),))
     typical = bench.corner_of("tt")
-    assert typical.temp == 25
+    assert typical.temp == 25 and not row.swept
     print("running term_dc at tt, 25 C, vcm 1.2 V on the extracted bp_term")
-    records = corners.measure([row], benches, EXTRACTED, [typical], [typical], tmp_path)
+    records = corners.measure([row], benches, netlist, [typical], [typical], tmp_path)
     assert [record["where"] for record in records] == ["tt temp=25 vcm=1.2"]
 
     simulated = float(records[0]["value"])
-    print(f"corner runner {simulated:.4f} ohm, signoff {signed[0]:.4f} ohm")
-    assert abs(simulated / signed[0] - 1) <= AGREEMENT
+    print(f"corner runner {simulated:.4f} ohm, signoff {expected:.4f} ohm")
+    assert abs(simulated / expected - 1) <= AGREEMENT
+
+
+@pytest.mark.skipif(not BIAS_EXTRACTED.exists() and not IN_CI, reason="build/extracted/bp_bias.spice is not built")
+def test_swept_bias_iref_agrees_with_signoff(tmp_path):
+    netlist = extracted("bp_bias")
+    expected = signed("bias_iref", "tt temp=125 vddio=3.3")
+
+    # take tt at 125 C from the runner's own list of swept corners
+    benches, row = runner_row("bp_bias", "bias_iref", (("vddio", (3.3,)),))
+    hot = [corner for corner in bench.extra_corners(True) if corner.name == "tt" and corner.temp == 125]
+    assert len(hot) == 1 and row.swept
+    print("running bias_dc at tt, 125 C, vddio 3.3 V on the extracted bp_bias")
+    records = corners.measure([row], benches, netlist, [], hot, tmp_path)
+    assert [record["where"] for record in records] == ["tt temp=125 vddio=3.3"]
+
+    simulated = float(records[0]["value"])
+    print(f"corner runner {simulated:.4f} uA, signoff {expected:.4f} uA")
+    assert abs(simulated / expected - 1) <= AGREEMENT
