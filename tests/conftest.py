@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from bondpitch.views import datasheet
 from drc_cases import BUILD, CLEAN, PLANTED, sources_digest
 from drc_tile import read_cases, read_run
 
@@ -47,6 +48,24 @@ def extracted_netlist(cell: str, folder: Path = EXTRACTED) -> Path:
 @pytest.fixture(scope="session")
 def bias_extracted() -> Path:
     return extracted_netlist("bp_bias")
+
+
+# Signoff's figures
+# make test runs signoff before pytest, so a test that needs a figure that signoff simulated reads
+# it from signoff's values instead of simulating it again.
+
+def place(where: str) -> tuple:
+    name, *settings = where.split()
+    return name, tuple(sorted((key, float(value)) for key, value in (setting.split("=") for setting in settings)))
+
+
+def signoff_values(row: str, where: str) -> list[float]:
+    if not datasheet.SIGNOFF_VALUES.exists():
+        pytest.fail(f"{datasheet.SIGNOFF_VALUES} is missing; run signoff run signoff/bondpitch.toml first")
+    values = [value.value for value in datasheet.read_signoff(datasheet.SIGNOFF_VALUES)
+              if value.row == row and place(value.where) == place(where)]
+    print(f"signoff's {row} at {where}: " + ", ".join(f"{value:g}" for value in values))
+    return values
 
 
 def pytest_xdist_auto_num_workers(config) -> int:

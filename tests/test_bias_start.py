@@ -5,6 +5,7 @@ import re
 from pathlib import Path
 
 import pytest
+from conftest import place, signoff_values
 from test_bias_hand import NetlistError, micrometres, parameters
 
 from bondpitch.bench.run import BENCH_FIGURES, Job, corner_of, run
@@ -131,17 +132,23 @@ def test_terminals_find_the_named_kick_out(bias_schematic):
     assert lines[start].startswith("xkick_out ")
 
 
-# The unplanted copy runs at the planted copy's corner only, because signoff's bias_start row takes the others.
-def test_every_start_reaches_the_unit_current_extracted(bias_extracted, tmp_path):
-    currents = starts(bias_extracted, "tt@25", tmp_path)
-    print("extracted, tt@25, six starts: " + ", ".join(f"{value:.2f}" for value in currents) + " uA")
-    assert len(currents) == 6
-    assert min(currents) >= LEAST_UA
+# The stuck-core copy runs at a point of signoff's bias_start row, where signoff's own run of the
+# unplanted netlist stands as the control, so that netlist is not simulated again here.
+SIGNED_CORNER, SIGNED_WHERE = "tt@125", "tt temp=125"
+
+
+def test_signed_point_is_a_point_of_the_bias_start_row():
+    corner = corner_of(SIGNED_CORNER)
+    assert place(SIGNED_WHERE) == (corner.name, (("temp", corner.temp),))
+    assert corner == corner_of("tt").at_temp(125)
 
 
 def test_extracted_core_without_start_up_stays_at_zero(bias_extracted, tmp_path):
-    currents = starts(without_kick_out(bias_extracted, tmp_path), "tt@25", tmp_path)
-    print("planted extracted copy at tt@25: " + ", ".join(f"{value:.3g}" for value in currents) + " uA")
+    signed = signoff_values("bias_start", SIGNED_WHERE)
+    assert len(signed) == 6, f"signoff's values hold {len(signed)} bias_start values at {SIGNED_WHERE}"
+    assert min(signed) >= LEAST_UA, "the unplanted netlist does not start here, so the planted copy would say nothing"
+    currents = starts(without_kick_out(bias_extracted, tmp_path), SIGNED_CORNER, tmp_path)
+    print(f"planted extracted copy at {SIGNED_CORNER}: " + ", ".join(f"{value:.3g}" for value in currents) + " uA")
     assert len(currents) == 6
     assert max(currents) < LEAST_UA
 

@@ -5,6 +5,7 @@ import os
 from pathlib import Path
 
 import pytest
+from conftest import place, signoff_values
 
 from bondpitch.bench import corners
 from bondpitch.bench import run as bench
@@ -165,21 +166,29 @@ def test_failed_run_leaves_no_values(tmp_path):
 # One point of each runner path that signoff also simulates: a row at the corner's own temperature
 # (term_r) and a row swept over temperature (bias_iref, at make corners' tt 125 C).
 
-def place(where: str) -> tuple:
-    name, *settings = where.split()
-    return name, tuple(sorted((key, float(value)) for key, value in (setting.split("=") for setting in settings)))
-
-
 def test_place_reads_either_order():
     assert place("tt temp=125 vddio=3.3") == place("tt vddio=3.30 temp=125") == ("tt", (("temp", 125.0), ("vddio", 3.3)))
     assert place("tt vcm=1.2") != place("ss vcm=1.2")
 
 
+def test_missing_signoff_values_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "SIGNOFF_VALUES", tmp_path / "values.csv")
+    with pytest.raises(pytest.fail.Exception, match="values.csv is missing; run signoff run"):
+        signoff_values("term_r", "tt vcm=1.2")
+
+
+def test_signoff_values_of_one_point(tmp_path, monkeypatch):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nterm_r,tt vcm=1.2,96.7,ohm,layout\nterm_r,ss vcm=1.2,110.2,ohm,layout\n"
+                    "bias_start,tt temp=125,49.8,uA,layout\nbias_start,tt temp=125,49.9,uA,layout\n")
+    monkeypatch.setattr(datasheet, "SIGNOFF_VALUES", path)
+    assert signoff_values("term_r", "tt vcm=1.20") == [96.7]
+    assert signoff_values("bias_start", "tt temp=125") == [49.8, 49.9]
+    assert signoff_values("bias_start", "tt temp=-40") == []
+
+
 def signed(row: str, where: str) -> float:
-    if not datasheet.SIGNOFF_VALUES.exists():
-        pytest.fail(f"{datasheet.SIGNOFF_VALUES} is missing; run signoff run signoff/bondpitch.toml first")
-    values = [value.value for value in datasheet.read_signoff(datasheet.SIGNOFF_VALUES)
-              if value.row == row and place(value.where) == place(where)]
+    values = signoff_values(row, where)
     assert len(values) == 1, f"signoff's values hold {len(values)} {row} values at {where}"
     return values[0]
 
