@@ -8,6 +8,7 @@ import pytest
 from conftest import place, signoff_values
 from test_bias_hand import NetlistError, micrometres, parameters
 
+from bondpitch.bench.corners import CONFIG, read_specs, read_toml
 from bondpitch.bench.run import BENCH_FIGURES, Job, corner_of, run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -141,6 +142,8 @@ def test_signed_point_is_a_point_of_the_bias_start_row():
     corner = corner_of(SIGNED_CORNER)
     assert place(SIGNED_WHERE) == (corner.name, (("temp", corner.temp),))
     assert corner == corner_of("tt").at_temp(125)
+    row = [spec for spec in read_specs(read_toml(CONFIG)) if spec["name"] == "bias_start"]
+    assert len(row) == 1 and corner.temp in row[0]["at"]["temp"]
 
 
 def test_extracted_core_without_start_up_stays_at_zero(bias_extracted, tmp_path):

@@ -188,7 +188,7 @@ In a row of the library's cells alone, the bias track joins by abutment and the 
 
 `make test` rebuilds every cell, extracts and characterises it, runs the kit DRC on the test cells (`make drc-tiles`), runs `signoff run signoff/bondpitch.toml` whole and then the unit tests. `.ci/run` installs what it uses, runs `make test` with an empty HOME and prints `signoff/pending`.
 
-The unit tests run in parallel with pytest-xdist, one worker for each core that the process may use. `-n auto` takes that count from the process's CPU affinity, so `taskset -c 0,1 make unit` runs two workers. Every test writes under its own `tmp_path`, except the extraction tests, each of which writes only the files of its own case. Some tests compare a figure with the extracted netlists or with signoff's `build/signoff/bondpitch/spec/values.csv`, so `make unit` alone needs `make extract` and a sign-off run first.
+The unit tests run in parallel with pytest-xdist, one worker for each core that the process may use. `-n auto` takes that count from the process's CPU affinity, so `taskset -c 0,1 make unit` runs two workers. Every test writes under its own `tmp_path`, except the extraction tests, each of which writes only the files of its own case. A unit test simulates only what signoff does not: copies with a planted fault, points of a hand calculation, and one point of each path of the corner runner (`make corners`) that signoff also simulates, which must lie within 0.5 % of signoff's figure. A test that needs a figure that signoff simulated at the same corner on the same netlist reads it from signoff's `build/signoff/bondpitch/spec/values.csv` through `signoff_values` in `tests/conftest.py`. `make unit` alone therefore needs `make extract` and a sign-off run first.
 
 Other targets:
 
