@@ -13,7 +13,7 @@ SCHEMATICS :=
 CELL ?= bp_term
 CONFIG := signoff/bondpitch.toml
 
-.PHONY: all venvs library decks cell schematic extract characterise views unit test signoff corners detector rc-check density bias-share clean
+.PHONY: all venvs library decks cell schematic extract characterise views drc-tiles unit test signoff corners detector rc-check density bias-share clean
 
 all: library
 
@@ -62,16 +62,22 @@ views: characterise
 	$(PY) -m bondpitch.build --commit-views $(CELLS)
 	$(if $(SCHEMATICS),$(PY) -m bondpitch.build --commit-views --schematic-only $(SCHEMATICS))
 
-unit: venvs
-	$(PY) -m pytest
+# kit DRC of the test cases, both tiles at once, for the unit tests to read
+drc-tiles: venvs
+	$(PY) tests/drc_tiles.py
+
+# -n auto takes the cores that taskset leaves to pytest (see tests/conftest.py), and worksteal
+# hands queued tests to an idle worker, because a few bench tests take minutes.
+unit: venvs drc-tiles
+	$(PY) -m pytest -n auto --dist worksteal
 
 signoff:
 	signoff run $(CONFIG)
 
 # The unit tests run last, because some compare figures with the extracted netlist and the sign-off values.
-test: characterise
+test: characterise drc-tiles
 	signoff run $(CONFIG)
-	$(PY) -m pytest
+	$(PY) -m pytest -n auto --dist worksteal
 
 corners: extract
 	$(PY) -m bondpitch.bench.corners $(CELLS) $(addprefix --schematic ,$(SCHEMATICS))

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from drc_cases import BUILD, CLEAN, PLANTED, build_cases
-from drc_tile import run_tile
+from bondpitch.views import datasheet
+from drc_cases import BUILD, CLEAN, PLANTED, sources_digest
+from drc_tile import read_cases, read_run
 
 ROOT = Path(__file__).resolve().parents[1]
 HDL21_PYTHON = ROOT / ".venv-hdl21/bin/python"
@@ -49,16 +50,50 @@ def bias_extracted() -> Path:
     return extracted_netlist("bp_bias")
 
 
-@pytest.fixture(scope="session")
-def drc_cases():
-    return build_cases(CLEAN | PLANTED)
+# Signoff's figures
+# make test runs signoff before pytest, so a test that needs a figure that signoff simulated reads
+# it from signoff's values instead of simulating it again.
+
+def place(where: str) -> tuple:
+    name, *settings = where.split()
+    return name, tuple(sorted((key, float(value)) for key, value in (setting.split("=") for setting in settings)))
+
+
+def signoff_values(row: str, where: str) -> list[float]:
+    if not datasheet.SIGNOFF_VALUES.exists():
+        pytest.fail(f"{datasheet.SIGNOFF_VALUES} is missing; run signoff run signoff/bondpitch.toml first")
+    values = [value.value for value in datasheet.read_signoff(datasheet.SIGNOFF_VALUES)
+              if value.row == row and place(value.where) == place(where)]
+    print(f"signoff's {row} at {where}: " + ", ".join(f"{value:g}" for value in values))
+    return values
+
+
+def pytest_xdist_auto_num_workers(config) -> int:
+    # take the cores that taskset leaves this process, which os.cpu_count ignores
+    return len(os.sched_getaffinity(0))
+
+
+# Kit DRC tiles
+# make drc-tiles builds the cases and runs the deck on both tiles before pytest, and the tests
+# read its records, because session fixtures run once in every xdist worker.
+TILES = BUILD / "drctile"
 
 
 @pytest.fixture(scope="session")
-def clean_tile(drc_cases):
-    return run_tile("bp_drc_clean", list(CLEAN), drc_cases, BUILD / "drctile")
+def drc_sources() -> str:
+    return sources_digest()
 
 
 @pytest.fixture(scope="session")
-def planted_tile(drc_cases):
-    return run_tile("bp_drc_planted", list(PLANTED), drc_cases, BUILD / "drctile")
+def drc_cases(drc_sources):
+    return read_cases(list(CLEAN | PLANTED), TILES / "cases.json", drc_sources)
+
+
+@pytest.fixture(scope="session")
+def clean_tile(drc_sources):
+    return read_run("bp_drc_clean", TILES / "bp_drc_clean.json", drc_sources)
+
+
+@pytest.fixture(scope="session")
+def planted_tile(drc_sources):
+    return read_run("bp_drc_planted", TILES / "bp_drc_planted.json", drc_sources)
