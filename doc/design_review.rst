@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second reading of the plan added five cases. After the first cell was built, its figures were probed on the extracted layout and the bias contract of the plan was reviewed, which added findings 14 to 18 and two rows of the specification. This table keeps every finding with its failing case, severity, fix and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+The plan was reviewed before any design work, and a second reading of the plan added five cases. After the first cell was built, its figures were probed on the extracted layout and the bias contract of the plan was reviewed, which added findings 14 to 18 and two rows of the specification. A review of the CI budget and the library arrays added findings 25 to 29. This table keeps every finding with its failing case, severity, fix and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
 
 First review
 ------------
@@ -182,3 +182,47 @@ First cell and bias contract
      - medium
      - The bias cell's en rises at least 10 µs before any consumer's en, stated in the datasheet and the bias cell's README.
      - ``cells/bp_bias/README.md`` and ``doc/datasheet.md`` state the rule, the datasheet from the ``[datasheet]`` notes of ``cells/bp_bias/cell.toml`` (``tests/test_datasheet.py``)
+
+CI budget and library arrays
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 7 25 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 25
+     - One bias cell cannot feed a row in which bias cells abut
+     - In the tt ``line_abut_dc`` deck the shared line sat at 56 mV with one of six bias cells enabled and at 143 mV with two, and a consumer's unit gate carried 1.5 pA and 4.3 pA.
+     - high
+     - Every bias cell of ``bp_row`` is enabled in its bench. Bias cells that share a line must share their enable, which the datasheet states from the ``[datasheet]`` notes of ``cells/bp_bias/cell.toml``. The row's bench keeps the per-core figure and the every-en-low figures of ``line_abut_dc``.
+     - spec rows row_iref, row_core and row_off on ``bp_row`` (bench ``row_dc``); ``tests/test_datasheet.py``
+   * - 26
+     - A kit row with one neighbour per cell loses three of four kit junctions
+     - The left strip of ``sg13g2_IOPadIn`` has NWell 1.04 µm and pSD 1.24 µm inside its edge, which the right strip lacks, so a cell's NWell on another net 0.5 µm from its edge is clean beside one strip and fails NW.b1 beside the other.
+     - high
+     - ``bp_kit_row`` holds every cell between kit pad cells and fillers, each consumer on its own bias port. The plan's group (pad cell, cell, filler, pad cell, filler, cell flipped, pad cell) turns only the left side of a cell to the pad cell, so the row also holds the mirror of that group, and every cell appears four times.
+     - signoff drc and lvs on ``bp_kit_row``; spec rows kit_row_r, kit_row_iref and kit_row_off; ``tests/test_arrays.py`` (each side of each cell meets both strips of the pad cell and both sides of the filler, and no two cells stand across one filler)
+   * - 27
+     - Parallel unit tests race on the DRC tiles
+     - Under pytest-xdist every worker built the same tiles and ran the deck, and one worker removed the other's reports mid-run.
+     - high
+     - ``make drc-tiles`` builds the test cells and runs the kit DRC on both tiles once, before pytest, and writes a record of each tile to ``build/drctile/``. The tests only read those records. pytest runs with one worker for each core that the process may use.
+     - the unit tests under pytest-xdist in the ``.ci/run`` of ``doc/ci_budget.md``; ``tests/test_drc_tile.py`` (a missing, unreadable or stale record fails every test of its tile, an unbuilt case only its own tests); ``tests/test_workers.py``
+   * - 28
+     - Reading every signoff-simulated figure from values.csv leaves the corner runner unchecked
+     - A corner runner pointed at the capacitance-only netlist read term_r 93.48 Ω against 96.74 Ω, which only a test that simulates through the runner sees.
+     - high
+     - One point per path of the corner runner that signoff also simulates is run again through the runner and held within 0.5 % of signoff's figure. Other figures that signoff simulates at the same corner on the same netlist are read from its ``spec/values.csv`` or left to signoff, and the test that repeated bias_start at tt 25 °C on the extracted bias cell was removed, its planted copy moved to signoff's tt 125 °C point.
+     - ``tests/test_corners.py``: term_r at tt and 1.2 V through the runner's plain path and bias_iref at tt, 125 °C and iovdd 3.3 V through its swept path, each within 0.5 % of signoff's ``spec/values.csv``
+   * - 29
+     - Layout faults re-run their check on every layout
+     - ``rule_lowered`` re-ran drc on six layouts (426.8 s) and ``stick_crossing_dropped`` lvs on six (161.3 s).
+     - high
+     - Each layout fault names the cell that it damages (``fails = "drc:bp_term"`` and ``"lvs:bp_term"``), and each was still caught for the same reason. A timed run at 8866db5 showed that signoff then judges that item alone but still runs the check on every layout (drc 5 of 6 items, lvs 11 of 12), so the budget counts a layout fault at the cost of its check on every layout. The two library arrays replace four, which leaves four layouts.
+     - ``[[fault]]`` entries rule_lowered and stick_crossing_dropped; the timed fault run and the per-part table of ``doc/ci_budget.md``
