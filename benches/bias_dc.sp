@@ -12,7 +12,10 @@ ven en 0 {vdd}
 xunit drain bias iovss iovss sg13_hv_nmos w=10u l=2u ng=2 m=1
 vdrain drain 0 1.2
 
-.option klu
+* Keep the default solver, because KLU found the core's zero-current state in one mismatch sample.
+* With KLU, sample 27 of 30 at tt read 1.918 uA against 44.33 uA with Sparse 1.3 (signoff run at afb50ca,
+* the sample's deck then run again with each solver), and bias_iref_mc read 0.200 against 0.0848.
+.option sparse
 
 .control
 op
