@@ -43,15 +43,14 @@ def test_row_pattern_grows_with_each_cell():
 def test_kit_row_pattern_grows_with_each_cell():
     for count in range(1, 4):
         print(f"{LIBRARY[:count]}: {kit_row_pattern(LIBRARY[:count])}")
-    assert kit_row_pattern(["bp_term"]) == [(PAD, False), ("bp_term", False), (FILLER, False), (PAD, False),
-                                            (FILLER, False), ("bp_term", True), (PAD, False),
-                                            ("bp_term", True), (FILLER, False), (PAD, False),
-                                            (FILLER, False), ("bp_term", False), (PAD, False)]
+    assert kit_row_pattern(["bp_term"]) == [(PAD, False), ("bp_term", False), (PAD, False), ("bp_term", True),
+                                            (PAD, False), (FILLER, False), ("bp_term", False), (FILLER, False),
+                                            (PAD, False)]
     for count in (2, 3):
         cell = LIBRARY[count - 1]
         assert kit_row_pattern(LIBRARY[:count]) == kit_row_pattern(LIBRARY[:count - 1]) + [
-            (cell, False), (FILLER, False), (PAD, False), (FILLER, False), (cell, True), (PAD, False),
-            (cell, True), (FILLER, False), (PAD, False), (FILLER, False), (cell, False), (PAD, False)]
+            (cell, False), (PAD, False), (cell, True), (PAD, False),
+            (FILLER, False), (cell, False), (FILLER, False), (PAD, False)]
 
 
 def junctions(pattern: list[tuple[str, bool]]) -> set[tuple[tuple[str, str], tuple[str, str]]]:
@@ -99,12 +98,51 @@ def test_kit_row_sides_meet_both_kit_strips(count):
         for side in ("left", "right"):
             print(f"{cell} {side} meets {sorted(meets(met, cell, side))}")
 
-    # both edge strips of the pad cell and both sides of the filler at each side of each cell
-    wanted = {(PAD, "left"), (PAD, "right"), (FILLER, "left"), (FILLER, "right")}
+    # both edge strips of the pad cell and a side of the filler at each side of each cell
     for cell in cells:
         for side in ("left", "right"):
-            missing = wanted - meets(met, cell, side)
+            found = meets(met, cell, side)
+            missing = {(PAD, "left"), (PAD, "right")} - found
             assert not missing, f"the {side} side of {cell} never meets {sorted(missing)}"
+            assert found & {(FILLER, "left"), (FILLER, "right")}, f"the {side} side of {cell} never meets the filler"
+
+
+def test_plan_group_alone_leaves_a_side_away_from_the_pad_cell():
+    # the plan's group turns the right side of a cell only to the filler
+    group = [(PAD, False), ("bp_term", False), (FILLER, False), (PAD, False), (FILLER, False), ("bp_term", True),
+             (PAD, False)]
+    met = junctions(group)
+    print(f"right side meets {sorted(meets(met, 'bp_term', 'right'))}")
+    assert not meets(met, "bp_term", "right") & {(PAD, "left"), (PAD, "right")}
+
+
+def test_filler_sides_are_mirror_images():
+    # Compare the two edge strips of the kit's filler layer by layer, one mirrored onto the other, because the
+    # kit row lets one filler junction a side stand for both. Pin shapes are left out, since they carry no rule.
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set, so the kit GDS cannot be found"
+    path = Path(root) / "ihp-sg13g2/libs.ref/sg13g2_io/gds/sg13g2_io.gds"
+    assert path.is_file(), f"{path} is missing"
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(FILLER)
+    assert cell is not None, f"{path} has no cell {FILLER}"
+    box = cell.bbox()
+    reach = 2000
+    compared = 0
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype == 2:
+            continue
+        shapes = db.Region(cell.begin_shapes_rec(index))
+        left = shapes & db.Region(db.Box(box.left - reach, box.bottom, box.left + reach, box.top))
+        right = shapes & db.Region(db.Box(box.right - reach, box.bottom, box.right + reach, box.top))
+        mirrored = right.transformed(db.Trans(db.Trans.M90, box.left + box.right, 0))
+        if not left.is_empty() or not right.is_empty():
+            compared += 1
+            print(f"{info.layer}/{info.datatype}: left {left.area()}, right {right.area()}")
+        assert (left ^ mirrored).is_empty(), f"layer {info.layer}/{info.datatype} differs between the filler's sides"
+    assert compared > 5, f"only {compared} layers reach the filler's sides"
 
 
 def test_kit_row_puts_no_two_cells_across_one_filler():
@@ -121,10 +159,9 @@ def test_tags_count_each_cell():
     slots = tagged("bp_kit_row", kit_row_pattern(["bp_term"]),
                    {"bp_term": 160000, PAD: 80000, FILLER: 20000})
     print([slot.tag for slot in slots])
-    assert [slot.tag for slot in slots] == ["iopad1", "term1", "filler1", "iopad2", "filler2", "term2", "iopad3",
-                                            "term3", "filler3", "iopad4", "filler4", "term4", "iopad5"]
-    assert [slot.kit for slot in slots] == [True, False, True, True, True, False, True,
-                                            False, True, True, True, False, True]
+    assert [slot.tag for slot in slots] == ["iopad1", "term1", "iopad2", "term2", "iopad3", "filler1", "term3",
+                                            "filler2", "iopad4"]
+    assert [slot.kit for slot in slots] == [True, False, True, False, True, True, False, True, True]
 
 
 def test_tag_of_two_cells_fails():
@@ -203,11 +240,11 @@ def test_kit_row_deck_reads_each_line():
     lines = text.splitlines()
     assert "vbias_term2 term2_bias 0 0.9" in lines
     assert "xunit_bias2 drain_bias2 bias2_bias iovss iovss sg13_hv_nmos w=10u l=2u ng=2 m=1" in lines
-    assert "vpad_iopad9 iopad9_pad 0 0" in lines
-    assert sum(line.startswith('echo "r_ohm') for line in lines) == 4
-    assert sum(line.startswith('echo "iref_ua') for line in lines) == 4
-    assert sum(line.startswith('echo "off_ua') for line in lines) == 4
-    assert sum(line.startswith('echo "line_mv') for line in lines) == 4
+    assert "vpad_iopad7 iopad7_pad 0 0" in lines
+    assert sum(line.startswith('echo "r_ohm') for line in lines) == 3
+    assert sum(line.startswith('echo "iref_ua') for line in lines) == 3
+    assert sum(line.startswith('echo "off_ua') for line in lines) == 3
+    assert sum(line.startswith('echo "line_mv') for line in lines) == 3
     assert not any("p2c 0" in line for line in lines)
 
 

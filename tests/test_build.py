@@ -290,31 +290,15 @@ def test_library_arrays_are_read_from_the_description(frame, kit_widths):
                                Slot("bp_bias", True, "bias1", bias), Slot("bp_bias", False, "bias2", bias),
                                Slot("bp_bias", False, "bias3", bias), Slot("bp_bias", True, "bias4", bias),
                                Slot("bp_term", True, "term5", term)]
-    assert plans["bp_kit_row"] == [Slot("sg13g2_IOPadIn", False, "iopad1", pad, kit=True),
-                                   Slot("bp_term", False, "term1", term),
-                                   Slot("sg13g2_Filler200", False, "filler1", filler, kit=True),
-                                   Slot("sg13g2_IOPadIn", False, "iopad2", pad, kit=True),
-                                   Slot("sg13g2_Filler200", False, "filler2", filler, kit=True),
-                                   Slot("bp_term", True, "term2", term),
-                                   Slot("sg13g2_IOPadIn", False, "iopad3", pad, kit=True),
-                                   Slot("bp_term", True, "term3", term),
-                                   Slot("sg13g2_Filler200", False, "filler3", filler, kit=True),
-                                   Slot("sg13g2_IOPadIn", False, "iopad4", pad, kit=True),
-                                   Slot("sg13g2_Filler200", False, "filler4", filler, kit=True),
-                                   Slot("bp_term", False, "term4", term),
-                                   Slot("sg13g2_IOPadIn", False, "iopad5", pad, kit=True),
-                                   Slot("bp_bias", False, "bias1", bias),
-                                   Slot("sg13g2_Filler200", False, "filler5", filler, kit=True),
-                                   Slot("sg13g2_IOPadIn", False, "iopad6", pad, kit=True),
-                                   Slot("sg13g2_Filler200", False, "filler6", filler, kit=True),
-                                   Slot("bp_bias", True, "bias2", bias),
-                                   Slot("sg13g2_IOPadIn", False, "iopad7", pad, kit=True),
-                                   Slot("bp_bias", True, "bias3", bias),
-                                   Slot("sg13g2_Filler200", False, "filler7", filler, kit=True),
-                                   Slot("sg13g2_IOPadIn", False, "iopad8", pad, kit=True),
-                                   Slot("sg13g2_Filler200", False, "filler8", filler, kit=True),
-                                   Slot("bp_bias", False, "bias4", bias),
-                                   Slot("sg13g2_IOPadIn", False, "iopad9", pad, kit=True)]
+    kit_pad = lambda number: Slot("sg13g2_IOPadIn", False, f"iopad{number}", pad, kit=True)
+    kit_filler = lambda number: Slot("sg13g2_Filler200", False, f"filler{number}", filler, kit=True)
+    assert plans["bp_kit_row"] == [kit_pad(1),
+                                   Slot("bp_term", False, "term1", term), kit_pad(2), Slot("bp_term", True, "term2", term),
+                                   kit_pad(3), kit_filler(1), Slot("bp_term", False, "term3", term), kit_filler(2),
+                                   kit_pad(4),
+                                   Slot("bp_bias", False, "bias1", bias), kit_pad(5), Slot("bp_bias", True, "bias2", bias),
+                                   kit_pad(6), kit_filler(3), Slot("bp_bias", False, "bias3", bias), kit_filler(4),
+                                   kit_pad(7)]
     assert build.shared_nets(plans["bp_row"]) == ("iovdd", "iovss", "vdd", "vss", "bias")
     assert build.shared_nets(plans["bp_kit_row"]) == ("iovdd", "iovss", "vdd", "vss")
 
@@ -332,13 +316,12 @@ def test_added_cell_grows_both_arrays(tree):
             Slot("bp_case", False, "case3", 80000), Slot("bp_case", True, "case4", 80000)]
     assert after["bp_row"] == before["bp_row"][:8] + case + before["bp_row"][8:]
 
-    # the kit row takes it four times, after the last pad cell, and ends on a pad cell
+    # the kit row takes it three times, after the last pad cell, and ends on a pad cell
     pad = lambda number: Slot("sg13g2_IOPadIn", False, f"iopad{number}", 80000, kit=True)
     filler = lambda number: Slot("sg13g2_Filler200", False, f"filler{number}", 20000, kit=True)
     assert after["bp_kit_row"] == before["bp_kit_row"] + [
-        Slot("bp_case", False, "case1", 80000), filler(9), pad(10), filler(10), Slot("bp_case", True, "case2", 80000),
-        pad(11), Slot("bp_case", True, "case3", 80000), filler(11), pad(12), filler(12),
-        Slot("bp_case", False, "case4", 80000), pad(13)]
+        Slot("bp_case", False, "case1", 80000), pad(8), Slot("bp_case", True, "case2", 80000), pad(9), filler(5),
+        Slot("bp_case", False, "case3", 80000), filler(6), pad(10)]
 
 
 def test_added_cell_takes_its_own_ports(tree):
@@ -352,7 +335,7 @@ def test_added_cell_takes_its_own_ports(tree):
     assert row[:5] == ["iovdd", "iovss", "vdd", "vss", "bias"]
     assert [port for port in row if port.startswith("case")] == ["case1_en", "case2_en", "case3_en", "case4_en"]
     assert [port for port in kit if port.startswith("case")] == ["case1_en", "case1_bias", "case2_en", "case2_bias",
-                                                                 "case3_en", "case3_bias", "case4_en", "case4_bias"]
+                                                                 "case3_en", "case3_bias"]
 
 
 @pytest.mark.parametrize("case, message", [

@@ -38,14 +38,14 @@ def row_pattern(cells: list[str]) -> list[tuple[str, bool]]:
 
 
 def kit_row_pattern(cells: list[str]) -> list[tuple[str, bool]]:
-    # place each cell four times between pad cells, the plan's group and then its mirror
-    # The plan's group alone turns only the left side of a cell to the pad cell, so the mirror group turns the
-    # right side to both of its edge strips and the left side to the filler. Two of our cells are never put across
-    # one Filler200, because their bias tracks would be 1 µm apart.
+    # place each cell between two pad cells in both flips, and once between two fillers
+    # The two flips turn each side of a cell to both edge strips of the pad cell, whose shapes differ. The
+    # filler's two sides are mirror images, so one filler junction a side serves for both. Two of our cells are
+    # never put across one Filler200, because their bias tracks would be 1 µm apart.
     pattern = [(PAD, False)]
     for cell in cells:
-        pattern += [(cell, False), (FILLER, False), (PAD, False), (FILLER, False), (cell, True), (PAD, False)]
-        pattern += [(cell, True), (FILLER, False), (PAD, False), (FILLER, False), (cell, False), (PAD, False)]
+        pattern += [(cell, False), (PAD, False), (cell, True), (PAD, False),
+                    (FILLER, False), (cell, False), (FILLER, False), (PAD, False)]
     return pattern
 
 
