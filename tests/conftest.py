@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from bondpitch.views import datasheet
-from drc_cases import BUILD, CLEAN, PLANTED, sources_digest
+from drc_cases import BUILD, CLEAN, PLANTED, TILE, sources_digest
 from drc_tile import read_cases, read_run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -73,8 +73,8 @@ def pytest_xdist_auto_num_workers(config) -> int:
     return len(os.sched_getaffinity(0))
 
 
-# Kit DRC tiles
-# make drc-tiles builds the cases and runs the deck on both tiles before pytest, and the tests
+# Kit DRC tile
+# make drc-tiles builds the cases and runs the deck on their one tile before pytest, and the tests
 # read its records, because session fixtures run once in every xdist worker.
 TILES = BUILD / "drctile"
 
@@ -90,10 +90,15 @@ def drc_cases(drc_sources):
 
 
 @pytest.fixture(scope="session")
-def clean_tile(drc_sources):
-    return read_run("bp_drc_clean", TILES / "bp_drc_clean.json", drc_sources)
+def drc_tile(drc_sources):
+    return read_run(TILE, TILES / f"{TILE}.json", drc_sources)
 
 
 @pytest.fixture(scope="session")
-def planted_tile(drc_sources):
-    return read_run("bp_drc_planted", TILES / "bp_drc_planted.json", drc_sources)
+def clean_tile(drc_tile):
+    return drc_tile.part(CLEAN, "clean")
+
+
+@pytest.fixture(scope="session")
+def planted_tile(drc_tile):
+    return drc_tile.part(PLANTED, "planted")

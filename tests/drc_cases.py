@@ -97,7 +97,9 @@ def array_pair(name: str, rules, layers) -> Drawing:
     return arrays_apart(name, rules, layers)[0]
 
 
-# Cases of the two tiles and their build folders
+# Cases of the one tile and their build folders
+# The clean and the planted cases share the tile, so that the deck runs once.
+TILE = "bp_drc_cases"
 CLEAN = {
     "hv_pair": (compacted, "compacttest"),
     "lv_pair": (compacted, "compacttest"),

@@ -69,6 +69,15 @@ class TileRun:
             raise AssertionError(f"{case} is not placed in tile {self.name}")
         return dict(self.counts.get(case, {}))
 
+    def part(self, keys, label: str) -> "TileRun":
+        # give a group of the tile's cases the tile's own result and error
+        keep = set(keys)
+        return TileRun(f"{self.name} ({label} cases)",
+                       {case: box for case, box in self.boxes.items() if case in keep},
+                       {case: rules for case, rules in self.counts.items() if case in keep},
+                       {case: error for case, error in self.failed.items() if case in keep},
+                       self.error)
+
 
 # Tile
 

@@ -9,7 +9,7 @@ from bondpitch.kit.kit import kit_root
 from bondpitch.kit.layers import load_layers
 from bondpitch.layout.geometry import Box, Drawing
 from bondpitch.layout.write import write_gds
-from drc_cases import sources_digest
+from drc_cases import CLEAN, PLANTED, sources_digest
 from drc_tile import (GAP, MARGIN, Built, TileError, TileRun, build_tile, counts_by_box, read_cases, read_run,
                       run_deck, run_tile, transform, write_cases, write_run)
 
@@ -77,6 +77,32 @@ def test_failed_report_fails_every_case():
     for case in ("a", "b"):
         with pytest.raises(AssertionError, match="kit DRC of tile bp_tile gives no result: TileError: DRC report"):
             run.of(case)
+
+
+def test_clean_and_planted_cases_share_one_tile():
+    print(f"clean {sorted(CLEAN)}, planted {sorted(PLANTED)}")
+    assert CLEAN and PLANTED
+    assert not set(CLEAN) & set(PLANTED)
+
+
+def test_part_answers_only_its_own_cases():
+    run = TileRun("bp_tile", boxes={"a": A, "b": B}, counts={"a": {}, "b": {"Cnt.f": 1}}, failed={"c": "CompactError: no room"})
+    clean, planted = run.part(["a", "c"], "clean"), run.part(["b"], "planted")
+    print(f"parts {clean}, {planted}")
+    assert clean.of("a") == {} and planted.of("b") == {"Cnt.f": 1}
+    with pytest.raises(AssertionError, match="c was not built, so tile bp_tile \\(clean cases\\) does not hold it"):
+        clean.of("c")
+    with pytest.raises(AssertionError, match="b is not placed in tile bp_tile \\(clean cases\\)"):
+        clean.of("b")
+    with pytest.raises(AssertionError, match="a is not placed in tile bp_tile \\(planted cases\\)"):
+        planted.of("a")
+
+
+def test_failed_tile_fails_both_parts():
+    run = TileRun("bp_tile", boxes={"a": A, "b": B}, error="TileError: M1.b marker at (9.0, 1.0) to (11.0, 2.0) um lies in no case's box")
+    for part, case in ((run.part(["a"], "clean"), "a"), (run.part(["b"], "planted"), "b")):
+        with pytest.raises(AssertionError, match="kit DRC of tile bp_tile \\((clean|planted) cases\\) gives no result: TileError: M1.b"):
+            part.of(case)
 
 
 def test_case_that_was_not_built_fails(tmp_path):

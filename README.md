@@ -245,12 +245,12 @@ Other targets:
 
 ### Kit DRC in the unit tests
 
-The kit's DRC deck runs on two tiles of test cells. Every generated test cell that must pass it is placed in the tile `bp_drc_clean`, and every cell with a planted fault in the tile `bp_drc_planted`, side by side and 40 µm apart, which is twice the reach of LU.a. `make drc-tiles` builds the cells and both tiles, runs the deck on the two tiles at once and writes the tiles, their reports and a record of each tile's markers to `build/drctile/`. `make unit` and `make test` run it before pytest, and the tests only read the records. The deck is not run from a session fixture, because pytest-xdist runs such a fixture once in every worker, and the workers would then delete each other's reports. A test reads the markers that lie whole inside its own cell's box, which reaches 10 µm beyond the cell.
+The kit's DRC deck runs once, on the tile `bp_drc_cases`, which holds every generated test cell. The cells that must pass the deck and the cells with a planted fault are placed side by side in it, 40 µm apart, which is twice the reach of LU.a. `make drc-tiles` builds the cells and the tile, runs the deck on it and writes the tile, its report and a record of its markers to `build/drctile/`. Most of the deck's time is the start-up of its tables, whatever the size of the layout, so one tile of every cell costs one run. `make unit` and `make test` run it before pytest, and the tests only read the record. The deck is not run from a session fixture, because pytest-xdist runs such a fixture once in every worker, and the workers would then delete each other's reports. A test reads the markers that lie whole inside its own cell's box, which reaches 10 µm beyond the cell.
 
-| tile | cell | expected markers |
+| group | cell | expected markers |
 |---|---|---|
-| `bp_drc_clean` | `bp_hvpair`, `bp_lvpair`, `bp_res`, `bp_mixed`, `bp_cap_case`, `bp_pair_case`, `bp_rppd_case`, `pnp_array`, `pnp_pair`, `bp_routetest`, `bp_frametest` | none |
-| `bp_drc_planted` | `bp_pair_nudged` (a dummy gate one grid step into Cnt.f) | Cnt.f only |
-| `bp_drc_planted` | `pnp_pair_close` (two base wells 1795 nm apart) | exactly one NW.b1 |
+| clean | `bp_hvpair`, `bp_lvpair`, `bp_res`, `bp_mixed`, `bp_cap_case`, `bp_pair_case`, `bp_rppd_case`, `pnp_array`, `pnp_pair`, `bp_routetest`, `bp_frametest` | none |
+| planted | `bp_pair_nudged` (a dummy gate one grid step into Cnt.f) | Cnt.f only |
+| planted | `pnp_pair_close` (two base wells 1795 nm apart) | exactly one NW.b1 |
 
-A marker that lies in no box or on two, a table of the deck that does not complete, and a report or record that is missing or cannot be read fail every test of that tile. A cell that cannot be built fails only its own tests. Each record holds a digest of the files that the cells are built from (`SOURCES` in `tests/drc_cases.py`), and the tests refuse a record of other files. After a change, run `make drc-tiles` again before you run pytest alone. To add a case, you add its builder to `CLEAN` or `PLANTED` in `tests/drc_cases.py` and look its markers up with `clean_tile.of(name)` or `planted_tile.of(name)`.
+A marker that lies in no box or on two, a table of the deck that does not complete, and a report or record that is missing or cannot be read fail every test of the tile, clean and planted alike. A cell that cannot be built fails only its own tests. The record holds a digest of the files that the cells are built from (`SOURCES` in `tests/drc_cases.py`), and the tests refuse a record of other files. After a change, run `make drc-tiles` again before you run pytest alone. To add a case, you add its builder to `CLEAN` or `PLANTED` in `tests/drc_cases.py` and look its markers up with `clean_tile.of(name)` or `planted_tile.of(name)`. Both fixtures read the same record, and each answers only for the cases of its own group.
