@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 NETLIST = ROOT / "build" / "extracted" / "bp_term.spice"
 BIAS_NETLIST = ROOT / "build" / "extracted" / "bp_bias.spice"
+LIBERTY = ROOT / "build" / "lib" / "bondpitch_tt.lib"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_parm.lib"
 EPSILON_0 = 8.854e-12
 
@@ -77,7 +78,7 @@ def test_missing_netlist_fails(tmp_path):
         characterise.capacitances("bp_term", tmp_path / "nokit.spice", characterise.spec_corners())
 
 
-# Second simulation of the Liberty capacitance
+# Liberty capacitance against AC analysis
 
 def extracted() -> Path:
     if not NETLIST.is_file():
@@ -102,25 +103,87 @@ def trapezoid(xs: list[float], ys: list[float]) -> float:
     return sum((x1 - x0) * (y0 + y1) / 2 for x0, x1, y0, y1 in zip(xs, xs[1:], ys, ys[1:]))
 
 
+def liberty_capacitance(path: Path, library: str, cell: str, pins: list[str]) -> dict[str, float]:
+    # read the pins' capacitance in pF from a characterised library
+    if not path.is_file():
+        raise AssertionError(f"{path} is missing; run make characterise first")
+    text = path.read_text(errors="replace")
+    if not re.search(rf"^library \({library}\) {{$", text, re.MULTILINE):
+        raise AssertionError(f"{path} is not the library {library}")
+    if not re.search(r"^  capacitive_load_unit \(1, pf\) ;$", text, re.MULTILINE):
+        raise AssertionError(f"{path} does not give capacitance in pF")
+    body = re.search(rf"^  cell \({cell}\) {{$(.*?)^  }}$", text, re.MULTILINE | re.DOTALL)
+    if not body:
+        raise AssertionError(f"{path} has no cell {cell}")
+
+    figures = {}
+    for pin in pins:
+        block = re.search(rf"^    pin \({pin}\) {{$(.*?)^    }}$", body.group(1), re.MULTILINE | re.DOTALL)
+        if not block:
+            raise AssertionError(f"{path} has no pin {pin} in cell {cell}")
+        values = re.findall(r"^      capacitance : (\d+\.\d+) ;$", block.group(1), re.MULTILINE)
+        if len(values) != 1:
+            raise AssertionError(f"{path} gives pin {pin} of {cell} {len(values)} readable capacitances, not one")
+        figures[pin] = float(values[0])
+    print(f"{path.name}, {cell}: " + ", ".join(f"{pin} {value} pF" for pin, value in figures.items()))
+    return figures
+
+
+def newer(library: Path, netlist: Path) -> None:
+    # refuse a library that was written before the netlist, because its figures belong to an older layout
+    if library.stat().st_mtime < netlist.stat().st_mtime:
+        raise AssertionError(f"{library} is older than {netlist}; run make characterise again")
+
+
+def test_liberty_older_than_its_netlist_fails(tmp_path):
+    library, netlist = tmp_path / "bondpitch_tt.lib", tmp_path / "bp_term.spice"
+    library.write_text("/* stand-in */\n")
+    netlist.write_text("* stand-in\n")
+    os.utime(library, (1000, 1000))
+    os.utime(netlist, (1000, 1000))
+    newer(library, netlist)
+    os.utime(netlist, (1001, 1001))
+    with pytest.raises(AssertionError, match="bondpitch_tt.lib is older than .*bp_term.spice"):
+        newer(library, netlist)
+
+
+def test_liberty_capacitance_reads_the_pins():
+    figures = liberty_capacitance(CASES / "liberty_tt.lib", "bondpitch_tt", "bp_term", ["padp", "en"])
+    assert figures == {"padp": 1.02871, "en": 0.03445}
+
+
+@pytest.mark.parametrize("case, words", [
+    ("nokit_tt.lib", "nokit_tt.lib is missing; run make characterise first"),
+    ("liberty_garbled.lib", "gives pin en of bp_term 0 readable capacitances, not one"),
+    ("liberty_no_en.lib", "has no pin en in cell bp_term"),
+    ("liberty_in_ff.lib", "liberty_in_ff.lib does not give capacitance in pF"),
+])
+def test_liberty_capacitance_missing_or_garbled_fails(case, words):
+    with pytest.raises(AssertionError, match=words):
+        liberty_capacitance(CASES / case, "bondpitch_tt", "bp_term", ["padp", "en"])
+
+
 def test_pin_capacitance_matches_ac_analysis(tmp_path):
     netlist = extracted()
     tt = next(corner for corner in characterise.spec_corners() if corner.name == "tt")
-    expect_charge = {"padp_pf": 1, "en_pf": 1}
+
+    # take the charge figures that characterisation wrote from this netlist
+    charge = liberty_capacitance(LIBERTY, "bondpitch_tt", "bp_term", ["padp", "en"])
+    newer(LIBERTY, netlist)
+
     expect_ac = {"padp_ac_pf": 1, "en_fraction": 11, "en_ac_pf": 11}
-    jobs = [Job(characterise.DECKS / "pin_cap_bp_term.sp", tt, netlist, expect=expect_charge, root=tmp_path),
-            Job(CASES / "pin_cap_ac.sp", tt, netlist, expect=expect_ac, root=tmp_path)]
-    print(f"running pin_cap_bp_term.sp and pin_cap_ac.sp at tt on {netlist}")
-    charge, ac = run_many(jobs, workers=2)
+    print(f"running pin_cap_ac.sp at tt on {netlist}")
+    ac = run_many([Job(CASES / "pin_cap_ac.sp", tt, netlist, expect=expect_ac, root=tmp_path)], workers=1)[0]
 
     # compare padp at its 1.2 V midpoint
-    padp, padp_ac = charge["padp_pf"][0], ac["padp_ac_pf"][0]
+    padp, padp_ac = charge["padp"], ac["padp_ac_pf"][0]
     print(f"padp: {padp:.4f} pF by charge, {padp_ac:.4f} pF by AC at 1 MHz")
     assert math.isclose(padp, padp_ac, rel_tol=0.10), f"padp {padp} pF against {padp_ac} pF"
 
     # average the en AC capacitance over the full swing
     # The AC samples miss the charge that the level shifter couples back into en when it snaps over, so the
     # charge figure is expected above the average. A band of 0.75 to 1.5 still fails a figure off by a factor of 2.
-    en = charge["en_pf"][0]
+    en = charge["en"]
     fractions, values = ac["en_fraction"], ac["en_ac_pf"]
     assert fractions[0] == 0 and fractions[-1] == 1
     en_ac = trapezoid(fractions, values)

@@ -1,0 +1,26 @@
+/* bondpitch_tt with its capacitance in fF, a test case of the Liberty reader */
+library (bondpitch_tt) {
+  capacitive_load_unit (1, ff) ;
+  cell (bp_term) {
+    area : 28800.000 ;
+    pin (padp) {
+      direction : inout ;
+      capacitance : 1.02871 ;
+      related_power_pin : iovdd ;
+      related_ground_pin : iovss ;
+      is_pad : true ;
+    }
+    pin (en) {
+      direction : input ;
+      capacitance : 0.03445 ;
+      related_power_pin : vdd ;
+      related_ground_pin : vss ;
+    }
+  }
+  cell (bp_bias) {
+    pin (en) {
+      direction : input ;
+      capacitance : 0.04661 ;
+    }
+  }
+}
