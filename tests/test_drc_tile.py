@@ -79,7 +79,7 @@ def test_failed_report_fails_every_case():
             run.of(case)
 
 
-def test_clean_and_planted_cases_share_one_tile():
+def test_clean_and_planted_cases_have_distinct_names():
     print(f"clean {sorted(CLEAN)}, planted {sorted(PLANTED)}")
     assert CLEAN and PLANTED
     assert not set(CLEAN) & set(PLANTED)
