@@ -18,7 +18,11 @@ rholdn sourcen padn 50
 * Allow more Newton steps for the operating point
 * At -40 C the floating gate well defeats the default limit, and the transient fallback can leave currents unsettled at the microampere level.
 .option itl1=1000
-.option klu
+* Keep the default solver on the resistive netlist of bp_term. Magic orders its nodes afresh on every
+* extraction, and on some orders KLU's operating point fails gmin and source stepping and falls back to a
+* transient (term_dc on one of two extractions, pin_cap_bp_term on one of three), which signoff runs without
+* a note. The solver report in doc/solver.md gives the comparison.
+.option sparse
 
 .control
 * Supply currents with the pads at 1.2 V

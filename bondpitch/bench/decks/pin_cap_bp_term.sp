@@ -13,7 +13,11 @@ vpadn padn 0 pwl(0 1.1 8n 1.1 8.1n 1.3)
 vbias bias 0 pwl(0 0.8 14n 0.8 14.1n 1.0)
 ven en 0 pwl(0 0 20n 0 20.1n {vdd})
 
-.option klu
+* Keep the default solver on the resistive netlist of bp_term. Magic orders its nodes afresh on every
+* extraction, and on some orders KLU's operating point fails gmin and source stepping and falls back to a
+* transient (term_dc on one of two extractions, pin_cap_bp_term on one of three), which signoff runs without
+* a note. The solver report in doc/solver.md gives the comparison.
+.option sparse
 
 * A 20 ps step reads the same charge as 5 ps to 0.1 % and keeps the resistive netlist's run short.
 .control

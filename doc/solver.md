@@ -1,6 +1,6 @@
 # KLU and step limits for the bp_term and bp_bias benches
 
-Every bench of `bp_term` and `bp_bias` and both pin-capacitance decks of characterisation name their solver in the deck. Each one uses KLU (`.option klu`) except `term_dc` and `bias_dc`, which keep Sparse 1.3 (`.option sparse`). KLU's operating point of term_dc failed on one of two extractions of the same layout, and that of bias_dc found the core's zero-current state in one of the 30 mismatch samples of bias_iref_mc. The three transient benches take fine steps only where a figure is read. The slow starts and ramps run with a 5 µs step limit, and breakpoints placed in the deck shorten the steps around the readings.
+Every bench of `bp_term` and `bp_bias` and both pin-capacitance decks of characterisation name their solver in the deck. The benches on the capacitance-only netlists of `bp_bias` and the arrays use KLU (`.option klu`), except bias_dc. Every deck on the resistive netlist of `bp_term` (term_dc, term_standby, term_pwrseq and pin_cap_bp_term) and bias_dc keep Sparse 1.3 (`.option sparse`). KLU's operating point of term_dc failed on one of two extractions of the same layout and that of pin_cap_bp_term on one of three, and that of bias_dc found the core's zero-current state in one of the 30 mismatch samples of bias_iref_mc. The three transient benches take fine steps only where a figure is read. The slow starts and ramps run with a 5 µs step limit, and breakpoints placed in the deck shorten the steps around the readings.
 
 The changes were made in these commits:
 
@@ -14,6 +14,7 @@ The changes were made in these commits:
 | 35c046a | bias_start: the 1 µs ramp keeps 5 ns steps |
 | 9333afe | term_dc back to the default solver, with the comparison beside `.option sparse` |
 | 79ed25c | bias_dc back to the default solver, with the comparison beside `.option sparse` |
+| the commit after 6870c68 | term_standby, term_pwrseq and pin_cap_bp_term back to the default solver, with the reason beside `.option sparse` |
 
 ## How the figures were made
 
@@ -43,20 +44,20 @@ Magic numbers the nodes of the resistive `bp_term` netlist afresh on every extra
 | term_dc | tt | vcm=1.8 | 2 | 5.8 | 114.4 | r_ohm 97.8108 | r_ohm 97.224 | r_ohm: 0.587 (0.60) | KLU: source stepping failed, transient op | no |
 | term_dc | tt | vcm=2.35 | 1 | 5.6 | 4.4 | r_ohm 100.243 | r_ohm 100.243 | r_ohm: 0 (0.00) | none | no |
 | term_dc | tt | vcm=2.35 | 2 | 8.9 | 95.2 | r_ohm 100.243 | r_ohm 99.8696 | r_ohm: 0.373 (0.37) | KLU: source stepping failed, transient op | no |
-| term_standby | ss | - | 1 | 8.2 | 3.2 | iovdd_ua 0.000164857, vdd_ua 3.63682e-05, pad_ua 3.14155e-14, pad_ua 3.01266e-14, pad_ua 9.63476e-06, pad_ua 8.61556e-06, pad_ua 0.0199417, pad_ua 0.0199077, pad_ua 0.0199184, pad_ua 0.0199515, pad_ua 1.0841e-05, pad_ua 1.0108e-05, off_ua 0, off_ua 0, off_ua 5.3453e-06, off_ua 5.21955e-06, off_ua 6.1752e-06, off_ua 6.15241e-06, off_ua 6.99855e-06, off_ua 6.98852e-06, off_ua 7.98259e-06, off_ua 7.96394e-06 | iovdd_ua 0.000164842, vdd_ua 3.63694e-05, pad_ua 3.14155e-14, pad_ua 3.01266e-14, pad_ua 9.596e-06, pad_ua 8.59559e-06, pad_ua 0.0199416, pad_ua 0.0199077, pad_ua 0.0199184, pad_ua 0.0199514, pad_ua 1.09807e-05, pad_ua 1.01441e-05, off_ua 0, off_ua 0, off_ua 5.355e-06, off_ua 5.21516e-06, off_ua 6.22664e-06, off_ua 6.18686e-06, off_ua 7.08365e-06, off_ua 7.04156e-06, off_ua 7.98646e-06, off_ua 7.94022e-06 | pad_ua: 1.4e-07 (0.00) | none | yes |
-| term_standby | ss | temp=125 | 1 | 7.7 | 3.2 | iovdd_ua 0.000164857, vdd_ua 3.63682e-05, pad_ua 3.14155e-14, pad_ua 3.01266e-14, pad_ua 9.63476e-06, pad_ua 8.61556e-06, pad_ua 0.0199417, pad_ua 0.0199077, pad_ua 0.0199184, pad_ua 0.0199515, pad_ua 1.0841e-05, pad_ua 1.0108e-05, off_ua 0, off_ua 0, off_ua 5.3453e-06, off_ua 5.21955e-06, off_ua 6.1752e-06, off_ua 6.15241e-06, off_ua 6.99855e-06, off_ua 6.98852e-06, off_ua 7.98259e-06, off_ua 7.96394e-06 | iovdd_ua 0.000164842, vdd_ua 3.63694e-05, pad_ua 3.14155e-14, pad_ua 3.01266e-14, pad_ua 9.596e-06, pad_ua 8.59559e-06, pad_ua 0.0199416, pad_ua 0.0199077, pad_ua 0.0199184, pad_ua 0.0199514, pad_ua 1.09807e-05, pad_ua 1.01441e-05, off_ua 0, off_ua 0, off_ua 5.355e-06, off_ua 5.21516e-06, off_ua 6.22664e-06, off_ua 6.18686e-06, off_ua 7.08365e-06, off_ua 7.04156e-06, off_ua 7.98646e-06, off_ua 7.94022e-06 | pad_ua: 1.4e-07 (0.00) | none | yes |
-| term_standby | ss | temp=125 | 2 | 12.4 | 5.1 | iovdd_ua 0.000164856, vdd_ua 3.63682e-05, pad_ua 3.14155e-14, pad_ua 3.01266e-14, pad_ua 9.67802e-06, pad_ua 8.58211e-06, pad_ua 0.0199418, pad_ua 0.0199077, pad_ua 0.0199184, pad_ua 0.0199515, pad_ua 1.08759e-05, pad_ua 1.01008e-05, off_ua 0, off_ua 0, off_ua 5.34895e-06, off_ua 5.22164e-06, off_ua 6.1943e-06, off_ua 6.16865e-06, off_ua 7.03978e-06, off_ua 7.02115e-06, off_ua 7.96296e-06, off_ua 7.94633e-06 | iovdd_ua 0.000164839, vdd_ua 3.63694e-05, pad_ua 3.14155e-14, pad_ua 3.01266e-14, pad_ua 9.60641e-06, pad_ua 8.50477e-06, pad_ua 0.0199417, pad_ua 0.0199077, pad_ua 0.0199185, pad_ua 0.0199513, pad_ua 1.095e-05, pad_ua 1.01296e-05, off_ua 0, off_ua 0, off_ua 5.35898e-06, off_ua 5.21445e-06, off_ua 6.21073e-06, off_ua 6.16425e-06, off_ua 7.0927e-06, off_ua 7.04974e-06, off_ua 7.99713e-06, off_ua 7.94977e-06 | pad_ua: 2e-07 (0.00) | none | yes |
-| term_standby | ss | temp=25 | 1 | 7.7 | 19.0 | iovdd_ua 2.51354e-07, vdd_ua 1.4575e-06, pad_ua 1.64209e-19, pad_ua 1.63489e-19, pad_ua 1.30854e-07, pad_ua 2.09999e-07, pad_ua 1.60672e-05, pad_ua 1.59538e-05, pad_ua 1.59732e-05, pad_ua 1.61167e-05, pad_ua 3.03466e-07, pad_ua 3.59282e-07, off_ua 0, off_ua 0, off_ua 5.84793e-08, off_ua 7.61318e-08, off_ua 6.89622e-08, off_ua 8.26943e-08, off_ua 1.00205e-07, off_ua 1.26503e-07, off_ua 1.36488e-07, off_ua 1.59858e-07 | iovdd_ua 2.36866e-07, vdd_ua 1.45713e-06, pad_ua 1.64209e-19, pad_ua 1.63489e-19, pad_ua 1.52232e-07, pad_ua 2.03934e-07, pad_ua 1.60758e-05, pad_ua 1.59466e-05, pad_ua 1.59609e-05, pad_ua 1.60555e-05, pad_ua 3.16039e-07, pad_ua 2.20171e-07, off_ua 0, off_ua 0, off_ua 7.30353e-08, off_ua 7.94607e-08, off_ua 1.08764e-07, off_ua 1.10717e-07, off_ua 1.2064e-07, off_ua 1.16601e-07, off_ua 1.39541e-07, off_ua 1.2676e-07 | pad_ua: 1.39e-07 (0.00) | none | yes |
-| term_standby | ss | temp=25 | 2 | 18.4 | 34.0 | iovdd_ua 2.47802e-07, vdd_ua 1.45928e-06, pad_ua 1.64209e-19, pad_ua 1.63489e-19, pad_ua 1.72987e-07, pad_ua 2.20809e-07, pad_ua 1.60994e-05, pad_ua 1.59628e-05, pad_ua 1.59714e-05, pad_ua 1.6095e-05, pad_ua 3.81348e-07, pad_ua 2.60084e-07, off_ua 0, off_ua 0, off_ua 7.76861e-08, off_ua 9.12031e-08, off_ua 9.75955e-08, off_ua 1.14825e-07, off_ua 8.90399e-08, off_ua 1.16664e-07, off_ua 1.46293e-07, off_ua 1.69385e-07 | iovdd_ua 2.34646e-07, vdd_ua 1.45713e-06, pad_ua 1.64209e-19, pad_ua 1.63489e-19, pad_ua 1.67373e-07, pad_ua 1.58401e-07, pad_ua 1.60246e-05, pad_ua 1.59507e-05, pad_ua 1.59493e-05, pad_ua 1.60946e-05, pad_ua 3.15151e-07, pad_ua 2.50938e-07, off_ua 0, off_ua 0, off_ua 7.57779e-08, off_ua 8.30152e-08, off_ua 1.17094e-07, off_ua 1.18294e-07, off_ua 1.41949e-07, off_ua 1.34989e-07, off_ua 1.83215e-07, off_ua 1.7393e-07 | pad_ua: 7.48e-08 (0.00) | none | yes |
-| term_standby | tt | - | 1 | 33.7 | 23.4 | iovdd_ua 1.56097e-06, vdd_ua 1.09655e-05, pad_ua 1.15734e-18, pad_ua 1.15293e-18, pad_ua 1.78857e-07, pad_ua 2.31815e-07, pad_ua 0.0001377, pad_ua 0.00013703, pad_ua 0.000137045, pad_ua 0.000137723, pad_ua 2.50772e-07, pad_ua 2.28983e-07, off_ua 0, off_ua 0, off_ua 9.01189e-08, off_ua 9.14425e-08, off_ua 1.02227e-07, off_ua 1.17475e-07, off_ua 1.28182e-07, off_ua 1.39597e-07, off_ua 1.15255e-07, off_ua 1.43219e-07 | iovdd_ua 1.5476e-06, vdd_ua 1.09653e-05, pad_ua 1.13444e-18, pad_ua 1.13004e-18, pad_ua 2.28581e-07, pad_ua 1.95274e-07, pad_ua 0.000137688, pad_ua 0.000137021, pad_ua 0.000137035, pad_ua 0.000137705, pad_ua 3.13666e-07, pad_ua 2.69132e-07, off_ua 0, off_ua 0, off_ua 9.00321e-08, off_ua 9.12135e-08, off_ua 1.15432e-07, off_ua 1.12032e-07, off_ua 1.0706e-07, off_ua 1.02127e-07, off_ua 1.32991e-07, off_ua 1.21493e-07 | pad_ua: 6.29e-08 (0.00) | none | yes |
-| term_standby | tt | temp=125 | 1 | 39.3 | 11.5 | iovdd_ua 0.000547235, vdd_ua 0.000387084, pad_ua 1.05016e-13, pad_ua 1.00721e-13, pad_ua 1.01555e-05, pad_ua 9.11156e-06, pad_ua 0.0539834, pad_ua 0.0537372, pad_ua 0.0537485, pad_ua 0.0539937, pad_ua 1.04274e-05, pad_ua 1.00085e-05, off_ua 0, off_ua 0, off_ua 5.39381e-06, off_ua 5.30863e-06, off_ua 6.31487e-06, off_ua 6.29116e-06, off_ua 7.14052e-06, off_ua 7.12709e-06, off_ua 7.98286e-06, off_ua 7.9734e-06 | iovdd_ua 0.00054722, vdd_ua 0.000387083, pad_ua 1.05015e-13, pad_ua 1.0072e-13, pad_ua 1.01955e-05, pad_ua 9.09244e-06, pad_ua 0.0540133, pad_ua 0.0537671, pad_ua 0.0537485, pad_ua 0.0539936, pad_ua 1.05089e-05, pad_ua 1.00264e-05, off_ua 0, off_ua 0, off_ua 5.40607e-06, off_ua 5.31091e-06, off_ua 6.31107e-06, off_ua 6.27769e-06, off_ua 7.12882e-06, off_ua 7.10343e-06, off_ua 7.98314e-06, off_ua 7.94643e-06 | pad_ua: 2.99e-05 (0.03) | none | yes |
-| term_standby | tt | temp=125 | 2 | 37.0 | 24.9 | iovdd_ua 0.000547236, vdd_ua 0.000387084, pad_ua 1.05016e-13, pad_ua 1.00721e-13, pad_ua 1.01151e-05, pad_ua 9.03033e-06, pad_ua 0.0540134, pad_ua 0.0537672, pad_ua 0.0537485, pad_ua 0.0539937, pad_ua 1.04384e-05, pad_ua 9.99201e-06, off_ua 0, off_ua 0, off_ua 5.39817e-06, off_ua 5.31596e-06, off_ua 6.31374e-06, off_ua 6.28649e-06, off_ua 7.12661e-06, off_ua 7.12206e-06, off_ua 7.99499e-06, off_ua 7.9893e-06 | iovdd_ua 0.000547222, vdd_ua 0.000387083, pad_ua 1.05015e-13, pad_ua 1.0072e-13, pad_ua 1.02499e-05, pad_ua 9.08604e-06, pad_ua 0.0539834, pad_ua 0.0537372, pad_ua 0.0537485, pad_ua 0.0539936, pad_ua 1.04515e-05, pad_ua 9.97616e-06, off_ua 0, off_ua 0, off_ua 5.40387e-06, off_ua 5.30813e-06, off_ua 6.29926e-06, off_ua 6.26839e-06, off_ua 7.11992e-06, off_ua 7.09222e-06, off_ua 8.02611e-06, off_ua 7.99105e-06 | pad_ua: 3e-05 (0.03) | none | yes |
-| term_standby | tt | temp=25 | 1 | 39.6 | 20.6 | iovdd_ua 1.56097e-06, vdd_ua 1.09655e-05, pad_ua 1.15734e-18, pad_ua 1.15293e-18, pad_ua 1.78857e-07, pad_ua 2.31815e-07, pad_ua 0.0001377, pad_ua 0.00013703, pad_ua 0.000137045, pad_ua 0.000137723, pad_ua 2.50772e-07, pad_ua 2.28983e-07, off_ua 0, off_ua 0, off_ua 9.01189e-08, off_ua 9.14425e-08, off_ua 1.02227e-07, off_ua 1.17475e-07, off_ua 1.28182e-07, off_ua 1.39597e-07, off_ua 1.15255e-07, off_ua 1.43219e-07 | iovdd_ua 1.5476e-06, vdd_ua 1.09653e-05, pad_ua 1.13444e-18, pad_ua 1.13004e-18, pad_ua 2.28581e-07, pad_ua 1.95274e-07, pad_ua 0.000137688, pad_ua 0.000137021, pad_ua 0.000137035, pad_ua 0.000137705, pad_ua 3.13666e-07, pad_ua 2.69132e-07, off_ua 0, off_ua 0, off_ua 9.00321e-08, off_ua 9.12135e-08, off_ua 1.15432e-07, off_ua 1.12032e-07, off_ua 1.0706e-07, off_ua 1.02127e-07, off_ua 1.32991e-07, off_ua 1.21493e-07 | pad_ua: 6.29e-08 (0.00) | none | yes |
-| term_standby | tt | temp=25 | 2 | 52.3 | 68.1 | iovdd_ua 1.56319e-06, vdd_ua 1.09655e-05, pad_ua 1.15734e-18, pad_ua 1.15293e-18, pad_ua 1.98952e-07, pad_ua 1.7189e-07, pad_ua 0.00013775, pad_ua 0.000137033, pad_ua 0.000137049, pad_ua 0.000137718, pad_ua 3.61766e-07, pad_ua 3.10349e-07, off_ua 0, off_ua 0, off_ua 9.01761e-08, off_ua 8.93192e-08, off_ua 9.08752e-08, off_ua 1.056e-07, off_ua 1.25601e-07, off_ua 1.36918e-07, off_ua 1.37536e-07, off_ua 1.63106e-07 | iovdd_ua 1.54826e-06, vdd_ua 1.09653e-05, pad_ua 1.15734e-18, pad_ua 1.15293e-18, pad_ua 1.78496e-07, pad_ua 1.99868e-07, pad_ua 0.000137652, pad_ua 0.000137022, pad_ua 0.000137038, pad_ua 0.000137698, pad_ua 3.75422e-07, pad_ua 2.55962e-07, off_ua 0, off_ua 0, off_ua 8.78238e-08, off_ua 8.0113e-08, off_ua 1.20928e-07, off_ua 1.19404e-07, off_ua 1.26989e-07, off_ua 1.22194e-07, off_ua 1.41692e-07, off_ua 1.3442e-07 | pad_ua: 9.8e-08 (0.00) | none | yes |
-| term_pwrseq | ss | - | 1 | 212.2 | 96.4 | iovdd_ua 0.00789604, iovdd_ua 0.00799177, iovdd_ua 0.00454592 | iovdd_ua 0.00789604, iovdd_ua 0.00799176, iovdd_ua 0.00454594 | iovdd_ua: 2e-08 (0.00) | none | yes |
-| term_pwrseq | ss | - | 2, lean deck | 82.5 | 34.9 | iovdd_ua 0.00758397, iovdd_ua 0.00799177, iovdd_ua 0.00454356 | iovdd_ua 0.00758397, iovdd_ua 0.00799177, iovdd_ua 0.00454353 | iovdd_ua: 3e-08 (0.00) | none | yes |
-| term_pwrseq | tt | - | 1 | 385.5 | 113.3 | iovdd_ua 4.87679e-06, iovdd_ua 3.19612e-05, iovdd_ua 3.32931e-06 | iovdd_ua 4.87986e-06, iovdd_ua 3.19628e-05, iovdd_ua 3.33806e-06 | iovdd_ua: 8.75e-09 (0.00) | none | yes |
-| term_pwrseq | tt | - | 2, lean deck | 56.3 | 27.4 | iovdd_ua 1.07595e-05, iovdd_ua 3.19611e-05, iovdd_ua 3.64733e-06 | iovdd_ua 1.0722e-05, iovdd_ua 3.19568e-05, iovdd_ua 3.84578e-06 | iovdd_ua: 1.98e-07 (0.00) | none | yes |
+| term_standby | ss | - | 1 | 8.2 | 3.2 | iovdd_ua 0.000164857, vdd_ua 3.63682e-05, pad_ua 3.14155e-14, pad_ua 3.01266e-14, pad_ua 9.63476e-06, pad_ua 8.61556e-06, pad_ua 0.0199417, pad_ua 0.0199077, pad_ua 0.0199184, pad_ua 0.0199515, pad_ua 1.0841e-05, pad_ua 1.0108e-05, off_ua 0, off_ua 0, off_ua 5.3453e-06, off_ua 5.21955e-06, off_ua 6.1752e-06, off_ua 6.15241e-06, off_ua 6.99855e-06, off_ua 6.98852e-06, off_ua 7.98259e-06, off_ua 7.96394e-06 | iovdd_ua 0.000164842, vdd_ua 3.63694e-05, pad_ua 3.14155e-14, pad_ua 3.01266e-14, pad_ua 9.596e-06, pad_ua 8.59559e-06, pad_ua 0.0199416, pad_ua 0.0199077, pad_ua 0.0199184, pad_ua 0.0199514, pad_ua 1.09807e-05, pad_ua 1.01441e-05, off_ua 0, off_ua 0, off_ua 5.355e-06, off_ua 5.21516e-06, off_ua 6.22664e-06, off_ua 6.18686e-06, off_ua 7.08365e-06, off_ua 7.04156e-06, off_ua 7.98646e-06, off_ua 7.94022e-06 | pad_ua: 1.4e-07 (0.00) | none | no, see below |
+| term_standby | ss | temp=125 | 1 | 7.7 | 3.2 | iovdd_ua 0.000164857, vdd_ua 3.63682e-05, pad_ua 3.14155e-14, pad_ua 3.01266e-14, pad_ua 9.63476e-06, pad_ua 8.61556e-06, pad_ua 0.0199417, pad_ua 0.0199077, pad_ua 0.0199184, pad_ua 0.0199515, pad_ua 1.0841e-05, pad_ua 1.0108e-05, off_ua 0, off_ua 0, off_ua 5.3453e-06, off_ua 5.21955e-06, off_ua 6.1752e-06, off_ua 6.15241e-06, off_ua 6.99855e-06, off_ua 6.98852e-06, off_ua 7.98259e-06, off_ua 7.96394e-06 | iovdd_ua 0.000164842, vdd_ua 3.63694e-05, pad_ua 3.14155e-14, pad_ua 3.01266e-14, pad_ua 9.596e-06, pad_ua 8.59559e-06, pad_ua 0.0199416, pad_ua 0.0199077, pad_ua 0.0199184, pad_ua 0.0199514, pad_ua 1.09807e-05, pad_ua 1.01441e-05, off_ua 0, off_ua 0, off_ua 5.355e-06, off_ua 5.21516e-06, off_ua 6.22664e-06, off_ua 6.18686e-06, off_ua 7.08365e-06, off_ua 7.04156e-06, off_ua 7.98646e-06, off_ua 7.94022e-06 | pad_ua: 1.4e-07 (0.00) | none | no, see below |
+| term_standby | ss | temp=125 | 2 | 12.4 | 5.1 | iovdd_ua 0.000164856, vdd_ua 3.63682e-05, pad_ua 3.14155e-14, pad_ua 3.01266e-14, pad_ua 9.67802e-06, pad_ua 8.58211e-06, pad_ua 0.0199418, pad_ua 0.0199077, pad_ua 0.0199184, pad_ua 0.0199515, pad_ua 1.08759e-05, pad_ua 1.01008e-05, off_ua 0, off_ua 0, off_ua 5.34895e-06, off_ua 5.22164e-06, off_ua 6.1943e-06, off_ua 6.16865e-06, off_ua 7.03978e-06, off_ua 7.02115e-06, off_ua 7.96296e-06, off_ua 7.94633e-06 | iovdd_ua 0.000164839, vdd_ua 3.63694e-05, pad_ua 3.14155e-14, pad_ua 3.01266e-14, pad_ua 9.60641e-06, pad_ua 8.50477e-06, pad_ua 0.0199417, pad_ua 0.0199077, pad_ua 0.0199185, pad_ua 0.0199513, pad_ua 1.095e-05, pad_ua 1.01296e-05, off_ua 0, off_ua 0, off_ua 5.35898e-06, off_ua 5.21445e-06, off_ua 6.21073e-06, off_ua 6.16425e-06, off_ua 7.0927e-06, off_ua 7.04974e-06, off_ua 7.99713e-06, off_ua 7.94977e-06 | pad_ua: 2e-07 (0.00) | none | no, see below |
+| term_standby | ss | temp=25 | 1 | 7.7 | 19.0 | iovdd_ua 2.51354e-07, vdd_ua 1.4575e-06, pad_ua 1.64209e-19, pad_ua 1.63489e-19, pad_ua 1.30854e-07, pad_ua 2.09999e-07, pad_ua 1.60672e-05, pad_ua 1.59538e-05, pad_ua 1.59732e-05, pad_ua 1.61167e-05, pad_ua 3.03466e-07, pad_ua 3.59282e-07, off_ua 0, off_ua 0, off_ua 5.84793e-08, off_ua 7.61318e-08, off_ua 6.89622e-08, off_ua 8.26943e-08, off_ua 1.00205e-07, off_ua 1.26503e-07, off_ua 1.36488e-07, off_ua 1.59858e-07 | iovdd_ua 2.36866e-07, vdd_ua 1.45713e-06, pad_ua 1.64209e-19, pad_ua 1.63489e-19, pad_ua 1.52232e-07, pad_ua 2.03934e-07, pad_ua 1.60758e-05, pad_ua 1.59466e-05, pad_ua 1.59609e-05, pad_ua 1.60555e-05, pad_ua 3.16039e-07, pad_ua 2.20171e-07, off_ua 0, off_ua 0, off_ua 7.30353e-08, off_ua 7.94607e-08, off_ua 1.08764e-07, off_ua 1.10717e-07, off_ua 1.2064e-07, off_ua 1.16601e-07, off_ua 1.39541e-07, off_ua 1.2676e-07 | pad_ua: 1.39e-07 (0.00) | none | no, see below |
+| term_standby | ss | temp=25 | 2 | 18.4 | 34.0 | iovdd_ua 2.47802e-07, vdd_ua 1.45928e-06, pad_ua 1.64209e-19, pad_ua 1.63489e-19, pad_ua 1.72987e-07, pad_ua 2.20809e-07, pad_ua 1.60994e-05, pad_ua 1.59628e-05, pad_ua 1.59714e-05, pad_ua 1.6095e-05, pad_ua 3.81348e-07, pad_ua 2.60084e-07, off_ua 0, off_ua 0, off_ua 7.76861e-08, off_ua 9.12031e-08, off_ua 9.75955e-08, off_ua 1.14825e-07, off_ua 8.90399e-08, off_ua 1.16664e-07, off_ua 1.46293e-07, off_ua 1.69385e-07 | iovdd_ua 2.34646e-07, vdd_ua 1.45713e-06, pad_ua 1.64209e-19, pad_ua 1.63489e-19, pad_ua 1.67373e-07, pad_ua 1.58401e-07, pad_ua 1.60246e-05, pad_ua 1.59507e-05, pad_ua 1.59493e-05, pad_ua 1.60946e-05, pad_ua 3.15151e-07, pad_ua 2.50938e-07, off_ua 0, off_ua 0, off_ua 7.57779e-08, off_ua 8.30152e-08, off_ua 1.17094e-07, off_ua 1.18294e-07, off_ua 1.41949e-07, off_ua 1.34989e-07, off_ua 1.83215e-07, off_ua 1.7393e-07 | pad_ua: 7.48e-08 (0.00) | none | no, see below |
+| term_standby | tt | - | 1 | 33.7 | 23.4 | iovdd_ua 1.56097e-06, vdd_ua 1.09655e-05, pad_ua 1.15734e-18, pad_ua 1.15293e-18, pad_ua 1.78857e-07, pad_ua 2.31815e-07, pad_ua 0.0001377, pad_ua 0.00013703, pad_ua 0.000137045, pad_ua 0.000137723, pad_ua 2.50772e-07, pad_ua 2.28983e-07, off_ua 0, off_ua 0, off_ua 9.01189e-08, off_ua 9.14425e-08, off_ua 1.02227e-07, off_ua 1.17475e-07, off_ua 1.28182e-07, off_ua 1.39597e-07, off_ua 1.15255e-07, off_ua 1.43219e-07 | iovdd_ua 1.5476e-06, vdd_ua 1.09653e-05, pad_ua 1.13444e-18, pad_ua 1.13004e-18, pad_ua 2.28581e-07, pad_ua 1.95274e-07, pad_ua 0.000137688, pad_ua 0.000137021, pad_ua 0.000137035, pad_ua 0.000137705, pad_ua 3.13666e-07, pad_ua 2.69132e-07, off_ua 0, off_ua 0, off_ua 9.00321e-08, off_ua 9.12135e-08, off_ua 1.15432e-07, off_ua 1.12032e-07, off_ua 1.0706e-07, off_ua 1.02127e-07, off_ua 1.32991e-07, off_ua 1.21493e-07 | pad_ua: 6.29e-08 (0.00) | none | no, see below |
+| term_standby | tt | temp=125 | 1 | 39.3 | 11.5 | iovdd_ua 0.000547235, vdd_ua 0.000387084, pad_ua 1.05016e-13, pad_ua 1.00721e-13, pad_ua 1.01555e-05, pad_ua 9.11156e-06, pad_ua 0.0539834, pad_ua 0.0537372, pad_ua 0.0537485, pad_ua 0.0539937, pad_ua 1.04274e-05, pad_ua 1.00085e-05, off_ua 0, off_ua 0, off_ua 5.39381e-06, off_ua 5.30863e-06, off_ua 6.31487e-06, off_ua 6.29116e-06, off_ua 7.14052e-06, off_ua 7.12709e-06, off_ua 7.98286e-06, off_ua 7.9734e-06 | iovdd_ua 0.00054722, vdd_ua 0.000387083, pad_ua 1.05015e-13, pad_ua 1.0072e-13, pad_ua 1.01955e-05, pad_ua 9.09244e-06, pad_ua 0.0540133, pad_ua 0.0537671, pad_ua 0.0537485, pad_ua 0.0539936, pad_ua 1.05089e-05, pad_ua 1.00264e-05, off_ua 0, off_ua 0, off_ua 5.40607e-06, off_ua 5.31091e-06, off_ua 6.31107e-06, off_ua 6.27769e-06, off_ua 7.12882e-06, off_ua 7.10343e-06, off_ua 7.98314e-06, off_ua 7.94643e-06 | pad_ua: 2.99e-05 (0.03) | none | no, see below |
+| term_standby | tt | temp=125 | 2 | 37.0 | 24.9 | iovdd_ua 0.000547236, vdd_ua 0.000387084, pad_ua 1.05016e-13, pad_ua 1.00721e-13, pad_ua 1.01151e-05, pad_ua 9.03033e-06, pad_ua 0.0540134, pad_ua 0.0537672, pad_ua 0.0537485, pad_ua 0.0539937, pad_ua 1.04384e-05, pad_ua 9.99201e-06, off_ua 0, off_ua 0, off_ua 5.39817e-06, off_ua 5.31596e-06, off_ua 6.31374e-06, off_ua 6.28649e-06, off_ua 7.12661e-06, off_ua 7.12206e-06, off_ua 7.99499e-06, off_ua 7.9893e-06 | iovdd_ua 0.000547222, vdd_ua 0.000387083, pad_ua 1.05015e-13, pad_ua 1.0072e-13, pad_ua 1.02499e-05, pad_ua 9.08604e-06, pad_ua 0.0539834, pad_ua 0.0537372, pad_ua 0.0537485, pad_ua 0.0539936, pad_ua 1.04515e-05, pad_ua 9.97616e-06, off_ua 0, off_ua 0, off_ua 5.40387e-06, off_ua 5.30813e-06, off_ua 6.29926e-06, off_ua 6.26839e-06, off_ua 7.11992e-06, off_ua 7.09222e-06, off_ua 8.02611e-06, off_ua 7.99105e-06 | pad_ua: 3e-05 (0.03) | none | no, see below |
+| term_standby | tt | temp=25 | 1 | 39.6 | 20.6 | iovdd_ua 1.56097e-06, vdd_ua 1.09655e-05, pad_ua 1.15734e-18, pad_ua 1.15293e-18, pad_ua 1.78857e-07, pad_ua 2.31815e-07, pad_ua 0.0001377, pad_ua 0.00013703, pad_ua 0.000137045, pad_ua 0.000137723, pad_ua 2.50772e-07, pad_ua 2.28983e-07, off_ua 0, off_ua 0, off_ua 9.01189e-08, off_ua 9.14425e-08, off_ua 1.02227e-07, off_ua 1.17475e-07, off_ua 1.28182e-07, off_ua 1.39597e-07, off_ua 1.15255e-07, off_ua 1.43219e-07 | iovdd_ua 1.5476e-06, vdd_ua 1.09653e-05, pad_ua 1.13444e-18, pad_ua 1.13004e-18, pad_ua 2.28581e-07, pad_ua 1.95274e-07, pad_ua 0.000137688, pad_ua 0.000137021, pad_ua 0.000137035, pad_ua 0.000137705, pad_ua 3.13666e-07, pad_ua 2.69132e-07, off_ua 0, off_ua 0, off_ua 9.00321e-08, off_ua 9.12135e-08, off_ua 1.15432e-07, off_ua 1.12032e-07, off_ua 1.0706e-07, off_ua 1.02127e-07, off_ua 1.32991e-07, off_ua 1.21493e-07 | pad_ua: 6.29e-08 (0.00) | none | no, see below |
+| term_standby | tt | temp=25 | 2 | 52.3 | 68.1 | iovdd_ua 1.56319e-06, vdd_ua 1.09655e-05, pad_ua 1.15734e-18, pad_ua 1.15293e-18, pad_ua 1.98952e-07, pad_ua 1.7189e-07, pad_ua 0.00013775, pad_ua 0.000137033, pad_ua 0.000137049, pad_ua 0.000137718, pad_ua 3.61766e-07, pad_ua 3.10349e-07, off_ua 0, off_ua 0, off_ua 9.01761e-08, off_ua 8.93192e-08, off_ua 9.08752e-08, off_ua 1.056e-07, off_ua 1.25601e-07, off_ua 1.36918e-07, off_ua 1.37536e-07, off_ua 1.63106e-07 | iovdd_ua 1.54826e-06, vdd_ua 1.09653e-05, pad_ua 1.15734e-18, pad_ua 1.15293e-18, pad_ua 1.78496e-07, pad_ua 1.99868e-07, pad_ua 0.000137652, pad_ua 0.000137022, pad_ua 0.000137038, pad_ua 0.000137698, pad_ua 3.75422e-07, pad_ua 2.55962e-07, off_ua 0, off_ua 0, off_ua 8.78238e-08, off_ua 8.0113e-08, off_ua 1.20928e-07, off_ua 1.19404e-07, off_ua 1.26989e-07, off_ua 1.22194e-07, off_ua 1.41692e-07, off_ua 1.3442e-07 | pad_ua: 9.8e-08 (0.00) | none | no, see below |
+| term_pwrseq | ss | - | 1 | 212.2 | 96.4 | iovdd_ua 0.00789604, iovdd_ua 0.00799177, iovdd_ua 0.00454592 | iovdd_ua 0.00789604, iovdd_ua 0.00799176, iovdd_ua 0.00454594 | iovdd_ua: 2e-08 (0.00) | none | no, see below |
+| term_pwrseq | ss | - | 2, lean deck | 82.5 | 34.9 | iovdd_ua 0.00758397, iovdd_ua 0.00799177, iovdd_ua 0.00454356 | iovdd_ua 0.00758397, iovdd_ua 0.00799177, iovdd_ua 0.00454353 | iovdd_ua: 3e-08 (0.00) | none | no, see below |
+| term_pwrseq | tt | - | 1 | 385.5 | 113.3 | iovdd_ua 4.87679e-06, iovdd_ua 3.19612e-05, iovdd_ua 3.32931e-06 | iovdd_ua 4.87986e-06, iovdd_ua 3.19628e-05, iovdd_ua 3.33806e-06 | iovdd_ua: 8.75e-09 (0.00) | none | no, see below |
+| term_pwrseq | tt | - | 2, lean deck | 56.3 | 27.4 | iovdd_ua 1.07595e-05, iovdd_ua 3.19611e-05, iovdd_ua 3.64733e-06 | iovdd_ua 1.0722e-05, iovdd_ua 3.19568e-05, iovdd_ua 3.84578e-06 | iovdd_ua: 1.98e-07 (0.00) | none | no, see below |
 | bias_dc | ss | sample 1 | 1 | 0.9 | 0.6 | iref_ua 41.5928, vbg_v 1.28186, kick_mv 5.82674e-05, offset_mv 8.75637, line_v 1.05498 | iref_ua 41.5928, vbg_v 1.28186, kick_mv 5.82674e-05, offset_mv 8.75637, line_v 1.05498 | iref_ua: 0 (0.00) | none | no, see below |
 | bias_dc | ss | sample 2 | 1 | 1.1 | 0.7 | iref_ua 42.2043, vbg_v 1.28522, kick_mv 5.30872e-05, offset_mv 8.59559, line_v 1.05594 | iref_ua 42.2043, vbg_v 1.28522, kick_mv 5.30872e-05, offset_mv 8.59559, line_v 1.05594 | iref_ua: 0 (0.00) | none | no, see below |
 | bias_dc | ss | sample 3 | 1 | 1.4 | 1.0 | iref_ua 41.5406, vbg_v 1.2902, kick_mv 4.7444e-05, offset_mv 7.84839, line_v 1.05567 | iref_ua 41.5406, vbg_v 1.2902, kick_mv 4.7444e-05, offset_mv 7.84839, line_v 1.05567 | iref_ua: 0 (0.00) | none | no, see below |
@@ -85,8 +86,8 @@ Magic numbers the nodes of the resistive `bp_term` netlist afresh on every extra
 | bias_standby | tt | temp=25 | 1 | 0.9 | 0.8 | iovdd_ua 1.05908e-05, vdd_ua 1.09761e-05, line_mv 6.35836e-06, unit_ua 6.80692e-08 | iovdd_ua 1.05949e-05, vdd_ua 1.09761e-05, line_mv 6.35836e-06, unit_ua 6.80692e-08 | iovdd_ua: 4.1e-09 (0.00) | none | yes |
 | bias_pwrseq | ss | - | 1 | 58.1 | 25.1 | iovdd_ua 0.00189286, iovdd_ua 0.00303166, iovdd_ua 0.00215015, iovdd_ua 0.0014285 | iovdd_ua 0.00189286, iovdd_ua 0.00303166, iovdd_ua 0.00215015, iovdd_ua 0.0014285 | iovdd_ua: 0 (0.00) | none | yes |
 | bias_pwrseq | tt | - | 1 | 53.8 | 30.8 | iovdd_ua 0.000340766, iovdd_ua 0.00114717, iovdd_ua 0.00133395, iovdd_ua 3.14178e-05 | iovdd_ua 0.000340766, iovdd_ua 0.00114717, iovdd_ua 0.00133395, iovdd_ua 3.14202e-05 | iovdd_ua: 2.4e-09 (0.00) | none | yes |
-| pin_cap_bp_term | ss | - | 1 | 60.3 | 21.9 | padp_pf 1.06417, padn_pf 1.05276, bias_pf 0.0242311, en_pf 0.0298779 | padp_pf 1.06417, padn_pf 1.05276, bias_pf 0.0242311, en_pf 0.0298779 | padp_pf: 0 (0.00) | none | yes |
-| pin_cap_bp_term | tt | - | 1 | 56.8 | 26.7 | padp_pf 1.0287, padn_pf 1.00532, bias_pf 0.0242306, en_pf 0.0344453 | padp_pf 1.03122, padn_pf 1.00769, bias_pf 0.0242306, en_pf 0.0344334 | padp_pf: 0.00252 (0.24) | none | yes |
+| pin_cap_bp_term | ss | - | 1 | 60.3 | 21.9 | padp_pf 1.06417, padn_pf 1.05276, bias_pf 0.0242311, en_pf 0.0298779 | padp_pf 1.06417, padn_pf 1.05276, bias_pf 0.0242311, en_pf 0.0298779 | padp_pf: 0 (0.00) | none | no, see below |
+| pin_cap_bp_term | tt | - | 1 | 56.8 | 26.7 | padp_pf 1.0287, padn_pf 1.00532, bias_pf 0.0242306, en_pf 0.0344453 | padp_pf 1.03122, padn_pf 1.00769, bias_pf 0.0242306, en_pf 0.0344334 | padp_pf: 0.00252 (0.24) | none | no, see below |
 | pin_cap_bp_bias | ss | - | 1 | 10.6 | 5.1 | en_pf 0.0460784, bias_pf 3.87174 | en_pf 0.0460784, bias_pf 3.87174 | en_pf: 0 (0.00) | none | yes |
 | pin_cap_bp_bias | tt | - | 1 | 10.7 | 5.1 | en_pf 0.0466099, bias_pf 4.03925 | en_pf 0.0466099, bias_pf 4.03925 | en_pf: 0 (0.00) | none | yes |
 
@@ -123,6 +124,10 @@ Both array benches use KLU. Each was run with `signoff sim` at tt and ss, one co
 | kit_row_dc, with the shunt | 82.9 | 77.4 | 78.6 | 83.3 |
 
 The two kit-row pairs ran at the same time on two cores of a loaded machine, so KLU is not shown to be faster there.
+
+### The resistive netlist of bp_term
+
+The figures of term_standby and term_pwrseq agreed on every extraction that was run, but the netlist of `bp_term` extracted with wire resistance has its nodes ordered afresh by Magic on every extraction, and KLU's pivoting follows that order. On one of two extractions KLU's operating point of term_dc fell back to a transient, and `make characterise` at 79ed25c stopped on pin_cap_bp_term at tt, whose KLU operating point failed gmin and source stepping on that run's extraction and read padp 0.9499 pF against 1.0287 pF. The project's runner stops on that warning, but signoff runs such a deck without a note. Every deck on that netlist therefore keeps Sparse 1.3, and only the lean steps of term_pwrseq remain of its savings (56.3 s at tt and 82.5 s at ss with Sparse on extraction 2, against 385.5 s and 212.2 s for the fine deck on extraction 1).
 
 ## Transients
 
