@@ -14,7 +14,7 @@ The changes were made in these commits:
 | 35c046a | bias_start: the 1 µs ramp keeps 5 ns steps |
 | 9333afe | term_dc back to the default solver, with the comparison beside `.option sparse` |
 | 79ed25c | bias_dc back to the default solver, with the comparison beside `.option sparse` |
-| the commit after 6870c68 | term_standby, term_pwrseq and pin_cap_bp_term back to the default solver, with the reason beside `.option sparse` |
+| 3b4413a | term_standby, term_pwrseq and pin_cap_bp_term back to the default solver, with the reason beside `.option sparse` |
 
 ## How the figures were made
 
