@@ -146,7 +146,7 @@ The `enable` pin must be an input. A missing table or key, an unknown key or kin
 | `bp_term` | 2 | switchable differential termination between `padp` and `padn` | built; drc, lvs and every specification row of the cell pass on the extraction with wire resistance, and its termination passes in both library arrays |
 | `bp_bias` | 1 | bandgap-referenced current for the ring, on the bias line, with power-down | built; drc and lvs pass, every bias row but bias_iref_mc (pending) passes on the extracted layout, and its cores and lines pass in both library arrays |
 
-`cells/bp_term/README.md` describes the termination's circuit, its sizes and its detector. `cells/bp_bias/README.md` describes the bias core, its start-up, the unit gate that every consumer puts on the line and the rules for using it. `doc/design_review.rst` keeps the findings of the plan's reviews, `doc/ci_budget.md` the measured CI time, and `doc/datasheet.md` the figures over every corner that was run.
+`cells/bp_term/README.md` describes the termination's circuit, its sizes and its detector. `cells/bp_bias/README.md` describes the bias core, its start-up, the unit gate that every consumer puts on the line and the rules for using it. `doc/design_review.rst` keeps the findings of the plan's reviews, `doc/ci_budget.md` the measured CI time, `doc/solver.md` the choice of ngspice's solver and step limits for every bench, and `doc/datasheet.md` the figures over every corner that was run.
 
 The plan's other cells are not built yet and stand in `signoff/pending`. These rules from the second review of the plan bind them:
 
@@ -204,7 +204,7 @@ Every bias cell in `bp_row` is enabled, because bias cells that share a line mus
 
 Both benches shunt every node to ground through 1 TΩ (`.option rshunt=1e12`), which adds 1.2 pA to a unit drain current. Without it, the default solver's operating point of `kit_row_dc` with every enable low failed gmin and source stepping at tt and fell back to a transient (`signoff sim` at commit 48e90bd). Both benches use the KLU solver (`.option klu`), because every figure agreed with the default solver's to six digits at tt and ss (`signoff sim` of each bench on one core, decks of commit 2f2f67a with and without the option).
 
-In the run of `signoff run signoff/bondpitch.toml --only drc,lvs,pex,spec,logic` at commit 2f2f67a, drc and lvs of both arrays passed and their rows read:
+In the whole `signoff run signoff/bondpitch.toml` of a clean clone of commit 020db00 (a `.ci/run` listed in `doc/ci_budget.md`), drc, lvs and pex of both arrays passed and their rows read:
 
 | row | cells read | tt | ss |
 |---|---|---|---|
@@ -212,9 +212,9 @@ In the run of `signoff run signoff/bondpitch.toml --only drc,lvs,pex,spec,logic`
 | `row_core` | 4 bias cores | 1.000 | 1.000 |
 | `row_iref` | the shared line | 49.891 µA | 45.237 µA |
 | `row_off` | the shared line | 1.27 pA | 26.0 pA |
-| `kit_row_r` | 2 terminations | 93.485 Ω | 106.975 Ω |
-| `kit_row_iref` | 2 lines | 49.891 µA | 45.237 µA |
-| `kit_row_off` | 2 lines | 1.27 pA | 26.0 pA |
+| `kit_row_r` | 3 terminations | 93.485 Ω | 106.975 Ω |
+| `kit_row_iref` | 3 lines | 49.891 µA | 45.237 µA |
+| `kit_row_off` | 3 lines | 1.27 pA | 26.0 pA |
 
 Each row read the same value in every cell of its array, to the six digits that the bench prints.
 
@@ -231,7 +231,7 @@ Other targets:
 | target | does |
 |---|---|
 | `make unit` | runs the kit DRC on the test cells and the unit tests, without the rebuild and sign-off |
-| `make drc-tiles` | builds the test cells and runs the kit DRC on their two tiles |
+| `make drc-tiles` | builds the test cells and runs the kit DRC once on their tile |
 | `make cell CELL=NAME` | rebuilds one cell without the arrays, as the faults do |
 | `make decks` | writes the array benches again from `cells/library.toml` |
 | `make schematic CELL=NAME` | writes the schematic netlist, CDL and Verilog model of a cell that has no layout yet |
