@@ -22,6 +22,8 @@ vmetern driven padn 0
 * and 2.35 V, tt and ss, after gmin and source stepping failed, read 97.224 against 97.8108 ohm at tt
 * vcm 1.8 V, and took 62 to 114 s a point against 3.5 to 10.6 s. On the other both solvers agreed to six digits.
 .option sparse
+* Allow more Newton steps for the operating point, as in term_standby
+.option itl1=1000
 
 .control
 op

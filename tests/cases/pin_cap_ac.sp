@@ -19,6 +19,11 @@ vpadn padn 0 {pad_level}
 vbias bias 0 {bias_level}
 ven en 0 dc {en_fraction*vdd} ac {en_ac}
 
+* Allow more Newton steps for the operating point
+* On some extractions of the resistive netlist the first operating point failed gmin and source stepping with the
+* default limit and fell back to a transient, which the bench runner refuses.
+.option itl1=1000
+
 .control
 * padp at 1.2 V with the termination off
 ac lin 1 1meg 1meg

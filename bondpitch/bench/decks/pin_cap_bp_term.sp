@@ -18,6 +18,8 @@ ven en 0 pwl(0 0 20n 0 20.1n {vdd})
 * transient (term_dc on one of two extractions, pin_cap_bp_term on one of three), which signoff runs without
 * a note. The solver report in doc/solver.md gives the comparison.
 .option sparse
+* Allow more Newton steps for the operating point, as in term_standby
+.option itl1=1000
 
 * A 20 ps step reads the same charge as 5 ps to 0.1 % and keeps the resistive netlist's run short.
 .control
