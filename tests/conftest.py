@@ -68,6 +68,7 @@ def signoff_values(row: str, where: str) -> list[float]:
     return values
 
 
+@pytest.hookimpl(optionalhook=True)
 def pytest_xdist_auto_num_workers(config) -> int:
     # take the cores that taskset leaves this process, which os.cpu_count ignores
     return len(os.sched_getaffinity(0))
