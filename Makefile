@@ -75,7 +75,10 @@ signoff:
 	signoff run $(CONFIG)
 
 # The unit tests run last, because some compare figures with the extracted netlist and the sign-off values.
-test: characterise drc-tiles
+# The cells are built and characterised beside the DRC tiles, because each of the two leaves a core idle for part
+# of its run.
+test:
+	$(MAKE) --no-print-directory -j2 --output-sync=target characterise drc-tiles
 	signoff run $(CONFIG)
 	$(PY) -m pytest -n auto --dist worksteal
 
