@@ -222,7 +222,7 @@ To add a cell, you put it in `cells`, give it a reading in `READINGS` of `bondpi
 
 ## Tests
 
-`make test` rebuilds every cell, extracts and characterises it, runs the kit DRC on the test cells (`make drc-tiles`), runs `signoff run signoff/bondpitch.toml` whole and then the unit tests. `.ci/run` installs what it uses, runs `make test` with an empty HOME and prints `signoff/pending`.
+`make test` rebuilds every cell, extracts and characterises it while the kit DRC runs on the test cells (`make drc-tiles`) beside it, then runs `signoff run signoff/bondpitch.toml` whole and then the unit tests. `.ci/run` installs what it uses, runs `make test` with an empty HOME and prints `signoff/pending`.
 
 The unit tests run in parallel with pytest-xdist, one worker for each core that the process may use. `-n auto` takes that count from the process's CPU affinity, so `taskset -c 0,1 make unit` runs two workers. Every test writes under its own `tmp_path`, except the extraction tests, each of which writes only the files of its own case. A unit test simulates only what signoff does not: copies with a planted fault, points of a hand calculation, and one point of each path of the corner runner (`make corners`) that signoff also simulates, which must lie within 0.5 % of signoff's figure. A test that needs a figure that signoff simulated at the same corner on the same netlist reads it from signoff's `build/signoff/bondpitch/spec/values.csv` through `signoff_values` in `tests/conftest.py`. The pin capacitance test likewise reads the charge figures of `padp` and `en` from the Liberty file that characterisation wrote (`build/lib/bondpitch_tt.lib`) and refuses one that is older than the extracted netlist. `make unit` alone therefore needs `make characterise`, which also extracts, and a sign-off run first.
 
