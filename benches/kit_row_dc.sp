@@ -49,7 +49,7 @@ vdrain_bias3 drain_bias3 0 1.2
 * Shunt every node to ground through 1 Tohm, which adds 1.2 pA to a unit drain current
 .option rshunt=1e12
 
-* Sparse solver
+* KLU solver
 .option klu
 
 .control

@@ -43,7 +43,7 @@ vrefdrain_bias refdrain_bias 0 1.2
 * Shunt every node to ground through 1 Tohm, which adds 1.2 pA to a unit drain current
 .option rshunt=1e12
 
-* Sparse solver
+* KLU solver
 .option klu
 
 .control

@@ -13,7 +13,7 @@ SHUNT = ["", "* Shunt every node to ground through 1 Tohm, which adds 1.2 pA to 
          ".option rshunt=1e12"]
 
 # Use KLU, because every figure of both benches agreed with the default solver's at tt and ss.
-SOLVER = ["", "* Sparse solver", ".option klu"]
+SOLVER = ["", "* KLU solver", ".option klu"]
 
 # what each cell of the library shows in an array bench
 READINGS = {"bp_term": "termination", "bp_bias": "bias"}
