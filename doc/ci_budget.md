@@ -1,84 +1,120 @@
 # CI budget
 
-CI must finish `.ci/run` within 60 minutes on a machine with 2 cores. The figures below come from one timed dry run on a clean clone of commit 35f846f, pinned to two cores with `taskset -c 0,1`, with an empty HOME and `CI=true`. The run took the steps of `make test` one at a time so that each could be timed, in the same order and with the same commands. Other jobs ran on the remaining cores of the machine during the run, so the figures are on the high side.
+`.ci/run` must end within 60 minutes on a machine with two cores. The CI repair of the library aimed at 30 minutes with every check, fault, row and case of the two cells and their arrays in it. It adopted the KLU solver where its figures agree with the default solver's, took fine steps only where a transient's figure is read, replaced the four per-cell arrays by the two library arrays, named the cell that each layout fault damages, and ran the unit tests in parallel on one DRC tile. The last whole run took {R5_MIN} minutes on two cores, so the aim of 30 minutes is {R5_VERDICT}. The projection at the end shows that the plan's thirteen cells do not fit in 60 minutes.
 
-| part | command | measured on 2 cores | plan's estimate |
-|---|---|---|---|
-| venvs and packages | `make venvs` | 84 s | 4 min |
-| building every cell, its arrays and views | `make library` | 11 s | 2 min |
-| extraction with wire resistance | `signoff extract signoff/bondpitch.toml bp_term` | 16 s | |
-| characterisation, pin capacitance at tt and ss | `python -m bondpitch.bench.characterise bp_term` | 94 s | 8 min |
-| sign-off, whole | `signoff run signoff/bondpitch.toml` | 1065 s | 40 min |
-| unit tests, 400 tests | `.venv/bin/python -m pytest` | 797 s | 2 min |
-| total | | 2067 s (34.5 min) | 60 min |
+## Whole run
 
-A whole `.ci/run` on a clean clone of commit 80e6bd9, pinned the same way, took 29.2 minutes.
+A whole `.ci/run` on a clean clone of commit ab49a17, pinned to two cores with `taskset -c 0,1`, with an empty HOME and `CI=true`, took {R5_TOTAL} s ({R5_MIN} min). Its verdict was SIGNOFF OPEN, with every failing item in `signoff/pending`, and {R5_TESTS}.
 
-The library build takes 11 s, because the router looks up the shapes near a candidate in a grid of 2 µm buckets. At commit 1cf7c5f, where every candidate was checked against every placed shape, `bp_term` alone took 16 s on two cores.
+| step | command | time on two cores |
+|---|---|---|
+| venvs and packages, build, extraction and characterisation of every cell, beside the kit DRC of the test cells | `make -j2 characterise drc-tiles` | {R5_SETUP} s |
+| sign-off, whole | `signoff run signoff/bondpitch.toml` | {R5_SIGNOFF} s |
+| unit tests, two workers | `pytest -n auto --dist worksteal` | {R5_UNIT} s |
+| total | `.ci/run` | {R5_TOTAL} s |
 
-Inside the sign-off run the checks overlap. Its own report gave these times for the checks of `bp_term` and its two arrays:
+The sign-off first runs its checks side by side and then its faults. Its own report gave these times, which overlap:
 
 | check | time |
 |---|---|
-| drc | 233 s |
-| lvs | 178 s |
-| pex (the cell and `bp_term_abut` with wire resistance) | 226 s |
-| logic (the benches that stand in for `bp_term` and its arrays) | 389 s |
-| spec (term_dc, term_standby, term_pwrseq, abut_dc and kit_dc at tt and ss) | 756 s |
-| faults (rule_lowered and stick_crossing_dropped, each rebuilding `bp_term`) | 302 s |
+{R5_CHECKS}
 
-The extraction with wire resistance made every transient of the cell several times slower than on the capacitance-only netlist of the first layout, where the whole sign-off took 387 s. The power-sequence bench runs one copy of the cell through its three cases in turn, because three copies side by side made one matrix three times the size, and its first run on the resistive netlist had not finished after 30 minutes. The pin-capacitance deck takes a 20 ps step limit, which reads the same charge as 5 ps to 0.1 %.
+The faults ran from {R5_FAULT_START} s to {R5_FAULT_END} s after the start of the sign-off. `rule_lowered` took {R5_RULE} s alone, because signoff runs the kit DRC of every layout again with one job, and `stick_crossing_dropped` ({R5_STICK} s) and `bias_no_start` ({R5_BIAS} s) ran on the other core in that time. Each fault was caught for the same reason as before: `rule_lowered` by drc:bp_term/Cnt.f, `stick_crossing_dropped` by lvs:bp_term, and `bias_no_start` by spec:bias_start.
 
-The unit tests take far longer than the plan's two minutes, because they run the kit's DRC deck on generated test cells, several run benches of the cell on its schematic, and one builds `bp_term` for the current-density report. They still leave the whole run inside the limit. Each later cell adds its own extraction, benches and faults, so this table must be measured again when a cell is added.
+## Runs during the repair
 
-The unit tests run the kit's DRC deck twice, once on the tile `bp_drc_clean`, which holds every generated test cell that must pass it, and once on the tile `bp_drc_planted`, which holds the cells with a planted fault. The README describes both tiles. Before commit e2ced8e the deck ran once per test cell, 14 times in all (two of them with the nwell table alone), and the whole unit suite took 21 minutes in one run at commit 395fbd7 that was not pinned to two cores. A run of the deck takes 80 to 130 s on two cores whatever the size of the layout, because most of that time is the start-up of its 38 tables.
+Every run below is a whole `.ci/run` on a clean clone, pinned to two cores with an empty HOME and `CI=true`, while other jobs ran on the other cores of the machine.
 
-The test files that use the deck were timed together in one pytest session at each commit, pinned to two cores with `taskset -c 0,1` while other jobs ran on the machine. They are `tests/test_compact_drc.py`, `tests/test_matched_drc.py`, `tests/test_pnp.py`, `tests/test_route.py` and `tests/test_write.py`, and at e2ced8e also the attribution tests in `tests/test_drc_tile.py`.
+| commit | change | set-up | sign-off | unit tests | whole run |
+|---|---|---|---|---|---|
+| 88c8215 | the locked row bias_iref_mc added to the library of 25e6814 | 201 s | 1720 s | 669 s one at a time, run alone after the sign-off | 1921 s up to SIGNOFF FAIL (logic of bp_bias on bias_iref_mc, not yet pending) |
+| afb50ca | library arrays with four copies of each cell in the kit row, KLU in every bench, faults named | about 190 s | 1663 s (faults 762 s) | stopped, one at a time | |
+| 020db00 | three copies of each cell in the kit row | 173 s, then 294 s of DRC tiles | 1399 s (faults 587 s) | not read | |
+| 0c54dee | one DRC tile, pytest-xdist, the resistive `bp_term` decks back on the default solver | 255 s, then 151 s of DRC tile | 1360 s (faults 580 s) | 204 s, one test failed | 1946 s |
+| ab49a17 | set-up beside the DRC tile; more Newton steps for the operating points of the resistive `bp_term` decks | {R5_SETUP} s | {R5_SIGNOFF} s (faults {R5_FAULTS} s) | {R5_UNIT} s | {R5_TOTAL} s |
 
-| commit | deck runs | tests | measured on 2 cores |
+At 0c54dee the AC deck of the pin capacitance test failed, because its first operating point fell back to a transient on that run's extraction of `bp_term`, which the bench runner refuses. The decks on that netlist now allow 1000 Newton steps for the operating point (`.option itl1=1000`, as term_standby already did). On the netlist of that run the AC deck then converged without stepping, and term_dc read the same eight figures to six digits with and without the option.
+
+## Faults
+
+Each layout fault names the cell that it damages (`fails = "drc:bp_term"` and `"lvs:bp_term"`). A timed run of `signoff run signoff/bondpitch.toml --only faults` on a clean clone of 8866db5, with the six layouts of that commit, showed that signoff then judges the named item alone but still runs the check on every layout. The drc of `rule_lowered` reported 5 of 6 items passed in 597 s, and the lvs of `stick_crossing_dropped` 11 of 12 items in 147 s, each with one job. The budget therefore counts a layout fault at the cost of its check on every layout. The two library arrays replace four arrays, which leaves four layouts.
+
+## Solver and transients
+
+`doc/solver.md` gives every deck at tt and ss with both solvers, the lean transients against the fine ones and the planted copies that read them. The table below sums the single-core times of the decks that signoff runs, before the repair and with the solver and steps that each bench now uses.
+
+| bench | solver | decks | at 88c8215 (s) | now (s) |
+|---|---|---|---|---|
+| term_dc | Sparse 1.3 | 8 | 40.6 | 40.6 |
+| term_standby | Sparse 1.3 | 6 | 136.2 | 136.2 |
+| term_pwrseq | Sparse 1.3, lean steps | 2 | 597.7 | 138.8 |
+| bias_dc | Sparse 1.3 | 42 | about 45 | about 45 |
+| bias_start | KLU, lean steps | 4 | 488.6 | 144.5 |
+| bias_standby | KLU | 4 | 4.0 | 3.4 |
+| bias_pwrseq | KLU, lean steps | 2 | 112.0 | 14.5 |
+| row_dc | KLU | 2 | | 46.2 |
+| kit_row_dc | KLU | 2 | | 26.0 |
+
+The decks on the resistive netlist of `bp_term` keep Sparse 1.3, because Magic orders that netlist's nodes afresh on every extraction and KLU's operating point failed on some orders, which signoff runs without a note. bias_dc keeps it because KLU found the core's zero-current state in one mismatch sample. The array benches were timed alone on one core from the run folders of 0c54dee.
+
+## Unit tests
+
+The kit DRC runs once, on one tile of every test cell, in `make drc-tiles` before pytest, and pytest runs one worker for each core of the process's affinity. At 22249fe on two cores, the unit step took 507 s against 859 s before, and one deck run on one tile instead of two took `make drc-tiles` from 289 s to 137 s at 0610020.
+
+A unit test simulates only what signoff does not. These are the simulations that moved or went:
+
+| test | what it simulated | time at 88c8215 | change | what checks it now |
+|---|---|---|---|---|
+| `test_every_start_reaches_the_unit_current_extracted` | bias_start on the extracted bias cell, tt 25 °C | 119 s | removed | nothing at tt 25 °C; signoff's bias_start row runs the same netlist at tt and ss, −40 and 125 °C, and the planted copy below reads signoff's six figures at tt 125 °C as its control |
+| `test_extracted_core_without_start_up_stays_at_zero` | planted stuck-core copy of the extracted bias cell, tt 25 °C | 87 s | moved to tt 125 °C, a point of signoff's bias_start row | itself, with signoff's figures of the unplanted netlist from `spec/values.csv` |
+| `test_pin_capacitance_matches_ac_analysis` | the charge deck of characterisation and the AC deck, tt | 64 s | reads the charge figures from the built Liberty file and keeps the AC deck | itself |
+| `test_swept_bias_iref_agrees_with_signoff` | bias_dc through the corner runner's swept path, tt 125 °C, iovdd 3.3 V | new | added, within 0.5 % of signoff | itself |
+
+Every other simulating test is a planted copy, a hand calculation, a runner point or a bench that signoff does not run (bias_step, the schematic start tests, the vdd-rise deck), and stays.
+
+## Budget by part
+
+The unit costs come from the runs above and from single layouts and decks run alone on one core. The DRC times are the four tables of the kit deck that signoff runs, on each layout of 020db00 alone, and the extraction times are `signoff extract` of each layout alone.
+
+| part | unit cost measured | plan's budget on two cores | measured at ab49a17 |
 |---|---|---|---|
-| 67cb9a4, one run per test cell | 14 | 85 | 1174 s (19.6 min) |
-| e2ced8e, two tiles | 2 | 113 | 253 s (4.2 min) |
+| venvs, packages, build of every cell and view, extraction, characterisation | 115 s of venvs, then about 70 s a cell (0c54dee) | 6 min | {R5_SETUP} s, with the DRC tile |
+| unit tests, on both cores | 137 s of DRC tile and 204 s of pytest (0c54dee) | 6 min | {R5_UNIT} s |
+| drc of each layout | `bp_term` 100 s, `bp_bias` 79 s, `bp_row` 112 s, `bp_kit_row` 408 s | 1.2 min a layout with lvs and pex | {R5_CHECKS_WALL} s for the checks side by side, benches included |
+| extraction of each layout | `bp_term` 15 s with wire resistance, `bp_bias` 3 s, `bp_row` 38 s, `bp_kit_row` 142 s | | |
+| benches of each cell at tt and ss | `bp_term` 316 s, `bp_bias` 207 s, both arrays 72 s | 1.5 min a cell | |
+| faults | `rule_lowered` {R5_RULE} s on one core, `stick_crossing_dropped` {R5_STICK} s, `bias_no_start` {R5_BIAS} s | 5 min | {R5_FAULTS} s |
+| margin | | 5 min | |
 
-At commit e2ced8e the whole unit suite (`PDK_ROOT=/opt/pdk taskset -c 0,1 .venv/bin/python -m pytest -q`) took 479 s (8.0 min) on two cores, with 550 tests passed. Two more tests were skipped, because `build/extracted/bp_term.spice` had not been built in that checkout: `test_pin_capacitance_matches_ac_analysis` and `test_term_r_agrees_with_signoff`. In CI they run after the extraction, so the unit-test step of `.ci/run` takes longer than this figure by their own time.
+The kit row is the costliest layout. Each cell puts three `sg13g2_IOPadIn` into it, and the extra rules of the kit deck take 242 s on the kit row alone against 20 s on `bp_term`.
 
-## Whole runs with the bias cell
+## Projection
 
-A whole `.ci/run` on a clean clone of commit a8ed044, the first with the bias cell's schematic, its benches and fault and the two DRC tiles, pinned to two cores with `taskset -c 4,5` and `CI=true`, took 1964 s (32.7 min). Its unit tests (552 passed, none skipped) took 503 s, and the sign-off reported 355 s for logic and 264 s for faults, which now rebuild `bp_term` twice and the bias schematic once. A run on a clean clone of commit dc65639, before the tiles, took 2942 s (49.0 min), of which the unit tests took 1696 s.
+Each cell that the plan adds brings, on one core: its own drc (about 90 s, the mean of the two cells), its extraction (about 10 s), its benches (about 260 s, the mean of the two cells, although the driver's eye and mismatch rows will cost more), four copies in `bp_row` (about 21 s of drc, 19 s of extraction and 23 s of bench) and three copies and three pad cells in `bp_kit_row` (about 169 s of drc, 71 s of extraction and 13 s of bench). The layout faults run drc and lvs of every layout again, which adds about 280 s and 100 s a cell. That is about 1250 s on one core for each cell, or about 10 minutes a cell on two cores.
 
+| library | layouts | projected whole run on two cores |
+|---|---|---|
+| two cells and two arrays, as built | 4 | {R5_MIN} min, measured |
+| the plan's nine cells of this release | 11 | about 105 min |
+| thirteen cells with the next release | 15 | about 145 min |
 
-## Whole run with the bias layout
+No part fits the plan's budget with thirteen cells. The largest are the kit row, whose drc and extraction grow by about 240 s a cell because of its pad cells, the fault `rule_lowered`, whose drc of every layout with one job would take about 61 minutes by itself, and the benches, about 64 minutes on one core. The 60-minute limit holds about four cells with their arrays and faults as they are now.
 
-A whole `.ci/run` on a clean clone of commit 865d482, the first with the bias cell's layout, its arrays `bp_bias_abut` and `bp_bias_kit` and their benches, pinned to two cores with `taskset -c 4,5` and `CI=true`, took 3154 s (52.6 min). Its unit tests (651 passed, none skipped) took 892 s. The sign-off's own report gave these times, which overlap:
+## Baseline before the repair
 
-| check | time |
-|---|---|
-| drc (six layouts) | 391 s |
-| lvs | 216 s |
-| pex | 208 s |
-| logic (the benches that stand in for the two cells and their four arrays) | 716 s |
-| spec | 1253 s |
-| faults (rule_lowered, stick_crossing_dropped and bias_no_start, which now rebuilds the bias layout) | 768 s |
+A whole `.ci/run` on a clean clone of commit 88c8215, the library of 25e6814 with the locked row bias_iref_mc added, pinned to two cores with `taskset -c 0,1`, with an empty HOME and `CI=true`, took 32.0 minutes up to the end of `signoff run` (1720 s). The run stopped there with SIGNOFF FAIL, because the bias_dc bench that stands in for `bp_bias` in the logic check also judges bias_iref_mc, which was not yet on the pending list. The unit tests were then run alone in the same clone and pinned the same way (`pytest --durations=0`): 650 passed in 669 s, one at a time.
 
-Three unit tests ran `benches/bias_start.sp` on the extracted bias netlist, and took 140 s, 105 s and 103 s on two cores (`pytest --durations`, same commit). The one at ss −40 °C repeated signoff's bias_start row on the same netlist, so it was dropped after this run, and the two at tt 25 °C (the netlist and its stuck-core copy) stay.
-
-A second whole run, on a clean clone of f6f17ea with that test dropped and pinned the same way, took 3463 s (57.7 min), with 650 unit tests in 1066 s and the sign-off's faults in 843 s and spec in 1336 s. No other job ran on the machine's cores during that run, and it ran one test fewer, yet it took 5 minutes longer than the first. The margin under the 60-minute limit is therefore 2 to 7 minutes, and the next cell must bring its own savings before it adds checks. The unit tests run one ngspice job at a time, so the bias start tests, which take about 20 s to 105 s each, leave the second core idle.
-
-## Baseline before the CI repair
-
-A whole `.ci/run` on a clean clone of commit 88c8215, with the locked row bias_iref_mc added, pinned to two cores with `taskset -c 0,1`, with an empty HOME and `CI=true`, took 32.0 minutes up to the end of `signoff run` (1720 s). The run stopped there with SIGNOFF FAIL, because the bias_dc bench that stands in for `bp_bias` in the logic check also judges bias_iref_mc, which was not yet on the pending list. The unit tests were then run alone in the same clone and pinned the same way (`pytest --durations=0`): 650 passed in 669 s, one at a time.
-
-These were the ten most expensive items of that run. A bench or deck time is the wall time of its run folder inside the sign-off run, where both cores were shared by several runs.
+These were the ten most expensive items. A check's time is its own figure in signoff's report, which overlaps the others. A deck's time is that of its run folder's deck run again alone on one core (`doc/solver.md`), and a test's is pytest's.
 
 | item | time |
 |---|---|
 | signoff's spec check, every row at tt and ss | 1153 s |
 | signoff's logic check, the stand-in bench of each cell at tt and ss | 732 s |
-| fault `bias_no_start`, bias_start at six points on the rebuilt bias cell | 418 s |
-| kit DRC deck on all six layouts | 406 s |
-| fault `rule_lowered`, kit DRC deck on all six layouts again | 373 s |
-| `tests/test_bias_start.py`, five starts on the extracted and stuck-core bias netlists among them | 323 s |
-| `term_pwrseq` at ss and at tt, resistive `bp_term` | 265 s and 260 s |
-| extraction of `bp_bias_abut` | 176 s |
-| `bias_start` at ss and −40 °C | 177 s |
-| `line_abut_dc` at tt | 159 s |
+| signoff's faults check, three faults | 561 s |
+| kit DRC of the six layouts | 406 s |
+| term_pwrseq at tt on the resistive `bp_term` | 386 s |
+| `tests/test_bias_start.py` | 323 s |
+| lvs of the six layouts, and pex of the six layouts | 225 s each |
+| term_pwrseq at ss | 212 s |
+| bias_start at tt and −40 °C | 164 s |
+| `test_every_start_reaches_the_unit_current_extracted`, bias_start on the extracted bias cell at tt 25 °C | 119 s |
