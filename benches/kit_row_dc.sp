@@ -1,6 +1,6 @@
 bp_kit_row figures of every cell beside the kit pad cells and fillers, each on its own bias port
 * Written by bondpitch.bench.arrays from cells/library.toml; do not edit, run make decks
-xdut iovdd iovss vdd vss iopad1_p2c iopad1_pad term1_padp term1_padn term1_en term1_bias iopad2_p2c iopad2_pad term2_padp term2_padn term2_en term2_bias iopad3_p2c iopad3_pad term3_padp term3_padn term3_en term3_bias iopad4_p2c iopad4_pad bias1_en bias1_bias iopad5_p2c iopad5_pad bias2_en bias2_bias iopad6_p2c iopad6_pad bias3_en bias3_bias iopad7_p2c iopad7_pad bp_kit_row
+xdut iovdd iovss vdd vss iopad1_p2c iopad1_pad term1_padp term1_padn term1_en term1_bias iopad2_p2c iopad2_pad term2_padp term2_padn term2_en term2_bias term3_padp term3_padn term3_en term3_bias iopad3_p2c iopad3_pad bias1_en bias1_bias iopad4_p2c iopad4_pad bias2_en bias2_bias bias3_en bias3_bias iopad5_p2c iopad5_pad bp_kit_row
 
 * Supplies
 vio iovdd 0 {vddio}
@@ -22,8 +22,6 @@ vpad_iopad2 iopad2_pad 0 0
 vpad_iopad3 iopad3_pad 0 0
 vpad_iopad4 iopad4_pad 0 0
 vpad_iopad5 iopad5_pad 0 0
-vpad_iopad6 iopad6_pad 0 0
-vpad_iopad7 iopad7_pad 0 0
 
 * Each consumer's own bias port at the line's voltage
 vbias_term1 term1_bias 0 0.9

@@ -206,7 +206,7 @@ CI budget and library arrays
      - A kit row with one neighbour per cell loses three of four kit junctions
      - The left strip of ``sg13g2_IOPadIn`` has NWell 1.04 µm and pSD 1.24 µm inside its edge, which the right strip lacks, so a cell's NWell on another net 0.5 µm from its edge is clean beside one strip and fails NW.b1 beside the other.
      - high
-     - ``bp_kit_row`` holds every cell between kit pad cells and fillers, each consumer on its own bias port. The plan's group (pad cell, cell, filler, pad cell, filler, cell flipped, pad cell) turns only the left side of a cell to the pad cell, so the row holds each cell between two pad cells in both flips and once between two fillers, whose two sides are mirror images in every layer but the pin layers. Each side of each cell meets both strips of the pad cell and the filler, with three copies of each cell instead of the four that the plan's group and its mirror would take.
+     - ``bp_kit_row`` holds every cell between kit pad cells and fillers, each consumer on its own bias port. The plan's group (pad cell, cell, filler, pad cell, filler, cell flipped, pad cell) turns only the left side of a cell to the pad cell, so the row holds each cell three times: plain between two pad cells, and twice flipped between a pad cell and a pair of fillers, whose two sides are mirror images in every layer but the pin layers. Each side of each cell meets both strips of the pad cell and the filler, with three copies and two pad cells a cell instead of the four copies and four pad cells that the plan's group and its mirror would take.
      - signoff drc and lvs on ``bp_kit_row``; spec rows kit_row_r, kit_row_iref and kit_row_off; ``tests/test_arrays.py`` (each side of each cell meets both strips of the pad cell and the filler, the plan's group alone leaves the right side away from the pad cell, the filler's sides are mirror images in the kit's GDS, and no two cells stand across one filler)
    * - 27
      - Parallel unit tests race on the DRC tiles

@@ -44,13 +44,11 @@ def test_kit_row_pattern_grows_with_each_cell():
     for count in range(1, 4):
         print(f"{LIBRARY[:count]}: {kit_row_pattern(LIBRARY[:count])}")
     assert kit_row_pattern(["bp_term"]) == [(PAD, False), ("bp_term", False), (PAD, False), ("bp_term", True),
-                                            (PAD, False), (FILLER, False), ("bp_term", False), (FILLER, False),
-                                            (PAD, False)]
+                                            (FILLER, False), (FILLER, False), ("bp_term", True), (PAD, False)]
     for count in (2, 3):
         cell = LIBRARY[count - 1]
         assert kit_row_pattern(LIBRARY[:count]) == kit_row_pattern(LIBRARY[:count - 1]) + [
-            (cell, False), (PAD, False), (cell, True), (PAD, False),
-            (FILLER, False), (cell, False), (FILLER, False), (PAD, False)]
+            (cell, False), (PAD, False), (cell, True), (FILLER, False), (FILLER, False), (cell, True), (PAD, False)]
 
 
 def junctions(pattern: list[tuple[str, bool]]) -> set[tuple[tuple[str, str], tuple[str, str]]]:
@@ -145,12 +143,25 @@ def test_filler_sides_are_mirror_images():
     assert compared > 5, f"only {compared} layers reach the filler's sides"
 
 
+def single_fillers_between_cells(pattern: list[tuple[str, bool]]) -> list[int]:
+    # slots of a lone filler with one of our cells on either side
+    kit = (PAD, FILLER)
+    return [index for index in range(1, len(pattern) - 1)
+            if pattern[index][0] == FILLER and pattern[index - 1][0] not in kit and pattern[index + 1][0] not in kit]
+
+
 def test_kit_row_puts_no_two_cells_across_one_filler():
     pattern = kit_row_pattern(LIBRARY)
-    for index in range(1, len(pattern) - 1):
-        if pattern[index][0] == FILLER:
-            neighbours = (pattern[index - 1][0], pattern[index + 1][0])
-            assert PAD in neighbours, f"slot {index} puts {neighbours} across one filler"
+    print(pattern)
+    assert single_fillers_between_cells(pattern) == []
+    assert any(pattern[index][0] == pattern[index + 1][0] == FILLER for index in range(len(pattern) - 1))
+
+
+def test_lone_filler_between_cells_is_found():
+    assert single_fillers_between_cells([(PAD, False), ("bp_term", True), (FILLER, False), ("bp_bias", False),
+                                         (PAD, False)]) == [2]
+    assert single_fillers_between_cells([("bp_term", True), (FILLER, False), (FILLER, False),
+                                         ("bp_term", True)]) == []
 
 
 # Slot tags and ports
@@ -159,9 +170,9 @@ def test_tags_count_each_cell():
     slots = tagged("bp_kit_row", kit_row_pattern(["bp_term"]),
                    {"bp_term": 160000, PAD: 80000, FILLER: 20000})
     print([slot.tag for slot in slots])
-    assert [slot.tag for slot in slots] == ["iopad1", "term1", "iopad2", "term2", "iopad3", "filler1", "term3",
-                                            "filler2", "iopad4"]
-    assert [slot.kit for slot in slots] == [True, False, True, False, True, True, False, True, True]
+    assert [slot.tag for slot in slots] == ["iopad1", "term1", "iopad2", "term2", "filler1", "filler2", "term3",
+                                            "iopad3"]
+    assert [slot.kit for slot in slots] == [True, False, True, False, True, True, False, True]
 
 
 def test_tag_of_two_cells_fails():
@@ -240,7 +251,7 @@ def test_kit_row_deck_reads_each_line():
     lines = text.splitlines()
     assert "vbias_term2 term2_bias 0 0.9" in lines
     assert "xunit_bias2 drain_bias2 bias2_bias iovss iovss sg13_hv_nmos w=10u l=2u ng=2 m=1" in lines
-    assert "vpad_iopad7 iopad7_pad 0 0" in lines
+    assert "vpad_iopad5 iopad5_pad 0 0" in lines
     assert sum(line.startswith('echo "r_ohm') for line in lines) == 3
     assert sum(line.startswith('echo "iref_ua') for line in lines) == 3
     assert sum(line.startswith('echo "off_ua') for line in lines) == 3

@@ -294,11 +294,9 @@ def test_library_arrays_are_read_from_the_description(frame, kit_widths):
     kit_filler = lambda number: Slot("sg13g2_Filler200", False, f"filler{number}", filler, kit=True)
     assert plans["bp_kit_row"] == [kit_pad(1),
                                    Slot("bp_term", False, "term1", term), kit_pad(2), Slot("bp_term", True, "term2", term),
-                                   kit_pad(3), kit_filler(1), Slot("bp_term", False, "term3", term), kit_filler(2),
-                                   kit_pad(4),
-                                   Slot("bp_bias", False, "bias1", bias), kit_pad(5), Slot("bp_bias", True, "bias2", bias),
-                                   kit_pad(6), kit_filler(3), Slot("bp_bias", False, "bias3", bias), kit_filler(4),
-                                   kit_pad(7)]
+                                   kit_filler(1), kit_filler(2), Slot("bp_term", True, "term3", term), kit_pad(3),
+                                   Slot("bp_bias", False, "bias1", bias), kit_pad(4), Slot("bp_bias", True, "bias2", bias),
+                                   kit_filler(3), kit_filler(4), Slot("bp_bias", True, "bias3", bias), kit_pad(5)]
     assert build.shared_nets(plans["bp_row"]) == ("iovdd", "iovss", "vdd", "vss", "bias")
     assert build.shared_nets(plans["bp_kit_row"]) == ("iovdd", "iovss", "vdd", "vss")
 
@@ -320,8 +318,8 @@ def test_added_cell_grows_both_arrays(tree):
     pad = lambda number: Slot("sg13g2_IOPadIn", False, f"iopad{number}", 80000, kit=True)
     filler = lambda number: Slot("sg13g2_Filler200", False, f"filler{number}", 20000, kit=True)
     assert after["bp_kit_row"] == before["bp_kit_row"] + [
-        Slot("bp_case", False, "case1", 80000), pad(8), Slot("bp_case", True, "case2", 80000), pad(9), filler(5),
-        Slot("bp_case", False, "case3", 80000), filler(6), pad(10)]
+        Slot("bp_case", False, "case1", 80000), pad(6), Slot("bp_case", True, "case2", 80000), filler(5), filler(6),
+        Slot("bp_case", True, "case3", 80000), pad(7)]
 
 
 def test_added_cell_takes_its_own_ports(tree):

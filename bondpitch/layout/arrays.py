@@ -38,14 +38,16 @@ def row_pattern(cells: list[str]) -> list[tuple[str, bool]]:
 
 
 def kit_row_pattern(cells: list[str]) -> list[tuple[str, bool]]:
-    # place each cell between two pad cells in both flips, and once between two fillers
-    # The two flips turn each side of a cell to both edge strips of the pad cell, whose shapes differ. The
-    # filler's two sides are mirror images, so one filler junction a side serves for both. Two of our cells are
-    # never put across one Filler200, because their bias tracks would be 1 µm apart.
+    # place each cell between two pad cells, then flipped against two fillers on either side of them
+    # The plain copy turns the left side to the pad cell's right strip and the right side to its left strip, and the
+    # two flipped copies turn the right side to the right strip and the left side to the left strip, with a filler
+    # on their other sides. The filler's two sides are mirror images, so one filler junction a side serves for both.
+    # Two of our cells are never put across a single Filler200, because their bias tracks would be 1 µm apart, so
+    # the fillers between the flipped copies come in a pair.
     pattern = [(PAD, False)]
     for cell in cells:
-        pattern += [(cell, False), (PAD, False), (cell, True), (PAD, False),
-                    (FILLER, False), (cell, False), (FILLER, False), (PAD, False)]
+        pattern += [(cell, False), (PAD, False), (cell, True), (FILLER, False), (FILLER, False), (cell, True),
+                    (PAD, False)]
     return pattern
 
 

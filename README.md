@@ -164,9 +164,9 @@ Abutment is signed off on two array cells that hold every cell of the library. T
 | array | slots, left to right | bias line |
 |---|---|---|
 | `bp_row` | for each cell in turn: the cell flipped, plain, plain and flipped; then the first cell flipped once more | one `bias` port, joined by abutment |
-| `bp_kit_row` | `sg13g2_IOPadIn`, then for each cell in turn: the cell, `sg13g2_IOPadIn`, the cell flipped, `sg13g2_IOPadIn`, `sg13g2_Filler200`, the cell, `sg13g2_Filler200`, `sg13g2_IOPadIn` | a port of each cell's own (`bias1_bias`), because the kit cells carry no bias track |
+| `bp_kit_row` | `sg13g2_IOPadIn`, then for each cell in turn: the cell, `sg13g2_IOPadIn`, the cell flipped, two `sg13g2_Filler200`, the cell flipped, `sg13g2_IOPadIn` | a port of each cell's own (`bias1_bias`), because the kit cells carry no bias track |
 
-In `bp_row` each cell meets itself left side to left side, right to left and right to right. The last copy of each cell puts its left side against the right side of the next cell in the list, and the closing copy of the first cell meets the left side of the last cell, so both sides of every cell meet another cell of the library. In `bp_kit_row` each side of each cell meets both edge strips of `sg13g2_IOPadIn`, whose shapes differ, and `sg13g2_Filler200`. The two sides of the filler are mirror images of each other in every layer but the pin layers, which a unit test reads from the kit's GDS, so one filler junction on each side of a cell stands for both. The plan's group (pad cell, cell, filler, pad cell, filler, cell flipped, pad cell) turns only the left side of a cell to the pad cell, so a shape near the right edge would never be checked beside `sg13g2_IOPadIn`. The row therefore holds each cell three times, between two pad cells in both flips and once between two fillers.
+In `bp_row` each cell meets itself left side to left side, right to left and right to right. The last copy of each cell puts its left side against the right side of the next cell in the list, and the closing copy of the first cell meets the left side of the last cell, so both sides of every cell meet another cell of the library. In `bp_kit_row` each side of each cell meets both edge strips of `sg13g2_IOPadIn`, whose shapes differ, and `sg13g2_Filler200`. The plain copy turns the left side of the cell to the right strip of the pad cell and its right side to the left strip, and the two flipped copies turn the right side to the right strip and the left side to the left strip, each with a filler on its other side. The two sides of the filler are mirror images of each other in every layer but the pin layers, which a unit test reads from the kit's GDS, so one filler junction on each side of a cell stands for both. The plan's group (pad cell, cell, filler, pad cell, filler, cell flipped, pad cell) turns only the left side of a cell to the pad cell, so a shape near the right edge would never be checked beside `sg13g2_IOPadIn`. This row covers every junction with three copies of each cell and two pad cells, where the plan's group and its mirror would take four copies and four pad cells. The two flipped copies stand across a pair of fillers, whose 2 µm keep their bias tracks at the spacing that TM2.b needs.
 
 Two cells of the library must never be placed across a single `sg13g2_Filler200`. Their TopMetal2 bias tracks would then be 1 µm apart, where TM2.b needs 2 µm.
 
