@@ -204,7 +204,7 @@ Every bias cell in `bp_row` is enabled, because bias cells that share a line mus
 
 Both benches shunt every node to ground through 1 TΩ (`.option rshunt=1e12`), which adds 1.2 pA to a unit drain current. Without it, the default solver's operating point of `kit_row_dc` with every enable low failed gmin and source stepping at tt and fell back to a transient (`signoff sim` at commit 48e90bd). Both benches use the KLU solver (`.option klu`), because every figure agreed with the default solver's to six digits at tt and ss (`signoff sim` of each bench on one core, decks of commit 2f2f67a with and without the option).
 
-In the whole `signoff run signoff/bondpitch.toml` of a clean clone of commit 020db00 (a `.ci/run` listed in `doc/ci_budget.md`), drc, lvs and pex of both arrays passed and their rows read:
+In the whole `signoff run signoff/bondpitch.toml` of a clean clone of commit 3502ed1 (a `.ci/run` listed in `doc/ci_budget.md`), drc, lvs and pex of both arrays passed and their rows read:
 
 | row | cells read | tt | ss |
 |---|---|---|---|
