@@ -1,39 +1,47 @@
 # CI budget
 
-`.ci/run` must end within 60 minutes on a machine with two cores. The CI repair of the library aimed at 30 minutes with every check, fault, row and case of the two cells and their arrays in it. It adopted the KLU solver where its figures agree with the default solver's, took fine steps only where a transient's figure is read, replaced the four per-cell arrays by the two library arrays, named the cell that each layout fault damages, and ran the unit tests in parallel on one DRC tile. The last whole run took {R5_MIN} minutes on two cores, so the aim of 30 minutes is {R5_VERDICT}. The projection at the end shows that the plan's thirteen cells do not fit in 60 minutes.
+`.ci/run` must end within 60 minutes on a machine with two cores. The CI repair of the library aimed at 30 minutes with every check, fault, row and case of the two cells and their arrays in it. It adopted the KLU solver where its figures agree with the default solver's, took fine steps only where a transient's figure is read, replaced the four per-cell arrays by the two library arrays, named the cell that each layout fault damages, and ran the unit tests in parallel on one DRC tile. The last whole run took 31.7 minutes on two cores, so the aim of 30 minutes is missed by 1.7 minutes. The projection at the end shows that the plan's thirteen cells do not fit in 60 minutes.
 
 ## Whole run
 
-A whole `.ci/run` on a clean clone of commit ab49a17, pinned to two cores with `taskset -c 0,1`, with an empty HOME and `CI=true`, took {R5_TOTAL} s ({R5_MIN} min). Its verdict was SIGNOFF OPEN, with every failing item in `signoff/pending`, and {R5_TESTS}.
+A whole `.ci/run` on a clean clone of commit 2dc06a1, pinned to two cores with `taskset -c 0,1`, with an empty HOME and `CI=true` and no other job on the machine, took 1904 s (31.7 min). Its verdict was SIGNOFF OPEN, with every failing item in `signoff/pending`, and 730 unit tests passed in 182 s.
 
 | step | command | time on two cores |
 |---|---|---|
-| venvs and packages, build, extraction and characterisation of every cell, beside the kit DRC of the test cells | `make -j2 characterise drc-tiles` | {R5_SETUP} s |
-| sign-off, whole | `signoff run signoff/bondpitch.toml` | {R5_SIGNOFF} s |
-| unit tests, two workers | `pytest -n auto --dist worksteal` | {R5_UNIT} s |
-| total | `.ci/run` | {R5_TOTAL} s |
+| venvs and packages, build, extraction and characterisation of every cell, beside the kit DRC of the test cells | `make -j2 characterise drc-tiles` | 314 s |
+| sign-off, whole | `signoff run signoff/bondpitch.toml` | 1407 s |
+| unit tests, two workers | `pytest -n auto --dist worksteal` | 183 s |
+| total | `.ci/run` | 1904 s |
 
 The sign-off first runs its checks side by side and then its faults. Its own report gave these times, which overlap:
 
 | check | time |
 |---|---|
-{R5_CHECKS}
+| drc, four layouts | 461 s |
+| lvs | 364 s |
+| pex | 298 s |
+| logic, the stand-in bench of each cell and array | 640 s |
+| spec, every row at tt and ss | 842 s |
+| faults, three | 563 s |
+| lock, lef, original, liberty, arcs and rebuilt together | 50 s |
 
-The faults ran from {R5_FAULT_START} s to {R5_FAULT_END} s after the start of the sign-off. `rule_lowered` took {R5_RULE} s alone, because signoff runs the kit DRC of every layout again with one job, and `stick_crossing_dropped` ({R5_STICK} s) and `bias_no_start` ({R5_BIAS} s) ran on the other core in that time. Each fault was caught for the same reason as before: `rule_lowered` by drc:bp_term/Cnt.f, `stick_crossing_dropped` by lvs:bp_term, and `bias_no_start` by spec:bias_start.
+The faults ran from 847 s to 1406 s after the start of the sign-off. `rule_lowered` took 559 s alone, because signoff runs the kit DRC of every layout again with one job, and `stick_crossing_dropped` (273 s) and `bias_no_start` (152 s) ran on the other core in that time. Each fault was caught for the same reason as before: `rule_lowered` by drc:bp_term/Cnt.f, `stick_crossing_dropped` by lvs:bp_term, and `bias_no_start` by spec:bias_start.
 
 ## Runs during the repair
 
-Every run below is a whole `.ci/run` on a clean clone, pinned to two cores with an empty HOME and `CI=true`, while other jobs ran on the other cores of the machine.
+Every run below is a whole `.ci/run` on a clean clone, pinned to two cores with an empty HOME and `CI=true`. Except in the last, other jobs ran on the other cores of the machine.
 
 | commit | change | set-up | sign-off | unit tests | whole run |
 |---|---|---|---|---|---|
 | 88c8215 | the locked row bias_iref_mc added to the library of 25e6814 | 201 s | 1720 s | 669 s one at a time, run alone after the sign-off | 1921 s up to SIGNOFF FAIL (logic of bp_bias on bias_iref_mc, not yet pending) |
 | afb50ca | library arrays with four copies of each cell in the kit row, KLU in every bench, faults named | about 190 s | 1663 s (faults 762 s) | stopped, one at a time | |
-| 020db00 | three copies of each cell in the kit row | 173 s, then 294 s of DRC tiles | 1399 s (faults 587 s) | not read | |
+| 020db00 | three copies and three pad cells a cell in the kit row | 173 s, then 294 s of DRC tiles | 1399 s (faults 587 s) | not read | |
 | 0c54dee | one DRC tile, pytest-xdist, the resistive `bp_term` decks back on the default solver | 255 s, then 151 s of DRC tile | 1360 s (faults 580 s) | 204 s, one test failed | 1946 s |
-| ab49a17 | set-up beside the DRC tile; more Newton steps for the operating points of the resistive `bp_term` decks | {R5_SETUP} s | {R5_SIGNOFF} s (faults {R5_FAULTS} s) | {R5_UNIT} s | {R5_TOTAL} s |
+| ab49a17 | set-up beside the DRC tile; more Newton steps for the operating points of the resistive `bp_term` decks | 311 s | 1480 s (faults 657 s) | 203 s, 729 passed | 1995 s |
+| 3502ed1 | two pad cells a cell in the kit row | 332 s | 1389 s (faults 551 s) | 171 s, 730 passed | 1892 s |
+| 2dc06a1 | the same code as 3502ed1, run alone on the machine | 314 s | 1407 s (faults 559 s) | 183 s | 1904 s |
 
-At 0c54dee the AC deck of the pin capacitance test failed, because its first operating point fell back to a transient on that run's extraction of `bp_term`, which the bench runner refuses. The decks on that netlist now allow 1000 Newton steps for the operating point (`.option itl1=1000`, as term_standby already did). On the netlist of that run the AC deck then converged without stepping, and term_dc read the same eight figures to six digits with and without the option.
+At 0c54dee the AC deck of the pin capacitance test failed, because its first operating point fell back to a transient on that run's extraction of `bp_term`, which the bench runner refuses. From ab49a17 the decks on that netlist allow 1000 Newton steps for the operating point (`.option itl1=1000`, as term_standby already did). On the netlist of that run the AC deck then converged without stepping, and term_dc read the same eight figures to six digits with and without the option.
 
 ## Faults
 
@@ -74,31 +82,31 @@ Every other simulating test is a planted copy, a hand calculation, a runner poin
 
 ## Budget by part
 
-The unit costs come from the runs above and from single layouts and decks run alone on one core. The DRC times are the four tables of the kit deck that signoff runs, on each layout of 020db00 alone, and the extraction times are `signoff extract` of each layout alone.
+The unit costs come from the runs above and from single layouts and decks run alone on one core. The DRC times are the four tables of the kit deck that signoff runs, on each layout alone, and the extraction times are `signoff extract` of each layout alone. The other layouts are those of 020db00, and the kit row is given both as it was there, with three pad cells a cell, and as it is now, with two (3502ed1).
 
-| part | unit cost measured | plan's budget on two cores | measured at ab49a17 |
+| part | unit cost measured | plan's budget on two cores | measured at 2dc06a1 |
 |---|---|---|---|
-| venvs, packages, build of every cell and view, extraction, characterisation | 115 s of venvs, then about 70 s a cell (0c54dee) | 6 min | {R5_SETUP} s, with the DRC tile |
-| unit tests, on both cores | 137 s of DRC tile and 204 s of pytest (0c54dee) | 6 min | {R5_UNIT} s |
-| drc of each layout | `bp_term` 100 s, `bp_bias` 79 s, `bp_row` 112 s, `bp_kit_row` 408 s | 1.2 min a layout with lvs and pex | {R5_CHECKS_WALL} s for the checks side by side, benches included |
-| extraction of each layout | `bp_term` 15 s with wire resistance, `bp_bias` 3 s, `bp_row` 38 s, `bp_kit_row` 142 s | | |
+| venvs, packages, build of every cell and view, extraction, characterisation | 115 s of venvs, then about 70 s a cell (0c54dee) | 6 min | 314 s, with the DRC tile |
+| unit tests, on both cores | 137 s of DRC tile and 204 s of pytest (0c54dee) | 6 min | 183 s |
+| drc of each layout | `bp_term` 100 s, `bp_bias` 79 s, `bp_row` 112 s, `bp_kit_row` 408 s, now 338 s | 1.2 min a layout with lvs and pex | 847 s for the checks side by side, benches included |
+| extraction of each layout | `bp_term` 15 s with wire resistance, `bp_bias` 3 s, `bp_row` 38 s, `bp_kit_row` 142 s, now 105 s | | |
 | benches of each cell at tt and ss | `bp_term` 316 s, `bp_bias` 207 s, both arrays 72 s | 1.5 min a cell | |
-| faults | `rule_lowered` {R5_RULE} s on one core, `stick_crossing_dropped` {R5_STICK} s, `bias_no_start` {R5_BIAS} s | 5 min | {R5_FAULTS} s |
+| faults | `rule_lowered` 559 s on one core, `stick_crossing_dropped` 273 s, `bias_no_start` 152 s | 5 min | 559 s |
 | margin | | 5 min | |
 
-The kit row is the costliest layout. Each cell puts three `sg13g2_IOPadIn` into it, and the extra rules of the kit deck take 242 s on the kit row alone against 20 s on `bp_term`.
+The kit row is the costliest layout. Each cell puts two `sg13g2_IOPadIn` into it, and the extra rules of the kit deck take 180 s on the kit row alone against 20 s on `bp_term`.
 
 ## Projection
 
-Each cell that the plan adds brings, on one core: its own drc (about 90 s, the mean of the two cells), its extraction (about 10 s), its benches (about 260 s, the mean of the two cells, although the driver's eye and mismatch rows will cost more), four copies in `bp_row` (about 21 s of drc, 19 s of extraction and 23 s of bench) and three copies and three pad cells in `bp_kit_row` (about 169 s of drc, 71 s of extraction and 13 s of bench). The layout faults run drc and lvs of every layout again, which adds about 280 s and 100 s a cell. That is about 1250 s on one core for each cell, or about 10 minutes a cell on two cores.
+Each cell that the plan adds brings, on one core: its own drc (about 90 s, the mean of the two cells), its extraction (about 10 s), its benches (about 260 s, the mean of the two cells, although the driver's eye and mismatch rows will cost more), four copies in `bp_row` (about 21 s of drc, 19 s of extraction and 23 s of bench) and three copies and two pad cells in `bp_kit_row` (about 134 s of drc, 50 s of extraction and 13 s of bench). The layout faults run drc and lvs of every layout again, which adds about 245 s and 80 s a cell. That is about 950 s on one core for each cell, or about 8 minutes a cell on two cores.
 
 | library | layouts | projected whole run on two cores |
 |---|---|---|
-| two cells and two arrays, as built | 4 | {R5_MIN} min, measured |
-| the plan's nine cells of this release | 11 | about 105 min |
-| thirteen cells with the next release | 15 | about 145 min |
+| two cells and two arrays, as built | 4 | 31.7 min, measured |
+| the plan's nine cells of this release | 11 | about 90 min |
+| thirteen cells with the next release | 15 | about 120 min |
 
-No part fits the plan's budget with thirteen cells. The largest are the kit row, whose drc and extraction grow by about 240 s a cell because of its pad cells, the fault `rule_lowered`, whose drc of every layout with one job would take about 61 minutes by itself, and the benches, about 64 minutes on one core. The 60-minute limit holds about four cells with their arrays and faults as they are now.
+No part fits the plan's budget with thirteen cells. The largest are the kit row, whose drc and extraction grow by about 185 s a cell because of its pad cells, the fault `rule_lowered`, whose drc of every layout with one job would take about 54 minutes by itself, and the benches, about 64 minutes on one core. The 60-minute limit holds about five cells with their arrays and faults as they are now.
 
 ## Baseline before the repair
 
