@@ -272,10 +272,14 @@ def cell_ports(cells: list[str]) -> dict[str, list[str]]:
     return {cell: list(read_cell(cell)["pins"]) for cell in cells} | KIT_PORTS
 
 
-def arrays(kit: Path, frame, built: list[str]) -> list[str]:
+def library_plans(kit: Path, frame) -> tuple[Library, dict[str, list[Slot]]]:
     library = read_library()
     kit_widths = {cell: macro_width(kit, cell) for cell in KIT_PORTS}
-    plans = plan_arrays(library, frame.pitch, kit_widths)
+    return library, plan_arrays(library, frame.pitch, kit_widths)
+
+
+def arrays(kit: Path, frame, built: list[str]) -> list[str]:
+    library, plans = library_plans(kit, frame)
     labels = kit_labels(frame, load_layers(kit))
     kit_gds = kit / "libs.ref/sg13g2_io/gds/sg13g2_io.gds"
     ports = cell_ports(library.cells)
@@ -330,9 +334,7 @@ def check_decks(library: Library, plans: dict[str, list[Slot]], ports: dict[str,
 
 
 def write_decks(kit: Path, frame) -> list[str]:
-    library = read_library()
-    kit_widths = {cell: macro_width(kit, cell) for cell in KIT_PORTS}
-    plans = plan_arrays(library, frame.pitch, kit_widths)
+    library, plans = library_plans(kit, frame)
     written = []
     for deck, text in decks(library, plans, cell_ports(library.cells)).items():
         (ROOT / deck).write_text(text)

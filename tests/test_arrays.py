@@ -67,13 +67,17 @@ def meets(met: set, cell: str, side: str) -> set[tuple[str, str]]:
     return found | {first for first, second in met if second == (cell, side)}
 
 
+def show(met: set, cells: list[str]) -> None:
+    for cell in cells:
+        for side in ("left", "right"):
+            print(f"{cell} {side} meets {sorted(meets(met, cell, side))}")
+
+
 @pytest.mark.parametrize("count", [1, 2, 3])
 def test_row_sides_meet_themselves_and_another_cell(count):
     cells = LIBRARY[:count]
     met = junctions(row_pattern(cells))
-    for cell in cells:
-        for side in ("left", "right"):
-            print(f"{cell} {side} meets {sorted(meets(met, cell, side))}")
+    show(met, cells)
 
     # every side-by-side flip of a cell with itself
     for cell in cells:
@@ -92,9 +96,7 @@ def test_row_sides_meet_themselves_and_another_cell(count):
 def test_kit_row_sides_meet_both_kit_strips(count):
     cells = LIBRARY[:count]
     met = junctions(kit_row_pattern(cells))
-    for cell in cells:
-        for side in ("left", "right"):
-            print(f"{cell} {side} meets {sorted(meets(met, cell, side))}")
+    show(met, cells)
 
     # both edge strips of the pad cell and a side of the filler at each side of each cell
     for cell in cells:
