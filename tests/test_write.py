@@ -11,7 +11,7 @@ from bondpitch.kit.frame import GDS, RAIL_LAYERS, load_frame
 from bondpitch.kit.kit import kit_root
 from bondpitch.kit.layers import MissingLayer, load_layers
 from bondpitch.kit.rules import load_rules
-from bondpitch.layout.frame import BIAS_NET, FrameError, draw_frame, rail_bands
+from bondpitch.layout.frame import BIAS_NET, RAIL_VIA_PITCH, FrameError, draw_frame, rail_bands, via_array
 from bondpitch.layout.geometry import Box, Drawing, Instance
 from bondpitch.layout.write import WriteError, write_gds, write_gds_gdstk
 
@@ -86,6 +86,55 @@ def test_every_band_is_joined(kit, drawing):
             assert vias, f"{via} missing in the {net} band at {y0}"
     for shape in drawing.on("TopVia1") + drawing.on("TopVia2"):
         assert frame.margin(shape.layer) <= shape.box.x0 and shape.box.x1 <= drawing.width - frame.margin(shape.layer)
+
+
+def kit_rail_via_pitch(root: Path, via: str, net: str, frame) -> tuple[set[int], set[int]]:
+    # read the steps between neighbouring cuts of one rail band of the kit's pad cell
+    layout = db.Layout()
+    layout.read(str(root / GDS))
+    cell = layout.cell("sg13g2_IOPadIn")
+    layer = layout.find_layer(*{"TopVia1": (125, 0)}[via])
+    if cell is None or layer is None:
+        raise AssertionError(f"no sg13g2_IOPadIn or no {via} in {root / GDS}")
+    (low, high) = [(y0, y1) for name, y0, y1 in frame.tracks["TopMetal1"] if name == net][0]
+    rows = defaultdict(set)
+    found = cell.begin_shapes_rec(layer)
+    while not found.at_end():
+        box = found.shape().bbox().transformed(found.trans())
+        if low <= box.bottom and box.top <= high:
+            rows[box.bottom].add(box.left)
+        found.next()
+    if not rows:
+        raise AssertionError(f"sg13g2_IOPadIn has no {via} in its {net} band at {low} to {high} nm")
+    ys = sorted(rows)
+    x_steps = {b - a for xs in rows.values() for a, b in zip(sorted(xs), sorted(xs)[1:])}
+    return x_steps, {b - a for a, b in zip(ys, ys[1:])}
+
+
+def test_rails_are_joined_at_the_kit_pitch(kit, drawing):
+    root, _, _, frame = kit
+    for net in ("iovdd", "iovss"):
+        x_steps, y_steps = kit_rail_via_pitch(root, "TopVia1", net, frame)
+        print(f"sg13g2_IOPadIn {net} TopVia1 steps: x {sorted(x_steps)} nm, y {sorted(y_steps)} nm")
+        assert x_steps == y_steps == {RAIL_VIA_PITCH["TopVia1"]}
+
+    # our rail joins step at the same pitch
+    for net, y0, y1 in frame.tracks["TopMetal1"]:
+        cuts = [shape.box for shape in drawing.on("TopVia1") if shape.net == net and y0 <= shape.box.y0
+                and shape.box.y1 <= y1]
+        xs, ys = sorted({box.x0 for box in cuts}), sorted({box.y0 for box in cuts})
+        assert {b - a for a, b in zip(xs, xs[1:])} == {2000}, net
+        assert {b - a for a, b in zip(ys, ys[1:])} <= {2000}, net
+
+
+def test_rail_via_pitch_at_and_below_the_rule(kit):
+    _, rules, _, _ = kit
+    smallest = rules.nm("TV1.a") + rules.nm("TV1.b")
+    area = Box(0, 0, 20000, 20000)
+    dense = via_array(Drawing("bp_dense"), rules, "TopVia1", area, "iovdd", smallest)
+    assert dense == via_array(Drawing("bp_default"), rules, "TopVia1", area, "iovdd")
+    with pytest.raises(FrameError, match=f"TopVia1 pitch of {smallest - rules.grid_nm} nm is below"):
+        via_array(Drawing("bp_close"), rules, "TopVia1", area, "iovdd", smallest - rules.grid_nm)
 
 
 def test_vias_are_rule_sized(kit, drawing):

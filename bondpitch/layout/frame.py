@@ -9,6 +9,11 @@ from bondpitch.layout.placed import Anchor
 BIAS_NET = "bias"
 PAD_STACK = ("Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2",
              "TopMetal2")
+# Pitch of the vias that join two rails of one net, in nm, where it is wider than the rules allow.
+# sg13g2_IOPadIn joins its Metal5 and TopMetal1 rails with TopVia1 on a 2 um grid in both directions
+# (tests/test_write.py reads it from the kit's GDS). The dense array at TV1.b carried 5.7 times as many cuts, which
+# the rails do not need, because they carry the ring current along the cell.
+RAIL_VIA_PITCH = {"TopVia1": 2000}
 
 
 class FrameError(KitError):
@@ -31,8 +36,14 @@ def _fit(length: int, size: int, space: int) -> int:
     return max(0, (length + space) // (size + space))
 
 
-def via_array(drawing: Drawing, rules: Rules, via: str, area: Box, net: str | None) -> int:
+def via_array(drawing: Drawing, rules: Rules, via: str, area: Box, net: str | None, pitch: int | None = None) -> int:
     size, space, lower, upper, array = via_rules(rules, via)
+
+    # widen the space to a pitch that the caller asks for, never below the rule
+    if pitch is not None:
+        if pitch < size + space:
+            raise FrameError(f"a {via} pitch of {pitch} nm is below its size and space, {size + space} nm")
+        space = pitch - size
 
     # shrink the shared metal by the larger enclosure
     inset = max(lower, upper)
@@ -44,7 +55,7 @@ def via_array(drawing: Drawing, rules: Rules, via: str, area: Box, net: str | No
     columns = _fit(inner.width, size, space)
     rows = _fit(inner.height, size, space)
     if array is not None and rows > array[1] and columns > array[1]:
-        space = array[0]
+        space = max(space, array[0])
         columns = _fit(inner.width, size, space)
         rows = _fit(inner.height, size, space)
 
@@ -87,7 +98,7 @@ def draw_frame(drawing: Drawing, frame: Frame, rules: Rules, pitches: int, pads:
                 if other != net or up1 <= low0 or low1 <= up0:
                     continue
                 area = Box(side - inset, max(low0, up0), width - side + inset, min(low1, up1))
-                via_array(drawing, rules, via, area, net)
+                via_array(drawing, rules, via, area, net, RAIL_VIA_PITCH.get(via))
 
     # draw the bias track
     if bias:
