@@ -51,21 +51,21 @@ library (bondpitch_ss) {
     }
     pin (padp) {
       direction : inout ;
-      capacitance : 1.06416 ;
+      capacitance : 1.05855 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (padn) {
       direction : inout ;
-      capacitance : 1.05277 ;
+      capacitance : 1.05260 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (en) {
       direction : input ;
-      capacitance : 0.02988 ;
+      capacitance : 0.02963 ;
       related_power_pin : vdd ;
       related_ground_pin : vss ;
     }
@@ -99,7 +99,7 @@ library (bondpitch_ss) {
     }
     pin (en) {
       direction : input ;
-      capacitance : 0.04608 ;
+      capacitance : 0.04593 ;
       related_power_pin : vdd ;
       related_ground_pin : vss ;
     }

@@ -51,21 +51,21 @@ library (bondpitch_tt) {
     }
     pin (padp) {
       direction : inout ;
-      capacitance : 1.02871 ;
+      capacitance : 1.02685 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (padn) {
       direction : inout ;
-      capacitance : 1.00533 ;
+      capacitance : 1.00561 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (en) {
       direction : input ;
-      capacitance : 0.03445 ;
+      capacitance : 0.03426 ;
       related_power_pin : vdd ;
       related_ground_pin : vss ;
     }
@@ -99,7 +99,7 @@ library (bondpitch_tt) {
     }
     pin (en) {
       direction : input ;
-      capacitance : 0.04661 ;
+      capacitance : 0.04657 ;
       related_power_pin : vdd ;
       related_ground_pin : vss ;
     }

@@ -10,7 +10,8 @@ vioss iovss 0 0
 vcoress vss 0 0
 
 * en rises with the core off, the line left to the cell
-ven en 0 pwl(0 {en_level*vdd} 20n {en_level*vdd} 20.1n {vdd})
+* The ramp takes 1 ns, as in the pin capacitance deck of bp_term.
+ven en 0 pwl(0 {en_level*vdd} 20n {en_level*vdd} 21n {vdd})
 
 * A small-signal current into the line, which adds nothing at its operating point
 iline 0 bias dc 0 ac 1
@@ -18,7 +19,8 @@ iline 0 bias dc 0 ac 1
 .option klu
 
 .control
-tran 20p 40n 0 20p
+* A 0.2 ns step limit reads en within 0.3 % of a 20 ps limit on the same ramp (tt and ss, the extraction of 9b64014).
+tran 0.1n 40n 0 0.2n
 meas tran q_en integ i(ven) from=19.5n to=39.5n
 meas tran v_en find v(en) at=39n
 let c_en = abs(q_en) / v_en * 1e12

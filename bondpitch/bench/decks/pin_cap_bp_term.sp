@@ -8,10 +8,11 @@ vioss iovss 0 0
 vcoress vss 0 0
 
 * Pads and bias step while the termination is off, then en rises
-vpadp padp 0 pwl(0 1.1 2n 1.1 2.1n 1.3)
-vpadn padn 0 pwl(0 1.1 8n 1.1 8.1n 1.3)
-vbias bias 0 pwl(0 0.8 14n 0.8 14.1n 1.0)
-ven en 0 pwl(0 0 20n 0 20.1n {vdd})
+* Each ramp takes 1 ns, so that the current into a pin is flat while it charges and 0.2 ns steps integrate it.
+vpadp padp 0 pwl(0 1.1 2n 1.1 3n 1.3)
+vpadn padn 0 pwl(0 1.1 8n 1.1 9n 1.3)
+vbias bias 0 pwl(0 0.8 14n 0.8 15n 1.0)
+ven en 0 pwl(0 0 20n 0 21n {vdd})
 
 * Keep the default solver on the resistive netlist of bp_term. Magic orders its nodes afresh on every
 * extraction, and on some orders KLU's operating point fails gmin and source stepping and falls back to a
@@ -21,9 +22,11 @@ ven en 0 pwl(0 0 20n 0 20.1n {vdd})
 * Allow more Newton steps for the operating point, as in term_standby
 .option itl1=1000
 
-* A 20 ps step reads the same charge as 5 ps to 0.1 % and keeps the resistive netlist's run short.
+* On the same ramps a 0.2 ns step limit reads padp, padn and bias within 0.01 % of a 20 ps limit and en within 0.35 %,
+* in 16 to 19 s against 94 to 98 s on one core (tt and ss, the extraction of 9b64014). The 0.1 ns edges with 20 ps
+* steps that this deck had before read padp 0.19 % and en 0.5 % higher at tt.
 .control
-tran 20p 40n 0 20p
+tran 0.1n 40n 0 0.2n
 meas tran q_padp integ i(vpadp) from=1.5n to=7.5n
 meas tran q_padn integ i(vpadn) from=7.5n to=13.5n
 meas tran q_bias integ i(vbias) from=13.5n to=19.5n
