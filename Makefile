@@ -62,8 +62,9 @@ views: characterise
 	$(PY) -m bondpitch.build --commit-views $(CELLS)
 	$(if $(SCHEMATICS),$(PY) -m bondpitch.build --commit-views --schematic-only $(SCHEMATICS))
 
-# kit DRC of the test cases, both tiles at once, for the unit tests to read
-drc-tiles: venvs
+# kit DRC of the test cases on one tile, for the unit tests to read
+# It needs only the tool's venv, so that it starts while the schematic venv is still installing.
+drc-tiles: $(VENV)/.done
 	$(PY) tests/drc_tiles.py
 
 # -n auto takes the cores that taskset leaves to pytest (see tests/conftest.py), and worksteal
