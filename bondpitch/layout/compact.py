@@ -5,37 +5,10 @@ from dataclasses import dataclass, field
 from bondpitch.layout.geometry import Box, Drawing
 from bondpitch.layout.matched import MismatchError, check_matches
 from bondpitch.layout.placed import Band, Channel, PlacedBlock, Terminal
+from bondpitch.layout.rules_view import CompactError, Rules, bounding_box, track_height
 from bondpitch.stick.model import BIPOLAR_KINDS, KINDS, MOS_KINDS, Block, Contact, Empty, Gate, Plain, Strip
 
 LAYERS = ("Activ", "GatPoly", "PolyRes", "Cont", "Metal1", "pSD", "NWell", "ThickGateOx", "SalBlock", "EXTBlock")
-
-
-class CompactError(ValueError):
-    pass
-
-
-class _Rules:
-    def __init__(self, rules):
-        self.rules = rules
-        self.grid = getattr(rules, "grid_nm", None) or rules.nm("grid")
-
-    def __call__(self, name: str) -> int:
-        try:
-            return self.rules.nm(name)
-        except KeyError as error:
-            raise CompactError(f"rule {name} is missing from the rule table ({error})") from None
-
-    def area(self, name: str) -> int:
-        try:
-            return int(-(-self.rules[name] * 1e6 // 1))
-        except KeyError as error:
-            raise CompactError(f"rule {name} is missing from the rule table ({error})") from None
-
-    def up(self, value: int) -> int:
-        return -(-value // self.grid) * self.grid
-
-    def half(self, width: int) -> int:
-        return width // (2 * self.grid) * self.grid
 
 
 @dataclass
@@ -149,7 +122,7 @@ def diffusion_runs(entries: list, joined: list[bool]) -> list[list[int]]:
 
 
 class _Columns:
-    def __init__(self, block: Block, rules: _Rules):
+    def __init__(self, block: Block, rules: Rules):
         self.rules = rules
         self.strips = block.strips
         self.combed = {comb.net for comb in block.combs}
@@ -280,7 +253,7 @@ class _Columns:
 
 # Strip drawing
 
-def _contact_rows(rules: _Rules, low: int, high: int, enclosure: int) -> list[tuple[int, int]]:
+def _contact_rows(rules: Rules, low: int, high: int, enclosure: int) -> list[tuple[int, int]]:
     size, space = rules("Cnt.a"), rules("Cnt.b")
     room = high - low - 2 * enclosure
     count = max(1, (room + space) // (size + space))
@@ -289,7 +262,7 @@ def _contact_rows(rules: _Rules, low: int, high: int, enclosure: int) -> list[tu
     return [(start + k * (size + space), start + k * (size + space) + size) for k in range(count)]
 
 
-def _check_strip(strip: Strip, rules: _Rules):
+def _check_strip(strip: Strip, rules: Rules):
     r = rules
     if strip.kind not in KINDS:
         raise CompactError(f"strip '{strip.name}': unknown device kind '{strip.kind}'")
@@ -310,7 +283,7 @@ def _check_strip(strip: Strip, rules: _Rules):
         raise CompactError(f"strip '{strip.name}': gate length {strip.l} nm is under {rule} ({r(rule)} nm)")
 
 
-def _draw_mos(frame: _Frame, columns: _Columns, index: int, rules: _Rules):
+def _draw_mos(frame: _Frame, columns: _Columns, index: int, rules: Rules):
     r = rules
     strip = frame.strip
     entries = columns.entries[index]
@@ -398,17 +371,17 @@ def _draw_mos(frame: _Frame, columns: _Columns, index: int, rules: _Rules):
     activ = [item.box for item in items if item.layer == "Activ"]
     if strip.polarity == "p":
         enclose = r("pSD.i1") if thick else r("pSD.i")
-        psd = _bounds([box.grown(r("pSD.c")) for box in runs] + [box.grown(enclose) for box in gates])
+        psd = bounding_box([box.grown(r("pSD.c")) for box in runs] + [box.grown(enclose) for box in gates])
         items.append(_Item("pSD", psd))
         ptype = [item.box for item in items if item.tag == "pfet"]
         ntaps = [item.box for item in items if item.tag == "ntap"]
-        well = _bounds(
+        well = bounding_box(
             [box.grown(r("NW.c1") if thick else r("NW.c")) for box in ptype]
             + [box.grown(r("NW.e1") if thick else r("NW.e")) for box in ntaps]
         )
         items.append(_Item("NWell", well, strip.well))
     if thick:
-        items.append(_Item("ThickGateOx", _bounds([box.grown(r("TGO.a")) for box in activ] + [box.grown(r("TGO.c")) for box in gates])))
+        items.append(_Item("ThickGateOx", bounding_box([box.grown(r("TGO.a")) for box in activ] + [box.grown(r("TGO.c")) for box in gates])))
 
     # latch-up distance to the taps
     taps = sorted((item.box for item in items if item.tag in ("ptap", "ntap")), key=lambda box: box.x0)
@@ -418,7 +391,7 @@ def _draw_mos(frame: _Frame, columns: _Columns, index: int, rules: _Rules):
         raise CompactError(f"strip '{strip.name}': diffusion lies {reach} nm from its taps, over {rule} ({r(rule)} nm)")
 
 
-def _tap_width(rules: _Rules, strip: Strip, least: int) -> int:
+def _tap_width(rules: Rules, strip: Strip, least: int) -> int:
     r = rules
     return max(least, r("Cnt.a") + 2 * r("Cnt.c"), r.up(-(-r.area("Act.d") // strip.w)))
 
@@ -478,7 +451,7 @@ def _ntaps(frame, rules, runs, gates, contact_column):
         contact_column(box.x0 + r.half(box.width) - r.half(r("Cnt.a")), strip.well, "tap")
 
 
-def _draw_rppd(frame: _Frame, columns: _Columns, index: int, rules: _Rules):
+def _draw_rppd(frame: _Frame, columns: _Columns, index: int, rules: Rules):
     r = rules
     strip = frame.strip
     entries = columns.entries[index]
@@ -528,17 +501,10 @@ def _draw_rppd(frame: _Frame, columns: _Columns, index: int, rules: _Rules):
                 items.append(_Item("Metal1", box, entry.net, "contact", "below"))
 
         # Draw EXTBlock in the layout, because Magic writes rppd without it and both extractors need it.
-        body = _bounds(poly)
+        body = bounding_box(poly)
         cover = body.grown(max(r("Rppd.b"), r("Rppd.d")), max(r("Rppd.b"), r("Rppd.d"), r("Sal.c")))
         items.append(_Item("pSD", cover))
         items.append(_Item("EXTBlock", cover))
-
-
-def _bounds(boxes: list[Box]) -> Box:
-    result = boxes[0]
-    for box in boxes[1:]:
-        result = result.union(box)
-    return result
 
 
 # Vertical stacking
@@ -560,7 +526,7 @@ def _classes(frame: _Frame) -> dict[str, tuple[int, int]]:
     return ranges
 
 
-def _needs(rules: _Rules, lower: _Frame, upper: _Frame) -> int:
+def _needs(rules: Rules, lower: _Frame, upper: _Frame) -> int:
     r = rules
     low, high = _classes(lower), _classes(upper)
     merge_wells = lower.strip.well is not None and lower.strip.well == upper.strip.well
@@ -608,16 +574,10 @@ def _needs(rules: _Rules, lower: _Frame, upper: _Frame) -> int:
     return distance
 
 
-def _track_height(rules: _Rules, slots: int) -> int:
-    r = rules
-    width = max(r("Mn.a"), r("V1.a") + 2 * r("Mn.c"))
-    return slots * width + (slots + 1) * r("Mn.b")
-
-
 # Public entry
 
 def compact(block: Block, rules, layers=None) -> PlacedBlock:
-    r = _Rules(rules)
+    r = Rules(rules)
     if not block.strips:
         raise CompactError(f"block '{block.name}' has no strip")
     # draw pnp arrays in their own module, which imports this one
@@ -667,7 +627,7 @@ def compact(block: Block, rules, layers=None) -> PlacedBlock:
     heights = []
     for index, found in enumerate(nets):
         slots = max([len(found), 1] + [value + 1 for key, value in hints.items() if key[0] == index])
-        heights.append(_track_height(r, slots))
+        heights.append(track_height(r, slots))
 
     # stack strips and channels upwards
     origins = []
@@ -731,7 +691,7 @@ def compact(block: Block, rules, layers=None) -> PlacedBlock:
     return result
 
 
-def _bands(block: Block, frames: list[_Frame], origins: list[int], rules: _Rules) -> list[Band]:
+def _bands(block: Block, frames: list[_Frame], origins: list[int], rules: Rules) -> list[Band]:
     # split each strip's height among its combed nets, lowest first in comb order
     r = rules
     sides = {comb.net: comb.side for comb in block.combs}

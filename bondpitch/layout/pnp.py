@@ -6,9 +6,9 @@ from functools import lru_cache
 
 from bondpitch.kit.kit import kit_root
 from bondpitch.kit.magic import PnpRecognition, load_pnp_recognition
-from bondpitch.layout.compact import CompactError, _Rules, _track_height
 from bondpitch.layout.geometry import Box, Drawing
 from bondpitch.layout.placed import Channel, PlacedBlock, Terminal
+from bondpitch.layout.rules_view import CompactError, Rules, bounding_box, track_height
 from bondpitch.stick.model import BIPOLAR_KINDS, Block, Contact, Row
 
 LAYERS = ("Activ", "pSD", "NWell", "nBuLay", "Cont", "Metal1")
@@ -28,7 +28,7 @@ class _Unit:
 
 
 class _Array:
-    def __init__(self, block: Block, rules: _Rules, recognition: PnpRecognition):
+    def __init__(self, block: Block, rules: Rules, recognition: PnpRecognition):
         self.block = block
         self.rules = rules
         self.recognition = recognition
@@ -209,7 +209,7 @@ class _Array:
         heights = []
         for found in self.rows:
             nets = {strip.well} | {entry.net for entry in found.entries if isinstance(entry, Contact)}
-            heights.append(_track_height(r, len(nets)))
+            heights.append(track_height(r, len(nets)))
         low = min(self.emitter_metal().y0, self.tap_metal(width).y0)
 
         # stack the rows, each gap wide enough for Magic and for its channel
@@ -239,14 +239,14 @@ class _Array:
                     raise CompactError(f"strip '{strip.name}': Metal1 of {net} lies in the channel over row {row + 1}")
 
         # base well over the units, taps and inner channels
-        well = _bounds([box.grown(r("NW.c")) for box in self.emitters] + [box.grown(r("NW.e")) for box in self.taps]
-                       + inner)
+        well = bounding_box([box.grown(r("NW.c")) for box in self.emitters] + [box.grown(r("NW.e")) for box in self.taps]
+                            + inner)
         self.add("NWell", well, strip.well)
 
         # collector ring in the substrate around the well
         markers = [shape for layer, shape, net in self.shapes if layer == "nBuLay"]
-        hole = _bounds([well.grown(r("NW.f"))] + [box.grown(r("NBL.f")) for box in markers]
-                       + [box.grown(r("M1.b")) for box in inner])
+        hole = bounding_box([well.grown(r("NW.f"))] + [box.grown(r("NBL.f")) for box in markers]
+                           + [box.grown(r("M1.b")) for box in inner])
         self.ring(hole, inner)
 
     def ring(self, hole: Box, inner: list[Box]) -> None:
@@ -286,7 +286,7 @@ class _Array:
         self.add("Metal1", Box(hole.x1 + inset, hole.y0 - inset, outer.x1 - inset, hole.y1 + inset), COLLECTOR)
 
         # channels, outer ones for the collector and inner ones in row order
-        height = _track_height(r, 1)
+        height = track_height(r, 1)
         below = Box(outer.x0, outer.y0 - height, outer.x1, outer.y0)
         above = Box(outer.x0, outer.y1, outer.x1, outer.y1 + height)
         boxes = [below] + inner + [above]
@@ -300,13 +300,6 @@ class _Array:
                 if box.y1 == channel.y0 or box.y0 == channel.y1:
                     if channel.x0 <= box.x0 and box.x1 <= channel.x1:
                         self.terminals.append((net, box, index))
-
-
-def _bounds(boxes: list[Box]) -> Box:
-    result = boxes[0]
-    for box in boxes[1:]:
-        result = result.union(box)
-    return result
 
 
 def _check_block(block: Block, layers) -> None:
@@ -324,7 +317,7 @@ def _check_block(block: Block, layers) -> None:
 
 
 def compact_array(block: Block, rules, layers=None, recognition: PnpRecognition | None = None) -> PlacedBlock:
-    r = _Rules(rules)
+    r = Rules(rules)
     _check_block(block, layers)
     array = _Array(block, r, recognition or kit_recognition())
     array.check_unit()
@@ -341,6 +334,6 @@ def compact_array(block: Block, rules, layers=None, recognition: PnpRecognition 
     channels = [Channel(index, box.moved(dx, dy)) for index, box in array.channels]
     result = PlacedBlock(block.name, drawing, channels=channels)
     result.terminals = [Terminal(net, box.moved(dx, dy), index) for net, box, index in array.terminals]
-    bounds = _bounds([box.moved(dx, dy) for box in boxes])
+    bounds = bounding_box([box.moved(dx, dy) for box in boxes])
     drawing.width, drawing.height = bounds.width, bounds.height
     return result
