@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 from bondpitch.layout.geometry import Box, Drawing
 from bondpitch.layout.matched import MismatchError, check_matches
 from bondpitch.layout.placed import Band, Channel, PlacedBlock, Terminal
+from bondpitch.layout.pnp import compact_array
 from bondpitch.layout.rules_view import CompactError, Rules, bounding_box, track_height
 from bondpitch.stick.model import BIPOLAR_KINDS, KINDS, MOS_KINDS, Block, Contact, Empty, Gate, Plain, Strip
 
@@ -580,10 +581,8 @@ def compact(block: Block, rules, layers=None) -> PlacedBlock:
     r = Rules(rules)
     if not block.strips:
         raise CompactError(f"block '{block.name}' has no strip")
-    # draw pnp arrays in their own module, which imports this one
+    # draw pnp arrays in their own module
     if any(strip.kind in BIPOLAR_KINDS for strip in block.strips):
-        from bondpitch.layout.pnp import compact_array
-
         return compact_array(block, rules, layers)
     for strip in block.strips:
         _check_strip(strip, r)
