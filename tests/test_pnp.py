@@ -1,8 +1,10 @@
 # PNP array tests
 
+import ast
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -214,6 +216,33 @@ def test_schematic_helper_writes_the_matched_line():
     assert written == "xq2 iovss vb e2 pnpMPA w=1u l=2u m=8"
     assert written in (CASES / "pnp_array.spice").read_text()
     assert "refused: pnpMPA emitter 0.7 x 2.0 um would simulate as 1 x 2 um" in result.stdout
+
+
+# Module imports
+
+def imported_modules(source: str) -> set[str]:
+    found = set()
+    for node in ast.walk(ast.parse(source)):
+        if isinstance(node, ast.Import):
+            found |= {alias.name for alias in node.names}
+        elif isinstance(node, ast.ImportFrom) and node.module:
+            found |= {node.module} | {f"{node.module}.{alias.name}" for alias in node.names}
+    return found
+
+
+def test_compactors_import_in_either_order():
+    # Run a fresh interpreter per order, because this one already holds both modules.
+    for order in (("pnp", "compact"), ("compact", "pnp")):
+        script = "; ".join(f"import bondpitch.layout.{name}" for name in order)
+        print(f"importing {' then '.join(order)}")
+        result = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True, timeout=120)
+        assert result.returncode == 0, result.stderr
+
+    # the scan must see an import inside a function, as the old dispatch had
+    assert "bondpitch.layout.compact" in imported_modules("def f():\n    from bondpitch.layout.compact import _Rules\n")
+    found = imported_modules((ROOT / "bondpitch/layout/pnp.py").read_text())
+    print(f"pnp.py: {len(found)} imported names, compact among them: {'bondpitch.layout.compact' in found}")
+    assert "bondpitch.layout.compact" not in found
 
 
 # Kit DRC and extraction
