@@ -1,35 +1,41 @@
 # CI budget
 
-`.ci/run` must end within 60 minutes on a machine with two cores. The CI repair of the library aimed at 30 minutes with every check, fault, row and case of the two cells and their arrays in it. It adopted the KLU solver where its figures agree with the default solver's, took fine steps only where a transient's figure is read, replaced the four per-cell arrays by the two library arrays, named the cell that each layout fault damages, and ran the unit tests in parallel on one DRC tile. The last whole run took 31.7 minutes on two cores, so the aim of 30 minutes is missed by 1.7 minutes. The projection at the end shows that the plan's thirteen cells do not fit in 60 minutes.
+`.ci/run` must end within 60 minutes on a machine with two cores. The CI repair of the library aimed at 30 minutes with every check, fault, row and case of the two cells and their arrays in it. It adopted the KLU solver where its figures agree with the default solver's, took fine steps only where a transient's figure is read, replaced the four per-cell arrays by the two library arrays, named the cell that each layout fault damages, and ran the unit tests in parallel on one DRC tile. That took the whole run to 31.7 minutes. Sparser rail vias, shorter pin-capacitance decks and an earlier start of the DRC tile then took it to 27.9 minutes on two cores. The projection at the end shows that the plan's thirteen cells do not fit in 60 minutes.
 
 ## Whole run
 
-A whole `.ci/run` on a clean clone of commit 2dc06a1, pinned to two cores with `taskset -c 0,1`, with an empty HOME and `CI=true` and no other job on the machine, took 1904 s (31.7 min). Its verdict was SIGNOFF OPEN, with every failing item in `signoff/pending`, and 730 unit tests passed in 182 s.
+A whole `.ci/run` on a clean clone of commit 2b5840e, pinned to two cores with `taskset -c 0,1`, with an empty HOME and `CI=true`, took 1671 s (27.9 min). Other jobs ran on the other six cores of the machine. Its verdict was SIGNOFF OPEN, with every failing item in `signoff/pending`, and 732 unit tests passed in 181 s.
 
 | step | command | time on two cores |
 |---|---|---|
-| venvs and packages, build, extraction and characterisation of every cell, beside the kit DRC of the test cells | `make -j2 characterise drc-tiles` | 314 s |
-| sign-off, whole | `signoff run signoff/bondpitch.toml` | 1407 s |
+| venvs and packages, build, extraction and characterisation of every cell, beside the kit DRC of the test cells | `make -j2 characterise drc-tiles` | 208 s |
+| sign-off, whole | `signoff run signoff/bondpitch.toml` | 1280 s |
 | unit tests, two workers | `pytest -n auto --dist worksteal` | 183 s |
-| total | `.ci/run` | 1904 s |
+| total | `.ci/run` | 1671 s |
+
+The run at 2dc06a1 before these three changes took 1904 s (31.7 min) alone on the machine: 314 s of set-up, 1407 s of sign-off and 183 s of unit tests.
+
+- Rails. The frame joined each pair of Metal5 and TopMetal1 rails of one net with TopVia1 at the rule's least pitch, 5.7 times as many cuts as `sg13g2_IOPadIn` puts on its own 2 µm grid. The frame now uses the kit's grid (c4067ad), which took `bp_term` from 67042 shapes to 41777 and the kit row from 716939 to 603494. On one core, the kit deck's `main` table took 19.7 s on `bp_term` against 23.3 s, and 57.8 s on the kit row against 67.6 s. The other tables moved by under 3 %. In the sign-off, drc took 273 s against 461 s and the faults 455 s against 563 s, although those figures also move with the load on the machine.
+- Pin capacitance. The charge deck of `bp_term` ran 2000 steps of 20 ps on the resistive netlist, 90 s to 98 s at each corner on one core. With 1 ns ramps and a 0.2 ns step limit it takes 16 s to 19 s, and its figures stay within 0.01 % of a 20 ps limit on the same ramps, except en within 0.35 % (8c4dda5). The Liberty capacitances moved by 0.6 % at most.
+- Set-up order. The kit DRC of the test tile needs only the tool's venv, so it no longer waits for the schematic venv (2b5840e).
 
 The sign-off first runs its checks side by side and then its faults. Its own report gave these times, which overlap:
 
-| check | time |
-|---|---|
-| drc, four layouts | 461 s |
-| lvs | 364 s |
-| pex | 298 s |
-| logic, the stand-in bench of each cell and array | 640 s |
-| spec, every row at tt and ss | 842 s |
-| faults, three | 563 s |
-| lock, lef, original, liberty, arcs and rebuilt together | 50 s |
+| check | 2dc06a1 | 2b5840e |
+|---|---|---|
+| drc, four layouts | 461 s | 273 s |
+| lvs | 364 s | 398 s |
+| pex | 298 s | 331 s |
+| logic, the stand-in bench of each cell and array | 640 s | 552 s |
+| spec, every row at tt and ss | 842 s | 820 s |
+| faults, three | 563 s | 455 s |
+| lock, lef, original, liberty, arcs and rebuilt together | 50 s | 20 s |
 
-The faults ran from 847 s to 1406 s after the start of the sign-off. `rule_lowered` took 559 s alone, because signoff runs the kit DRC of every layout again with one job, and `stick_crossing_dropped` (273 s) and `bias_no_start` (152 s) ran on the other core in that time. Each fault was caught for the same reason as before: `rule_lowered` by drc:bp_term/Cnt.f, `stick_crossing_dropped` by lvs:bp_term, and `bias_no_start` by spec:bias_start.
+At 2b5840e the faults ran from 827 s to 1280 s after the start of the sign-off. `rule_lowered` took 450 s alone, because signoff runs the kit DRC of every layout again with one job, and `stick_crossing_dropped` (300 s) and `bias_no_start` (127 s) ran on the other core in that time. Each fault was caught for the same reason as before: `rule_lowered` by drc:bp_term/Cnt.f (21084 markers), `stick_crossing_dropped` by lvs:bp_term (12 sg13_hv_nmos in the layout against 13 in the schematic), and `bias_no_start` by spec:bias_start (every start under 0.011 µA).
 
 ## Runs during the repair
 
-Every run below is a whole `.ci/run` on a clean clone, pinned to two cores with an empty HOME and `CI=true`. Except in the last, other jobs ran on the other cores of the machine.
+Every run below is a whole `.ci/run` on a clean clone, pinned to two cores with an empty HOME and `CI=true`. Except at 2dc06a1, other jobs ran on the other cores of the machine.
 
 | commit | change | set-up | sign-off | unit tests | whole run |
 |---|---|---|---|---|---|
@@ -40,6 +46,7 @@ Every run below is a whole `.ci/run` on a clean clone, pinned to two cores with 
 | ab49a17 | set-up beside the DRC tile; more Newton steps for the operating points of the resistive `bp_term` decks | 311 s | 1480 s (faults 657 s) | 203 s, 729 passed | 1995 s |
 | 3502ed1 | two pad cells a cell in the kit row | 332 s | 1389 s (faults 551 s) | 171 s, 730 passed | 1892 s |
 | 2dc06a1 | the same code as 3502ed1, run alone on the machine | 314 s | 1407 s (faults 559 s) | 183 s | 1904 s |
+| 2b5840e | rails joined at the kit's via pitch, 1 ns ramps in the pin-capacitance decks, the DRC tile started after the tool venv | 208 s | 1280 s (faults 455 s) | 183 s, 732 passed | 1671 s |
 
 At 0c54dee the AC deck of the pin capacitance test failed, because its first operating point fell back to a transient on that run's extraction of `bp_term`, which the bench runner refuses. From ab49a17 the decks on that netlist allow 1000 Newton steps for the operating point (`.option itl1=1000`, as term_standby already did). On the netlist of that run the AC deck then converged without stepping, and term_dc read the same eight figures to six digits with and without the option.
 
@@ -84,25 +91,27 @@ Every other simulating test is a planted copy, a hand calculation, a runner poin
 
 The unit costs come from the runs above and from single layouts and decks run alone on one core. The DRC times are the four tables of the kit deck that signoff runs, on each layout alone, and the extraction times are `signoff extract` of each layout alone. The other layouts are those of 020db00, and the kit row is given both as it was there, with three pad cells a cell, and as it is now, with two (3502ed1).
 
-| part | unit cost measured | plan's budget on two cores | measured at 2dc06a1 |
+| part | unit cost measured | plan's budget on two cores | measured at 2b5840e |
 |---|---|---|---|
-| venvs, packages, build of every cell and view, extraction, characterisation | 115 s of venvs, then about 70 s a cell (0c54dee) | 6 min | 314 s, with the DRC tile |
-| unit tests, on both cores | 137 s of DRC tile and 204 s of pytest (0c54dee) | 6 min | 183 s |
-| drc of each layout | `bp_term` 100 s, `bp_bias` 79 s, `bp_row` 112 s, `bp_kit_row` 408 s, now 338 s | 1.2 min a layout with lvs and pex | 847 s for the checks side by side, benches included |
-| extraction of each layout | `bp_term` 15 s with wire resistance, `bp_bias` 3 s, `bp_row` 38 s, `bp_kit_row` 142 s, now 105 s | | |
+| venvs, packages, build of every cell and view, extraction, characterisation | 35 s for the tool venv and 57 s for both, then about 20 s a cell without the pin-capacitance deck of `bp_term` (2b5840e) | 6 min | 208 s, with the DRC tile |
+| unit tests, on both cores | 137 s of DRC tile (0610020) and 183 s of pytest (2b5840e) | 6 min | 183 s |
+| drc of each layout | `bp_term` 100 s, `bp_bias` 79 s, `bp_row` 112 s, `bp_kit_row` 338 s at 3502ed1; with the kit's rail vias `bp_term` 59 s against 62 s and `bp_kit_row` 395 s against 415 s, old and new run side by side on cores 2 to 7 (c4067ad) | 1.2 min a layout with lvs and pex | 827 s for the checks side by side, benches included |
+| extraction of each layout | `bp_term` 15 s with wire resistance, `bp_bias` 3 s, `bp_row` 38 s, `bp_kit_row` 105 s (3502ed1) | | |
 | benches of each cell at tt and ss | `bp_term` 316 s, `bp_bias` 207 s, both arrays 72 s | 1.5 min a cell | |
-| faults | `rule_lowered` 559 s on one core, `stick_crossing_dropped` 273 s, `bias_no_start` 152 s | 5 min | 559 s |
+| faults | `rule_lowered` 450 s on one core, `stick_crossing_dropped` 300 s, `bias_no_start` 127 s (2b5840e) | 5 min | 455 s |
 | margin | | 5 min | |
+
+The DRC tile starts 35 s into the run, after the tool venv, and ends at 208 s, so it is now the set-up's long pole. The characterisation ended at 130 s.
 
 The kit row is the costliest layout. Each cell puts two `sg13g2_IOPadIn` into it, and the extra rules of the kit deck take 180 s on the kit row alone against 20 s on `bp_term`.
 
 ## Projection
 
-Each cell that the plan adds brings, on one core: its own drc (about 90 s, the mean of the two cells), its extraction (about 10 s), its benches (about 260 s, the mean of the two cells, although the driver's eye and mismatch rows will cost more), four copies in `bp_row` (about 21 s of drc, 19 s of extraction and 23 s of bench) and three copies and two pad cells in `bp_kit_row` (about 134 s of drc, 50 s of extraction and 13 s of bench). The layout faults run drc and lvs of every layout again, which adds about 245 s and 80 s a cell. That is about 950 s on one core for each cell, or about 8 minutes a cell on two cores.
+Each cell that the plan adds brings, on one core: its own drc (about 90 s, the mean of the two cells), its extraction (about 10 s), its benches (about 260 s, the mean of the two cells, although the driver's eye and mismatch rows will cost more), four copies in `bp_row` (about 21 s of drc, 19 s of extraction and 23 s of bench) and three copies and two pad cells in `bp_kit_row` (about 134 s of drc, 50 s of extraction and 13 s of bench). The layout faults run drc and lvs of every layout again, which adds about 245 s and 80 s a cell. That is about 950 s on one core for each cell, or about 8 minutes a cell on two cores. The sparser rail vias take a few percent off the drc of each cell, which this projection does not count.
 
 | library | layouts | projected whole run on two cores |
 |---|---|---|
-| two cells and two arrays, as built | 4 | 31.7 min, measured |
+| two cells and two arrays, as built | 4 | 27.9 min, measured at 2b5840e |
 | the plan's nine cells of this release | 11 | about 90 min |
 | thirteen cells with the next release | 15 | about 120 min |
 
