@@ -1,6 +1,6 @@
 # KLU and step limits for the bp_term and bp_bias benches
 
-Every bench of `bp_term` and `bp_bias` and both pin-capacitance decks of characterisation name their solver in the deck. The benches on the capacitance-only netlists of `bp_bias` and the arrays use KLU (`.option klu`), except bias_dc. Every deck on the resistive netlist of `bp_term` (term_dc, term_standby, term_pwrseq and pin_cap_bp_term) and bias_dc keep Sparse 1.3 (`.option sparse`). KLU's operating point of term_dc failed on one of two extractions of the same layout and that of pin_cap_bp_term on one of three, and that of bias_dc found the core's zero-current state in one of the 30 mismatch samples of bias_iref_mc. The three transient benches take fine steps only where a figure is read. The slow starts and ramps run with a 5 µs step limit, and breakpoints placed in the deck shorten the steps around the readings.
+Every bench of `bp_term` and `bp_bias` and both pin-capacitance decks of characterisation name their solver in the deck. The benches on the capacitance-only netlists of `bp_bias` and the arrays use KLU (`.option klu`), except bias_dc. Every deck on the resistive netlist of `bp_term` (term_dc, term_standby, term_pwrseq and pin_cap_bp_term) and bias_dc keep Sparse 1.3 (`.option sparse`). KLU's operating point of term_dc failed on one of two extractions of the same layout and that of pin_cap_bp_term on one of three, and that of bias_dc found the core's zero-current state in one of the 30 mismatch samples of bias_iref_mc. The three transient benches take fine steps only where a figure is read. The slow starts and ramps run with a 5 µs step limit, and breakpoints placed in the deck shorten the steps around the readings. The charge decks of the pin capacitances ramp each pin in 1 ns and run with a 0.2 ns step limit, which reads the figures of a 20 ps limit on the same ramps within 0.01 %, en within 0.35 % (8c4dda5).
 
 The changes were made in these commits:
 
