@@ -120,7 +120,7 @@ def test_use_renames_matched_nets(rules):
 
 
 @pytest.mark.parametrize("lines, line, words", [
-    ("match", 5, "expected 'match NET NET ... interdigitated|centroid [dummy=NET]'"),
+    ("match", 5, "expected 'match NET NET ... interdigitated|centroid [dummy=NET] [by=diffusion]'"),
     ("match centroid", 5, "a match names at least two nets"),
     ("match da centroid", 5, "a match names at least two nets"),
     ("match da db", 5, "match order 'db' is not interdigitated or centroid"),
@@ -128,6 +128,8 @@ def test_use_renames_matched_nets(rules):
     ("match da db centroid dummies=iovss", 5, "bad match option 'dummies=iovss'"),
     ("match da db centroid dummy=", 5, "net name '' is not an identifier"),
     ("match da db centroid dummy=iovss dummy=iovss", 5, "option 'dummy' given twice"),
+    ("match da db centroid by=gate", 5, "match option 'by=gate' is not by=diffusion"),
+    ("match da db centroid by=diffusion by=diffusion", 5, "option 'by' given twice"),
     ("match da da centroid", 5, "net 'da' is named twice in one match"),
     ("match da 2b centroid", 5, "net name '2b' is not an identifier"),
     ("match da db centroid dummy=da", 5, "dummy net 'da' is also a matched net"),
@@ -237,6 +239,31 @@ def test_rows_of_unequal_size_fail(rules):
 def test_mos_order_faults_fail(rules, row, match, words):
     print(f"{row}\n{match}")
     fails_at(f"{PAIR}n: {row}\n{match}\n", 5, words, rules)
+
+
+# A mirror's devices share their gate net, so only their drains tell them apart.
+MIRROR_GOOD = "| iovss [iovss] mirror [mirror] iovss [mirror] amp [mirror] iovss [mirror] mirror [iovss] iovss |"
+MIRROR_LEFT = "| iovss [iovss] iovss [mirror] mirror [mirror] iovss [mirror] amp [mirror] iovss [iovss] iovss |"
+
+
+def test_mirror_matched_by_its_drains_passes(rules):
+    print(f"{MIRROR_GOOD}\nmatch mirror amp centroid dummy=iovss by=diffusion")
+    compact(parse_text(f"{PAIR}n: {MIRROR_GOOD}\nmatch mirror amp centroid dummy=iovss by=diffusion\n").blocks[0], rules)
+
+
+@pytest.mark.parametrize("row, match, words", [
+    (MIRROR_GOOD, "match mirror amp centroid dummy=iovss", "belongs to both mirror and amp"),
+    (MIRROR_LEFT, "match mirror amp centroid dummy=iovss by=diffusion", "the centroid of mirror lies"),
+    (MIRROR_LEFT, "match amp mirror centroid dummy=iovss by=diffusion", "the centroid of amp lies"),
+])
+def test_mirror_order_faults_fail(rules, row, match, words):
+    print(f"{row}\n{match}")
+    fails_at(f"{PAIR}n: {row}\n{match}\n", 5, words, rules)
+
+
+def test_resistor_matched_by_diffusion_fails(rules):
+    fails_at(f"{RESISTOR}r: {RES_GOOD}\nmatch a1 b1 centroid dummy=d by=diffusion\n", 5,
+             "by=diffusion counts gates, and strip 'r' is a resistor strip", rules)
 
 
 @pytest.mark.parametrize("row, words", [

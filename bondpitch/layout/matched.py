@@ -28,6 +28,9 @@ def _units(match: Match, strip: Strip, entries: list, runs: list[list[int]], cen
         if strip.polarity == "r":
             if not isinstance(entry, Plain):
                 continue
+            if match.by:
+                raise MismatchError(f"{match.where}: by={match.by} counts gates, and strip '{strip.name}' is a "
+                                    f"resistor strip")
             sides = {entries[column - 1].net, entries[column + 1].net}
             dummy = sides == {match.dummy}
             tied = dummy
@@ -40,7 +43,7 @@ def _units(match: Match, strip: Strip, entries: list, runs: list[list[int]], cen
                      if run_of.get(other) == run_of[column] and isinstance(entries[other], Contact)}
             dummy = entry.net == match.dummy
             tied = match.dummy in sides
-            nets = sides | {entry.net}
+            nets = sides if match.by == "diffusion" else sides | {entry.net}
             what = "gate"
 
         # give the unit to the one matched net on its gate, its diffusions or its heads

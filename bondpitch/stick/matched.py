@@ -3,7 +3,8 @@
 from bondpitch.stick.model import Block, Contact, Gate, Match
 
 ORDERS = ("interdigitated", "centroid")
-USAGE = "expected 'match NET NET ... interdigitated|centroid [dummy=NET]'"
+OPTIONS = ("dummy", "by")
+USAGE = "expected 'match NET NET ... interdigitated|centroid [dummy=NET] [by=diffusion]'"
 
 
 def read_match(reader, block: Block, words: list[str]):
@@ -15,7 +16,7 @@ def read_match(reader, block: Block, words: list[str]):
         if not sep:
             names.append(word)
             continue
-        if key != "dummy":
+        if key not in OPTIONS:
             reader.fail(f"bad match option '{word}' ({USAGE})")
         if key in options:
             reader.fail(f"option '{key}' given twice")
@@ -41,7 +42,12 @@ def read_match(reader, block: Block, words: list[str]):
         dummy = reader.net(options["dummy"])
         if dummy in nets:
             reader.fail(f"dummy net '{dummy}' is also a matched net")
-    block.matches.append(Match(nets, order, dummy, reader.line, reader.path))
+
+    # count gates by their diffusions alone, for devices that share one gate net such as a mirror
+    by = options.get("by")
+    if by is not None and by != "diffusion":
+        reader.fail(f"match option 'by={by}' is not by=diffusion ({USAGE})")
+    block.matches.append(Match(nets, order, dummy, reader.line, reader.path, by))
 
 
 def check_matches(reader, block: Block):

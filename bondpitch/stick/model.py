@@ -89,6 +89,7 @@ class Match:
     dummy: str | None = None
     line: int = 0
     path: str = ""
+    by: str | None = None
 
     @property
     def where(self) -> str:

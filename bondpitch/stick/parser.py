@@ -370,7 +370,7 @@ def _use(reader: _Reader, cell: StickCell, words: list[str]) -> list[Block]:
         tracks = [Track(track.layer, track.index, net(track.net), track.line) for track in block.tracks]
         combs = [Comb(net(comb.net), comb.side, comb.line) for comb in block.combs]
         matches = [Match(tuple(net(name) for name in match.nets), match.order, match.dummy and net(match.dummy),
-                         match.line, match.path) for match in block.matches]
+                         match.line, match.path, match.by) for match in block.matches]
         blocks.append(Block(name, block.x + dx, block.y + dy, strips, rows, tracks, reader.line, combs, matches,
                             arrays, centroids))
     return blocks

@@ -94,7 +94,7 @@ In the schematic, `hv_ncap(finger, length, fingers)` and `hv_pcap` from `cells/c
 
 #### Matched groups
 
-A line `match NET NET ... centroid` or `match NET NET ... interdigitated`, with an optional `dummy=NET`, states that the named devices of the block are matched. You still write the order in the rows, and the compactor checks it on the drawn columns. A gate belongs to a named net when its gate or one of its diffusion contacts carries it, and a resistor segment belongs to it when one of its heads does. The block keeps its written column order, because the usual chaining of diffusion segments would regroup the devices.
+A line `match NET NET ... centroid` or `match NET NET ... interdigitated`, with an optional `dummy=NET`, states that the named devices of the block are matched. You still write the order in the rows, and the compactor checks it on the drawn columns. A gate belongs to a named net when its gate or one of its diffusion contacts carries it, and a resistor segment belongs to it when one of its heads does. Devices that share one gate net, such as the two sides of a current mirror, are told apart by their drains: with `by=diffusion` a gate belongs to a named net only through its diffusion contacts. The block keeps its written column order, because the usual chaining of diffusion segments would regroup the devices.
 
 ```
 block pair at 6 6
@@ -106,6 +106,11 @@ block res at 6 6
 strip r rppd w=1u l=4u
 r: | iovss ~ iovss | {| a1 ~ a2 | | b1 ~ b2 |}*2 | iovss ~ iovss |
 match a1 b1 interdigitated dummy=iovss
+
+block load at 6 6
+strip n hv_nmos w=2u l=8u
+n: | iovss [iovss] mirror [mirror] iovss [mirror] amp [mirror] iovss [mirror] mirror [iovss] iovss |
+match mirror amp centroid dummy=iovss by=diffusion
 ```
 
 | order | the compactor refuses the block when |
