@@ -44,12 +44,15 @@ class bp_bias:
     q_dummy = pnp_mpa(1.0, 2.0, 16)(c=iovss, b=iovss, e=iovss)
 
     # Amplifier, PMOS pair into an NMOS mirror
-    # The pair is two fingers a side in common centroid; its end dummies are off PMOS on the mirror node.
-    amp_a = hv_pmos(1.0, length=4.0, fingers=2)(d=mirror, g=side_a, s=tail, b=iovdd)
-    amp_b = hv_pmos(1.0, length=4.0, fingers=2)(d=amp, g=side_b, s=tail, b=iovdd)
-    amp_dummy = hv_pmos(1.0, length=4.0, fingers=2)(d=mirror, g=iovdd, s=iovdd, b=iovdd)
-    load_a = hv_nmos(2.0, length=2.0)(d=mirror, g=mirror, s=iovss, b=iovss)
-    load_b = hv_nmos(2.0, length=2.0)(d=amp, g=mirror, s=iovss, b=iovss)
+    # The pair and the loads are sized for offset, which V_BG carries about nine times. Both are in common centroid
+    # with end dummies, which are off devices on the output nodes.
+    amp_a = hv_pmos(4.0, length=4.0, fingers=8)(d=mirror, g=side_a, s=tail, b=iovdd)
+    amp_b = hv_pmos(4.0, length=4.0, fingers=8)(d=amp, g=side_b, s=tail, b=iovdd)
+    amp_dummy = hv_pmos(4.0, length=4.0, fingers=8)(d=mirror, g=iovdd, s=iovdd, b=iovdd)
+    load_a = hv_nmos(4.0, length=8.0, fingers=2)(d=mirror, g=mirror, s=iovss, b=iovss)
+    load_b = hv_nmos(4.0, length=8.0, fingers=2)(d=amp, g=mirror, s=iovss, b=iovss)
+    load_dummy_a = hv_nmos(4.0, length=8.0, fingers=2)(d=mirror, g=iovss, s=iovss, b=iovss)
+    load_dummy_b = hv_nmos(4.0, length=8.0, fingers=2)(d=amp, g=iovss, s=iovss, b=iovss)
     compensate = hv_ncap(10.0, 10.0, fingers=9)(d=iovss, g=amp, s=iovss, b=iovss)
 
     # Output diode and line decoupling
