@@ -242,6 +242,83 @@ def test_compose_fails_without_title():
         bench.compose(".param x=1\n", "", "deck.sp")
 
 
+
+# Mismatch samples
+
+SIGNOFF_SAMPLE = Path(__file__).parent / "fixtures" / "signoff_bias_dc_tt_sample_7.sp"
+
+
+def model_lines(text: str) -> list[str]:
+    # the lines that choose models, seed, temperature and parameters, up to the cell include
+    lines = []
+    for line in text.splitlines()[1:]:
+        if line.startswith(".include") and not line.endswith(".lib"):
+            break
+        if not line.startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
+def test_sample_header_matches_signoff_run():
+    # the fixture is run.sp of signoff sim bias_dc --corner tt --schematic --samples 30, sample 7
+    kit = bench.kit_root()
+    expected = model_lines(SIGNOFF_SAMPLE.read_text().replace("/opt/pdk/ihp-sg13g2", str(kit)))
+    ours = model_lines("title\n" + bench.header(bench.CORNERS["tt"], CELL, {}, kit, sample=7))
+    print("\n".join(ours))
+    assert ours == expected
+    assert ".option seed=7" in ours
+
+
+def test_plain_header_takes_no_seed_or_mismatch():
+    text = bench.header(bench.CORNERS["tt"], CELL, {}, bench.kit_root())
+    assert "seed" not in text and "mismatch" not in text
+
+
+@pytest.mark.parametrize("sample", [0, -1, True, 1.0])
+def test_sample_numbers_start_at_one(sample):
+    with pytest.raises(bench.BenchError, match="numbered from 1"):
+        bench.header(bench.CORNERS["tt"], CELL, {}, bench.kit_root(), sample=sample)
+
+
+@pytest.mark.parametrize("count", [0, -3])
+def test_sample_count_must_be_positive(tmp_path, count):
+    with pytest.raises(bench.BenchError, match="sample count"):
+        bench.sample_jobs(job(tmp_path, "tiny_ok.sp"), count)
+
+
+def test_samples_get_their_own_folders(tmp_path):
+    jobs = bench.sample_jobs(job(tmp_path, "tiny_ok.sp"), 2)
+    assert [each.sample for each in jobs] == [1, 2]
+    assert jobs[0].folder == tmp_path / "tt_25C" / "tiny_ok" / "sample_1"
+    assert jobs[0].folder != jobs[1].folder
+
+
+def mismatch_job(root: Path, sample: int) -> bench.Job:
+    return bench.Job(CASES / "tiny_mismatch.sp", bench.corner_of("tt"), CASES / "tiny_mismatch.spice", {},
+                     {"vgs_mv": 1}, root, sample)
+
+
+def test_two_samples_differ_and_a_sample_repeats(tmp_path):
+    print("running the tiny diode as samples 1 and 2, and sample 1 again")
+    first = bench.run(mismatch_job(tmp_path / "first", 1))["vgs_mv"][0]
+    second = bench.run(mismatch_job(tmp_path / "first", 2))["vgs_mv"][0]
+    again = bench.run(mismatch_job(tmp_path / "again", 1))["vgs_mv"][0]
+    plain = bench.run(bench.Job(CASES / "tiny_mismatch.sp", bench.corner_of("tt"), CASES / "tiny_mismatch.spice",
+                                {}, {"vgs_mv": 1}, tmp_path / "plain"))["vgs_mv"][0]
+    print(f"sample 1 {first:.4f} mV, sample 2 {second:.4f} mV, sample 1 again {again:.4f} mV, plain {plain:.4f} mV")
+    assert first == again
+    # sigma of delvto on a 1 um x 1 um hv NMOS is 7 mV, so two draws lie well over a microvolt apart
+    assert abs(first - second) > 1e-3
+    assert first != plain
+
+
+def test_spread_is_the_sample_sigma():
+    mean, sigma = bench.spread([1.0, 2.0, 3.0])
+    assert mean == 2.0 and sigma == pytest.approx(1.0)
+    with pytest.raises(bench.BenchError, match="two samples"):
+        bench.spread([1.0])
+
+
 # Whole runs through ngspice
 
 def test_run_prints_figures_at_each_corner(tmp_path):

@@ -1,10 +1,12 @@
 # Bench runner
 
 import argparse
+import dataclasses
 import math
 import os
 import re
 import shutil
+import statistics
 import subprocess
 import sys
 import tomllib
@@ -209,6 +211,7 @@ class Job:
     at: dict = field(default_factory=dict)
     expect: dict = field(default_factory=dict)
     root: Path = Path("build/bench")
+    sample: int | None = None
 
     @property
     def bench(self) -> str:
@@ -219,6 +222,8 @@ class Job:
         folder = self.root / self.corner.folder / self.bench
         if self.at:
             folder = folder / "_".join(f"{key}={exact(value)}" for key, value in sorted(self.at.items()))
+        if self.sample is not None:
+            folder = folder / f"sample_{self.sample}"
         return folder
 
 
@@ -243,8 +248,14 @@ def kit_root() -> Path:
     return root
 
 
-def header(corner: Corner, netlist: Path, at: dict, kit: Path) -> str:
+def check_sample(sample: int | None) -> None:
+    if sample is not None and (isinstance(sample, bool) or not isinstance(sample, int) or sample < 1):
+        raise BenchError(f"a mismatch sample is numbered from 1, not {sample!r}")
+
+
+def header(corner: Corner, netlist: Path, at: dict, kit: Path, sample: int | None = None) -> str:
     models = kit / "libs.tech/ngspice/models"
+    check_sample(sample)
     libraries = [
         ("cornerMOSlv.lib", f"mos_{corner.process}"),
         ("cornerMOShv.lib", f"mos_{corner.process}"),
@@ -252,7 +263,14 @@ def header(corner: Corner, netlist: Path, at: dict, kit: Path) -> str:
         ("cornerCAP.lib", f"cap_{corner.cap}"),
         ("cornerHBT.lib", f"hbt_{corner.hbt}"),
     ]
-    lines = [f"* corner {corner.label}: {corner.process}, res {corner.res}, cap {corner.cap}, hbt {corner.hbt}"]
+    # A mismatch sample takes the kit's mismatch sections, the diode section and the bond pad
+    # models in signoff's order, and seeds ngspice with the sample number, so that sample K
+    # draws the same devices as signoff's sample K.
+    if sample is not None:
+        libraries = [(file_name, f"{section}_mismatch") for file_name, section in libraries]
+        libraries.append(("cornerDIO.lib", f"dio_{corner.process}"))
+    lines = [f"* corner {corner.label}: {corner.process}, res {corner.res}, cap {corner.cap}, hbt {corner.hbt}"
+             + ("" if sample is None else f", mismatch sample {sample}")]
     for file_name, section in libraries:
         path = models / file_name
         if not path.exists():
@@ -260,6 +278,12 @@ def header(corner: Corner, netlist: Path, at: dict, kit: Path) -> str:
         if not re.search(rf"^\s*\.lib\s+{section}\s*$", path.read_text(), re.IGNORECASE | re.MULTILINE):
             raise BenchError(f"{path} has no section {section}")
         lines.append(f".lib {path} {section}")
+    if sample is not None:
+        pads = models / "sg13g2_bondpad.lib"
+        if not pads.exists():
+            raise BenchError(f"the kit has no model file {pads}")
+        lines.append(f".include {pads}")
+        lines.append(f".option seed={sample}")
     lines.append(f".temp {exact(corner.temp)}")
     params = {"vdd": corner.vdd, "vddio": corner.vddio}
     params.update(at)
@@ -312,7 +336,7 @@ def parse(output: str, expect: dict) -> dict:
 def run(job: Job) -> dict:
     kit = kit_root()
     deck_text = job.deck.read_text()
-    text = compose(deck_text, header(job.corner, job.netlist, job.at, kit), job.deck.name)
+    text = compose(deck_text, header(job.corner, job.netlist, job.at, kit, job.sample), job.deck.name)
 
     # prepare the run folder
     folder = job.folder
@@ -389,6 +413,20 @@ def worst_of(results: list[dict], name: str, sense: str) -> float:
     return worst(values, sense)
 
 
+def spread(values: list[float]) -> tuple[float, float]:
+    # mean and sample standard deviation, as signoff's sigma over mean takes them
+    if len(values) < 2:
+        raise BenchError(f"a spread needs two samples or more, not {len(values)}")
+    return statistics.fmean(values), statistics.stdev(values)
+
+
+def sample_jobs(job: Job, samples: int) -> list[Job]:
+    # one job a mismatch sample, seeds 1 to samples
+    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 1:
+        raise BenchError(f"the sample count must be 1 or more, not {samples!r}")
+    return [dataclasses.replace(job, sample=sample) for sample in range(1, samples + 1)]
+
+
 def corner_of(text: str) -> Corner:
     # take a corner name with an optional temperature, such as ss@-40
     name, _, temp = text.partition("@")
@@ -418,27 +456,43 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--expect", action="append", default=[], help="figure name that must be printed")
     parser.add_argument("-j", "--jobs", type=int, default=None)
     parser.add_argument("--root", type=Path, default=Path("build/bench"))
+    parser.add_argument("--samples", type=int, default=None, help="mismatch samples 1 to N, seeded as signoff seeds them")
     args = parser.parse_args(argv)
 
     expect = dict(BENCH_FIGURES.get(args.deck.stem, {}))
     expect.update({name: 0 for name in args.expect})
-    corners = [corner_of(text) for text in (args.corner or ["tt"])]
-    jobs = [
-        Job(args.deck, corner, args.netlist, at, expect, args.root)
-        for corner in corners
-        for at in at_values(args.at)
-    ]
-    print(f"running {len(jobs)} job(s) of {args.deck.name}", flush=True)
     try:
+        corners = [corner_of(text) for text in (args.corner or ["tt"])]
+        plain = [
+            Job(args.deck, corner, args.netlist, at, expect, args.root)
+            for corner in corners
+            for at in at_values(args.at)
+        ]
+        jobs = plain if args.samples is None else [each for job in plain for each in sample_jobs(job, args.samples)]
+        print(f"running {len(jobs)} job(s) of {args.deck.name}", flush=True)
         results = run_many(jobs, args.jobs)
     except BenchError as error:
         print(f"FAIL: {error}", file=sys.stderr)
         return 1
     for job, figures in zip(jobs, results):
         at = " ".join(f"{key}={value:g}" for key, value in job.at.items())
+        sample = "" if job.sample is None else f"sample {job.sample}"
         for name, values in figures.items():
             for value in values:
-                print(f"{job.corner.label} {at} {name} = {value:.6g}".replace("  ", " "))
+                print(f"{job.corner.label} {at} {sample} {name} = {value:.6g}".replace("   ", " ").replace("  ", " "))
+
+    # spread of each single-valued figure over the samples of each corner and point
+    if args.samples is not None and args.samples >= 2:
+        for job in plain:
+            group = [figures for each, figures in zip(jobs, results) if each.corner == job.corner and each.at == job.at]
+            at = " ".join(f"{key}={value:g}" for key, value in job.at.items())
+            for name in group[0]:
+                if any(len(figures.get(name, [])) != 1 for figures in group):
+                    continue
+                mean, sigma = spread([figures[name][0] for figures in group])
+                ratio = f", sigma/mean {sigma / mean:.6g}" if mean else ""
+                print(f"{job.corner.label} {at} {name}: mean {mean:.6g}, sigma {sigma:.6g}{ratio} "
+                      f"over {len(group)} samples".replace("  ", " "))
     return 0
 
 
