@@ -13,7 +13,7 @@ SCHEMATICS :=
 CELL ?= bp_term
 CONFIG := signoff/bondpitch.toml
 
-.PHONY: all venvs library decks cell schematic extract characterise views drc-tiles unit test signoff corners detector rc-check density bias-share clean
+.PHONY: all venvs library decks cell schematic extract characterise views drc-tiles unit test signoff corners detector rc-check density bias-share bias-budget clean
 
 all: library
 
@@ -101,6 +101,10 @@ rc-check: extract
 # bias line deviation with two consumers, over decoupling sizes
 bias-share: library
 	$(PY) -m bondpitch.bench.share
+
+# mismatch share of each device group of the bias cell, with the pair's Pelgrom figure
+bias-budget: library
+	$(PY) -m bondpitch.bench.budget
 
 # current density along the termination path at the largest tail current
 density: venvs

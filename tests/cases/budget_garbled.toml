@@ -1,0 +1,16 @@
+# groups of budget_case.spice, garbled case
+[[group]]
+name = "pair"
+instances = ["xamp_*"]
+
+[[group]]
+name = "loads
+instances = ["xload_a"]
+
+[[group]]
+name = "rest"
+instances = ["xr_*", "xq_a", "xhelp", "xunit"]
+
+[pelgrom]
+pair = "pair"
+loads = "loads"

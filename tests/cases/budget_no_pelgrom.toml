@@ -1,0 +1,13 @@
+# groups of budget_case.spice, no_pelgrom case
+[[group]]
+name = "pair"
+instances = ["xamp_*"]
+
+[[group]]
+name = "loads"
+instances = ["xload_a"]
+
+[[group]]
+name = "rest"
+instances = ["xr_*", "xq_a", "xhelp", "xunit"]
+
