@@ -388,7 +388,8 @@ def run_many(jobs: list[Job], workers: int | None = None, progress: bool = False
         for number, (job, figures) in enumerate(zip(jobs, pool.map(run, jobs)), start=1):
             if progress:
                 at = " ".join(f"{key}={value:g}" for key, value in sorted(job.at.items()))
-                print(f"[{number}/{len(jobs)}] {job.bench} at {job.corner.label} {at}".rstrip(), flush=True)
+                sample = "" if job.sample is None else f" sample {job.sample}"
+                print(f"[{number}/{len(jobs)}] {job.bench} at {job.corner.label}{sample} {at}".rstrip(), flush=True)
             results.append(figures)
     return results
 
