@@ -167,7 +167,7 @@ The fifth start of bias_start (`en` rising with iovdd settled at 3.6 V) runs wit
 
 ### Mismatch
 
-`python -m bondpitch.bench.run DECK --netlist NETLIST --corner tt --samples N` runs a deck as mismatch samples 1 to N. Sample K takes the kit's mismatch sections (`mos_tt_mismatch`, `res_typ_mismatch`, `cap_typ_mismatch` and `hbt_typ_mismatch`), the diode section, the bond pad models and `.option seed=K`, in the order of signoff's own sample decks. The runner prints each sample's figures and then the mean and σ of each figure, where σ divides by N − 1 as signoff's sigma/mean does. Both netlists were run over 30 samples at tt by the runner (`--samples 30 -j 2`) and by `signoff sim signoff/bondpitch.toml bias_dc --corner tt --samples 30` (with `--schematic` for the schematic netlist), at commit 1a53b64 of the code. Every one of the 30 samples printed the same five figures in both runs, to the six digits of the log.
+`python -m bondpitch.bench.run DECK --netlist NETLIST --corner tt --samples N` runs a deck as mismatch samples 1 to N. Sample K takes the kit's mismatch sections (`mos_tt_mismatch`, `res_typ_mismatch`, `cap_typ_mismatch` and `hbt_typ_mismatch`), the diode section, the bond pad models and `.option seed=K`, in the order of signoff's own sample decks. The runner prints each sample's figures and then the mean and σ of each figure, where σ divides by N − 1 as signoff's sigma/mean does. Both netlists were run over 30 samples at tt by the runner (`--samples 30 -j 2`) and by `signoff sim signoff/bondpitch.toml bias_dc --corner tt --samples 30` (with `--schematic` for the schematic netlist), at commit c07801c. Every one of the 30 samples printed the same five figures in both runs, to the six digits of the log.
 
 | netlist | σ / mean of iref_ua, runner | signoff |
 |---|---|---|
@@ -178,7 +178,7 @@ Note that a seed feeds the draws in the order of the netlist's instances. The ex
 
 `make bias-budget` (`python -m bondpitch.bench.budget`) splits the spread among device groups. It runs `benches/bias_dc.sp` at tt over 30 samples (seeds 1 to 30) once with every instance's mismatch on, and once for each group of `cells/bp_bias/budget.toml` with mismatch on in that group only. A group's set writes `mm_ok=0` on every other kit device of a copy of the netlist and of the bench. A level shifter or detector subcircuit is switched with its instance, because the kit's devices inside it take `mm_ok` and the subcircuit does not. The groups name instances by pattern (`xr_side_a_*`). The run stops when an instance is in no group or in two, when a pattern matches nothing, when the file cannot be read, and when a set with mismatch models reads the same in every sample. It prints the table and writes it to the bp_bias mismatch budget document, whose header names the command, the netlist and the commit. The run takes about 2 minutes on two cores (301 ngspice runs). Because the groups are instance names of the schematic, the budget runs on the schematic netlist only. On the extracted netlist it stops at the first device (`x0 is in no group`).
 
-In the run of commit 1a53b64 on the schematic netlist, the amplifier loads carry most of the spread (4.23 µA σ, 8.3 % of the mean), ahead of the amplifier pair (1.8 %), the consumer unit (0.8 %) and the output mirror with the line diode (0.8 %). The side mirrors, the resistors and the other devices stay under 0.3 % each. The kit's pnpMPA card has no mismatch parameter, so the pnp group reads zero and the budget holds no pnp mismatch.
+In the run of commit c07801c on the schematic netlist, the amplifier loads carry most of the spread (4.23 µA σ, 8.3 % of the mean), ahead of the amplifier pair (1.8 %), the consumer unit (0.8 %) and the output mirror with the line diode (0.8 %). The side mirrors, the resistors and the other devices stay under 0.3 % each. The kit's pnpMPA card has no mismatch parameter, so the pnp group reads zero and the budget holds no pnp mismatch.
 
 The sets do not share draws, because switching `mm_ok` changes which devices the seed feeds. The pair and the loads read 2.60 and 12.55 mV σ of offset alone and 16.05 mV together, more than the sum of the two that shared draws would allow. The root sum of squares of the groups (4.36 µA) is therefore held to the all-on figure (4.86 µA) only within the spread of a σ over 30 samples, about 13 %.
 
@@ -186,6 +186,6 @@ The sets do not share draws, because switching `mm_ok` changes which devices the
 
 `tests/test_bias_hand.py` compares the settled current at tt and 25 °C with twice V_BG over the resistance of `side_b`'s shunt, worked from the kit's rppd sheet and head resistance and using the bench's own V_BG. On the schematic netlist, the shunt is the sixteen segments of the design. On the extracted netlist, the test reads the segments from the netlist itself. It follows the rppd chains from `side_a`, `side_b` and `emitter_b` to their ends, refuses a chain that is open or branches, and sets apart the segments that have both ends on iovss as dummies. It also checks that the shunts are equal and that the shunt is eight times the PTAT resistor, as bias_dc assumes for V_BG. In the pytest run at efbd092 (2026-12-20 14:05 UTC), the extracted netlist held 16, 16 and 2 segments of 1 µm × 13.15 µm and 34 dummies. Both netlists read V_BG = 1.371 V, a shunt of 55.50 kΩ, a hand figure of 49.40 µA and a bench figure of 49.89 µA, which the test accepts within 5 %.
 
-The same file works V_BG at tt and 25 °C from the kit's pnpMPA card. V_BG is V_BE of the one-unit side at its own diode current plus eight times the difference of the two sides' V_BE, less nine times the amplifier's offset from the bench. The saturation current (1.66e-19 A for each µm² of the 2 µm² default unit), the emission coefficient, BF, the temperature terms and the base and emitter resistances come from the card and the `hbt_typ` section. N, the mirror widths and the shunt come from the netlist, and the side currents from the bench's unit current through the mirror ratios. The diode currents are the side currents less the shunt current V_BE / R_shunt. In the pytest run at commit 4aca41e, V_BE was 0.8141 V at 15.26 µA, the two sides differed by 66.90 mV, and the hand figure read 1.3688 V against the bench's 1.3709 V, which the test accepts within 2 %. The plain form, V_BE plus 8 V_T ln 8, reads 1.2416 V (9.4 % low), because side_a's mirror is 6 / 5 of side_b's and the shunts take about 12.5 µA of each side, so the diode currents stand 1.49 to 1 apart. This test reads the devices by name, so it runs on the schematic netlist only.
+The same file works V_BG at tt and 25 °C from the kit's pnpMPA card. V_BG is V_BE of the one-unit side at its own diode current plus eight times the difference of the two sides' V_BE, less nine times the amplifier's offset from the bench. The saturation current (1.66e-19 A for each µm² of the 2 µm² default unit), the emission coefficient, BF, the temperature terms and the base and emitter resistances come from the card and the `hbt_typ` section. N, the mirror widths and the shunt come from the netlist, and the side currents from the bench's unit current through the mirror ratios. The diode currents are the side currents less the shunt current V_BE / R_shunt. In the pytest run at commit 4e0951c, V_BE was 0.8141 V at 15.26 µA, the two sides differed by 66.90 mV, and the hand figure read 1.3688 V against the bench's 1.3709 V, which the test accepts within 2 %. The plain form, V_BE plus 8 V_T ln 8, reads 1.2416 V (9.4 % low), because side_a's mirror is 6 / 5 of side_b's and the shunts take about 12.5 µA of each side, so the diode currents stand 1.49 to 1 apart. This test reads the devices by name, so it runs on the schematic netlist only.
 
-`tests/test_budget.py` compares the amplifier's offset from the samples with a Pelgrom figure. The kit's card draws the threshold with σ = delvto_mm / √(m W L), which gives 1.59 mV for each pair device (4.5 mV µm over 8 µm²) and 3.50 mV for each load (7 mV µm over 4 µm²). With gm of the pair (11.5 µS) and of the loads (29.7 µS) from an operating point of the same netlist at tt, the input-referred offset is √(2 σ_pair² + 2 σ_load² (gm_load / gm_pair)²) = 12.96 mV σ. The 30 samples with mismatch on the pair and loads only read 16.05 mV σ (pytest run at commit efe7190, and the budget run), which the test accepts within a factor of 1.5. The loads dominate because their gm is 2.6 times the pair's on half the gate area.
+`tests/test_budget.py` compares the amplifier's offset from the samples with a Pelgrom figure. The kit's card draws the threshold with σ = delvto_mm / √(m W L), which gives 1.59 mV for each pair device (4.5 mV µm over 8 µm²) and 3.50 mV for each load (7 mV µm over 4 µm²). With gm of the pair (11.5 µS) and of the loads (29.7 µS) from an operating point of the same netlist at tt, the input-referred offset is √(2 σ_pair² + 2 σ_load² (gm_load / gm_pair)²) = 12.96 mV σ. The 30 samples with mismatch on the pair and loads only read 16.05 mV σ (pytest run at commit 4e0951c, and the budget run at c07801c), which the test accepts within a factor of 1.5. The loads dominate because their gm is 2.6 times the pair's on half the gate area.
