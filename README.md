@@ -241,6 +241,7 @@ Other targets:
 | `make density` | rates every element of the `bp_term` termination path against the kit's DC current limits at the largest tail current |
 | `make detector` | trip points of the vdd-present detector and the enable delay at nine corners |
 | `make bias-share` | the bias line's deviation with two consumers, one toggling, for five sizes of the line's decoupling, the built one (9 fingers) among them |
+| `make bias-budget` | the bias cell's mismatch spread by device group over 30 samples at tt, with the amplifier's Pelgrom offset beside it |
 | `make views` | copies the built views over the committed ones |
 
 ### Kit DRC in the unit tests
