@@ -53,7 +53,8 @@ class bp_bias:
     load_b = hv_nmos(4.0, length=8.0, fingers=2)(d=amp, g=mirror, s=iovss, b=iovss)
     load_dummy_a = hv_nmos(4.0, length=8.0, fingers=2)(d=mirror, g=iovss, s=iovss, b=iovss)
     load_dummy_b = hv_nmos(4.0, length=8.0, fingers=2)(d=amp, g=iovss, s=iovss, b=iovss)
-    compensate = hv_ncap(10.0, 10.0, fingers=9)(d=iovss, g=amp, s=iovss, b=iovss)
+    # The larger pair raised the loop's unity-gain frequency, so the compensation grew from 9 to 27 fingers.
+    compensate = hv_ncap(10.0, 10.0, fingers=27)(d=iovss, g=amp, s=iovss, b=iovss)
 
     # Output diode and line decoupling
     line = bias_unit()(d=bias, g=bias, s=iovss, b=iovss)

@@ -20,7 +20,9 @@ The figures below come from two netlists, which every run names. The schematic n
 The unit gate is an sg13_hv NMOS of two 5 µm fingers with a 2 µm gate length (`bias_unit()` in `cells/common/devices.py`), with its source on iovss. A consumer must follow these rules.
 
 - Put exactly one unit gate on the line and copy its drain current into a local PMOS diode on iovdd. Make every tail from that diode.
-- Cut the consumer's own currents with its own `en`, between the unit drain and the local diode or after the diode. Never switch, load or pull the line itself.
+- Cut the consumer's own currents with its own `en` by one sg13_hv NMOS in series between the unit gate's drain and the local diode, with its gate pulled to iovss while `en` is low. Pull the local diode's gate to iovdd at the same time, so that no copy of the diode conducts. A cut after the diode does not serve, because the unit gate would still draw its 40 to 60 µA from iovdd through the diode in standby.
+- Make that series device the cascode of the unit gate, with its gate biased while `en` is high so that the unit drain sits near 1.1 V at every iovdd. An uncascoded unit drain sits at iovdd less the diode's source-gate voltage and its current follows iovdd (see Figures, Unit drain).
+- Never switch, load or pull the line itself.
 - Raise the bias cell's `en` at least 10 µs before any consumer's `en`. The consumers' enable arcs are characterised with the line live, and bias_start allows the line 10 µs to settle.
 - Give each side of a pad ring its own bias cell, because the kit's `sg13g2_Corner` covers TopMetal2 whole and the line cannot pass it.
 - Drive every bias cell that shares a line by abutment from one enable. A bias cell with `en` low pulls the shared line to iovss.
@@ -35,7 +37,7 @@ where V_e is the emitter voltage of the eight-unit pnp. Each shunt is sixteen rp
 
 `side_a` takes six mirror units against five on `side_b`. Below the point where the pnp diodes conduct, the shunts carry all current and the two sides would sit at one voltage, where the amplifier has no defined output. The extra unit lifts `side_a` above `side_b` there, so the amplifier always raises the current until the diodes take over. In regulation the amplifier then holds `side_a` 1.6 mV to 3.4 mV below `side_b`. That offset grows with temperature much as the pnp voltage difference does, and the resistor ratio was chosen with it in place.
 
-The amplifier is an sg13_hv PMOS pair of two 1 µm fingers a side into an NMOS mirror, with its tail from the PMOS mirror. Two off PMOS fingers with their drains on `mirror` are the pair's end dummies. A 9-finger 10 µm × 10 µm NMOS gate capacitor on its output (`compensate`) sets the dominant pole. `benches/bias_step.sp` pushes 1 µA into the amplifier output for 200 ns once the core has settled. The unit current rises by 27 % to 34 % and returns with no dip under its settled value (see Figures). In the pytest run of `tests/test_bias_start.py` at efbd092 (2026-12-20 14:05 UTC), a copy of the schematic netlist without `compensate` rose by 73.7 % and dipped by 18.3 % at ff 125 °C.
+The amplifier is an sg13_hv PMOS pair of eight 4 µm × 4 µm fingers a side into an NMOS mirror of two 4 µm × 8 µm fingers a side, with its tail from the PMOS mirror. The offset of this amplifier enters V_BG multiplied by about nine (1 + R_shunt / R_ptat), so the pair and the loads are sized for mismatch (see Mismatch). The loads are long, because their share of the input-referred offset falls with their gate length, and the pair is wide, because its own share falls with its area and its gm reduces the loads' share. Eight off PMOS fingers with their drains on `mirror` are the pair's end dummies, and four off NMOS fingers, two on `mirror` and two on `amp`, are the loads'. A 27-finger 10 µm × 10 µm NMOS gate capacitor on the amplifier output (`compensate`) sets the dominant pole. `benches/bias_step.sp` pushes 1 µA into the amplifier output for 200 ns once the core has settled. The unit current rises by 27 % to 34 % and returns with no dip under its settled value (see Figures). In the pytest run of `tests/test_bias_start.py` at efbd092 (2026-12-20 14:05 UTC), a copy of the schematic netlist without `compensate` rose by 73.7 % and dipped by 18.3 % at ff 125 °C.
 
 ### Start-up
 
@@ -53,7 +55,7 @@ The start-up charges the amplifier output rather than pulling the mirror gate. A
 
 ### Decoupling
 
-`decouple`, nine fingers of 10 µm × 10 µm sg13_hv NMOS gate on the line (900 µm² of gate), holds the line against a consumer that wakes or sleeps. The decoupling was cut from twenty fingers to nine, so that the cell fits one pitch (see Layout). The size was studied with `benches/bias_share.sp`, which puts two consumer stand-ins on the line (a unit gate switched into a local diode each) and toggles the second one's `en` while the first is live. `python -m bondpitch.bench.share` rewrites the finger count in a copy of the schematic netlist. The table gives the live unit's lowest and highest deviation from its settled current. The rows on the schematic come from `make bias-share` with three workers (2026-12-20 13:12 UTC, 0ff554b). The extracted row comes from `python -m bondpitch.bench.run benches/bias_share.sp --netlist build/extracted/bp_bias.spice` at the same five corners with `-j 3` (2026-12-20 13:30 UTC, 8c25560).
+`decouple`, nine fingers of 10 µm × 10 µm sg13_hv NMOS gate on the line (900 µm² of gate), holds the line against a consumer that wakes or sleeps. The decoupling was cut from twenty fingers to nine so that the cell fitted one pitch, and it stayed at nine when the amplifier took a second pitch (see Layout). The size was studied with `benches/bias_share.sp`, which puts two consumer stand-ins on the line (a unit gate switched into a local diode each) and toggles the second one's `en` while the first is live. `python -m bondpitch.bench.share` rewrites the finger count in a copy of the schematic netlist. The table gives the live unit's lowest and highest deviation from its settled current. The rows on the schematic come from `make bias-share` with three workers (2026-12-20 13:12 UTC, 0ff554b). The extracted row comes from `python -m bondpitch.bench.run benches/bias_share.sp --netlist build/extracted/bp_bias.spice` at the same five corners with `-j 3` (2026-12-20 13:30 UTC, 8c25560).
 
 | decoupling fingers | tt 25 °C | ss −40 °C | ss 125 °C | ff 125 °C | sf −40 °C |
 |---|---|---|---|---|---|
@@ -68,7 +70,7 @@ At the built nine fingers, the live unit stays within 1.5 % of its settled curre
 
 ## Layout
 
-The cell is one pad pitch wide (80 µm × 180 µm) and is drawn from `cells/bp_bias/bp_bias.stick`. The pnp array is 3 × 3 units, with the `side_a` unit in the centre of the eight `side_b` units, in a ring of 16 dummy units. The core resistors stand in 17 rows, and each row holds two matched segments between a dummy segment at either end. Rows of the shunts carry one segment of each side, in swapped order from one row to the next, so every pair of rows is in common centroid. The last row holds the two PTAT segments. The PMOS mirror is placed in four strips. The amplifier pair is in common centroid (`side_a`, `side_b`, `side_b`, `side_a`) between its two dummies. The decoupling and the compensation are placed in strips of three 10 µm × 10 µm gates, three strips each, because a fourth gate would put the middle of a strip past LU.b from its taps at the two ends.
+The cell is two pad pitches wide (160 µm × 180 µm) and is drawn from `cells/bp_bias/bp_bias.stick`. The left pitch holds the core as it was first drawn in one pitch, and the right pitch holds the amplifier and most of its compensation, which outgrew it when the amplifier was sized for mismatch. The pnp array is 3 × 3 units, with the `side_a` unit in the centre of the eight `side_b` units, in a ring of 16 dummy units. The core resistors stand in 17 rows, and each row holds two matched segments between a dummy segment at either end. Rows of the shunts carry one segment of each side, in swapped order from one row to the next, so every pair of rows is in common centroid. The last row holds the two PTAT segments. The PMOS mirror is placed in four strips. The amplifier pair stands in four strips of `side_a`, `side_b`, `side_b`, `side_a`, each between two dummies, because a longer strip would put its middle past LU.a from the taps at its ends, and strips that share a contact channel must agree column by column. The loads are cross-coupled over two strips (`mirror`, `amp` over `amp`, `mirror`), with the match taken on their drains (`by=diffusion`), because both share the gate net `mirror`. The decoupling and the compensation are placed in strips of three 10 µm × 10 µm gates, because a fourth gate would put the middle of a strip past LU.b from its taps at the two ends.
 
 ## Devices
 
@@ -87,10 +89,11 @@ Widths and lengths are in µm. Every MOS is sg13_hv unless named otherwise.
 | q_dummy | pnpMPA | 1 × 2 emitter | | 16 | ring of dummies, emitter on iovss |
 | r_ptat_* | rppd | 1 | 13.15 | 2 in series | PTAT resistor |
 | r_side_a_*, r_side_b_* | rppd | 1 | 13.15 | 16 in series each | shunts |
-| amp_a, amp_b | pmos | 1 | 4 | 2 | amplifier pair |
-| amp_dummy | pmos | 1 | 4 | 2 | end dummies of the pair, gate and source on iovdd, drain on `mirror` |
-| load_a, load_b | nmos | 2 | 2 | 1 | amplifier mirror load |
-| compensate | nmos capacitor | 10 | 10 | 9 | amplifier output |
+| amp_a, amp_b | pmos | 4 | 4 | 8 | amplifier pair |
+| amp_dummy | pmos | 4 | 4 | 8 | end dummies of the pair, gate and source on iovdd, drain on `mirror` |
+| load_a, load_b | nmos | 4 | 8 | 2 | amplifier mirror load |
+| load_dummy_a, load_dummy_b | nmos | 4 | 8 | 2 | end dummies of the loads, gate and source on iovss, drain on `mirror` and `amp` |
+| compensate | nmos capacitor | 10 | 10 | 27 | amplifier output |
 | line | nmos | 5 | 2 | 2 | output diode, one unit gate |
 | decouple | nmos capacitor | 10 | 10 | 9 | bias line |
 | sense_p | pmos, well on vdd | 0.3 | 2 | 1 | start-up sense |
