@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second reading of the plan added five cases. After the first cell was built, its figures were probed on the extracted layout and the bias contract of the plan was reviewed, which added findings 14 to 18 and two rows of the specification. A review of the CI budget and the library arrays added findings 25 to 29. This table keeps every finding with its failing case, severity, fix and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+The plan was reviewed before any design work, and a second reading of the plan added five cases. After the first cell was built, its figures were probed on the extracted layout and the bias contract of the plan was reviewed, which added findings 14 to 18 and two rows of the specification. The bias cell's unit current was then run over the kit's mismatch models, which added findings 19, 20 and 22 and the row bias_iref_mc. A review of the CI budget and the library arrays added findings 25 to 29. This table keeps every finding with its failing case, severity, fix and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
 
 First review
 ------------
@@ -162,7 +162,7 @@ First cell and bias contract
      - A consumer that wakes or sleeps disturbs every live consumer on the bias line
      - A second driver cutting its tail at the unit gates dropped a live driver's tail from 3.55 mA to 0.20 mA for 180 ns, and every row still passed, because no bench had two consumers.
      - high
-     - One unit gate per consumer, a local diode, the cut after the diode, and a bias line decoupled in the bias cell. ``bp_term`` has no device on the bias line. ``bp_bias`` decouples its line with 900 µm² of sg13_hv NMOS gate, sized with two consumer stand-ins on one line (``benches/bias_share.sp``, ``python -m bondpitch.bench.share``, table in ``cells/bp_bias/README.md``). The live unit stays within 1.5 % at every corner of that table. The first schematic had 2000 µm², which did not fit one pitch.
+     - One unit gate per consumer, a local diode, a cut in series with the unit gate's drain (finding 20 corrected the first fix, which cut after the diode), and a bias line decoupled in the bias cell. ``bp_term`` has no device on the bias line. ``bp_bias`` decouples its line with 900 µm² of sg13_hv NMOS gate, sized with two consumer stand-ins on one line (``benches/bias_share.sp``, ``python -m bondpitch.bench.share``, table in ``cells/bp_bias/README.md``). The live unit stays within 1.5 % at every corner of that table. The first schematic had 2000 µm², which did not fit one pitch.
      - ``bias_share`` run on the schematic and the extracted netlist of ``bp_bias``; the driver's own row is not built yet (``bondpitch:spec:tx_share``)
    * - 16
      - bias_start never starts the core from standby
@@ -182,6 +182,38 @@ First cell and bias contract
      - medium
      - The bias cell's en rises at least 10 µs before any consumer's en, stated in the datasheet and the bias cell's README.
      - ``cells/bp_bias/README.md`` and ``doc/datasheet.md`` state the rule, the datasheet from the ``[datasheet]`` notes of ``cells/bp_bias/cell.toml`` (``tests/test_datasheet.py``)
+
+Bias spread and consumer cut
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 7 25 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 19
+     - The bias current spreads 9 % from mismatch alone
+     - ``signoff sim signoff/bondpitch.toml bias_dc --corner tt --samples 100`` on the extracted bias cell at 25e6814 gave 39.4 µA to 59.1 µA, σ 4.41 µA, with an amplifier offset of σ 13.1 mV that V_BG carries about nine times. Over 30 samples σ / mean read 0.0848, and one sample fell under bias_iref's 40 µA.
+     - high
+     - ``bp_bias`` was resized for mismatch. The amplifier pair is eight 4 µm × 4 µm fingers a side and its loads two 4 µm × 8 µm fingers a side, both in common centroid with dummies, and the compensation grew to 27 fingers to keep the loop's step response free of a dip. The cell takes two pitches. ``make bias-budget`` splits the spread among device groups (``cells/bp_bias/budget.md``), and ``tests/test_budget.py`` holds the amplifier's offset from the samples within a factor of 1.5 of a Pelgrom figure from the kit's mismatch parameters.
+     - spec row bias_iref_mc on the extracted layout (30 samples at tt); ``tests/test_budget.py``; ``tests/test_bias_start.py`` for the loop's step response at ss −40 °C and ff 125 °C
+   * - 20
+     - A cut after the local diode leaves the unit current on in standby
+     - With the line live and the consumer's ``en`` low, a unit gate whose drain still feeds the local PMOS diode draws 45 µA to 57 µA from iovdd at every corner. The bias cell's README allowed a cut after the diode, and the fix of finding 15 said so.
+     - high
+     - The consumer's one cut is an sg13_hv NMOS in series between its unit gate's drain and its local diode, with the diode's gate pulled to iovdd while ``en`` is low. The bias cell's README states the rule.
+     - ``cells/bp_bias/README.md``; the driver's, CML driver's and receivers' standby rows with the line live, which are not built yet (``bondpitch:spec:tx_standby_iovdd``, ``cml_standby_iovdd``, ``rx_standby_iovdd``)
+   * - 22
+     - The first copy of the bias current follows iovdd
+     - The unit gate's drain sits at iovdd less the local diode's source-gate voltage, so its current rises from its value at a 1.2 V drain as iovdd rises.
+     - medium
+     - The series device of finding 20 is made the unit gate's cascode, holding the drain near 1.1 V at every iovdd. The bias cell's README states the rule and gives the unit current at 1.2, 1.6 and 2.6 V of drain.
+     - ``benches/bias_drain.sp`` on the extracted bias cell (the README's figures); the driver's row tx_vos at iovdd 3.0, 3.3 and 3.6 V, which is not built yet (``bondpitch:spec:tx_vos``)
 
 CI budget and library arrays
 ----------------------------

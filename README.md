@@ -2,7 +2,7 @@
 
 bondpitch_synth builds differential I/O cells for IHP SG13G2 that drop into an sg13g2_io pad ring. You describe each cell by an Hdl21 module and a stick diagram. The tool reads the design rules and the pad frame from the process kit, compacts and routes the sticks into a layout, and writes the GDS, LEF, CDL, Verilog and Liberty views. The kit's own verification, run through the `signoff` command, decides whether a cell is finished.
 
-The first cells are `bp_term`, a switchable 100 Ω differential termination two pad pitches wide (160 µm by 180 µm), and `bp_bias`, the bandgap-referenced bias cell of the ring, one pitch wide (80 µm by 180 µm). The rest of the LVDS link is listed in `signoff/pending` until it is built.
+The first cells are `bp_term`, a switchable 100 Ω differential termination two pad pitches wide (160 µm by 180 µm), and `bp_bias`, the bandgap-referenced bias cell of the ring, also two pitches wide. The rest of the LVDS link is listed in `signoff/pending` until it is built.
 
 ## Getting started
 
@@ -149,7 +149,7 @@ The `enable` pin must be an input. A missing table or key, an unknown key or kin
 | cell | pitches | function | state |
 |---|---|---|---|
 | `bp_term` | 2 | switchable differential termination between `padp` and `padn` | built; drc, lvs and every specification row of the cell pass on the extraction with wire resistance, and its termination passes in both library arrays |
-| `bp_bias` | 1 | bandgap-referenced current for the ring, on the bias line, with power-down | built; drc and lvs pass, every bias row but bias_iref_mc (pending) passes on the extracted layout, and its cores and lines pass in both library arrays |
+| `bp_bias` | 2 | bandgap-referenced current for the ring, on the bias line, with power-down | built; drc and lvs pass, every bias row passes on the extracted layout, and its cores and lines pass in both library arrays |
 
 `cells/bp_term/README.md` describes the termination's circuit, its sizes and its detector. `cells/bp_bias/README.md` describes the bias core, its start-up, the unit gate that every consumer puts on the line and the rules for using it. `doc/design_review.rst` keeps the findings of the plan's reviews, `doc/ci_budget.md` the measured CI time, `doc/solver.md` the choice of ngspice's solver and step limits for every bench, and `doc/datasheet.md` the figures over every corner that was run.
 
