@@ -2,7 +2,7 @@
 
 bondpitch_synth builds differential I/O cells for IHP SG13G2 that drop into an sg13g2_io pad ring. You describe each cell by an Hdl21 module and a stick diagram. The tool reads the design rules and the pad frame from the process kit, compacts and routes the sticks into a layout, and writes the GDS, LEF, CDL, Verilog and Liberty views. The kit's own verification, run through the `signoff` command, decides whether a cell is finished.
 
-The first cells are `bp_term`, a switchable 100 Ω differential termination two pad pitches wide (160 µm by 180 µm), and `bp_bias`, the bandgap-referenced bias cell of the ring, one pitch wide (80 µm by 180 µm). The rest of the LVDS link is listed in `signoff/pending` until it is built.
+The first cells are `bp_term`, a switchable 100 Ω differential termination two pad pitches wide (160 µm by 180 µm), and `bp_bias`, the bandgap-referenced bias cell of the ring, also two pitches wide. The rest of the LVDS link is listed in `signoff/pending` until it is built.
 
 ## Getting started
 
@@ -94,7 +94,7 @@ In the schematic, `hv_ncap(finger, length, fingers)` and `hv_pcap` from `cells/c
 
 #### Matched groups
 
-A line `match NET NET ... centroid` or `match NET NET ... interdigitated`, with an optional `dummy=NET`, states that the named devices of the block are matched. You still write the order in the rows, and the compactor checks it on the drawn columns. A gate belongs to a named net when its gate or one of its diffusion contacts carries it, and a resistor segment belongs to it when one of its heads does. The block keeps its written column order, because the usual chaining of diffusion segments would regroup the devices.
+A line `match NET NET ... centroid` or `match NET NET ... interdigitated`, with an optional `dummy=NET`, states that the named devices of the block are matched. You still write the order in the rows, and the compactor checks it on the drawn columns. A gate belongs to a named net when its gate or one of its diffusion contacts carries it, and a resistor segment belongs to it when one of its heads does. Devices that share one gate net, such as the two sides of a current mirror, are told apart by their drains: with `by=diffusion` a gate belongs to a named net only through its diffusion contacts. The block keeps its written column order, because the usual chaining of diffusion segments would regroup the devices.
 
 ```
 block pair at 6 6
@@ -106,6 +106,11 @@ block res at 6 6
 strip r rppd w=1u l=4u
 r: | iovss ~ iovss | {| a1 ~ a2 | | b1 ~ b2 |}*2 | iovss ~ iovss |
 match a1 b1 interdigitated dummy=iovss
+
+block load at 6 6
+strip n hv_nmos w=2u l=8u
+n: | iovss [iovss] mirror [mirror] iovss [mirror] amp [mirror] iovss [mirror] mirror [iovss] iovss |
+match mirror amp centroid dummy=iovss by=diffusion
 ```
 
 | order | the compactor refuses the block when |
@@ -144,7 +149,7 @@ The `enable` pin must be an input. A missing table or key, an unknown key or kin
 | cell | pitches | function | state |
 |---|---|---|---|
 | `bp_term` | 2 | switchable differential termination between `padp` and `padn` | built; drc, lvs and every specification row of the cell pass on the extraction with wire resistance, and its termination passes in both library arrays |
-| `bp_bias` | 1 | bandgap-referenced current for the ring, on the bias line, with power-down | built; drc and lvs pass, every bias row but bias_iref_mc (pending) passes on the extracted layout, and its cores and lines pass in both library arrays |
+| `bp_bias` | 2 | bandgap-referenced current for the ring, on the bias line, with power-down | built; drc and lvs pass, every bias row passes on the extracted layout, and its cores and lines pass in both library arrays |
 
 `cells/bp_term/README.md` describes the termination's circuit, its sizes and its detector. `cells/bp_bias/README.md` describes the bias core, its start-up, the unit gate that every consumer puts on the line and the rules for using it. `doc/design_review.rst` keeps the findings of the plan's reviews, `doc/ci_budget.md` the measured CI time, `doc/solver.md` the choice of ngspice's solver and step limits for every bench, and `doc/datasheet.md` the figures over every corner that was run.
 
@@ -241,6 +246,7 @@ Other targets:
 | `make density` | rates every element of the `bp_term` termination path against the kit's DC current limits at the largest tail current |
 | `make detector` | trip points of the vdd-present detector and the enable delay at nine corners |
 | `make bias-share` | the bias line's deviation with two consumers, one toggling, for five sizes of the line's decoupling, the built one (9 fingers) among them |
+| `make bias-budget` | the bias cell's mismatch spread by device group over 30 samples at tt, with the amplifier's Pelgrom offset beside it |
 | `make views` | copies the built views over the committed ones |
 
 ### Kit DRC in the unit tests
