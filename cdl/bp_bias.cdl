@@ -31,12 +31,14 @@ xdrive gate amp iovss iovss sg13_hv_nmos w=20u l=2u ng=2 m=1
 xq_a iovss iovss side_a pnpMPA w=1u l=2u m=1
 xq_b iovss iovss emitter_b pnpMPA w=1u l=2u m=8
 xq_dummy iovss iovss iovss pnpMPA w=1u l=2u m=16
-xamp_a mirror side_a tail iovdd sg13_hv_pmos w=2u l=4u ng=2 m=1
-xamp_b amp side_b tail iovdd sg13_hv_pmos w=2u l=4u ng=2 m=1
-xamp_dummy mirror iovdd iovdd iovdd sg13_hv_pmos w=2u l=4u ng=2 m=1
-xload_a mirror mirror iovss iovss sg13_hv_nmos w=2u l=2u ng=1 m=1
-xload_b amp mirror iovss iovss sg13_hv_nmos w=2u l=2u ng=1 m=1
-xcompensate iovss amp iovss iovss sg13_hv_nmos w=90u l=10u ng=9 m=1
+xamp_a mirror side_a tail iovdd sg13_hv_pmos w=32u l=4u ng=8 m=1
+xamp_b amp side_b tail iovdd sg13_hv_pmos w=32u l=4u ng=8 m=1
+xamp_dummy mirror iovdd iovdd iovdd sg13_hv_pmos w=32u l=4u ng=8 m=1
+xload_a mirror mirror iovss iovss sg13_hv_nmos w=8u l=8u ng=2 m=1
+xload_b amp mirror iovss iovss sg13_hv_nmos w=8u l=8u ng=2 m=1
+xload_dummy_a mirror iovss iovss iovss sg13_hv_nmos w=8u l=8u ng=2 m=1
+xload_dummy_b amp iovss iovss iovss sg13_hv_nmos w=8u l=8u ng=2 m=1
+xcompensate iovss amp iovss iovss sg13_hv_nmos w=270u l=10u ng=27 m=1
 xline bias bias iovss iovss sg13_hv_nmos w=10u l=2u ng=2 m=1
 xdecouple iovss bias iovss iovss sg13_hv_nmos w=90u l=10u ng=9 m=1
 xsense_p kick bias vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=1

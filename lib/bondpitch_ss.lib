@@ -77,7 +77,7 @@ library (bondpitch_ss) {
     }
   }
   cell (bp_bias) {
-    area : 14400.000 ;
+    area : 28800.000 ;
     dont_touch : true ;
     dont_use : true ;
     is_macro_cell : true ;
@@ -99,13 +99,13 @@ library (bondpitch_ss) {
     }
     pin (en) {
       direction : input ;
-      capacitance : 0.04593 ;
+      capacitance : 0.04596 ;
       related_power_pin : vdd ;
       related_ground_pin : vss ;
     }
     pin (bias) {
       direction : output ;
-      capacitance : 3.87174 ;
+      capacitance : 3.86818 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
     }

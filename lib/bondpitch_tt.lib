@@ -51,21 +51,21 @@ library (bondpitch_tt) {
     }
     pin (padp) {
       direction : inout ;
-      capacitance : 1.02685 ;
+      capacitance : 1.02628 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (padn) {
       direction : inout ;
-      capacitance : 1.00561 ;
+      capacitance : 1.00507 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (en) {
       direction : input ;
-      capacitance : 0.03426 ;
+      capacitance : 0.03427 ;
       related_power_pin : vdd ;
       related_ground_pin : vss ;
     }
@@ -77,7 +77,7 @@ library (bondpitch_tt) {
     }
   }
   cell (bp_bias) {
-    area : 14400.000 ;
+    area : 28800.000 ;
     dont_touch : true ;
     dont_use : true ;
     is_macro_cell : true ;
@@ -99,13 +99,13 @@ library (bondpitch_tt) {
     }
     pin (en) {
       direction : input ;
-      capacitance : 0.04657 ;
+      capacitance : 0.04634 ;
       related_power_pin : vdd ;
       related_ground_pin : vss ;
     }
     pin (bias) {
       direction : output ;
-      capacitance : 4.03925 ;
+      capacitance : 4.02705 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
     }
