@@ -278,7 +278,7 @@ def describe_library(tree: Path, case: str, extra: dict[str, Path] | None = None
 
 
 def test_library_arrays_are_read_from_the_description(frame, kit_widths):
-    term, bias = 2 * frame.pitch, frame.pitch
+    term, bias = 2 * frame.pitch, 2 * frame.pitch
     pad, filler = kit_widths["sg13g2_IOPadIn"], kit_widths["sg13g2_Filler200"]
     plans = build.plan_arrays(build.read_library(), frame.pitch, kit_widths)
     for array, slots in plans.items():
