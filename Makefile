@@ -13,7 +13,7 @@ SCHEMATICS :=
 CELL ?= bp_term
 CONFIG := signoff/bondpitch.toml
 
-.PHONY: all venvs library decks cell schematic extract characterise views drc-tiles unit test signoff corners detector rc-check density bias-share bias-budget clean
+.PHONY: all venvs library decks cell schematic extract characterise views drc-tiles unit test signoff corners detector rc-check density bias-share bias-budget fits clean
 
 all: library
 
@@ -110,6 +110,10 @@ bias-budget: library
 # current density along the termination path at the largest tail current
 density: venvs
 	$(PY) -m bondpitch.bench.density
+
+# square-law and subthreshold fits of the kit's MOS models at tt, ss and ff, written to bondpitch/sizing/fits.toml
+fits: venvs
+	$(PY) -m bondpitch.sizing.fit
 
 clean:
 	rm -rf build
