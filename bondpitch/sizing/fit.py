@@ -35,6 +35,8 @@ WEAK_MARGIN = 0.05
 WEAK_SLOPE_SHARE = 0.9
 WEAK_LEAST_POINTS = 3
 ITERATIONS = 4
+ABSTOL = 1e-16
+RISE_LEAST = 10
 
 
 class FitError(BenchError):
@@ -98,7 +100,10 @@ def netlist_text(devices: tuple[Device, ...], supplies: dict[str, float]) -> str
 
 
 def deck_text(devices: tuple[Device, ...]) -> str:
-    lines = ["Device I-V sweeps for the sizing fits", ".control"]
+    lines = ["Device I-V sweeps for the sizing fits",
+             "* Set abstol well below the off currents, because at the default 1 pA the points below 10 pA moved",
+             "* by up to 20 % between a deck of one device and a deck of six.",
+             f".option abstol={ABSTOL:g}", ".control"]
 
     # gate capacitance where an inverter's input sits low, halfway and high
     for gate, drain in ((0, 1), (0.5, 0.5), (1, 0)):
@@ -187,11 +192,12 @@ def top_curve(sweep: Sweep) -> tuple[np.ndarray, np.ndarray]:
 def threshold_guess(sweep: Sweep) -> float:
     # extrapolate the square root of the current from its steepest point
     vgs, current = top_curve(sweep)
+    if not current[-1] >= RISE_LEAST * current[0]:
+        raise FitError(f"the drain current never rises with the gate voltage: {current[0]:.3g} A at "
+                       f"{vgs[0]:g} V and {current[-1]:.3g} A at {vgs[-1]:g} V, less than {RISE_LEAST} times")
     root = np.sqrt(current)
     slope = np.gradient(root, vgs)
     best = int(np.argmax(slope))
-    if slope[best] <= 0:
-        raise FitError("the drain current never rises with the gate voltage")
     return float(vgs[best] - root[best] / slope[best])
 
 
