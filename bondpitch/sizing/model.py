@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 
 # Subthreshold tail of the square-law model, as the article's Python implementation sets it.
 # It keeps the KCL bracket signed in regions 1 and 5, where an exact zero would leave brentq
-# without a sign change, and it moves no figure above threshold.
+# without a sign change. Above threshold it is far below the square-law current.
 SLOPE_FACTOR = 1.3
 THERMAL_VOLTAGE = 0.026
 
@@ -110,7 +110,7 @@ class NoiseMargins:
 # Square-law device
 
 def _current(device: Mos, vgs: float, vds: float) -> tuple[float, float, float]:
-    # Return the current and its derivatives by vgs and vds.
+    # Return the current and its derivatives by vgs and vds
     overdrive = vgs - device.vt
     if overdrive <= 0:
         thermal = THERMAL_VOLTAGE
