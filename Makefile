@@ -13,7 +13,7 @@ SCHEMATICS :=
 CELL ?= bp_term
 CONFIG := signoff/bondpitch.toml
 
-.PHONY: all venvs library decks cell schematic extract characterise views drc-tiles unit test signoff corners detector rc-check density bias-share bias-budget fits clean
+.PHONY: all venvs library decks cell schematic extract characterise views drc-tiles unit test signoff corners detector rc-check density bias-share bias-budget fits sizing clean
 
 all: library
 
@@ -114,6 +114,10 @@ density: venvs
 # square-law and subthreshold fits of the kit's MOS models at tt, ss and ff, written to bondpitch/sizing/fits.toml
 fits: venvs
 	$(PY) -m bondpitch.sizing.fit
+
+# stage sizes from the fits, the model beside ngspice, and the off-current study, written to doc/sizing_report.md
+sizing: venvs
+	$(PY) -m bondpitch.sizing.report
 
 clean:
 	rm -rf build

@@ -247,6 +247,8 @@ Other targets:
 | `make detector` | trip points of the vdd-present detector and the enable delay at nine corners |
 | `make bias-share` | the bias line's deviation with two consumers, one toggling, for five sizes of the line's decoupling, the built one (9 fingers) among them |
 | `make bias-budget` | the bias cell's mismatch spread by device group over 30 samples at tt, with the amplifier's Pelgrom offset beside it |
+| `make fits` | fits k, V_T, λ, the subthreshold slope factor and the gate capacitance of the sg13_lv and sg13_hv devices at tt, ss and ff to ngspice sweeps, and writes `bondpitch/sizing/fits.toml` |
+| `make sizing` | sizes the receiver's chain inverter and the pre-driver's first stage from the fits, compares the model with ngspice and runs the off-current study, and writes `doc/sizing_report.md` |
 | `make views` | copies the built views over the committed ones |
 
 ### Kit DRC in the unit tests
