@@ -149,10 +149,9 @@ def write(sized, model_values, spice, table, rows, vdd, revision, started, comma
             "Each device is 5 µm wide, with its gate on its source, across its domain's supply at the corner "
             "(vdd for sg13_lv, iovdd for sg13_hv). The stacked pair has two such devices in series, both off, with "
             "the body of each on its rail. The model's estimate is the subthreshold current at V_GS = 0 from a fit "
-            "of the same corner and temperature (slope factor and I_0 below threshold at the typical supply), "
-            "so it differs from ngspice where the off current is no longer subthreshold conduction "
-            "(junction and gate-induced drain leakage) and by the drain-induced barrier lowering between the "
-            "typical supply and the corner's. The model has no stack term.", ""]
+            "of the same corner and temperature (slope factor and I_0 below threshold at the typical supply). "
+            "It leaves out every off current that is not subthreshold conduction, and the shift of the threshold "
+            "between the typical supply of the fit and the corner's supply. The model has no stack term.", ""]
     out += leakage_section(rows)
     out += ["", "### Off-width budget", "",
             f"The plan allows 40 µm of unstacked off sg13_lv width a cell, from about "
