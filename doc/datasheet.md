@@ -26,20 +26,20 @@ The figures of `bp_term` are simulated on its layout extracted with wire resista
 
 | Row | Figure | Limit | Worst | Unit | Met | Corner | Run |
 |---|---|---|---|---|---|---|---|
-| term_r (least) | differential resistance with en high | 85 to 115 | 86.15 | ohm | yes | ff temp=-40 vcm=1.2 | make corners 2026-12-20 21:24 UTC 0c54dee |
-| term_r (greatest) | differential resistance with en high | 85 to 115 | 113.9 | ohm | yes | ss vcm=2.35 | signoff run 2026-12-20 21:52 UTC |
-| term_standby_iovdd | iovdd current with en low, bias line live, pads held at 1.2 V through 50 ohm each | at most 1 | 0.002202 | uA | yes | ff temp=125 | make corners 2026-12-20 21:24 UTC 0c54dee |
-| term_standby_vdd | vdd current with en low, bias line live, pads held at 1.2 V through 50 ohm each | at most 1 | 0.002098 | uA | yes | ff temp=125 | make corners 2026-12-20 21:24 UTC 0c54dee |
-| term_pad_leak | current into each pad with en low: pads at 0 V, at iovdd, at opposite rails, and at 3.6 V with iovdd 3.0 V | at most 1 | 0.1798 | uA | yes | ff temp=125 | make corners 2026-12-20 21:24 UTC 0c54dee |
-| term_pad_off | current into each pad with iovdd and vdd at 0 V, both pads at the same voltage from 0 to 2.4 V | at most 1 | 8.161e-06 | uA | yes | ff temp=125 | make corners 2026-12-20 21:24 UTC 0c54dee |
-| term_vdd_loss | iovdd current 1 us after vdd falls to 0 V while enabled, and with iovdd ramping while vdd is 0 V | at most 1 | 0.01549 | uA | yes | ff temp=125 | make corners 2026-12-20 21:24 UTC 0c54dee |
+| term_r (least) | differential resistance with en high | 85 to 115 | 86.15 | ohm | yes | ff temp=-40 vcm=1.2 | make corners 2026-12-21 01:54 UTC f33df37 |
+| term_r (greatest) | differential resistance with en high | 85 to 115 | 113.9 | ohm | yes | ss vcm=2.35 | signoff run 2026-12-21 01:35 UTC |
+| term_standby_iovdd | iovdd current with en low, bias line live, pads held at 1.2 V through 50 ohm each | at most 1 | 0.002202 | uA | yes | ff temp=125 | make corners 2026-12-21 01:54 UTC f33df37 |
+| term_standby_vdd | vdd current with en low, bias line live, pads held at 1.2 V through 50 ohm each | at most 1 | 0.002098 | uA | yes | ff temp=125 | make corners 2026-12-21 01:54 UTC f33df37 |
+| term_pad_leak | current into each pad with en low: pads at 0 V, at iovdd, at opposite rails, and at 3.6 V with iovdd 3.0 V | at most 1 | 0.1798 | uA | yes | ff temp=125 | make corners 2026-12-21 01:54 UTC f33df37 |
+| term_pad_off | current into each pad with iovdd and vdd at 0 V, both pads at the same voltage from 0 to 2.4 V | at most 1 | 8.143e-06 | uA | yes | ff temp=125 | make corners 2026-12-21 01:54 UTC f33df37 |
+| term_vdd_loss | iovdd current 1 us after vdd falls to 0 V while enabled, and with iovdd ramping while vdd is 0 V | at most 1 | 0.01557 | uA | yes | ff temp=125 | make corners 2026-12-21 01:54 UTC f33df37 |
 
 ### Standby current of bp_term
 
 | Supply | Worst | Limit | Unit | Met | Corner | Run |
 |---|---|---|---|---|---|---|
-| iovdd | 0.002202 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-20 21:24 UTC 0c54dee |
-| vdd | 0.002098 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-20 21:24 UTC 0c54dee |
+| iovdd | 0.002202 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-21 01:54 UTC f33df37 |
+| vdd | 0.002098 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-21 01:54 UTC f33df37 |
 
 ## bp_bias
 
@@ -48,28 +48,29 @@ The figures of `bp_bias` are simulated on its layout extracted with capacitance 
 - Raise the en of bp_bias at least 10 µs before the en of any cell on its line, because the consumers' enable arcs are characterised with the line live and bias_start allows the line 10 µs to settle.
 - Place one bp_bias on each side of a pad ring, because the kit's sg13g2_Corner covers TopMetal2 whole and the bias track cannot pass it.
 - Drive every bp_bias that shares a line by abutment from one enable, because a bias cell with en low pulls the shared line to iovss.
+- Cut a consumer's currents by one sg13_hv NMOS in series between its unit gate's drain and its local diode, cascoding the drain to about 1.1 V, and pull the diode's gate to iovdd while en is low, because a cut after the diode leaves the unit current flowing from iovdd in standby.
 
 | Row | Figure | Limit | Worst | Unit | Met | Corner | Run |
 |---|---|---|---|---|---|---|---|
-| bias_iref (least) | drain current of one consumer's unit mirror NMOS on the bias line, drain at 1.2 V, en high | 40 to 60 | 44.96 | uA | yes | ss temp=-40 vddio=3.0 | signoff run 2026-12-20 21:52 UTC |
-| bias_iref (greatest) | drain current of one consumer's unit mirror NMOS on the bias line, drain at 1.2 V, en high | 40 to 60 | 55.73 | uA | yes | ff temp=125 vddio=3.6 | make corners 2026-12-20 21:24 UTC 0c54dee |
-| bias_iref_mc | spread of the unit mirror drain current over 30 mismatch samples, sigma over mean | at most 0.02 | 0.08481 | ratio | no | tt, sigma/mean of 30 samples | signoff run 2026-12-20 21:52 UTC |
-| bias_start (least) | unit mirror drain current 10 us after each start: iovdd ramps of 10 ns, 1 us and 1 ms with en high, en rising with iovdd settled at 3.0 and 3.6 V, and vdd rising after iovdd with en high | 40 to 60 | 44.95 | uA | yes | ss temp=-40 | signoff run 2026-12-20 21:52 UTC |
-| bias_start (greatest) | unit mirror drain current 10 us after each start: iovdd ramps of 10 ns, 1 us and 1 ms with en high, en rising with iovdd settled at 3.0 and 3.6 V, and vdd rising after iovdd with en high | 40 to 60 | 55.73 | uA | yes | ff temp=125 | make corners 2026-12-20 21:24 UTC 0c54dee |
-| bias_standby_iovdd | iovdd current with en low, bias line loaded by one consumer's unit mirror | at most 1 | 0.005188 | uA | yes | ff temp=125 | make corners 2026-12-20 21:24 UTC 0c54dee |
-| bias_standby_vdd | vdd current with en low, bias line loaded by one consumer's unit mirror | at most 1 | 0.002114 | uA | yes | ff temp=125 | make corners 2026-12-20 21:24 UTC 0c54dee |
-| bias_vdd_loss | iovdd current 1 us after vdd falls to 0 V while enabled, and with iovdd ramping while vdd is 0 V | at most 1 | 0.006335 | uA | yes | ff temp=125 | make corners 2026-12-20 21:24 UTC 0c54dee |
+| bias_iref (least) | drain current of one consumer's unit mirror NMOS on the bias line, drain at 1.2 V, en high | 40 to 60 | 44.46 | uA | yes | ss temp=125 vddio=3.0 | signoff run 2026-12-21 01:35 UTC |
+| bias_iref (greatest) | drain current of one consumer's unit mirror NMOS on the bias line, drain at 1.2 V, en high | 40 to 60 | 54.6 | uA | yes | ff temp=-40 vddio=3.6 | make corners 2026-12-21 01:54 UTC f33df37 |
+| bias_iref_mc | spread of the unit mirror drain current over 30 mismatch samples, sigma over mean | at most 0.02 | 0.01483 | ratio | yes | tt, sigma/mean of 30 samples | signoff run 2026-12-21 01:35 UTC |
+| bias_start (least) | unit mirror drain current 10 us after each start: iovdd ramps of 10 ns, 1 us and 1 ms with en high, en rising with iovdd settled at 3.0 and 3.6 V, and vdd rising after iovdd with en high | 40 to 60 | 44.46 | uA | yes | ss temp=125 | signoff run 2026-12-21 01:35 UTC |
+| bias_start (greatest) | unit mirror drain current 10 us after each start: iovdd ramps of 10 ns, 1 us and 1 ms with en high, en rising with iovdd settled at 3.0 and 3.6 V, and vdd rising after iovdd with en high | 40 to 60 | 54.71 | uA | yes | ff temp=-40 | make corners 2026-12-21 01:54 UTC f33df37 |
+| bias_standby_iovdd | iovdd current with en low, bias line loaded by one consumer's unit mirror | at most 1 | 0.006463 | uA | yes | ff temp=125 | make corners 2026-12-21 01:54 UTC f33df37 |
+| bias_standby_vdd | vdd current with en low, bias line loaded by one consumer's unit mirror | at most 1 | 0.002114 | uA | yes | ff temp=125 | make corners 2026-12-21 01:54 UTC f33df37 |
+| bias_vdd_loss | iovdd current 1 us after vdd falls to 0 V while enabled, and with iovdd ramping while vdd is 0 V | at most 1 | 0.00957 | uA | yes | ff temp=125 | make corners 2026-12-21 01:54 UTC f33df37 |
 
 ### Standby current of bp_bias
 
 | Supply | Worst | Limit | Unit | Met | Corner | Run |
 |---|---|---|---|---|---|---|
-| iovdd | 0.005188 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-20 21:24 UTC 0c54dee |
-| vdd | 0.002114 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-20 21:24 UTC 0c54dee |
+| iovdd | 0.006463 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-21 01:54 UTC f33df37 |
+| vdd | 0.002114 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-21 01:54 UTC f33df37 |
 
 ## Runs
 
 | Run | Values |
 |---|---|
-| signoff run 2026-12-20 21:52 UTC | 133 |
-| make corners 2026-12-20 21:24 UTC 0c54dee | 266 |
+| signoff run 2026-12-21 01:35 UTC | 133 |
+| make corners 2026-12-21 01:54 UTC f33df37 | 266 |
