@@ -10,6 +10,9 @@ CELLS := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open(
 $(if $(CELLS),,$(error cells/library.toml lists no cells or cannot be read))
 # cells with a schematic and benches but no layout yet
 SCHEMATICS :=
+# cells without layout whose benches hold another cell in the fixture
+# The corner runner takes one netlist a run, so these stay out of make corners for now.
+FIXTURED := bp_lvds_tx
 CELL ?= bp_term
 CONFIG := signoff/bondpitch.toml
 
@@ -35,7 +38,7 @@ venvs: $(VENV)/.done $(HDL_VENV)/.done
 # every cell, its arrays and its views
 library: venvs
 	$(PY) -m bondpitch.build $(CELLS)
-	$(if $(SCHEMATICS),$(PY) -m bondpitch.build --schematic-only $(SCHEMATICS))
+	$(if $(SCHEMATICS)$(FIXTURED),$(PY) -m bondpitch.build --schematic-only $(SCHEMATICS) $(FIXTURED))
 
 # array benches written from the library description
 decks: venvs
@@ -60,7 +63,7 @@ characterise: extract
 # copy the built views over the committed ones
 views: characterise
 	$(PY) -m bondpitch.build --commit-views $(CELLS)
-	$(if $(SCHEMATICS),$(PY) -m bondpitch.build --commit-views --schematic-only $(SCHEMATICS))
+	$(if $(SCHEMATICS)$(FIXTURED),$(PY) -m bondpitch.build --commit-views --schematic-only $(SCHEMATICS) $(FIXTURED))
 
 # kit DRC of the test cases on one tile, for the unit tests to read
 # It needs only the tool's venv, so that it starts while the schematic venv is still installing.

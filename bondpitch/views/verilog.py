@@ -3,7 +3,8 @@
 from pathlib import Path
 
 KEYS = {"switch": {"kind", "enable", "pins"},
-        "drive": {"kind", "enable", "pin", "high", "low"}}
+        "drive": {"kind", "enable", "pin", "high", "low"},
+        "driver": {"kind", "enable", "input", "pins"}}
 
 
 class ModelError(ValueError):
@@ -49,6 +50,16 @@ def model_text(name: str, description: dict, generator: str) -> str:
         first, second = (_pin(name, pins, "pins", pin, "inout") for pin in joined)
         lines += [f"  wire enabled = {enable} === 1'b1;",
                   f"  rtranif1 ({first}, {second}, enabled);"]
+
+    # drive a pin pair from the input while enabled, to z while disabled and to x while the enable is x or z
+    elif kind == "driver":
+        driven = model["pins"]
+        if not isinstance(driven, list) or len(driven) != 2 or driven[0] == driven[1]:
+            raise ModelError(f"{name}: [model] pins must name two different pins, not {driven!r}")
+        true, complement = (_pin(name, pins, "pins", pin, "output") for pin in driven)
+        data = _pin(name, pins, "input", model["input"], "input")
+        lines += [f"  assign {true} = {enable} === 1'b1 ? {data} : {enable} === 1'b0 ? 1'bz : 1'bx;",
+                  f"  assign {complement} = {enable} === 1'b1 ? ~{data} : {enable} === 1'b0 ? 1'bz : 1'bx;"]
 
     # drive one pin to a level set by the enable, and to x while the enable is x or z
     else:
