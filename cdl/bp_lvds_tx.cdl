@@ -112,7 +112,14 @@ xr_compensate_0 trim compensate_1 iovss rppd w=1u l=13.15u m=1
 xr_compensate_1 compensate_1 compensate_2 iovss rppd w=1u l=13.15u m=1
 xr_compensate_2 compensate_2 compensate_3 iovss rppd w=1u l=13.15u m=1
 xr_compensate_3 compensate_3 compensate_4 iovss rppd w=1u l=13.15u m=1
-xr_compensate_4 compensate_4 compensate_mid iovss rppd w=1u l=13.15u m=1
+xr_compensate_4 compensate_4 compensate_5 iovss rppd w=1u l=13.15u m=1
+xr_compensate_5 compensate_5 compensate_6 iovss rppd w=1u l=13.15u m=1
+xr_compensate_6 compensate_6 compensate_7 iovss rppd w=1u l=13.15u m=1
+xr_compensate_7 compensate_7 compensate_8 iovss rppd w=1u l=13.15u m=1
+xr_compensate_8 compensate_8 compensate_9 iovss rppd w=1u l=13.15u m=1
+xr_compensate_9 compensate_9 compensate_10 iovss rppd w=1u l=13.15u m=1
+xr_compensate_10 compensate_10 compensate_11 iovss rppd w=1u l=13.15u m=1
+xr_compensate_11 compensate_11 compensate_mid iovss rppd w=1u l=13.15u m=1
 xdrive_up_p_nor_p_data drive_up_p_nor data_hb iovdd iovdd sg13_hv_pmos w=6.64u l=0.45u ng=1 m=1
 xdrive_up_p_nor_p_en drive_up_p_first en_hb drive_up_p_nor iovdd sg13_hv_pmos w=6.64u l=0.45u ng=1 m=1
 xdrive_up_p_nor_n_data drive_up_p_first data_hb iovss iovss sg13_hv_nmos w=1u l=0.45u ng=1 m=1

@@ -33,6 +33,11 @@ def bias_schematic(tmp_path_factory) -> Path:
     return build_schematic("bp_bias", tmp_path_factory.mktemp("bias_schematic"))
 
 
+@pytest.fixture(scope="session")
+def tx_schematic(tmp_path_factory) -> Path:
+    return build_schematic("bp_lvds_tx", tmp_path_factory.mktemp("tx_schematic"))
+
+
 def extracted_netlist(cell: str, folder: Path = EXTRACTED) -> Path:
     # make test runs make extract before the tests, so in CI a missing netlist is a failure
     netlist = folder / f"{cell}.spice"

@@ -26,7 +26,7 @@ SEGMENT_WIDTH = 1.0
 SEGMENT_LENGTH = 13.15
 REFERENCE_SEGMENTS = 6
 SENSE_SEGMENTS = 3
-COMPENSATE_SEGMENTS = 5
+COMPENSATE_SEGMENTS = 12
 CASCODE_BIAS_SEGMENTS = 20
 
 # Pre-driver stages from the sizing front end (first stage Wn 1.00 um, Wp 3.32 um, effort 4.07)
