@@ -22,11 +22,11 @@ cpadn padn 0 {cpad}
 vinj cm_loop cm dc 0 ac 1
 iinj 0 cm_loop dc 0 ac 0
 
-.option klu reltol=1e-5
+.option klu reltol=1e-5 rshunt=1e13
 
 .control
 * Find the operating point as tx_dc does
-optran 0 0 0 5n 10u 1u
+optran 0 0 0 2n 10u 2u
 
 * Voltage injection, then current injection
 ac dec 20 1 10g

@@ -19,15 +19,17 @@ rload loadp loadn 100
 
 * The tail reads a difference of two load currents 0.25 % apart, which needs reltol 1e-5. With the default,
 * the sense resistance read 38 and -473 kohm in the two states at tt -40 C, iovdd 3.6 V, and 20.81 kohm with
-* 1e-5 and with 1e-6 alike.
-.option klu reltol=1e-5
+* 1e-5 and with 1e-6 alike. rshunt puts 10 Tohm from every node to ground, which keeps the pnp dummies and
+* rppd heads of the fixture from a singular matrix at the start of the transient op.
+.option klu reltol=1e-5 rshunt=1e13
 
 .control
-* Find every operating point by a transient with the supplies ramped in 1 us
-* Newton, gmin and source stepping fail at iovdd 3.0 V (singular rppd nodes, then NaN), and the default
-* transient op without a ramp failed at tt -40 C, iovdd 3.6 V. A power-up transient of the same fixture
-* settled within 4 uV over its last 2 us at tt, iovdd 3.0 V.
-optran 0 0 0 5n 10u 1u
+* Find every operating point by a transient with the supplies ramped in 2 us
+* Newton, gmin and source stepping fail at iovdd 3.0 V (singular rppd nodes, then NaN), and Newton alone found
+* a state without tail current at tt, iovdd 3.0 V. The transient op with 5 ns steps and a 1 us ramp stopped on
+* a time step too small at tt, iovdd 3.6 V, and one without a ramp at tt -40 C, iovdd 3.6 V. A power-up
+* transient of the same fixture settled within 4 uV over its last 2 us at tt, iovdd 3.0 V.
+optran 0 0 0 2n 10u 2u
 * Tail from two loads
 * The sense resistors take part of the tail inside the cell, where no probe reaches. A second operating point
 * into 50 ohm gives their conductance from the change of the load current, and the tail is the load current

@@ -19,6 +19,11 @@ vsourcen sourcen 0 1.2
 rholdp sourcep padp 50
 rholdn sourcen padn 50
 
+* Keep the default solver, with 10 Tohm from every node to ground and more Newton steps
+* Floating nodes between open switches made the operating point singular in standby. With KLU, the pads at
+* 3.6 V with iovdd 3.0 V still failed gmin and source stepping at tt, also with itl1=1000, and the transient
+* op that followed read 1.02 uA of pad current that was still settling. rshunt adds about 0.9 nA to iovdd_ua
+* at 1e12 ohm and 0.09 nA at 1e13 ohm (tt, 25 C, from 1.09 to 0.21 nA).
 .option sparse rshunt=1e13 itl1=1000
 
 .control
