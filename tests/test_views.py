@@ -214,7 +214,16 @@ def test_verilog_bias_model_follows_en(tmp_path):
     assert simulate_model(tmp_path, "bp_bias", "bias_model_tb").count("PASS") == 6
 
 
-@pytest.mark.parametrize("name, ports", [("bp_term", 8), ("bp_bias", 6)])
+def test_verilog_driver_model_follows_c2p_and_en(tmp_path):
+    assert simulate_model(tmp_path, "bp_lvds_tx", "tx_model_tb").count("PASS") == 10
+
+
+def test_verilog_driver_model_equals_the_committed_one():
+    text = model_text("bp_lvds_tx", cell_description("bp_lvds_tx"), "bondpitch.build")
+    assert text == (ROOT / "verilog" / "bp_lvds_tx.v").read_text()
+
+
+@pytest.mark.parametrize("name, ports", [("bp_term", 8), ("bp_bias", 6), ("bp_lvds_tx", 9)])
 def test_verilog_model_reads_in_yosys_under_synthesis(tmp_path, name, ports):
     yosys = tool("yosys")
     model = write_model(tmp_path / f"{name}.v", model_text(name, cell_description(name), "bondpitch.test"))
@@ -229,7 +238,7 @@ def test_verilog_model_reads_in_yosys_under_synthesis(tmp_path, name, ports):
 
 @pytest.mark.parametrize("case, message", [
     ("model_none.toml", r"model_none: cell.toml has no \[model\] table"),
-    ("model_unknown_kind.toml", r"model_unknown_kind: \[model\] kind 'pulldown' is not one of drive, switch"),
+    ("model_unknown_kind.toml", r"model_unknown_kind: \[model\] kind 'pulldown' is not one of drive, driver, switch"),
     ("model_unknown_key.toml", r"model_unknown_key: \[model\] has unknown key 'delay' for kind 'switch'"),
     ("model_missing_key.toml", r"model_missing_key: \[model\] of kind 'drive' has no key 'low'"),
     ("model_unknown_pin.toml", r"model_unknown_pin: \[model\] enable names 'nokit_en', which is not in \[pins\]"),
@@ -240,6 +249,9 @@ def test_verilog_model_reads_in_yosys_under_synthesis(tmp_path, name, ports):
     ("model_true_value.toml", r"model_true_value: \[model\] high must be 0 or 1, not True"),
     ("model_one_pin.toml", r"model_one_pin: \[model\] pins must name two different pins, not \['padp'\]"),
     ("model_three_pins.toml", r"model_three_pins: \[model\] pins must name two different pins"),
+    ("model_driver_inout.toml", r"model_driver_inout: \[model\] pins names padp, which must be an output, not inout"),
+    ("model_driver_same_pin.toml", r"model_driver_same_pin: \[model\] pins must name two different pins"),
+    ("model_driver_no_input.toml", r"model_driver_no_input: \[model\] of kind 'driver' has no key 'input'"),
 ])
 def test_verilog_garbled_model_fails(case, message):
     with (CASES / case).open("rb") as handle:

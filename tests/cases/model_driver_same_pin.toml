@@ -1,0 +1,13 @@
+# Driver model that names one pad twice
+
+[pins]
+padp = {direction = "output", use = "signal"}
+padn = {direction = "output", use = "signal"}
+c2p = {direction = "input", use = "signal", domain = "vdd"}
+en = {direction = "input", use = "signal", domain = "vdd"}
+
+[model]
+kind = "driver"
+enable = "en"
+input = "c2p"
+pins = ["padp", "padp"]
