@@ -49,5 +49,13 @@ let ugf_mhz = ugf_hz / 1e6
 let pm_deg = 180 + phase_deg
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
+
+* Voltage injection alone, for comparison
+let tv_db = db(tv)
+let tv_deg = 180 / pi * cph(tv)
+meas ac ugf_v_hz when tv_db = 0 fall = last
+meas ac phase_v_deg find tv_deg at = ugf_v_hz
+let pm_v_deg = 180 + phase_v_deg
+echo "pm_v_deg = $&pm_v_deg"
 .endc
 .end
