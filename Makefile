@@ -16,7 +16,7 @@ FIXTURED := bp_lvds_tx
 CELL ?= bp_term
 CONFIG := signoff/bondpitch.toml
 
-.PHONY: all venvs library decks cell schematic extract characterise views drc-tiles unit test signoff corners detector rc-check density bias-share bias-budget fits sizing clean
+.PHONY: all venvs library decks cell schematic extract characterise views drc-tiles unit test signoff corners detector rc-check density bias-share bias-budget fits sizing cmloop clean
 
 all: library
 
@@ -101,6 +101,10 @@ detector: extract
 # term_r with and without wire resistance in the extraction
 rc-check: extract
 	$(PY) -m bondpitch.bench.rc_check
+
+# phase margin of the driver's common-mode loop at tt and ss, 2 pF and 0.5 pF on each pad
+cmloop: library
+	$(PY) -m bondpitch.bench.cmloop
 
 # bias line deviation with two consumers, over decoupling sizes
 bias-share: library
