@@ -1,0 +1,154 @@
+# bp_lvds_tx
+
+The LVDS driver steers a tail of about 3.5 mA through an H-bridge of four sg13_hv NMOS switches into the 100 Ω load between `padp` and `padn`. A common-mode loop holds the pads' mean at the bias current times an rppd resistor matched to the bias cell's, about 1.24 V. With `c2p` high, `padp` is the high pad. With `en` low, every tail and bias branch is cut and both pads are high-impedance.
+
+The cell has a schematic and benches but no layout yet. Every figure below comes from the schematic netlist (`build/bp_lvds_tx/bp_lvds_tx.spice`), written by `cells/bp_lvds_tx/schematic.py`, with the schematic netlist of `bp_bias` in the fixture.
+
+## Ports
+
+| port | domain | function |
+|---|---|---|
+| iovdd | 3.3 V | supply of the sources, bridge, loop, shifters and pre-drivers |
+| iovss | 0 V | substrate and every NMOS body |
+| vdd | 1.2 V | supply of the two input inverters, sensed by the detector |
+| vss | 0 V | sources of the sg13_lv NMOS only |
+| padp, padn | pad | driver outputs, three-state |
+| c2p | 1.2 V | data, `padp` high when `c2p` is high |
+| en | 1.2 V | runs the driver when high |
+| bias | 1.02 to 1.09 V | bias line of `bp_bias`, one unit gate |
+
+## Design
+
+### Bias input and standby cut
+
+The driver puts one unit gate (`bias_unit()`, two 5 µm fingers 2 µm long) on the bias line. Its drain is cascoded by `cut`, an sg13_hv NMOS that is also the driver's one standby cut, and `cut` feeds the local PMOS diode. The gate of `cut` sits one unit-like gate (`unit_copy`) and one cut-like gate (`cut_copy`) above iovss, fed by a copy of the diode current, so the unit drain stays at the gate voltage of a unit carrying its own current, about 1.06 V at every iovdd. That bias loop feeds itself, so a weak PMOS (`cut_start`, 0.3 µm × 20 µm) pulls the cut gate up while `en` is high to start it. With `en` low, `off_cut` pulls the cut gate to iovss and `park_diode` pulls the diode's gate to iovdd, so neither the unit current nor any copy of the diode flows.
+
+### Sources
+
+The local diode (`diode_main`, nine fingers of 10 µm × 1 µm, 90 µm²) is a wide-swing cascoded PMOS diode, and every PMOS copy is made of the same finger. The cascode gate `cascode_p` comes from a small PMOS diode into twenty rppd segments and a switch, which keeps the diode's source-drain voltage near 0.35 V and does not depend on the mirror, so the mirror cannot start in a state with its cascodes off.
+
+The upper source is 630 fingers against the diode's nine, 70 times the unit current, with a cascode of the same size. The lower source has a fixed part and a trim. A cascoded copy of the diode feeds a wide-swing NMOS diode of six fingers of 10 µm × 1 µm (`bottom_diode`), and `bottom_main` copies it 63 times under a cascode (`bottom_cascode`) whose gate comes from a long NMOS diode. The trim device `trim_out` adds the rest of the current into the same cascode, set by the error amplifier, so the loop pulls the lower source onto the upper one. The local diode, both sources, the feed of the lower diode and the reference copy have at least 60 µm² of gate each. The small copies for the amplifier's tail and the NMOS cascode gate have 20 µm².
+
+### H-bridge and pre-driver
+
+The upper switches are 32 fingers of 10 µm × 0.45 µm, sized for the 4.54 mA of tx_tail's maximum at Vgs 1.40 V with 1.6 V of source-body bias at ss and 125 °C (see Figures). The lower switches have 2 V of gate drive or more and are half that width. Each switch has its own pre-driver, a NOR of the data and `en_hb` followed by two inverters, so every switch gate is low in standby. The chain's sizes are those of the sizing front end's "Pre-driver first stage" in the sizing report: a first stage of Wn 1.00 µm and Wp 3.32 µm, three stages at an effort of 4.07 to the 320 µm gate of an upper switch, so the stages are 1.00 / 3.32, 4.07 / 13.5 and 16.6 / 55.0 µm, all 0.45 µm long. The NOR doubles the PMOS of its first stage. The last stage's pull-down is narrowed to half for the upper switches and to a quarter for the lower switches, so that a switch turns on faster than its partner turns off (make-before-break). The transient that shows the overlap belongs to part 2.
+
+`c2p` is inverted on vdd and shifted to iovdd by a second `bp_ls_up`, reset by the same detector output (`lost`) as the enable's shifter, so the data latch also comes up low without vdd.
+
+### Hand calculations
+
+`tests/test_tx_hand.py` runs tx_dc and bias_dc at tt on the schematic netlists and compares two figures with hand figures, each within 5 %. The tail is compared with the unit current of bias_dc (a unit gate with its drain at 1.2 V) times the width ratio of `top_main` to `diode_main` read from the netlist. The swing is compared with the tail times 100 Ω in parallel with the six sense segments, whose resistance comes from the kit's rppd sheet and head resistance as in the termination's hand calculation. The test leaves out the sense switches (about 0.5 kΩ each). In the pytest run at 10d6ab0 (`taskset -c 2,3 .venv/bin/python -m pytest -p no:xdist -s tests/test_tx_hand.py`, 2026-12-21 03:18 to 03:20 UTC) the figures were these.
+
+| figure | hand | bench | difference |
+|---|---|---|---|
+| tail | 49.221 µA × 70 = 3.4455 mA | 3.4330 mA | −0.36 % |
+| swing | 3.4330 mA × 99.522 Ω = 341.66 mV (sense 20.812 kΩ) | 341.69 mV | +0.01 % |
+
+The tail reads a little low because the driver's unit drain sits at about 1.06 V, not the 1.2 V of bias_dc. The bench's own sense resistance (21.15 kΩ at tt and 3.3 V) includes the two switches, about 0.34 kΩ above the hand figure. The band edges are tested at 0.99 and 1.01 times the 5 % tolerance on both sides, with a factor of 2 either way.
+
+The same run drives the upper switch alone, as the netlist sizes it, at ss and 125 °C with its gate at 3.0 V, its source at 1.6 V (Vgs 1.40 V, source-body 1.6 V) and 0.2 V across it (`tests/cases/tx_upper_switch.sp`). It carries 4.602 mA, above the 4.54 mA of tx_tail's maximum, as finding 24 of the design review asks.
+
+### Common-mode loop
+
+Two sense resistors of three rppd segments each (1 µm × 13.15 µm, the bias cell's segment) join the pads through sg13_hv NMOS switches (`sense_switch_p`, `sense_switch_n`) that `en_h` opens in standby. Their middle (`cm`) drives one gate of a PMOS pair of 8 µm × 5 µm devices. The other gate takes the reference, a cascoded copy of the diode (eleven fingers against nine) into six rppd segments of the same size. Because the bias current is a bandgap voltage over rppd, the reference is a ratio of rppd resistors times that voltage and does not follow the rppd corner.
+
+The pair runs on 11 µA into an NMOS mirror of 8 µm × 4 µm devices, and its output drives the gate of `trim_out` directly. The pair is long rather than degenerated, which keeps its transconductance low without rppd at 2.5 V, where the kit's rppd model warned that its voltage to the body exceeded vmax. The low transconductance keeps the loop slow against the pads. The loop has two integrators, the amplifier output and the pads' capacitance, so the compensation is a series resistor of twelve segments and an 8-finger 10 µm × 10 µm NMOS gate capacitor on the amplifier output (`compensate`), whose zero sets the phase margin.
+
+### Enable and standby
+
+`en` goes through the shared enable block (`add_enable` of `cells/common/`, `bp_ls_up` with `bp_vdd_ok`), as in `bp_term`. With `en_h` low, the cut gate, the lower diode, the NMOS cascode gate and the trim gate are pulled to iovss, the diode and the PMOS cascode gate are pulled to iovdd, the cascode bias branch is switched off, the sense switches open and all four bridge switches are off. The pads then meet only NMOS drains, whose bodies are iovss, so neither pad has a diode or channel path to iovdd.
+
+## Devices
+
+Widths and lengths are in µm. Every MOS is sg13_hv unless named otherwise. The shifters and the detector are those of `cells/common/` (see the `bp_term` README).
+
+| device | kind | finger w | l | fingers | function |
+|---|---|---|---|---|---|
+| unit_gate | nmos | 5 | 2 | 2 | the unit gate on the bias line |
+| cut | nmos | 10 | 1 | 2 | unit drain cascode and standby cut |
+| cut_feed | pmos | 10 | 1 | 9 | copy of the diode into the cut gate bias |
+| cut_copy, unit_copy | nmos | 10, 5 | 1, 2 | 2 | cut gate bias, one cut and one unit |
+| cut_start | pmos | 0.3 | 20 | 1 | start of the cut gate bias |
+| diode_main, diode_cascode | pmos | 10 | 1 | 9 | local diode, wide-swing |
+| cascode_p_diode | pmos | 2 | 1 | 2 | PMOS cascode gate |
+| r_cascode_p_* | rppd | 1 | 13.15 | 20 in series | PMOS cascode gate current |
+| cascode_p_switch | nmos | 2 | 0.45 | 1 | cut of the cascode bias |
+| top_main, top_cascode | pmos | 10 | 1 | 630 | upper source |
+| bottom_feed, bottom_feed_cascode | pmos | 10 | 1 | 9 | copy into the lower diode |
+| bottom_diode | nmos | 10 | 1 | 6 | lower diode |
+| bottom_diode_cascode | nmos | 10 | 0.5 | 6 | lower diode cascode |
+| bottom_main | nmos | 10 | 1 | 378 | lower source, fixed part |
+| bottom_cascode | nmos | 10 | 0.5 | 420 | lower source cascode |
+| cascode_n_feed | pmos | 10 | 1 | 2 | copy into the NMOS cascode gate |
+| cascode_n_diode | nmos | 1 | 2 | 1 | NMOS cascode gate |
+| upper_p, upper_n | nmos | 10 | 0.45 | 32 | upper bridge switches |
+| lower_p, lower_n | nmos | 10 | 0.45 | 16 | lower bridge switches |
+| sense_switch_p, sense_switch_n | nmos | 10 | 0.45 | 1 | sense switches |
+| r_sense_p_*, r_sense_n_* | rppd | 1 | 13.15 | 3 in series each | sense resistors |
+| reference_main, reference_cascode | pmos | 10 | 1 | 11 | reference copy |
+| r_reference_* | rppd | 1 | 13.15 | 6 in series | reference resistor |
+| amp_source | pmos | 10 | 1 | 2 | amplifier tail |
+| pair_sense, pair_ref | pmos | 4 | 5 | 2 | amplifier pair |
+| load_dump, load_trim | nmos | 4 | 4 | 2 | amplifier mirror |
+| r_compensate_* | rppd | 1 | 13.15 | 12 in series | compensation zero |
+| compensate | nmos capacitor | 10 | 10 | 8 | compensation |
+| trim_out | nmos | 6.5 | 0.5 | 4 | lower source, trim |
+| park_diode, park_cascode_p | pmos | 1 | 0.45 | 1 | standby pull-ups |
+| off_cut, off_bottom, off_cascode_n, off_trim | nmos | 1 | 0.45 | 1 | standby pull-downs |
+| drive_*_nor_p_data, drive_*_nor_p_en | pmos | 6.64 | 0.45 | 1 | pre-driver NOR, four of each |
+| drive_*_nor_n_data, drive_*_nor_n_en | nmos | 1 | 0.45 | 1 | pre-driver NOR |
+| drive_*_two_p, drive_*_two_n | pmos, nmos | 6.75, 4.07 | 0.45 | 2, 1 | pre-driver second stage |
+| drive_*_three_p | pmos | 9.17 | 0.45 | 6 | pre-driver last stage |
+| drive_up_*_three_n, drive_down_*_three_n | nmos | 8.3, 4.15 | 0.45 | 1 | pre-driver last stage, narrowed |
+| nand_*, drive_p, drive_n | pmos, nmos | 5, 5, 2.5 | 0.45 | 1 | enable NAND and `en_h` |
+| c2p_inv_p, en_inv_p | sg13_lv pmos | 0.5 | 0.13 | 1 | `c2p_b`, `en_b` |
+| c2p_inv_n, en_inv_n | sg13_lv nmos | 0.3 | 0.13 | 1 | `c2p_b`, `en_b` |
+
+The only sg13_lv devices are the two input inverters, 1.6 µm of width in all.
+
+## Figures
+
+Every figure in this section comes from the schematic netlists, with `PDK_ROOT=/opt/pdk` and one ngspice thread a run.
+
+### Operating point
+
+The benches find every operating point by a transient with the supplies ramped in 2 µs (`optran 0 0 0 2n 10u 2u`), because Newton, gmin and source stepping fail on this fixture at iovdd 3.0 V and Newton alone found a state without tail current. They add 10 TΩ from every node to ground (`rshunt=1e13`) against singular matrices at the fixture's pnp dummies and at nodes between open switches. In tx_standby at tt and 25 °C, rshunt of 1e12 Ω read iovdd_ua 1.09 nA and 1e13 Ω read 0.21 nA, so the figures below include at most about 0.1 nA from it. tx_dc runs on KLU with reltol 1e-5, because its tail reads a difference of two load currents 0.25 % apart. tx_standby keeps the default solver, because with KLU the pads at 3.6 V with iovdd 3.0 V failed gmin and source stepping at tt.
+
+### Rows of the specification
+
+`signoff sim signoff/bondpitch.toml tx_dc --corner tt --schematic --samples 0 -j 2` and the same with `--corner ss --out build/signoff/sim_tx_dc_ss` ran at 676de0e (2026-12-21 03:07 to 03:10 UTC). `signoff sim signoff/bondpitch.toml tx_standby --corner tt --schematic --samples 0 -j 2` and the same with `--corner ss --out build/signoff/sim_tx_standby_ss` ran at 9c95cff (03:11 to 03:12 UTC), whose cell and benches equal those of 676de0e. Every row that these benches decide was met on the schematic at both corners. `--samples 0` leaves out tx_vos_mc, which part 2 builds.
+
+| row | limit | tt | ss |
+|---|---|---|---|
+| tx_vod | 247 to 454 mV | 341.62 to 341.75 mV | 309.09 to 309.18 mV |
+| tx_dvod | at most 50 mV | 0 mV | 0 mV |
+| tx_vos | 1.125 to 1.375 V | 1.2414 to 1.2416 V | 1.2561 to 1.2565 V |
+| tx_dvos | at most 50 mV | 0 mV | 0 mV |
+| tx_tail | 2.47 to 4.54 mA | 3.4322 to 3.4337 mA | 3.1037 to 3.1048 mA |
+| tx_standby_iovdd | at most 1 µA | 0.017 µA (125 °C) | 0.0075 µA (125 °C) |
+| tx_standby_vdd | at most 1 µA | 0.0031 µA (125 °C) | 0.00042 µA (125 °C) |
+| tx_pad_leak | at most 1 µA | 0.0090 µA (125 °C) | 0.0020 µA (125 °C) |
+| tx_pad_off | at most 1 µA | 0.000013 µA | 0.0019 µA |
+
+The ranges of tx_vod, tx_vos and tx_tail run over iovdd 3.0, 3.3 and 3.6 V and both data states. The common mode moves by 0.2 mV at tt and 0.4 mV at ss over iovdd. The schematic is symmetric, so both data states read the same figures and dvod_mv and dvos_mv read 0. The tail and swing are about 10 % lower at ss, because the bias cell's unit current is about 9 % lower there (see the bias cell's README, Rows of the specification). The bench also prints the sense resistance that its two loads give, 21.07 to 21.30 kΩ at tt and 23.77 to 24.14 kΩ at ss.
+
+The standby figures are the greatest of each row over 25 °C and 125 °C.
+
+Rows tx_share and tx_vdd_loss have no bench yet, and tx_vos_mc, tx_eye and tx_pw belong to part 2. Every driver row stays in `signoff/pending`, because the layout is not drawn.
+
+### Common-mode loop
+
+`make cmloop` (`python -m bondpitch.bench.cmloop`) writes a copy of the schematic netlists in which the sense gate of the amplifier (`pair_sense`) sits on a port of its own, `cm_loop`, and runs `benches/tx_cmloop.sp` on it. The deck puts a voltage source and a current source between `cm` and `cm_loop` and gives Middlebrook's loop gain from the two AC runs, with 100 Ω between the pads and 2 pF or 0.5 pF from each pad to ground. The run of 160e932 (`taskset -c 6,7`, `-j 2`, 2026-12-21 03:15 to 03:17 UTC) printed the table below and a DC loop gain of 89.2 dB at tt and 89.8 dB at ss. The script fails when any phase margin is under 45°.
+
+| corner | pad capacitance | unity gain | phase margin | voltage injection alone |
+|---|---|---|---|---|
+| tt | 2 pF | 8.79 MHz | 75.3° | 76.6° |
+| tt | 0.5 pF | 10.3 MHz | 77.8° | 79.7° |
+| ss | 2 pF | 5.95 MHz | 74.3° | 75.2° |
+| ss | 0.5 pF | 6.89 MHz | 77.9° | 79.1° |
+
+The unity-gain frequency moves little with the pad capacitance, because the bridge's own capacitance on the pads dominates. The margin from the voltage injection alone is 1° to 2° higher, because it leaves out the current that the amplifier's gate draws from the sense network. An earlier run with five compensation segments in place of twelve (the schematic of 284a75d, with a draft of the deck) read 46.2° at tt with 2 pF, which is why the resistor was raised.
+
+## Status
+
+The schematic, tx_dc, tx_standby and the loop-gain run are built, and the rows they decide are met on the schematic at tt and ss. The stick diagram and layout, the LEF and Liberty views, the tx_share and tx_pwrseq benches, the fault `tx_tail_inverted_enable`, the common-mode σ budget with its Monte Carlo runs and the driver's CI cost are not built yet. The error amplifier's pair (8 µm × 5 µm a device) and loads (8 µm × 4 µm) have not been run over mismatch, so their share of the common-mode budget is still open. The data shifter is the enable's `bp_ls_up`, whose long loads are slow, and its timing at 1 Gb/s belongs to part 2.
