@@ -12,7 +12,8 @@ from test_term_hand import resistor_ohm, rppd_constants
 ROOT = Path(__file__).resolve().parents[1]
 
 # Both hand figures leave out channel-length modulation of the mirrors and the sense switches' on-resistance
-# (about 0.5 kohm against 20.8 kohm of sense resistors). A 5 % band holds those and still fails a factor of 2.
+# (0.33 kohm with the rppd terms left out, against 20.8 kohm of sense resistors). A 5 % band holds those and
+# still fails a factor of 2.
 TOLERANCE = 0.05
 LOAD_OHM = 100.0
 

@@ -37,14 +37,14 @@ The upper switches are 32 fingers of 10 µm × 0.45 µm, sized for the 4.54 mA o
 
 ### Hand calculations
 
-`tests/test_tx_hand.py` runs tx_dc and bias_dc at tt on the schematic netlists and compares two figures with hand figures, each within 5 %. The tail is compared with the unit current of bias_dc (a unit gate with its drain at 1.2 V) times the width ratio of `top_main` to `diode_main` read from the netlist. The swing is compared with the tail times 100 Ω in parallel with the six sense segments, whose resistance comes from the kit's rppd sheet and head resistance as in the termination's hand calculation. The test leaves out the sense switches (about 0.5 kΩ each). In the pytest run at 10d6ab0 (`taskset -c 2,3 .venv/bin/python -m pytest -p no:xdist -s tests/test_tx_hand.py`, 2026-12-21 03:18 to 03:20 UTC) the figures were these.
+`tests/test_tx_hand.py` runs tx_dc and bias_dc at tt on the schematic netlists and compares two figures with hand figures, each within 5 %. The tail is compared with the unit current of bias_dc (a unit gate with its drain at 1.2 V) times the width ratio of `top_main` to `diode_main` read from the netlist. The swing is compared with the tail times 100 Ω in parallel with the six sense segments, whose resistance comes from the kit's rppd sheet and head resistance as in the termination's hand calculation. The test leaves out the sense switches. In the pytest run at 10d6ab0 (`taskset -c 2,3 .venv/bin/python -m pytest -p no:xdist -s tests/test_tx_hand.py`, 2026-12-21 03:18 to 03:20 UTC) the figures were these.
 
 | figure | hand | bench | difference |
 |---|---|---|---|
 | tail | 49.221 µA × 70 = 3.4455 mA | 3.4330 mA | −0.36 % |
 | swing | 3.4330 mA × 99.522 Ω = 341.66 mV (sense 20.812 kΩ) | 341.69 mV | +0.01 % |
 
-The tail reads a little low because the driver's unit drain sits at about 1.06 V, not the 1.2 V of bias_dc. The bench's own sense resistance (21.15 kΩ at tt and 3.3 V) includes the two switches, about 0.34 kΩ above the hand figure. The band edges are tested at 0.99 and 1.01 times the 5 % tolerance on both sides, with a factor of 2 either way.
+The tail reads a little low because the driver's unit drain sits at about 1.06 V, not the 1.2 V of bias_dc. The bench's own sense resistance (21.15 kΩ at tt and 3.3 V) lies 0.33 kΩ above the hand figure, which covers the two switches and the terms of the rppd model that the hand figure leaves out, and moves the swing by under 0.01 %. The band edges are tested at 0.99 and 1.01 times the 5 % tolerance on both sides, with a factor of 2 either way.
 
 The same run drives the upper switch alone, as the netlist sizes it, at ss and 125 °C with its gate at 3.0 V, its source at 1.6 V (Vgs 1.40 V, source-body 1.6 V) and 0.2 V across it (`tests/cases/tx_upper_switch.sp`). It carries 4.602 mA, above the 4.54 mA of tx_tail's maximum, as finding 24 of the design review asks.
 
