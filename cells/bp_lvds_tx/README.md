@@ -35,6 +35,19 @@ The upper switches are 32 fingers of 10 µm × 0.45 µm, sized for the 4.54 mA o
 
 `c2p` is inverted on vdd and shifted to iovdd by a second `bp_ls_up`, reset by the same detector output (`lost`) as the enable's shifter, so the data latch also comes up low without vdd.
 
+### Other corners
+
+The same deck ran at six more corners through the project's runner, on both schematic netlists joined as the loop-gain script joins them (`fixture()` of `bondpitch.bench.cmloop`, written to `build/bench/tx_fixture.spice`): `python -m bondpitch.bench.run benches/tx_dc.sp --netlist build/bench/tx_fixture.spice --corner ff@-40 --corner ff@125 --corner sf@-40 --corner fs@-40 --corner ss@-40 --corner tt@125 --at vddio=3.0,3.6 -j 4` at 86c9934 (2026-12-21 03:21 to 03:26 UTC). Every run found its operating point, and both data states read the same figures. These are not `make corners`, which leaves the driver out while its runner takes one netlist a run.
+
+| corner | vod_mv | vos_v | tail_ma |
+|---|---|---|---|
+| ff −40 °C | 378.28 to 378.43 | 1.2308 to 1.2309 | 3.8028 to 3.8044 |
+| ff 125 °C | 378.24 to 378.36 | 1.2634 to 1.2640 | 3.8015 to 3.8030 |
+| sf −40 °C | 340.19 to 340.33 | 1.2264 to 1.2265 | 3.4181 to 3.4196 |
+| fs −40 °C | 340.25 to 340.38 | 1.2265 | 3.4187 to 3.4202 |
+| ss −40 °C | 309.35 to 309.48 | 1.2238 | 3.1069 to 3.1084 |
+| tt 125 °C | 339.63 to 339.74 | 1.2573 to 1.2578 | 3.4118 to 3.4131 |
+
 ### Hand calculations
 
 `tests/test_tx_hand.py` runs tx_dc and bias_dc at tt on the schematic netlists and compares two figures with hand figures, each within 5 %. The tail is compared with the unit current of bias_dc (a unit gate with its drain at 1.2 V) times the width ratio of `top_main` to `diode_main` read from the netlist. The swing is compared with the tail times 100 Ω in parallel with the six sense segments, whose resistance comes from the kit's rppd sheet and head resistance as in the termination's hand calculation. The test leaves out the sense switches. In the pytest run at 10d6ab0 (`taskset -c 2,3 .venv/bin/python -m pytest -p no:xdist -s tests/test_tx_hand.py`, 2026-12-21 03:18 to 03:20 UTC) the figures were these.
