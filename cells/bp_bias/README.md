@@ -13,7 +13,7 @@ The figures below come from two netlists, which every run names. The schematic n
 | vdd | 1.2 V | supply of the input inverter and of the start-up sense PMOS, sensed by the detector |
 | vss | 0 V | source of the sg13_lv NMOS only |
 | en | 1.2 V | runs the core when high |
-| bias | 1.02 to 1.09 V | bias line, the gate voltage of the unit mirror |
+| bias | 1.01 to 1.09 V | bias line, the gate voltage of the unit mirror |
 
 ## Using the bias line
 
@@ -33,19 +33,19 @@ The core is a current-mode bandgap. A PMOS mirror drives two sides. `side_a` fee
 
 I_b = V_BG / R_shunt, with V_BG = V_b + (R_shunt / R_ptat) (V_b − V_e),
 
-where V_e is the emitter voltage of the eight-unit pnp. Each shunt is sixteen rppd segments of 1 µm × 13.15 µm in series and the PTAT resistor is two such segments, so the ratio is exactly 8 and the resistors match by construction. The ratio was chosen so that the bandgap voltage rises with temperature about as fast as the rppd's resistance (170 ppm/K in the kit's model), so the current at tt changes by under 0.7 % between −40 °C and 125 °C. In the bias_dc run on the extracted netlist (see Figures), the unit current at tt read 49.56 to 49.59 µA at −40 °C and 49.84 to 49.87 µA at 125 °C over iovdd 3.0 and 3.6 V. A segment of 13.15 µm carries the same two heads as one of twice its length, so the shunt has 1 % more resistance than eight segments of 26.3 µm and the current is about 1 % lower. The output mirror has twice the width of `side_b`'s and drives the output diode `line`, which is one unit gate. The unit gates of the consumers copy that diode.
+where V_e is the emitter voltage of the eight-unit pnp. Each shunt is sixteen rppd segments of 1 µm × 13.15 µm in series and the PTAT resistor is two such segments, so the ratio is exactly 8 and the resistors match by construction. The ratio was chosen, before the amplifier was resized, so that the bandgap voltage rises with temperature about as fast as the rppd's resistance (170 ppm/K in the kit's model). On the resized design, V_BG at tt rises from 1.336 V at −40 °C to 1.369 V at 125 °C, about 150 ppm/K, so the current falls by 0.25 % over that range. In the bias_dc run on the extracted netlist (see Figures), the unit current at tt read 49.03 µA at −40 °C and 48.91 to 48.92 µA at 125 °C over iovdd 3.0 and 3.6 V. A segment of 13.15 µm carries the same two heads as one of twice its length, so the shunt has 1 % more resistance than eight segments of 26.3 µm and the current is about 1 % lower. The output mirror has twice the width of `side_b`'s and drives the output diode `line`, which is one unit gate. The unit gates of the consumers copy that diode.
 
-`side_a` takes six mirror units against five on `side_b`. Below the point where the pnp diodes conduct, the shunts carry all current and the two sides would sit at one voltage, where the amplifier has no defined output. The extra unit lifts `side_a` above `side_b` there, so the amplifier always raises the current until the diodes take over. In regulation the amplifier then holds `side_a` 1.6 mV to 3.4 mV below `side_b`. That offset grows with temperature much as the pnp voltage difference does, and the resistor ratio was chosen with it in place.
+`side_a` takes six mirror units against five on `side_b`. Below the point where the pnp diodes conduct, the shunts carry all current and the two sides would sit at one voltage, where the amplifier has no defined output. The extra unit lifts `side_a` above `side_b` there, so the amplifier always raises the current until the diodes take over. In regulation the amplifier then holds `side_a` 0.14 mV to 0.25 mV below `side_b` (see Figures). The resistor ratio was chosen when the amplifier was two 1 µm × 4 µm fingers a side. That amplifier held `side_a` 1.6 mV to 3.4 mV below `side_b` (bias_dc at 8c25560), an offset that grew with temperature much as the pnp voltage difference does and entered V_BG nine times over. The resized amplifier has about a tenth of that offset, so V_BG at tt rises by 33 mV from −40 °C to 125 °C against 45 mV before, and the current now falls slightly with temperature. The ratio was left at 8.
 
-The amplifier is an sg13_hv PMOS pair of eight 4 µm × 4 µm fingers a side into an NMOS mirror of two 4 µm × 8 µm fingers a side, with its tail from the PMOS mirror. The offset of this amplifier enters V_BG multiplied by about nine (1 + R_shunt / R_ptat), so the pair and the loads are sized for mismatch (see Mismatch). The loads are long, because their share of the input-referred offset falls with their gate length, and the pair is wide, because its own share falls with its area and its gm reduces the loads' share. Eight off PMOS fingers with their drains on `mirror` are the pair's end dummies, and four off NMOS fingers, two on `mirror` and two on `amp`, are the loads'. A 27-finger 10 µm × 10 µm NMOS gate capacitor on the amplifier output (`compensate`) sets the dominant pole. `benches/bias_step.sp` pushes 1 µA into the amplifier output for 200 ns once the core has settled. The unit current rises by 27 % to 34 % and returns with no dip under its settled value (see Figures). In the pytest run of `tests/test_bias_start.py` at efbd092 (2026-12-20 14:05 UTC), a copy of the schematic netlist without `compensate` rose by 73.7 % and dipped by 18.3 % at ff 125 °C.
+The amplifier is an sg13_hv PMOS pair of eight 4 µm × 4 µm fingers a side into an NMOS mirror of two 4 µm × 8 µm fingers a side, with its tail from the PMOS mirror. The offset of this amplifier enters V_BG multiplied by about nine (1 + R_shunt / R_ptat), so the pair and the loads are sized for mismatch (see Mismatch). The loads are long, because their share of the input-referred offset falls with their gate length, and the pair is wide, because its own share falls with its area and its gm reduces the loads' share. Eight off PMOS fingers with their drains on `mirror` are the pair's end dummies, and four off NMOS fingers, two on `mirror` and two on `amp`, are the loads'. A 27-finger 10 µm × 10 µm NMOS gate capacitor on the amplifier output (`compensate`) sets the dominant pole. `benches/bias_step.sp` pushes 1 µA into the amplifier output for 200 ns once the core has settled. The unit current rises by 9.1 % to 11.2 % and returns with no dip under its settled value (see Figures, Loop recovery). In the run of `pytest -s tests/test_bias_hand.py tests/test_bias_start.py` at ff63ba3 (2026-12-21 01:59 UTC), a copy of the schematic netlist without `compensate` rose by 1454.8 % and dipped by 96.21 % at ff 125 °C.
 
 ### Start-up
 
-The sense pair `sense_p` and `sense_n` is an inverter of the line on vdd. While the line is low, `kick` is at vdd and `kick_n` draws current from the PMOS pair `kick_in` and `kick_out`, which charge the amplifier output until `drive` conducts. The line then rises, `sense_n` pulls `kick` low and the start-up is off. With the line up, `sense_p` sees a gate drive of vdd less the line, at most 0.30 V, well under its threshold, and `kick` stays within 0.02 mV of iovss, so `kick_n` is off once the core runs. Because the start-up senses the line and not a supply edge, it acts on every start: iovdd ramps with `en` high, `en` rising with iovdd settled, and vdd rising after iovdd. `kick_en` opens the path while `en` is low.
+The sense pair `sense_p` and `sense_n` is an inverter of the line on vdd. While the line is low, `kick` is at vdd and `kick_n` draws current from the PMOS pair `kick_in` and `kick_out`, which charge the amplifier output until `drive` conducts. The line then rises, `sense_n` pulls `kick` low and the start-up is off. With the line up, `sense_p` sees a gate drive of vdd less the line, at most 0.31 V (ff 125 °C, vdd 1.32 V), well under its threshold, and `kick` stays within 0.02 mV of iovss (see Figures, Operating point), so `kick_n` is off once the core runs. Because the start-up senses the line and not a supply edge, it acts on every start: iovdd ramps with `en` high, `en` rising with iovdd settled, and vdd rising after iovdd. `kick_en` opens the path while `en` is low.
 
-Without `kick_out`, the core stays at zero current. In the same pytest run, every start of `benches/bias_start.sp` read under 0.04 µA on a copy of the schematic netlist without `xkick_out` (tt 25 °C and ss 125 °C) and under 0.004 µA on a copy of the extracted netlist without the device that has `kick_out`'s terminals (tt 25 °C). The unplanted netlists read 44.95 to 44.99 µA (schematic, ss −40 °C) and 49.87 to 49.90 µA (extracted, tt 25 °C) at every start.
+Without `kick_out`, the core stays at zero current. In the same pytest run, every start of `benches/bias_start.sp` read within 0.021 µA of zero on a copy of the schematic netlist without `xkick_out` (tt 25 °C and ss 125 °C), and the unplanted schematic netlist read 44.51 to 44.53 µA at every start (ss −40 °C). The test of a copy of the extracted netlist without the device that has `kick_out`'s terminals (tt 125 °C) failed in that run before it simulated, because it takes signoff's own bias_start values at that corner as its control and no `signoff run` had been made for these runs. Its last figure, under 0.004 µA at tt 25 °C, was read before the resize (pytest at efbd092).
 
-Every start reaches 90 % of its current within 0.62 µs of the end of its edge, at every corner of signoff and `make corners` (en rising at iovdd 3.0 V, ss 125 °C, is the slowest). `start_times.md` gives the six start times at each corner and iovdd, with their runs.
+Every start reaches 90 % of its current within 1.98 µs of the end of its edge, at every corner of signoff and `make corners` (the 10 ns iovdd ramp to 3.0 V at ss 125 °C is the slowest, at 1.971 µs). The bp_bias start times document gives the six start times at each corner and iovdd, with their runs.
 
 The start-up charges the amplifier output rather than pulling the mirror gate. A pull on the mirror gate would raise the line through `mirror_out` while the amplifier output, slowed by `compensate`, is still below the threshold of `drive`, so the sense would release a core that cannot hold its own current.
 
@@ -55,18 +55,18 @@ The start-up charges the amplifier output rather than pulling the mirror gate. A
 
 ### Decoupling
 
-`decouple`, nine fingers of 10 µm × 10 µm sg13_hv NMOS gate on the line (900 µm² of gate), holds the line against a consumer that wakes or sleeps. The decoupling was cut from twenty fingers to nine so that the cell fitted one pitch, and it stayed at nine when the amplifier took a second pitch (see Layout). The size was studied with `benches/bias_share.sp`, which puts two consumer stand-ins on the line (a unit gate switched into a local diode each) and toggles the second one's `en` while the first is live. `python -m bondpitch.bench.share` rewrites the finger count in a copy of the schematic netlist. The table gives the live unit's lowest and highest deviation from its settled current. The rows on the schematic come from `make bias-share` with three workers (2026-12-20 13:12 UTC, 0ff554b). The extracted row comes from `python -m bondpitch.bench.run benches/bias_share.sp --netlist build/extracted/bp_bias.spice` at the same five corners with `-j 3` (2026-12-20 13:30 UTC, 8c25560).
+`decouple`, nine fingers of 10 µm × 10 µm sg13_hv NMOS gate on the line (900 µm² of gate), holds the line against a consumer that wakes or sleeps. The decoupling was cut from twenty fingers to nine so that the cell fitted one pitch, and it stayed at nine when the amplifier took a second pitch (see Layout). The size was studied with `benches/bias_share.sp`, which puts two consumer stand-ins on the line (a unit gate switched into a local diode each) and toggles the second one's `en` while the first is live. `python -m bondpitch.bench.share` rewrites the finger count in a copy of the schematic netlist. The table gives the live unit's lowest and highest deviation from its settled current. `make bias-share` (2026-12-21 01:44 UTC, ff63ba3) stopped at its first failed run, 0 fingers at ss −40 °C, whose operating point failed gmin and source stepping, which the bench runner counts as an error. The rows on the schematic were then run as two parts of the same study, `python -m bondpitch.bench.share --fingers 5 --fingers 9 --fingers 10 --fingers 20 -j 2` (2026-12-21 02:03 UTC) and `python -m bondpitch.bench.share --fingers 0 --corner tt@25 --corner ss@125 --corner ff@125 --corner sf@-40 -j 2` (02:11 UTC), both at abad3f3. The extracted row comes from `python -m bondpitch.bench.run benches/bias_share.sp --netlist build/extracted/bp_bias.spice` at the same five corners with `-j 2` (2026-12-21 01:32 UTC, ff63ba3).
 
 | decoupling fingers | tt 25 °C | ss −40 °C | ss 125 °C | ff 125 °C | sf −40 °C |
 |---|---|---|---|---|---|
-| 0 | −8.99 / +10.00 % | −9.35 / +10.42 % | −7.60 / +8.68 % | −8.25 / +9.47 % | −9.86 / +11.07 % |
-| 5 | −2.15 / +2.22 % | −2.19 / +2.28 % | −1.82 / +1.85 % | −1.99 / +2.05 % | −2.33 / +2.40 % |
-| 9, as built | −1.37 / +1.39 % | −1.39 / +1.45 % | −1.14 / +1.21 % | −1.27 / +1.29 % | −1.49 / +1.50 % |
-| 9, extracted | −1.32 / +1.34 % | −1.33 / +1.36 % | −1.10 / +1.12 % | −1.23 / +1.25 % | −1.43 / +1.45 % |
-| 10 | −1.26 / +1.28 % | −1.28 / +1.34 % | −1.06 / +1.11 % | −1.17 / +1.19 % | −1.37 / +1.39 % |
-| 20 | −0.70 / +0.70 % | −0.72 / +0.78 % | −0.59 / +0.63 % | −0.67 / +0.66 % | −0.76 / +0.79 % |
+| 0 | −9.01 / +10.02 % | no figure, see below | −7.59 / +8.71 % | −8.31 / +9.49 % | −9.89 / +11.10 % |
+| 5 | −2.16 / +2.22 % | −2.19 / +2.28 % | −1.81 / +1.86 % | −2.00 / +2.07 % | −2.33 / +2.41 % |
+| 9, as built | −1.37 / +1.40 % | −1.39 / +1.46 % | −1.16 / +1.21 % | −1.28 / +1.30 % | −1.50 / +1.50 % |
+| 9, extracted | −1.32 / +1.34 % | −1.34 / +1.36 % | −1.10 / +1.13 % | −1.23 / +1.25 % | −1.43 / +1.45 % |
+| 10 | −1.26 / +1.28 % | −1.28 / +1.35 % | −1.06 / +1.12 % | −1.18 / +1.19 % | −1.37 / +1.39 % |
+| 20 | −0.70 / +0.71 % | −0.72 / +0.78 % | −0.60 / +0.63 % | −0.68 / +0.67 % | −0.77 / +0.79 % |
 
-At the built nine fingers, the live unit stays within 1.5 % of its settled current at every corner. The deviation follows the inverse of the line's capacitance, because the charge that a unit gate moves when its drain swings is fixed. At tt, the lowest deviations of the 10- and 20-finger rows fit 1 / (C_0 + n C_finger) with C_0 equal to 2.5 fingers, which predicts −1.37 % at nine fingers, as read. The extracted netlist deviates about 4 % less, because the wiring adds capacitance to the line.
+At the built nine fingers, the live unit stays within 1.51 % of its settled current at every corner on the schematic netlist (sf −40 °C is the largest) and within 1.46 % on the extracted netlist. The deviation follows the inverse of the line's capacitance, because the charge that a unit gate moves when its drain swings is fixed. At tt, the lowest deviations of the 10- and 20-finger rows fit 1 / (C_0 + n C_finger) with C_0 equal to 2.6 fingers, which predicts −1.37 % at nine fingers, as read. The extracted netlist deviates about 4 % less, because the wiring adds capacitance to the line. The row without decoupling has no figure at ss −40 °C, because that run stopped on its operating point as described above.
 
 ## Layout
 
@@ -112,61 +112,65 @@ The kit's pnpMPA model takes its emitter area from its `a` and `p` parameters an
 
 ## Figures
 
-Every simulated figure in this section, apart from the hand calculation, comes from `python -m bondpitch.bench.run` (`PDK_ROOT=/opt/pdk`), with one ngspice thread a run and at most three runs at once. `NETLIST` stands for either netlist.
+Every simulated figure in this section, apart from the hand calculation, comes from `python -m bondpitch.bench.run` (`PDK_ROOT=/opt/pdk`), with one ngspice thread a run and at most two runs at once. `NETLIST` stands for either netlist.
 
 ### Operating point
 
-The table comes from the extracted netlist, over iovdd 3.0 and 3.6 V (`benches/bias_dc.sp --netlist NETLIST --corner tt@-40 --corner tt@125` and so on for ss, ff, sf and fs, `--at vddio=3.0,3.6 -j 3`, 2026-12-20 13:22 UTC, 8c25560). The schematic netlist gave the same figures within 0.0001 µA and 0.0003 mV in the same run, because the extraction adds only capacitance. V_BG is side_b's voltage plus eight times the voltage across the PTAT resistor, and the offset is `side_a` less `side_b`.
+The table comes from the extracted netlist, over iovdd 3.0 and 3.6 V (`benches/bias_dc.sp --netlist NETLIST --corner tt@-40 --corner tt@125` and so on for ss, ff, sf and fs, `--at vddio=3.0,3.6 -j 2`, 2026-12-21 01:05 UTC on both netlists, ff63ba3). The schematic netlist gave the same figures within 0.0013 µA and 0.003 mV in the same run, both largest at ff 125 °C. V_BG is side_b's voltage plus eight times the voltage across the PTAT resistor, and the offset is `side_a` less `side_b`.
 
 | corner | unit current (µA) | V_BG (V) | line (V) | offset (mV) | kick (mV) |
 |---|---|---|---|---|---|
-| tt −40 °C | 49.56 to 49.59 | 1.351 | 1.056 | −1.81 to −1.73 | under 0.001 |
-| tt 125 °C | 49.84 to 49.87 | 1.396 | 1.047 | −3.05 to −2.98 | 0.001 |
-| ss −40 °C | 44.96 to 44.99 | 1.347 to 1.348 | 1.093 | −1.69 to −1.61 | under 0.001 |
-| ss 125 °C | 45.24 to 45.26 | 1.392 to 1.393 | 1.077 to 1.078 | −2.80 to −2.74 | under 0.001 |
-| ff −40 °C | 55.24 to 55.28 | 1.357 | 1.020 | −1.97 to −1.88 | under 0.001 |
-| ff 125 °C | 55.69 to 55.73 | 1.405 to 1.406 | 1.018 | −3.40 to −3.32 | 0.017 |
-| sf −40 °C | 49.50 to 49.53 | 1.350 to 1.351 | 1.084 | −1.76 to −1.68 | under 0.001 |
-| sf 125 °C | 49.77 to 49.80 | 1.395 | 1.075 | −2.95 to −2.89 | 0.001 |
-| fs −40 °C | 49.63 to 49.66 | 1.351 to 1.352 | 1.028 | −1.87 to −1.78 | under 0.001 |
-| fs 125 °C | 49.92 to 49.95 | 1.397 | 1.018 | −3.17 to −3.09 | 0.001 |
+| tt −40 °C | 49.03 | 1.336 | 1.054 | −0.154 to −0.149 | under 0.001 |
+| tt 125 °C | 48.91 to 48.92 | 1.369 | 1.042 | −0.232 | 0.001 |
+| ss −40 °C | 44.52 | 1.333 | 1.091 | −0.145 to −0.141 | under 0.001 |
+| ss 125 °C | 44.46 | 1.368 | 1.073 | −0.217 to −0.216 | under 0.001 |
+| ff −40 °C | 54.60 | 1.341 | 1.017 | −0.166 to −0.160 | under 0.001 |
+| ff 125 °C | 54.54 | 1.376 | 1.012 | −0.252 | 0.019 |
+| sf −40 °C | 48.98 to 48.99 | 1.336 | 1.082 | −0.152 to −0.147 | under 0.001 |
+| sf 125 °C | 48.87 | 1.369 | 1.070 | −0.229 to −0.228 | 0.001 |
+| fs −40 °C | 49.08 | 1.336 | 1.026 | −0.156 to −0.151 | under 0.001 |
+| fs 125 °C | 48.96 | 1.369 | 1.013 | −0.237 to −0.236 | 0.001 |
+
+### Unit drain
+
+`benches/bias_drain.sp` holds one unit gate's drain at 1.2 V, the level of the consumer's cascode, and then at 1.6 V and 2.6 V, where an uncascoded unit drain sits below a local PMOS diode at iovdd 3.0 V and 3.6 V. On the extracted netlist at tt 25 °C (`benches/bias_drain.sp --netlist build/extracted/bp_bias.spice --corner tt`, 2026-12-21 01:20 UTC, ff63ba3), the unit current read 49.22 µA at 1.2 V, 49.68 µA at 1.6 V and 50.63 µA at 2.6 V, a rise of 2.9 % from 1.2 V to 2.6 V.
 
 ### Loop recovery
 
-`benches/bias_step.sp` ran at the same ten corners on both netlists (`--corner tt@-40` and so on, `-j 3`, 2026-12-20 13:23 UTC on the schematic and 13:24 UTC on the extracted netlist, 8c25560). The table gives the rise of the unit current during the step. After the step, the current never fell more than 0.0013 % under its settled value, and it ended within 0.0013 % of it.
+`benches/bias_step.sp` ran at the same ten corners on both netlists (`--corner tt@-40` and so on, `-j 2`, 2026-12-21 01:05 UTC on the schematic and 01:08 UTC on the extracted netlist, ff63ba3). The table gives the rise of the unit current during the step. After the step, the current never fell more than 0.0004 % under its settled value, and it ended within 0.0004 % of it.
 
 | corner | step, schematic (%) | step, extracted (%) |
 |---|---|---|
-| tt −40 °C | 32.08 | 31.52 |
-| tt 125 °C | 29.36 | 28.57 |
-| ss −40 °C | 33.95 | 33.33 |
-| ss 125 °C | 31.09 | 30.20 |
-| ff −40 °C | 30.24 | 29.73 |
-| ff 125 °C | 27.55 | 26.84 |
-| sf −40 °C | 32.07 | 31.51 |
-| sf 125 °C | 29.41 | 28.61 |
-| fs −40 °C | 32.11 | 31.55 |
-| fs 125 °C | 29.32 | 28.54 |
+| tt −40 °C | 10.57 | 10.47 |
+| tt 125 °C | 9.96 | 9.75 |
+| ss −40 °C | 11.23 | 11.11 |
+| ss 125 °C | 10.55 | 10.31 |
+| ff −40 °C | 9.92 | 9.82 |
+| ff 125 °C | 9.34 | 9.15 |
+| sf −40 °C | 10.57 | 10.46 |
+| sf 125 °C | 9.98 | 9.76 |
+| fs −40 °C | 10.58 | 10.47 |
+| fs 125 °C | 9.94 | 9.73 |
 
-The extracted netlist steps about 2 % less, because the wiring adds capacitance to the amplifier output.
+The extracted netlist steps 1 % to 2 % less, because the wiring adds capacitance to the amplifier output.
 
 ### Rows of the specification
 
-`signoff run` holds every bias row to the extracted netlist at tt and ss, at −40 °C and 125 °C where the row names them, and `make corners` adds the corners below. The limits are 40 to 60 µA for bias_iref and bias_start and 1 µA for the standby and vdd-loss rows. The run `make corners 2026-12-20 14:29 UTC ed64b19` gave these figures. Currents of the unit gate are in µA over every iovdd and start of the row, and standby and vdd-loss currents are the greatest, in nA.
+`signoff run` holds every bias row to the extracted netlist at tt and ss, at −40 °C and 125 °C where the row names them, and `make corners` adds the corners below. The limits are 40 to 60 µA for bias_iref and bias_start and 1 µA for the standby and vdd-loss rows. The run `make corners 2026-12-21 01:47 UTC ff63ba3` gave these figures. Currents of the unit gate are in µA over every iovdd and start of the row, and standby and vdd-loss currents are the greatest, in nA.
 
 | corner | bias_iref (µA) | bias_start (µA) | standby iovdd (nA) | standby vdd (nA) | vdd loss, iovdd (nA) |
 |---|---|---|---|---|---|
-| ff −40 °C | 55.24 to 55.28 | 55.18 to 55.30 | 0.09 | 0.02 | 1.44 |
-| ff 125 °C | 55.69 to 55.73 | 55.70 to 55.76 | 5.19 | 2.11 | 6.34 |
-| sf −40 °C | 49.50 to 49.53 | 49.50 to 49.55 | 0.01 | 0.01 | 1.32 |
-| fs −40 °C | 49.63 to 49.66 | 49.63 to 49.66 | under 0.01 | under 0.01 | 1.32 |
-| ss −40 °C | 44.96 to 44.99 | 44.96 to 45.02 | under 0.01 | under 0.01 | 1.20 |
-| tt 125 °C | 49.84 to 49.87 | 49.86 | 2.27 | 0.39 | |
-| ss 125 °C | 45.24 to 45.26 | 45.24 to 45.26 | 1.42 | 0.04 | |
+| ff −40 °C | 54.60 | 54.60 to 54.71 | 0.10 | 0.02 | 3.09 |
+| ff 125 °C | 54.54 | 54.52 to 54.57 | 6.46 | 2.11 | 9.57 |
+| sf −40 °C | 48.98 to 48.99 | 48.97 to 49.03 | 0.01 | 0.01 | 2.84 |
+| fs −40 °C | 49.08 | 49.06 to 49.10 | under 0.01 | under 0.01 | 2.69 |
+| ss −40 °C | 44.52 | 44.52 to 44.53 | under 0.01 | under 0.01 | 2.46 |
+| tt 125 °C | 48.91 to 48.92 | 48.91 to 48.93 | 3.22 | 0.39 |  |
+| ss 125 °C | 44.46 | 44.46 to 44.47 | 2.20 | 0.04 |  |
 
-bias_vdd_loss is not swept over temperature, so it is run at the five plain corners only. The spread of the current follows the rppd corners (±10 % in sheet resistance), and every start ends within 0.1 µA of bias_iref at its corner. `doc/datasheet.md` gives the worst of each row over these corners and signoff's own.
+bias_vdd_loss is not swept over temperature, so it is run at the five plain corners only. The spread of the current follows the rppd corners (±10 % in sheet resistance), and every start ends within 0.11 µA of bias_iref at its corner (the fifth start at ff −40 °C is the farthest). The bondpitch datasheet gives the worst of each row over these corners and signoff's own, and it has not been made again from this run.
 
-The fifth start of bias_start (`en` rising with iovdd settled at 3.6 V) runs with gmin raised to 1e-11, and the bench sets it back to 1e-12 afterwards. With the default, its operating point on the extracted netlist at ss −40 °C failed gmin and source stepping, and the schematic netlist at sf −40 °C stopped with a timestep too small on `gate` at 5.008 µs. With the raised gmin, the other starts print the same figures, and the fifth moved in the sixth digit at the corners that were compared.
+The fifth start of bias_start (`en` rising with iovdd settled at 3.6 V) runs with gmin raised to 1e-11, and the bench sets it back to 1e-12 afterwards. With the default, on the design before the resize (bench commit 7b5a4a0), its operating point on the extracted netlist at ss −40 °C failed gmin and source stepping, and the schematic netlist at sf −40 °C stopped with a timestep too small on `gate` at 5.008 µs. With the raised gmin, the other starts printed the same figures, and the fifth moved in the sixth digit at the corners that were compared. Neither the default gmin nor that comparison was run again on the resized design.
 
 ### Mismatch
 
