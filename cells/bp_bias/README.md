@@ -174,25 +174,34 @@ The fifth start of bias_start (`en` rising with iovdd settled at 3.6 V) runs wit
 
 ### Mismatch
 
-`python -m bondpitch.bench.run DECK --netlist NETLIST --corner tt --samples N` runs a deck as mismatch samples 1 to N. Sample K takes the kit's mismatch sections (`mos_tt_mismatch`, `res_typ_mismatch`, `cap_typ_mismatch` and `hbt_typ_mismatch`), the diode section, the bond pad models and `.option seed=K`, in the order of signoff's own sample decks. The runner prints each sample's figures and then the mean and σ of each figure, where σ divides by N − 1 as signoff's sigma/mean does. Both netlists were run over 30 samples at tt by the runner (`--samples 30 -j 2`) and by `signoff sim signoff/bondpitch.toml bias_dc --corner tt --samples 30` (with `--schematic` for the schematic netlist), at commit c07801c. Every one of the 30 samples printed the same five figures in both runs, to the six digits of the log.
+`python -m bondpitch.bench.run DECK --netlist NETLIST --corner tt --samples N` runs a deck as mismatch samples 1 to N. Sample K takes the kit's mismatch sections (`mos_tt_mismatch`, `res_typ_mismatch`, `cap_typ_mismatch` and `hbt_typ_mismatch`), the diode section, the bond pad models and `.option seed=K`, in the order of signoff's own sample decks. The runner prints each sample's figures and then the mean and σ of each figure, where σ divides by N − 1 as signoff's sigma/mean does. Before the resize, when the amplifier pair was two 1 µm × 4 µm fingers a side and the loads one 2 µm × 2 µm finger a side, both netlists were run over 30 samples at tt by the runner (`--samples 30 -j 2`) and by `signoff sim signoff/bondpitch.toml bias_dc --corner tt --samples 30` (with `--schematic` for the schematic netlist), at commit c07801c. Every one of the 30 samples printed the same five figures in both runs, to the six digits of the log. That comparison was not repeated on the resized design.
 
 | netlist | σ / mean of iref_ua, runner | signoff |
 |---|---|---|
 | schematic | 0.0974967 | 0.0974967 |
 | extracted | 0.0848063 | 0.0848063 |
 
+On the resized design, the runner read the spread below over 30 samples at tt (`benches/bias_dc.sp --netlist NETLIST --corner tt --samples 30 -j 2`, 2026-12-21 01:20 UTC on both netlists, ff63ba3). Both are within bias_iref_mc's limit of 0.02. signoff's own bias_iref_mc was not run for this document.
+
+| netlist | mean (µA) | σ (µA) | σ / mean | least and greatest sample (µA) | σ offset (mV) | σ V_BG (mV) |
+|---|---|---|---|---|---|---|
+| schematic | 49.18 | 0.583 | 0.01185 | 47.73 to 50.35 | 0.961 | 9.34 |
+| extracted | 49.05 | 0.727 | 0.01483 | 47.38 to 50.18 | 0.904 | 8.62 |
+
 Note that a seed feeds the draws in the order of the netlist's instances. The extracted netlist lists its devices in another order and gives each finger an instance of its own, so its sample K draws other values than the schematic's sample K, and the two spreads differ by more than the layout does.
 
 `make bias-budget` (`python -m bondpitch.bench.budget`) splits the spread among device groups. It runs `benches/bias_dc.sp` at tt over 30 samples (seeds 1 to 30) once with every instance's mismatch on, and once for each group of `cells/bp_bias/budget.toml` with mismatch on in that group only. A group's set writes `mm_ok=0` on every other kit device of a copy of the netlist and of the bench. A level shifter or detector subcircuit is switched with its instance, because the kit's devices inside it take `mm_ok` and the subcircuit does not. The groups name instances by pattern (`xr_side_a_*`). The run stops when an instance is in no group or in two, when a pattern matches nothing, when the file cannot be read, and when a set with mismatch models reads the same in every sample. It prints the table and writes it to the bp_bias mismatch budget document, whose header names the command, the netlist and the commit. The run takes about 2 minutes on two cores (301 ngspice runs). Because the groups are instance names of the schematic, the budget runs on the schematic netlist only. On the extracted netlist it stops at the first device (`x0 is in no group`).
 
-In the run of commit c07801c on the schematic netlist, the amplifier loads carry most of the spread (4.23 µA σ, 8.3 % of the mean), ahead of the amplifier pair (1.8 %), the consumer unit (0.8 %) and the output mirror with the line diode (0.8 %). The side mirrors, the resistors and the other devices stay under 0.3 % each. The kit's pnpMPA card has no mismatch parameter, so the pnp group reads zero and the budget holds no pnp mismatch.
+Before the resize, in the run of commit c07801c on the schematic netlist, the amplifier loads carried most of the spread (4.23 µA σ, 8.3 % of the mean), ahead of the amplifier pair (1.8 %).
 
-The sets do not share draws, because switching `mm_ok` changes which devices the seed feeds. The pair and the loads read 2.60 and 12.55 mV σ of offset alone and 16.05 mV together, more than the sum of the two that shared draws would allow. The root sum of squares of the groups (4.36 µA) is therefore held to the all-on figure (4.86 µA) only within the spread of a σ over 30 samples, about 13 %.
+In the run of `make bias-budget` at ff63ba3 (2026-12-21 02:01 UTC) on the resized design, no group dominates. The consumer unit (0.390 µA σ, 0.79 % of the mean) and the output mirror with the line diode (0.78 %) lead, ahead of the amplifier loads (0.49 %), the amplifier pair (0.32 %) and the side mirrors (0.28 %). The resistors stay at 0.16 % and the other devices under 0.01 %. The kit's pnpMPA card has no mismatch parameter, so the pnp group reads zero and the budget holds no pnp mismatch. With every instance on, the run read σ / mean 0.0119, the same spread as the runner's schematic run above (0.583 µA σ in both).
+
+The sets do not share draws, because switching `mm_ok` changes which devices the seed feeds. The pair and the loads read 0.46 and 0.72 mV σ of offset alone and 0.99 mV together, against 0.85 mV for the root sum of squares of the two. The root sum of squares of the groups (0.637 µA) is therefore held to the all-on figure (0.583 µA) only within the spread of a σ over 30 samples, about 13 %.
 
 ### Hand calculation
 
-`tests/test_bias_hand.py` compares the settled current at tt and 25 °C with twice V_BG over the resistance of `side_b`'s shunt, worked from the kit's rppd sheet and head resistance and using the bench's own V_BG. On the schematic netlist, the shunt is the sixteen segments of the design. On the extracted netlist, the test reads the segments from the netlist itself. It follows the rppd chains from `side_a`, `side_b` and `emitter_b` to their ends, refuses a chain that is open or branches, and sets apart the segments that have both ends on iovss as dummies. It also checks that the shunts are equal and that the shunt is eight times the PTAT resistor, as bias_dc assumes for V_BG. In the pytest run at efbd092 (2026-12-20 14:05 UTC), the extracted netlist held 16, 16 and 2 segments of 1 µm × 13.15 µm and 34 dummies. Both netlists read V_BG = 1.371 V, a shunt of 55.50 kΩ, a hand figure of 49.40 µA and a bench figure of 49.89 µA, which the test accepts within 5 %.
+`tests/test_bias_hand.py` compares the settled current at tt and 25 °C with twice V_BG over the resistance of `side_b`'s shunt, worked from the kit's rppd sheet and head resistance and using the bench's own V_BG. On the schematic netlist, the shunt is the sixteen segments of the design. On the extracted netlist, the test reads the segments from the netlist itself. It follows the rppd chains from `side_a`, `side_b` and `emitter_b` to their ends, refuses a chain that is open or branches, and sets apart the segments that have both ends on iovss as dummies. It also checks that the shunts are equal and that the shunt is eight times the PTAT resistor, as bias_dc assumes for V_BG. In the run of `pytest -s tests/test_bias_hand.py tests/test_bias_start.py` at ff63ba3 (2026-12-21 01:59 UTC), the extracted netlist held 16, 16 and 2 segments of 1 µm × 13.15 µm and 34 dummies. Both netlists read V_BG = 1.3524 V, a shunt of 55.50 kΩ, a hand figure of 48.74 µA and a bench figure of 49.22 µA, which the test accepts within 5 %.
 
-The same file works V_BG at tt and 25 °C from the kit's pnpMPA card. V_BG is V_BE of the one-unit side at its own diode current plus eight times the difference of the two sides' V_BE, less nine times the amplifier's offset from the bench. The saturation current (1.66e-19 A for each µm² of the 2 µm² default unit), the emission coefficient, BF, the temperature terms and the base and emitter resistances come from the card and the `hbt_typ` section. N, the mirror widths and the shunt come from the netlist, and the side currents from the bench's unit current through the mirror ratios. The diode currents are the side currents less the shunt current V_BE / R_shunt. In the pytest run at commit 4e0951c, V_BE was 0.8141 V at 15.26 µA, the two sides differed by 66.90 mV, and the hand figure read 1.3688 V against the bench's 1.3709 V, which the test accepts within 2 %. The plain form, V_BE plus 8 V_T ln 8, reads 1.2416 V (9.4 % low), because side_a's mirror is 6 / 5 of side_b's and the shunts take about 12.5 µA of each side, so the diode currents stand 1.49 to 1 apart. This test reads the devices by name, so it runs on the schematic netlist only.
+The same file works V_BG at tt and 25 °C from the kit's pnpMPA card. V_BG is V_BE of the one-unit side at its own diode current plus eight times the difference of the two sides' V_BE, less nine times the amplifier's offset from the bench. The saturation current (1.66e-19 A for each µm² of the 2 µm² default unit), the emission coefficient, BF, the temperature terms and the base and emitter resistances come from the card and the `hbt_typ` section. N, the mirror widths and the shunt come from the netlist, and the side currents from the bench's unit current through the mirror ratios. The diode currents are the side currents less the shunt current V_BE / R_shunt. In the same pytest run, V_BE was 0.8134 V at 14.88 µA, the two sides differed by 66.91 mV, and the hand figure read 1.3503 V against the bench's 1.3524 V, which the test accepts within 2 %. The plain form, V_BE plus 8 V_T ln 8, reads 1.2408 V (8.3 % low), because side_a's mirror is 6 / 5 of side_b's and the shunts take about 14.7 µA of each side, so the diode currents (14.88 µA and 9.95 µA) stand 1.49 to 1 apart. This test reads the devices by name, so it runs on the schematic netlist only.
 
-`tests/test_budget.py` compares the amplifier's offset from the samples with a Pelgrom figure. The kit's card draws the threshold with σ = delvto_mm / √(m W L), which gives 1.59 mV for each pair device (4.5 mV µm over 8 µm²) and 3.50 mV for each load (7 mV µm over 4 µm²). With gm of the pair (11.5 µS) and of the loads (29.7 µS) from an operating point of the same netlist at tt, the input-referred offset is √(2 σ_pair² + 2 σ_load² (gm_load / gm_pair)²) = 12.96 mV σ. The 30 samples with mismatch on the pair and loads only read 16.05 mV σ (pytest run at commit 4e0951c, and the budget run at c07801c), which the test accepts within a factor of 1.5. The loads dominate because their gm is 2.6 times the pair's on half the gate area.
+`tests/test_budget.py` compares the amplifier's offset from the samples with a Pelgrom figure. The kit's card draws the threshold with σ = delvto_mm / √(m W L), which gives 0.398 mV for each pair device (4.5 mV µm over eight fingers of 16 µm²) and 0.875 mV for each load (7 mV µm over two fingers of 32 µm²). With gm of the pair (41.1 µS) and of the loads (28.6 µS) from an operating point of the same netlist at tt, the input-referred offset is √(2 σ_pair² + 2 σ_load² (gm_load / gm_pair)²) = 1.03 mV σ. The 30 samples with mismatch on the pair and loads only read 0.99 mV σ (ratio 0.97), which the test accepts within a factor of 1.5. These figures come from the run of `make bias-budget` at ff63ba3 (2026-12-21 02:01 UTC) and from `pytest -s tests/test_budget.py` at abad3f3 (2026-12-21 02:03 UTC), which printed the same two figures. Referred to the input, each load still contributes more than each pair device (0.61 mV against 0.40 mV σ), because its threshold spread is 2.2 times the pair's and the pair's gm is only 1.4 times the loads'. Before the resize (pytest at 4e0951c, budget at c07801c), the same comparison read 12.96 mV for Pelgrom against 16.05 mV from the samples.
