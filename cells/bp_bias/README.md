@@ -168,7 +168,7 @@ The extracted netlist steps 1 % to 2 % less, because the wiring adds capacitance
 | tt 125 °C | 48.91 to 48.92 | 48.91 to 48.93 | 3.22 | 0.39 |  |
 | ss 125 °C | 44.46 | 44.46 to 44.47 | 2.20 | 0.04 |  |
 
-bias_vdd_loss is not swept over temperature, so it is run at the five plain corners only. The spread of the current follows the rppd corners (±10 % in sheet resistance), and every start ends within 0.11 µA of bias_iref at its corner (the fifth start at ff −40 °C is the farthest). The bondpitch datasheet gives the worst of each row over these corners and signoff's own, and it has not been made again from this run.
+bias_vdd_loss is not swept over temperature, so it is run at the five plain corners only. The spread of the current follows the rppd corners (±10 % in sheet resistance), and every start ends within 0.11 µA of bias_iref at its corner (the fifth start at ff −40 °C is the farthest). The bondpitch datasheet gives the worst of each row over these corners and signoff's own, from the signoff run of 9091795 (2026-12-21 01:35 UTC, where bias_iref_mc read 0.0148) and `make corners` at f33df37, which has the same bias cell.
 
 The fifth start of bias_start (`en` rising with iovdd settled at 3.6 V) runs with gmin raised to 1e-11, and the bench sets it back to 1e-12 afterwards. With the default, on the design before the resize (bench commit 7b5a4a0), its operating point on the extracted netlist at ss −40 °C failed gmin and source stepping, and the schematic netlist at sf −40 °C stopped with a timestep too small on `gate` at 5.008 µs. With the raised gmin, the other starts printed the same figures, and the fifth moved in the sixth digit at the corners that were compared. Neither the default gmin nor that comparison was run again on the resized design.
 
