@@ -33,6 +33,30 @@ The sign-off first runs its checks side by side and then its faults. Its own rep
 
 At 2b5840e the faults ran from 827 s to 1280 s after the start of the sign-off. `rule_lowered` took 450 s alone, because signoff runs the kit DRC of every layout again with one job, and `stick_crossing_dropped` (300 s) and `bias_no_start` (127 s) ran on the other core in that time. Each fault was caught for the same reason as before: `rule_lowered` by drc:bp_term/Cnt.f (21084 markers), `stick_crossing_dropped` by lvs:bp_term (12 sg13_hv_nmos in the layout against 13 in the schematic), and `bias_no_start` by spec:bias_start (every start under 0.011 µA).
 
+## Resized bias cell and sizing front end
+
+The bias cell was then resized for mismatch and grew to two pitches, and the sizing front end and the mismatch budget brought their unit tests. A whole `.ci/run` on a clean clone of 45b5fa2, pinned and set up as above, took 1897 s (31.6 min), against 1671 s at 2b5840e. A helper's four ngspice runs used cores 2, 3, 6 and 7 of the machine meanwhile. The verdict was SIGNOFF OPEN with every failing item in `signoff/pending`, and 940 unit tests passed, with 6 listed misses, in 164.75 s.
+
+| step | 2b5840e | 45b5fa2 |
+|---|---|---|
+| set-up, with the DRC tile | 208 s | 229 s |
+| checks of the sign-off, side by side | 827 s | 1047 s |
+| faults | 453 s | 455 s |
+| unit tests | 183 s | 166 s |
+| total | 1671 s | 1897 s |
+
+Most of the 220 s in the checks comes from the bias cell's own benches and from the two arrays, which now hold bias cells of twice the width (`bp_row` 259200 µm² against 201600 µm², `bp_kit_row` 245740 µm² against 202543 µm²). Decks copied from the run folders of both runs and run alone on one core gave these times:
+
+| deck | 2b5840e | 45b5fa2 |
+|---|---|---|
+| bias_start, tt −40 °C | 44.2 s | 57.2 s |
+| bias_start, ss 125 °C | 34.2 s | 45.6 s |
+| bias_dc, mismatch sample 1 at tt | 1.39 s | 1.67 s |
+
+The 27-finger compensation slows the start-up transients, and the 30 mismatch samples each carry more devices. In signoff's report drc took 364 s against 273 s, lvs 527 s against 398 s and pex 461 s against 331 s, which overlap and also move with the load on the machine. The new unit tests of the sizing front end and of the mismatch budget take 36 s on one core, of which the Pelgrom test's 30 samples take 25 s.
+
+The aim of 30 minutes was met at 2b5840e and is missed by 1.6 minutes with the resized bias cell. The 60-minute limit holds.
+
 ## Runs during the repair
 
 Every run below is a whole `.ci/run` on a clean clone, pinned to two cores with an empty HOME and `CI=true`. Except at 2dc06a1, other jobs ran on the other cores of the machine.
@@ -111,7 +135,7 @@ Each cell that the plan adds brings, on one core: its own drc (about 90 s, the m
 
 | library | layouts | projected whole run on two cores |
 |---|---|---|
-| two cells and two arrays, as built | 4 | 27.9 min, measured at 2b5840e |
+| two cells and two arrays, as built | 4 | 27.9 min at 2b5840e, 31.6 min with the resized bias cell at 45b5fa2, measured |
 | the plan's nine cells of this release | 11 | about 90 min |
 | thirteen cells with the next release | 15 | about 120 min |
 
