@@ -1,6 +1,6 @@
 # CI budget
 
-`.ci/run` must end within 60 minutes on a machine with two cores. The CI repair of the library aimed at 30 minutes with every check, fault, row and case of the two cells and their arrays in it. It adopted the KLU solver where its figures agree with the default solver's, took fine steps only where a transient's figure is read, replaced the four per-cell arrays by the two library arrays, named the cell that each layout fault damages, and ran the unit tests in parallel on one DRC tile. That took the whole run to 31.7 minutes. Sparser rail vias, shorter pin-capacitance decks and an earlier start of the DRC tile then took it to 27.9 minutes on two cores. The projection at the end shows that the plan's thirteen cells do not fit in 60 minutes.
+`.ci/run` must end within 60 minutes on a machine with two cores. The CI repair of the library aimed at 30 minutes with every check, fault, row and case of the two cells and their arrays in it. It adopted the KLU solver where its figures agree with the default solver's, took fine steps only where a transient's figure is read, replaced the four per-cell arrays by the two library arrays, named the cell that each layout fault damages, and ran the unit tests in parallel on one DRC tile. That took the whole run to 31.7 minutes. Sparser rail vias, shorter pin-capacitance decks and an earlier start of the DRC tile then took it to 27.9 minutes on two cores. The bias cell, resized for mismatch to two pitches, then took it to 31.6 minutes. The projection at the end shows that the plan's thirteen cells do not fit in 60 minutes.
 
 ## Whole run
 
