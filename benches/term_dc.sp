@@ -24,6 +24,10 @@ vmetern driven padn 0
 .option sparse
 * Allow more Newton steps for the operating point, as in term_standby
 .option itl1=1000
+* Go straight to gmin stepping, because the plain Newton attempt fails on this netlist and spends all 1000
+* iterations first. The figures of every term deck at tt and ss agreed within 1e-6 uA and to six digits of
+* r_ohm, and the decks ran about three times faster (doc/solver.md).
+.option noopiter
 
 .control
 op

@@ -18,6 +18,10 @@ rholdn sourcen padn 50
 * Allow more Newton steps for the operating point
 * At -40 C the floating gate well defeats the default limit, and the transient fallback can leave currents unsettled at the microampere level.
 .option itl1=1000
+* Go straight to gmin stepping, because the plain Newton attempt fails on this netlist and spends all 1000
+* iterations first. The figures of every term deck at tt and ss agreed within 1e-6 uA and to six digits of
+* r_ohm, and the decks ran about three times faster (doc/solver.md).
+.option noopiter
 * Keep the default solver on the resistive netlist of bp_term. Magic orders its nodes afresh on every
 * extraction, and on some orders KLU's operating point fails gmin and source stepping and falls back to a
 * transient (term_dc on one of two extractions, pin_cap_bp_term on one of three), which signoff runs without

@@ -51,21 +51,21 @@ library (bondpitch_tt) {
     }
     pin (padp) {
       direction : inout ;
-      capacitance : 1.02628 ;
+      capacitance : 1.02495 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (padn) {
       direction : inout ;
-      capacitance : 1.00507 ;
+      capacitance : 1.00380 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (en) {
       direction : input ;
-      capacitance : 0.03427 ;
+      capacitance : 0.03417 ;
       related_power_pin : vdd ;
       related_ground_pin : vss ;
     }

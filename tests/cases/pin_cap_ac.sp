@@ -23,6 +23,10 @@ ven en 0 dc {en_fraction*vdd} ac {en_ac}
 * On some extractions of the resistive netlist the first operating point failed gmin and source stepping with the
 * default limit and fell back to a transient, which the bench runner refuses.
 .option itl1=1000
+* Go straight to gmin stepping, because the plain Newton attempt fails on this netlist and spends all 1000
+* iterations first. The figures of every term deck at tt and ss agreed within 1e-6 uA and to six digits of
+* r_ohm, and the decks ran about three times faster (doc/solver.md).
+.option noopiter
 
 .control
 * padp at 1.2 V with the termination off

@@ -21,6 +21,10 @@ ven en 0 pwl(0 0 20n 0 21n {vdd})
 .option sparse
 * Allow more Newton steps for the operating point, as in term_standby
 .option itl1=1000
+* Go straight to gmin stepping, because the plain Newton attempt fails on this netlist and spends all 1000
+* iterations first. The figures of every term deck at tt and ss agreed within 1e-6 uA and to six digits of
+* r_ohm, and the decks ran about three times faster (doc/solver.md).
+.option noopiter
 
 * On the same ramps a 0.2 ns step limit reads padp, padn and bias within 0.01 % of a 20 ps limit and en within 0.35 %,
 * in 16 to 19 s against 94 to 98 s on one core (tt and ss, the extraction of 9b64014). The 0.1 ns edges with 20 ps

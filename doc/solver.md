@@ -129,6 +129,22 @@ The two kit-row pairs ran at the same time on two cores of a loaded machine, so 
 
 The figures of term_standby and term_pwrseq agreed on every extraction that was run, but the netlist of `bp_term` extracted with wire resistance has its nodes ordered afresh by Magic on every extraction, and KLU's pivoting follows that order. On one of two extractions KLU's operating point of term_dc fell back to a transient, and `make characterise` at 79ed25c stopped on pin_cap_bp_term at tt, whose KLU operating point failed gmin and source stepping on that run's extraction and read padp 0.9499 pF against 1.0287 pF. The project's runner stops on that warning, but signoff runs such a deck without a note. Every deck on that netlist therefore keeps Sparse 1.3, and only the lean steps of term_pwrseq remain of its savings (56.3 s at tt and 82.5 s at ss with Sparse on extraction 2, against 385.5 s and 212.2 s for the fine deck on extraction 1).
 
+### Operating points of the resistive bp_term netlist
+
+The decks on the resistive netlist of `bp_term` allow 1000 Newton steps for an operating point (`.option itl1=1000`). On the extractions of 2b5840e and 9091795 the plain Newton attempt of these decks fails and spends all 1000 steps before ngspice turns to gmin stepping, which then converges. term_dc, term_standby, term_pwrseq, the charge deck of the pin capacitances and the AC deck of `tests/cases/pin_cap_ac.sp` therefore skip the plain attempt (`.option noopiter`) and keep the limit for the stepping.
+
+Each of the 16 term decks of the signoff run of 45b5fa2 ran again from its run folder with `.option noopiter` added, four at a time on cores 0, 1, 4 and 5 beside other jobs, and the first runs of the same folders ran the same way. Every printed figure agreed within 1e-6 µA, r_ohm to six digits, and no deck fell back to a transient operating point. The 16 decks took 280 s against 794 s.
+
+| deck | with the plain attempt (s) | noopiter (s) |
+|---|---|---|
+| term_dc ss, vcm 0.05, 1.2, 1.8, 2.35 | 42.0, 3.3, 45.1, 47.8 | 4.5, 6.5, 3.7, 4.7 |
+| term_dc tt, vcm 0.05, 1.2, 1.8, 2.35 | 3.9, 26.2, 4.4, 6.5 | 4.8, 8.3, 7.5, 6.2 |
+| term_pwrseq ss, tt | 121.9, 125.9 | 63.3, 68.9 |
+| term_standby ss, 25 °C, 125 °C | 21.1, 19.9, 16.6 | 17.8, 16.1, 17.1 |
+| term_standby tt, 25 °C, 125 °C | 115.6, 119.5, 74.8 | 16.0, 16.2, 18.6 |
+
+On the extraction of f45df30, the charge deck of the pin capacitances read the same at ss and 0.13 % lower for padp and padn and 0.29 % lower for en at tt, and the AC test took 39 s against 80 s. The bias benches keep the plain attempt. With noopiter, bias_start at tt 125 °C read a start time of 0.894 µs against 0.928 µs, 3.7 % apart, on the same run folder.
+
 ## Transients
 
 Each change was compared with the fine deck at the slower of tt and ss for that bench (tt for term_pwrseq and bias_start, ss for bias_pwrseq), and also at the other corner. Both runs use KLU. The fine figures are those of the KLU rows of the solver table.
