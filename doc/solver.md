@@ -131,9 +131,9 @@ The figures of term_standby and term_pwrseq agreed on every extraction that was 
 
 ### Operating points of the resistive bp_term netlist
 
-The decks on the resistive netlist of `bp_term` allow 1000 Newton steps for an operating point (`.option itl1=1000`). On the extractions of 2b5840e and 9091795 the plain Newton attempt of these decks fails and spends all 1000 steps before ngspice turns to gmin stepping, which then converges. term_dc, term_standby, term_pwrseq, the charge deck of the pin capacitances and the AC deck of `tests/cases/pin_cap_ac.sp` therefore skip the plain attempt (`.option noopiter`) and keep the limit for the stepping.
+The decks on the resistive netlist of `bp_term` allow 1000 Newton steps for an operating point (`.option itl1=1000`). On the extractions of 2b5840e and e6d70fa the plain Newton attempt of these decks fails and spends all 1000 steps before ngspice turns to gmin stepping, which then converges. term_dc, term_standby, term_pwrseq, the charge deck of the pin capacitances and the AC deck of `tests/cases/pin_cap_ac.sp` therefore skip the plain attempt (`.option noopiter`) and keep the limit for the stepping.
 
-Each of the 16 term decks of the signoff run of 45b5fa2 ran again from its run folder with `.option noopiter` added, four at a time on cores 0, 1, 4 and 5 beside other jobs, and the first runs of the same folders ran the same way. Every printed figure agreed within 1e-6 µA, r_ohm to six digits, and no deck fell back to a transient operating point. The 16 decks took 280 s against 794 s.
+Each of the 16 term decks of the signoff run of e6d70fa ran again from its run folder with `.option noopiter` added, four at a time on cores 0, 1, 4 and 5 beside other jobs, and the first runs of the same folders ran the same way. Every printed figure agreed within 1e-6 µA, r_ohm to six digits, and no deck fell back to a transient operating point. The 16 decks took 280 s against 794 s.
 
 | deck | with the plain attempt (s) | noopiter (s) |
 |---|---|---|
@@ -143,7 +143,7 @@ Each of the 16 term decks of the signoff run of 45b5fa2 ran again from its run f
 | term_standby ss, 25 °C, 125 °C | 21.1, 19.9, 16.6 | 17.8, 16.1, 17.1 |
 | term_standby tt, 25 °C, 125 °C | 115.6, 119.5, 74.8 | 16.0, 16.2, 18.6 |
 
-On the extraction of f45df30, the charge deck of the pin capacitances read the same at ss and 0.13 % lower for padp and padn and 0.29 % lower for en at tt, and the AC test took 39 s against 80 s. The bias benches keep the plain attempt. With noopiter, bias_start at tt 125 °C read a start time of 0.894 µs against 0.928 µs, 3.7 % apart, on the same run folder.
+On an extraction of e6d70fa, the charge deck of the pin capacitances read the same at ss and 0.13 % lower for padp and padn and 0.29 % lower for en at tt, and the AC test took 39 s against 80 s. The bias benches keep the plain attempt. With noopiter, bias_start at tt 125 °C read a start time of 0.894 µs against 0.928 µs, 3.7 % apart, on the same run folder.
 
 ## Transients
 
