@@ -1,6 +1,6 @@
 # CI budget
 
-`.ci/run` must end within 60 minutes on a machine with two cores. The CI repair of the library aimed at 30 minutes with every check, fault, row and case of the two cells and their arrays in it. It adopted the KLU solver where its figures agree with the default solver's, took fine steps only where a transient's figure is read, replaced the four per-cell arrays by the two library arrays, named the cell that each layout fault damages, and ran the unit tests in parallel on one DRC tile. That took the whole run to 31.7 minutes. Sparser rail vias, shorter pin-capacitance decks and an earlier start of the DRC tile then took it to 27.9 minutes on two cores. The bias cell, resized for mismatch to two pitches, then took it to 31.6 minutes. The projection at the end shows that the plan's thirteen cells do not fit in 60 minutes.
+`.ci/run` must end within 60 minutes on a machine with two cores. The CI repair of the library aimed at 30 minutes with every check, fault, row and case of the two cells and their arrays in it. It adopted the KLU solver where its figures agree with the default solver's, took fine steps only where a transient's figure is read, replaced the four per-cell arrays by the two library arrays, named the cell that each layout fault damages, and ran the unit tests in parallel on one DRC tile. That took the whole run to 31.7 minutes. Sparser rail vias, shorter pin-capacitance decks and an earlier start of the DRC tile then took it to 27.9 minutes on two cores. The bias cell, resized for mismatch to two pitches, then took it to 31.6 minutes, and the termination decks' operating points, which no longer spend 1000 failing Newton steps before gmin stepping, took it back to 28.6 minutes. The projection at the end shows that the plan's thirteen cells do not fit in 60 minutes.
 
 ## Whole run
 
@@ -55,7 +55,23 @@ Most of the 220 s in the checks comes from the bias cell's own benches and from 
 
 The 27-finger compensation slows the start-up transients, and the 30 mismatch samples each carry more devices. In signoff's report drc took 364 s against 273 s, lvs 527 s against 398 s and pex 461 s against 331 s, which overlap and also move with the load on the machine. The new unit tests of the sizing front end and of the mismatch budget take 36 s on one core, of which the Pelgrom test's 30 samples take 25 s.
 
-The aim of 30 minutes was met at 2b5840e and is missed by 1.6 minutes with the resized bias cell. The 60-minute limit holds.
+The aim of 30 minutes was met at 2b5840e and missed by 1.6 minutes with the resized bias cell, until the termination decks' operating points were shortened (below).
+
+## Operating points of the termination decks
+
+Every spec deck of the run at e6d70fa was run again from its run folder, four at a time. The decks on the resistive netlist of `bp_term` took 794 s of the 1318 s that all 72 decks took. Each of their operating points first spent the 1000 plain Newton steps that `.option itl1=1000` allows, failed, and only then converged by gmin stepping. With `.option noopiter`, which goes straight to the stepping, the same 16 decks took 280 s and printed the same figures (doc/solver.md).
+
+A whole `.ci/run` on a clean clone of 7440308, pinned to two cores with an empty HOME and `CI=true`, and alone on the machine, took 1718 s (28.6 min). Its verdict was SIGNOFF OPEN with every failing item in `signoff/pending`, and 940 unit tests passed, with 6 listed misses, in 165 s.
+
+| step | 45b5fa2 | 7440308 |
+|---|---|---|
+| set-up, with the DRC tile | 229 s | 197 s |
+| checks of the sign-off, side by side | 1047 s | 833 s |
+| faults | 455 s | 521 s |
+| unit tests | 166 s | 165 s |
+| total | 1897 s | 1718 s |
+
+In the faults of 7440308, `rule_lowered` took 423 s, `stick_crossing_dropped` 327 s and `bias_no_start` 191 s.
 
 ## Runs during the repair
 
@@ -135,7 +151,7 @@ Each cell that the plan adds brings, on one core: its own drc (about 90 s, the m
 
 | library | layouts | projected whole run on two cores |
 |---|---|---|
-| two cells and two arrays, as built | 4 | 27.9 min at 2b5840e, 31.6 min with the resized bias cell at 45b5fa2, measured |
+| two cells and two arrays, as built | 4 | 27.9 min at 2b5840e, 31.6 min with the resized bias cell at 45b5fa2 and 28.6 min at 7440308, measured |
 | the plan's nine cells of this release | 11 | about 90 min |
 | thirteen cells with the next release | 15 | about 120 min |
 
