@@ -59,7 +59,7 @@ The aim of 30 minutes was met at 2b5840e and missed by 1.6 minutes with the resi
 
 ## Operating points of the termination decks
 
-Every spec deck of the run at e6d70fa was run again from its run folder, four at a time. The decks on the resistive netlist of `bp_term` took 794 s of the 1318 s that all 72 decks took. Each of their operating points first spent the 1000 plain Newton steps that `.option itl1=1000` allows, failed, and only then converged by gmin stepping. With `.option noopiter`, which goes straight to the stepping, the same 16 decks took 280 s and printed the same figures (doc/solver.md).
+Every spec deck of the run at e6d70fa was run again from its run folder, four at a time. The decks on the resistive netlist of `bp_term` took 794 s of the 1254 s that all 72 decks took. Each of their operating points first spent the 1000 plain Newton steps that `.option itl1=1000` allows, failed, and only then converged by gmin stepping. With `.option noopiter`, which goes straight to the stepping, the same 16 decks took 280 s and printed the same figures (doc/solver.md).
 
 A whole `.ci/run` on a clean clone of 7440308, pinned to two cores with an empty HOME and `CI=true`, and alone on the machine, took 1718 s (28.6 min). Its verdict was SIGNOFF OPEN with every failing item in `signoff/pending`, and 940 unit tests passed, with 6 listed misses, in 165 s.
 
