@@ -35,6 +35,7 @@ class BudgetError(BenchError):
 class Group:
     name: str
     patterns: tuple[str, ...]
+    hand: str = ""
 
 
 @dataclass(frozen=True)
@@ -53,7 +54,7 @@ class Instance:
 
 # Group file
 
-def read_plan(path: Path = GROUPS) -> Plan:
+def read_plan(path: Path = GROUPS, hands: tuple[str, ...] = ()) -> Plan:
     if not path.is_file():
         raise BudgetError(f"the group file {path} is missing")
     try:
@@ -73,9 +74,13 @@ def read_plan(path: Path = GROUPS) -> Plan:
     groups = []
     for number, entry in enumerate(entries, start=1):
         where = f"{path} group {number}"
-        if not isinstance(entry, dict) or set(entry) != {"name", "instances"}:
-            raise BudgetError(f"{where} wants exactly the keys name and instances")
-        name, patterns = entry["name"], entry["instances"]
+        optional = {"hand"} if hands else set()
+        if not isinstance(entry, dict) or not {"name", "instances"} <= set(entry) <= {"name", "instances"} | optional:
+            wanted = "name and instances" + (", and hand if it has one" if hands else "")
+            raise BudgetError(f"{where} wants exactly the keys {wanted}")
+        name, patterns, hand = entry["name"], entry["instances"], entry.get("hand", "")
+        if hand and hand not in hands:
+            raise BudgetError(f"{where} ({name}) has hand = {hand!r}, not one of {', '.join(hands)}")
         if not isinstance(name, str) or not name.strip():
             raise BudgetError(f"{where} has no name")
         if (not isinstance(patterns, list) or not patterns
@@ -83,7 +88,7 @@ def read_plan(path: Path = GROUPS) -> Plan:
             raise BudgetError(f"{where} ({name}) wants a list of instance patterns")
         if name in (group.name for group in groups) or name in (ALL_ON, PAIR_AND_LOADS):
             raise BudgetError(f"{where} repeats or takes a reserved name: {name}")
-        groups.append(Group(name, tuple(pattern.lower() for pattern in patterns)))
+        groups.append(Group(name, tuple(pattern.lower() for pattern in patterns), hand))
 
     # name the pair and loads of the hand figure
     pelgrom = table.get("pelgrom")
@@ -252,13 +257,63 @@ def netlist_variant(text: str, on: set[str], cell: str = CELL) -> str:
     return "\n".join(lines) + "\n"
 
 
-def deck_variant(text: str, on: set[str], cell: str = CELL) -> str:
+def deck_variant(text: str, on: set[str], cell: str = CELL, project: set[str] = frozenset()) -> str:
+    # project subcircuits placed by the deck are left to private_copies
     lines = logical_lines(text)
     for index in bench_lines(lines):
         instance = instance_of(lines[index])
-        if instance.model != cell and instance.name not in on:
+        if instance.model != cell and instance.model not in project and instance.name not in on:
             lines[index] = switch_off(lines[index])
     return "\n".join(lines) + "\n"
+
+
+def private_copies(netlist_text: str, deck_text: str, on: set[str], cell: str = CELL) -> tuple[str, str]:
+    # give each project subcircuit that the deck places a copy of its whole tree, named after the instance
+    # The copies keep a fixture cell such as bp_bias apart from the shifter and detector subcircuits that the
+    # cell under test also places, whose mismatch may be off while the fixture's is on.
+    lines = logical_lines(netlist_text)
+    blocks = subcircuits(lines)
+    deck_lines = logical_lines(deck_text)
+    copies = []
+    for index in bench_lines(deck_lines):
+        instance = instance_of(deck_lines[index])
+        if instance.model == cell or instance.model not in blocks:
+            continue
+        suffix = f"_{instance.name}"
+        live = instance.name in on
+        done: set[str] = set()
+
+        def copy(name: str, trail: tuple[str, ...]) -> None:
+            if name in trail:
+                raise BudgetError(f"{name} places itself")
+            if name in done:
+                return
+            done.add(name)
+            start, end = blocks[name]
+            body = [f"{lines[start].split()[0]} {name}{suffix} {' '.join(lines[start].split()[2:])}".rstrip()]
+            for line in lines[start + 1:end]:
+                inner = instance_of(line)
+                if inner is not None and inner.model in blocks:
+                    if inner.model == cell:
+                        raise BudgetError(f"{name} places the cell under test")
+                    copy(inner.model, trail + (name,))
+                    words = line.split()
+                    position = len([word for word in words if "=" not in word]) - 1
+                    words[position] = inner.model + suffix
+                    line = " ".join(words)
+                elif inner is not None and not live:
+                    line = switch_off(line)
+                body.append(line)
+            body.append(lines[end])
+            copies.append("\n".join(body))
+
+        copy(instance.model, ())
+        words = deck_lines[index].split()
+        position = len([word for word in words if "=" not in word]) - 1
+        words[position] = instance.model + suffix
+        deck_lines[index] = " ".join(words)
+    netlist = "\n".join(lines) + "\n" + "".join(f"\n{block}\n" for block in copies)
+    return netlist, "\n".join(deck_lines) + "\n"
 
 
 # Kit mismatch models
@@ -278,6 +333,15 @@ def mismatch_models(kit: Path) -> set[str]:
 
 def delvto_mm(kit: Path, model: str) -> float:
     # sigma of delvto at 1 um2, from the kit's parameters, with the card's own scaling checked
+    return mos_mm(kit, model, "delvto", 0)
+
+
+def factuo_mm(kit: Path, model: str) -> float:
+    # relative sigma of the mobility factor at 1 um2
+    return mos_mm(kit, model, "factuo", 1)
+
+
+def mos_mm(kit: Path, model: str, parameter: str, centre: int) -> float:
     flavour = {"sg13_hv_nmos": "sg13g2_hv_nmos", "sg13_hv_pmos": "sg13g2_hv_pmos"}.get(model)
     if flavour is None:
         raise BudgetError(f"the hand figure knows no mismatch parameter for {model}")
@@ -286,12 +350,13 @@ def delvto_mm(kit: Path, model: str) -> float:
     for path in (parameters, card):
         if not path.is_file():
             raise BudgetError(f"the kit has no {path}")
-    match = re.search(rf"^\s*\.param\s+{flavour}_delvto_mm\s*=\s*(\S+)", parameters.read_text(), re.M | re.I)
+    name = f"{flavour}_{parameter}_mm"
+    match = re.search(rf"^\s*\.param\s+{name}\s*=\s*(\S+)", parameters.read_text(), re.M | re.I)
     if not match:
-        raise BudgetError(f"{parameters} has no {flavour}_delvto_mm")
-    scaling = rf"delvto='agauss\(0,\s*{flavour}_delvto_mm/sqrt\(m\*l\*w\*1e12\)"
+        raise BudgetError(f"{parameters} has no {name}")
+    scaling = rf"{parameter}='agauss\({centre},\s*{name}/sqrt\(m\*l\*w\*1e12\)"
     if not re.search(scaling, card.read_text(), re.I):
-        raise BudgetError(f"{card} no longer scales {flavour}_delvto_mm by sqrt(m*l*w)")
+        raise BudgetError(f"{card} no longer scales {name} by sqrt(m*l*w)")
     return float(match.group(1))
 
 
@@ -365,9 +430,9 @@ class Spread:
     alike: bool
 
 
-def spreads(results: list[dict]) -> Spread:
+def spreads(results: list[dict], figures: tuple[str, ...] = FIGURES) -> Spread:
     mean, sigma = {}, {}
-    for name in FIGURES:
+    for name in figures:
         values = []
         for figures in results:
             if len(figures.get(name, [])) != 1:
@@ -417,18 +482,21 @@ class Design:
     deck_text: str
     instances: dict[str, Instance]
     owner: dict[str, str]
+    deck: Path = DECK
+    cell: str = CELL
 
     def members(self, *groups: str) -> set[str]:
         return {name for name, held in self.owner.items() if held in groups}
 
 
-def read_design(netlist: Path, plan: Plan, deck: Path = DECK) -> Design:
-    if not netlist.is_file():
-        raise BudgetError(f"{netlist} is missing; run make library first")
+def read_design(netlist: Path, plan: Plan, deck: Path = DECK, cell: str = CELL) -> Design:
+    for path in (netlist, deck):
+        if not path.is_file():
+            raise BudgetError(f"{path} is missing; run make library first")
     netlist_text, deck_text = netlist.read_text(), deck.read_text()
-    instances = cell_instances(netlist_text) + bench_instances(deck_text)
+    instances = cell_instances(netlist_text, cell) + bench_instances(deck_text, cell)
     owner = assign(plan.groups, [each.name for each in instances])
-    return Design(netlist, netlist_text, deck_text, {each.name: each for each in instances}, owner)
+    return Design(netlist, netlist_text, deck_text, {each.name: each for each in instances}, owner, deck, cell)
 
 
 def sample_set(design: Design, name: str, on: set[str] | None, root: Path, samples: int) -> list[Job]:
