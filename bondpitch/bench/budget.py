@@ -36,6 +36,7 @@ class Group:
     name: str
     patterns: tuple[str, ...]
     hand: str = ""
+    still: bool = False
 
 
 @dataclass(frozen=True)
@@ -74,13 +75,15 @@ def read_plan(path: Path = GROUPS, hands: tuple[str, ...] = ()) -> Plan:
     groups = []
     for number, entry in enumerate(entries, start=1):
         where = f"{path} group {number}"
-        optional = {"hand"} if hands else set()
+        optional = {"hand", "still"} if hands else set()
         if not isinstance(entry, dict) or not {"name", "instances"} <= set(entry) <= {"name", "instances"} | optional:
-            wanted = "name and instances" + (", and hand if it has one" if hands else "")
+            wanted = "name and instances" + (", and hand and still if it has them" if hands else "")
             raise BudgetError(f"{where} wants exactly the keys {wanted}")
-        name, patterns, hand = entry["name"], entry["instances"], entry.get("hand", "")
+        name, patterns, hand, still = entry["name"], entry["instances"], entry.get("hand", ""), entry.get("still", False)
         if hand and hand not in hands:
             raise BudgetError(f"{where} ({name}) has hand = {hand!r}, not one of {', '.join(hands)}")
+        if not isinstance(still, bool):
+            raise BudgetError(f"{where} ({name}) has still = {still!r}, not true or false")
         if not isinstance(name, str) or not name.strip():
             raise BudgetError(f"{where} has no name")
         if (not isinstance(patterns, list) or not patterns
@@ -88,7 +91,7 @@ def read_plan(path: Path = GROUPS, hands: tuple[str, ...] = ()) -> Plan:
             raise BudgetError(f"{where} ({name}) wants a list of instance patterns")
         if name in (group.name for group in groups) or name in (ALL_ON, PAIR_AND_LOADS):
             raise BudgetError(f"{where} repeats or takes a reserved name: {name}")
-        groups.append(Group(name, tuple(pattern.lower() for pattern in patterns), hand))
+        groups.append(Group(name, tuple(pattern.lower() for pattern in patterns), hand, still))
 
     # name the pair and loads of the hand figure
     pelgrom = table.get("pelgrom")
@@ -245,8 +248,11 @@ def netlist_variant(text: str, on: set[str], cell: str = CELL) -> str:
             if instance.model in blocks:
                 if instance.model == cell or instance.model == name:
                     raise BudgetError(f"{name} places {instance.model} inside itself")
-                states.setdefault(instance.model, set()).add(state)
-                visit(instance.model, state)
+                # visit a subcircuit placed twice only once, so its lines are switched off once
+                seen = states.setdefault(instance.model, set())
+                if state not in seen:
+                    seen.add(state)
+                    visit(instance.model, state)
             elif not state:
                 lines[index] = switch_off(lines[index])
 
