@@ -16,7 +16,7 @@ FIXTURED := bp_lvds_tx
 CELL ?= bp_term
 CONFIG := signoff/bondpitch.toml
 
-.PHONY: all venvs library decks cell schematic extract characterise views drc-tiles unit test signoff corners detector rc-check density bias-share bias-budget fits sizing cmloop clean
+.PHONY: all venvs library decks cell schematic extract characterise views drc-tiles unit test signoff corners detector rc-check density bias-share bias-budget tx-budget fits sizing cmloop clean
 
 all: library
 
@@ -113,6 +113,10 @@ bias-share: library
 # mismatch share of each device group of the bias cell, with the pair's Pelgrom figure
 bias-budget: library
 	$(PY) -m bondpitch.bench.budget
+
+# driver common-mode budget over mismatch groups, on one core by default
+tx-budget: library
+	$(PY) -m bondpitch.bench.tx_budget
 
 # current density along the termination path at the largest tail current
 density: venvs

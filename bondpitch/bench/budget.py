@@ -44,6 +44,7 @@ class Plan:
     groups: tuple[Group, ...]
     pair: str
     loads: str
+    tail: str = ""
 
 
 @dataclass(frozen=True)
@@ -94,14 +95,17 @@ def read_plan(path: Path = GROUPS, hands: tuple[str, ...] = ()) -> Plan:
         groups.append(Group(name, tuple(pattern.lower() for pattern in patterns), hand, still))
 
     # name the pair and loads of the hand figure
+    # a plan with hand kinds may also name the group whose hand figure is held against the tail
     pelgrom = table.get("pelgrom")
-    if not isinstance(pelgrom, dict) or set(pelgrom) != {"pair", "loads"}:
-        raise BudgetError(f"{path} wants a [pelgrom] table of exactly pair and loads")
+    keys = {"pair", "loads", "tail"} if hands else {"pair", "loads"}
+    if not isinstance(pelgrom, dict) or not {"pair", "loads"} <= set(pelgrom) <= keys:
+        raise BudgetError(f"{path} wants a [pelgrom] table of exactly pair and loads"
+                          + (", and tail if it has one" if hands else ""))
     names = [group.name for group in groups]
-    for key in ("pair", "loads"):
+    for key in sorted(pelgrom):
         if pelgrom[key] not in names:
             raise BudgetError(f"{path} [pelgrom] {key} = {pelgrom[key]!r} is no group")
-    return Plan(tuple(groups), pelgrom["pair"], pelgrom["loads"])
+    return Plan(tuple(groups), pelgrom["pair"], pelgrom["loads"], pelgrom.get("tail", ""))
 
 
 # Netlist reading
