@@ -197,6 +197,9 @@ def test_mobility_parameters_from_the_kit():
     kit = bench.kit_root()
     assert budget.factuo_mm(kit, "sg13_hv_nmos") == pytest.approx(0.005)
     assert budget.factuo_mm(kit, "sg13_hv_pmos") == pytest.approx(0.004)
+    # 3 nm of drawn width and length, not scaled by area
+    assert budget.size_mm(kit, "sg13_hv_nmos", "dl") == pytest.approx(3e-9)
+    assert budget.size_mm(kit, "sg13_hv_pmos", "dw") == pytest.approx(3e-9)
 
 
 # Checks

@@ -351,7 +351,12 @@ def factuo_mm(kit: Path, model: str) -> float:
     return mos_mm(kit, model, "factuo", 1)
 
 
-def mos_mm(kit: Path, model: str, parameter: str, centre: int) -> float:
+def size_mm(kit: Path, model: str, parameter: str) -> float:
+    # absolute sigma in m of the drawn width (dw) or length (dl), the same for every size
+    return mos_mm(kit, model, parameter, parameter[1], scaled=False)
+
+
+def mos_mm(kit: Path, model: str, parameter: str, centre: int | str, scaled: bool = True) -> float:
     flavour = {"sg13_hv_nmos": "sg13g2_hv_nmos", "sg13_hv_pmos": "sg13g2_hv_pmos"}.get(model)
     if flavour is None:
         raise BudgetError(f"the hand figure knows no mismatch parameter for {model}")
@@ -364,9 +369,12 @@ def mos_mm(kit: Path, model: str, parameter: str, centre: int) -> float:
     match = re.search(rf"^\s*\.param\s+{name}\s*=\s*(\S+)", parameters.read_text(), re.M | re.I)
     if not match:
         raise BudgetError(f"{parameters} has no {name}")
-    scaling = rf"{parameter}='agauss\({centre},\s*{name}/sqrt\(m\*l\*w\*1e12\)"
+    if scaled:
+        scaling = rf"{parameter}='agauss\({centre},\s*{name}/sqrt\(m\*l\*w\*1e12\)"
+    else:
+        scaling = rf"{centre}='agauss\({centre},\s*{name},"
     if not re.search(scaling, card.read_text(), re.I):
-        raise BudgetError(f"{card} no longer scales {name} by sqrt(m*l*w)")
+        raise BudgetError(f"{card} no longer draws {name} as the hand figure takes it")
     return float(match.group(1))
 
 

@@ -29,7 +29,8 @@ CHECK_VOD_MV = 0.1
 CHECK_TAIL = 1e-3
 # every sample's tail within this fraction of the nominal, or the node sets found another state
 TAIL_BAND = 0.2
-# The hand figures leave out the cascodes, the mobility term of the pair and the loop's finite gain.
+# The hand figures leave out the cascodes, the mobility and size terms of the pair and loads, and the loop's
+# finite gain.
 FACTOR = 1.5
 
 
@@ -128,7 +129,7 @@ def series_sigma(segments: list[tuple[float, float]]) -> float:
 
 
 def copy_sigma(devices: list[tuple[float, float, float]]) -> float:
-    # relative sigma of a copied current, from (gm / I, sigma Vt, sigma of mobility) of each source device
+    # relative sigma of a copied current, from (gm / I, sigma Vt, relative sigma of beta) of each source device
     if not devices:
         raise BudgetError("no source device to take a sigma of")
     total = 0.0
@@ -176,9 +177,13 @@ def hands(design: Design, plan: Plan, kit: Path, point: dict, vos: float) -> dic
             for name in source_devices(design, members):
                 instance = design.instances[name]
                 gm, current = operating(name)
-                area = budget.length_m(instance.params["w"], name) * budget.length_m(instance.params["l"], name)
-                mobility = budget.factuo_mm(kit, instance.model) / math.sqrt(float(instance.params.get("m", "1")) * area * 1e12)
-                devices.append((gm / current, budget.sigma_vt(instance, kit), mobility))
+                width = budget.length_m(instance.params["w"], name)
+                length = budget.length_m(instance.params["l"], name)
+                count = float(instance.params.get("m", "1"))
+                beta = math.sqrt((budget.factuo_mm(kit, instance.model) / math.sqrt(count * width * length * 1e12)) ** 2
+                                 + (budget.size_mm(kit, instance.model, "dw") / width) ** 2
+                                 + (budget.size_mm(kit, instance.model, "dl") / length) ** 2)
+                devices.append((gm / current, budget.sigma_vt(instance, kit), beta))
             found[group.name] = vos * copy_sigma(devices) * 1e3
         elif group.hand == "resistor":
             segments = []
