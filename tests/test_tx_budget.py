@@ -45,24 +45,21 @@ def test_case_groups_read_with_hands():
     assert kinds["shifters"] == ("", True) and plan.tail == "unit gate"
 
 
-def test_project_groups_cover_the_built_driver(tx_schematic):
+def built_design(tx_schematic: Path, root: Path) -> budget.Design:
+    from conftest import build_schematic
+    bias = build_schematic("bp_bias", tx_schematic.parent / "bias")
     plan = budget.read_plan(tx_budget.GROUPS, tx_budget.HANDS)
-    netlist = tx_schematic.parent / "tx_budget_fixture.spice"
-    netlist.write_text(budget_fixture(tx_schematic))
-    design = budget.read_design(netlist, plan, tx_budget.DECK, tx_budget.CELL)
+    return tx_budget.joined_design(plan, root, tx_schematic, bias)
+
+
+def test_project_groups_cover_the_built_driver(tx_schematic, tmp_path):
+    design = built_design(tx_schematic, tmp_path)
     counts = {}
     for group in design.owner.values():
         counts[group] = counts.get(group, 0) + 1
     print(counts)
     assert counts["bias cell"] == 1 and counts["unit gate"] == 1 and counts["error amplifier pair"] == 2
     assert counts["reference resistor"] == 6 and counts["sense resistors"] == 6
-
-
-def budget_fixture(tx_schematic: Path) -> str:
-    from bondpitch.bench.cmloop import fixture
-    from conftest import build_schematic
-    bias = build_schematic("bp_bias", tx_schematic.parent / "bias")
-    return fixture(tx_schematic, bias)
 
 
 @pytest.mark.parametrize("case, words", [
@@ -262,3 +259,27 @@ def test_still_groups_and_silent_groups():
 def test_largest_group_in_both_orders():
     assert budget.largest({"unit gate": 9.0, "bias cell": 14.0}) == "bias cell"
     assert budget.largest({"bias cell": 14.0, "unit gate": 9.0}) == "bias cell"
+
+
+# Samples against the hand figures
+
+def test_copy_resistor_and_amplifier_against_hand(tx_schematic, tmp_path):
+    # 30 samples of each set, as the budget runs them, for one group of each hand kind
+    design = built_design(tx_schematic, tmp_path)
+    plan = budget.read_plan(tx_budget.GROUPS, tx_budget.HANDS)
+    point, nodes = tx_budget.nominal_run(design, plan, tmp_path)
+    names = ["reference copy", "reference resistor"]
+    jobs = []
+    for name in names:
+        jobs += tx_budget.sample_set(design, name, design.members(name), nodes, tmp_path, tx_budget.SAMPLES)
+    jobs += tx_budget.sample_set(design, budget.PAIR_AND_LOADS, design.members(plan.pair, plan.loads), nodes,
+                                 tmp_path, tx_budget.SAMPLES)
+    names.append(budget.PAIR_AND_LOADS)
+    print(f"running {len(jobs)} seeded samples of tx_cm")
+    results = bench.run_many(jobs)
+    hand = tx_budget.hands(design, plan, bench.kit_root(), point, point["vos_v"][0])
+    count = tx_budget.SAMPLES
+    for number, name in enumerate(names):
+        simulated = budget.spreads(results[number * count:(number + 1) * count], tx_budget.FIGURES).sigma["vos_v"] * 1e3
+        print(f"{name}: samples {simulated:.2f} mV, hand {hand[name]:.2f} mV, ratio {simulated / hand[name]:.2f}")
+        assert budget.within_factor(simulated, hand[name], tx_budget.FACTOR)

@@ -293,6 +293,53 @@ def table(rows: list[tuple[str, str, Spread, float | None]], all_on: Spread, pai
 
 # Run
 
+def joined_design(plan: Plan, root: Path, cell: Path = CELL_NETLIST, bias: Path = BIAS_NETLIST) -> Design:
+    # join the two schematic netlists as the loop-gain run does
+    for path in (cell, bias):
+        if not path.is_file():
+            raise BudgetError(f"{path} is missing; run make library first")
+    root.mkdir(parents=True, exist_ok=True)
+    netlist = root / "tx_fixture.spice"
+    netlist.write_text(f"* {CELL} and bp_bias, joined by bondpitch.bench.tx_budget\n" + cmloop.fixture(cell, bias))
+    return budget.read_design(netlist, plan, DECK, CELL)
+
+
+def nominal_run(design: Design, plan: Plan, root: Path) -> tuple[dict, dict[str, float]]:
+    # the transient operating point without mismatch, with the gm and current of the hand figures' devices
+    measured = hand_devices(design, plan)
+    folder = root / "nominal"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / DECK.name
+    deck.write_text(point_deck(design.deck_text, budget.dut_name(design.deck_text, CELL), measured))
+    expect = {f"{quantity}_{each.name.removeprefix('x')}": 1 for each in measured for quantity in ("gm", "ids")}
+    expect.update({name: 1 for name in FIGURES})
+    print(f"tx_budget: nominal operating point on {design.netlist}", flush=True)
+    job = Job(deck, CORNERS["tt"], design.netlist, {}, expect, folder / "runs")
+    point = run(job)
+    for each in measured:
+        key = each.name.removeprefix("x")
+        print(f"{each.name}: gm {point[f'gm_{key}'][0] * 1e6:.3f} uS, id {point[f'ids_{key}'][0] * 1e6:.3f} uA")
+    return point, read_nodes(job.folder / "nodes.txt")
+
+
+def sample_set(design: Design, name: str, on: set[str] | None, nodes: dict[str, float], root: Path,
+               samples: int) -> list[Job]:
+    # write the seeded variant with mismatch on only in on (every instance when None) and its sample jobs
+    folder = root / budget.slug(name)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist_text, deck_text = design.netlist_text, design.deck_text
+    if on is not None:
+        project = set(budget.subcircuits(budget.logical_lines(netlist_text)))
+        deck_text = budget.deck_variant(deck_text, on, CELL, project)
+        netlist_text, deck_text = budget.private_copies(netlist_text, deck_text, on, CELL)
+        netlist_text = budget.netlist_variant(netlist_text, on, CELL)
+    netlist, deck = folder / design.netlist.name, folder / DECK.name
+    netlist.write_text(netlist_text)
+    deck.write_text(seeded_deck(deck_text, nodes))
+    expect = {figure: 1 for figure in FIGURES}
+    return sample_jobs(Job(deck, CORNERS["tt"], netlist, {}, expect, folder / "runs"), samples)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m bondpitch.bench.tx_budget")
     parser.add_argument("--groups", type=Path, default=GROUPS)
@@ -312,54 +359,20 @@ def main(argv: list[str] | None = None) -> int:
             raise BudgetError(f"[pelgrom] tail = {plan.tail!r} is no group with hand = \"copy\"")
         revision = commit()
 
-        # join the two schematic netlists as the loop-gain run does
-        for path in (CELL_NETLIST, BIAS_NETLIST):
-            if not path.is_file():
-                raise BudgetError(f"{path} is missing; run make library first")
-        options.root.mkdir(parents=True, exist_ok=True)
-        netlist = options.root / "tx_fixture.spice"
-        netlist.write_text(f"* {CELL} and bp_bias, joined by bondpitch.bench.tx_budget\n"
-                           + cmloop.fixture(CELL_NETLIST, BIAS_NETLIST))
-        design = budget.read_design(netlist, plan, DECK, CELL)
-        project = set(budget.subcircuits(budget.logical_lines(design.netlist_text)))
-        capable = budget.mismatch_models(kit) | project
-
-        # nominal run with the transient operating point, which gives the node sets and the hand figures
-        measured = hand_devices(design, plan)
-        folder = options.root / "nominal"
-        folder.mkdir(parents=True, exist_ok=True)
-        deck = folder / DECK.name
-        deck.write_text(point_deck(design.deck_text, budget.dut_name(design.deck_text, CELL), measured))
-        expect = {f"{quantity}_{each.name.removeprefix('x')}": 1 for each in measured for quantity in ("gm", "ids")}
-        expect.update({name: 1 for name in FIGURES})
-        print(f"tx_budget: nominal operating point on {netlist}", flush=True)
-        nominal = Job(deck, CORNERS["tt"], netlist, {}, expect, folder / "runs")
-        point = run(nominal)
-        nodes = read_nodes(nominal.folder / "nodes.txt")
-        for each in measured:
-            key = each.name.removeprefix("x")
-            print(f"{each.name}: gm {point[f'gm_{key}'][0] * 1e6:.3f} uS, id {point[f'ids_{key}'][0] * 1e6:.3f} uA")
+        design = joined_design(plan, options.root)
+        capable = budget.mismatch_models(kit) | set(budget.subcircuits(budget.logical_lines(design.netlist_text)))
+        point, nodes = nominal_run(design, plan, options.root)
 
         # one seeded set of samples with every instance on, one a group, one for the pair and loads together
         sets = [(budget.ALL_ON, None)] + [(group.name, design.members(group.name)) for group in plan.groups]
         sets.append((budget.PAIR_AND_LOADS, design.members(plan.pair, plan.loads)))
         jobs, spans = [], []
-        expect = {name: 1 for name in FIGURES}
         for name, on in sets:
-            folder = options.root / budget.slug(name)
-            folder.mkdir(parents=True, exist_ok=True)
-            netlist_text, deck_text = design.netlist_text, design.deck_text
-            if on is not None:
-                deck_text = budget.deck_variant(deck_text, on, CELL, project)
-                netlist_text, deck_text = budget.private_copies(netlist_text, deck_text, on, CELL)
-                netlist_text = budget.netlist_variant(netlist_text, on, CELL)
-            variant, deck = folder / netlist.name, folder / DECK.name
-            variant.write_text(netlist_text)
-            deck.write_text(seeded_deck(deck_text, nodes))
             start = len(jobs)
-            jobs += sample_jobs(Job(deck, CORNERS["tt"], variant, {}, expect, folder / "runs"), options.samples)
+            jobs += sample_set(design, name, on, nodes, options.root, options.samples)
             spans.append((name, on, start, len(jobs)))
-        checks = sample_jobs(Job(DECK, CORNERS["tt"], netlist, {}, expect, options.root / "transient"), CHECKS)
+        expect = {name: 1 for name in FIGURES}
+        checks = sample_jobs(Job(DECK, CORNERS["tt"], design.netlist, {}, expect, options.root / "transient"), CHECKS)
 
         print(f"tx_budget: {len(jobs)} seeded runs in {len(sets)} sets of {options.samples} samples, then "
               f"{len(checks)} with the transient operating point", flush=True)
