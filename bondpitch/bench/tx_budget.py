@@ -385,9 +385,9 @@ def main(argv: list[str] | None = None) -> int:
         faults = check_samples(results[:CHECKS], transient)
         if faults:
             raise BudgetError("the seeded samples differ from the transient ones: " + "; ".join(faults))
+        apart = max(abs(fast["vos_v"][0] - slow["vos_v"][0]) for fast, slow in zip(results, transient))
         check = (f"Samples 1 to {CHECKS} with every instance on ran again with the transient operating point, "
-                 f"and differed by at most {max(abs(a['vos_v'][0] - b['vos_v'][0]) for a, b in zip(results, transient)) * 1e6:.1f} µV "
-                 f"in the common mode.")
+                 f"and differed by at most {apart * 1e6:.1f} µV in the common mode.")
 
         # spread of each set, refusing a set whose mismatch did not act or that left the nominal state
         still = {group.name for group in plan.groups if group.still}

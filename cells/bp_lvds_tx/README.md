@@ -101,8 +101,8 @@ Widths and lengths are in µm. Every MOS is sg13_hv unless named otherwise. The 
 | reference_main, reference_cascode | pmos | 10 | 1 | 11 | reference copy |
 | r_reference_* | rppd | 1 | 13.15 | 6 in series | reference resistor |
 | amp_source | pmos | 10 | 1 | 2 | amplifier tail |
-| pair_sense, pair_ref | pmos | 4 | 5 | 2 | amplifier pair |
-| load_dump, load_trim | nmos | 4 | 4 | 2 | amplifier mirror |
+| pair_sense, pair_ref | pmos | 1.5 | 1.8 | 2 | amplifier pair |
+| load_dump, load_trim | nmos | 1.5 | 1.5 | 2 | amplifier mirror |
 | r_compensate_* | rppd | 1 | 13.15 | 12 in series | compensation zero |
 | compensate | nmos capacitor | 10 | 10 | 8 | compensation |
 | trim_out | nmos | 6.5 | 0.5 | 4 | lower source, trim |
@@ -161,6 +161,43 @@ Rows tx_share and tx_vdd_loss have no bench yet, and tx_vos_mc, tx_eye and tx_pw
 | ss | 0.5 pF | 6.89 MHz | 77.9° | 79.1° |
 
 The unity-gain frequency moves little with the pad capacitance, because the bridge's own capacitance on the pads dominates. The margin from the voltage injection alone is 1° to 2° higher, because it leaves out the current that the amplifier's gate draws from the sense network. An earlier run with five compensation segments in place of twelve (the schematic of 284a75d, with a draft of the deck) read 46.2° at tt with 2 pF, which is why the resistor was raised.
+
+### Common-mode budget
+
+The loop holds `cm` at the reference, so the common mode is the reference voltage plus the amplifier's input offset. The reference is the local diode's current times 11/9 times six rppd segments. Every source of the unit current (the bias cell, the driver's unit gate) moves the common mode by the same fraction as the current, and so do the local diode and the reference copy. The reference resistor moves it by its own fraction, and the offset of the amplifier's pair and loads adds to it directly. The tail sources and the H-bridge move the swing and the tail but not the common mode, because the loop trims the lower source onto the upper one.
+
+`make tx-budget` (`python -m bondpitch.bench.tx_budget`) puts the kit's mismatch on one group of instances at a time and runs 30 samples of `benches/tx_cm.sp` for each group, for every instance together and for the amplifier's pair and loads together, at tt and 25 °C with seeds 1 to 30. The groups are listed in `cells/bp_lvds_tx/budget.toml`. Mismatch is switched off elsewhere by `mm_ok=0`, and the bias cell of the fixture is given a copy of its own subcircuits, because the driver places the same shifter and detector. The script writes the table "bp_lvds_tx common-mode budget" with the σ of `vos_v`, `vod_mv` and `tail_ma` of each group, and a hand figure beside the groups that have one. It fails when a hand figure and its samples differ by more than a factor of 1.5, when a sample's tail is more than 20 % from the nominal, or when a group's samples all read the same (the compensation, which carries no DC current, must read the same).
+
+The deck reads one data state (`c2p` high) at iovdd 3.3 V and takes the tail as the drain current of `top_cascode`. Its nominal run finds the operating point by the same ramped transient as tx_dc and writes every node voltage. Each sample then starts from those voltages as node sets and skips the transient. One sample takes 1.0 s on one core, against 23 to 26 s with the transient and 98 s for one run of tx_dc at one corner. Samples 1 and 2 with every instance on are run again with the transient, and must agree within 0.1 mV of common mode, 0.1 mV of swing and 0.1 % of tail (they differed by 8.9 µV). The nominal tail of the deck, 3.43299 mA, is within 0.001 % of tx_dc's 3.43301 mA at tt on the same netlist.
+
+The hand figures come from the kit's mismatch parameters and the nominal operating point. A copy (unit gate, local diode, reference copy) moves the common mode by gm/I times σVt, with the mobility term and the kit's 3 nm of width and length added, times the common mode. Only the devices with their source on a rail are counted, not the cascodes. The reference resistor's figure takes the sheet, width and length terms of the kit's rppd card over six segments. The pair's and loads' figures are their Pelgrom offsets, with the loads referred to the input by their gm over the pair's.
+
+The run at fe9c4ee (`taskset -c 7 .venv/bin/python -m bondpitch.bench.tx_budget`, 2026-12-21 05:38 to 05:48 UTC) gave the figures below. The groups that are left out (the amplifier's tail, the sense resistors and switches, the tail sources, the unit drain cascode, the cascode bias, the compensation, the bridge and the logic) add 0.5 mV together.
+
+| source | allowance of finding 23 | σ vos, samples | σ vos, hand |
+|---|---|---|---|
+| bias cell | 25 mV (2 % of the unit current) | 13.04 mV | |
+| unit gate | 12.4 mV, with the line's diode | 9.94 mV | 9.14 mV |
+| local diode | | 6.99 mV | 6.59 mV |
+| reference copy | about 6 mV | 6.59 mV | 6.17 mV |
+| reference resistor | | 2.53 mV | 2.54 mV |
+| error amplifier pair and loads | about 10 mV | 9.52 mV | 9.39 mV |
+| every instance | | 22.71 mV | |
+
+With every instance on, the common mode reads 1.2434 V ± 68.1 mV at 3σ (1.1753 to 1.3115 V), inside the 1.125 to 1.375 V of row tx_vos_mc. The amplifier, the local diode, the reference copy and the resistor together take 13.8 mV, against the 21.6 mV that finding 23 leaves them after the mean shift at ss and 125 °C. In the unit gate's samples, σ / mean of the tail and of the swing are both 0.0080, against the hand figure's 0.0074. The row tx_vos_mc itself is run by signoff on tx_dc and belongs to part 2.
+
+The pair was 8 µm × 5 µm and the loads 8 µm × 4 µm a device before this run. The same script at 9fa6a6a (`--root build/tx_budget_base`, 05:23 to 05:33 UTC) gave 3.57 mV for the pair and loads and 18.10 mV for every instance. The loads gave 2.73 mV of it and the pair 0.93 mV, so both were cut to a finger of 1.5 µm (pair 1.8 µm long, loads 1.5 µm) for about 10 mV. W/L is kept, so the pair's gm moves from 21.2 µS to 22.5 µS. The reference copy reads 6.6 mV and was left at eleven fingers of the diode's finger.
+
+After the resize, `taskset -c 7 .venv/bin/python -m bondpitch.bench.cmloop -j 1` at fe9c4ee (05:35 to 05:38 UTC) read the margins below, with a DC loop gain of 80.7 dB at tt and 81.4 dB at ss.
+
+| corner | pad capacitance | unity gain | phase margin |
+|---|---|---|---|
+| tt | 2 pF | 9.70 MHz | 92.8° |
+| tt | 0.5 pF | 11.6 MHz | 97.7° |
+| ss | 2 pF | 6.42 MHz | 89.0° |
+| ss | 0.5 pF | 7.58 MHz | 94.7° |
+
+TXDC_PLACEHOLDER
 
 ## Status
 
