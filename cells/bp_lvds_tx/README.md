@@ -168,7 +168,7 @@ The loop holds `cm` at the reference, so the common mode is the reference voltag
 
 `make tx-budget` (`python -m bondpitch.bench.tx_budget`) puts the kit's mismatch on one group of instances at a time and runs 30 samples of `benches/tx_cm.sp` for each group, for every instance together and for the amplifier's pair and loads together, at tt and 25 °C with seeds 1 to 30. The groups are listed in `cells/bp_lvds_tx/budget.toml`. Mismatch is switched off elsewhere by `mm_ok=0`, and the bias cell of the fixture is given a copy of its own subcircuits, because the driver places the same shifter and detector. The script writes the table "bp_lvds_tx common-mode budget" with the σ of `vos_v`, `vod_mv` and `tail_ma` of each group, and a hand figure beside the groups that have one. It fails when a hand figure and its samples differ by more than a factor of 1.5, when a sample's tail is more than 20 % from the nominal, or when a group's samples all read the same (the compensation, which carries no DC current, must read the same).
 
-The deck reads one data state (`c2p` high) at iovdd 3.3 V and takes the tail as the drain current of `top_cascode`. Its nominal run finds the operating point by the same ramped transient as tx_dc and writes every node voltage. Each sample then starts from those voltages as node sets and skips the transient. One sample takes 1.0 s on one core, against 23 to 26 s with the transient and 98 s for one run of tx_dc at one corner. Samples 1 and 2 with every instance on are run again with the transient, and must agree within 0.1 mV of common mode, 0.1 mV of swing and 0.1 % of tail (they differed by 8.9 µV). The nominal tail of the deck, 3.43299 mA, is within 0.001 % of tx_dc's 3.43301 mA at tt on the same netlist.
+The deck reads one data state (`c2p` high) at iovdd 3.3 V and takes the tail as the drain current of `top_cascode`. Its nominal run finds the operating point by the same ramped transient as tx_dc and writes every node voltage. Each sample then starts from those voltages as node sets and skips the transient. One sample takes 1.0 s on one core, against 20 s with the transient and 98 s for one run of tx_dc, which finds four operating points (`python -m bondpitch.bench.run benches/tx_dc.sp --netlist build/bench/tx_fixture.spice --corner tt -j 1` at 9f04178, one corner and iovdd). Samples 1 and 2 with every instance on are run again with the transient, and must agree within 0.1 mV of common mode, 0.1 mV of swing and 0.1 % of tail (they differed by 8.9 µV).
 
 The hand figures come from the kit's mismatch parameters and the nominal operating point. A copy (unit gate, local diode, reference copy) moves the common mode by gm/I times σVt, with the mobility term and the kit's 3 nm of width and length added, times the common mode. Only the devices with their source on a rail are counted, not the cascodes. The reference resistor's figure takes the sheet, width and length terms of the kit's rppd card over six segments. The pair's and loads' figures are their Pelgrom offsets, with the loads referred to the input by their gm over the pair's.
 
@@ -197,7 +197,15 @@ After the resize, `taskset -c 7 .venv/bin/python -m bondpitch.bench.cmloop -j 1`
 | ss | 2 pF | 6.42 MHz | 89.0° |
 | ss | 0.5 pF | 7.58 MHz | 94.7° |
 
-TXDC_PLACEHOLDER
+`taskset -c 7 signoff sim signoff/bondpitch.toml tx_dc --corner tt --schematic --samples 0 -j 1 --out build/signoff/budget_tx_dc_tt` and the same at ss with `--out build/signoff/budget_tx_dc_ss` ran at fe9c4ee (05:49 to 06:03 UTC). Every row that tx_dc decides was met on the schematic at both corners. The ranges run over iovdd 3.0, 3.3 and 3.6 V, and dvod_mv and dvos_mv read 0.
+
+| row | tt | ss |
+|---|---|---|
+| tx_vod | 341.62 to 341.75 mV | 309.09 to 309.18 mV |
+| tx_vos | 1.2429 to 1.2432 V | 1.2581 to 1.2586 V |
+| tx_tail | 3.4322 to 3.4337 mA | 3.1037 to 3.1048 mA |
+
+The swing and tail are unchanged by the resize, and the common mode sits 1.5 mV higher at tt and 2 mV higher at ss. The shorter pair and loads give the amplifier less output resistance. Its two branches carry 5.465 µA and 5.519 µA in the nominal run of the budget, against 5.480 µA and 5.499 µA before the resize, and the difference over the pair's gm is 2.4 mV of systematic offset against 0.9 mV before, which matches the shift at tt. One run of `benches/tx_cm.sp` with the transient (`taskset -c 7 .venv/bin/python -m bondpitch.bench.run benches/tx_cm.sp --netlist build/tx_budget/tx_fixture.spice --corner tt -j 1` at 74c0416, whose cell equals that of fe9c4ee) took 20.1 s and read the same swing, common mode and tail as tx_dc at tt and 3.3 V to the printed digits.
 
 ## Status
 
