@@ -448,9 +448,9 @@ class Spread:
     alike: bool
 
 
-def spreads(results: list[dict], figures: tuple[str, ...] = FIGURES) -> Spread:
+def spreads(results: list[dict], names: tuple[str, ...] = FIGURES) -> Spread:
     mean, sigma = {}, {}
-    for name in figures:
+    for name in names:
         values = []
         for figures in results:
             if len(figures.get(name, [])) != 1:
@@ -500,8 +500,6 @@ class Design:
     deck_text: str
     instances: dict[str, Instance]
     owner: dict[str, str]
-    deck: Path = DECK
-    cell: str = CELL
 
     def members(self, *groups: str) -> set[str]:
         return {name for name, held in self.owner.items() if held in groups}
@@ -514,7 +512,7 @@ def read_design(netlist: Path, plan: Plan, deck: Path = DECK, cell: str = CELL) 
     netlist_text, deck_text = netlist.read_text(), deck.read_text()
     instances = cell_instances(netlist_text, cell) + bench_instances(deck_text, cell)
     owner = assign(plan.groups, [each.name for each in instances])
-    return Design(netlist, netlist_text, deck_text, {each.name: each for each in instances}, owner, deck, cell)
+    return Design(netlist, netlist_text, deck_text, {each.name: each for each in instances}, owner)
 
 
 def sample_set(design: Design, name: str, on: set[str] | None, root: Path, samples: int) -> list[Job]:
