@@ -107,10 +107,10 @@ class bp_lvds_tx:
     # The loop has two integrators, the compensated output and the pads' capacitance, so the zero of
     # compensate_r sets the phase margin.
     amp_source = hv_pmos(10.0, length=1.0, fingers=AMP_TAIL)(d=amp_tail, g=diode, s=iovdd, b=iovdd)
-    pair_sense = hv_pmos(1.5, length=1.8, fingers=2)(d=dump, g=cm, s=amp_tail, b=iovdd)
-    pair_ref = hv_pmos(1.5, length=1.8, fingers=2)(d=trim, g=reference, s=amp_tail, b=iovdd)
-    load_dump = hv_nmos(1.5, length=1.5, fingers=2)(d=dump, g=dump, s=iovss, b=iovss)
-    load_trim = hv_nmos(1.5, length=1.5, fingers=2)(d=trim, g=dump, s=iovss, b=iovss)
+    pair_sense = hv_pmos(4.0, length=5.0, fingers=2)(d=dump, g=cm, s=amp_tail, b=iovdd)
+    pair_ref = hv_pmos(4.0, length=5.0, fingers=2)(d=trim, g=reference, s=amp_tail, b=iovdd)
+    load_dump = hv_nmos(4.0, length=4.0, fingers=2)(d=dump, g=dump, s=iovss, b=iovss)
+    load_trim = hv_nmos(4.0, length=4.0, fingers=2)(d=trim, g=dump, s=iovss, b=iovss)
     compensate = hv_ncap(10.0, 10.0, fingers=8)(d=iovss, g=compensate_mid, s=iovss, b=iovss)
     trim_out = hv_nmos(6.5, length=0.5, fingers=4)(d=bottom_mid, g=trim, s=iovss, b=iovss)
 
