@@ -101,8 +101,8 @@ Widths and lengths are in µm. Every MOS is sg13_hv unless named otherwise. The 
 | reference_main, reference_cascode | pmos | 10 | 1 | 11 | reference copy |
 | r_reference_* | rppd | 1 | 13.15 | 6 in series | reference resistor |
 | amp_source | pmos | 10 | 1 | 2 | amplifier tail |
-| pair_sense, pair_ref | pmos | 1.5 | 1.8 | 2 | amplifier pair |
-| load_dump, load_trim | nmos | 1.5 | 1.5 | 2 | amplifier mirror |
+| pair_sense, pair_ref | pmos | 4 | 5 | 2 | amplifier pair |
+| load_dump, load_trim | nmos | 4 | 4 | 2 | amplifier mirror |
 | r_compensate_* | rppd | 1 | 13.15 | 12 in series | compensation zero |
 | compensate | nmos capacitor | 10 | 10 | 8 | compensation |
 | trim_out | nmos | 6.5 | 0.5 | 4 | lower source, trim |
@@ -172,40 +172,21 @@ The deck reads one data state (`c2p` high) at iovdd 3.3 V and takes the tail as 
 
 The hand figures come from the kit's mismatch parameters and the nominal operating point. A copy (unit gate, local diode, reference copy) moves the common mode by gm/I times σVt, with the mobility term and the kit's 3 nm of width and length added, times the common mode. Only the devices with their source on a rail are counted, not the cascodes. The reference resistor's figure takes the sheet, width and length terms of the kit's rppd card over six segments. The pair's and loads' figures are their Pelgrom offsets, with the loads referred to the input by their gm over the pair's.
 
-The run at fe9c4ee (`taskset -c 7 .venv/bin/python -m bondpitch.bench.tx_budget`, 2026-12-21 05:38 to 05:48 UTC) gave the figures below. The groups that are left out (the amplifier's tail, the sense resistors and switches, the tail sources, the unit drain cascode, the cascode bias, the compensation, the bridge and the logic) add 0.5 mV together.
+The run at 9cd1520 (`taskset -c 7 make tx-budget`, 2026-12-21 06:10 to 06:21 UTC) wrote `cells/bp_lvds_tx/budget.md` and gave the figures below. The groups that are left out (the amplifier's tail, the sense resistors and switches, the tail sources, the unit drain cascode, the cascode bias, the compensation, the bridge and the logic) add under 0.4 mV each.
 
 | source | allowance of finding 23 | σ vos, samples | σ vos, hand |
 |---|---|---|---|
-| bias cell | 25 mV (2 % of the unit current) | 13.04 mV | |
-| unit gate | 12.4 mV, with the line's diode | 9.94 mV | 9.14 mV |
-| local diode | | 6.99 mV | 6.59 mV |
-| reference copy | about 6 mV | 6.59 mV | 6.17 mV |
+| bias cell | 25 mV (2 % of the unit current) | 13.03 mV | |
+| unit gate | 12.4 mV, with the line's diode | 9.93 mV | 9.13 mV |
+| local diode | | 6.99 mV | 6.58 mV |
+| reference copy | about 6 mV | 6.60 mV | 6.16 mV |
 | reference resistor | | 2.53 mV | 2.54 mV |
-| error amplifier pair and loads | about 10 mV | 9.52 mV | 9.39 mV |
-| every instance | | 22.71 mV | |
+| error amplifier pair and loads | about 10 mV | 3.57 mV | 3.51 mV |
+| every instance | | 18.10 mV | |
 
-With every instance on, the common mode reads 1.2434 V ± 68.1 mV at 3σ (1.1753 to 1.3115 V), inside the 1.125 to 1.375 V of row tx_vos_mc. The amplifier, the local diode, the reference copy and the resistor together take 13.8 mV, against the 21.6 mV that finding 23 leaves them after the mean shift at ss and 125 °C. In the unit gate's samples, σ / mean of the tail and of the swing are both 0.0080, against the hand figure's 0.0074. The row tx_vos_mc itself is run by signoff on tx_dc and belongs to part 2.
+With every instance on, the common mode reads 1.2406 V ± 54.3 mV at 3σ (1.1863 to 1.2949 V), inside the 1.125 to 1.375 V of row tx_vos_mc. The amplifier, the local diode, the reference copy and the resistor together take 10.5 mV, against the 21.6 mV that finding 23 leaves them after the mean shift at ss and 125 °C. In the unit gate's samples, σ / mean of the tail and of the swing are both 0.0080, against the hand figure's 0.0074. The row tx_vos_mc itself is run by signoff on tx_dc and belongs to part 2.
 
-The pair was 8 µm × 5 µm and the loads 8 µm × 4 µm a device before this run. The same script at 9fa6a6a (`--root build/tx_budget_base`, 05:23 to 05:33 UTC) gave 3.57 mV for the pair and loads and 18.10 mV for every instance. The loads gave 2.73 mV of it and the pair 0.93 mV, so both were cut to a finger of 1.5 µm (pair 1.8 µm long, loads 1.5 µm) for about 10 mV. W/L is kept, so the pair's gm moves from 21.2 µS to 22.5 µS. The reference copy reads 6.6 mV and was left at eleven fingers of the diode's finger.
-
-After the resize, `taskset -c 7 .venv/bin/python -m bondpitch.bench.cmloop -j 1` at fe9c4ee (05:35 to 05:38 UTC) read the margins below, with a DC loop gain of 80.7 dB at tt and 81.4 dB at ss.
-
-| corner | pad capacitance | unity gain | phase margin |
-|---|---|---|---|
-| tt | 2 pF | 9.70 MHz | 92.8° |
-| tt | 0.5 pF | 11.6 MHz | 97.7° |
-| ss | 2 pF | 6.42 MHz | 89.0° |
-| ss | 0.5 pF | 7.58 MHz | 94.7° |
-
-`taskset -c 7 signoff sim signoff/bondpitch.toml tx_dc --corner tt --schematic --samples 0 -j 1 --out build/signoff/budget_tx_dc_tt` and the same at ss with `--out build/signoff/budget_tx_dc_ss` ran at fe9c4ee (05:49 to 06:03 UTC). Every row that tx_dc decides was met on the schematic at both corners. The ranges run over iovdd 3.0, 3.3 and 3.6 V, and dvod_mv and dvos_mv read 0.
-
-| row | tt | ss |
-|---|---|---|
-| tx_vod | 341.62 to 341.75 mV | 309.09 to 309.18 mV |
-| tx_vos | 1.2429 to 1.2432 V | 1.2581 to 1.2586 V |
-| tx_tail | 3.4322 to 3.4337 mA | 3.1037 to 3.1048 mA |
-
-The swing and tail are unchanged by the resize, and the common mode sits 1.5 mV higher at tt and 2 mV higher at ss. The shorter pair and loads give the amplifier less output resistance. Its two branches carry 5.465 µA and 5.519 µA in the nominal run of the budget, against 5.480 µA and 5.499 µA before the resize, and the difference over the pair's gm is 2.4 mV of systematic offset against 0.9 mV before, which matches the shift at tt. One run of `benches/tx_cm.sp` with the transient (`taskset -c 7 .venv/bin/python -m bondpitch.bench.run benches/tx_cm.sp --netlist build/tx_budget/tx_fixture.spice --corner tt -j 1` at 74c0416, whose cell equals that of fe9c4ee) took 20.1 s and read the same swing, common mode and tail as tx_dc at tt and 3.3 V to the printed digits.
+The amplifier's pair (8 µm × 5 µm a device) and loads (8 µm × 4 µm) take 3.57 mV, well inside the allowance of about 10 mV, with the loads giving 2.73 mV and the pair 0.93 mV. A pair and loads cut to a finger of 1.5 µm (pair 1.8 µm long, loads 1.5 µm) read 9.52 mV in the same script at fe9c4ee, and 22.71 mV with every instance on. That only spends margin, so the devices were left at their first size. The reference copy reads 6.6 mV against its allowance of about 6 mV and is left at eleven fingers of the diode's finger, because the whole budget has room for it. One run of `benches/tx_cm.sp` with the transient (`taskset -c 7 .venv/bin/python -m bondpitch.bench.run benches/tx_cm.sp --netlist build/tx_budget/tx_fixture.spice --corner tt -j 1` at 74c0416) took 20.1 s and read the same swing and tail as tx_dc at tt and 3.3 V to the printed digits.
 
 ## Status
 
