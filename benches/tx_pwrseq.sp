@@ -1,0 +1,84 @@
+bp_lvds_tx iovdd current after vdd loss and during iovdd ramps, bp_bias in the fixture
+xbias iovdd_bias iovss vdd_bias vss en_bias bias bp_bias
+xdut iovdd iovss vdd vss padp padn c2p en bias bp_lvds_tx
+
+* Bias cell on supplies and an enable of its own
+* The line stays live, so that only the driver's own cut can stop its tails. Off with vdd, the bias cell
+* would pull the line to iovss and stop them whatever the driver did.
+viobias iovdd_bias 0 {vddio}
+vcorebias vdd_bias 0 {vdd}
+venbias en_bias 0 {vdd}
+vioss iovss 0 0
+vcoress vss 0 0
+
+* First case: enabled, then vdd, en and c2p fall together at 2 us
+vio iovdd 0 pwl(0 {vddio} 1 {vddio})
+vcore vdd 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
+ven en 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
+vdata c2p 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
+
+* Load through a probe
+vprobep padp loadp 0
+rload loadp padn 100
+
+* Supply level of the corner, for the later cases' sources
+vlevel_io level_io 0 {vddio}
+
+* Marker whose corners are breakpoints, to shorten the steps where a figure is read
+vmark mark 0 pwl(0 0 1 0)
+rmark mark 0 1meg
+
+.option sparse rshunt=1e13
+
+.control
+* Find every operating point by a transient with the supplies ramped in 2 us, as tx_dc does
+optran 0 0 0 2n 10u 2u
+
+* Lose vdd while enabled, read 1 us later, with marker corners every 20 ns from the fall to the reading
+set marks = ( 0 0 )
+let mark = 1.99u
+while mark < 3.02u
+  set marks = ( $marks $&mark 0 )
+  let mark = mark + 20n
+end
+alter @vmark[pwl] = [ $marks ]
+tran 2n 3.02u 0 100n
+meas tran on_load find i(vprobep) at=1.9u > meas.log
+meas tran loss_avg avg i(vio) from=2.96u to=3.01u > meas.log
+meas tran loss_load find i(vprobep) at=3.01u > meas.log
+let loss_ua = abs(loss_avg) * 1e6
+echo "iovdd_ua = $&loss_ua"
+if abs(on_load) < 2e-3
+  echo "Error: the driver was not running before vdd fell"
+end
+if abs(loss_load) > 1e-6
+  echo "Error: the driver still drove its load after vdd fell"
+end
+let rail = v(level_io)[0]
+set rail_v = $&rail
+
+* Ramp iovdd in 10 ns with vdd, en and c2p at 0, read 1 us after it arrives
+alter @vmark[pwl] = [ 0 0 1 0 ]
+alter @vcore[pwl] = [ 0 0 1 0 ]
+alter @ven[pwl] = [ 0 0 1 0 ]
+alter @vdata[pwl] = [ 0 0 1 0 ]
+alter @vio[pwl] = [ 0 0 100n 0 110n $rail_v ]
+tran 1n 1.11u 0 2n
+meas tran fast_avg avg i(vio) from=1.06u to=1.11u > meas.log
+let fast_ua = abs(fast_avg) * 1e6
+echo "iovdd_ua = $&fast_ua"
+
+* Ramp iovdd in 1 ms, read across its middle and 1 us after it arrives
+* Integrate this ramp by Gear's method. With the trapezoidal rule the step fell to 6e-18 s at 184 us on the bias
+* cell's core at tt, with a step limit of 5 us and of 2 us alike, and with KLU as well.
+option method=gear
+alter @vio[pwl] = [ 0 0 1u 0 1.001m $rail_v ]
+tran 1u 1.002m 0 5u
+meas tran slow_mid avg i(vio) from=0.45m to=0.55m > meas.log
+meas tran slow_avg avg i(vio) from=1.0015m to=1.002m > meas.log
+let mid_ua = abs(slow_mid) * 1e6
+let slow_ua = abs(slow_avg) * 1e6
+echo "iovdd_ua = $&mid_ua"
+echo "iovdd_ua = $&slow_ua"
+.endc
+.end
