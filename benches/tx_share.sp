@@ -30,11 +30,12 @@ bhalve loadp padn i = v(loadp, padn) * 0.01 * v(halve)
 
 .control
 * Find the operating point by a transient with the supplies ramped in 2 us, run for 5 us
-* tx_dc runs the same transient for 10 us. At 5 us both tails moved by under 1e-5 at tt and ss and the run took
-* a quarter less time. Steps of 10, 20 and 50 ns failed on a time step too small at tt or ss, and 100 ns ran at tt.
+* tx_dc runs the same transient for 10 us. At 5 us both tails moved by under 1e-5 at tt and ss. Steps of 20 ns
+* failed on a time step too small at ss and of 50 ns at tt, so the 2 ns step stays.
 optran 0 0 0 2n 5u 2u
 
-* Standby, wake and sleep of the second driver, then the halved load
+* Standby, wake and sleep of the second driver, then the halved load, 552 points with 10 ns steps at most
+* A 2 ns step limit read the same tails within 1e-5 at tt and ss, in 1.7 times the time at tt.
 tran 10n 5.52u 0 10n
 
 * Sense conductance from the load current at 100 and 50 ohm, as tx_dc takes it
