@@ -69,8 +69,8 @@ let fast_ua = abs(fast_avg) * 1e6
 echo "iovdd_ua = $&fast_ua"
 
 * Ramp iovdd in 1 ms, read across its middle and 1 us after it arrives
-* Integrate this ramp by Gear's method. With the trapezoidal rule the step fell to 6e-18 s at 184 us on the bias
-* cell's core at tt, with a step limit of 5 us and of 2 us alike, and with KLU as well.
+* Integrate this ramp by Gear's method. With the trapezoidal rule the step fell under 1e-17 s between 184 and
+* 195 us at tt, on the bias cell's core and line, with a step limit of 5 us or 2 us and with KLU alike.
 option method=gear
 alter @vio[pwl] = [ 0 0 1u 0 1.001m $rail_v ]
 tran 1u 1.002m 0 5u

@@ -149,6 +149,41 @@ The standby figures are the greatest of each row over 25 °C and 125 °C.
 
 Rows tx_share and tx_vdd_loss have no bench yet, and tx_vos_mc, tx_eye and tx_pw belong to part 2. Every driver row stays in `signoff/pending`, because the layout is not drawn.
 
+### Bias-line sharing and power sequence
+
+`benches/tx_share.sp` puts the bias cell and two drivers on one bias line and one iovdd. The live driver runs with `c2p` high into 100 Ω through a probe. The second driver, with its own 100 Ω, is in standby at the operating point, wakes at 1 µs and goes back to standby at 3 µs, with 1 ns edges on its `en`. The transient runs for 5.52 µs with a step limit of 10 ns (552 points). At 4.5 µs a second 100 Ω joins the live load, and the sense conductance is taken from the load current and swing averaged over 50 ns before the change and 1 µs after it, in place of tx_dc's two operating points. The deck prints `tail_ma` twice, the least and the greatest of the load current plus the swing times that conductance from 0 to 4.5 µs, and `sense_kohm`.
+
+`benches/tx_pwrseq.sp` gives the bias cell its own iovdd, vdd and `en`, which stay up, so that the line stays live and only the driver's own cut can stop its tails. The driver runs into 100 Ω with `c2p` high until vdd, `en` and `c2p` fall together in 10 ns at 2 µs. The driver's iovdd is then ramped from 0 V in 10 ns and in 1 ms with vdd, `en` and `c2p` at 0 V. The deck prints `iovdd_ua` four times, each an average of the driver's iovdd current: over the 50 ns that end 1 µs after vdd has fallen, over the 50 ns that end 1 µs after the 10 ns ramp, over the middle 0.1 ms of the 1 ms ramp, and over the 0.5 µs that end 1 µs after that ramp. It reports an error when the load current was under 2 mA before vdd fell or above 1 µA at the first reading. The 1 ms ramp is integrated by Gear's method, because with the trapezoidal rule the time step fell under 1e-17 s between 184 µs and 195 µs at tt, with a step limit of 5 µs or 2 µs and with KLU alike.
+
+Both decks find their operating points by tx_dc's ramped transient with rshunt of 1e13 Ω, but on the default solver, because KLU failed the operating point of the two-driver fixture both with the second driver in standby and with it awake. tx_share runs the transient for 5 µs in place of 10 µs. Without rshunt it read the same tails at tt. The runs below used `python -m bondpitch.bench.run benches/tx_share.sp --netlist build/bench/tx_fixture.spice` with the `optran` line changed, one core a run. The first two rows ran side by side on the deck of f024c3a (2026-12-21 05:46 to 05:51 UTC), the others one at a time on drafts of that deck with the same circuit, while the other core was busy.
+
+| optran step, length, ramp | tt tails (mA) | ss tails (mA) | time, tt and ss |
+|---|---|---|---|
+| 2 ns, 10 µs, 2 µs (tx_dc) | 3.42357 to 3.43990 | 3.09584 to 3.10800 | 79 s, 73 s |
+| 2 ns, 5 µs, 2 µs (tx_share) | 3.42358 to 3.43992 | 3.09586 to 3.10803 | 51 s, 51 s |
+| 2 ns, 4 µs, 2 µs | 3.42358 to 3.43993 | 3.09586 to 3.10805 | 45 s, 47 s |
+| 20 ns, 10 µs, 2 µs | 3.42357 to 3.43990 | time step too small | 46 s |
+| 50 ns, 10 µs, 2 µs | time step too small | not run | |
+| 100 ns, 10 µs, 2 µs | 3.42357 to 3.43989 | not run | 34 s |
+
+The 5 µs transient is the shortest whose tails stay within 1e-5 of the 10 µs one at both corners. Coarser steps are left out, because they fail at one corner or another with no order in the step size. A 2 ns step limit in the main transient read the same tails within 1e-5 at tt and ss.
+
+`signoff sim signoff/bondpitch.toml tx_share tx_pwrseq --corner tt --schematic --samples 0 -j 2` and the same with `--corner ss --out build/signoff/sim_tx_bench_ss` ran at f024c3a (2026-12-21 05:39 to 05:42 UTC). Both rows were met on the schematic at both corners.
+
+| row | limit | tt | ss |
+|---|---|---|---|
+| tx_share | 2.47 to 4.54 mA | 3.4236 to 3.4399 mA | 3.0959 to 3.1080 mA |
+| tx_vdd_loss | at most 1 µA | 0.0035 µA | 0.032 µA |
+
+| tx_pwrseq reading | tt (µA) | ss (µA) |
+|---|---|---|
+| 1 µs after vdd falls | 0.00347 | 0.0316 |
+| 1 µs after the 10 ns ramp | 0.00067 | 0.0119 |
+| middle of the 1 ms ramp | 0.00280 | 0.0086 |
+| 1 µs after the 1 ms ramp | 0.00025 | 0.0081 |
+
+The second driver's wake and sleep move the live tail over 0.48 % of its value at tt and 0.39 % at ss. tx_share reads a sense resistance of 21.15 kΩ at tt and 24.18 kΩ at ss, against tx_dc's 21.07 to 21.30 kΩ and 23.77 to 24.14 kΩ over iovdd and both data states. Both rows stay in `signoff/pending` until the layout is drawn.
+
 ### Common-mode loop
 
 `make cmloop` (`python -m bondpitch.bench.cmloop`) writes a copy of the schematic netlists in which the sense gate of the amplifier (`pair_sense`) sits on a port of its own, `cm_loop`, and runs `benches/tx_cmloop.sp` on it. The deck puts a voltage source and a current source between `cm` and `cm_loop` and gives Middlebrook's loop gain from the two AC runs, with 100 Ω between the pads and 2 pF or 0.5 pF from each pad to ground. The run of 160e932 (`taskset -c 6,7`, `-j 2`, 2026-12-21 03:15 to 03:17 UTC) printed the table below and a DC loop gain of 89.2 dB at tt and 89.8 dB at ss. The script fails when any phase margin is under 45°.
