@@ -28,11 +28,11 @@ vlevel_io level_io 0 {vddio}
 vmark mark 0 pwl(0 0 1 0)
 rmark mark 0 1meg
 
-.option sparse rshunt=1e13
+.option klu rshunt=1e13
 
 .control
-* Find every operating point by a transient with the supplies ramped in 2 us, as tx_dc does
-optran 0 0 0 2n 10u 2u
+* Find every operating point by a transient with the supplies ramped in 2 us, run for 5 us as in tx_share
+optran 0 0 0 2n 5u 2u
 
 * Lose vdd while enabled, read 1 us later, with marker corners every 20 ns from the fall to the reading
 set marks = ( 0 0 )
@@ -69,8 +69,9 @@ let fast_ua = abs(fast_avg) * 1e6
 echo "iovdd_ua = $&fast_ua"
 
 * Ramp iovdd in 1 ms, read across its middle and 1 us after it arrives
-* Integrate this ramp by Gear's method. With the trapezoidal rule the step fell under 1e-17 s between 184 and
-* 195 us at tt, on the bias cell's core and line, with a step limit of 5 us or 2 us and with KLU alike.
+* Integrate this ramp by Gear's method. With the trapezoidal rule the step fell under 1e-17 s at 184 to 195 us
+* at tt, on the bias cell's core and line, with either solver and step limits of 5 and 2 us. Gear failed in the
+* same way at 164 to 169 us with KLU after a 10 us operating point and with the default solver after a 5 us one.
 option method=gear
 alter @vio[pwl] = [ 0 0 1u 0 1.001m $rail_v ]
 tran 1u 1.002m 0 5u
