@@ -3,11 +3,11 @@ xbias iovdd_bias iovss vdd_bias vss en_bias bias bp_bias
 xdut iovdd iovss vdd vss padp padn c2p en bias bp_lvds_tx
 
 * Bias cell on supplies and an enable of its own
-* The line stays live, so that only the driver's own cut can stop its tails. Off with vdd, the bias cell
-* would pull the line to iovss and stop them whatever the driver did.
-viobias iovdd_bias 0 {vddio}
-vcorebias vdd_bias 0 {vdd}
-venbias en_bias 0 {vdd}
+* The line stays live after vdd falls, so that only the driver's own cut can stop its tails. Off with vdd, the
+* bias cell would pull the line to iovss and stop them whatever the driver did.
+viobias iovdd_bias 0 pwl(0 {vddio} 1 {vddio})
+vcorebias vdd_bias 0 pwl(0 {vdd} 1 {vdd})
+venbias en_bias 0 pwl(0 {vdd} 1 {vdd})
 vioss iovss 0 0
 vcoress vss 0 0
 
@@ -28,7 +28,12 @@ vlevel_io level_io 0 {vddio}
 vmark mark 0 pwl(0 0 1 0)
 rmark mark 0 1meg
 
-.option klu rshunt=1e13
+* Default solver without rshunt
+* With the bias cell's extracted netlist, KLU failed the first operating point at tt and ss. With rshunt of
+* 1e13 ohm, the 1 ms ramp stopped on a time step too small at 164 to 195 us at tt, in the bias cell's pnp array
+* and core, with both solvers and both integration methods, and none of the settings with rshunt that were
+* tried ran with the extracted bias cell.
+.option sparse
 
 .control
 * Find every operating point by a transient with the supplies ramped in 2 us, run for 5 us as in tx_share
@@ -58,22 +63,27 @@ let rail = v(level_io)[0]
 set rail_v = $&rail
 
 * Ramp iovdd in 10 ns with vdd, en and c2p at 0, read 1 us after it arrives
+* The bias cell's iovdd ramps with the driver's and its vdd and en stay at 0, as in a ring that powers up
+* before its core, so the line sits at iovss.
 alter @vmark[pwl] = [ 0 0 1 0 ]
 alter @vcore[pwl] = [ 0 0 1 0 ]
 alter @ven[pwl] = [ 0 0 1 0 ]
 alter @vdata[pwl] = [ 0 0 1 0 ]
+alter @vcorebias[pwl] = [ 0 0 1 0 ]
+alter @venbias[pwl] = [ 0 0 1 0 ]
 alter @vio[pwl] = [ 0 0 100n 0 110n $rail_v ]
+alter @viobias[pwl] = [ 0 0 100n 0 110n $rail_v ]
 tran 1n 1.11u 0 2n
 meas tran fast_avg avg i(vio) from=1.06u to=1.11u > meas.log
 let fast_ua = abs(fast_avg) * 1e6
 echo "iovdd_ua = $&fast_ua"
 
 * Ramp iovdd in 1 ms, read across its middle and 1 us after it arrives
-* Integrate this ramp by Gear's method. With the trapezoidal rule the step fell under 1e-17 s at 184 to 195 us
-* at tt, on the bias cell's core and line, with either solver and step limits of 5 and 2 us. Gear failed in the
-* same way at 164 to 169 us with KLU after a 10 us operating point and with the default solver after a 5 us one.
+* Integrate this ramp by Gear's method, because with the trapezoidal rule it stopped on a time step too small at
+* 193 us at tt with the bias cell's extracted netlist.
 option method=gear
 alter @vio[pwl] = [ 0 0 1u 0 1.001m $rail_v ]
+alter @viobias[pwl] = [ 0 0 1u 0 1.001m $rail_v ]
 tran 1u 1.002m 0 5u
 meas tran slow_mid avg i(vio) from=0.45m to=0.55m > meas.log
 meas tran slow_avg avg i(vio) from=1.0015m to=1.002m > meas.log
