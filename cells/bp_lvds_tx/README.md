@@ -153,9 +153,9 @@ Rows tx_share and tx_vdd_loss have no bench yet, and tx_vos_mc, tx_eye and tx_pw
 
 `benches/tx_share.sp` puts the bias cell and two drivers on one bias line and one iovdd. The live driver runs with `c2p` high into 100 Ω through a probe. The second driver, with its own 100 Ω, is in standby at the operating point, wakes at 1 µs and goes back to standby at 3 µs, with 1 ns edges on its `en`. The transient runs for 5.52 µs with a step limit of 10 ns (552 points). At 4.5 µs a second 100 Ω joins the live load, and the sense conductance is taken from the load current and swing averaged over 50 ns before the change and 1 µs after it, in place of tx_dc's two operating points. The deck prints `tail_ma` twice, the least and the greatest of the load current plus the swing times that conductance from 0 to 4.5 µs, and `sense_kohm`.
 
-`benches/tx_pwrseq.sp` gives the bias cell its own iovdd, vdd and `en`, which stay up, so that the line stays live and only the driver's own cut can stop its tails. The driver runs into 100 Ω with `c2p` high until vdd, `en` and `c2p` fall together in 10 ns at 2 µs. The driver's iovdd is then ramped from 0 V in 10 ns and in 1 ms with vdd, `en` and `c2p` at 0 V. The deck prints `iovdd_ua` four times, each an average of the driver's iovdd current: over the 50 ns that end 1 µs after vdd has fallen, over the 50 ns that end 1 µs after the 10 ns ramp, over the middle 0.1 ms of the 1 ms ramp, and over the 0.5 µs that end 1 µs after that ramp. It reports an error when the load current was under 2 mA before vdd fell or above 1 µA at the first reading.
+`benches/tx_pwrseq.sp` gives the bias cell its own iovdd, vdd and `en`. The driver runs into 100 Ω with `c2p` high until vdd, `en` and `c2p` fall together in 10 ns at 2 µs, while the bias cell stays up, so that the line stays live and only the driver's own cut can stop its tails. The driver's iovdd is then ramped from 0 V in 10 ns and in 1 ms with vdd, `en` and `c2p` at 0 V. The bias cell's iovdd ramps with it and its vdd and `en` stay at 0 V, as in a ring that powers up before its core, so the line sits at iovss. The deck prints `iovdd_ua` four times, each an average of the driver's iovdd current: over the 50 ns that end 1 µs after vdd has fallen, over the 50 ns that end 1 µs after the 10 ns ramp, over the middle 0.1 ms of the 1 ms ramp, and over the 0.5 µs that end 1 µs after that ramp. It reports an error when the load current was under 2 mA before vdd fell or above 1 µA at the first reading.
 
-Both decks find their operating points by tx_dc's ramped transient with rshunt of 1e13 Ω, run for 5 µs in place of 10 µs. tx_share runs on the default solver, because KLU failed the operating point of its two-driver fixture both with the second driver in standby and with it awake. Without rshunt it read the same tails within 1e-5 at tt and ss. The runs below used `python -m bondpitch.bench.run benches/tx_share.sp --netlist build/bench/tx_fixture.spice` with the `optran` line changed, one core a run. The first two rows ran side by side on the deck of f024c3a (2026-12-21 05:46 to 05:51 UTC), the others one at a time on drafts of that deck with the same circuit, while the other core was busy.
+Both decks find their operating points by tx_dc's ramped transient, run for 5 µs in place of 10 µs, on the default solver. tx_share keeps tx_dc's rshunt of 1e13 Ω, without which it read the same tails within 1e-5 at tt and ss. KLU failed the operating point of its two-driver fixture both with the second driver in standby and with it awake. The runs below used `python -m bondpitch.bench.run benches/tx_share.sp --netlist build/bench/tx_fixture.spice` with the `optran` line changed, one core a run. The first two rows ran side by side on the deck of f024c3a (2026-12-21 05:46 to 05:51 UTC), the others one at a time on drafts of that deck with the same circuit, while the other core was busy.
 
 | optran step, length, ramp | tt tails (mA) | ss tails (mA) | time, tt and ss |
 |---|---|---|---|
@@ -168,28 +168,28 @@ Both decks find their operating points by tx_dc's ramped transient with rshunt o
 
 The 5 µs transient is the shortest whose tails stay within 1e-5 of the 10 µs one at both corners. Coarser steps are left out, because they fail at one corner or another with no order in the step size. A 2 ns step limit in the main transient read the same tails within 1e-5 at tt and ss.
 
-tx_pwrseq runs on KLU. Its 1 ms ramp is integrated by Gear's method, because with the trapezoidal rule the time step fell under 1e-17 s at 184 µs to 195 µs at tt, on the bias cell's core and line, with either solver and with step limits of 5 µs and 2 µs. Gear itself ran only in two of the four settings below, which were run through the same runner, one core a run with the other core busy (2026-12-21 05:29 to 05:53 UTC). The deck of 883ed39 takes the cheapest of the two. Note that this ramp may fail again on another netlist.
+tx_pwrseq runs without rshunt, and its 1 ms ramp is integrated by Gear's method. Note that `signoff run` puts the extracted netlist of `bp_bias` into the fixture, and `signoff sim --schematic` its schematic. With rshunt, the 1 ms ramp stopped on a time step too small at 164 µs to 195 µs at tt (iovdd at 0.54 V to 0.64 V), in the bias cell's pnp array and core, in ten of the thirteen settings of solver, integration method, step limit, Newton limit, operating-point transient and bias line that were tried on the schematic, and in every one tried with the extracted bias cell. With that netlist, KLU failed the first operating point at tt and ss, and the trapezoidal rule without rshunt stopped at 193 µs at tt. The circuit of bb3c01c's deck ran through the runner on both fixtures, one core a run (2026-12-21 06:25 to 06:32 UTC). The extracted netlist of `bp_bias` came from a sign-off run at 3ccadcc, whose bias cell is that of bb3c01c.
 
-| solver, operating-point transient | tt readings (µA) | ss readings (µA) | time, tt and ss |
+| bias cell | tt readings (µA) | ss readings (µA) | time, tt and ss |
 |---|---|---|---|
-| default, 10 µs | 0.00347, 0.00067, 0.00280, 0.00025 | 0.0316, 0.0119, 0.0086, 0.0081 | 74 s, 71 s |
-| KLU, 5 µs (tx_pwrseq) | 0.00347, 0.00067, 0.00286, 0.00025 | 0.0316, 0.0119, 0.0086, 0.0081 | 49 s, 52 s |
-| KLU, 10 µs | 1 ms ramp failed at 164 µs | 0.0316, 0.0119, 0.0086, 0.0081 | 120 s at ss |
-| default, 5 µs | 1 ms ramp failed at 169 µs | 0.0316, 0.0119, 0.0086, 0.0081 | 44 s at ss |
+| schematic | 0.00357, 0.00057, 0.00280, 0.00015 | 0.0315, 0.0118, 0.0085, 0.0079 | 116 s, 83 s |
+| extracted | 0.00357, 0.00060, 0.00280, 0.00015 | 0.0315, 0.0139, 0.0085, 0.0079 | 123 s, 136 s |
 
-`signoff sim signoff/bondpitch.toml tx_share tx_pwrseq --corner tt --schematic --samples 0 -j 2 --out build/signoff/sim_tx_bench2_tt` and the same with `--corner ss --out build/signoff/sim_tx_bench2_ss` ran at 883ed39 on two cores (2026-12-21 05:55 to 05:57 UTC). Both rows were met on the schematic at both corners.
+The ramp has run in these four runs alone, so it may fail again on another netlist.
+
+`signoff sim signoff/bondpitch.toml tx_share tx_pwrseq --corner tt --schematic --samples 0 -j 2 --out build/signoff/sim_tx_bench3_tt` and the same with `--corner ss --out build/signoff/sim_tx_bench3_ss` ran at bb3c01c on two cores (2026-12-21 06:32 to 06:34 UTC). Both rows were met on the schematic at both corners.
 
 | row | limit | tt | ss |
 |---|---|---|---|
 | tx_share | 2.47 to 4.54 mA | 3.4236 to 3.4399 mA | 3.0959 to 3.1080 mA |
-| tx_vdd_loss | at most 1 µA | 0.0035 µA | 0.032 µA |
+| tx_vdd_loss | at most 1 µA | 0.0036 µA | 0.031 µA |
 
 | tx_pwrseq reading | tt (µA) | ss (µA) |
 |---|---|---|
-| 1 µs after vdd falls | 0.00347 | 0.0316 |
-| 1 µs after the 10 ns ramp | 0.00067 | 0.0119 |
-| middle of the 1 ms ramp | 0.00286 | 0.0086 |
-| 1 µs after the 1 ms ramp | 0.00025 | 0.0081 |
+| 1 µs after vdd falls | 0.00357 | 0.0315 |
+| 1 µs after the 10 ns ramp | 0.00057 | 0.0118 |
+| middle of the 1 ms ramp | 0.00280 | 0.0085 |
+| 1 µs after the 1 ms ramp | 0.00015 | 0.0079 |
 
 The second driver's wake and sleep spread the live tail over 0.48 % of its value at tt and 0.39 % at ss. tx_share reads a sense resistance of 21.15 kΩ at tt and 24.18 kΩ at ss, against tx_dc's 21.07 to 21.30 kΩ and 23.77 to 24.14 kΩ over iovdd and both data states. The 0.04 kΩ above tx_dc's range at ss moves the tail by under 1e-5. Both rows stay in `signoff/pending` until the layout is drawn.
 
