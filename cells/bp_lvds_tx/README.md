@@ -191,6 +191,8 @@ The ramp has run in these four runs alone, so it may fail again on another netli
 | middle of the 1 ms ramp | 0.00280 | 0.0085 |
 | 1 µs after the 1 ms ramp | 0.00015 | 0.0079 |
 
+The same command without `--schematic`, which puts the extracted netlist of `bp_bias` into the fixture as `signoff run` does, ran at 71ed423 (2026-12-21 06:36 to 06:40 UTC, `--out build/signoff/sim_tx_bench4_tt` and `sim_tx_bench4_ss`), whose decks are those of bb3c01c. tx_share read 3.4238 to 3.4399 mA at tt and 3.0960 to 3.1080 mA at ss, and tx_vdd_loss at most 0.0036 µA at tt and 0.031 µA at ss.
+
 The second driver's wake and sleep spread the live tail over 0.48 % of its value at tt and 0.39 % at ss. tx_share reads a sense resistance of 21.15 kΩ at tt and 24.18 kΩ at ss, against tx_dc's 21.07 to 21.30 kΩ and 23.77 to 24.14 kΩ over iovdd and both data states. The 0.04 kΩ above tx_dc's range at ss moves the tail by under 1e-5. Both rows stay in `signoff/pending` until the layout is drawn.
 
 ### Common-mode loop
