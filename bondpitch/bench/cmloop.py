@@ -40,12 +40,12 @@ def open_loop(text: str) -> str:
     return sense.sub(r"\1cm_loop\3", text)
 
 
-def fixture(cell_netlist: Path, bias_netlist: Path) -> str:
-    # the bias cell's netlist, then the driver's subcircuits that it does not hold
+def fixture(cell_netlist: Path, bias_netlist: Path, cell: str = CELL) -> str:
+    # the bias cell's netlist, then the cell's subcircuits that it does not hold
     bias_text = bias_netlist.read_text()
     blocks = re.findall(r"(^\.subckt\s+(\S+).*?^\.ends)", cell_netlist.read_text(), re.MULTILINE | re.DOTALL)
-    if not any(name == CELL for _, name in blocks):
-        raise LoopError(f"{cell_netlist} holds no subcircuit {CELL}")
+    if not any(name == cell for _, name in blocks):
+        raise LoopError(f"{cell_netlist} holds no subcircuit {cell}")
     extra = [block for block, name in blocks if not re.search(rf"^\.subckt\s+{name}\s", bias_text, re.MULTILINE)]
     return bias_text + "\n" + "\n\n".join(extra) + "\n"
 

@@ -10,11 +10,13 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from bondpitch.bench import cmloop
 from bondpitch.bench import run as bench
 
 ROOT = bench.ROOT
 CONFIG = ROOT / "signoff" / "bondpitch.toml"
 OUT = ROOT / "build" / "corners"
+FIXTURE_CELL = "bp_bias"
 COLUMNS = ["row", "where", "value", "unit", "netlist", "run"]
 
 
@@ -130,6 +132,13 @@ def where(corner: bench.Corner, at: dict) -> str:
     return " ".join(parts)
 
 
+def own_settings(corner: bench.Corner, at: dict) -> dict:
+    # drop the settings that the corner makes anyway, so that a row at the corner's own iovdd and a row
+    # swept over iovdd share one run
+    made = {"vdd": corner.vdd, "vddio": corner.vddio}
+    return {name: value for name, value in at.items() if made.get(name) != value}
+
+
 def measure(
     rows: list[Row],
     benches: dict[str, Path],
@@ -150,9 +159,10 @@ def measure(
     for row in rows:
         for corner in swept if row.swept else plain:
             for at in row.combinations():
-                key = (row.bench, corner, tuple(sorted(at.items())))
+                own = own_settings(corner, at)
+                key = (row.bench, corner, tuple(sorted(own.items())))
                 if key not in jobs:
-                    jobs[key] = bench.Job(benches[row.bench], corner, netlist, at, expected(rows, row.bench), root)
+                    jobs[key] = bench.Job(benches[row.bench], corner, netlist, own, expected(rows, row.bench), root)
                 wanted.append((row, corner, at, key))
 
     keys = list(jobs)
@@ -166,6 +176,24 @@ def measure(
                 {"row": row.name, "where": where(corner, at), "value": f"{value:.6g}", "unit": row.unit, "netlist": kind}
             )
     return records
+
+
+def fixture_netlist(cell: str, folder: Path, build: Path = ROOT / "build") -> Path:
+    # join the cell's schematic netlist with the bias cell's, as the loop-gain run does
+    cell_netlist = build / cell / f"{cell}.spice"
+    bias_netlist = build / FIXTURE_CELL / f"{FIXTURE_CELL}.spice"
+    for netlist in (cell_netlist, bias_netlist):
+        if not netlist.is_file():
+            raise CornersError(f"the schematic netlist {netlist} is missing (make library writes it)")
+    try:
+        text = cmloop.fixture(cell_netlist, bias_netlist, cell)
+    except cmloop.LoopError as error:
+        raise CornersError(str(error)) from None
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{cell}_fixture.spice"
+    path.write_text(f"* {cell} with {FIXTURE_CELL}, joined by bondpitch.bench.corners from the schematic netlists\n"
+                    + text)
+    return path
 
 
 def run_name() -> str:
@@ -193,6 +221,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--schematic", action="append", default=[], metavar="CELL",
                         help="a cell without layout, run on its schematic netlist")
+    parser.add_argument("--fixtured", action="append", default=[], metavar="CELL",
+                        help=f"a cell without layout whose benches hold {FIXTURE_CELL}, run on both schematic netlists")
     parser.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice runs, at most the core count")
     parser.add_argument("--out", type=Path, default=OUT)
     args = parser.parse_args(argv)
@@ -206,9 +236,10 @@ def main(argv: list[str] | None = None) -> int:
         config = read_toml(CONFIG)
         specs = read_specs(config)
         records = []
-        if not args.cells and not args.schematic:
+        if not args.cells and not args.schematic and not args.fixtured:
             raise CornersError("name at least one cell")
         listed = [(cell, "layout") for cell in args.cells] + [(cell, "schematic") for cell in args.schematic]
+        listed += [(cell, "fixtured") for cell in args.fixtured]
         for cell, kind in listed:
             benches = cell_benches(config, cell)
             print(f"{cell}: benches {', '.join(benches)}", flush=True)
@@ -224,8 +255,12 @@ def main(argv: list[str] | None = None) -> int:
 
             if kind == "layout":
                 netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
-            else:
+            elif kind == "schematic":
                 netlist = ROOT / "build" / cell / f"{cell}.spice"
+            else:
+                netlist = fixture_netlist(cell, args.out / "runs" / cell)
+                print(f"{cell}: schematic netlists of {cell} and {FIXTURE_CELL} joined in {netlist}", flush=True)
+                kind = "schematic"
             records += measure(rows, benches, netlist, plain, swept, args.out / "runs" / cell, args.jobs, kind)
     except (CornersError, bench.BenchError) as error:
         print(f"FAIL: {error}", file=sys.stderr)

@@ -192,6 +192,8 @@ BENCH_FIGURES = {
     "bias_standby": {"iovdd_ua": 1, "vdd_ua": 1, "line_mv": 1, "unit_ua": 1},
     "bias_pwrseq": {"iovdd_ua": 4},
     "bias_step": {"step_pct": 1, "dip_pct": 1, "shift_pct": 1},
+    "tx_dc": {"vod_mv": 2, "vos_v": 2, "tail_ma": 2, "dvod_mv": 1, "dvos_mv": 1},
+    "tx_standby": {"iovdd_ua": 2, "vdd_ua": 2, "pad_ua": 10, "off_ua": 10},
 }
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
