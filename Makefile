@@ -55,9 +55,9 @@ schematic: venvs
 extract: library
 	signoff extract $(CONFIG) $(CELLS)
 
-# Liberty from the extracted netlists
+# Liberty from the extracted netlists, and from the schematic netlist of a cell without layout
 characterise: extract
-	$(PY) -m bondpitch.bench.characterise $(CELLS)
+	$(PY) -m bondpitch.bench.characterise $(CELLS) $(addprefix --schematic ,$(SCHEMATICS) $(FIXTURED))
 
 # copy the built views over the committed ones
 views: characterise

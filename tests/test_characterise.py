@@ -244,3 +244,22 @@ def test_bias_line_capacitance_matches_its_gate_area(tmp_path):
     measured = figures["bias_pf"][0]
     print(f"bias: {measured:.3f} pF by AC, {hand:.3f} pF from {area:.1f} um2 of gate")
     assert 0.8 <= measured / hand <= 1.1, f"bias {measured} pF against {hand} pF"
+
+
+# Cells without layout
+
+def test_missing_schematic_netlist_names_make_library(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="no schematic netlist .*nokit.spice; run make library"):
+        characterise.capacitances("bp_lvds_tx", tmp_path / "nokit.spice", characterise.spec_corners(), "schematic")
+
+
+def test_characterise_without_cells_fails():
+    print("running characterise with no cell named")
+    with pytest.raises(SystemExit):
+        characterise.main([])
+
+
+def test_driver_deck_prints_every_signal_pin():
+    deck = (characterise.DECKS / "pin_cap_bp_lvds_tx.sp").read_text()
+    for pin in characterise.signal_pins(characterise.read_cell("bp_lvds_tx")):
+        assert f'echo "{pin}_pf = ' in deck, f"the driver's deck prints no {pin}_pf"

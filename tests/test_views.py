@@ -10,7 +10,7 @@ import pytest
 
 from bondpitch.layout.geometry import Box, Drawing
 from bondpitch.views.lef import LefError, lef_text, write_lef
-from bondpitch.views.liberty import CellTiming, Corner, LibertyError, library_text, write_liberty
+from bondpitch.views.liberty import CellTiming, Corner, LibertyError, driver_logic, library_text, write_liberty
 from bondpitch.views.verilog import ModelError, model_text, write_model
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -176,6 +176,60 @@ def test_liberty_garbled_file_fails_in_opensta(tmp_path):
     result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
                             timeout=60)
     assert result.returncode != 0
+
+
+# Three-state pads of the driver
+
+def driver_timing() -> CellTiming:
+    description = cell_description("bp_lvds_tx")
+    functions, three_state = driver_logic("bp_lvds_tx", description)
+    capacitance = {"padp": 0.19, "padn": 0.19, "c2p": 0.011, "en": 0.011, "bias": 0.087}
+    return CellTiming("bp_lvds_tx", 28800.0, description["pins"], capacitance, functions=functions,
+                      three_state=three_state)
+
+
+def test_driver_pads_are_three_state_outputs():
+    text = library_text("bondpitch_ss", [driver_timing()], CORNER, "bondpitch.test")
+    padp = re.search(r"pin \(padp\) {(.*?)}", text, re.DOTALL).group(1)
+    padn = re.search(r"pin \(padn\) {(.*?)}", text, re.DOTALL).group(1)
+    for body in (padp, padn):
+        assert "direction : output ;" in body and 'three_state : "!en" ;' in body
+    assert 'function : "c2p" ;' in padp and 'function : "!c2p" ;' in padn
+    for name in ("c2p", "en"):
+        body = re.search(rf"pin \({name}\) {{(.*?)}}", text, re.DOTALL).group(1)
+        assert "direction : input ;" in body and "function" not in body and "three_state" not in body
+
+
+def test_cells_without_a_driver_model_get_no_function():
+    assert driver_logic("bp_term", cell_description("bp_term")) == ({}, {})
+    assert driver_logic("bp_bias", cell_description("bp_bias")) == ({}, {})
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda model, pins: model.update(pins=["padp"]), "must name the two pads"),
+    (lambda model, pins: model.update(input="nokit"), "'nokit', which is not an input"),
+    (lambda model, pins: pins["padn"].update(direction="inout"), "'padn', which is not an output"),
+    (lambda model, pins: model.pop("enable"), "None, which is not an input"),
+])
+def test_garbled_driver_model_fails(change, words):
+    description = cell_description("bp_lvds_tx")
+    change(description["model"], description["pins"])
+    with pytest.raises(LibertyError, match=words):
+        driver_logic("bp_lvds_tx", description)
+
+
+def test_driver_liberty_parses_in_opensta(tmp_path):
+    sta = tool("sta")
+    path = write_liberty(tmp_path / "bondpitch_ss.lib", "bondpitch_ss", [driver_timing()], CORNER, "bondpitch.test")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nreport_lib_cell bp_lvds_tx\n")
+    print(f"reading {path} with {sta}")
+    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                            timeout=60)
+    output = result.stdout + result.stderr
+    print(output)
+    assert result.returncode == 0 and "Error" not in output and "Warning" not in output
+    assert re.search(r"padp tristate", output) and re.search(r"c2p input", output)
 
 
 # Verilog

@@ -6,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 from bondpitch.bench.run import BenchError, Corner, Job, read_corners, run_many
-from bondpitch.views.liberty import CellTiming, Corner as LibertyCorner, write_liberty
+from bondpitch.views.liberty import CellTiming, Corner as LibertyCorner, LibertyError, driver_logic, write_liberty
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "bondpitch.limits.toml"
@@ -37,9 +37,10 @@ def signal_pins(description: dict) -> list[str]:
     return [name for name, pin in description["pins"].items() if pin["use"] not in ("power", "ground")]
 
 
-def capacitances(name: str, netlist: Path, corners: list[Corner]) -> dict[str, dict[str, float]]:
+def capacitances(name: str, netlist: Path, corners: list[Corner], kind: str = "extracted") -> dict[str, dict[str, float]]:
     if not netlist.is_file():
-        raise CharacteriseError(f"no extracted netlist {netlist}; run signoff extract first")
+        made_by = "signoff extract" if kind == "extracted" else "make library"
+        raise CharacteriseError(f"no {kind} netlist {netlist}; run {made_by} first")
     pins = signal_pins(read_cell(name))
     expect = {f"{pin}_pf": 1 for pin in pins}
     deck = DECKS / f"pin_cap_{name}.sp"
@@ -59,18 +60,33 @@ def capacitances(name: str, netlist: Path, corners: list[Corner]) -> dict[str, d
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m bondpitch.bench.characterise")
-    parser.add_argument("cells", nargs="+")
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--schematic", action="append", default=[], metavar="CELL",
+                        help="a cell without layout, characterised on its schematic netlist")
     options = parser.parse_args(argv)
+    if not options.cells and not options.schematic:
+        parser.error("name at least one cell")
 
     corners = spec_corners()
     timings = {corner.name: [] for corner in corners}
-    for name in options.cells:
-        print(f"characterise: {name} pin capacitance at {', '.join(c.name for c in corners)}")
+    listed = [(name, "extracted") for name in options.cells] + [(name, "schematic") for name in options.schematic]
+    for name, kind in listed:
+        print(f"characterise: {name} pin capacitance at {', '.join(c.name for c in corners)} on its {kind} netlist")
         description = read_cell(name)
-        table = capacitances(name, ROOT / "build" / "extracted" / f"{name}.spice", corners)
+        if kind == "extracted":
+            netlist = ROOT / "build" / "extracted" / f"{name}.spice"
+        else:
+            netlist = ROOT / "build" / name / f"{name}.spice"
+        table = capacitances(name, netlist, corners, kind)
+        try:
+            functions, three_state = driver_logic(name, description)
+        except LibertyError as error:
+            print(f"FAIL: {error}", file=sys.stderr)
+            return 1
         area = description["pitches"] * 80.0 * 180.0
         for corner in corners:
-            timings[corner.name].append(CellTiming(name, area, description["pins"], table[corner.name]))
+            timings[corner.name].append(CellTiming(name, area, description["pins"], table[corner.name],
+                                                   functions=functions, three_state=three_state))
 
     # write one library per corner
     for corner in corners:

@@ -20,10 +20,28 @@ class CellTiming:
     pins: dict[str, dict]
     capacitance_pf: dict[str, float] = field(default_factory=dict)
     leakage_nw: float | None = None
+    functions: dict[str, str] = field(default_factory=dict)
+    three_state: dict[str, str] = field(default_factory=dict)
 
 
 class LibertyError(ValueError):
     pass
+
+
+def driver_logic(name: str, description: dict) -> tuple[dict[str, str], dict[str, str]]:
+    # functions and three-state conditions of a driver's pads, from the [model] table of its cell.toml
+    model = description.get("model")
+    if not isinstance(model, dict) or model.get("kind") != "driver":
+        return {}, {}
+    pins = description.get("pins", {})
+    driven, data, enable = model.get("pins"), model.get("input"), model.get("enable")
+    if not isinstance(driven, list) or len(driven) != 2:
+        raise LibertyError(f"{name}: [model] pins must name the two pads, not {driven!r}")
+    for pin, direction in ((driven[0], "output"), (driven[1], "output"), (data, "input"), (enable, "input")):
+        if not isinstance(pin, str) or pins.get(pin, {}).get("direction") != direction:
+            raise LibertyError(f"{name}: [model] names {pin!r}, which is not an {direction} in [pins]")
+    true, complement = driven
+    return {true: data, complement: f"!{data}"}, {true: f"!{enable}", complement: f"!{enable}"}
 
 
 def voltage(pin: dict, corner: Corner) -> float:
@@ -65,6 +83,10 @@ def cell_text(cell: CellTiming, corner: Corner) -> list[str]:
                   f"      capacitance : {cell.capacitance_pf[name]:.5f} ;",
                   f"      related_power_pin : {power} ;",
                   f"      related_ground_pin : {ground} ;"]
+        if name in cell.functions:
+            lines.append(f'      function : "{cell.functions[name]}" ;')
+        if name in cell.three_state:
+            lines.append(f'      three_state : "{cell.three_state[name]}" ;')
         if name.startswith("pad"):
             lines.append("      is_pad : true ;")
         lines.append("    }")
