@@ -91,7 +91,7 @@ corners: extract
 # datasheet from signoff's values and the corner runs
 .PHONY: datasheet
 datasheet:
-	$(PY) -m bondpitch.views.datasheet $(CELLS)
+	$(PY) -m bondpitch.views.datasheet $(CELLS) $(addprefix --schematic ,$(SCHEMATICS) $(FIXTURED))
 
 # trip points of the vdd-present detector and the enable delay
 detector: extract

@@ -244,3 +244,162 @@ def test_bias_rules_reach_the_datasheet():
     assert any("at least 10 µs before" in note for note in notes)
     assert any("each side of a pad ring" in note for note in notes)
     assert any("shares a line by abutment from one enable" in note for note in notes)
+
+
+# Standby selection over three cells
+# Each cell's worst current sits at another corner, in signoff's table for some and in the corner runs'
+# for others. The reversed pair moves each worst to the cell's other corner.
+
+THREE = ["bp_term", "bp_bias", "--schematic", "bp_lvds_tx"]
+
+
+def write_three(tmp_path: Path, signoff: str, corners: str) -> str:
+    out = tmp_path / "datasheet.md"
+    code = datasheet.main([*THREE, "--signoff", str(CASES / signoff), "--corners", str(CASES / corners),
+                           "--out", str(out)])
+    assert code == 0
+    return out.read_text()
+
+
+def summary(text: str) -> dict:
+    section = text.split("## Standby current")[1].split("\n## ")[0]
+    rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in section.splitlines()
+            if line.startswith("| bp_")]
+    return {(row[0], row[1]): (row[2], row[6], row[7].split(" 20")[0]) for row in rows}
+
+
+def test_standby_of_three_cells_at_different_corners(tmp_path):
+    print("term worst at ff 125 and sf -40, bias at ss and tt 125, driver at tt 125 and ff 125")
+    picks = summary(write_three(tmp_path, "sheet_standby_signoff.csv", "sheet_standby_corners.csv"))
+    assert picks == {
+        ("bp_term", "iovdd"): ("0.0044", "ff temp=125", "make corners case"),
+        ("bp_term", "vdd"): ("0.0021", "sf temp=-40", "make corners case"),
+        ("bp_bias", "iovdd"): ("0.0075", "ss temp=125", "signoff run"),
+        ("bp_bias", "vdd"): ("0.0023", "tt temp=125", "signoff run"),
+        ("bp_lvds_tx", "iovdd"): ("0.017", "tt temp=125", "signoff run"),
+        ("bp_lvds_tx", "vdd"): ("0.0041", "ff temp=125", "make corners case"),
+    }
+
+
+def test_standby_of_three_cells_reversed(tmp_path):
+    print("the same corners with each cell's two values swapped")
+    picks = summary(write_three(tmp_path, "sheet_standby_signoff_reversed.csv", "sheet_standby_corners_reversed.csv"))
+    assert picks == {
+        ("bp_term", "iovdd"): ("0.0031", "ss temp=125", "signoff run"),
+        ("bp_term", "vdd"): ("0.0021", "tt temp=25", "signoff run"),
+        ("bp_bias", "iovdd"): ("0.0075", "ff temp=125", "make corners case"),
+        ("bp_bias", "vdd"): ("0.0023", "ff temp=125", "make corners case"),
+        ("bp_lvds_tx", "iovdd"): ("0.017", "ss temp=-40", "make corners case"),
+        ("bp_lvds_tx", "vdd"): ("0.0041", "ss temp=125", "signoff run"),
+    }
+
+
+def test_layout_figures_of_a_schematic_cell_stay_out(tmp_path):
+    print("the corner table holds a driver standby of 5 uA marked layout, which must not be picked")
+    text = write_three(tmp_path, "sheet_standby_signoff.csv", "sheet_standby_corners.csv")
+    assert "| 5 |" not in text and "5 |" not in line_of(text, "| bp_lvds_tx | iovdd |")[2]
+
+
+def test_standby_of_three_cells_fails_on_garbled_or_missing_input(tmp_path):
+    out = tmp_path / "datasheet.md"
+    signoff = str(CASES / "sheet_standby_signoff.csv")
+    print("writing the three-cell datasheet from a garbled and from a missing corner table")
+    for corners in (CASES / "sheet_standby_garbled.csv", tmp_path / "none.csv"):
+        assert datasheet.main([*THREE, "--signoff", signoff, "--corners", str(corners), "--out", str(out)]) == 1
+    assert not out.exists()
+
+
+def test_driver_section_states_every_corner_and_the_standard(tmp_path):
+    text = write_three(tmp_path, "sheet_standby_signoff.csv", "sheet_standby_corners.csv")
+    assert "simulated on its schematic netlist, because its layout is not drawn yet" in text
+    assert line_of(text, "| ff temp=-40 | 378.3")[:3] == ["ff temp=-40", "378.3 to 378.4", "1.231"]
+    assert line_of(text, "| tt temp=125 | not measured")[6:8] == ["0.017", "0.0031"]
+    assert line_of(text, "| sf temp=-40 | not measured")[-1] == "none"
+    assert "TIA/EIA-644-A, Electrical Characteristics of Low Voltage Differential Signaling (LVDS) Interface Circuits" in text
+    assert line_of(text, "| tx_vod | differential")[2:4] == ["247 to 454", "341.6 to 378.4"]
+    assert line_of(text, "| from the LEF view |") == ["from the LEF view", "open, no layout yet", "14400"]
+
+
+# Corners of a value
+
+@pytest.mark.parametrize("where, label", [
+    ("ss temp=125", "ss"), ("tt vddio=3.0", "tt"), ("tt temp=125", "tt temp=125"),
+    ("ff temp=-40 vddio=3.6", "ff temp=-40"), ("ss vcm=2.35", "ss"),
+])
+def test_corner_label_of_a_value(where, label):
+    assert datasheet.corner_label(where, datasheet.bench.read_corners()) == label
+
+
+@pytest.mark.parametrize("where, words", [("ff vddio=3.6", "names no temperature"), ("tt temp=hot", "not a number")])
+def test_garbled_corner_of_a_value_fails(where, words):
+    with pytest.raises(datasheet.DatasheetError, match=words):
+        datasheet.corner_label(where, datasheet.bench.read_corners())
+
+
+def test_span_of_a_corner():
+    assert datasheet.span(RANGE, [value("term_r", 97.0), value("term_r", 91.0)]) == "91 to 97"
+    assert datasheet.span(RANGE, [value("term_r", 91.0), value("term_r", 97.0)]) == "91 to 97"
+    assert datasheet.span(CEILING, [value("x", 0.3), value("x", 0.2)]) == "0.3"
+    assert datasheet.span(FLOOR, [value("x", 230.0), value("x", 210.0)]) == "210"
+    assert datasheet.span(RANGE, []) == "not measured"
+
+
+def test_unknown_row_of_a_cell_fails():
+    specs = datasheet.read_specs()
+    with pytest.raises(datasheet.DatasheetError, match="names term_r, which is no row of bp_lvds_tx"):
+        datasheet.row_list({"corners": ["tx_vod", "term_r"]}, "corners", specs, "bp_lvds_tx")
+    with pytest.raises(datasheet.DatasheetError, match="must be a list of row names"):
+        datasheet.row_list({"corners": "tx_vod"}, "corners", specs, "bp_lvds_tx")
+
+
+# The kit's pad cell
+
+def test_lef_area_reads_one_macro():
+    assert datasheet.lef_area(CASES / "kit_pad_case.lef", "nokit_pad_a") == 14400.0
+
+
+@pytest.mark.parametrize("macro, words", [
+    ("nokit_pad_b", "has no macro nokit_pad_b"),
+    ("nokit_pad_two", "2 readable sizes"),
+    ("nokit_pad_garbled", "0 readable sizes"),
+])
+def test_lef_area_missing_or_garbled_fails(macro, words):
+    with pytest.raises(datasheet.DatasheetError, match=words):
+        datasheet.lef_area(CASES / "kit_pad_case.lef", macro)
+    with pytest.raises(datasheet.DatasheetError, match="is missing"):
+        datasheet.lef_area(CASES / "nokit.lef", macro)
+
+
+def test_leakage_takes_the_greatest_state_of_each_supply():
+    # iovdd: 330 and 660 pW, the greater last; vdd: 240 and 120 pW, the greater first
+    leakage = datasheet.liberty_leakage(CASES / "kit_leakage_case.lib", "nokit_first")
+    print(leakage)
+    assert (leakage.library, leakage.vdd, leakage.vddio, leakage.temp) == ("nokit_io_typ", 1.2, 3.3, 25.0)
+    assert leakage.current_ua["iovdd"] == pytest.approx(660e-12 / 3.3 * 1e6)
+    assert leakage.current_ua["vdd"] == pytest.approx(240e-12 / 1.2 * 1e6)
+
+
+@pytest.mark.parametrize("cell, words", [
+    ("nokit_no_vdd", "no leakage on vdd"),
+    ("nokit_garbled", "has no single value and supply"),
+    ("nokit_quiet", "no leakage on iovdd"),
+    ("nokit_absent", "has no cell nokit_absent"),
+])
+def test_leakage_missing_or_garbled_fails(cell, words):
+    with pytest.raises(datasheet.DatasheetError, match=words):
+        datasheet.liberty_leakage(CASES / "kit_leakage_case.lib", cell)
+
+
+def test_kit_pad_leakage_against_its_liberty_power():
+    # hand figure: the greatest iovdd state of the typical library, 172.828 pW, over 3.3 V
+    found = dict(datasheet.kit_leakages(datasheet.kit_io_root() / "lib", "sg13g2_IOPadOut4mA",
+                                        datasheet.bench.read_corners()))
+    print({label: leakage.current_ua for label, leakage in found.items()})
+    assert list(found) == ["tt", "ss", "ff temp=-40"]
+    assert found["tt"].current_ua["iovdd"] == pytest.approx(172.828e-12 / 3.3 * 1e6, rel=1e-6)
+    assert found["tt"].library == "sg13g2_io_typ_1p2V_3p3V_25C"
+
+
+def test_kit_pad_area_against_its_pitch():
+    # hand figure: one pad pitch of 80 um by the 180 um site
+    assert datasheet.lef_area(datasheet.kit_io_root() / "lef" / "sg13g2_io.lef", "sg13g2_IOPadOut4mA") == 80 * 180
