@@ -242,3 +242,79 @@ def test_swept_bias_iref_agrees_with_signoff(tmp_path):
     simulated = float(records[0]["value"])
     print(f"corner runner {simulated:.4f} uA, signoff {expected:.4f} uA")
     assert abs(simulated / expected - 1) <= AGREEMENT
+
+
+# Cells with bp_bias in the fixture
+
+def test_a_setting_equal_to_the_corner_shares_its_run():
+    typical = locked()["tt"]
+    print(f"tt of the case runs at vddio {typical.vddio:g} and vdd {typical.vdd:g}")
+    assert corners.own_settings(typical, {"vddio": typical.vddio}) == {}
+    assert corners.own_settings(typical, {"vddio": 3.6, "vdd": typical.vdd}) == {"vddio": 3.6}
+    assert corners.own_settings(typical, {"vcm": 1.2}) == {"vcm": 1.2}
+
+
+def test_rows_at_and_beside_the_corner_setting_run_once(tmp_path):
+    rows = [
+        corners.Row("tiny_supply", "tiny_ok", "supply_ua", "uA"),
+        corners.Row("tiny_other", "tiny_ok", "other_ua", "uA", (("vddio", (3.4, 3.0)),)),
+    ]
+    print("running tiny_ok for a row at tt's own vddio 3.4 V and a row at 3.4 and 3.0 V")
+    records = corners.measure(rows, tiny_benches(), CELL, [locked()["tt"]], [], tmp_path)
+    assert [record["where"] for record in records] == ["tt temp=30", "tt temp=30 vddio=3.4", "tt temp=30 vddio=3.4",
+                                                       "tt temp=30 vddio=3", "tt temp=30 vddio=3"]
+    runs = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.glob("*/tiny_ok*/**/run.log"))
+    assert len(runs) == 2, runs
+
+
+def test_fixture_joins_the_cell_and_the_bias_cell(tmp_path):
+    build = tmp_path / "build"
+    for cell, case in (("bp_lvds_tx", "cmloop_cell.spice"), ("bp_bias", "cmloop_bias.spice")):
+        (build / cell).mkdir(parents=True)
+        (build / cell / f"{cell}.spice").write_text((CASES / case).read_text())
+    print("joining the stand-in netlists of the driver and the bias cell")
+    path = corners.fixture_netlist("bp_lvds_tx", tmp_path / "runs", build)
+    text = path.read_text()
+    assert text.startswith("* bp_lvds_tx with bp_bias, joined by bondpitch.bench.corners")
+    for name in ("bp_bias", "bp_lvds_tx", "bp_ls_up"):
+        assert text.count(f".subckt {name} ") == 1, name
+
+
+def test_fixture_without_a_netlist_fails(tmp_path):
+    build = tmp_path / "build"
+    (build / "bp_lvds_tx").mkdir(parents=True)
+    (build / "bp_lvds_tx" / "bp_lvds_tx.spice").write_text((CASES / "cmloop_cell.spice").read_text())
+    with pytest.raises(corners.CornersError, match=r"bp_bias.spice is missing \(make library"):
+        corners.fixture_netlist("bp_lvds_tx", tmp_path / "runs", build)
+    (build / "bp_bias").mkdir()
+    (build / "bp_bias" / "bp_bias.spice").write_text((CASES / "cmloop_bias.spice").read_text())
+    (build / "bp_lvds_tx" / "bp_lvds_tx.spice").write_text("* no driver here\n")
+    with pytest.raises(corners.CornersError, match="holds no subcircuit bp_lvds_tx"):
+        corners.fixture_netlist("bp_lvds_tx", tmp_path / "runs", build)
+
+
+def test_driver_figures_agree_with_signoff(tmp_path):
+    # signoff runs the driver on its schematic while its layout is not drawn, so this is the fixtured path's point
+    # tt's own iovdd is 3.3 V, so signoff's rows with no setting and those at vddio 3.3 name the same point.
+    rows = ("tx_vod", "tx_vos", "tx_tail")
+    expected = {row: signoff_values(row, "tt") + signoff_values(row, "tt vddio=3.3") for row in rows}
+    for row, values in expected.items():
+        assert values, f"signoff's values hold no {row} at tt"
+
+    # run the same point through the corner runner on both schematic netlists
+    benches, vos = runner_row("bp_lvds_tx", "tx_vos", (("vddio", (3.3,)),))
+    listed = [vos] + [runner_row("bp_lvds_tx", row, ())[1] for row in ("tx_vod", "tx_tail")]
+    netlist = corners.fixture_netlist("bp_lvds_tx", tmp_path)
+    typical = bench.corner_of("tt")
+    print("running tx_dc at tt, 25 C, vddio 3.3 V on the schematic bp_lvds_tx beside the schematic bp_bias")
+    records = corners.measure(listed, benches, netlist, [typical], [typical], tmp_path, kind="schematic")
+    assert len(list(tmp_path.glob("*/tx_dc*/**/run.log"))) == 1
+
+    # hold each of signoff's values to the runner's value of the nearer data state
+    for row in rows:
+        simulated = [float(record["value"]) for record in records if record["row"] == row]
+        assert len(simulated) == 2, f"the runner gave {len(simulated)} {row} values, not one a data state"
+        for theirs in expected[row]:
+            nearest = min(simulated, key=lambda mine: abs(mine / theirs - 1))
+            print(f"{row}: corner runner {nearest:.6g}, signoff {theirs:.6g}")
+            assert abs(nearest / theirs - 1) <= AGREEMENT

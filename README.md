@@ -135,6 +135,8 @@ Every refusal names the file and line of the `match` line. Keep a MOS dummy shor
 
 Every committed view names its generator in its header, and `signoff` compares it with the one just built. After a change, `make views` copies the built views over the committed ones. The LEF uses `CLASS PAD INOUT` on `SITE sg13g2_ioSite`, so you must read the kit's `sg13g2_io.lef` before it.
 
+A cell without layout is characterised on its schematic netlist. The driver's pads are three-state outputs whose capacitance is measured with `en` low, whose function follows `c2p` and whose three-state condition is `!en`, all taken from the `[model]` table of its `cell.toml`. Its stated swing stands as `levels` in its `[[cell]]` entry of `signoff/bondpitch.toml`, half of tx_vod's least swing on either side of the middle of tx_vos's window. Its arcs from `c2p` and `en` and the `specify` block of its model come with the driver's transient benches and stand in `signoff/pending` until then.
+
 The Verilog model is written from the `[model]` table of the cell's `cell.toml`, which gives one of the two kinds below. The behaviour stands inside `` `ifndef SYNTHESIS``, so synthesis sees every cell as a black box.
 
 | kind | keys | model |
@@ -229,7 +231,7 @@ To add a cell, you put it in `cells`, give it a reading in `READINGS` of `bondpi
 
 `make test` rebuilds every cell, extracts and characterises it while the kit DRC runs on the test cells (`make drc-tiles`) beside it, then runs `signoff run signoff/bondpitch.toml` whole and then the unit tests. `.ci/run` installs what it uses, runs `make test` with an empty HOME and prints `signoff/pending`.
 
-The unit tests run in parallel with pytest-xdist, one worker for each core that the process may use. `-n auto` takes that count from the process's CPU affinity, so `taskset -c 0,1 make unit` runs two workers. Every test writes under its own `tmp_path`, except the extraction tests, each of which writes only the files of its own case. A unit test simulates only what signoff does not: copies with a planted fault, points of a hand calculation, and one point of each path of the corner runner (`make corners`) that signoff also simulates, which must lie within 0.5 % of signoff's figure. A test that needs a figure that signoff simulated at the same corner on the same netlist reads it from signoff's `build/signoff/bondpitch/spec/values.csv` through `signoff_values` in `tests/conftest.py`. The pin capacitance test likewise reads the charge figures of `padp` and `en` from the Liberty file that characterisation wrote (`build/lib/bondpitch_tt.lib`) and refuses one that is older than the extracted netlist. `make unit` alone therefore needs `make characterise`, which also extracts, and a sign-off run first.
+The unit tests run in parallel with pytest-xdist, one worker for each core that the process may use. `-n auto` takes that count from the process's CPU affinity, so `taskset -c 0,1 make unit` runs two workers. Every test writes under its own `tmp_path`, except the extraction tests, each of which writes only the files of its own case. A unit test simulates only what signoff does not: copies with a planted fault, points of a hand calculation, and one point of each path of the corner runner (`make corners`) that signoff also simulates, which must lie within 0.5 % of signoff's figure. A test that needs a figure that signoff simulated at the same corner on the same netlist reads it from signoff's `build/signoff/bondpitch/spec/values.csv` through `signoff_values` in `tests/conftest.py`. The pin capacitance test likewise reads the charge figures of `padp` and `en` from the Liberty file that characterisation wrote (`build/lib/bondpitch_tt.lib`) and refuses one that is older than the extracted netlist. The driver's test does the same for its five signal pins on its schematic netlist. `make unit` alone therefore needs `make characterise`, which also extracts, and a sign-off run first.
 
 Other targets:
 
@@ -240,8 +242,8 @@ Other targets:
 | `make cell CELL=NAME` | rebuilds one cell without the arrays, as the faults do |
 | `make decks` | writes the array benches again from `cells/library.toml` |
 | `make schematic CELL=NAME` | writes the schematic netlist, CDL and Verilog model of a cell that has no layout yet |
-| `make corners` | runs the benches at the corners that CI leaves out |
-| `make datasheet` | writes `doc/datasheet.md` from signoff's values and the corner runs |
+| `make corners` | runs the benches at the corners that CI leaves out, a cell whose benches hold `bp_bias` (`FIXTURED` in the Makefile) on its schematic netlist joined with that of `bp_bias` |
+| `make datasheet` | writes `doc/datasheet.md` from signoff's values and the corner runs, a cell without layout from its schematic figures |
 | `make rc-check` | extracts `bp_term` again with capacitance only and reports the wiring share of term_r, which must stay within 6 Ω at tt |
 | `make density` | rates every element of the `bp_term` termination path against the kit's DC current limits at the largest tail current |
 | `make detector` | trip points of the vdd-present detector and the enable delay at nine corners |
