@@ -164,6 +164,24 @@ The plan's other cells are not built yet and stand in `signoff/pending`. These r
 | `bp_lvds_rx`, `bp_lvds_rx_t`, `bp_lvds_rx_hys`, `bp_failsafe` | `p2c` is held low while en is low. Only the pads are high-impedance, in the Verilog and Liberty views too. |
 | `bp_lvds_rx_t` | The rx_pw bench sends a single one and a single zero at common modes 0.05, 1.2 and 2.35 V and prints the width furthest from 100 %. |
 
+### bp_lvds_tx beside TIA/EIA-644-A and the kit's output pad
+
+The driver `bp_lvds_tx` has a schematic, benches and Liberty pins but no layout yet, so its figures come from its schematic netlist with the schematic netlist of `bp_bias` in the fixture. The DC limits of its rows are those of TIA/EIA-644-A, Electrical Characteristics of Low Voltage Differential Signaling (LVDS) Interface Circuits. The driver's column gives the least and greatest value over tt (`signoff sim signoff/bondpitch.toml tx_dc --corner tt --schematic --samples 0 --at vddio=3.3` on the tree of 7baa5f6) and the seven corners of `make corners` (`python -m bondpitch.bench.corners --fixtured bp_lvds_tx` at a295d71). The kit's `sg13g2_IOPadOut4mA` is a single-ended output without enable, so its leakage is that of a driving output, while the driver's figure is its standby current with `en` low.
+
+| figure | TIA/EIA-644-A | bp_lvds_tx | sg13g2_IOPadOut4mA |
+|---|---|---|---|
+| VOD | 247 to 454 mV | 309.4 to 378.4 mV | |
+| VOS | 1.125 to 1.375 V | 1.224 to 1.264 V | |
+| ΔVOD | at most 50 mV | 0 mV | |
+| ΔVOS | at most 50 mV | 0 mV | |
+| area | | open until its LEF exists | 14400 µm² |
+| iovdd current, ff −40 °C | | 0.0011 µA in standby | 0.000098 µA |
+| vdd current, ff −40 °C | | 0.000061 µA in standby | 0.0010 µA |
+| worst iovdd standby | | 0.048 µA at ff 125 °C | |
+| worst vdd standby | | 0.020 µA at ff 125 °C | |
+
+The kit cell's area comes from its LEF and its leakage from its Liberty at the same supplies and temperature (`sg13g2_io_fast_1p32V_3p6V_m40C`, the greatest state of each supply over the supply's voltage), both read by `bondpitch.views.datasheet`. The kit has no library at ff and 125 °C, where the driver's standby is greatest. The datasheet states the same comparison at every corner that the kit covers, once a sign-off run and `make corners` have run on the merged tree.
+
 ### Abutment
 
 Abutment is signed off on two array cells that hold every cell of the library. They are listed in `signoff/bondpitch.toml` like any other cell, and the schematic of the kit row includes the kit's CDL.

@@ -162,6 +162,44 @@ Rows tx_share and tx_vdd_loss have no bench yet, and tx_vos_mc, tx_eye and tx_pw
 
 The unity-gain frequency moves little with the pad capacitance, because the bridge's own capacitance on the pads dominates. The margin from the voltage injection alone is 1° to 2° higher, because it leaves out the current that the amplifier's gate draws from the sense network. An earlier run with five compensation segments in place of twelve (the schematic of 284a75d, with a draft of the deck) read 46.2° at tt with 2 pF, which is why the resistor was raised.
 
+## Liberty and make corners
+
+### Pin capacitance
+
+`make characterise` characterises the driver on its schematic netlist, because the layout is not drawn yet, and writes it into `lib/bondpitch_tt.lib` and `lib/bondpitch_ss.lib`. The deck `bondpitch/bench/decks/pin_cap_bp_lvds_tx.sp` holds `en` low while the pads step from 1.1 to 1.3 V, the line from 0.95 to 1.15 V and `c2p` from 0 to vdd, each in 1 ns, and then raises `en`. Each capacitance is the charge into the pin over its swing. The pads are three-state outputs whose function follows `c2p` (`padn` its complement) and whose three-state condition is `!en`. The figures below are those of the Liberty files committed at 91f90bd, written by `taskset -c 1 make characterise` on the tree of that commit (2026-12-21 05:22 UTC).
+
+| pin | tt (pF) | ss (pF) |
+|---|---|---|
+| padp | 0.19119 | 0.19518 |
+| padn | 0.19119 | 0.19517 |
+| c2p | 0.01119 | 0.01056 |
+| en | 0.01112 | 0.01050 |
+| bias | 0.08687 | 0.08217 |
+
+`tests/test_tx_pin_cap.py` compares the tt figures with small-signal AC runs on the same netlist (`tests/cases/tx_pin_cap_ac.sp`). In its run on the tree of 91f90bd (`taskset -c 1 .venv/bin/python -m pytest -p no:xdist -s tests/test_tx_pin_cap.py`) the pads read 0.19119 pF and the line 0.08683 pF at 1 MHz, within 0.05 % of the charge figures, against a tolerance of 10 %. The AC capacitance of `c2p` and `en` averaged over 0 to vdd is 8.86 fF each, so the charge figures are 1.26 times the average, inside the band of 0.75 to 1.5. The charge figure includes what the level shifter couples back into the pin when it snaps over, which the AC samples miss. The AC sweep of `en` holds the line at iovss, because with the line live the operating point failed source stepping once `en` passed 0.7 vdd, where the driver starts.
+
+The arcs from `c2p` and `en` and the `specify` block of the Verilog model belong to part 2 and stand in `signoff/pending`.
+
+### Other corners through make corners
+
+`make corners` runs tx_dc and tx_standby on the driver's schematic netlist joined with the schematic netlist of `bp_bias` by `fixture()` of `bondpitch.bench.cmloop`. The figures below come from `taskset -c 1 .venv/bin/python -m bondpitch.bench.corners --fixtured bp_lvds_tx --out build/corners_tx -j 1`, the driver's part of `make corners`, at a295d71 (2026-12-21 05:16 to 05:58 UTC). tx_vod and tx_tail are read at the corner's own iovdd and tx_vos at 3.0, 3.3 and 3.6 V, and each range covers both data states. Every run found its operating point, and dvod_mv and dvos_mv read 0 at every corner.
+
+| corner | tx_vod (mV) | tx_vos (V) | tx_tail (mA) | standby iovdd (µA) | standby vdd (µA) |
+|---|---|---|---|---|---|
+| ff −40 °C | 378.4 | 1.231 | 3.804 | 0.0011 | 0.000061 |
+| ff 125 °C | 378.4 | 1.263 to 1.264 | 3.803 | 0.04814 | 0.0201 |
+| sf −40 °C | 340.3 | 1.226 to 1.227 | 3.419 | 0.00019 | 0.000021 |
+| fs −40 °C | 340.3 | 1.226 | 3.419 | 0.000098 | 0.0000080 |
+| ss −40 °C | 309.4 | 1.224 | 3.107 | 0.000088 | 0.0000033 |
+| tt 125 °C | | | | 0.01662 | 0.003127 |
+| ss 125 °C | | | | 0.007508 | 0.0004173 |
+
+The worst pad currents of the same run were 0.0415 µA (tx_pad_leak) and 0.0238 µA (tx_pad_off), both at ff and 125 °C. The run took 30.3 minutes of processor time on one core (41.9 minutes of wall time while other runs shared the core), of which each tx_dc run took about 2 minutes.
+
+`tests/test_corners.py` runs tx_dc at tt through this path and holds tx_vod, tx_vos and tx_tail within 0.5 % of signoff's schematic figures. On the tree of 7baa5f6, against `signoff sim signoff/bondpitch.toml tx_dc --corner tt --schematic --samples 0 --at vddio=3.3`, the runner read 341.685 mV, 1.24137 V and 3.43301 mA, the same six digits as signoff.
+
+Note that tx_dc does not find its operating point with the extracted `bp_bias` in the fixture. `signoff sim signoff/bondpitch.toml tx_dc --corner tt --samples 0`, which takes the extracted bias cell, stopped on "Transient op failed, timestep too small" at all four settings, and the same fixture through the project's runner ended with NaN on every node of the bias cell (both at a295d71). Until tx_dc runs on that fixture, a sign-off run that extracts `bp_bias` gives the driver's rows no figure, and the corner runner keeps the schematic netlist of `bp_bias`.
+
 ## Status
 
 The schematic, tx_dc, tx_standby and the loop-gain run are built, and the rows they decide are met on the schematic at tt and ss. The stick diagram and layout, the LEF and Liberty views, the tx_share and tx_pwrseq benches, the fault `tx_tail_inverted_enable`, the common-mode σ budget with its Monte Carlo runs and the driver's CI cost are not built yet. The error amplifier's pair (8 µm × 5 µm a device) and loads (8 µm × 4 µm) have not been run over mismatch, so their share of the common-mode budget is still open. The data shifter is the enable's `bp_ls_up`, whose long loads are slow, and its timing at 1 Gb/s belongs to part 2.
