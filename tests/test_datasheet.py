@@ -403,3 +403,19 @@ def test_kit_pad_leakage_against_its_liberty_power():
 def test_kit_pad_area_against_its_pitch():
     # hand figure: one pad pitch of 80 um by the 180 um site
     assert datasheet.lef_area(datasheet.kit_io_root() / "lef" / "sg13g2_io.lef", "sg13g2_IOPadOut4mA") == 80 * 180
+
+
+def test_corner_runs_of_two_tables_are_read_together(tmp_path):
+    out = tmp_path / "datasheet.md"
+    print("the driver's corner runs and the other cells' corner runs in two tables")
+    driver = tmp_path / "driver.csv"
+    lines = (CASES / "sheet_standby_corners.csv").read_text().splitlines()
+    driver.write_text("\n".join([lines[0]] + [line for line in lines[1:] if line.startswith("tx_")]) + "\n")
+    others = tmp_path / "others.csv"
+    others.write_text("\n".join([lines[0]] + [line for line in lines[1:] if not line.startswith("tx_")]) + "\n")
+    arguments = [*THREE, "--signoff", str(CASES / "sheet_standby_signoff.csv"), "--out", str(out)]
+    assert datasheet.main([*arguments, "--corners", str(others), "--corners", str(driver)]) == 0
+    text = out.read_text()
+    assert summary(text) == summary(write_three(tmp_path, "sheet_standby_signoff.csv", "sheet_standby_corners.csv"))
+    assert f"{others} and {driver}" in text.splitlines()[0]
+    assert datasheet.main([*arguments, "--corners", str(others), "--corners", str(tmp_path / "none.csv")]) == 1
