@@ -534,7 +534,8 @@ def render(cells: list[str], specs: dict[str, Spec], values: list[Value], comman
         lines += ["", f"## {cell}", ""]
         if kinds[cell] == "schematic":
             lines += [f"The figures of `{cell}` are simulated on its schematic netlist, because its layout is not drawn "
-                      "yet. The corner runs put the schematic netlist of bp_bias beside it.", ""]
+                      "yet. The sign-off run puts the extracted layout of bp_bias beside it, and the corner runs put "
+                      "the schematic netlist of bp_bias.", ""]
         elif config is not None:
             lines += [extraction(cell, config), ""]
         notes = usage_notes(cell)

@@ -198,7 +198,7 @@ The worst pad currents of the same run were 0.0415 µA (tx_pad_leak) and 0.0238 
 
 `tests/test_corners.py` runs tx_dc at tt through this path and holds tx_vod, tx_vos and tx_tail within 0.5 % of signoff's schematic figures. On the tree of 7baa5f6, against `signoff sim signoff/bondpitch.toml tx_dc --corner tt --schematic --samples 0 --at vddio=3.3`, the runner read 341.685 mV, 1.24137 V and 3.43301 mA, the same six digits as signoff.
 
-Note that tx_dc does not find its operating point with the extracted `bp_bias` in the fixture. `signoff sim signoff/bondpitch.toml tx_dc --corner tt --samples 0`, which takes the extracted bias cell, stopped on "Transient op failed, timestep too small" at all four settings, and the same fixture through the project's runner ended with NaN on every node of the bias cell (both at a295d71). Until tx_dc runs on that fixture, a sign-off run that extracts `bp_bias` gives the driver's rows no figure, and the corner runner keeps the schematic netlist of `bp_bias`.
+Note that tx_dc does not find its operating point with the extracted `bp_bias` in the fixture. `signoff sim signoff/bondpitch.toml tx_dc --corner tt --samples 0`, which takes the extracted bias cell, stopped on "Transient op failed, timestep too small" at all four settings, and the same fixture through the project's runner ended with NaN on every node of the bias cell (both at a295d71). `taskset -c 1 signoff run signoff/bondpitch.toml --only spec -j 1` at 0cf9f98 (2026-12-21 06:01 to 06:49 UTC) confirmed it: every tx_dc row, tx_vos_mc included, gave no value on that fixture. In the same run tx_standby's operating point converged only through ngspice's transient fallback, and tx_pad_leak read 1.327 µA at ss and 25 °C, over its 1 µA limit, while tx_standby_iovdd, tx_standby_vdd and tx_pad_off were met. Until tx_dc runs on that fixture, a sign-off run that extracts `bp_bias` gives the driver's DC rows no figure, and the corner runner keeps the schematic netlist of `bp_bias`.
 
 ## Status
 
