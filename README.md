@@ -180,7 +180,7 @@ The driver `bp_lvds_tx` has a schematic, benches and Liberty pins but no layout 
 | worst iovdd standby | | 0.048 µA at ff 125 °C | |
 | worst vdd standby | | 0.020 µA at ff 125 °C | |
 
-The kit cell's area comes from its LEF and its leakage from its Liberty at the same supplies and temperature (`sg13g2_io_fast_1p32V_3p6V_m40C`, the greatest state of each supply over the supply's voltage), both read by `bondpitch.views.datasheet`. The kit has no library at ff and 125 °C, where the driver's standby is greatest. The datasheet states the same comparison at every corner that the kit covers, once a sign-off run and `make corners` have run on the merged tree.
+The kit cell's area comes from its LEF and its leakage from its Liberty at the same supplies and temperature (`sg13g2_io_fast_1p32V_3p6V_m40C`, the greatest state of each supply over the supply's voltage), both read by `bondpitch.views.datasheet`. The kit has no library at ff and 125 °C, where the driver's standby is greatest. The datasheet states the same comparison at every corner that the kit covers.
 
 ### Abutment
 
