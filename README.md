@@ -135,6 +135,8 @@ Every refusal names the file and line of the `match` line. Keep a MOS dummy shor
 
 Every committed view names its generator in its header, and `signoff` compares it with the one just built. After a change, `make views` copies the built views over the committed ones. The LEF uses `CLASS PAD INOUT` on `SITE sg13g2_ioSite`, so you must read the kit's `sg13g2_io.lef` before it.
 
+A cell without layout is characterised on its schematic netlist. The driver's pads are three-state outputs whose capacitance is measured with `en` low, whose function follows `c2p` and whose three-state condition is `!en`, all taken from the `[model]` table of its `cell.toml`. Its stated swing stands as `levels` in its `[[cell]]` entry of `signoff/bondpitch.toml`, half of tx_vod's least swing on either side of the middle of tx_vos's window. Its arcs from `c2p` and `en` and the `specify` block of its model come with the driver's transient benches and stand in `signoff/pending` until then.
+
 The Verilog model is written from the `[model]` table of the cell's `cell.toml`, which gives one of the two kinds below. The behaviour stands inside `` `ifndef SYNTHESIS``, so synthesis sees every cell as a black box.
 
 | kind | keys | model |
@@ -161,6 +163,24 @@ The plan's other cells are not built yet and stand in `signoff/pending`. These r
 | `bp_predrv` | The pull-up is a PMOS whose n-well and off-state gate both follow the higher of iovdd and the pad. |
 | `bp_lvds_rx`, `bp_lvds_rx_t`, `bp_lvds_rx_hys`, `bp_failsafe` | `p2c` is held low while en is low. Only the pads are high-impedance, in the Verilog and Liberty views too. |
 | `bp_lvds_rx_t` | The rx_pw bench sends a single one and a single zero at common modes 0.05, 1.2 and 2.35 V and prints the width furthest from 100 %. |
+
+### bp_lvds_tx beside TIA/EIA-644-A and the kit's output pad
+
+The driver `bp_lvds_tx` has a schematic, benches and Liberty pins but no layout yet, so its figures come from its schematic netlist with the schematic netlist of `bp_bias` in the fixture. The DC limits of its rows are those of TIA/EIA-644-A, Electrical Characteristics of Low Voltage Differential Signaling (LVDS) Interface Circuits. The driver's column gives the least and greatest value over tt (`signoff sim signoff/bondpitch.toml tx_dc --corner tt --schematic --samples 0 --at vddio=3.3` on the tree of 7baa5f6) and the seven corners of `make corners` (`python -m bondpitch.bench.corners --fixtured bp_lvds_tx` at a295d71). The kit's `sg13g2_IOPadOut4mA` is a single-ended output without enable, so its leakage is that of a driving output, while the driver's figure is its standby current with `en` low.
+
+| figure | TIA/EIA-644-A | bp_lvds_tx | sg13g2_IOPadOut4mA |
+|---|---|---|---|
+| VOD | 247 to 454 mV | 309.4 to 378.4 mV | |
+| VOS | 1.125 to 1.375 V | 1.224 to 1.264 V | |
+| ΔVOD | at most 50 mV | 0 mV | |
+| ΔVOS | at most 50 mV | 0 mV | |
+| area | | open until its LEF exists | 14400 µm² |
+| iovdd current, ff −40 °C | | 0.0011 µA in standby | 0.000098 µA |
+| vdd current, ff −40 °C | | 0.000061 µA in standby | 0.0010 µA |
+| worst iovdd standby | | 0.048 µA at ff 125 °C | |
+| worst vdd standby | | 0.020 µA at ff 125 °C | |
+
+The kit cell's area comes from its LEF and its leakage from its Liberty at the same supplies and temperature (`sg13g2_io_fast_1p32V_3p6V_m40C`, the greatest state of each supply over the supply's voltage), both read by `bondpitch.views.datasheet`. The kit has no library at ff and 125 °C, where the driver's standby is greatest. The datasheet states the same comparison at every corner that the kit covers.
 
 ### Abutment
 
@@ -229,7 +249,7 @@ To add a cell, you put it in `cells`, give it a reading in `READINGS` of `bondpi
 
 `make test` rebuilds every cell, extracts and characterises it while the kit DRC runs on the test cells (`make drc-tiles`) beside it, then runs `signoff run signoff/bondpitch.toml` whole and then the unit tests. `.ci/run` installs what it uses, runs `make test` with an empty HOME and prints `signoff/pending`.
 
-The unit tests run in parallel with pytest-xdist, one worker for each core that the process may use. `-n auto` takes that count from the process's CPU affinity, so `taskset -c 0,1 make unit` runs two workers. Every test writes under its own `tmp_path`, except the extraction tests, each of which writes only the files of its own case. A unit test simulates only what signoff does not: copies with a planted fault, points of a hand calculation, and one point of each path of the corner runner (`make corners`) that signoff also simulates, which must lie within 0.5 % of signoff's figure. A test that needs a figure that signoff simulated at the same corner on the same netlist reads it from signoff's `build/signoff/bondpitch/spec/values.csv` through `signoff_values` in `tests/conftest.py`. The pin capacitance test likewise reads the charge figures of `padp` and `en` from the Liberty file that characterisation wrote (`build/lib/bondpitch_tt.lib`) and refuses one that is older than the extracted netlist. `make unit` alone therefore needs `make characterise`, which also extracts, and a sign-off run first.
+The unit tests run in parallel with pytest-xdist, one worker for each core that the process may use. `-n auto` takes that count from the process's CPU affinity, so `taskset -c 0,1 make unit` runs two workers. Every test writes under its own `tmp_path`, except the extraction tests, each of which writes only the files of its own case. A unit test simulates only what signoff does not: copies with a planted fault, points of a hand calculation, and one point of each path of the corner runner (`make corners`) that signoff also simulates, which must lie within 0.5 % of signoff's figure. A test that needs a figure that signoff simulated at the same corner on the same netlist reads it from signoff's `build/signoff/bondpitch/spec/values.csv` through `signoff_values` in `tests/conftest.py`. The pin capacitance test likewise reads the charge figures of `padp` and `en` from the Liberty file that characterisation wrote (`build/lib/bondpitch_tt.lib`) and refuses one that is older than the extracted netlist. The driver's test does the same for its five signal pins on its schematic netlist. `make unit` alone therefore needs `make characterise`, which also extracts, and a sign-off run first.
 
 Other targets:
 
@@ -240,8 +260,8 @@ Other targets:
 | `make cell CELL=NAME` | rebuilds one cell without the arrays, as the faults do |
 | `make decks` | writes the array benches again from `cells/library.toml` |
 | `make schematic CELL=NAME` | writes the schematic netlist, CDL and Verilog model of a cell that has no layout yet |
-| `make corners` | runs the benches at the corners that CI leaves out |
-| `make datasheet` | writes `doc/datasheet.md` from signoff's values and the corner runs |
+| `make corners` | runs the benches at the corners that CI leaves out, a cell whose benches hold `bp_bias` (`FIXTURED` in the Makefile) on its schematic netlist joined with that of `bp_bias` |
+| `make datasheet` | writes `doc/datasheet.md` from signoff's values and the corner runs, a cell without layout from its schematic figures |
 | `make rc-check` | extracts `bp_term` again with capacitance only and reports the wiring share of term_r, which must stay within 6 Ω at tt |
 | `make density` | rates every element of the `bp_term` termination path against the kit's DC current limits at the largest tail current |
 | `make detector` | trip points of the vdd-present detector and the enable delay at nine corners |

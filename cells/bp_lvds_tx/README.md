@@ -233,6 +233,43 @@ The run at 9cd1520 (`taskset -c 7 make tx-budget`, 2026-12-21 06:10 to 06:21 UTC
 With every instance on, the common mode reads 1.2406 V ± 54.3 mV at 3σ (1.1863 to 1.2949 V), inside the 1.125 to 1.375 V of row tx_vos_mc. The amplifier, the local diode, the reference copy and the resistor together take 10.5 mV, against the 21.6 mV that finding 23 leaves them after the mean shift at ss and 125 °C. In the unit gate's samples, σ / mean of the tail and of the swing are both 0.0080, against the hand figure's 0.0074. The row tx_vos_mc itself is run by signoff on tx_dc and belongs to part 2.
 
 The amplifier's pair (8 µm × 5 µm a device) and loads (8 µm × 4 µm) take 3.57 mV, well inside the allowance of about 10 mV, with the loads giving 2.73 mV and the pair 0.93 mV. A pair and loads cut to a finger of 1.5 µm (pair 1.8 µm long, loads 1.5 µm) read 9.52 mV in the same script at fe9c4ee, and 22.71 mV with every instance on. That only spends margin, so the devices were left at their first size. The reference copy reads 6.6 mV against its allowance of about 6 mV and is left at eleven fingers of the diode's finger, because the whole budget has room for it. One run of `benches/tx_cm.sp` with the transient (`taskset -c 7 .venv/bin/python -m bondpitch.bench.run benches/tx_cm.sp --netlist build/tx_budget/tx_fixture.spice --corner tt -j 1` at 74c0416) took 20.1 s and read the same swing and tail as tx_dc at tt and 3.3 V to the printed digits.
+## Liberty and make corners
+
+### Pin capacitance
+
+`make characterise` characterises the driver on its schematic netlist, because the layout is not drawn yet, and writes it into `lib/bondpitch_tt.lib` and `lib/bondpitch_ss.lib`. The deck `bondpitch/bench/decks/pin_cap_bp_lvds_tx.sp` holds `en` low while the pads step from 1.1 to 1.3 V, the line from 0.95 to 1.15 V and `c2p` from 0 to vdd, each in 1 ns, and then raises `en`. Each capacitance is the charge into the pin over its swing. The pads are three-state outputs whose function follows `c2p` (`padn` its complement) and whose three-state condition is `!en`. The figures below are those of the Liberty files committed at 91f90bd, written by `taskset -c 1 make characterise` on the tree of that commit (2026-12-21 05:22 UTC).
+
+| pin | tt (pF) | ss (pF) |
+|---|---|---|
+| padp | 0.19119 | 0.19518 |
+| padn | 0.19119 | 0.19517 |
+| c2p | 0.01119 | 0.01056 |
+| en | 0.01112 | 0.01050 |
+| bias | 0.08687 | 0.08217 |
+
+`tests/test_tx_pin_cap.py` compares the tt figures with small-signal AC runs on the same netlist (`tests/cases/tx_pin_cap_ac.sp`). In its run on the tree of 91f90bd (`taskset -c 1 .venv/bin/python -m pytest -p no:xdist -s tests/test_tx_pin_cap.py`) the pads read 0.19119 pF and the line 0.08683 pF at 1 MHz, within 0.05 % of the charge figures, against a tolerance of 10 %. The AC capacitance of `c2p` and `en` averaged over 0 to vdd is 8.86 fF each, so the charge figures are 1.26 times the average, inside the band of 0.75 to 1.5. The charge figure includes what the level shifter couples back into the pin when it snaps over, which the AC samples miss. The AC sweep of `en` holds the line at iovss, because with the line live the operating point failed source stepping once `en` passed 0.7 vdd, where the driver starts.
+
+The arcs from `c2p` and `en` and the `specify` block of the Verilog model belong to part 2 and stand in `signoff/pending`.
+
+### Other corners through make corners
+
+`make corners` runs tx_dc and tx_standby on the driver's schematic netlist joined with the schematic netlist of `bp_bias` by `fixture()` of `bondpitch.bench.cmloop`. The figures below come from `taskset -c 1 .venv/bin/python -m bondpitch.bench.corners --fixtured bp_lvds_tx --out build/corners_tx -j 1`, the driver's part of `make corners`, at a295d71 (2026-12-21 05:16 to 05:58 UTC). tx_vod and tx_tail are read at the corner's own iovdd and tx_vos at 3.0, 3.3 and 3.6 V, and each range covers both data states. Every run found its operating point, and dvod_mv and dvos_mv read 0 at every corner.
+
+| corner | tx_vod (mV) | tx_vos (V) | tx_tail (mA) | standby iovdd (µA) | standby vdd (µA) |
+|---|---|---|---|---|---|
+| ff −40 °C | 378.4 | 1.231 | 3.804 | 0.0011 | 0.000061 |
+| ff 125 °C | 378.4 | 1.263 to 1.264 | 3.803 | 0.04814 | 0.0201 |
+| sf −40 °C | 340.3 | 1.226 to 1.227 | 3.419 | 0.00019 | 0.000021 |
+| fs −40 °C | 340.3 | 1.226 | 3.419 | 0.000098 | 0.0000080 |
+| ss −40 °C | 309.4 | 1.224 | 3.107 | 0.000088 | 0.0000033 |
+| tt 125 °C | | | | 0.01662 | 0.003127 |
+| ss 125 °C | | | | 0.007508 | 0.0004173 |
+
+The worst pad currents of the same run were 0.0415 µA (tx_pad_leak) and 0.0238 µA (tx_pad_off), both at ff and 125 °C. The run took 30.3 minutes of processor time on one core (41.9 minutes of wall time while other runs shared the core), of which each tx_dc run took about 2 minutes.
+
+`tests/test_corners.py` runs tx_dc at tt through this path and holds tx_vod, tx_vos and tx_tail within 0.5 % of signoff's schematic figures. On the tree of 7baa5f6, against `signoff sim signoff/bondpitch.toml tx_dc --corner tt --schematic --samples 0 --at vddio=3.3`, the runner read 341.685 mV, 1.24137 V and 3.43301 mA, the same six digits as signoff.
+
+Note that tx_dc does not find its operating point with the extracted `bp_bias` in the fixture. `signoff sim signoff/bondpitch.toml tx_dc --corner tt --samples 0`, which takes the extracted bias cell, stopped on "Transient op failed, timestep too small" at all four settings, and the same fixture through the project's runner ended with NaN on every node of the bias cell (both at a295d71). `taskset -c 1 signoff run signoff/bondpitch.toml --only spec -j 1` at 0cf9f98 (2026-12-21 06:01 to 06:49 UTC) confirmed it: every tx_dc row, tx_vos_mc included, gave no value on that fixture. In the same run tx_standby's operating point converged only through ngspice's transient fallback, and tx_pad_leak read 1.327 µA at ss and 25 °C, over its 1 µA limit, while tx_standby_iovdd, tx_standby_vdd and tx_pad_off were met. Until tx_dc runs on that fixture, a sign-off run that extracts `bp_bias` gives the driver's DC rows no figure, and the corner runner keeps the schematic netlist of `bp_bias`.
 
 ## Status
 
