@@ -69,24 +69,27 @@ let padn_ua = abs(i(vsourcen)) * 1e6
 echo "pad_ua = $&padp_ua"
 echo "pad_ua = $&padn_ua"
 
-* Pads at opposite rails, padp high
-alter vsourcep dc = $rail_v
-alter vsourcen dc = 0
-op
-let padp_ua = abs(i(vsourcep)) * 1e6
-let padn_ua = abs(i(vsourcen)) * 1e6
-echo "pad_ua = $&padp_ua"
-echo "pad_ua = $&padn_ua"
-
-* Pads at opposite rails, padn high
+* Pads at opposite rails, each pad swept up from 0 V while the other stays at 0 V
+* A fresh operating point at opposite rails failed gmin and source stepping with the extracted bias cell at ss
+* 25 C, and the transient op that followed read 1.33 uA of pad current that was still settling. In a sweep every
+* point starts from the last one.
+let step = $rail_v / 30
+set step_v = $&step
 alter vsourcep dc = 0
-alter vsourcen dc = $rail_v
-op
-let padp_ua = abs(i(vsourcep)) * 1e6
-let padn_ua = abs(i(vsourcen)) * 1e6
+alter vsourcen dc = 0
+dc vsourcep 0 $rail_v $step_v
+let last = length(v(padp)) - 1
+let padp_ua = abs(i(vsourcep)[last]) * 1e6
+let padn_ua = abs(i(vsourcen)[last]) * 1e6
 echo "pad_ua = $&padp_ua"
 echo "pad_ua = $&padn_ua"
-
+alter vsourcep dc = 0
+dc vsourcen 0 $rail_v $step_v
+let last = length(v(padn)) - 1
+let padp_ua = abs(i(vsourcep)[last]) * 1e6
+let padn_ua = abs(i(vsourcen)[last]) * 1e6
+echo "pad_ua = $&padp_ua"
+echo "pad_ua = $&padn_ua"
 * Both pads at 3.6 V with iovdd at 3.0 V
 alter vio dc = 3.0
 alter viobias dc = 3.0
