@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second reading of the plan added five cases. After the first cell was built, its figures were probed on the extracted layout and the bias contract of the plan was reviewed, which added findings 14 to 18 and two rows of the specification. The bias cell's unit current was then run over the kit's mismatch models, which added findings 19, 20 and 22 and the row bias_iref_mc. A review of the CI budget and the library arrays added findings 25 to 29. This table keeps every finding with its failing case, severity, fix and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+The plan was reviewed before any design work, and a second reading of the plan added five cases. After the first cell was built, its figures were probed on the extracted layout and the bias contract of the plan was reviewed, which added findings 14 to 18 and two rows of the specification. The bias cell's unit current was then run over the kit's mismatch models, and the driver's plan was reviewed against the bias cell as built, which added findings 19 to 24 and the row bias_iref_mc. A review of the CI budget and the library arrays added findings 25 to 29. This table keeps every finding with its failing case, severity, fix and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
 
 First review
 ------------
@@ -27,13 +27,13 @@ First review
      - 2 × 10 kΩ across the pads draw 150 µA at opposite rails.
      - high
      - The sense resistors connect through sg13_hv NMOS switches that open in standby.
-     - not built yet: the driver (``bondpitch:spec:tx_pad_leak``)
+     - spec row tx_pad_leak (pads at opposite rails in both polarities and at 3.6 V with iovdd 3.0 V), met on the driver's schematic and pending on its layout (``bondpitch:spec:tx_pad_leak``)
    * - 3
      - The planted inverted tail switch is invisible to the standby row
      - An inverted bottom-source switch leaves iovdd at 18 nA, so the fault is not caught.
      - high
-     - The fault is planted on the error-amplifier tail, a branch with one cut.
-     - not built yet: ``plan:fault:tx_tail_inverted_enable``
+     - The fault was to be planted on the error amplifier's tail. Finding 21 showed that this cannot fail the standby row either, and moved it to the driver's cut.
+     - see finding 21
    * - 4
      - No corner runs the worst standby or the weakest level shift
      - Off sg13_lv NMOS leaks 13.4 nA/µm at ff 125 °C against 0.49 nA/µm at ss 125 °C.
@@ -63,7 +63,7 @@ First review
      - An uncascoded mirror moves the common mode by 43 mV over iovdd, and small devices give ±71 mV at 3σ.
      - medium
      - Cascoded mirrors of at least 60 µm² a device, rows at iovdd 3.0 V and 3.6 V and over 30 mismatch samples.
-     - not built yet: the driver (``bondpitch:spec:tx_vos``, ``bondpitch:spec:tx_vos_mc``)
+     - spec row tx_vos at iovdd 3.0, 3.3 and 3.6 V, met on the driver's schematic and pending on its layout (``bondpitch:spec:tx_vos``); ``make tx-budget`` and ``cells/bp_lvds_tx/budget.md`` (30 samples a group); the row tx_vos_mc belongs to part 2 of the driver (``bondpitch:spec:tx_vos_mc``)
    * - 9
      - Both level-shift stages have narrow sizing windows at ss
      - The c2p up-shifter never passes a single 1 ns bit at 4:1, and the down-shift inverter gives 129.5 % pulse width.
@@ -183,8 +183,8 @@ First cell and bias contract
      - The bias cell's en rises at least 10 µs before any consumer's en, stated in the datasheet and the bias cell's README.
      - ``cells/bp_bias/README.md`` and ``doc/datasheet.md`` state the rule, the datasheet from the ``[datasheet]`` notes of ``cells/bp_bias/cell.toml`` (``tests/test_datasheet.py``)
 
-Bias spread and consumer cut
-----------------------------
+Bias spread, consumer cut and the driver
+----------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -207,13 +207,31 @@ Bias spread and consumer cut
      - With the line live and the consumer's ``en`` low, a unit gate whose drain still feeds the local PMOS diode draws 45 µA to 57 µA from iovdd at every corner. The bias cell's README allowed a cut after the diode, and the fix of finding 15 said so.
      - high
      - The consumer's one cut is an sg13_hv NMOS in series between its unit gate's drain and its local diode, with the diode's gate pulled to iovdd while ``en`` is low. The bias cell's README states the rule.
-     - ``cells/bp_bias/README.md``; the driver's, CML driver's and receivers' standby rows with the line live, which are not built yet (``bondpitch:spec:tx_standby_iovdd``, ``cml_standby_iovdd``, ``rx_standby_iovdd``)
+     - ``cells/bp_bias/README.md``; spec row tx_standby_iovdd with the line live, met on the driver's schematic and pending on its layout (``bondpitch:spec:tx_standby_iovdd``); the CML driver's and receivers' rows, which are not built yet (``cml_standby_iovdd``, ``rx_standby_iovdd``)
    * - 22
      - The first copy of the bias current follows iovdd
      - The unit gate's drain sits at iovdd less the local diode's source-gate voltage, so its current rises from its value at a 1.2 V drain as iovdd rises.
      - medium
      - The series device of finding 20 is made the unit gate's cascode, holding the drain near 1.1 V at every iovdd. The bias cell's README states the rule and gives the unit current at 1.2, 1.6 and 2.6 V of drain.
-     - ``benches/bias_drain.sp`` on the extracted bias cell (the README's figures); the driver's row tx_vos at iovdd 3.0, 3.3 and 3.6 V, which is not built yet (``bondpitch:spec:tx_vos``)
+     - ``benches/bias_drain.sp`` on the extracted bias cell (the README's figures); spec row tx_vos at iovdd 3.0, 3.3 and 3.6 V, met on the driver's schematic with the common mode 0.2 mV apart over iovdd at tt and 0.5 mV at ss, and pending on its layout (``bondpitch:spec:tx_vos``)
+   * - 21
+     - The planted fault on the error amplifier's tail cannot fail the standby row
+     - Every tail of the driver is a copy of its local diode, so with the unit branch cut in standby the amplifier's tail is off whatever its own switch does. A switch of 0.3 µm × 0.45 µm in series with the amplifier's tail, gated by the inverted enable (``tests/cases/tx_amp_tail_inverted_enable.patch``), left iovdd in standby at 0.00021 µA at tt and 0.0075 µA at ss and 125 °C, as without the patch, and with ``en`` high put the common mode at 1.939 V at tt and 1.629 V at ss, so only tx_vos failed.
+     - high
+     - The fault is planted on the driver's current switch, the cut at the unit gate's drain. ``tests/faults/tx_tail_inverted_enable.patch`` gives its start-up pull-up and its standby pull-down the enable in place of its complement, so the cut conducts in standby and the unit current flows from iovdd. The local diode's gate is still pulled to iovdd, so the tails themselves stay off. With ``en`` high the driver then has no tail.
+     - ``[[fault]]`` tx_tail_inverted_enable, caught by spec:tx_standby_iovdd with 49.13 µA at tt and 25 °C on the driver's schematic
+   * - 23
+     - The common-mode budget leaves little for the driver
+     - The common mode is the unit current times an rppd resistor and carries the bias cell's spread one to one. At 2 % σ of the unit current that alone is 25 mV σ, and the driver's unit gate against the line's diode adds about 12 mV σ.
+     - medium
+     - The driver's README budgets the common mode over its sources, each from 30 samples with mismatch on that group alone and beside a Pelgrom figure from the kit's parameters. The error amplifier's pair (8 µm × 5 µm a device) and loads (8 µm × 4 µm) take 3.57 mV σ, inside the allowance of about 10 mV, and the reference copy 6.60 mV against about 6 mV. With every instance on, the common mode is 1.2406 V ± 54.3 mV at 3σ on the schematic.
+     - ``make tx-budget`` and ``cells/bp_lvds_tx/budget.md``; ``tests/test_tx_budget.py`` (each hand figure within a factor of 1.5 of its samples); spec row tx_vos_mc, built with part 2 of the driver (``bondpitch:spec:tx_vos_mc``)
+   * - 24
+     - The upper H-bridge switches have less gate drive than the plan said
+     - At ss, iovdd 3.0 V, a common mode of 1.375 V and VOD 454 mV the high pad sits at 1.602 V, so an upper switch has Vgs 1.40 V with 1.6 V of source-body bias, and a 200 µm switch carries only 2.88 mA at Vds 0.2 V at ss and 125 °C.
+     - medium
+     - The upper switches are 32 fingers of 10 µm × 0.45 µm (320 µm), and each of the four switches has its own pre-driver whose last pull-down is narrowed (to half for the upper switches and a quarter for the lower), so that a switch turns on before its partner turns off.
+     - ``tests/test_tx_hand.py`` drives the upper switch alone at ss and 125 °C with Vgs 1.40 V, 1.6 V of source-body bias and 0.2 V across it, and holds its current above tx_tail's 4.54 mA; the make-before-break transient and its common-mode peak belong to part 2 of the driver (``bondpitch:spec:tx_eye``)
 
 CI budget and library arrays
 ----------------------------

@@ -125,7 +125,11 @@ Every figure in this section comes from the schematic netlists, with `PDK_ROOT=/
 
 ### Operating point
 
-The benches find every operating point by a transient with the supplies ramped in 2 µs (`optran 0 0 0 2n 10u 2u`), because Newton, gmin and source stepping fail on this fixture at iovdd 3.0 V and Newton alone found a state without tail current. They add 10 TΩ from every node to ground (`rshunt=1e13`) against singular matrices at the fixture's pnp dummies and at nodes between open switches. In tx_standby at tt and 25 °C, rshunt of 1e12 Ω read iovdd_ua 1.09 nA and 1e13 Ω read 0.21 nA, so the figures below include at most about 0.1 nA from it. tx_dc runs on KLU with reltol 1e-5, because its tail reads a difference of two load currents 0.25 % apart. tx_standby keeps the default solver, because with KLU the pads at 3.6 V with iovdd 3.0 V failed gmin and source stepping at tt.
+tx_dc finds its first operating point by a transient with the supplies ramped in 2 µs (`optran 0 0 0 2n 10u 2u`), because Newton, gmin and source stepping fail on this fixture at iovdd 3.0 V and Newton alone found a state without tail current. It then sweeps the load (100 Ω and 50 Ω) inside a sweep of the data from vdd to 0 in tenths of vdd, so that every later point starts from the one before and the transient runs once. The deck adds 10 TΩ from every node to ground (`rshunt=1e13`) against singular matrices at the fixture's pnp dummies and at nodes between open switches, and runs with reltol 1e-5, because its tail reads a difference of two load currents 0.25 % apart. It keeps the default solver, because KLU stopped on a singular matrix in the extracted bias cell. A transient of 5 µs in place of 10 µs left the state unsettled, so that the sweep's points fell back to a transient each, and steps of 10 ns stopped on a time step too small.
+
+On the fixture of signoff's run at 3ccadcc (schematic driver, extracted bias cell) at tt and iovdd 3.0 V, the sweep read 341.621 mV, 1.24161 V and 3.43217 mA in 73 s on one core, and the four separate operating points of the earlier deck, each by its own transient on the default solver, read 341.621 mV, 1.24161 V and 3.43225 mA in 294 s. The earlier deck on KLU did not find an operating point on that fixture.
+
+tx_standby keeps the default solver with rshunt. In tx_standby at tt and 25 °C, rshunt of 1e12 Ω read iovdd_ua 1.09 nA and 1e13 Ω read 0.21 nA, so the figures below include at most about 0.1 nA from it. Each pad is swept from 0 V to iovdd for the cases at opposite rails, because a fresh operating point there failed gmin and source stepping with the extracted bias cell at ss and 25 °C, and the transient that followed read 1.33 µA of pad current that was still settling.
 
 ### Rows of the specification
 
@@ -269,7 +273,7 @@ The worst pad currents of the same run were 0.0415 µA (tx_pad_leak) and 0.0238 
 
 `tests/test_corners.py` runs tx_dc at tt through this path and holds tx_vod, tx_vos and tx_tail within 0.5 % of signoff's schematic figures. On the tree of 7baa5f6, against `signoff sim signoff/bondpitch.toml tx_dc --corner tt --schematic --samples 0 --at vddio=3.3`, the runner read 341.685 mV, 1.24137 V and 3.43301 mA, the same six digits as signoff.
 
-Note that tx_dc does not find its operating point with the extracted `bp_bias` in the fixture. `signoff sim signoff/bondpitch.toml tx_dc --corner tt --samples 0`, which takes the extracted bias cell, stopped on "Transient op failed, timestep too small" at all four settings, and the same fixture through the project's runner ended with NaN on every node of the bias cell (both at a295d71). `taskset -c 1 signoff run signoff/bondpitch.toml --only spec -j 1` at 0cf9f98 (2026-12-21 06:01 to 06:49 UTC) confirmed it: every tx_dc row, tx_vos_mc included, gave no value on that fixture. In the same run tx_standby's operating point converged only through ngspice's transient fallback, and tx_pad_leak read 1.327 µA at ss and 25 °C, over its 1 µA limit, while tx_standby_iovdd, tx_standby_vdd and tx_pad_off were met. Until tx_dc runs on that fixture, a sign-off run that extracts `bp_bias` gives the driver's DC rows no figure, and the corner runner keeps the schematic netlist of `bp_bias`.
+With the decks of 988632a, tx_dc and tx_standby also run with the extracted `bp_bias` in the fixture, as a whole sign-off runs them. `signoff sim signoff/bondpitch.toml tx_dc --corner tt --samples 0 -j 2` and the same at ss, then tx_standby the same way (`taskset -c 4,5`, 2026-12-21 06:57 to 07:12 UTC, on the decks that 988632a commits), met every row on the driver's schematic at both corners: tx_vod 341.62 to 341.75 mV at tt and 309.08 to 309.18 mV at ss, tx_vos 1.2414 to 1.2416 V and 1.2560 to 1.2565 V, tx_tail 3.4322 to 3.4337 mA and 3.1035 to 3.1048 mA, dvod_mv and dvos_mv under 0.03 mV, and the greatest standby figures at 125 °C of 0.0166 µA (iovdd), 0.0031 µA (vdd), 0.0090 µA (pad) at tt and 0.0075, 0.00042 and 0.0020 µA at ss. No operating point fell back to a transient in tx_standby. The earlier decks did not run on that fixture. tx_dc stopped on a time step too small at every setting, and tx_standby read 1.327 µA of pad current at ss and 25 °C from a transient that had not settled (`signoff run signoff/bondpitch.toml --only spec -j 1` at 0cf9f98). The corner runner still takes the schematic netlist of `bp_bias`.
 
 ## Status
 
