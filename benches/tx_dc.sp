@@ -29,10 +29,11 @@ rload loadp loadn 100
 .control
 * Find the first operating point by a transient with the supplies ramped in 2 us
 * Newton, gmin and source stepping fail at iovdd 3.0 V (singular rppd nodes, then NaN), and Newton alone found
-* a state without tail current at tt, iovdd 3.0 V. The transient op with 5 ns steps and a 1 us ramp stopped on
-* a time step too small at tt, iovdd 3.6 V, and one without a ramp at tt -40 C, iovdd 3.6 V, as did 10 ns steps
-* over 5 us. A power-up transient of the same fixture settled within 4 uV over its last 2 us at tt, iovdd 3.0 V.
-optran 0 0 0 2n 10u 2u
+* a state without tail current at tt, iovdd 3.0 V. The transient must run 10 us, because after 5 or 8 us the
+* state had not settled and every point of the sweep fell back to a transient of its own. Steps of 5 ns read
+* the figures of 2 ns steps within 3e-5 at tt and at ss, iovdd 3.0 and 3.6 V, and 10 ns steps stopped on a time
+* step too small.
+optran 0 0 0 5n 10u 2u
 
 * Sweep the load and then the data from that point
 * Every point of a sweep starts from the one before, so the transient op runs once. The data falls in tenths of vdd

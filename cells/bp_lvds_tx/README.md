@@ -125,9 +125,9 @@ Every figure in this section comes from the schematic netlists, with `PDK_ROOT=/
 
 ### Operating point
 
-tx_dc finds its first operating point by a transient with the supplies ramped in 2 µs (`optran 0 0 0 2n 10u 2u`), because Newton, gmin and source stepping fail on this fixture at iovdd 3.0 V and Newton alone found a state without tail current. It then sweeps the load (100 Ω and 50 Ω) inside a sweep of the data from vdd to 0 in tenths of vdd, so that every later point starts from the one before and the transient runs once. The deck adds 10 TΩ from every node to ground (`rshunt=1e13`) against singular matrices at the fixture's pnp dummies and at nodes between open switches, and runs with reltol 1e-5, because its tail reads a difference of two load currents 0.25 % apart. It keeps the default solver, because KLU stopped on a singular matrix in the extracted bias cell. A transient of 5 µs in place of 10 µs left the state unsettled, so that the sweep's points fell back to a transient each, and steps of 10 ns stopped on a time step too small.
+tx_dc finds its first operating point by a transient of 10 µs in steps of 5 ns with the supplies ramped in 2 µs (`optran 0 0 0 5n 10u 2u`), because Newton, gmin and source stepping fail on this fixture at iovdd 3.0 V and Newton alone found a state without tail current. It then sweeps the load (100 Ω and 50 Ω) inside a sweep of the data from vdd to 0 in tenths of vdd, so that every later point starts from the one before and the transient runs once. The deck adds 10 TΩ from every node to ground (`rshunt=1e13`) against singular matrices at the fixture's pnp dummies and at nodes between open switches, and runs with reltol 1e-5, because its tail reads a difference of two load currents 0.25 % apart. It keeps the default solver, because KLU stopped on a singular matrix in the extracted bias cell. A transient of 5 µs or 8 µs in place of 10 µs left the state unsettled, so that the sweep's points fell back to a transient each, and steps of 10 ns stopped on a time step too small. Steps of 5 ns read the figures of 2 ns steps within 3e-5 at tt and iovdd 3.0 V (3.4322 mA against 3.43217 mA) and at ss and tt with iovdd 3.0 and 3.6 V, in about half the time.
 
-On the fixture of signoff's run at 3ccadcc (schematic driver, extracted bias cell) at tt and iovdd 3.0 V, the sweep read 341.621 mV, 1.24161 V and 3.43217 mA in 73 s on one core, and the four separate operating points of the earlier deck, each by its own transient on the default solver, read 341.621 mV, 1.24161 V and 3.43225 mA in 294 s. The earlier deck on KLU did not find an operating point on that fixture.
+On the fixture of signoff's run at 3ccadcc (schematic driver, extracted bias cell) at tt and iovdd 3.0 V, the sweep with steps of 2 ns read 341.621 mV, 1.24161 V and 3.43217 mA in 73 s on one core, and the four separate operating points of the earlier deck, each by its own transient on the default solver, read 341.621 mV, 1.24161 V and 3.43225 mA in 294 s. The earlier deck on KLU did not find an operating point on that fixture.
 
 tx_standby keeps the default solver with rshunt. In tx_standby at tt and 25 °C, rshunt of 1e12 Ω read iovdd_ua 1.09 nA and 1e13 Ω read 0.21 nA, so the figures below include at most about 0.1 nA from it. Each pad is swept from 0 V to iovdd for the cases at opposite rails, because a fresh operating point there failed gmin and source stepping with the extracted bias cell at ss and 25 °C, and the transient that followed read 1.33 µA of pad current that was still settling.
 
