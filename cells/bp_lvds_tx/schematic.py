@@ -7,7 +7,7 @@ import hdl21 as h
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from common.devices import bias_unit, hv_ncap, hv_nmos, hv_pcap, hv_pmos, lv_nmos, lv_pmos, rppd  # noqa: E402
+from common.devices import bias_unit, hv_ncap, hv_nmos, hv_pmos, lv_nmos, lv_pmos, rppd  # noqa: E402
 from common.enable import add_enable  # noqa: E402
 from common.level_shift import bp_ls_up  # noqa: E402
 from common.netlist import write  # noqa: E402
@@ -26,8 +26,6 @@ BOTTOM = 96
 # The upper cascodes run at twice the density of their mirror.
 TOP_CASCODE = 54
 TOP_DIODE_CASCODE = 6
-# PMOS capacitors of 10 x 10 um on each bridge node
-HOLD = 6
 # The reference and the sense resistors are made of the bias cell's 1 x 13.15 um rppd segment.
 SEGMENT_WIDTH = 1.0
 SEGMENT_LENGTH = 13.15
@@ -101,13 +99,6 @@ class bp_lvds_tx:
     top_main = hv_pmos(10.0, length=0.5, fingers=TOP)(d=top_mid, g=top_gate, s=iovdd, b=iovdd)
     top_cascode = hv_pmos(10.0, length=0.5, fingers=TOP_CASCODE)(d=top, g=cascode_tap, s=top_mid, b=iovdd)
 
-    # Bridge capacitance
-    # The common-mode loop integrates on the bridge's nodes, whose drain capacitance fell with the sources' area,
-    # so each side gets some back from a PMOS capacitor. Its well is the bridge node and its gate iovdd, so that the
-    # node reaches it through diffusion and can be combed like the rest of the link-current path.
-    hold_top = hv_pcap(10.0, 10.0, fingers=HOLD)(d=top, g=iovdd, s=top, b=top)
-    hold_bottom = hv_pcap(10.0, 10.0, fingers=HOLD)(d=bottom, g=iovdd, s=bottom, b=bottom)
-
     # NMOS cascode bias, a small copy into a long diode
     cascode_n_feed = hv_pmos(10.0, length=1.0, fingers=2)(d=cascode_n, g=diode, s=iovdd, b=iovdd)
     cascode_n_diode = hv_nmos(1.0, length=2.0)(d=cascode_n, g=cascode_n, s=iovss, b=iovss)
@@ -138,9 +129,9 @@ class bp_lvds_tx:
     load_dump = hv_nmos(4.0, length=4.0, fingers=2)(d=dump, g=dump, s=iovss, b=iovss)
     load_trim = hv_nmos(4.0, length=4.0, fingers=2)(d=trim, g=dump, s=iovss, b=iovss)
     compensate = hv_ncap(10.0, 10.0, fingers=8)(d=iovss, g=compensate_mid, s=iovss, b=iovss)
-    # trim_out is 2 um long, because at 0.5 um the loop crossed over near 30 MHz with the sources' smaller
-    # capacitance on the bridge and kept under 5 degrees of margin.
-    trim_out = hv_nmos(6.5, length=2.0, fingers=4)(d=bottom_mid, g=trim, s=iovss, b=iovss)
+    # trim_out is three fingers 2 um long, because with the sources' smaller capacitance on the bridge the loop
+    # crossed over near 30 MHz with under 5 degrees of margin when it was four fingers 0.5 um long.
+    trim_out = hv_nmos(6.5, length=2.0, fingers=3)(d=bottom_mid, g=trim, s=iovss, b=iovss)
 
     # Power-down
     park_diode = hv_pmos(1.0)(d=diode, g=en_h, s=iovdd, b=iovdd)
