@@ -11,8 +11,7 @@ $(if $(CELLS),,$(error cells/library.toml lists no cells or cannot be read))
 # cells with a schematic and benches but no layout yet
 SCHEMATICS :=
 # cells without layout whose benches hold another cell in the fixture
-# The corner runner takes one netlist a run, so these stay out of make corners for now.
-FIXTURED := bp_lvds_tx
+FIXTURED :=
 CELL ?= bp_term
 CONFIG := signoff/bondpitch.toml
 
