@@ -117,7 +117,7 @@ The stick checker compares matched groups of equal counts only, so the unequal r
 | pex | all five extracted | 1622 s |
 | lef | `bp_term`, `bp_bias`, `bp_lvds_tx` | 21 s |
 
-The driver alone took 103 s of DRC and 56 s of LVS on two cores (`signoff run --only drc,lvs -j 2` on an uncommitted copy of the configuration that lists the three cells without the arrays, 06:45 to 06:48 UTC, with the stick file that b3f2932 commits). The arrays take most of the whole run's time.
+The three cells without the arrays took 103 s of DRC and 56 s of LVS on two cores (`signoff run --only drc,lvs -j 2` on an uncommitted copy of the configuration without the arrays' entries, 06:45 to 06:48 UTC, with the stick file that b3f2932 commits), so the arrays take most of the whole run's time. PEX was not timed apart from the arrays.
 
 The pre-driver chains and the common-mode loop are drawn in `bp_lvds_tx.stick` itself. The sub-stick files `drive.stick` and `loop.stick` of the pre-driver and loop work were not on their branch when the layout was placed, and the layout does not use them yet.
 
