@@ -200,6 +200,8 @@ The ranges of tx_vod, tx_vos and tx_tail run over iovdd 3.0, 3.3 and 3.6 V. At s
 
 The schematic is symmetric, so both data states read the same figures and dvod_mv and dvos_mv read 0. The tail and swing are about 10 % lower at ss, because the bias cell's unit current is about 9 % lower there (see the bias cell's README, Rows of the specification). The standby figures are the greatest of each row over 25 °C and 125 °C. tx_pad_leak at tt and 25 °C (pads at 3.6 V with iovdd at 3.0 V) comes from a run whose gmin and source stepping failed and whose transient fallback left currents unsettled, so it reads more than the same case at 125 °C (0.0086 µA).
 
+On the extracted netlist (`parasitics = "rc"`, from the run in Checks), `signoff sim signoff/bondpitch.toml tx_dc --corner tt --samples 0 -j 2 --out build/signoff/ext_tx_dc_tt` at a582e3f (07:16 to 07:18 UTC) measured nothing: at every iovdd the transient operating point stopped on a time step too small, after singular-matrix warnings at pieces of the RC network (for example a piece of `data_h` and a piece of `vdd`). The rows therefore stay in `signoff/pending`.
+
 Rows tx_share and tx_vdd_loss have no bench yet, and tx_vos_mc, tx_eye and tx_pw belong to part 2.
 
 ### Common-mode loop
