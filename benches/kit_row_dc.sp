@@ -15,6 +15,9 @@ ven_term3 term3_en 0 {vdd}
 ven_bias1 bias1_en 0 {vdd}
 ven_bias2 bias2_en 0 {vdd}
 ven_bias3 bias3_en 0 {vdd}
+ven_lvds_tx1 lvds_tx1_en 0 {vdd}
+ven_lvds_tx2 lvds_tx2_en 0 {vdd}
+ven_lvds_tx3 lvds_tx3_en 0 {vdd}
 
 * Kit pads held low
 vpad_iopad1 iopad1_pad 0 0
@@ -49,16 +52,13 @@ vdrain_bias2 drain_bias2 0 1.2
 xunit_bias3 drain_bias3 bias3_bias iovss iovss sg13_hv_nmos w=10u l=2u ng=2 m=1
 vdrain_bias3 drain_bias3 0 1.2
 
-* Each driver off, its data high and 100 ohm between its pads
+* Each driver's data high into 100 ohm between its pads
 rload_lvds_tx1 lvds_tx1_padp lvds_tx1_padn 100
 vc2p_lvds_tx1 lvds_tx1_c2p 0 {vdd}
-ven_lvds_tx1 lvds_tx1_en 0 0
 rload_lvds_tx2 lvds_tx2_padp lvds_tx2_padn 100
 vc2p_lvds_tx2 lvds_tx2_c2p 0 {vdd}
-ven_lvds_tx2 lvds_tx2_en 0 0
 rload_lvds_tx3 lvds_tx3_padp lvds_tx3_padn 100
 vc2p_lvds_tx3 lvds_tx3_c2p 0 {vdd}
-ven_lvds_tx3 lvds_tx3_en 0 0
 
 * Shunt every node to ground through 1 Tohm, which adds 1.2 pA to a unit drain current
 .option rshunt=1e12

@@ -17,6 +17,10 @@ ven_bias1 bias1_en 0 {vdd}
 ven_bias2 bias2_en 0 {vdd}
 ven_bias3 bias3_en 0 {vdd}
 ven_bias4 bias4_en 0 {vdd}
+ven_lvds_tx1 lvds_tx1_en 0 {vdd}
+ven_lvds_tx2 lvds_tx2_en 0 {vdd}
+ven_lvds_tx3 lvds_tx3_en 0 {vdd}
+ven_lvds_tx4 lvds_tx4_en 0 {vdd}
 ven_term5 term5_en 0 {vdd}
 
 * Termination pads at 1.2 V common mode, 0.1 V apart
@@ -31,19 +35,15 @@ vn_term4 term4_padn 0 1.15
 vp_term5 term5_padp 0 1.25
 vn_term5 term5_padn 0 1.15
 
-* Each driver off, its data high and 100 ohm between its pads
+* Each driver's data high into 100 ohm between its pads
 rload_lvds_tx1 lvds_tx1_padp lvds_tx1_padn 100
 vc2p_lvds_tx1 lvds_tx1_c2p 0 {vdd}
-ven_lvds_tx1 lvds_tx1_en 0 0
 rload_lvds_tx2 lvds_tx2_padp lvds_tx2_padn 100
 vc2p_lvds_tx2 lvds_tx2_c2p 0 {vdd}
-ven_lvds_tx2 lvds_tx2_en 0 0
 rload_lvds_tx3 lvds_tx3_padp lvds_tx3_padn 100
 vc2p_lvds_tx3 lvds_tx3_c2p 0 {vdd}
-ven_lvds_tx3 lvds_tx3_en 0 0
 rload_lvds_tx4 lvds_tx4_padp lvds_tx4_padn 100
 vc2p_lvds_tx4 lvds_tx4_c2p 0 {vdd}
-ven_lvds_tx4 lvds_tx4_en 0 0
 
 * One consumer's unit gate on the shared line, drain held at 1.2 V
 xunit drain bias iovss iovss sg13_hv_nmos w=10u l=2u ng=2 m=1

@@ -279,13 +279,13 @@ def test_port_the_bench_does_not_know_fails(monkeypatch):
 
 
 @pytest.mark.parametrize("pattern", ["row", "kit_row"])
-def test_driver_is_held_off_and_loaded(pattern):
+def test_driver_is_loaded_and_driven(pattern):
     text = deck(pattern, ["bp_bias", "bp_lvds_tx"])
     lines = text.splitlines()
     print("\n".join(line for line in lines if "lvds_tx1" in line))
     assert "rload_lvds_tx1 lvds_tx1_padp lvds_tx1_padn 100" in lines
     assert "vc2p_lvds_tx1 lvds_tx1_c2p 0 {vdd}" in lines
-    assert "ven_lvds_tx1 lvds_tx1_en 0 0" in lines and "alter ven_lvds_tx1 dc = 0" in lines
+    assert "ven_lvds_tx1 lvds_tx1_en 0 {vdd}" in lines and "alter ven_lvds_tx1 dc = 0" in lines
     assert not any(line.startswith(("vp_lvds_tx", "vn_lvds_tx")) for line in lines)
     assert sum(line.startswith("rload_") for line in lines) == text.count("_padp ") // 2
 

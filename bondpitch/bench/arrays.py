@@ -57,8 +57,6 @@ def drives(array: str, slots: list[Slot], cell_ports: dict[str, list[str]], shar
                 continue
             elif slot.kit:
                 raise DeckError(f"{array}: the bench does not know port {port} of {slot.cell}")
-            elif port == "en" and reading(array, slot) == "driver":
-                drivers.append(f"ven_{slot.tag} {net} 0 0")
             elif port == "en":
                 enables.append(f"ven_{slot.tag} {net} 0 {{vdd}}")
             elif port == "c2p" and reading(array, slot) == "driver":
@@ -86,10 +84,8 @@ def drives(array: str, slots: list[Slot], cell_ports: dict[str, list[str]], shar
         lines += ["", "* Termination pads at 1.2 V common mode, 0.1 V apart"] + pads
     if units:
         lines += ["", "* One consumer's unit gate on each bias cell's own line, drain held at 1.2 V"] + units
-    # Hold every driver off, because op found no operating point for a row of four enabled drivers on one line at
-    # tt, which the drivers' own benches find by a transient.
     if drivers:
-        lines += ["", "* Each driver off, its data high and 100 ohm between its pads"] + drivers
+        lines += ["", "* Each driver's data high into 100 ohm between its pads"] + drivers
     return lines
 
 
