@@ -119,6 +119,8 @@ The stick checker compares matched groups of equal counts only, so the unequal r
 
 The three cells without the arrays took 103 s of DRC and 56 s of LVS on two cores (`signoff run --only drc,lvs -j 2` on an uncommitted copy of the configuration without the arrays' entries, 06:45 to 06:48 UTC, with the stick file that b3f2932 commits), so the arrays take most of the whole run's time. PEX was not timed apart from the arrays.
 
+The arrays' benches (`make decks`) give each driver its enable and data from vdd and 100 Ω between its pads, and read nothing from it. They find no operating point with the drivers in them: `python -m bondpitch.bench.run benches/row_dc.sp --netlist build/bp_row/bp_row.spice --corner tt` failed gmin stepping, source stepping and the transient operating point with the drivers on and with them off (06:49 to 07:12 UTC, at 294e5d2 and at a copy of its deck with the drivers off), while the same deck without the drivers found every figure (iref 49.221 µA, termination 93.485 Ω). `signoff sim signoff/bondpitch.toml row_dc --corner tt -j 1 --out build/signoff/ext_row_dc_tt` on the extracted array with the drivers off failed the same way at 07:36 UTC. The array rows stay in `signoff/pending`.
+
 The pre-driver chains and the common-mode loop are drawn in `bp_lvds_tx.stick` itself. The sub-stick files `drive.stick` and `loop.stick` of the pre-driver and loop work were not on their branch when the layout was placed, and the layout does not use them yet.
 
 ## Devices
@@ -219,4 +221,4 @@ The pad capacitance now moves the unity-gain frequency more than with the single
 
 ## Status
 
-The schematic, tx_dc, tx_standby, the loop-gain run and the layout are built. The layout passes the kit DRC and matches the schematic in LVS (see Layout). Every row that tx_dc and tx_standby decide is met on the schematic at tt, and at ss for iovdd 3.0 and 3.3 V. At ss and iovdd 3.6 V the bench's transient operating point fails, so tx_vos is not measured at ss. Two 0.5 pF capacitors on `top` and `bottom` let it converge (see Rows of the specification), and they need a place in the layout beside the spines, where the sources now fill the space. The pre-driver and loop sub-stick files of their own work are not used yet. The LEF is built and the Liberty view and Verilog model belong to the views work. The tx_share and tx_pwrseq benches, the fault `tx_tail_inverted_enable`, the common-mode σ budget with its Monte Carlo runs and the driver's CI cost are not built yet. The error amplifier's pair (8 µm × 5 µm a device) and loads (8 µm × 4 µm) have not been run over mismatch, so their share of the common-mode budget is still open. The data shifter is the enable's `bp_ls_up`, whose long loads are slow, and its timing at 1 Gb/s belongs to part 2.
+The schematic, tx_dc, tx_standby, the loop-gain run and the layout are built. The layout passes the kit DRC and matches the schematic in LVS (see Layout). Every row that tx_dc and tx_standby decide is met on the schematic at tt, and at ss for iovdd 3.0 and 3.3 V. At ss and iovdd 3.6 V the bench's transient operating point fails, so tx_vos is not measured at ss. Two 0.5 pF capacitors on `top` and `bottom` let it converge (see Rows of the specification), and they need a place in the layout beside the spines, where the sources now fill the space. The arrays' benches find no operating point with the driver in them. The pre-driver and loop sub-stick files of their own work are not used yet. The LEF is built and the Liberty view and Verilog model belong to the views work. The tx_share and tx_pwrseq benches, the fault `tx_tail_inverted_enable`, the common-mode σ budget with its Monte Carlo runs and the driver's CI cost are not built yet. The error amplifier's pair (8 µm × 5 µm a device) and loads (8 µm × 4 µm) have not been run over mismatch, so their share of the common-mode budget is still open. The data shifter is the enable's `bp_ls_up`, whose long loads are slow, and its timing at 1 Gb/s belongs to part 2.
