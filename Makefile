@@ -10,10 +10,8 @@ CELLS := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open(
 $(if $(CELLS),,$(error cells/library.toml lists no cells or cannot be read))
 # cells with a schematic and benches but no layout yet
 SCHEMATICS :=
-# cells without layout whose benches hold another cell in the fixture
-FIXTURED :=
-# cells with layout whose corner runs hold bp_bias, run on both schematic netlists joined
-BIASED := bp_lvds_tx
+# cells without layout whose benches hold bp_bias in the fixture, run on both schematic netlists joined
+FIXTURED := bp_lvds_tx
 CELL ?= bp_term
 CONFIG := signoff/bondpitch.toml
 
@@ -88,7 +86,7 @@ test:
 	$(PY) -m pytest -n auto --dist worksteal
 
 corners: extract
-	$(PY) -m bondpitch.bench.corners $(filter-out $(BIASED),$(CELLS)) $(addprefix --schematic ,$(SCHEMATICS)) $(addprefix --fixtured ,$(FIXTURED) $(BIASED))
+	$(PY) -m bondpitch.bench.corners $(CELLS) $(addprefix --schematic ,$(SCHEMATICS)) $(addprefix --fixtured ,$(FIXTURED))
 
 # datasheet from signoff's values and the corner runs
 .PHONY: datasheet

@@ -1,6 +1,6 @@
 bp_kit_row figures of every cell beside the kit pad cells and fillers, each on its own bias port
 * Written by bondpitch.bench.arrays from cells/library.toml; do not edit, run make decks
-xdut iovdd iovss vdd vss iopad1_p2c iopad1_pad term1_padp term1_padn term1_en term1_bias iopad2_p2c iopad2_pad term2_padp term2_padn term2_en term2_bias term3_padp term3_padn term3_en term3_bias iopad3_p2c iopad3_pad bias1_en bias1_bias iopad4_p2c iopad4_pad bias2_en bias2_bias bias3_en bias3_bias iopad5_p2c iopad5_pad lvds_tx1_padp lvds_tx1_padn lvds_tx1_c2p lvds_tx1_en lvds_tx1_bias iopad6_p2c iopad6_pad lvds_tx2_padp lvds_tx2_padn lvds_tx2_c2p lvds_tx2_en lvds_tx2_bias lvds_tx3_padp lvds_tx3_padn lvds_tx3_c2p lvds_tx3_en lvds_tx3_bias iopad7_p2c iopad7_pad bp_kit_row
+xdut iovdd iovss vdd vss iopad1_p2c iopad1_pad term1_padp term1_padn term1_en term1_bias iopad2_p2c iopad2_pad term2_padp term2_padn term2_en term2_bias term3_padp term3_padn term3_en term3_bias iopad3_p2c iopad3_pad bias1_en bias1_bias iopad4_p2c iopad4_pad bias2_en bias2_bias bias3_en bias3_bias iopad5_p2c iopad5_pad bp_kit_row
 
 * Supplies
 vio iovdd 0 {vddio}
@@ -15,9 +15,6 @@ ven_term3 term3_en 0 {vdd}
 ven_bias1 bias1_en 0 {vdd}
 ven_bias2 bias2_en 0 {vdd}
 ven_bias3 bias3_en 0 {vdd}
-ven_lvds_tx1 lvds_tx1_en 0 {vdd}
-ven_lvds_tx2 lvds_tx2_en 0 {vdd}
-ven_lvds_tx3 lvds_tx3_en 0 {vdd}
 
 * Kit pads held low
 vpad_iopad1 iopad1_pad 0 0
@@ -25,16 +22,11 @@ vpad_iopad2 iopad2_pad 0 0
 vpad_iopad3 iopad3_pad 0 0
 vpad_iopad4 iopad4_pad 0 0
 vpad_iopad5 iopad5_pad 0 0
-vpad_iopad6 iopad6_pad 0 0
-vpad_iopad7 iopad7_pad 0 0
 
 * Each consumer's own bias port at the line's voltage
 vbias_term1 term1_bias 0 0.9
 vbias_term2 term2_bias 0 0.9
 vbias_term3 term3_bias 0 0.9
-vbias_lvds_tx1 lvds_tx1_bias 0 0.9
-vbias_lvds_tx2 lvds_tx2_bias 0 0.9
-vbias_lvds_tx3 lvds_tx3_bias 0 0.9
 
 * Termination pads at 1.2 V common mode, 0.1 V apart
 vp_term1 term1_padp 0 1.25
@@ -51,14 +43,6 @@ xunit_bias2 drain_bias2 bias2_bias iovss iovss sg13_hv_nmos w=10u l=2u ng=2 m=1
 vdrain_bias2 drain_bias2 0 1.2
 xunit_bias3 drain_bias3 bias3_bias iovss iovss sg13_hv_nmos w=10u l=2u ng=2 m=1
 vdrain_bias3 drain_bias3 0 1.2
-
-* Each driver's data high into 100 ohm between its pads
-rload_lvds_tx1 lvds_tx1_padp lvds_tx1_padn 100
-vc2p_lvds_tx1 lvds_tx1_c2p 0 {vdd}
-rload_lvds_tx2 lvds_tx2_padp lvds_tx2_padn 100
-vc2p_lvds_tx2 lvds_tx2_c2p 0 {vdd}
-rload_lvds_tx3 lvds_tx3_padp lvds_tx3_padn 100
-vc2p_lvds_tx3 lvds_tx3_c2p 0 {vdd}
 
 * Shunt every node to ground through 1 Tohm, which adds 1.2 pA to a unit drain current
 .option rshunt=1e12
@@ -92,9 +76,6 @@ alter ven_term3 dc = 0
 alter ven_bias1 dc = 0
 alter ven_bias2 dc = 0
 alter ven_bias3 dc = 0
-alter ven_lvds_tx1 dc = 0
-alter ven_lvds_tx2 dc = 0
-alter ven_lvds_tx3 dc = 0
 op
 let off_bias1 = abs(i(vdrain_bias1)) * 1e6
 let line_bias1 = v(bias1_bias) * 1e3

@@ -1,6 +1,6 @@
 bp_row figures of every cell on one shared bias line
 * Written by bondpitch.bench.arrays from cells/library.toml; do not edit, run make decks
-xdut iovdd iovss vdd vss bias term1_padp term1_padn term1_en term2_padp term2_padn term2_en term3_padp term3_padn term3_en term4_padp term4_padn term4_en bias1_en bias2_en bias3_en bias4_en lvds_tx1_padp lvds_tx1_padn lvds_tx1_c2p lvds_tx1_en lvds_tx2_padp lvds_tx2_padn lvds_tx2_c2p lvds_tx2_en lvds_tx3_padp lvds_tx3_padn lvds_tx3_c2p lvds_tx3_en lvds_tx4_padp lvds_tx4_padn lvds_tx4_c2p lvds_tx4_en term5_padp term5_padn term5_en bp_row
+xdut iovdd iovss vdd vss bias term1_padp term1_padn term1_en term2_padp term2_padn term2_en term3_padp term3_padn term3_en term4_padp term4_padn term4_en bias1_en bias2_en bias3_en bias4_en term5_padp term5_padn term5_en bp_row
 
 * Supplies
 vio iovdd 0 {vddio}
@@ -17,10 +17,6 @@ ven_bias1 bias1_en 0 {vdd}
 ven_bias2 bias2_en 0 {vdd}
 ven_bias3 bias3_en 0 {vdd}
 ven_bias4 bias4_en 0 {vdd}
-ven_lvds_tx1 lvds_tx1_en 0 {vdd}
-ven_lvds_tx2 lvds_tx2_en 0 {vdd}
-ven_lvds_tx3 lvds_tx3_en 0 {vdd}
-ven_lvds_tx4 lvds_tx4_en 0 {vdd}
 ven_term5 term5_en 0 {vdd}
 
 * Termination pads at 1.2 V common mode, 0.1 V apart
@@ -34,16 +30,6 @@ vp_term4 term4_padp 0 1.25
 vn_term4 term4_padn 0 1.15
 vp_term5 term5_padp 0 1.25
 vn_term5 term5_padn 0 1.15
-
-* Each driver's data high into 100 ohm between its pads
-rload_lvds_tx1 lvds_tx1_padp lvds_tx1_padn 100
-vc2p_lvds_tx1 lvds_tx1_c2p 0 {vdd}
-rload_lvds_tx2 lvds_tx2_padp lvds_tx2_padn 100
-vc2p_lvds_tx2 lvds_tx2_c2p 0 {vdd}
-rload_lvds_tx3 lvds_tx3_padp lvds_tx3_padn 100
-vc2p_lvds_tx3 lvds_tx3_c2p 0 {vdd}
-rload_lvds_tx4 lvds_tx4_padp lvds_tx4_padn 100
-vc2p_lvds_tx4 lvds_tx4_c2p 0 {vdd}
 
 * One consumer's unit gate on the shared line, drain held at 1.2 V
 xunit drain bias iovss iovss sg13_hv_nmos w=10u l=2u ng=2 m=1
@@ -97,10 +83,6 @@ alter ven_bias1 dc = 0
 alter ven_bias2 dc = 0
 alter ven_bias3 dc = 0
 alter ven_bias4 dc = 0
-alter ven_lvds_tx1 dc = 0
-alter ven_lvds_tx2 dc = 0
-alter ven_lvds_tx3 dc = 0
-alter ven_lvds_tx4 dc = 0
 alter ven_term5 dc = 0
 op
 let off_ua = abs(i(vdrain)) * 1e6

@@ -32,18 +32,14 @@ xunit_copy cut_mid cut_mid iovss iovss sg13_hv_nmos w=10u l=2u ng=2 m=1
 xcut_start cut_gate en_hb iovdd iovdd sg13_hv_pmos w=0.3u l=20u ng=1 m=1
 xcascode_p_diode cascode_p cascode_p iovdd iovdd sg13_hv_pmos w=4u l=1u ng=2 m=1
 xcascode_p_switch cascode_p_foot en_h iovss iovss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xbottom_feed bottom_in_mid diode iovdd iovdd sg13_hv_pmos w=720u l=1u ng=72 m=1
-xbottom_feed_cascode bottom_gate cascode_p bottom_in_mid iovdd sg13_hv_pmos w=360u l=0.5u ng=36 m=1
-xbottom_diode bottom_in bottom_gate iovss iovss sg13_hv_nmos w=120u l=0.5u ng=12 m=1
-xbottom_diode_cascode bottom_gate cascode_n bottom_in iovss sg13_hv_nmos w=120u l=0.5u ng=12 m=1
-xbottom_main bottom_mid bottom_gate iovss iovss sg13_hv_nmos w=960u l=0.5u ng=96 m=1
-xbottom_cascode bottom cascode_n bottom_mid iovss sg13_hv_nmos w=960u l=0.5u ng=96 m=1
-xtop_feed top_feed_mid bottom_gate iovss iovss sg13_hv_nmos w=120u l=0.5u ng=12 m=1
-xtop_feed_cascode top_gate cascode_n top_feed_mid iovss sg13_hv_nmos w=120u l=0.5u ng=12 m=1
-xtop_diode top_in_mid top_gate iovdd iovdd sg13_hv_pmos w=120u l=0.5u ng=12 m=1
-xtop_diode_cascode top_gate cascode_tap top_in_mid iovdd sg13_hv_pmos w=60u l=0.5u ng=6 m=1
-xtop_main top_mid top_gate iovdd iovdd sg13_hv_pmos w=1080u l=0.5u ng=108 m=1
-xtop_cascode top cascode_tap top_mid iovdd sg13_hv_pmos w=540u l=0.5u ng=54 m=1
+xtop_main top_mid diode iovdd iovdd sg13_hv_pmos w=6300u l=1u ng=630 m=1
+xtop_cascode top cascode_p top_mid iovdd sg13_hv_pmos w=6300u l=1u ng=630 m=1
+xbottom_feed bottom_in_mid diode iovdd iovdd sg13_hv_pmos w=90u l=1u ng=9 m=1
+xbottom_feed_cascode bottom_gate cascode_p bottom_in_mid iovdd sg13_hv_pmos w=90u l=1u ng=9 m=1
+xbottom_diode bottom_in bottom_gate iovss iovss sg13_hv_nmos w=60u l=1u ng=6 m=1
+xbottom_diode_cascode bottom_gate cascode_n bottom_in iovss sg13_hv_nmos w=60u l=0.5u ng=6 m=1
+xbottom_main bottom_mid bottom_gate iovss iovss sg13_hv_nmos w=3780u l=1u ng=378 m=1
+xbottom_cascode bottom cascode_n bottom_mid iovss sg13_hv_nmos w=4200u l=0.5u ng=420 m=1
 xcascode_n_feed cascode_n diode iovdd iovdd sg13_hv_pmos w=20u l=1u ng=2 m=1
 xcascode_n_diode cascode_n cascode_n iovss iovss sg13_hv_nmos w=1u l=2u ng=1 m=1
 xupper_p top up_p padp iovss sg13_hv_nmos w=320u l=0.45u ng=32 m=1
@@ -60,10 +56,9 @@ xpair_ref trim reference amp_tail iovdd sg13_hv_pmos w=8u l=5u ng=2 m=1
 xload_dump dump dump iovss iovss sg13_hv_nmos w=8u l=4u ng=2 m=1
 xload_trim trim dump iovss iovss sg13_hv_nmos w=8u l=4u ng=2 m=1
 xcompensate iovss compensate_mid iovss iovss sg13_hv_nmos w=80u l=10u ng=8 m=1
-xtrim_out bottom_mid trim iovss iovss sg13_hv_nmos w=19.5u l=2u ng=3 m=1
+xtrim_out bottom_mid trim iovss iovss sg13_hv_nmos w=26u l=0.5u ng=4 m=1
 xpark_diode diode en_h iovdd iovdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 xpark_cascode_p cascode_p en_h iovdd iovdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-xpark_top top_gate en_h iovdd iovdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 xoff_cut cut_gate en_hb iovss iovss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 xoff_bottom bottom_gate en_hb iovss iovss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 xoff_cascode_n cascode_n en_hb iovss iovss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
@@ -83,24 +78,24 @@ xdrive_n en_h en_hb iovss iovss sg13_hv_nmos w=2.5u l=0.45u ng=1 m=1
 xdata_shift iovdd iovss c2p c2p_b lost data_h data_hb bp_ls_up
 xr_cascode_p_0 cascode_p cascode_p_1 iovss rppd w=1u l=13.15u m=1
 xr_cascode_p_1 cascode_p_1 cascode_p_2 iovss rppd w=1u l=13.15u m=1
-xr_cascode_p_2 cascode_p_2 cascode_tap iovss rppd w=1u l=13.15u m=1
-xr_cascode_tap_0 cascode_tap cascode_tap_1 iovss rppd w=1u l=13.15u m=1
-xr_cascode_tap_1 cascode_tap_1 cascode_tap_2 iovss rppd w=1u l=13.15u m=1
-xr_cascode_tap_2 cascode_tap_2 cascode_tap_3 iovss rppd w=1u l=13.15u m=1
-xr_cascode_tap_3 cascode_tap_3 cascode_tap_4 iovss rppd w=1u l=13.15u m=1
-xr_cascode_tap_4 cascode_tap_4 cascode_tap_5 iovss rppd w=1u l=13.15u m=1
-xr_cascode_tap_5 cascode_tap_5 cascode_tap_6 iovss rppd w=1u l=13.15u m=1
-xr_cascode_tap_6 cascode_tap_6 cascode_tap_7 iovss rppd w=1u l=13.15u m=1
-xr_cascode_tap_7 cascode_tap_7 cascode_tap_8 iovss rppd w=1u l=13.15u m=1
-xr_cascode_tap_8 cascode_tap_8 cascode_tap_9 iovss rppd w=1u l=13.15u m=1
-xr_cascode_tap_9 cascode_tap_9 cascode_tap_10 iovss rppd w=1u l=13.15u m=1
-xr_cascode_tap_10 cascode_tap_10 cascode_tap_11 iovss rppd w=1u l=13.15u m=1
-xr_cascode_tap_11 cascode_tap_11 cascode_tap_12 iovss rppd w=1u l=13.15u m=1
-xr_cascode_tap_12 cascode_tap_12 cascode_tap_13 iovss rppd w=1u l=13.15u m=1
-xr_cascode_tap_13 cascode_tap_13 cascode_tap_14 iovss rppd w=1u l=13.15u m=1
-xr_cascode_tap_14 cascode_tap_14 cascode_tap_15 iovss rppd w=1u l=13.15u m=1
-xr_cascode_tap_15 cascode_tap_15 cascode_tap_16 iovss rppd w=1u l=13.15u m=1
-xr_cascode_tap_16 cascode_tap_16 cascode_p_foot iovss rppd w=1u l=13.15u m=1
+xr_cascode_p_2 cascode_p_2 cascode_p_3 iovss rppd w=1u l=13.15u m=1
+xr_cascode_p_3 cascode_p_3 cascode_p_4 iovss rppd w=1u l=13.15u m=1
+xr_cascode_p_4 cascode_p_4 cascode_p_5 iovss rppd w=1u l=13.15u m=1
+xr_cascode_p_5 cascode_p_5 cascode_p_6 iovss rppd w=1u l=13.15u m=1
+xr_cascode_p_6 cascode_p_6 cascode_p_7 iovss rppd w=1u l=13.15u m=1
+xr_cascode_p_7 cascode_p_7 cascode_p_8 iovss rppd w=1u l=13.15u m=1
+xr_cascode_p_8 cascode_p_8 cascode_p_9 iovss rppd w=1u l=13.15u m=1
+xr_cascode_p_9 cascode_p_9 cascode_p_10 iovss rppd w=1u l=13.15u m=1
+xr_cascode_p_10 cascode_p_10 cascode_p_11 iovss rppd w=1u l=13.15u m=1
+xr_cascode_p_11 cascode_p_11 cascode_p_12 iovss rppd w=1u l=13.15u m=1
+xr_cascode_p_12 cascode_p_12 cascode_p_13 iovss rppd w=1u l=13.15u m=1
+xr_cascode_p_13 cascode_p_13 cascode_p_14 iovss rppd w=1u l=13.15u m=1
+xr_cascode_p_14 cascode_p_14 cascode_p_15 iovss rppd w=1u l=13.15u m=1
+xr_cascode_p_15 cascode_p_15 cascode_p_16 iovss rppd w=1u l=13.15u m=1
+xr_cascode_p_16 cascode_p_16 cascode_p_17 iovss rppd w=1u l=13.15u m=1
+xr_cascode_p_17 cascode_p_17 cascode_p_18 iovss rppd w=1u l=13.15u m=1
+xr_cascode_p_18 cascode_p_18 cascode_p_19 iovss rppd w=1u l=13.15u m=1
+xr_cascode_p_19 cascode_p_19 cascode_p_foot iovss rppd w=1u l=13.15u m=1
 xr_reference_0 reference reference_1 iovss rppd w=1u l=13.15u m=1
 xr_reference_1 reference_1 reference_2 iovss rppd w=1u l=13.15u m=1
 xr_reference_2 reference_2 reference_3 iovss rppd w=1u l=13.15u m=1

@@ -220,9 +220,8 @@ PORTS = {"bp_term": ["iovdd", "iovss", "vdd", "vss", "padp", "padn", "en", "bias
          "bp_bias": ["iovdd", "iovss", "vdd", "vss", "en", "bias"],
          "bp_case": ["iovdd", "iovss", "vdd", "vss", "en", "bias"],
          "bp_odd": ["iovdd", "iovss", "vdd", "vss", "padp", "trim", "bias"],
-         "bp_lvds_tx": ["iovdd", "iovss", "vdd", "vss", "padp", "padn", "c2p", "en", "bias"],
          PAD: ["iovdd", "iovss", "p2c", "pad", "vdd", "vss"], FILLER: ["iovdd", "iovss", "vdd", "vss"]}
-WIDTHS = {"bp_term": 160000, "bp_lvds_tx": 160000, "bp_bias": 80000, "bp_case": 80000, "bp_odd": 80000, PAD: 80000, FILLER: 20000}
+WIDTHS = {"bp_term": 160000, "bp_bias": 80000, "bp_case": 80000, "bp_odd": 80000, PAD: 80000, FILLER: 20000}
 ROW_SHARED = SHARED + ("bias",)
 
 
@@ -276,24 +275,6 @@ def test_port_the_bench_does_not_know_fails(monkeypatch):
     monkeypatch.setitem(READINGS, "bp_odd", "termination")
     with pytest.raises(DeckError, match="bp_row: the bench does not know port trim of bp_odd"):
         deck("row", ["bp_odd", "bp_bias"])
-
-
-@pytest.mark.parametrize("pattern", ["row", "kit_row"])
-def test_driver_is_loaded_and_driven(pattern):
-    text = deck(pattern, ["bp_bias", "bp_lvds_tx"])
-    lines = text.splitlines()
-    print("\n".join(line for line in lines if "lvds_tx1" in line))
-    assert "rload_lvds_tx1 lvds_tx1_padp lvds_tx1_padn 100" in lines
-    assert "vc2p_lvds_tx1 lvds_tx1_c2p 0 {vdd}" in lines
-    assert "ven_lvds_tx1 lvds_tx1_en 0 {vdd}" in lines and "alter ven_lvds_tx1 dc = 0" in lines
-    assert not any(line.startswith(("vp_lvds_tx", "vn_lvds_tx")) for line in lines)
-    assert sum(line.startswith("rload_") for line in lines) == text.count("_padp ") // 2
-
-
-def test_driver_port_the_bench_does_not_know_fails(monkeypatch):
-    monkeypatch.setitem(PORTS, "bp_lvds_tx", PORTS["bp_lvds_tx"] + ["trim"])
-    with pytest.raises(DeckError, match="bp_row: the bench does not know port trim of bp_lvds_tx"):
-        deck("row", ["bp_lvds_tx", "bp_bias"])
 
 
 def test_unknown_pattern_fails():

@@ -278,7 +278,7 @@ def describe_library(tree: Path, case: str, extra: dict[str, Path] | None = None
 
 
 def test_library_arrays_are_read_from_the_description(frame, kit_widths):
-    term, bias, driver = 2 * frame.pitch, 2 * frame.pitch, 2 * frame.pitch
+    term, bias = 2 * frame.pitch, 2 * frame.pitch
     pad, filler = kit_widths["sg13g2_IOPadIn"], kit_widths["sg13g2_Filler200"]
     plans = build.plan_arrays(build.read_library(), frame.pitch, kit_widths)
     for array, slots in plans.items():
@@ -289,10 +289,6 @@ def test_library_arrays_are_read_from_the_description(frame, kit_widths):
                                Slot("bp_term", False, "term3", term), Slot("bp_term", True, "term4", term),
                                Slot("bp_bias", True, "bias1", bias), Slot("bp_bias", False, "bias2", bias),
                                Slot("bp_bias", False, "bias3", bias), Slot("bp_bias", True, "bias4", bias),
-                               Slot("bp_lvds_tx", True, "lvds_tx1", driver),
-                               Slot("bp_lvds_tx", False, "lvds_tx2", driver),
-                               Slot("bp_lvds_tx", False, "lvds_tx3", driver),
-                               Slot("bp_lvds_tx", True, "lvds_tx4", driver),
                                Slot("bp_term", True, "term5", term)]
     kit_pad = lambda number: Slot("sg13g2_IOPadIn", False, f"iopad{number}", pad, kit=True)
     kit_filler = lambda number: Slot("sg13g2_Filler200", False, f"filler{number}", filler, kit=True)
@@ -300,10 +296,7 @@ def test_library_arrays_are_read_from_the_description(frame, kit_widths):
                                    Slot("bp_term", False, "term1", term), kit_pad(2), Slot("bp_term", True, "term2", term),
                                    kit_filler(1), kit_filler(2), Slot("bp_term", True, "term3", term), kit_pad(3),
                                    Slot("bp_bias", False, "bias1", bias), kit_pad(4), Slot("bp_bias", True, "bias2", bias),
-                                   kit_filler(3), kit_filler(4), Slot("bp_bias", True, "bias3", bias), kit_pad(5),
-                                   Slot("bp_lvds_tx", False, "lvds_tx1", driver), kit_pad(6),
-                                   Slot("bp_lvds_tx", True, "lvds_tx2", driver), kit_filler(5), kit_filler(6),
-                                   Slot("bp_lvds_tx", True, "lvds_tx3", driver), kit_pad(7)]
+                                   kit_filler(3), kit_filler(4), Slot("bp_bias", True, "bias3", bias), kit_pad(5)]
     assert build.shared_nets(plans["bp_row"]) == ("iovdd", "iovss", "vdd", "vss", "bias")
     assert build.shared_nets(plans["bp_kit_row"]) == ("iovdd", "iovss", "vdd", "vss")
 
@@ -415,12 +408,10 @@ def test_committed_decks_equal_the_written_ones(frame, kit_widths):
     assert sorted(texts) == ["benches/kit_row_dc.sp", "benches/row_dc.sp"]
 
 
-def test_stale_deck_fails(tree, frame, kit_widths):
+def test_stale_deck_fails(tree, frame):
     describe_library(tree, "library_good.toml")
     (tree / "benches").mkdir()
-    library = build.read_library()
-    texts = build.decks(library, build.plan_arrays(library, frame.pitch, kit_widths), build.cell_ports(library.cells))
-    (tree / "benches" / "row_dc.sp").write_text(texts["benches/row_dc.sp"])
+    (tree / "benches" / "row_dc.sp").write_text((REPO / "benches" / "row_dc.sp").read_text())
     (tree / "benches" / "kit_row_dc.sp").write_text("bp_kit_row left over from a smaller library\n.end\n")
     with pytest.raises(build.BuildError, match="benches/kit_row_dc.sp differs from the deck that "
                                                "bondpitch.bench.arrays writes"):

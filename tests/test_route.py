@@ -12,8 +12,7 @@ from bondpitch.kit.rules import MissingRule, Rules, load_rules
 from bondpitch.layout.frame import draw_frame
 from bondpitch.layout.geometry import Box, Drawing
 from bondpitch.layout.placed import Anchor, Channel, PlacedBlock, Terminal
-from bondpitch.layout.route import (REACH, ChannelFull, Router, RoutingError, UnroutedNet, metal_rules, route,
-                                    side_bridge)
+from bondpitch.layout.route import REACH, ChannelFull, Router, RoutingError, UnroutedNet, metal_rules, route
 
 LAYERS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1",
           "TopMetal1", "TopVia2", "TopMetal2"]
@@ -399,33 +398,3 @@ def test_wide_net_gets_wide_risers_trunks_and_via_rows(kit):
     assert len(via1) >= 2
     via3 = [s.box for s in cell.shapes if s.layer == "Via3" and s.net == "padp"]
     assert len(via3) > 9
-
-
-def test_side_bridge_between_long_pieces(kit):
-    # a padn piece inside the hull of two padp pieces, away from the span they share
-    router = bridge_router(kit)
-    width = metal_rules(kit[0], "Metal1").width
-    first, second = Box(5000, 5000, 5300, 20000), Box(5450, 5000, 5750, 7000)
-    foreign = Box(5550, 12000, 5850, 13000)
-    router.put("Metal1", foreign, "padn")
-    router.put("Metal1", first, "padp")
-    router.put("Metal1", second, "padp")
-    shapes = [shape.box for shape in router.cell.on("Metal1") if shape.net == "padp"]
-    gap = second.x0 - first.x1
-    print(f"gap {gap} nm, Metal1 width {width} nm: padp shapes {shapes}")
-    assert first.union(second) not in shapes
-    grow = max(0, width - gap)
-    assert Box(first.x1 - grow // 2, 5000, second.x0 + grow - grow // 2, 7000) in shapes
-
-
-@pytest.mark.parametrize("shared", [-1, 0, 1])
-def test_side_bridge_needs_a_metal_width_of_shared_span(kit, shared):
-    # the shared span one grid step under, at and over the Metal1 width
-    width = metal_rules(kit[0], "Metal1").width
-    step = kit[0].grid_nm
-    first = Box(5000, 5000, 5300, 20000)
-    second = Box(5450, 20000 - width - shared * step, 5750, 22000)
-    bridge = side_bridge(first, second, width)
-    print(f"shared span {20000 - second.y0} nm against {width} nm: {bridge}")
-    assert (bridge is not None) == (shared >= 0)
-    assert side_bridge(second, first, width) == bridge

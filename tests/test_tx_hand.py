@@ -34,24 +34,6 @@ def width_um(line: str) -> float:
     return float(re.search(r"\bw=([\d.]+)u\b", line).group(1))
 
 
-def length_um(line: str) -> float:
-    return float(re.search(r"\bl=([\d.]+)u\b", line).group(1))
-
-
-# Mirror steps from the local diode to the upper source, each a copy over its own diode
-STEPS = (("xbottom_feed", "xdiode_main"), ("xtop_feed", "xbottom_diode"), ("xtop_main", "xtop_diode"))
-
-
-def mirror_ratio(netlist: Path, steps=STEPS) -> float:
-    # multiply the width ratios of the steps, each pair of one length
-    ratio = 1.0
-    for copy, diode in steps:
-        copy_line, diode_line = cell_line(netlist, copy), cell_line(netlist, diode)
-        assert length_um(copy_line) == length_um(diode_line), f"{copy} and {diode} should have one length"
-        ratio *= width_um(copy_line) / width_um(diode_line)
-    return ratio
-
-
 def chain(netlist: Path, name: str) -> list[str]:
     text = netlist.read_text()
     body = text[text.index(".subckt bp_lvds_tx ") :]
@@ -86,30 +68,9 @@ def test_missing_device_fails(tx_schematic):
         cell_line(tx_schematic, "xnokit_main")
 
 
-def test_mirror_ratio_multiplies_the_steps(tmp_path):
-    netlist = tmp_path / "steps.spice"
-    netlist.write_text(".subckt bp_lvds_tx a b\n"
-                       "xdiode_main a b a a sg13_hv_pmos w=90u l=1u ng=9 m=1\n"
-                       "xbottom_feed a b a a sg13_hv_pmos w=720u l=1u ng=72 m=1\n"
-                       "xbottom_diode a b a a sg13_hv_nmos w=120u l=0.5u ng=12 m=1\n"
-                       "xtop_feed a b a a sg13_hv_nmos w=60u l=0.5u ng=6 m=1\n"
-                       "xtop_diode a b a a sg13_hv_pmos w=120u l=0.5u ng=12 m=1\n"
-                       "xtop_main a b a a sg13_hv_pmos w=1080u l=0.5u ng=108 m=1\n.ends\n")
-    assert mirror_ratio(netlist) == 8 * 0.5 * 9
-
-
-def test_mirror_steps_of_unequal_length_fail(tmp_path):
-    netlist = tmp_path / "steps.spice"
-    netlist.write_text(".subckt bp_lvds_tx a b\n"
-                       "xcopy a b a a sg13_hv_pmos w=720u l=0.5u ng=72 m=1\n"
-                       "xdiode a b a a sg13_hv_pmos w=90u l=1u ng=9 m=1\n.ends\n")
-    with pytest.raises(AssertionError, match="one length"):
-        mirror_ratio(netlist, (("xcopy", "xdiode"),))
-
-
 def test_tail_matches_unit_current_times_mirror_ratio(tx_schematic, tx_run):
     driver, unit_ua = tx_run
-    ratio = mirror_ratio(tx_schematic)
+    ratio = width_um(cell_line(tx_schematic, "xtop_main")) / width_um(cell_line(tx_schematic, "xdiode_main"))
     hand = unit_ua * ratio / 1e3
     for tail in driver["tail_ma"]:
         print(f"tail: hand {hand:.4f} mA (unit {unit_ua:.3f} uA times {ratio:g}), bench {tail:.4f} mA")

@@ -16,7 +16,7 @@ SHUNT = ["", "* Shunt every node to ground through 1 Tohm, which adds 1.2 pA to 
 SOLVER = ["", "* KLU solver", ".option klu"]
 
 # what each cell of the library shows in an array bench
-READINGS = {"bp_term": "termination", "bp_bias": "bias", "bp_lvds_tx": "driver"}
+READINGS = {"bp_term": "termination", "bp_bias": "bias"}
 
 # bandgap voltage of a bias core from two of its inner nets
 # The PTAT resistor is one eighth of the shunt, so V_BG = V_b + 8 (V_b - V_e).
@@ -47,7 +47,7 @@ def own_ports(slot: Slot, cell_ports: dict[str, list[str]], shared: tuple[str, .
 
 def drives(array: str, slots: list[Slot], cell_ports: dict[str, list[str]], shared: tuple[str, ...]) -> list[str]:
     # give every own port of every slot a source or a load, and refuse a port that the bench does not know
-    enables, pads, kit_pads, consumers, units, drivers = [], [], [], [], [], []
+    enables, pads, kit_pads, consumers, units = [], [], [], [], []
     for slot in slots:
         for port in own_ports(slot, cell_ports, shared):
             net = f"{slot.tag}_{port}"
@@ -59,11 +59,6 @@ def drives(array: str, slots: list[Slot], cell_ports: dict[str, list[str]], shar
                 raise DeckError(f"{array}: the bench does not know port {port} of {slot.cell}")
             elif port == "en":
                 enables.append(f"ven_{slot.tag} {net} 0 {{vdd}}")
-            elif port == "c2p" and reading(array, slot) == "driver":
-                drivers.append(f"vc2p_{slot.tag} {net} 0 {{vdd}}")
-            elif port in ("padp", "padn") and reading(array, slot) == "driver":
-                if port == "padp":
-                    drivers.append(f"rload_{slot.tag} {net} {slot.tag}_padn 100")
             elif port in ("padp", "padn") and reading(array, slot) == "termination":
                 volts = PAD_VOLTS[port == "padn"]
                 pads.append(f"v{port[-1]}_{slot.tag} {net} 0 {volts}")
@@ -84,8 +79,6 @@ def drives(array: str, slots: list[Slot], cell_ports: dict[str, list[str]], shar
         lines += ["", "* Termination pads at 1.2 V common mode, 0.1 V apart"] + pads
     if units:
         lines += ["", "* One consumer's unit gate on each bias cell's own line, drain held at 1.2 V"] + units
-    if drivers:
-        lines += ["", "* Each driver's data high into 100 ohm between its pads"] + drivers
     return lines
 
 

@@ -117,25 +117,6 @@ def gap(a: Box, b: Box) -> float:
     return (dx * dx + dy * dy) ** 0.5
 
 
-def side_bridge(a: Box, b: Box, width: int) -> Box | None:
-    # fill the space between two pieces over the span they share, at least one metal width across
-    # Pieces that share less than a metal width, or meet only at a corner, get no bridge.
-    def span(low_a: int, high_a: int, low_b: int, high_b: int) -> tuple[int, int]:
-        return max(low_a, low_b), min(high_a, high_b)
-
-    x0, x1 = span(a.x0, a.x1, b.x0, b.x1)
-    y0, y1 = span(a.y0, a.y1, b.y0, b.y1)
-    if x1 - x0 >= width and y0 > y1:
-        y0, y1 = y1, y0
-        grow = max(0, width - (y1 - y0))
-        return Box(x0, y0 - grow // 2, x1, y1 + grow - grow // 2)
-    if y1 - y0 >= width and x0 > x1:
-        x0, x1 = x1, x0
-        grow = max(0, width - (x1 - x0))
-        return Box(x0 - grow // 2, y0, x1 + grow - grow // 2, y1)
-    return None
-
-
 def touches(a: Box, b: Box) -> bool:
     ox = min(a.x1, b.x1) - max(a.x0, b.x0)
     oy = min(a.y1, b.y1) - max(a.y0, b.y0)
@@ -262,13 +243,9 @@ class Router:
                 continue
             bridge = box.union(other)
             found = self.blocker(layer, bridge, net)
-            # Fall back to the gap alone, because another net may pass beside two long pieces that overlap
-            # over a short span.
             if found:
-                bridge = side_bridge(box, other, self.metals[layer].width)
-                if bridge is None or self.blocker(layer, bridge, net):
-                    raise ChannelFull(f"the {layer} of {net} near {box} can't join its own metal at {other}: "
-                                      f"{self.describe(found)} is in the way")
+                raise ChannelFull(f"the {layer} of {net} near {box} can't join its own metal at {other}: "
+                                  f"{self.describe(found)} is in the way")
             self.shapes[layer].append((bridge, net))
             self.cell.add(layer, bridge, net)
 

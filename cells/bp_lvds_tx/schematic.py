@@ -14,18 +14,13 @@ from common.netlist import write  # noqa: E402
 
 # PMOS mirror fingers of 10 x 1 um, counted against the local diode's nine (50 uA)
 DIODE = 9
-FEED = 72
+TAIL = 630
 REFERENCE = 11
 AMP_TAIL = 2
-# The feed's cascode has the diode cascode's W/L in a quarter of the area.
-FEED_CASCODE = 36
-# Second step, fingers of 10 x 0.5 um against second diodes of twelve (400 uA)
-STEP_DIODE = 12
-TOP = 108
-BOTTOM = 96
-# The upper cascodes run at twice the density of their mirror.
-TOP_CASCODE = 54
-TOP_DIODE_CASCODE = 6
+# NMOS mirror fingers of 10 x 1 um, counted against the bottom diode's six (50 uA)
+BOTTOM_DIODE = 6
+BOTTOM = 378
+BOTTOM_CASCODE = 420
 # The reference and the sense resistors are made of the bias cell's 1 x 13.15 um rppd segment.
 SEGMENT_WIDTH = 1.0
 SEGMENT_LENGTH = 13.15
@@ -33,8 +28,6 @@ REFERENCE_SEGMENTS = 6
 SENSE_SEGMENTS = 3
 COMPENSATE_SEGMENTS = 12
 CASCODE_BIAS_SEGMENTS = 20
-# The upper cascodes take their gate three segments down, because the second step's diodes need more drain voltage.
-CASCODE_TAP = 3
 
 # Pre-driver stages from the sizing front end (first stage Wn 1.00 um, Wp 3.32 um, effort 4.07)
 STAGE_N = (1.0, 4.07, 16.6)
@@ -49,7 +42,6 @@ class bp_lvds_tx:
     en_h, en_hb = h.Signals(2)
     unit, diode, diode_mid, cascode_p, cascode_p_foot, cut_gate, cut_mid = h.Signals(7)
     top, top_mid, bottom, bottom_mid, bottom_gate, bottom_in, bottom_in_mid, cascode_n = h.Signals(8)
-    top_gate, top_in_mid, top_feed_mid, cascode_tap = h.Signals(4)
     sense_p, sense_n, cm, reference, reference_mid = h.Signals(5)
     amp_tail, trim, dump, compensate_mid = h.Signals(4)
     c2p_b, data_h, data_hb = h.Signals(3)
@@ -75,29 +67,20 @@ class bp_lvds_tx:
     cascode_p_diode = hv_pmos(2.0, length=1.0, fingers=2)(d=cascode_p, g=cascode_p, s=iovdd, b=iovdd)
     cascode_p_switch = hv_nmos(2.0)(d=cascode_p_foot, g=en_h, s=iovss, b=iovss)
 
-    # First step, eight units into the lower diode, wide-swing cascoded
-    bottom_feed = hv_pmos(10.0, length=1.0, fingers=FEED)(d=bottom_in_mid, g=diode, s=iovdd, b=iovdd)
-    bottom_feed_cascode = hv_pmos(10.0, length=0.5, fingers=FEED_CASCODE)(d=bottom_gate, g=cascode_p,
-                                                                          s=bottom_in_mid, b=iovdd)
-    bottom_diode = hv_nmos(10.0, length=0.5, fingers=STEP_DIODE)(d=bottom_in, g=bottom_gate, s=iovss, b=iovss)
-    bottom_diode_cascode = hv_nmos(10.0, length=0.5, fingers=STEP_DIODE)(d=bottom_gate, g=cascode_n, s=bottom_in,
-                                                                         b=iovss)
-
-    # Lower source, fixed part
-    bottom_main = hv_nmos(10.0, length=0.5, fingers=BOTTOM)(d=bottom_mid, g=bottom_gate, s=iovss, b=iovss)
-    bottom_cascode = hv_nmos(10.0, length=0.5, fingers=BOTTOM)(d=bottom, g=cascode_n, s=bottom_mid, b=iovss)
-
-    # Upper diode, a copy of the lower one
-    top_feed = hv_nmos(10.0, length=0.5, fingers=STEP_DIODE)(d=top_feed_mid, g=bottom_gate, s=iovss, b=iovss)
-    top_feed_cascode = hv_nmos(10.0, length=0.5, fingers=STEP_DIODE)(d=top_gate, g=cascode_n, s=top_feed_mid,
-                                                                     b=iovss)
-    top_diode = hv_pmos(10.0, length=0.5, fingers=STEP_DIODE)(d=top_in_mid, g=top_gate, s=iovdd, b=iovdd)
-    top_diode_cascode = hv_pmos(10.0, length=0.5, fingers=TOP_DIODE_CASCODE)(d=top_gate, g=cascode_tap,
-                                                                             s=top_in_mid, b=iovdd)
-
     # Upper source
-    top_main = hv_pmos(10.0, length=0.5, fingers=TOP)(d=top_mid, g=top_gate, s=iovdd, b=iovdd)
-    top_cascode = hv_pmos(10.0, length=0.5, fingers=TOP_CASCODE)(d=top, g=cascode_tap, s=top_mid, b=iovdd)
+    top_main = hv_pmos(10.0, length=1.0, fingers=TAIL)(d=top_mid, g=diode, s=iovdd, b=iovdd)
+    top_cascode = hv_pmos(10.0, length=1.0, fingers=TAIL)(d=top, g=cascode_p, s=top_mid, b=iovdd)
+
+    # Lower source, fed by a cascoded copy into a wide-swing NMOS diode
+    bottom_feed = hv_pmos(10.0, length=1.0, fingers=DIODE)(d=bottom_in_mid, g=diode, s=iovdd, b=iovdd)
+    bottom_feed_cascode = hv_pmos(10.0, length=1.0, fingers=DIODE)(d=bottom_gate, g=cascode_p, s=bottom_in_mid,
+                                                                  b=iovdd)
+    bottom_diode = hv_nmos(10.0, length=1.0, fingers=BOTTOM_DIODE)(d=bottom_in, g=bottom_gate, s=iovss, b=iovss)
+    bottom_diode_cascode = hv_nmos(10.0, length=0.5, fingers=BOTTOM_DIODE)(d=bottom_gate, g=cascode_n, s=bottom_in,
+                                                                          b=iovss)
+    bottom_main = hv_nmos(10.0, length=1.0, fingers=BOTTOM)(d=bottom_mid, g=bottom_gate, s=iovss, b=iovss)
+    bottom_cascode = hv_nmos(10.0, length=0.5, fingers=BOTTOM_CASCODE)(d=bottom, g=cascode_n, s=bottom_mid,
+                                                                      b=iovss)
 
     # NMOS cascode bias, a small copy into a long diode
     cascode_n_feed = hv_pmos(10.0, length=1.0, fingers=2)(d=cascode_n, g=diode, s=iovdd, b=iovdd)
@@ -129,14 +112,11 @@ class bp_lvds_tx:
     load_dump = hv_nmos(4.0, length=4.0, fingers=2)(d=dump, g=dump, s=iovss, b=iovss)
     load_trim = hv_nmos(4.0, length=4.0, fingers=2)(d=trim, g=dump, s=iovss, b=iovss)
     compensate = hv_ncap(10.0, 10.0, fingers=8)(d=iovss, g=compensate_mid, s=iovss, b=iovss)
-    # trim_out is three fingers 2 um long, because with the sources' smaller capacitance on the bridge the loop
-    # crossed over near 30 MHz with under 5 degrees of margin when it was four fingers 0.5 um long.
-    trim_out = hv_nmos(6.5, length=2.0, fingers=3)(d=bottom_mid, g=trim, s=iovss, b=iovss)
+    trim_out = hv_nmos(6.5, length=0.5, fingers=4)(d=bottom_mid, g=trim, s=iovss, b=iovss)
 
     # Power-down
     park_diode = hv_pmos(1.0)(d=diode, g=en_h, s=iovdd, b=iovdd)
     park_cascode_p = hv_pmos(1.0)(d=cascode_p, g=en_h, s=iovdd, b=iovdd)
-    park_top = hv_pmos(1.0)(d=top_gate, g=en_h, s=iovdd, b=iovdd)
     off_cut = hv_nmos(1.0)(d=cut_gate, g=en_hb, s=iovss, b=iovss)
     off_bottom = hv_nmos(1.0)(d=bottom_gate, g=en_hb, s=iovss, b=iovss)
     off_cascode_n = hv_nmos(1.0)(d=cascode_n, g=en_hb, s=iovss, b=iovss)
@@ -192,8 +172,7 @@ def predriver(module, name: str, data: str, out: str, fall: float) -> None:
         m.add(device(finger, fingers=fingers)(d=drain, g=gate, s=source, b=body), name=f"{name}_{suffix}")
 
 
-chain(bp_lvds_tx, "cascode_p", "cascode_p", "cascode_tap", CASCODE_TAP)
-chain(bp_lvds_tx, "cascode_tap", "cascode_tap", "cascode_p_foot", CASCODE_BIAS_SEGMENTS - CASCODE_TAP)
+chain(bp_lvds_tx, "cascode_p", "cascode_p", "cascode_p_foot", CASCODE_BIAS_SEGMENTS)
 chain(bp_lvds_tx, "reference", "reference", "iovss", REFERENCE_SEGMENTS)
 chain(bp_lvds_tx, "sense_p", "sense_p", "cm", SENSE_SEGMENTS)
 chain(bp_lvds_tx, "sense_n", "sense_n", "cm", SENSE_SEGMENTS)

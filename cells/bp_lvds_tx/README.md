@@ -2,7 +2,7 @@
 
 The LVDS driver steers a tail of about 3.5 mA through an H-bridge of four sg13_hv NMOS switches into the 100 Ω load between `padp` and `padn`. A common-mode loop holds the pads' mean at the bias current times an rppd resistor matched to the bias cell's, about 1.24 V. With `c2p` high, `padp` is the high pad. With `en` low, every tail and bias branch is cut and both pads are high-impedance.
 
-The layout is drawn from the stick diagram `cells/bp_lvds_tx/bp_lvds_tx.stick` (see Layout). Figures below come from the schematic netlist (`build/bp_lvds_tx/bp_lvds_tx.spice`), written by `cells/bp_lvds_tx/schematic.py`, with the schematic netlist of `bp_bias` in the fixture, unless a section names the extracted netlist.
+The cell has a schematic and benches but no layout yet. Every figure below comes from the schematic netlist (`build/bp_lvds_tx/bp_lvds_tx.spice`), written by `cells/bp_lvds_tx/schematic.py`, with the schematic netlist of `bp_bias` in the fixture.
 
 ## Ports
 
@@ -27,26 +27,7 @@ The driver puts one unit gate (`bias_unit()`, two 5 µm fingers 2 µm long) on t
 
 The local diode (`diode_main`, nine fingers of 10 µm × 1 µm, 90 µm²) is a wide-swing cascoded PMOS diode, and every PMOS copy is made of the same finger. The cascode gate `cascode_p` comes from a small PMOS diode into twenty rppd segments and a switch, which keeps the diode's source-drain voltage near 0.35 V and does not depend on the mirror, so the mirror cannot start in a state with its cascodes off.
 
-The tail is reached in two mirror steps, because one step from the 90 µm² diode to 3.5 mA at the diode's current density needs about 6300 µm² of gate. The first step copies eight units: `bottom_feed` is 72 fingers of the diode's finger under a cascode (`bottom_feed_cascode`, 36 fingers of 10 µm × 0.5 µm, the diode cascode's W/L), and it feeds a wide-swing NMOS diode of twelve fingers of 10 µm × 0.5 µm (`bottom_diode`, 60 µm²). The second step runs at about three times the diode's current density per square. `bottom_main` copies the lower diode eight times (96 fingers) under `bottom_cascode`, whose gate comes from a long NMOS diode. `top_feed`, a copy of the lower diode at its own size, feeds a PMOS diode of twelve fingers of 10 µm × 0.5 µm (`top_diode`), and `top_main` copies it nine times (108 fingers), so the upper source is 8 × 1 × 9 = 72 units. The upper cascodes (`top_cascode`, 54 fingers, and `top_diode_cascode`, 6) run at twice their mirror's density and take their gate three segments down the `cascode_p` resistor (`cascode_tap`), because the second step's diodes need more source-drain voltage than the local diode.
-
-The lower source has a fixed part of 64 units and a trim. The trim device `trim_out` adds the rest of the current into the same cascode, set by the error amplifier, so the loop pulls the lower source onto the upper one. Every device of the two steps that sets a ratio has at least 60 µm² of gate, and the local diode, the feed of the lower diode and the reference copy have 90 µm² or more. The small copies for the amplifier's tail and the NMOS cascode gate have 20 µm². With `en` low, `park_top` pulls the upper diode's gate to iovdd, as `park_diode` does for the local diode.
-
-The feeds, diodes, sources and their cascodes hold 3000 µm² of gate together, against 18750 µm² before the two steps.
-
-The second step's devices run at a higher overdrive, so their drain voltages were read at the tx_dc operating point with `tests/cases/tx_headroom.sp` (`python -m bondpitch.bench.run tests/cases/tx_headroom.sp --netlist build/bench/tx_fixture.spice --corner ss --corner tt --at vddio=3.0 -j 2` at b84c50d, the fixture written by `fixture()` of `bondpitch.bench.cmloop`, 2026-12-21 07:06 to 07:08 UTC). The PMOS stack needs the main device's source-drain voltage plus the cascode's saturation voltage, and the NMOS side likewise, which the design review's headroom of 1.28 V (PMOS, ss and 125 °C) and 0.86 V (NMOS, common mode 1.125 V) must cover.
-
-| figure at iovdd 3.0 V | ss, 125 °C | tt, 25 °C |
-|---|---|---|
-| `top_main` Vsd and Vdsat | 0.328 V, 0.284 V | 0.322 V, 0.248 V |
-| `top_diode` Vsd and Vdsat | 0.321 V, 0.284 V | 0.317 V, 0.248 V |
-| `top_cascode` Vdsat | 0.370 V | 0.329 V |
-| PMOS stack needed | 0.70 V | 0.65 V |
-| `bottom_main` Vds and Vdsat | 0.422 V, 0.213 V | 0.368 V, 0.177 V |
-| `bottom_cascode` Vdsat | 0.222 V | 0.185 V |
-| NMOS side needed | 0.64 V | 0.55 V |
-| `trim` (gate of `trim_out`) | 1.91 V | 1.67 V |
-
-The upper diode and its copy keep 37 mV to 44 mV of drain voltage over saturation at ss, which is the least margin of any source device. Both are equal, so the ratio holds, but the upper cascodes' tap is what sets it.
+The upper source is 630 fingers against the diode's nine, 70 times the unit current, with a cascode of the same size. The lower source has a fixed part and a trim. A cascoded copy of the diode feeds a wide-swing NMOS diode of six fingers of 10 µm × 1 µm (`bottom_diode`), and `bottom_main` copies it 63 times under a cascode (`bottom_cascode`) whose gate comes from a long NMOS diode. The trim device `trim_out` adds the rest of the current into the same cascode, set by the error amplifier, so the loop pulls the lower source onto the upper one. The local diode, both sources, the feed of the lower diode and the reference copy have at least 60 µm² of gate each. The small copies for the amplifier's tail and the NMOS cascode gate have 20 µm².
 
 ### H-bridge and pre-driver
 
@@ -56,7 +37,7 @@ The upper switches are 32 fingers of 10 µm × 0.45 µm, sized for the 4.54 mA o
 
 ### Other corners
 
-The same deck ran at six more corners through the project's runner, on both schematic netlists joined as the loop-gain script joins them (`fixture()` of `bondpitch.bench.cmloop`, written to `build/bench/tx_fixture.spice`): `python -m bondpitch.bench.run benches/tx_dc.sp --netlist build/bench/tx_fixture.spice --corner ff@-40 --corner ff@125 --corner sf@-40 --corner fs@-40 --corner ss@-40 --corner tt@125 --at vddio=3.0,3.6 -j 4` at 86c9934 (2026-12-21 03:21 to 03:26 UTC). Every run found its operating point, and both data states read the same figures. These are not `make corners`, which leaves the driver out while its runner takes one netlist a run. The runs predate the two-step sources of 6dbaad4 and were not repeated on them.
+The same deck ran at six more corners through the project's runner, on both schematic netlists joined as the loop-gain script joins them (`fixture()` of `bondpitch.bench.cmloop`, written to `build/bench/tx_fixture.spice`): `python -m bondpitch.bench.run benches/tx_dc.sp --netlist build/bench/tx_fixture.spice --corner ff@-40 --corner ff@125 --corner sf@-40 --corner fs@-40 --corner ss@-40 --corner tt@125 --at vddio=3.0,3.6 -j 4` at 86c9934 (2026-12-21 03:21 to 03:26 UTC). Every run found its operating point, and both data states read the same figures. These are not `make corners`, which leaves the driver out while its runner takes one netlist a run.
 
 | corner | vod_mv | vos_v | tail_ma |
 |---|---|---|---|
@@ -69,14 +50,14 @@ The same deck ran at six more corners through the project's runner, on both sche
 
 ### Hand calculations
 
-`tests/test_tx_hand.py` runs tx_dc and bias_dc at tt on the schematic netlists and compares two figures with hand figures, each within 5 %. The tail is compared with the unit current of bias_dc (a unit gate with its drain at 1.2 V) times the product of the three steps' width ratios read from the netlist (`bottom_feed` to `diode_main`, `top_feed` to `bottom_diode`, `top_main` to `top_diode`), each pair of one length. The swing is compared with the tail times 100 Ω in parallel with the six sense segments, whose resistance comes from the kit's rppd sheet and head resistance as in the termination's hand calculation. The test leaves out the sense switches. In the pytest run at ed8cc95 (`taskset -c 2,3 .venv/bin/python -m pytest -p no:xdist -s tests/test_tx_hand.py`, 2026-12-21 06:36 to 06:38 UTC, with an uncommitted edit of the layout router in the tree) the figures were these.
+`tests/test_tx_hand.py` runs tx_dc and bias_dc at tt on the schematic netlists and compares two figures with hand figures, each within 5 %. The tail is compared with the unit current of bias_dc (a unit gate with its drain at 1.2 V) times the width ratio of `top_main` to `diode_main` read from the netlist. The swing is compared with the tail times 100 Ω in parallel with the six sense segments, whose resistance comes from the kit's rppd sheet and head resistance as in the termination's hand calculation. The test leaves out the sense switches. In the pytest run at 10d6ab0 (`taskset -c 2,3 .venv/bin/python -m pytest -p no:xdist -s tests/test_tx_hand.py`, 2026-12-21 03:18 to 03:20 UTC) the figures were these.
 
 | figure | hand | bench | difference |
 |---|---|---|---|
-| tail | 49.221 µA × 8 × 1 × 9 = 3.5439 mA | 3.5740 mA | +0.85 % |
-| swing | 3.5740 mA × 99.522 Ω = 355.69 mV (sense 20.812 kΩ) | 355.65 mV | −0.01 % |
+| tail | 49.221 µA × 70 = 3.4455 mA | 3.4330 mA | −0.36 % |
+| swing | 3.4330 mA × 99.522 Ω = 341.66 mV (sense 20.812 kΩ) | 341.69 mV | +0.01 % |
 
-The tail reads 0.85 % above the hand figure, which leaves out the steps' differences in drain voltage and the driver's unit drain at about 1.06 V against the 1.2 V of bias_dc. The bench's own sense resistance lies above the hand figure, because the hand figure leaves out the two switches and terms of the rppd model, and moves the swing by under 0.01 %. The band edges are tested at 0.99 and 1.01 times the 5 % tolerance on both sides, with a factor of 2 either way, and the product of the ratios on a netlist of known steps (8 × 0.5 × 9) and on a pair of unequal lengths, which must fail.
+The tail reads a little low because the driver's unit drain sits at about 1.06 V, not the 1.2 V of bias_dc. The bench's own sense resistance (21.15 kΩ at tt and 3.3 V) lies 0.33 kΩ above the hand figure, which covers the two switches and the terms of the rppd model that the hand figure leaves out, and moves the swing by under 0.01 %. The band edges are tested at 0.99 and 1.01 times the 5 % tolerance on both sides, with a factor of 2 either way.
 
 The same run drives the upper switch alone, as the netlist sizes it, at ss and 125 °C with its gate at 3.0 V, its source at 1.6 V (Vgs 1.40 V, source-body 1.6 V) and 0.2 V across it (`tests/cases/tx_upper_switch.sp`). It carries 4.602 mA, above the 4.54 mA of tx_tail's maximum, as finding 24 of the design review asks.
 
@@ -84,44 +65,11 @@ The same run drives the upper switch alone, as the netlist sizes it, at ss and 1
 
 Two sense resistors of three rppd segments each (1 µm × 13.15 µm, the bias cell's segment) join the pads through sg13_hv NMOS switches (`sense_switch_p`, `sense_switch_n`) that `en_h` opens in standby. Their middle (`cm`) drives one gate of a PMOS pair of 8 µm × 5 µm devices. The other gate takes the reference, a cascoded copy of the diode (eleven fingers against nine) into six rppd segments of the same size. Because the bias current is a bandgap voltage over rppd, the reference is a ratio of rppd resistors times that voltage and does not follow the rppd corner.
 
-The pair runs on 11 µA into an NMOS mirror of 8 µm × 4 µm devices, and its output drives the gate of `trim_out` directly. The pair is long rather than degenerated, which keeps its transconductance low without rppd at 2.5 V, where the kit's rppd model warned that its voltage to the body exceeded vmax. The low transconductance keeps the loop slow against the pads. The loop has two integrators, the amplifier output and the pads' capacitance, so the compensation is a series resistor of twelve segments and an 8-finger 10 µm × 10 µm NMOS gate capacitor on the amplifier output (`compensate`), whose zero sets the phase margin. `trim_out` is three fingers of 6.5 µm × 2 µm. The two-step sources put much less capacitance on the bridge than the single-step ones, and with `trim_out` at four fingers 0.5 µm long the loop crossed over near 30 MHz at tt with under 5° of margin, so the trim device was made longer and narrower to lower the loop gain.
+The pair runs on 11 µA into an NMOS mirror of 8 µm × 4 µm devices, and its output drives the gate of `trim_out` directly. The pair is long rather than degenerated, which keeps its transconductance low without rppd at 2.5 V, where the kit's rppd model warned that its voltage to the body exceeded vmax. The low transconductance keeps the loop slow against the pads. The loop has two integrators, the amplifier output and the pads' capacitance, so the compensation is a series resistor of twelve segments and an 8-finger 10 µm × 10 µm NMOS gate capacitor on the amplifier output (`compensate`), whose zero sets the phase margin.
 
 ### Enable and standby
 
 `en` goes through the shared enable block (`add_enable` of `cells/common/`, `bp_ls_up` with `bp_vdd_ok`), as in `bp_term`. With `en_h` low, the cut gate, the lower diode, the NMOS cascode gate and the trim gate are pulled to iovss, the diode and the PMOS cascode gate are pulled to iovdd, the cascode bias branch is switched off, the sense switches open and all four bridge switches are off. The pads then meet only NMOS drains, whose bodies are iovss, so neither pad has a diode or channel path to iovdd.
-
-## Layout
-
-The cell takes two pitches, 160 µm × 180 µm, with `padp` under the first pitch and `padn` under the second, `c2p` and `en` as core pins at the top edge, and the frame's rails and bias track. The H-bridge sits over the pads. The link-current nets are combed as in `bp_term`: `padp` and `padn` run to Metal3 spines over their pads, and `top` and `bottom` to two 6 µm spines in the middle of the cell (at x of about 74 µm and 84 µm), so every block on the link-current path ends short of them on its own side. The lower source sits in two halves above the bridge and the upper source in two halves above it. The PMOS mirror on the local diode and its cascodes fill the right-hand column, the pre-drivers, the amplifier and the bias input the left-hand one, and the enable, both shifters and the detector the top. The data shifter is `cells/common/bp_ls_up.stick` renamed through `data_shift.stick`, because one stick file cannot use the same file twice.
-
-| group | blocks | matching |
-|---|---|---|
-| bridge | `bridge_up_p`, `bridge_down_p`, `bridge_up_n`, `bridge_down_n` | none |
-| lower source | `bottom_left`, `bottom_right` | halves mirrored about the spines |
-| lower diode and upper feed | `step_n`, `step_n_cascode` | `bottom_in` and `top_feed_mid` interdigitated in common centroid with end dummies |
-| upper source | `top_left`, `top_right`, `step_p` | the upper diode's twelve fingers among the main fingers of all four rows |
-| local diode mirror | `mirror`, `mirror_cascode` | the diode's nine and the reference's eleven fingers in the middle rows among the feed's 72 |
-| amplifier | `pair`, `load`, `trim_out`, `compensate` | pair and mirror each in common centroid on one strip |
-| resistors | `cascode_bias_*`, `reference_*`, `sense_*`, `compensate_*` | none |
-
-The stick checker compares matched groups of equal counts only, so the unequal ratios (9 : 72, 11 : 9, 12 : 108) are placed by hand and no check holds them. Strips that share a contact channel put the same nets in the same columns, or their contacts in alternate columns, because two nets' contacts in one column of a channel cross each other's Metal1. Every dummy gate sits between two diffusions of its own net, because LVS keeps a dummy beside a drain as a device.
-
-### Checks
-
-`taskset -c 2,3 signoff run signoff/bondpitch.toml --only drc,lvs,pex,lef -j 2` ran at 294e5d2 (2026-12-21 06:48 to 07:16 UTC, the tree holding README edits only, with two ngspice runs of this work on the same two cores for part of the time). Every item passed. The driver's LVS matched 153 devices and 9 ports, and its extraction with wire resistance gave 3652 fF and 5059 resistors of wiring. Both arrays now hold the driver (`bp_row` four times, `bp_kit_row` three times) and passed DRC and LVS (1083 and 869 devices).
-
-| check | items | time for the whole run |
-|---|---|---|
-| drc | `bp_term`, `bp_bias`, `bp_lvds_tx`, `bp_row`, `bp_kit_row` clean | 1438 s |
-| lvs | all five match | 1623 s |
-| pex | all five extracted | 1622 s |
-| lef | `bp_term`, `bp_bias`, `bp_lvds_tx` | 21 s |
-
-The three cells without the arrays took 103 s of DRC and 56 s of LVS on two cores (`signoff run --only drc,lvs -j 2` on an uncommitted copy of the configuration without the arrays' entries, 06:45 to 06:48 UTC, with the stick file that b3f2932 commits), so the arrays take most of the whole run's time. PEX was not timed apart from the arrays.
-
-The arrays' benches (`make decks`) give each driver its enable and data from vdd and 100 Ω between its pads, and read nothing from it. They find no operating point with the drivers in them: `python -m bondpitch.bench.run benches/row_dc.sp --netlist build/bp_row/bp_row.spice --corner tt` failed gmin stepping, source stepping and the transient operating point with the drivers on and with them off (06:49 to 07:12 UTC, at 294e5d2 and at a copy of its deck with the drivers off), while the same deck without the drivers found every figure (iref 49.221 µA, termination 93.485 Ω). `signoff sim signoff/bondpitch.toml row_dc --corner tt -j 1 --out build/signoff/ext_row_dc_tt` on the extracted array with the drivers off failed the same way at 07:36 UTC. The array rows stay in `signoff/pending`.
-
-The pre-driver chains and the common-mode loop are drawn in `bp_lvds_tx.stick` itself. The sub-stick files `drive.stick` and `loop.stick` of the pre-driver and loop work were not on their branch when the layout was placed, and the layout does not use them yet.
 
 ## Devices
 
@@ -136,17 +84,14 @@ Widths and lengths are in µm. Every MOS is sg13_hv unless named otherwise. The 
 | cut_start | pmos | 0.3 | 20 | 1 | start of the cut gate bias |
 | diode_main, diode_cascode | pmos | 10 | 1 | 9 | local diode, wide-swing |
 | cascode_p_diode | pmos | 2 | 1 | 2 | PMOS cascode gate |
-| r_cascode_p_*, r_cascode_tap_* | rppd | 1 | 13.15 | 3 and 17 in series | PMOS cascode gate current, tapped for the upper cascodes |
+| r_cascode_p_* | rppd | 1 | 13.15 | 20 in series | PMOS cascode gate current |
 | cascode_p_switch | nmos | 2 | 0.45 | 1 | cut of the cascode bias |
-| bottom_feed | pmos | 10 | 1 | 72 | first step, eight units into the lower diode |
-| bottom_feed_cascode | pmos | 10 | 0.5 | 36 | cascode of the first step |
-| bottom_diode, bottom_diode_cascode | nmos | 10 | 0.5 | 12 | lower diode, wide-swing |
-| bottom_main, bottom_cascode | nmos | 10 | 0.5 | 96 | lower source, fixed part |
-| top_feed, top_feed_cascode | nmos | 10 | 0.5 | 12 | copy of the lower diode into the upper diode |
-| top_diode | pmos | 10 | 0.5 | 12 | upper diode |
-| top_diode_cascode | pmos | 10 | 0.5 | 6 | upper diode cascode |
-| top_main | pmos | 10 | 0.5 | 108 | upper source |
-| top_cascode | pmos | 10 | 0.5 | 54 | upper source cascode |
+| top_main, top_cascode | pmos | 10 | 1 | 630 | upper source |
+| bottom_feed, bottom_feed_cascode | pmos | 10 | 1 | 9 | copy into the lower diode |
+| bottom_diode | nmos | 10 | 1 | 6 | lower diode |
+| bottom_diode_cascode | nmos | 10 | 0.5 | 6 | lower diode cascode |
+| bottom_main | nmos | 10 | 1 | 378 | lower source, fixed part |
+| bottom_cascode | nmos | 10 | 0.5 | 420 | lower source cascode |
 | cascode_n_feed | pmos | 10 | 1 | 2 | copy into the NMOS cascode gate |
 | cascode_n_diode | nmos | 1 | 2 | 1 | NMOS cascode gate |
 | upper_p, upper_n | nmos | 10 | 0.45 | 32 | upper bridge switches |
@@ -160,8 +105,8 @@ Widths and lengths are in µm. Every MOS is sg13_hv unless named otherwise. The 
 | load_dump, load_trim | nmos | 4 | 4 | 2 | amplifier mirror |
 | r_compensate_* | rppd | 1 | 13.15 | 12 in series | compensation zero |
 | compensate | nmos capacitor | 10 | 10 | 8 | compensation |
-| trim_out | nmos | 6.5 | 2 | 3 | lower source, trim |
-| park_diode, park_cascode_p, park_top | pmos | 1 | 0.45 | 1 | standby pull-ups |
+| trim_out | nmos | 6.5 | 0.5 | 4 | lower source, trim |
+| park_diode, park_cascode_p | pmos | 1 | 0.45 | 1 | standby pull-ups |
 | off_cut, off_bottom, off_cascode_n, off_trim | nmos | 1 | 0.45 | 1 | standby pull-downs |
 | drive_*_nor_p_data, drive_*_nor_p_en | pmos | 6.64 | 0.45 | 1 | pre-driver NOR, four of each |
 | drive_*_nor_n_data, drive_*_nor_n_en | nmos | 1 | 0.45 | 1 | pre-driver NOR |
@@ -188,27 +133,25 @@ tx_standby keeps the default solver with rshunt. In tx_standby at tt and 25 °C,
 
 ### Rows of the specification
 
-`signoff sim signoff/bondpitch.toml tx_dc --corner tt --schematic --samples 0 -j 2` and the same with `--corner ss --out build/signoff/sim_tx_dc_ss` ran at ed8cc95 (2026-12-21 06:16 to 06:28 UTC), then `signoff sim signoff/bondpitch.toml tx_standby --corner tt --schematic --samples 0 -j 2` and the same with `--corner ss --out build/signoff/sim_tx_standby_ss` (06:28 to 06:32 UTC, the tree holding an uncommitted edit of the layout router by the end). `--samples 0` leaves out tx_vos_mc, which part 2 builds.
+`signoff sim signoff/bondpitch.toml tx_dc --corner tt --schematic --samples 0 -j 2` and the same with `--corner ss --out build/signoff/sim_tx_dc_ss` ran at 676de0e (2026-12-21 03:07 to 03:10 UTC). `signoff sim signoff/bondpitch.toml tx_standby --corner tt --schematic --samples 0 -j 2` and the same with `--corner ss --out build/signoff/sim_tx_standby_ss` ran at 9c95cff (03:11 to 03:12 UTC), whose cell and benches equal those of 676de0e. Every row that these benches decide was met on the schematic at both corners. `--samples 0` leaves out tx_vos_mc, which part 2 builds.
 
 | row | limit | tt | ss |
 |---|---|---|---|
-| tx_vod | 247 to 454 mV | 355.20 to 356.23 mV | 321.39 to 321.71 mV (3.0 and 3.3 V) |
+| tx_vod | 247 to 454 mV | 341.62 to 341.75 mV | 309.09 to 309.18 mV |
 | tx_dvod | at most 50 mV | 0 mV | 0 mV |
-| tx_vos | 1.125 to 1.375 V | 1.2454 to 1.2457 V | not measured at 3.6 V |
+| tx_vos | 1.125 to 1.375 V | 1.2414 to 1.2416 V | 1.2561 to 1.2565 V |
 | tx_dvos | at most 50 mV | 0 mV | 0 mV |
-| tx_tail | 2.47 to 4.54 mA | 3.5700 to 3.5796 mA | 3.2288 to 3.2313 mA (3.0 and 3.3 V) |
-| tx_standby_iovdd | at most 1 µA | 0.023 µA (125 °C) | 0.011 µA (125 °C) |
+| tx_tail | 2.47 to 4.54 mA | 3.4322 to 3.4337 mA | 3.1037 to 3.1048 mA |
+| tx_standby_iovdd | at most 1 µA | 0.017 µA (125 °C) | 0.0075 µA (125 °C) |
 | tx_standby_vdd | at most 1 µA | 0.0031 µA (125 °C) | 0.00042 µA (125 °C) |
-| tx_pad_leak | at most 1 µA | 0.42 µA (25 °C) | 0.0021 µA (125 °C) |
-| tx_pad_off | at most 1 µA | 0.000011 µA | 0.0012 µA |
+| tx_pad_leak | at most 1 µA | 0.0090 µA (125 °C) | 0.0020 µA (125 °C) |
+| tx_pad_off | at most 1 µA | 0.000013 µA | 0.0019 µA |
 
-The ranges of tx_vod, tx_vos and tx_tail run over iovdd 3.0, 3.3 and 3.6 V. At ss and iovdd 3.6 V the bench's transient operating point stopped on a time step too small, so tx_vos is not measured at ss and the ss ranges cover 3.0 and 3.3 V only (1.2611 to 1.2616 V of common mode there). The circuit itself settles at that point: a start-up transient of the same fixture at ss, iovdd 3.6 V (supplies ramped in 2 µs, 20 µs with `uic`) held the common mode at 1.26096 V from 10 µs to 20 µs. The same tx_dc deck at ss and 3.6 V found its operating point with 0.5 pF PMOS capacitors from `top` and `bottom` to iovdd (2 fingers of 10 µm × 10 µm each, 322.11 mV, 1.2610 V, 3.2351 mA, run through `python -m bondpitch.bench.run` on a copy of the schematic of 4a0e253 with the two capacitors added), and failed without them at 100 and 104 lower-source fingers and with the equal-density upper cascodes, so the capacitors are the candidate fix. They are not in this schematic, because the layout has no room for two combed capacitor blocks (see Status).
+The ranges of tx_vod, tx_vos and tx_tail run over iovdd 3.0, 3.3 and 3.6 V and both data states. The common mode moves by 0.2 mV at tt and 0.4 mV at ss over iovdd. The schematic is symmetric, so both data states read the same figures and dvod_mv and dvos_mv read 0. The tail and swing are about 10 % lower at ss, because the bias cell's unit current is about 9 % lower there (see the bias cell's README, Rows of the specification). The bench also prints the sense resistance that its two loads give, 21.07 to 21.30 kΩ at tt and 23.77 to 24.14 kΩ at ss.
 
-The schematic is symmetric, so both data states read the same figures and dvod_mv and dvos_mv read 0. The tail and swing are about 10 % lower at ss, because the bias cell's unit current is about 9 % lower there (see the bias cell's README, Rows of the specification). The standby figures are the greatest of each row over 25 °C and 125 °C. tx_pad_leak at tt and 25 °C (pads at 3.6 V with iovdd at 3.0 V) comes from a run whose gmin and source stepping failed and whose transient fallback left currents unsettled, so it reads more than the same case at 125 °C (0.0086 µA).
+The standby figures are the greatest of each row over 25 °C and 125 °C.
 
-On the extracted netlist (`parasitics = "rc"`, from the run in Checks), `signoff sim signoff/bondpitch.toml tx_dc --corner tt --samples 0 -j 2 --out build/signoff/ext_tx_dc_tt` at a582e3f (07:16 to 07:18 UTC) measured nothing: at every iovdd the transient operating point stopped on a time step too small, after singular-matrix warnings at pieces of the RC network (for example a piece of `data_h` and a piece of `vdd`). The rows therefore stay in `signoff/pending`.
-
-Rows tx_share and tx_vdd_loss have no bench yet, and tx_vos_mc, tx_eye and tx_pw belong to part 2.
+Rows tx_share and tx_vdd_loss have no bench yet, and tx_vos_mc, tx_eye and tx_pw belong to part 2. Every driver row stays in `signoff/pending`, because the layout is not drawn.
 
 ### Bias-line sharing and power sequence
 
@@ -258,16 +201,16 @@ The second driver's wake and sleep spread the live tail over 0.48 % of its value
 
 ### Common-mode loop
 
-`make cmloop` (`python -m bondpitch.bench.cmloop`) writes a copy of the schematic netlists in which the sense gate of the amplifier (`pair_sense`) sits on a port of its own, `cm_loop`, and runs `benches/tx_cmloop.sp` on it. The deck puts a voltage source and a current source between `cm` and `cm_loop` and gives Middlebrook's loop gain from the two AC runs, with 100 Ω between the pads and 2 pF or 0.5 pF from each pad to ground. The script fails when any phase margin is under 45°. The run of `taskset -c 2,3 .venv/bin/python -m bondpitch.bench.cmloop -j 2` at ed8cc95 (2026-12-21 06:32 to 06:36 UTC, with an uncommitted edit of the layout router in the tree) printed the table below.
+`make cmloop` (`python -m bondpitch.bench.cmloop`) writes a copy of the schematic netlists in which the sense gate of the amplifier (`pair_sense`) sits on a port of its own, `cm_loop`, and runs `benches/tx_cmloop.sp` on it. The deck puts a voltage source and a current source between `cm` and `cm_loop` and gives Middlebrook's loop gain from the two AC runs, with 100 Ω between the pads and 2 pF or 0.5 pF from each pad to ground. The run of 160e932 (`taskset -c 6,7`, `-j 2`, 2026-12-21 03:15 to 03:17 UTC) printed the table below and a DC loop gain of 89.2 dB at tt and 89.8 dB at ss. The script fails when any phase margin is under 45°.
 
-| corner | pad capacitance | unity gain | phase margin |
-|---|---|---|---|
-| tt | 2 pF | 7.09 MHz | 65.3° |
-| tt | 0.5 pF | 10.6 MHz | 60.7° |
-| ss | 2 pF | 3.73 MHz | 74.7° |
-| ss | 0.5 pF | 5.44 MHz | 78.3° |
+| corner | pad capacitance | unity gain | phase margin | voltage injection alone |
+|---|---|---|---|---|
+| tt | 2 pF | 8.79 MHz | 75.3° | 76.6° |
+| tt | 0.5 pF | 10.3 MHz | 77.8° | 79.7° |
+| ss | 2 pF | 5.95 MHz | 74.3° | 75.2° |
+| ss | 0.5 pF | 6.89 MHz | 77.9° | 79.1° |
 
-The pad capacitance now moves the unity-gain frequency more than with the single-step sources, because the bridge's own capacitance is smaller. With the earlier single-step sources the least margin was 74.3°. An earlier run with five compensation segments in place of twelve (the schematic of 284a75d, with a draft of the deck) read 46.2° at tt with 2 pF, which is why the resistor was raised.
+The unity-gain frequency moves little with the pad capacitance, because the bridge's own capacitance on the pads dominates. The margin from the voltage injection alone is 1° to 2° higher, because it leaves out the current that the amplifier's gate draws from the sense network. An earlier run with five compensation segments in place of twelve (the schematic of 284a75d, with a draft of the deck) read 46.2° at tt with 2 pF, which is why the resistor was raised.
 
 ### Common-mode budget
 
@@ -334,4 +277,4 @@ With the decks of 988632a, tx_dc and tx_standby also run with the extracted `bp_
 
 ## Status
 
-The schematic, tx_dc, tx_standby, the loop-gain run and the layout are built. The layout passes the kit DRC and matches the schematic in LVS (see Layout). Every row that tx_dc and tx_standby decide is met on the schematic at tt, and at ss for iovdd 3.0 and 3.3 V. At ss and iovdd 3.6 V the bench's transient operating point fails, so tx_vos is not measured at ss. Two 0.5 pF capacitors on `top` and `bottom` let it converge (see Rows of the specification), and they need a place in the layout beside the spines, where the sources now fill the space. The arrays' benches find no operating point with the driver in them. The pre-driver and loop sub-stick files of their own work are not used yet. The LEF is built and the Liberty view and Verilog model belong to the views work. The tx_share and tx_pwrseq benches, the fault `tx_tail_inverted_enable`, the common-mode σ budget with its Monte Carlo runs and the driver's CI cost are not built yet. The error amplifier's pair (8 µm × 5 µm a device) and loads (8 µm × 4 µm) have not been run over mismatch, so their share of the common-mode budget is still open. The data shifter is the enable's `bp_ls_up`, whose long loads are slow, and its timing at 1 Gb/s belongs to part 2.
+The schematic, tx_dc, tx_standby and the loop-gain run are built, and the rows they decide are met on the schematic at tt and ss. The stick diagram and layout, the LEF and Liberty views, the tx_share and tx_pwrseq benches, the fault `tx_tail_inverted_enable`, the common-mode σ budget with its Monte Carlo runs and the driver's CI cost are not built yet. The error amplifier's pair (8 µm × 5 µm a device) and loads (8 µm × 4 µm) have not been run over mismatch, so their share of the common-mode budget is still open. The data shifter is the enable's `bp_ls_up`, whose long loads are slow, and its timing at 1 Gb/s belongs to part 2.
