@@ -23,8 +23,10 @@ rholdn sourcen padn 50
 * Floating nodes between open switches made the operating point singular in standby. With KLU, the pads at
 * 3.6 V with iovdd 3.0 V still failed gmin and source stepping at tt, also with itl1=1000, and the transient
 * op that followed read 1.02 uA of pad current that was still settling. rshunt adds about 0.9 nA to iovdd_ua
-* at 1e12 ohm and 0.09 nA at 1e13 ohm (tt, 25 C, from 1.09 to 0.21 nA).
-.option sparse rshunt=1e13 itl1=1000
+* at 1e12 ohm and 0.09 nA at 1e13 ohm (tt, 25 C, from 1.09 to 0.21 nA). noopiter goes straight to gmin
+* stepping, because the first Newton attempt fails at every state here. At ss, 25 C with the extracted bias
+* cell it read every figure within 4e-4 of the deck without it, in 17 s against 80 s.
+.option sparse rshunt=1e13 itl1=1000 noopiter
 
 .control
 * Find every operating point by a transient with the supplies ramped in 1 us, as tx_dc does

@@ -110,62 +110,4 @@ library (bondpitch_ss) {
       related_ground_pin : iovss ;
     }
   }
-  cell (bp_lvds_tx) {
-    area : 28800.000 ;
-    dont_touch : true ;
-    dont_use : true ;
-    is_macro_cell : true ;
-    pg_pin (iovdd) {
-      voltage_name : iovdd ;
-      pg_type : primary_power ;
-    }
-    pg_pin (iovss) {
-      voltage_name : iovss ;
-      pg_type : primary_ground ;
-    }
-    pg_pin (vdd) {
-      voltage_name : vdd ;
-      pg_type : primary_power ;
-    }
-    pg_pin (vss) {
-      voltage_name : vss ;
-      pg_type : primary_ground ;
-    }
-    pin (padp) {
-      direction : output ;
-      capacitance : 0.19518 ;
-      related_power_pin : iovdd ;
-      related_ground_pin : iovss ;
-      function : "c2p" ;
-      three_state : "!en" ;
-      is_pad : true ;
-    }
-    pin (padn) {
-      direction : output ;
-      capacitance : 0.19517 ;
-      related_power_pin : iovdd ;
-      related_ground_pin : iovss ;
-      function : "!c2p" ;
-      three_state : "!en" ;
-      is_pad : true ;
-    }
-    pin (c2p) {
-      direction : input ;
-      capacitance : 0.01056 ;
-      related_power_pin : vdd ;
-      related_ground_pin : vss ;
-    }
-    pin (en) {
-      direction : input ;
-      capacitance : 0.01050 ;
-      related_power_pin : vdd ;
-      related_ground_pin : vss ;
-    }
-    pin (bias) {
-      direction : input ;
-      capacitance : 0.08217 ;
-      related_power_pin : iovdd ;
-      related_ground_pin : iovss ;
-    }
-  }
 }

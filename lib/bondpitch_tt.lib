@@ -51,21 +51,21 @@ library (bondpitch_tt) {
     }
     pin (padp) {
       direction : inout ;
-      capacitance : 1.02501 ;
+      capacitance : 1.02425 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (padn) {
       direction : inout ;
-      capacitance : 1.00385 ;
+      capacitance : 1.00312 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (en) {
       direction : input ;
-      capacitance : 0.03427 ;
+      capacitance : 0.03428 ;
       related_power_pin : vdd ;
       related_ground_pin : vss ;
     }
@@ -106,64 +106,6 @@ library (bondpitch_tt) {
     pin (bias) {
       direction : output ;
       capacitance : 4.02705 ;
-      related_power_pin : iovdd ;
-      related_ground_pin : iovss ;
-    }
-  }
-  cell (bp_lvds_tx) {
-    area : 28800.000 ;
-    dont_touch : true ;
-    dont_use : true ;
-    is_macro_cell : true ;
-    pg_pin (iovdd) {
-      voltage_name : iovdd ;
-      pg_type : primary_power ;
-    }
-    pg_pin (iovss) {
-      voltage_name : iovss ;
-      pg_type : primary_ground ;
-    }
-    pg_pin (vdd) {
-      voltage_name : vdd ;
-      pg_type : primary_power ;
-    }
-    pg_pin (vss) {
-      voltage_name : vss ;
-      pg_type : primary_ground ;
-    }
-    pin (padp) {
-      direction : output ;
-      capacitance : 0.19119 ;
-      related_power_pin : iovdd ;
-      related_ground_pin : iovss ;
-      function : "c2p" ;
-      three_state : "!en" ;
-      is_pad : true ;
-    }
-    pin (padn) {
-      direction : output ;
-      capacitance : 0.19119 ;
-      related_power_pin : iovdd ;
-      related_ground_pin : iovss ;
-      function : "!c2p" ;
-      three_state : "!en" ;
-      is_pad : true ;
-    }
-    pin (c2p) {
-      direction : input ;
-      capacitance : 0.01119 ;
-      related_power_pin : vdd ;
-      related_ground_pin : vss ;
-    }
-    pin (en) {
-      direction : input ;
-      capacitance : 0.01112 ;
-      related_power_pin : vdd ;
-      related_ground_pin : vss ;
-    }
-    pin (bias) {
-      direction : input ;
-      capacitance : 0.08687 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
     }

@@ -13,7 +13,7 @@ from bondpitch.bench.run import Job, run_many
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 NETLIST = ROOT / "build" / "bp_lvds_tx" / "bp_lvds_tx.spice"
-LIBERTY = ROOT / "build" / "lib" / "bondpitch_tt.lib"
+LIBERTY = ROOT / "build" / "lib" / "bp_lvds_tx_tt.lib"
 PINS = ["padp", "padn", "c2p", "en", "bias"]
 
 
@@ -31,7 +31,7 @@ def test_driver_pins_match_ac_analysis(tmp_path):
     tt = next(corner for corner in characterise.spec_corners() if corner.name == "tt")
 
     # take the charge figures that characterisation wrote from this netlist
-    charge = liberty_capacitance(LIBERTY, "bondpitch_tt", "bp_lvds_tx", PINS)
+    charge = liberty_capacitance(LIBERTY, "bp_lvds_tx_tt", "bp_lvds_tx", PINS)
     newer(LIBERTY, netlist)
 
     expect = {"padp_ac_pf": 1, "padn_ac_pf": 1, "bias_ac_pf": 1, "c2p_fraction": 11, "c2p_ac_pf": 11,

@@ -69,6 +69,7 @@ def main(argv: list[str] | None = None) -> int:
 
     corners = spec_corners()
     timings = {corner.name: [] for corner in corners}
+    alone = {name: {corner.name: [] for corner in corners} for name in options.schematic}
     listed = [(name, "extracted") for name in options.cells] + [(name, "schematic") for name in options.schematic]
     for name, kind in listed:
         print(f"characterise: {name} pin capacitance at {', '.join(c.name for c in corners)} on its {kind} netlist")
@@ -85,16 +86,22 @@ def main(argv: list[str] | None = None) -> int:
             return 1
         area = description["pitches"] * 80.0 * 180.0
         for corner in corners:
-            timings[corner.name].append(CellTiming(name, area, description["pins"], table[corner.name],
-                                                   functions=functions, three_state=three_state))
+            timing = CellTiming(name, area, description["pins"], table[corner.name], functions=functions,
+                                three_state=three_state)
+            (alone[name] if kind == "schematic" else timings)[corner.name].append(timing)
 
-    # write one library per corner
-    for corner in corners:
-        library = f"{LIBRARY}_{corner.name}"
-        target = ROOT / "build" / "lib" / f"{library}.lib"
-        write_liberty(target, library, timings[corner.name],
-                      LibertyCorner(corner.name, corner.process, corner.vdd, corner.vddio, corner.temp), GENERATOR)
-        print(f"characterise: wrote {target.relative_to(ROOT)}")
+    # write one library per corner, and one per corner for each cell without layout
+    # A cell that the sign-off's library does not hold must stay out of its Liberty, which lists only its cells.
+    sets = [(LIBRARY, timings)] + [(name, found) for name, found in alone.items()]
+    for prefix, found in sets:
+        if prefix == LIBRARY and not options.cells:
+            continue
+        for corner in corners:
+            library = f"{prefix}_{corner.name}"
+            target = ROOT / "build" / "lib" / f"{library}.lib"
+            write_liberty(target, library, found[corner.name],
+                          LibertyCorner(corner.name, corner.process, corner.vdd, corner.vddio, corner.temp), GENERATOR)
+            print(f"characterise: wrote {target.relative_to(ROOT)}")
     return 0
 
 
