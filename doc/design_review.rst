@@ -27,7 +27,7 @@ First review
      - 2 × 10 kΩ across the pads draw 150 µA at opposite rails.
      - high
      - The sense resistors connect through sg13_hv NMOS switches that open in standby.
-     - spec row tx_pad_leak (pads at opposite rails in both polarities and at 3.6 V with iovdd 3.0 V), met on the driver's schematic and pending on its layout (``bondpitch:spec:tx_pad_leak``)
+     - spec row tx_pad_leak (pads at opposite rails in both polarities and at 3.6 V with iovdd 3.0 V), met on the driver's schematic through ``signoff/bp_lvds_tx.toml`` and pending until the driver joins the library's sign-off (``bondpitch:spec:tx_pad_leak``)
    * - 3
      - The planted inverted tail switch is invisible to the standby row
      - An inverted bottom-source switch leaves iovdd at 18 nA, so the fault is not caught.
@@ -63,7 +63,7 @@ First review
      - An uncascoded mirror moves the common mode by 43 mV over iovdd, and small devices give ±71 mV at 3σ.
      - medium
      - Cascoded mirrors of at least 60 µm² a device, rows at iovdd 3.0 V and 3.6 V and over 30 mismatch samples.
-     - spec row tx_vos at iovdd 3.0, 3.3 and 3.6 V, met on the driver's schematic and pending on its layout (``bondpitch:spec:tx_vos``); ``make tx-budget`` and ``cells/bp_lvds_tx/budget.md`` (30 samples a group); the row tx_vos_mc belongs to part 2 of the driver (``bondpitch:spec:tx_vos_mc``)
+     - spec row tx_vos at iovdd 3.0, 3.3 and 3.6 V, met on the driver's schematic through ``signoff/bp_lvds_tx.toml`` and pending until the driver joins the library's sign-off (``bondpitch:spec:tx_vos``); ``make tx-budget`` and ``cells/bp_lvds_tx/budget.md`` (30 samples a group); the row tx_vos_mc belongs to part 2 of the driver (``bondpitch:spec:tx_vos_mc``)
    * - 9
      - Both level-shift stages have narrow sizing windows at ss
      - The c2p up-shifter never passes a single 1 ns bit at 4:1, and the down-shift inverter gives 129.5 % pulse width.
@@ -207,7 +207,7 @@ Bias spread, consumer cut and the driver
      - With the line live and the consumer's ``en`` low, a unit gate whose drain still feeds the local PMOS diode draws 45 µA to 57 µA from iovdd at every corner. The bias cell's README allowed a cut after the diode, and the fix of finding 15 said so.
      - high
      - The consumer's one cut is an sg13_hv NMOS in series between its unit gate's drain and its local diode, with the diode's gate pulled to iovdd while ``en`` is low. The bias cell's README states the rule.
-     - ``cells/bp_bias/README.md``; spec row tx_standby_iovdd with the line live, met on the driver's schematic and pending on its layout (``bondpitch:spec:tx_standby_iovdd``); the CML driver's and receivers' rows, which are not built yet (``cml_standby_iovdd``, ``rx_standby_iovdd``)
+     - ``cells/bp_bias/README.md``; spec row tx_standby_iovdd with the line live, met on the driver's schematic through ``signoff/bp_lvds_tx.toml`` and pending until the driver joins the library's sign-off (``bondpitch:spec:tx_standby_iovdd``); the CML driver's and receivers' rows, which are not built yet (``cml_standby_iovdd``, ``rx_standby_iovdd``)
    * - 22
      - The first copy of the bias current follows iovdd
      - The unit gate's drain sits at iovdd less the local diode's source-gate voltage, so its current rises from its value at a 1.2 V drain as iovdd rises.
@@ -219,7 +219,7 @@ Bias spread, consumer cut and the driver
      - Every tail of the driver is a copy of its local diode, so with the unit branch cut in standby the amplifier's tail is off whatever its own switch does. A switch of 0.3 µm × 0.45 µm in series with the amplifier's tail, gated by the inverted enable (``tests/cases/tx_amp_tail_inverted_enable.patch``), left iovdd in standby at 0.00021 µA at tt and 0.0075 µA at ss and 125 °C, as without the patch, and with ``en`` high put the common mode at 1.939 V at tt and 1.629 V at ss, so only tx_vos failed.
      - high
      - The fault is planted on the driver's current switch, the cut at the unit gate's drain. ``tests/faults/tx_tail_inverted_enable.patch`` gives its start-up pull-up and its standby pull-down the enable in place of its complement, so the cut conducts in standby and the unit current flows from iovdd. The local diode's gate is still pulled to iovdd, so the tails themselves stay off. With ``en`` high the driver then has no tail.
-     - ``[[fault]]`` tx_tail_inverted_enable, caught by spec:tx_standby_iovdd with 49.13 µA at tt and 25 °C on the driver's schematic
+     - ``[[fault]]`` tx_tail_inverted_enable of ``signoff/bp_lvds_tx.toml``, caught by spec:tx_standby_iovdd with 49.13 µA at tt and 25 °C on the driver's schematic (``plan:fault:tx_tail_inverted_enable`` until the driver joins the library's sign-off)
    * - 23
      - The common-mode budget leaves little for the driver
      - The common mode is the unit current times an rppd resistor and carries the bias cell's spread one to one. At 2 % σ of the unit current that alone is 25 mV σ, and the driver's unit gate against the line's diode adds about 12 mV σ.

@@ -135,7 +135,7 @@ Every refusal names the file and line of the `match` line. Keep a MOS dummy shor
 
 Every committed view names its generator in its header, and `signoff` compares it with the one just built. After a change, `make views` copies the built views over the committed ones. The LEF uses `CLASS PAD INOUT` on `SITE sg13g2_ioSite`, so you must read the kit's `sg13g2_io.lef` before it.
 
-A cell without layout is characterised on its schematic netlist. The driver's pads are three-state outputs whose capacitance is measured with `en` low, whose function follows `c2p` and whose three-state condition is `!en`, all taken from the `[model]` table of its `cell.toml`. Its stated swing stands as `levels` in its `[[cell]]` entry of `signoff/bondpitch.toml`, half of tx_vod's least swing on either side of the middle of tx_vos's window. Its arcs from `c2p` and `en` and the `specify` block of its model come with the driver's transient benches and stand in `signoff/pending` until then.
+A cell without layout is characterised on its schematic netlist. The driver's pads are three-state outputs whose capacitance is measured with `en` low, whose function follows `c2p` and whose three-state condition is `!en`, all taken from the `[model]` table of its `cell.toml`. Its stated swing stands as `levels` in its `[[cell]]` entry of `signoff/bp_lvds_tx.toml`, half of tx_vod's least swing on either side of the middle of tx_vos's window. A cell without layout is written to a Liberty file of its own (`lib/bp_lvds_tx_tt.lib`, `lib/bp_lvds_tx_ss.lib`), because the library's sign-off checks that its Liberty holds only the cells of its library. Its arcs from `c2p` and `en` and the `specify` block of its model come with the driver's transient benches and stand in `signoff/pending` until then.
 
 The Verilog model is written from the `[model]` table of the cell's `cell.toml`, which gives one of the two kinds below. The behaviour stands inside `` `ifndef SYNTHESIS``, so synthesis sees every cell as a black box.
 
@@ -166,7 +166,7 @@ The plan's other cells are not built yet and stand in `signoff/pending`. These r
 
 ### bp_lvds_tx beside TIA/EIA-644-A and the kit's output pad
 
-The driver `bp_lvds_tx` has a schematic, benches and Liberty pins but no layout yet, so its figures come from its schematic netlist with the schematic netlist of `bp_bias` in the fixture. The DC limits of its rows are those of TIA/EIA-644-A, Electrical Characteristics of Low Voltage Differential Signaling (LVDS) Interface Circuits. The driver's column gives the least and greatest value over tt (`signoff sim signoff/bondpitch.toml tx_dc --corner tt --schematic --samples 0 --at vddio=3.3` on the tree of 7baa5f6) and the seven corners of `make corners` (`python -m bondpitch.bench.corners --fixtured bp_lvds_tx` at a295d71). The kit's `sg13g2_IOPadOut4mA` is a single-ended output without enable, so its leakage is that of a driving output, while the driver's figure is its standby current with `en` low.
+The driver `bp_lvds_tx` has a schematic, benches and Liberty pins but no layout in the library yet, so its figures come from its schematic netlist with the schematic netlist of `bp_bias` in the fixture. The library's sign-off leaves the driver out, because its benches took about 25 minutes of a two-core CI run on the schematic (`doc/ci_budget.md`), and `signoff/bp_lvds_tx.toml`, which includes `signoff/bondpitch.toml` and adds the driver's cell, benches and fault, runs its rows with `signoff sim signoff/bp_lvds_tx.toml BENCH --schematic`. Every driver row stands in `signoff/pending`. The DC limits of its rows are those of TIA/EIA-644-A, Electrical Characteristics of Low Voltage Differential Signaling (LVDS) Interface Circuits. The driver's column gives the least and greatest value over tt (`signoff sim signoff/bondpitch.toml tx_dc --corner tt --schematic --samples 0 --at vddio=3.3` on the tree of 7baa5f6, when the driver's entries stood in that file) and the seven corners of `make corners` (`python -m bondpitch.bench.corners --fixtured bp_lvds_tx` at a295d71). The kit's `sg13g2_IOPadOut4mA` is a single-ended output without enable, so its leakage is that of a driving output, while the driver's figure is its standby current with `en` low.
 
 | figure | TIA/EIA-644-A | bp_lvds_tx | sg13g2_IOPadOut4mA |
 |---|---|---|---|

@@ -277,4 +277,8 @@ With the decks of 988632a, tx_dc and tx_standby also run with the extracted `bp_
 
 ## Status
 
-The schematic, tx_dc, tx_standby and the loop-gain run are built, and the rows they decide are met on the schematic at tt and ss. The stick diagram and layout, the LEF and Liberty views, the tx_share and tx_pwrseq benches, the fault `tx_tail_inverted_enable`, the common-mode σ budget with its Monte Carlo runs and the driver's CI cost are not built yet. The error amplifier's pair (8 µm × 5 µm a device) and loads (8 µm × 4 µm) have not been run over mismatch, so their share of the common-mode budget is still open. The data shifter is the enable's `bp_ls_up`, whose long loads are slow, and its timing at 1 Gb/s belongs to part 2.
+The schematic, the Liberty pin capacitances, the CDL and Verilog views, tx_dc, tx_standby, tx_share and tx_pwrseq, the loop-gain run, the common-mode budget and the fault `tx_tail_inverted_enable` are built, and every row that these benches decide is met on the schematic at tt and ss. The commands above that name `signoff/bondpitch.toml` ran while the driver's entries stood in that file. They now stand in `signoff/bp_lvds_tx.toml`, which includes the library's file, so the same runs are made with `signoff sim signoff/bp_lvds_tx.toml BENCH`.
+
+The library's sign-off leaves the driver out, and every driver row stands in `signoff/pending`. A `.ci/run` of c073118 on two cores, with the driver judged on its schematic, stopped after the sign-off at 52.4 minutes, before the unit tests, against 27.7 minutes for the whole run of 76893e9 without the driver. The driver added 38 runs of tx_dc (30 of them the mismatch samples of tx_vos_mc, which gave no value, because the deck prints vos_v once for each data state), six of tx_standby, two each of tx_share and tx_pwrseq, and its fault. A first layout was drawn, clean in the kit's DRC and LVS with the driver in both arrays, but on its extraction with wire resistance tx_dc did not finish in 5 minutes a run, and the arrays' benches found no operating point with the driver in them, so it is not in the library yet.
+
+Part 2 builds the transient rows (tx_eye, tx_pw), the arcs from `c2p` and `en`, the `specify` block of the model and the row tx_vos_mc. The data shifter is the enable's `bp_ls_up`, whose long loads are slow, and its timing at 1 Gb/s belongs to part 2.
