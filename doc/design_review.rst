@@ -213,7 +213,7 @@ Bias spread, consumer cut and the driver
      - The unit gate's drain sits at iovdd less the local diode's source-gate voltage, so its current rises from its value at a 1.2 V drain as iovdd rises.
      - medium
      - The series device of finding 20 is made the unit gate's cascode, holding the drain near 1.1 V at every iovdd. The bias cell's README states the rule and gives the unit current at 1.2, 1.6 and 2.6 V of drain.
-     - ``benches/bias_drain.sp`` on the extracted bias cell (the README's figures); spec row tx_vos at iovdd 3.0, 3.3 and 3.6 V, met on the driver's schematic with the common mode 0.2 mV apart over iovdd at tt and 0.5 mV at ss, and pending on its layout (``bondpitch:spec:tx_vos``)
+     - ``benches/bias_drain.sp`` on the extracted bias cell (the README's figures); spec row tx_vos at iovdd 3.0, 3.3 and 3.6 V, met on the driver's schematic with the common mode 0.2 mV apart over iovdd at tt and 0.5 mV at ss, and pending until the driver joins the library's sign-off (``bondpitch:spec:tx_vos``)
    * - 21
      - The planted fault on the error amplifier's tail cannot fail the standby row
      - Every tail of the driver is a copy of its local diode, so with the unit branch cut in standby the amplifier's tail is off whatever its own switch does. A switch of 0.3 µm × 0.45 µm in series with the amplifier's tail, gated by the inverted enable (``tests/cases/tx_amp_tail_inverted_enable.patch``), left iovdd in standby at 0.00021 µA at tt and 0.0075 µA at ss and 125 °C, as without the patch, and with ``en`` high put the common mode at 1.939 V at tt and 1.629 V at ss, so only tx_vos failed.

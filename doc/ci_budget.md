@@ -145,6 +145,23 @@ The DRC tile starts 35 s into the run, after the tool venv, and ends at 208 s, s
 
 The kit row is the costliest layout. Each cell puts two `sg13g2_IOPadIn` into it, and the extra rules of the kit deck take 180 s on the kit row alone against 20 s on `bp_term`.
 
+## The driver
+
+The driver brought a schematic, Liberty pins and four benches, and its first layout was drawn. Its marginal cost was measured on two cores in a `.ci/run` of a clean clone of c073118, pinned with `taskset -c 0,1`, with an empty HOME and `CI=true`, while helpers ran on other cores. The driver was judged on its schematic, with the extracted `bp_bias` in the fixture of its benches. The run ended after the sign-off at 3147 s (52.4 min) with SIGNOFF FAIL, before the unit tests, against 1662 s (27.7 min) for the whole run of 76893e9 without the driver. signoff's report gave these check times, which overlap:
+
+| check | 76893e9 | c073118 |
+|---|---|---|
+| spec, every row at tt and ss | about 820 s | 2403 s |
+| logic, the stand-in bench of each cell | about 550 s | 1849 s |
+| faults | about 455 s | 533 s |
+| drc, lvs and pex | 364, 527 and 461 s (45b5fa2) | 428, 709 and 644 s |
+
+The driver's runs were 38 of tx_dc (one at each corner and iovdd, and 30 mismatch samples at tt for tx_vos_mc), six of tx_standby, two each of tx_share and tx_pwrseq, and its fault. Alone on one core a run of tx_dc took 26 s to 99 s, depending on the step of its transient operating point and the load on the machine (`cells/bp_lvds_tx/README.md`, Operating point), and one of tx_standby 17 s with `noopiter` against 80 s without it. The 30 samples gave no value, because the deck prints the common mode once for each data state and tx_vos_mc needs one value a sample.
+
+The first layout cost more. With the driver in both arrays, drc, lvs and pex of the five layouts took 1438, 1623 and 1622 s side by side on two shared cores (`signoff run signoff/bondpitch.toml --only drc,lvs,pex,lef -j 2` on the layout's own tree), about 27 minutes of wall time against about 12 minutes at c073118. On the extraction with wire resistance no run of tx_dc finished within its 5 minutes (`signoff sim signoff/bondpitch.toml tx_dc --corner tt --samples 0 -j 2` at 4e44760, with the tx_dc deck of c073118), and tx_standby at tt ran for more than 20 minutes a run.
+
+Either way the library's run would pass 60 minutes, so the driver is left out of the library's sign-off, and its rows run through `signoff/bp_lvds_tx.toml` with `signoff sim`. The driver's unit tests stay in the run. Before the driver can join, its tx_dc must find its operating point on the resistive extraction within a minute or so a run, the arrays' benches must converge with it, and tx_vos_mc needs one common mode a sample.
+
 ## Projection
 
 Each cell that the plan adds brings, on one core: its own drc (about 90 s, the mean of the two cells), its extraction (about 10 s), its benches (about 260 s, the mean of the two cells, although the driver's eye and mismatch rows will cost more), four copies in `bp_row` (about 21 s of drc, 19 s of extraction and 23 s of bench) and three copies and two pad cells in `bp_kit_row` (about 134 s of drc, 50 s of extraction and 13 s of bench). The layout faults run drc and lvs of every layout again, which adds about 245 s and 80 s a cell. That is about 950 s on one core for each cell, or about 8 minutes a cell on two cores. The sparser rail vias take a few percent off the drc of each cell, which this projection does not count.
