@@ -149,11 +149,11 @@ The kit row is the costliest layout. Each cell puts two `sg13g2_IOPadIn` into it
 
 The driver brought a schematic, Liberty pins and four benches, and its first layout was drawn. Its marginal cost was measured on two cores in a `.ci/run` of a clean clone of c073118, pinned with `taskset -c 0,1`, with an empty HOME and `CI=true`, while helpers ran on other cores. The driver was judged on its schematic, with the extracted `bp_bias` in the fixture of its benches. The run ended after the sign-off at 3147 s (52.4 min) with SIGNOFF FAIL, before the unit tests, against 1662 s (27.7 min) for the whole run of 76893e9 without the driver. signoff's report gave these check times, which overlap:
 
-| check | 76893e9 | c073118 |
+| check | without the driver | c073118 |
 |---|---|---|
-| spec, every row at tt and ss | about 820 s | 2403 s |
-| logic, the stand-in bench of each cell | about 550 s | 1849 s |
-| faults | about 455 s | 533 s |
+| spec, every row at tt and ss | 820 s (2b5840e) | 2403 s |
+| logic, the stand-in bench of each cell | 552 s (2b5840e) | 1849 s |
+| faults | 455 s (2b5840e) | 533 s |
 | drc, lvs and pex | 364, 527 and 461 s (45b5fa2) | 428, 709 and 644 s |
 
 The driver's runs were 38 of tx_dc (one at each corner and iovdd, and 30 mismatch samples at tt for tx_vos_mc), six of tx_standby, two each of tx_share and tx_pwrseq, and its fault. Alone on one core a run of tx_dc took 26 s to 99 s, depending on the step of its transient operating point and the load on the machine (`cells/bp_lvds_tx/README.md`, Operating point), and one of tx_standby 17 s with `noopiter` against 80 s without it. The 30 samples gave no value, because the deck prints the common mode once for each data state and tx_vos_mc needs one value a sample.
