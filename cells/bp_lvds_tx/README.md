@@ -151,7 +151,7 @@ The ranges of tx_vod, tx_vos and tx_tail run over iovdd 3.0, 3.3 and 3.6 V and b
 
 The standby figures are the greatest of each row over 25 °C and 125 °C.
 
-Rows tx_share and tx_vdd_loss have no bench yet, and tx_vos_mc, tx_eye and tx_pw belong to part 2. Every driver row stays in `signoff/pending`, because the layout is not drawn.
+tx_share and tx_vdd_loss are decided by their own benches (below), and tx_vos_mc, tx_eye and tx_pw belong to part 2. Every driver row stays in `signoff/pending` (see Status).
 
 ### Bias-line sharing and power sequence
 
@@ -241,7 +241,7 @@ The amplifier's pair (8 µm × 5 µm a device) and loads (8 µm × 4 µm) take 3
 
 ### Pin capacitance
 
-`make characterise` characterises the driver on its schematic netlist, because the layout is not drawn yet, and writes it into `lib/bondpitch_tt.lib` and `lib/bondpitch_ss.lib`. The deck `bondpitch/bench/decks/pin_cap_bp_lvds_tx.sp` holds `en` low while the pads step from 1.1 to 1.3 V, the line from 0.95 to 1.15 V and `c2p` from 0 to vdd, each in 1 ns, and then raises `en`. Each capacitance is the charge into the pin over its swing. The pads are three-state outputs whose function follows `c2p` (`padn` its complement) and whose three-state condition is `!en`. The figures below are those of the Liberty files committed at 91f90bd, written by `taskset -c 1 make characterise` on the tree of that commit (2026-12-21 05:22 UTC).
+`make characterise` characterises the driver on its schematic netlist, because it has no layout in the library, and writes it into `lib/bp_lvds_tx_tt.lib` and `lib/bp_lvds_tx_ss.lib`, apart from the library's own Liberty files, which hold only the cells that the library's sign-off checks. The deck `bondpitch/bench/decks/pin_cap_bp_lvds_tx.sp` holds `en` low while the pads step from 1.1 to 1.3 V, the line from 0.95 to 1.15 V and `c2p` from 0 to vdd, each in 1 ns, and then raises `en`. Each capacitance is the charge into the pin over its swing. The pads are three-state outputs whose function follows `c2p` (`padn` its complement) and whose three-state condition is `!en`. The figures below are those of the Liberty files committed at 91f90bd (then inside the library's files), written by `taskset -c 1 make characterise` on the tree of that commit (2026-12-21 05:22 UTC).
 
 | pin | tt (pF) | ss (pF) |
 |---|---|---|
