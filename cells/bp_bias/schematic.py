@@ -7,7 +7,7 @@ import hdl21 as h
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from common.devices import bias_unit, hv_ncap, hv_nmos, hv_pmos, pnp_mpa, rppd  # noqa: E402
+from common.devices import bias_unit, hv_ncap, hv_nmos, hv_pmos, pnp_mpa, rppd_chain  # noqa: E402
 from common.enable import add_enable  # noqa: E402
 from common.netlist import write  # noqa: E402
 
@@ -79,14 +79,7 @@ add_enable(bp_bias, 2.0, 2.0, 1.0)
 
 
 def chain(module, name: str, start: str, end: str, segments: int) -> None:
-    # add one resistor as a chain of segments from start to end, the inner nodes named after the chain
-    nodes = [getattr(module, start)]
-    for index in range(1, segments):
-        nodes.append(module.add(h.Signal(name=f"{name}_{index}")))
-    nodes.append(getattr(module, end))
-    for index in range(segments):
-        resistor = rppd(SEGMENT_WIDTH, SEGMENT_LENGTH)(p=nodes[index], n=nodes[index + 1], b=module.iovss)
-        module.add(resistor, name=f"r_{name}_{index}")
+    rppd_chain(module, name, start, end, segments, SEGMENT_WIDTH, SEGMENT_LENGTH)
 
 
 chain(bp_bias, "side_a", "side_a", "iovss", SHUNT_SEGMENTS)

@@ -7,7 +7,7 @@ import hdl21 as h
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from common.devices import bias_unit, hv_ncap, hv_nmos, hv_pmos, lv_nmos, lv_pmos, rppd  # noqa: E402
+from common.devices import bias_unit, hv_ncap, hv_nmos, hv_pmos, lv_nmos, lv_pmos, rppd_chain  # noqa: E402
 from common.enable import add_enable  # noqa: E402
 from common.level_shift import bp_ls_up  # noqa: E402
 from common.netlist import write  # noqa: E402
@@ -135,14 +135,7 @@ bp_lvds_tx.add(bp_ls_up(iovdd=bp_lvds_tx.iovdd, iovss=bp_lvds_tx.iovss, en=bp_lv
 
 
 def chain(module, name: str, start: str, end: str, segments: int) -> None:
-    # add one resistor as a chain of segments from start to end, the inner nodes named after the chain
-    nodes = [getattr(module, start)]
-    for index in range(1, segments):
-        nodes.append(module.add(h.Signal(name=f"{name}_{index}")))
-    nodes.append(getattr(module, end))
-    for index in range(segments):
-        resistor = rppd(SEGMENT_WIDTH, SEGMENT_LENGTH)(p=nodes[index], n=nodes[index + 1], b=module.iovss)
-        module.add(resistor, name=f"r_{name}_{index}")
+    rppd_chain(module, name, start, end, segments, SEGMENT_WIDTH, SEGMENT_LENGTH)
 
 
 def split(width: float) -> tuple[float, int]:

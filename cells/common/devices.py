@@ -2,6 +2,7 @@
 
 from decimal import Decimal
 
+import hdl21 as h
 from hdl21.prefix import µ
 from ihp_hdl21.primitives import primitives as kit
 
@@ -65,3 +66,14 @@ def pnp_mpa(width: float, length: float, count: int = 1):
 def bias_unit():
     # one unit gate of the bias line, 50 uA at a 1.2 V drain
     return hv_nmos(5.0, length=2.0, fingers=2)
+
+
+def rppd_chain(module, name: str, start: str, end: str, segments: int, width: float, length: float) -> None:
+    # add one resistor as a chain of segments from start to end, the inner nodes named after the chain
+    nodes = [getattr(module, start)]
+    for index in range(1, segments):
+        nodes.append(module.add(h.Signal(name=f"{name}_{index}")))
+    nodes.append(getattr(module, end))
+    for index in range(segments):
+        resistor = rppd(width, length)(p=nodes[index], n=nodes[index + 1], b=module.iovss)
+        module.add(resistor, name=f"r_{name}_{index}")
