@@ -103,7 +103,7 @@ def test_corner_label_and_folder(tmp_path):
     assert bench.corner_of("ss").label == "ss"
     assert bench.corner_of("ss").folder == "ss_125C"
     folder = job(tmp_path, "tiny_ok.sp", "ss@-40", at={"vcm": 1.2}).folder
-    assert folder == tmp_path / "ss_-40C" / "tiny_ok" / "vcm=1.2"
+    assert folder == tmp_path / "ss_-40C" / "tiny_ok" / "vcm=1.2" / "nominal"
 
 
 @pytest.mark.parametrize("first, second", [("ss", "ss@-40"), ("ss@-40", "ss"), ("tt@27", "tt@27.0000001")])
@@ -126,7 +126,21 @@ def test_corners_apart_outside_the_label_get_their_own_folders(tmp_path):
     folders = [bench.Job(CASES / "tiny_ok.sp", corner, CELL, {}, {}, tmp_path).folder for corner in corners]
     print("folders " + ", ".join(str(folder.relative_to(tmp_path)) for folder in folders))
     assert len(set(folders)) == 3
-    assert folders[1].parent.name == "ss_125C_res=typ_cap=typ_hbt=typ"
+    assert folders[1].parent.parent.name == "ss_125C_res=typ_cap=typ_hbt=typ"
+
+
+def test_no_run_folder_holds_another(tmp_path):
+    # a run empties its folder first, so a folder inside another run's would vanish under it
+    jobs = [job(tmp_path, "tiny_ok.sp", "tt", {"supply_ua": 1}),
+            job(tmp_path, "tiny_ok.sp", "tt", {"supply_ua": 1}, {"vddio": 3.0}),
+            dataclasses.replace(job(tmp_path, "tiny_ok.sp", "tt", {"supply_ua": 1}), sample=1),
+            dataclasses.replace(job(tmp_path, "tiny_ok.sp", "tt", {"supply_ua": 1}, {"vddio": 3.0}), sample=1)]
+    folders = [each.folder for each in jobs]
+    print("folders " + ", ".join(str(folder.relative_to(tmp_path)) for folder in folders))
+    assert len(set(folders)) == len(folders)
+    for one in folders:
+        for other in folders:
+            assert one == other or one not in other.parents, f"{other} lies inside {one}"
 
 
 def test_parameter_points_get_their_own_folders(tmp_path):
@@ -328,7 +342,7 @@ def test_run_prints_figures_at_each_corner(tmp_path):
     assert typical["supply_ua"] == [pytest.approx(1200.0, rel=1e-6)]
     assert typical["other_ua"] == [pytest.approx(3300.0, rel=1e-6)] * 2
     assert slow["supply_ua"] == [pytest.approx(1080.0, rel=1e-6)]
-    assert (tmp_path / "tt_25C" / "tiny_ok" / "run.log").exists()
+    assert (tmp_path / "tt_25C" / "tiny_ok" / "nominal" / "run.log").exists()
 
 
 def test_run_fails_on_garbled_output(tmp_path):

@@ -221,12 +221,12 @@ class Job:
 
     @property
     def folder(self) -> Path:
+        # Every run ends in a leaf of its own, because a run empties its folder first and must not take the
+        # folder of a run of other settings or samples with it.
         folder = self.root / self.corner.folder / self.bench
         if self.at:
             folder = folder / "_".join(f"{key}={exact(value)}" for key, value in sorted(self.at.items()))
-        if self.sample is not None:
-            folder = folder / f"sample_{self.sample}"
-        return folder
+        return folder / ("nominal" if self.sample is None else f"sample_{self.sample}")
 
 
 def commit() -> str:
