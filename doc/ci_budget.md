@@ -160,6 +160,8 @@ The driver's runs were 38 of tx_dc (one at each corner and iovdd, and 30 mismatc
 
 The first layout cost more. With the driver in both arrays, drc, lvs and pex of the five layouts took 1438, 1623 and 1622 s side by side on two shared cores (`signoff run signoff/bondpitch.toml --only drc,lvs,pex,lef -j 2` on the layout's own tree), about 27 minutes of wall time against about 12 minutes at c073118. On the extraction with wire resistance no run of tx_dc finished within its 5 minutes (`signoff sim signoff/bondpitch.toml tx_dc --corner tt --samples 0 -j 2` at 4e44760, with the tx_dc deck of c073118), and tx_standby at tt ran for more than 20 minutes a run.
 
+With the driver out of the library's sign-off, whole `.ci/run`s of clean clones, pinned to two cores with an empty HOME and `CI=true`, took 1612 s (26.9 min) at 7c649fb on cores 2 and 3 and 1622 s (27.0 min) at 8301a75 on cores 0 and 1, both green with SIGNOFF OPEN. The run at 8301a75 passed 1038 unit tests with 7 listed misses. Taking about 220 s of set-up and the unit tests' own time off each, the sign-off of c073118 ran about 30 minutes longer than that of 7c649fb. A run at 3c5fb51 (1627 s) failed one unit test, because the bench runner put a run at the corner's own settings in the folder that held the run of another iovdd, and emptied it while that run was in it. Every run now has a leaf folder of its own (8301a75).
+
 Either way the library's run would pass 60 minutes, so the driver is left out of the library's sign-off, and its rows run through `signoff/bp_lvds_tx.toml` with `signoff sim`. The driver's unit tests stay in the run. Before the driver can join, its tx_dc must find its operating point on the resistive extraction within a minute or so a run, the arrays' benches must converge with it, and tx_vos_mc needs one common mode a sample.
 
 ## Projection
