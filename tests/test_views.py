@@ -151,17 +151,23 @@ def test_liberty_pin_without_capacitance_fails():
         library_text("bondpitch_ss", [timing(capacitance)], CORNER, "bondpitch.test")
 
 
-def test_liberty_parses_in_opensta(tmp_path):
+def opensta_report(tmp_path, cell: CellTiming) -> str:
+    # write one cell's library, read it in OpenSTA and return its report, which must be clean
     sta = tool("sta")
-    path = write_liberty(tmp_path / "bondpitch_ss.lib", "bondpitch_ss", [timing()], CORNER, "bondpitch.test")
+    path = write_liberty(tmp_path / "bondpitch_ss.lib", "bondpitch_ss", [cell], CORNER, "bondpitch.test")
     script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nreport_lib_cell bp_viewtest\n")
+    script.write_text(f"read_liberty {path}\nreport_lib_cell {cell.name}\n")
     print(f"reading {path} with {sta}")
     result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
                             timeout=60)
     output = result.stdout + result.stderr
     print(output)
     assert result.returncode == 0 and "Error" not in output and "Warning" not in output
+    return output
+
+
+def test_liberty_parses_in_opensta(tmp_path):
+    output = opensta_report(tmp_path, timing())
     assert re.search(r"padp bidirect 0\.95", output) and re.search(r"en input 0\.03", output)
     assert re.search(r"iovdd power", output) and re.search(r"vss ground", output)
 
@@ -219,16 +225,7 @@ def test_garbled_driver_model_fails(change, words):
 
 
 def test_driver_liberty_parses_in_opensta(tmp_path):
-    sta = tool("sta")
-    path = write_liberty(tmp_path / "bondpitch_ss.lib", "bondpitch_ss", [driver_timing()], CORNER, "bondpitch.test")
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nreport_lib_cell bp_lvds_tx\n")
-    print(f"reading {path} with {sta}")
-    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
-                            timeout=60)
-    output = result.stdout + result.stderr
-    print(output)
-    assert result.returncode == 0 and "Error" not in output and "Warning" not in output
+    output = opensta_report(tmp_path, driver_timing())
     assert re.search(r"padp tristate", output) and re.search(r"c2p input", output)
 
 
