@@ -78,9 +78,13 @@ if abs(ramp_pad) > 1e-6
   echo "Error: the gate came up on after the fast ramp"
 end
 
-* Ramp iovdd in 1 ms with a coarse step limit, whose steps shorten again at the end of the ramp
+* Ramp iovdd in 1 ms with a step limit of 1 us
+* With 5 us the ramp stopped on a time step too small at 204 us at tt on two extractions of the resistive
+* netlist, at the floating well of the PMOS pair, which the gate drive pgate follows through pgate_track.
+* Gear's method ran on one of the two. With 1 us every case ran on both at tt, ss, ss -40 C and ff at
+* 125 C and -40 C, in 99 s at tt against 77 s.
 alter @vio[pwl] = [ 0 0 1u 0 1.001m $rail_v ]
-tran 1u 1.002m 0 5u
+tran 1u 1.002m 0 1u
 meas tran slow_avg avg i(vio) from=1.0015m to=1.002m > meas.log
 meas tran slow_pad find i(vpadp) at=1.0019m > meas.log
 let slow_ua = abs(slow_avg) * 1e6

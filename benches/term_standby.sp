@@ -84,6 +84,23 @@ let padn_ua = abs(i(vsourcen)) * 1e6
 echo "pad_ua = $&padp_ua"
 echo "pad_ua = $&padn_ua"
 
+* One pad at 3.6 V and the other at 0 V with iovdd at 3.0 V, padp high
+alter vsourcen dc = 0
+op
+let padp_ua = abs(i(vsourcep)) * 1e6
+let padn_ua = abs(i(vsourcen)) * 1e6
+echo "pad_ua = $&padp_ua"
+echo "pad_ua = $&padn_ua"
+
+* The same with padn high
+alter vsourcep dc = 0
+alter vsourcen dc = 3.6
+op
+let padp_ua = abs(i(vsourcep)) * 1e6
+let padn_ua = abs(i(vsourcen)) * 1e6
+echo "pad_ua = $&padp_ua"
+echo "pad_ua = $&padn_ua"
+
 * Both supplies off, pads together from 0 to 2.4 V
 alter vio dc = 0
 alter vcore dc = 0

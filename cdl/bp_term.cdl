@@ -23,8 +23,12 @@ xinvert_n ok lost iovss iovss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 
 .subckt bp_term iovdd iovss vdd vss padp padn en bias
 xgate_n side_p en_h side_n iovss sg13_hv_nmos w=400u l=0.45u ng=40 m=1
-xgate_p_p well en_hb side_p well sg13_hv_pmos w=1600u l=0.4u ng=160 m=1
-xgate_p_n side_n en_hb well well sg13_hv_pmos w=1600u l=0.4u ng=160 m=1
+xgate_p_p well pgate side_p well sg13_hv_pmos w=1600u l=0.4u ng=160 m=1
+xgate_p_n side_n pgate well well sg13_hv_pmos w=1600u l=0.4u ng=160 m=1
+xpgate_down pgate en_h iovss iovss sg13_hv_nmos w=5u l=0.45u ng=1 m=1
+xpgate_up pgate_mid en_h iovdd iovdd sg13_hv_pmos w=10u l=0.45u ng=2 m=1
+xpgate_block pgate well pgate_mid pgate sg13_hv_pmos w=10u l=0.45u ng=2 m=1
+xpgate_track pgate iovdd well well sg13_hv_pmos w=5u l=0.45u ng=1 m=1
 xr_p padp side_p iovss rppd w=10u l=6.6u m=4
 xr_n side_n padn iovss rppd w=10u l=6.6u m=4
 xen_inv_p en_b en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1

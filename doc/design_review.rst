@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second reading of the plan added five cases. After the first cell was built, its figures were probed on the extracted layout and the bias contract of the plan was reviewed, which added findings 14 to 18 and two rows of the specification. The bias cell's unit current was then run over the kit's mismatch models, and the driver's plan was reviewed against the bias cell as built, which added findings 19 to 24 and the row bias_iref_mc. A review of the CI budget and the library arrays added findings 25 to 29. This table keeps every finding with its failing case, severity, fix and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+The plan was reviewed before any design work, and a second reading of the plan added five cases. After the first cell was built, its figures were probed on the extracted layout and the bias contract of the plan was reviewed, which added findings 14 to 18 and two rows of the specification. The bias cell's unit current was then run over the kit's mismatch models, and the driver's plan was reviewed against the bias cell as built, which added findings 19 to 24 and the row bias_iref_mc. A review of the CI budget and the library arrays added findings 25 to 29, and the standby repairs finding 30. This table keeps every finding with its failing case, severity, fix and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
 
 First review
 ------------
@@ -276,3 +276,23 @@ CI budget and library arrays
      - high
      - Each layout fault names the cell that it damages (``fails = "drc:bp_term"`` and ``"lvs:bp_term"``), and each was still caught for the same reason. A timed run at 8866db5 showed that signoff then judges that item alone but still runs the check on every layout (drc 5 of 6 items, lvs 11 of 12), so the budget counts a layout fault at the cost of its check on every layout. The two library arrays replace four, which leaves four layouts.
      - ``[[fault]]`` entries rule_lowered and stick_crossing_dropped; the timed fault run and the per-part table of ``doc/ci_budget.md``
+
+Standby repairs
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 7 25 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 30
+     - A pad above iovdd turns on bp_term's off gate
+     - padp 3.6 V, padn 0 V, iovdd 3.0 V, en low
+     - high
+     - PMOS gates on ``pgate``, the higher of iovdd and ``well``
+     - term_pad_leak's two new term_standby cases; ``tests/test_term_unpowered.py``

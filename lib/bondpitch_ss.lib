@@ -51,27 +51,27 @@ library (bondpitch_ss) {
     }
     pin (padp) {
       direction : inout ;
-      capacitance : 1.05855 ;
+      capacitance : 0.74000 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (padn) {
       direction : inout ;
-      capacitance : 1.05260 ;
+      capacitance : 0.73584 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (en) {
       direction : input ;
-      capacitance : 0.02963 ;
+      capacitance : 0.04749 ;
       related_power_pin : vdd ;
       related_ground_pin : vss ;
     }
     pin (bias) {
       direction : input ;
-      capacitance : 0.02423 ;
+      capacitance : 0.02436 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
     }

@@ -51,27 +51,27 @@ library (bondpitch_tt) {
     }
     pin (padp) {
       direction : inout ;
-      capacitance : 1.02425 ;
+      capacitance : 0.71866 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (padn) {
       direction : inout ;
-      capacitance : 1.00312 ;
+      capacitance : 0.71486 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (en) {
       direction : input ;
-      capacitance : 0.03428 ;
+      capacitance : 0.04750 ;
       related_power_pin : vdd ;
       related_ground_pin : vss ;
     }
     pin (bias) {
       direction : input ;
-      capacitance : 0.02423 ;
+      capacitance : 0.02436 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
     }

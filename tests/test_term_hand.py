@@ -98,7 +98,7 @@ def test_term_r_matches_hand_calculation(term_schematic, tmp_path):
     gate = cell_lines(netlist, "xgate_")
     assert len(gate) == 3, "the transmission gate should be one NMOS and two PMOS"
     gate_cell = tmp_path / "gate.spice"
-    gate_cell.write_text(".subckt bp_term_gate side_p side_n en_h en_hb iovss\n" + "\n".join(gate) + "\n.ends\n")
+    gate_cell.write_text(".subckt bp_term_gate side_p side_n en_h pgate iovss\n" + "\n".join(gate) + "\n.ends\n")
     corner = bench.CORNERS["tt"]
     print("measuring the gate alone at tt, vcm 1.2 V")
     gate_run = bench.run(bench.Job(CASES / "term_gate_on.sp", corner, gate_cell, {"vcm": 1.2}, {"ron_ohm": 1}, tmp_path))

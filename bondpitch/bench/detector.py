@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[2]
 DECKS = Path(__file__).parent / "decks"
 CORNERS = ["tt@25", "ss@125", "ss@-40", "ff@125", "ff@-40", "sf@-40", "sf@125", "fs@125", "fs@-40"]
 TRIP = {"rise_trip_v": 1, "fall_trip_v": 1, "armed_ua": 1}
-DELAY = {"on_ns": 1, "off_ns": 1}
+DELAY = {"on_ns": 1, "off_ns": 1, "pgate_on_ns": 1, "pgate_off_ns": 1}
 
 
 def jobs(schematic: Path, extracted: Path, corners: list[str]) -> list[Job]:
@@ -26,12 +26,14 @@ def jobs(schematic: Path, extracted: Path, corners: list[str]) -> list[Job]:
 
 
 def table(corners: list[str], results: list[dict]) -> str:
-    lines = ["| corner | rising trip (V) | falling trip (V) | armed pull-up (µA) | en to en_h on (ns) | off (ns) |",
-             "|---|---|---|---|---|---|"]
+    lines = ["| corner | rising trip (V) | falling trip (V) | armed pull-up (µA) | en to en_h on (ns) | off (ns) "
+             "| en to pgate on (ns) | off (ns) |",
+             "|---|---|---|---|---|---|---|---|"]
     for index, name in enumerate(corners):
         trip, delay = results[2 * index], results[2 * index + 1]
         lines.append(f"| {name.replace('@', ' ')} °C | {trip['rise_trip_v'][0]:.3f} | {trip['fall_trip_v'][0]:.3f} "
-                     f"| {trip['armed_ua'][0]:.2f} | {delay['on_ns'][0]:.1f} | {delay['off_ns'][0]:.1f} |")
+                     f"| {trip['armed_ua'][0]:.2f} | {delay['on_ns'][0]:.1f} | {delay['off_ns'][0]:.1f} "
+                     f"| {delay['pgate_on_ns'][0]:.1f} | {delay['pgate_off_ns'][0]:.1f} |")
     return "\n".join(lines)
 
 

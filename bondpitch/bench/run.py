@@ -185,7 +185,7 @@ CORNERS = CornerTable()
 # Figures that the project's benches must print, with the number of values
 BENCH_FIGURES = {
     "term_dc": {"r_ohm": 1},
-    "term_standby": {"iovdd_ua": 1, "vdd_ua": 1, "pad_ua": 10, "off_ua": 10},
+    "term_standby": {"iovdd_ua": 1, "vdd_ua": 1, "pad_ua": 14, "off_ua": 10},
     "term_pwrseq": {"iovdd_ua": 3},
     "bias_dc": {"iref_ua": 1, "vbg_v": 1, "kick_mv": 1, "offset_mv": 1, "line_v": 1},
     "bias_start": {"iref_ua": 6, "start_us": 6},

@@ -1,8 +1,8 @@
 bp_term transmission gate alone, on, at vcm
-xgate side_p side_n en_h en_hb iovss bp_term_gate
+xgate side_p side_n en_h pgate iovss bp_term_gate
 vioss iovss 0 0
 venh en_h 0 {vddio}
-venhb en_hb 0 0
+vpgate pgate 0 0
 
 * Sides driven symmetrically around vcm
 vcm cm 0 {vcm}
