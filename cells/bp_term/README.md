@@ -1,6 +1,6 @@
 # bp_term
 
-The switchable termination places two rppd resistors and a thick-oxide transmission gate in series between `padp` and `padn`. With `en` high the gate closes and the pads see about 97 Ω at tt on the layout extracted with wire resistance (`doc/datasheet.md` gives term_r at every corner). With `en` low the gate opens and no pad has a path to iovdd, iovss or the other pad.
+The switchable termination places two rppd resistors and a thick-oxide transmission gate in series between `padp` and `padn`. With `en` high the gate closes and the pads see about 97 Ω at tt on the layout extracted with wire resistance (`doc/datasheet.md` gives term_r at every corner). With `en` low the gate opens and no pad has a path to iovdd, iovss or the other pad, also with one pad at 3.6 V and the other at 0 V while iovdd is 3.0 V (see Design). With iovdd and vdd at 0 V the gate stays open too, so an unpowered bp_term leaves a shared pair alone (see Supplies off).
 
 ## Ports
 
@@ -18,6 +18,8 @@ The switchable termination places two rppd resistors and a thick-oxide transmiss
 
 The gate is one sg13_hv NMOS in parallel with two sg13_hv PMOS in series. Both PMOS sit in one n-well that is tied to their shared node (`well`). With the gate off and the pads at opposite rails, the well follows the higher pad through its own junction and the PMOS on the lower side stays off, so neither pad reaches the other or iovdd. A single PMOS with its well on one side would conduct through that well junction.
 
+The PMOS gates are on their own net, `pgate`. With `en` high `pgate_down` holds it at iovss. With `en` low it takes the higher of iovdd and `well`: `pgate_up` and `pgate_block` in series pull it to iovdd while `well` is below iovdd, and `pgate_track`, whose gate is iovdd, joins it to `well` once `well` is above iovdd. `pgate_block` has its gate on `well` and its n-well on `pgate`, so it opens the path to iovdd as `well` rises past it, and `pgate` reaches iovdd through neither a channel nor a junction. A pad at 3.6 V with iovdd at 3.0 V therefore lifts the gates of both PMOS with `well`, and the PMOS on the other side stays off while the other pad is at 0 V. In that case term_standby reads at most 0.090 µA into a pad, at tt and 125 °C, on the netlist extracted with wire resistance (`signoff sim signoff/bondpitch.toml term_standby` on the tree of 3a9dc2d). With the gates on `en_hb`, as before, the same cases read 142 µA at tt and 276 µA at ss on the schematic netlist.
+
 `en` is inverted on vdd and shifted to iovdd by `bp_ls_up`, a cross-coupled shifter whose long PMOS loads lose to the input pair at 1.08 V of gate drive. Two small cross-coupled NMOS make it a full latch, because with vdd absent both inputs are low and one output would otherwise float. `bp_vdd_ok` watches vdd. Its node `lost` is pulled down by an NMOS whose gate is vdd and pulled up by a weak PMOS that is armed only while the gate drive `en_hb` is low. A keeper pair latches `lost` in either state. While `lost` is high the shifter output is reset low. The gate drive is `en_hb = not (en_q and ok)`, with `en_h` its inverse, so the gate opens as soon as vdd is gone.
 
 The pull-up must not be armed by the shifter's own complement output. With vdd rising while `en` is already high, the reset and the set input then hold both shifter outputs low, the armed pull-up helps the keeper hold `lost` high, and at ss the sense NMOS never wins at 1.08 V, so the gate stays open for good. `make corners` found this at 80e6bd9, where term_r read 207 Ω at ss and −40 °C because one operating point of the bench settled in that state. `tests/test_vdd_rise.py` raises vdd with `en` following it at ss −40 °C, ss 125 °C and tt, and keeps the old connection as a planted copy that must stay open.
@@ -33,10 +35,14 @@ Every MOS is drawn as fingers of one width. Widths and lengths are in µm.
 | bp_term | r_p, r_n | rppd | 10 | 6.6 | 4 in parallel | termination, 44.6 Ω each at tt |
 | bp_term | gate_n | sg13_hv_nmos | 10 | 0.45 | 40 | gate, low common modes |
 | bp_term | gate_p_p, gate_p_n | sg13_hv_pmos | 10 | 0.40 | 160 | gate, high common modes, well on `well` |
-| bp_term | nand_p_q, nand_p_ok | sg13_hv_pmos | 5 | 0.45 | 1 | gate drive NAND, drives the PMOS gates |
+| bp_term | nand_p_q, nand_p_ok | sg13_hv_pmos | 5 | 0.45 | 1 | gate drive NAND |
 | bp_term | nand_n_q, nand_n_ok | sg13_hv_nmos | 5 | 0.45 | 1 | gate drive NAND |
 | bp_term | drive_p | sg13_hv_pmos | 5 | 0.45 | 1 | `en_h` driver |
 | bp_term | drive_n | sg13_hv_nmos | 2.5 | 0.45 | 1 | `en_h` driver |
+| bp_term | pgate_down | sg13_hv_nmos | 5 | 0.45 | 1 | PMOS gates low with `en` high |
+| bp_term | pgate_up | sg13_hv_pmos | 5 | 0.45 | 2 | PMOS gates to iovdd with `en` low |
+| bp_term | pgate_block | sg13_hv_pmos | 5 | 0.45 | 2 | opens that pull-up while `well` is above iovdd, n-well on `pgate` |
+| bp_term | pgate_track | sg13_hv_pmos | 5 | 0.45 | 1 | PMOS gates to `well` above iovdd, n-well on `well` |
 | bp_term | en_inv_p | sg13_lv_pmos | 0.5 | 0.13 | 1 | `en_b` |
 | bp_term | en_inv_n | sg13_lv_nmos | 0.3 | 0.13 | 1 | `en_b` |
 | bp_ls_up | set_pull, clear_pull | sg13_hv_nmos | 2 | 0.45 | 2 | input pair |
@@ -53,7 +59,7 @@ The two resistors total 89.3 Ω at tt and the gate adds 4.4 Ω at 1.2 V (hand ca
 
 The only sg13_lv devices are the input inverter, so the off sg13_lv width is 0.5 µm.
 
-The NAND drives the gates of 3200 µm of PMOS. From `en` to `en_h` takes 10 to 24 ns to close the gate and 4 to 11 ns to open it over the nine corners below.
+`pgate_down` and the series pair `pgate_up` and `pgate_block` drive the gates of 3200 µm of PMOS, and `en_h` the 400 µm NMOS. Over the nine corners below, the gate drives take 5.7 to 15.7 ns from `en` to close the gate (`en_h` up, then `pgate` down) and 1.6 to 7.9 ns to open it.
 
 ## Layout
 
@@ -95,23 +101,27 @@ All 30 elements that the report rates are within their limits. `tests/test_densi
 
 ## Vdd-present detector
 
-The trip point is the vdd at which `lost` crosses half of iovdd in a slow vdd ramp of 100 µs, once rising with the pull-up disarmed and once falling with it armed. With en high and vdd present, the armed pull-up conducts into the sense NMOS, which is the current in the third column. In standby the pull-up is disarmed and the detector draws only leakage. The delay is taken from `en` at half of vdd to `en_h` at half of iovdd, on the extracted netlist.
+The trip point is the vdd at which `lost` crosses half of iovdd in a slow vdd ramp of 100 µs, once rising with the pull-up disarmed and once falling with it armed. With en high and vdd present, the armed pull-up conducts into the sense NMOS, which is the current in the third column. In standby the pull-up is disarmed and the detector draws only leakage. The delays are taken from `en` at half of vdd to `en_h` and to `pgate` at half of iovdd, on the extracted netlist.
 
-These figures come from `make detector` at commit 35f846f (`bondpitch/bench/detector.py`, decks `vdd_ok_trip.sp` and `enable_delay.sp` in `bondpitch/bench/decks/`). The trip runs on the schematic netlist, because the extracted netlist is flat and holds no `bp_vdd_ok`. The delay runs on the netlist extracted with wire resistance. sf and fs run with vdd 1.2 V and iovdd 3.3 V.
+These figures come from `make detector` on the tree of 3a9dc2d (`bondpitch/bench/detector.py`, decks `vdd_ok_trip.sp` and `enable_delay.sp` in `bondpitch/bench/decks/`). The trip runs on the schematic netlist, because the extracted netlist is flat and holds no `bp_vdd_ok`. The delay runs on the netlist extracted with wire resistance. sf and fs run with vdd 1.2 V and iovdd 3.3 V.
 
-| corner | rising trip (V) | falling trip (V) | armed pull-up (µA) | en to en_h on (ns) | off (ns) |
-|---|---|---|---|---|---|
-| tt 25 °C | 0.909 | 0.887 | 7.69 | 14.4 | 6.5 |
-| ss 125 °C | 0.884 | 0.858 | 4.21 | 23.5 | 10.8 |
-| ss -40 °C | 0.985 | 0.951 | 7.13 | 13.5 | 7.5 |
-| ff 125 °C | 0.793 | 0.787 | 7.39 | 16.9 | 6.8 |
-| ff -40 °C | 0.885 | 0.860 | 12.57 | 10.3 | 4.5 |
-| sf -40 °C | 0.985 | 0.963 | 10.08 | 11.6 | 5.5 |
-| sf 125 °C | 0.888 | 0.880 | 5.91 | 19.4 | 8.2 |
-| fs 125 °C | 0.791 | 0.770 | 5.45 | 19.8 | 8.4 |
-| fs -40 °C | 0.888 | 0.853 | 9.27 | 11.4 | 5.7 |
+| corner | rising trip (V) | falling trip (V) | armed pull-up (µA) | en to en_h on (ns) | off (ns) | en to pgate on (ns) | off (ns) |
+|---|---|---|---|---|---|---|---|
+| tt 25 °C | 0.909 | 0.887 | 7.69 | 8.2 | 2.2 | 9.2 | 5.0 |
+| ss 125 °C | 0.884 | 0.858 | 4.21 | 14.1 | 3.5 | 15.7 | 7.9 |
+| ss -40 °C | 0.985 | 0.951 | 7.13 | 8.6 | 2.7 | 9.7 | 5.8 |
+| ff 125 °C | 0.793 | 0.787 | 7.39 | 9.3 | 2.1 | 10.4 | 5.0 |
+| ff -40 °C | 0.885 | 0.860 | 12.57 | 5.7 | 1.6 | 6.3 | 3.7 |
+| sf -40 °C | 0.985 | 0.963 | 10.08 | 6.7 | 2.1 | 7.6 | 4.5 |
+| sf 125 °C | 0.888 | 0.880 | 5.91 | 11.3 | 2.7 | 12.5 | 6.1 |
+| fs 125 °C | 0.791 | 0.770 | 5.45 | 11.5 | 2.5 | 12.7 | 6.1 |
+| fs -40 °C | 0.888 | 0.853 | 9.27 | 6.8 | 1.9 | 7.6 | 4.4 |
 
 Every trip point lies between 0.73 V and 1.08 V.
+
+## Supplies off
+
+With iovdd and vdd at 0 V, `en_h` is at 0 V and `pgate_track` joins `pgate` to `well`, so the PMOS gates follow the higher pad and the gate stays open. `tests/cases/term_unpowered.sp` feeds the pads 350 mV apart through 50 Ω each, at common modes from 0.2 V to 2.2 V and both ways round. On the netlist extracted with wire resistance it read at most 0.00007 µA into a pad at tt, 0.016 µA at ss, 0.15 µA at ff and 125 °C and under 0.000001 µA at ff and −40 °C (bench runner on the tree of 3a9dc2d). An unpowered bp_term therefore leaves a shared pair alone, as the plan asks of the pad-side PMOS. `tests/test_term_unpowered.py` runs the case at tt, and holds a planted copy with the PMOS gates on `en_hb` above 100 µA.
 
 ## Benches
 
