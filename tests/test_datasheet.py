@@ -352,6 +352,35 @@ def test_unknown_row_of_a_cell_fails():
         datasheet.row_list({"corners": "tx_vod"}, "corners", specs, "bp_lvds_tx")
 
 
+def test_row_note_stands_beside_its_row():
+    note = "The driver does not carry data yet."
+    line = datasheet.figure_lines(CEILING, [], note)[0]
+    print(line)
+    assert "| not measured. The driver does not carry data yet. | uA | no |" in line
+    line = datasheet.figure_lines(CEILING, [value("term_standby_iovdd", 0.2)], note)[0]
+    assert "| 0.2. The driver does not carry data yet. | uA | yes |" in line
+    assert "carry data" not in datasheet.figure_lines(CEILING, [value("term_standby_iovdd", 0.2)])[0]
+
+
+@pytest.mark.parametrize("notes, words", [
+    ({"term_r": "A note."}, "names term_r, which is no row of bp_lvds_tx"),
+    ({"tx_eye": ""}, "must be a sentence"),
+    ({"tx_eye": 3}, "must be a sentence"),
+    ({"tx_eye": "a | b"}, "must be a sentence"),
+    ("tx_eye", "must be a table"),
+])
+def test_garbled_row_note_fails(notes, words):
+    specs = datasheet.read_specs()
+    with pytest.raises(datasheet.DatasheetError, match=words):
+        datasheet.row_notes({"row_notes": notes}, specs, "bp_lvds_tx")
+
+
+def test_driver_data_note_reaches_the_datasheet(tmp_path):
+    text = write_three(tmp_path, "sheet_standby_signoff.csv", "sheet_standby_corners.csv")
+    for row in ("| tx_eye |", "| tx_pw (least) |", "| tx_pw (greatest) |"):
+        assert "The driver does not carry data yet." in line_of(text, row)[3]
+
+
 # The kit's pad cell
 
 def test_lef_area_reads_one_macro():

@@ -159,16 +159,19 @@ def met(spec: Spec, value: float) -> str:
     return "yes" if low and high else "no"
 
 
-def figure_lines(spec: Spec, values: list[Value]) -> list[str]:
+def figure_lines(spec: Spec, values: list[Value], note: str | None = None) -> list[str]:
+    # a row's note follows its worst figure, or stands for it where the row was not measured
     lines = []
     picks = worst(spec, values)
     for sense, pick in picks:
         name = f"{spec.name} ({sense})" if len(picks) > 1 else spec.name
         if pick is None:
-            lines.append(f"| {name} | {spec.about} | {limit_text(spec)} | not measured | {spec.unit} | no | | |")
+            figure = f"not measured. {note}" if note else "not measured"
+            lines.append(f"| {name} | {spec.about} | {limit_text(spec)} | {figure} | {spec.unit} | no | | |")
         else:
+            figure = f"{number(pick.value)}. {note}" if note else number(pick.value)
             lines.append(
-                f"| {name} | {spec.about} | {limit_text(spec)} | {number(pick.value)} | {spec.unit} "
+                f"| {name} | {spec.about} | {limit_text(spec)} | {figure} | {spec.unit} "
                 f"| {met(spec, pick.value)} | {pick.where} | {pick.run} |"
             )
     return lines
@@ -256,6 +259,19 @@ def row_list(table: dict, key: str, specs: dict[str, Spec], cell: str) -> list[s
         if row not in specs or specs[row].cell != cell:
             raise DatasheetError(f"{cell}: datasheet.{key} names {row}, which is no row of {cell}")
     return rows
+
+
+def row_notes(table: dict, specs: dict[str, Spec], cell: str) -> dict[str, str]:
+    # read the sentences that stand beside rows of the cell
+    notes = table.get("row_notes", {})
+    if not isinstance(notes, dict):
+        raise DatasheetError(f"{cell}: datasheet.row_notes must be a table of row names and sentences")
+    for row, note in notes.items():
+        if row not in specs or specs[row].cell != cell:
+            raise DatasheetError(f"{cell}: datasheet.row_notes names {row}, which is no row of {cell}")
+        if not isinstance(note, str) or not note.strip() or "|" in note:
+            raise DatasheetError(f"{cell}: datasheet.row_notes.{row} must be a sentence without '|'")
+    return notes
 
 
 # Corners of a value
@@ -545,8 +561,9 @@ def render(cells: list[str], specs: dict[str, Spec], values: list[Value], comman
             "| Row | Figure | Limit | Worst | Unit | Met | Corner | Run |",
             "|---|---|---|---|---|---|---|---|",
         ]
+        beside = row_notes(cell_datasheet(cell), specs, cell)
         for spec in rows:
-            lines += figure_lines(spec, values)
+            lines += figure_lines(spec, values, beside.get(spec.name))
 
         # state the worst standby current of each supply
         lines += [

@@ -151,7 +151,7 @@ The ranges of tx_vod, tx_vos and tx_tail run over iovdd 3.0, 3.3 and 3.6 V and b
 
 The standby figures are the greatest of each row over 25 °C and 125 °C.
 
-tx_share and tx_vdd_loss are decided by their own benches (below), and tx_vos_mc, tx_eye and tx_pw belong to part 2. Every driver row stays in `signoff/pending` (see Status).
+tx_share and tx_vdd_loss are decided by their own benches (below). tx_vos_mc belongs to part 2, and tx_eye and tx_pw fail on the schematic (see Status). Every driver row stays in `signoff/pending` (see Status).
 
 ### Bias-line sharing and power sequence
 
@@ -281,4 +281,4 @@ The schematic, the Liberty pin capacitances, the CDL and Verilog views, tx_dc, t
 
 The library's sign-off leaves the driver out, and every driver row stands in `signoff/pending`. A `.ci/run` of c073118 on two cores, with the driver judged on its schematic, stopped after the sign-off at 52.4 minutes, before the unit tests, against 27.7 minutes for the whole run of 76893e9 without the driver. The driver added 38 runs of tx_dc (30 of them the mismatch samples of tx_vos_mc, which gave no value, because the deck prints vos_v once for each data state), six of tx_standby, two each of tx_share and tx_pwrseq, and its fault. A first layout was drawn, clean in the kit's DRC and LVS with the driver in both arrays, but on its extraction with wire resistance tx_dc did not finish in 5 minutes a run, and the arrays' benches found no operating point with the driver in them, so it is not in the library yet.
 
-Part 2 builds the transient rows (tx_eye, tx_pw), the arcs from `c2p` and `en`, the `specify` block of the model and the row tx_vos_mc. The data shifter is the enable's `bp_ls_up`, whose long loads are slow, and its timing at 1 Gb/s belongs to part 2.
+Part 2 builds the transient rows (tx_eye, tx_pw), the arcs from `c2p` and `en`, the `specify` block of the model and the row tx_vos_mc. The driver does not carry data yet. Its data shifter leaves both outputs low after each edge, which shorts the bridge, so tx_eye and tx_pw fail.
