@@ -85,13 +85,18 @@ test:
 	signoff run $(CONFIG)
 	$(PY) -m pytest -n auto --dist worksteal
 
+# The driver's benches stand in its own configuration, which includes the library's. Its corner runs take tx_dc
+# and tx_standby, whose rows the datasheet states at every corner.
 corners: extract
-	$(PY) -m bondpitch.bench.corners $(CELLS) $(addprefix --schematic ,$(SCHEMATICS)) $(addprefix --fixtured ,$(FIXTURED))
+	$(PY) -m bondpitch.bench.corners $(CELLS) $(addprefix --schematic ,$(SCHEMATICS)) --out build/corners_lib
+	$(PY) -m bondpitch.bench.corners $(addprefix --fixtured ,$(FIXTURED)) --config signoff/bp_lvds_tx.toml \
+		--bench tx_dc --bench tx_standby --out build/corners_tx
 
 # datasheet from signoff's values and the corner runs
 .PHONY: datasheet
 datasheet:
-	$(PY) -m bondpitch.views.datasheet $(CELLS) $(addprefix --schematic ,$(SCHEMATICS) $(FIXTURED))
+	$(PY) -m bondpitch.views.datasheet $(CELLS) $(addprefix --schematic ,$(SCHEMATICS) $(FIXTURED)) \
+		--corners build/corners_lib/values.csv --corners build/corners_tx/values.csv
 
 # trip points of the vdd-present detector and the enable delay
 detector: extract

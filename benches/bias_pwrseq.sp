@@ -12,8 +12,9 @@ vcoress vss 0 0
 xunit drain bias iovss iovss sg13_hv_nmos w=10u l=2u ng=2 m=1
 vdrain drain 0 1.2
 
-* Supply level of the corner, for the later cases' sources
+* Supply levels of the corner, for the later cases' sources
 vlevel_io level_io 0 {vddio}
+vlevel_core level_core 0 {vdd}
 
 * Marker whose corners are breakpoints, to shorten the steps where a figure is read
 vmark mark 0 pwl(0 0 1 0)
@@ -44,6 +45,21 @@ if abs(on_unit) < 40e-6
 end
 let rail = v(level_io)[0]
 set rail_v = $&rail
+
+* Lose vdd slowly while enabled: vdd and en fall together from 20 us to 120 us, read 1 us later
+let core = v(level_core)[0]
+set core_v = $&core
+alter @vmark[pwl] = [ 0 0 120.95u 0 121u 0 121.01u 0 1 0 ]
+alter @vcore[pwl] = [ 0 $core_v 20u $core_v 120u 0 ]
+alter @ven[pwl] = [ 0 $core_v 20u $core_v 120u 0 ]
+tran 2n 121.02u 0 200n
+meas tran slow_on_unit find i(vdrain) at=19.9u > meas.log
+meas tran slow_loss_avg avg i(vio) from=120.96u to=121.01u > meas.log
+let slow_loss_ua = abs(slow_loss_avg) * 1e6
+echo "iovdd_ua = $&slow_loss_ua"
+if abs(slow_on_unit) < 40e-6
+  echo "Error: the core was not running before vdd fell slowly"
+end
 
 * Ramp iovdd in 10 ns with vdd and en at 0, read 1 us after it arrives
 alter @vmark[pwl] = [ 0 0 1 0 ]

@@ -1,4 +1,4 @@
-bp_term iovdd current after vdd loss and iovdd ramps
+bp_term iovdd current after fast and slow vdd loss and iovdd ramps
 xdut iovdd iovss vdd vss padp padn en bias bp_term
 
 * Shared grounds and bias
@@ -37,6 +37,8 @@ rmark mark 0 1meg
 op
 let rail = v(iovdd)
 set rail_v = $&rail
+let core = v(vdd)
+set core_v = $&core
 
 * Lose vdd while enabled, with marker corners every 20 ns from the fall to the last reading
 * The corners hold the steps at 2 to 8 ns where iovdd is read, and 20 ns steps serve the rest. With 20 ns
@@ -61,6 +63,24 @@ if abs(on_pad) < 1e-4
 end
 if abs(loss_pad) > 1e-6
   echo "Error: the gate stayed on after vdd fell"
+end
+
+* Lose vdd slowly while enabled: vdd falls from 3 us to 103 us with en following it, read 1 us later
+* The run ends 10 ns past the read window, as in bias_pwrseq.sp.
+alter @vmark[pwl] = [ 0 0 103.95u 0 104u 0 104.01u 0 1 0 ]
+alter @vcore[pwl] = [ 0 $core_v 3u $core_v 103u 0 ]
+alter @ven[pwl] = [ 0 0 1u 0 1.01u $core_v 3u $core_v 103u 0 ]
+tran 1n 104.02u 0 200n
+meas tran slow_loss_avg avg i(vio) from=103.96u to=104.01u > meas.log
+meas tran slow_on_pad find i(vpadp) at=2.9u > meas.log
+meas tran slow_loss_pad find i(vpadp) at=104.01u > meas.log
+let slow_loss_ua = abs(slow_loss_avg) * 1e6
+echo "iovdd_ua = $&slow_loss_ua"
+if abs(slow_on_pad) < 1e-4
+  echo "Error: the gate was not enabled before vdd fell slowly"
+end
+if abs(slow_loss_pad) > 1e-6
+  echo "Error: the gate stayed on after vdd fell slowly"
 end
 
 * Ramp iovdd in 10 ns with vdd and en at 0

@@ -21,8 +21,9 @@ vdata c2p 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 vprobep padp loadp 0
 rload loadp padn 100
 
-* Supply level of the corner, for the later cases' sources
+* Supply levels of the corner, for the later cases' sources
 vlevel_io level_io 0 {vddio}
+vlevel_core level_core 0 {vdd}
 
 * Marker whose corners are breakpoints, to shorten the steps where a figure is read
 vmark mark 0 pwl(0 0 1 0)
@@ -61,6 +62,26 @@ if abs(loss_load) > 1e-6
 end
 let rail = v(level_io)[0]
 set rail_v = $&rail
+
+* Lose vdd slowly while enabled: vdd and en fall together from 2 us to 102 us with c2p low, read 1 us later
+let core = v(level_core)[0]
+set core_v = $&core
+alter @vmark[pwl] = [ 0 0 102.95u 0 103u 0 103.01u 0 1 0 ]
+alter @vcore[pwl] = [ 0 $core_v 2u $core_v 102u 0 ]
+alter @ven[pwl] = [ 0 $core_v 2u $core_v 102u 0 ]
+alter @vdata[pwl] = [ 0 0 1 0 ]
+tran 2n 103.02u 0 200n
+meas tran slow_on_load find i(vprobep) at=1.9u > meas.log
+meas tran slow_loss_avg avg i(vio) from=102.96u to=103.01u > meas.log
+meas tran slow_loss_load find i(vprobep) at=103.01u > meas.log
+let slow_loss_ua = abs(slow_loss_avg) * 1e6
+echo "iovdd_ua = $&slow_loss_ua"
+if abs(slow_on_load) < 2e-3
+  echo "Error: the driver was not running before vdd fell slowly"
+end
+if abs(slow_loss_load) > 1e-6
+  echo "Error: the driver still drove its load after vdd fell slowly"
+end
 
 * Ramp iovdd in 10 ns with vdd, en and c2p at 0, read 1 us after it arrives
 * The bias cell's iovdd ramps with the driver's and its vdd and en stay at 0, as in a ring that powers up

@@ -82,6 +82,29 @@ def test_read_specs_fails_on_duplicate_or_missing_include():
         corners.read_specs({"include": "tests/cases/limits_garbled.toml"})
 
 
+def test_read_specs_follows_an_include_of_an_include(tmp_path):
+    outer = {"include": "signoff/bondpitch.toml", "spec": [{"name": "own_row"}]}
+    names = {spec["name"] for spec in corners.read_specs(outer)}
+    print(f"{len(names)} rows through two levels of include")
+    assert {"own_row", "term_r", "tx_vod"} <= names
+
+
+def test_read_specs_fails_on_an_include_cycle(tmp_path, monkeypatch):
+    (tmp_path / "a.toml").write_text('include = "b.toml"\n[[spec]]\nname = "a_row"\n')
+    (tmp_path / "b.toml").write_text('include = "a.toml"\n')
+    monkeypatch.setattr(corners, "ROOT", tmp_path)
+    with pytest.raises(corners.CornersError, match="twice or in a cycle"):
+        corners.read_specs({"include": "a.toml"})
+
+
+def test_only_the_named_benches_run():
+    benches = {"tx_dc": Path("a.sp"), "tx_standby": Path("b.sp"), "tx_pwrseq": Path("c.sp")}
+    assert corners.only_benches(benches, [], "tiny") == benches
+    assert list(corners.only_benches(benches, ["tx_standby", "tx_dc"], "tiny")) == ["tx_dc", "tx_standby"]
+    with pytest.raises(corners.CornersError, match="tiny has no bench nokit_bench"):
+        corners.only_benches(benches, ["tx_dc", "nokit_bench"], "tiny")
+
+
 def test_cell_benches_fail_on_unknown_cell_or_missing_deck():
     config = {"bench": [{"name": "tiny_ok", "deck": "tests/cases/tiny_ok.sp", "cell": "tiny"}]}
     assert corners.cell_benches(config, "tiny") == tiny_benches()

@@ -43,7 +43,7 @@ def share_figures(folder: Path, **values: str) -> dict:
 def pwrseq_figures(folder: Path, **values: str) -> dict:
     netlist = stand_in(PWRSEQ_STAND_IN, folder, **values)
     print(f"running tx_pwrseq on the stand-in with {values}")
-    return run(Job(PWRSEQ, corner_of("tt"), netlist, expect={"iovdd_ua": 4}, root=folder))
+    return run(Job(PWRSEQ, corner_of("tt"), netlist, expect={"iovdd_ua": 5}, root=folder))
 
 
 @pytest.mark.parametrize("peak_at, dip_at", [("2u", "3.5u"), ("3.5u", "2u")])
@@ -79,8 +79,9 @@ def test_share_without_the_driver_fails(tmp_path):
 def test_pwrseq_reads_every_case(tmp_path):
     figures = pwrseq_figures(tmp_path)
     print(figures)
-    loss, fast, middle, slow = figures["iovdd_ua"]
+    loss, slow_loss, fast, middle, slow = figures["iovdd_ua"]
     assert loss == pytest.approx(RAIL_UA, rel=1e-3)
+    assert slow_loss == pytest.approx(RAIL_UA, rel=1e-3)
     assert fast == pytest.approx(RAIL_UA, rel=1e-3)
     assert middle == pytest.approx(RAIL_UA / 2, rel=1e-2)
     assert slow == pytest.approx(RAIL_UA, rel=1e-3)

@@ -49,12 +49,20 @@ def read_toml(path: Path) -> dict:
 
 
 def read_specs(config: dict, config_path: Path = CONFIG) -> list[dict]:
-    # gather the rows of the configuration and of every file it includes
-    includes = config.get("include", [])
-    includes = [includes] if isinstance(includes, str) else includes
+    # gather the rows of the configuration and of every file it includes, and of the files those include
     specs = list(config.get("spec", []))
-    for include in includes:
-        specs += read_toml(ROOT / include).get("spec", [])
+    pending = [config]
+    seen = set()
+    while pending:
+        includes = pending.pop().get("include", [])
+        includes = [includes] if isinstance(includes, str) else includes
+        for include in includes:
+            if include in seen:
+                raise CornersError(f"{config_path} includes {include} twice or in a cycle")
+            seen.add(include)
+            table = read_toml(ROOT / include)
+            specs += table.get("spec", [])
+            pending.append(table)
 
     names = [spec.get("name") for spec in specs]
     for name in names:
@@ -80,6 +88,16 @@ def cell_benches(config: dict, cell: str, config_path: Path = CONFIG) -> dict[st
     if not benches:
         raise CornersError(f"{config_path} lists no [[bench]] with cell = {cell}")
     return benches
+
+
+def only_benches(benches: dict[str, Path], names: list[str], cell: str) -> dict[str, Path]:
+    # keep the named benches, every one of which the cell must have
+    if not names:
+        return benches
+    missing = [name for name in names if name not in benches]
+    if missing:
+        raise CornersError(f"{cell} has no bench {', '.join(missing)}")
+    return {name: path for name, path in benches.items() if name in names}
 
 
 def at_table(at: object, where: str) -> tuple[tuple, bool]:
@@ -225,6 +243,10 @@ def main(argv: list[str] | None = None) -> int:
                         help=f"a cell without layout whose benches hold {FIXTURE_CELL}, run on both schematic netlists")
     parser.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice runs, at most the core count")
     parser.add_argument("--out", type=Path, default=OUT)
+    parser.add_argument("--bench", action="append", default=[], metavar="NAME",
+                        help="run only these benches of the cells, given once for each")
+    parser.add_argument("--config", type=Path, default=CONFIG,
+                        help="the sign-off configuration that lists the cells' benches (default: signoff/bondpitch.toml)")
     args = parser.parse_args(argv)
 
     # drop the last result, so that a failed run leaves none behind
@@ -233,15 +255,16 @@ def main(argv: list[str] | None = None) -> int:
 
     try:
         run = run_name()
-        config = read_toml(CONFIG)
-        specs = read_specs(config)
+        config_path = args.config if args.config.is_absolute() else ROOT / args.config
+        config = read_toml(config_path)
+        specs = read_specs(config, config_path)
         records = []
         if not args.cells and not args.schematic and not args.fixtured:
             raise CornersError("name at least one cell")
         listed = [(cell, "layout") for cell in args.cells] + [(cell, "schematic") for cell in args.schematic]
         listed += [(cell, "fixtured") for cell in args.fixtured]
         for cell, kind in listed:
-            benches = cell_benches(config, cell)
+            benches = only_benches(cell_benches(config, cell, config_path), args.bench, cell)
             print(f"{cell}: benches {', '.join(benches)}", flush=True)
             rows = spec_rows(specs, benches)
             if not rows:

@@ -186,11 +186,11 @@ CORNERS = CornerTable()
 BENCH_FIGURES = {
     "term_dc": {"r_ohm": 1},
     "term_standby": {"iovdd_ua": 1, "vdd_ua": 1, "pad_ua": 14, "off_ua": 10},
-    "term_pwrseq": {"iovdd_ua": 3},
+    "term_pwrseq": {"iovdd_ua": 4},
     "bias_dc": {"iref_ua": 1, "vbg_v": 1, "kick_mv": 1, "offset_mv": 1, "line_v": 1},
     "bias_start": {"iref_ua": 6, "start_us": 6},
     "bias_standby": {"iovdd_ua": 1, "vdd_ua": 1, "line_mv": 1, "unit_ua": 1},
-    "bias_pwrseq": {"iovdd_ua": 4},
+    "bias_pwrseq": {"iovdd_ua": 5},
     "bias_step": {"step_pct": 1, "dip_pct": 1, "shift_pct": 1},
     "tx_dc": {"vod_mv": 2, "vos_v": 2, "tail_ma": 2, "dvod_mv": 1, "dvos_mv": 1},
     "tx_standby": {"iovdd_ua": 2, "vdd_ua": 2, "pad_ua": 10, "off_ua": 10},

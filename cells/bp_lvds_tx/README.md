@@ -157,7 +157,7 @@ tx_share and tx_vdd_loss are decided by their own benches (below). tx_vos_mc bel
 
 `benches/tx_share.sp` puts the bias cell and two drivers on one bias line and one iovdd. The live driver runs with `c2p` high into 100 Ω through a probe. The second driver, with its own 100 Ω, is in standby at the operating point, wakes at 1 µs and goes back to standby at 3 µs, with 1 ns edges on its `en`. The transient runs for 5.52 µs with a step limit of 10 ns (552 points). At 4.5 µs a second 100 Ω joins the live load, and the sense conductance is taken from the load current and swing averaged over 50 ns before the change and 1 µs after it, in place of tx_dc's two operating points. The deck prints `tail_ma` twice, the least and the greatest of the load current plus the swing times that conductance from 0 to 4.5 µs, and `sense_kohm`.
 
-`benches/tx_pwrseq.sp` gives the bias cell its own iovdd, vdd and `en`. The driver runs into 100 Ω with `c2p` high until vdd, `en` and `c2p` fall together in 10 ns at 2 µs, while the bias cell stays up, so that the line stays live and only the driver's own cut can stop its tails. The driver's iovdd is then ramped from 0 V in 10 ns and in 1 ms with vdd, `en` and `c2p` at 0 V. The bias cell's iovdd ramps with it and its vdd and `en` stay at 0 V, as in a ring that powers up before its core, so the line sits at iovss. The deck prints `iovdd_ua` four times, each an average of the driver's iovdd current: over the 50 ns that end 1 µs after vdd has fallen, over the 50 ns that end 1 µs after the 10 ns ramp, over the middle 0.1 ms of the 1 ms ramp, and over the 0.5 µs that end 1 µs after that ramp. It reports an error when the load current was under 2 mA before vdd fell or above 1 µA at the first reading.
+`benches/tx_pwrseq.sp` gives the bias cell its own iovdd, vdd and `en`. The driver runs into 100 Ω with `c2p` high until vdd, `en` and `c2p` fall together in 10 ns at 2 µs, while the bias cell stays up, so that the line stays live and only the driver's own cut can stop its tails. Then vdd and `en` fall together in 100 µs with `c2p` low. The driver's iovdd is then ramped from 0 V in 10 ns and in 1 ms with vdd, `en` and `c2p` at 0 V. The bias cell's iovdd ramps with it and its vdd and `en` stay at 0 V, as in a ring that powers up before its core, so the line sits at iovss. The deck prints `iovdd_ua` five times, each an average of the driver's iovdd current: over the 50 ns that end 1 µs after vdd has fallen in 10 ns, the same after the 100 µs fall, over the 50 ns that end 1 µs after the 10 ns ramp, over the middle 0.1 ms of the 1 ms ramp, and over the 0.5 µs that end 1 µs after that ramp. It reports an error when the load current was under 2 mA before either fall or above 1 µA at the first reading. A driver left on after the slow fall shows in its reading.
 
 Both decks find their operating points by tx_dc's ramped transient, run for 5 µs in place of 10 µs, on the default solver. tx_share keeps tx_dc's rshunt of 1e13 Ω, without which it read the same tails within 1e-5 at tt and ss. KLU failed the operating point of its two-driver fixture both with the second driver in standby and with it awake. The runs below used `python -m bondpitch.bench.run benches/tx_share.sp --netlist build/bench/tx_fixture.spice` with the `optran` line changed, one core a run. The first two rows ran side by side on the deck of f024c3a (2026-12-21 05:46 to 05:51 UTC), the others one at a time on drafts of that deck with the same circuit, while the other core was busy.
 
@@ -181,12 +181,12 @@ tx_pwrseq runs without rshunt, and its 1 ms ramp is integrated by Gear's method.
 
 The ramp has run in these four runs alone, so it may fail again on another netlist.
 
-`signoff sim signoff/bondpitch.toml tx_share tx_pwrseq --corner tt --schematic --samples 0 -j 2 --out build/signoff/sim_tx_bench3_tt` and the same with `--corner ss --out build/signoff/sim_tx_bench3_ss` ran at bb3c01c on two cores (2026-12-21 06:32 to 06:34 UTC). Both rows were met on the schematic at both corners.
+`signoff sim signoff/bondpitch.toml tx_share tx_pwrseq --corner tt --schematic --samples 0 -j 2 --out build/signoff/sim_tx_bench3_tt` and the same with `--corner ss --out build/signoff/sim_tx_bench3_ss` ran at bb3c01c on two cores (2026-12-21 06:32 to 06:34 UTC), with that commit's deck, which lost vdd in 10 ns only. tx_share was met on the schematic at both corners. tx_vdd_loss is not met (see The slow loss of vdd below).
 
 | row | limit | tt | ss |
 |---|---|---|---|
 | tx_share | 2.47 to 4.54 mA | 3.4236 to 3.4399 mA | 3.0959 to 3.1080 mA |
-| tx_vdd_loss | at most 1 µA | 0.0036 µA | 0.031 µA |
+| tx_vdd_loss, 10 ns fall and the iovdd ramps alone | at most 1 µA | 0.0036 µA | 0.031 µA |
 
 | tx_pwrseq reading | tt (µA) | ss (µA) |
 |---|---|---|
@@ -195,7 +195,11 @@ The ramp has run in these four runs alone, so it may fail again on another netli
 | middle of the 1 ms ramp | 0.00280 | 0.0085 |
 | 1 µs after the 1 ms ramp | 0.00015 | 0.0079 |
 
-The same command without `--schematic`, which puts the extracted netlist of `bp_bias` into the fixture as `signoff run` does, ran at 71ed423 (2026-12-21 06:36 to 06:40 UTC, `--out build/signoff/sim_tx_bench4_tt` and `sim_tx_bench4_ss`), whose decks are those of bb3c01c. tx_share read 3.4238 to 3.4399 mA at tt and 3.0960 to 3.1080 mA at ss, and tx_vdd_loss at most 0.0036 µA at tt and 0.031 µA at ss.
+The same command without `--schematic`, which puts the extracted netlist of `bp_bias` into the fixture as `signoff run` does, ran at 71ed423 (2026-12-21 06:36 to 06:40 UTC, `--out build/signoff/sim_tx_bench4_tt` and `sim_tx_bench4_ss`), whose decks are those of bb3c01c. tx_share read 3.4238 to 3.4399 mA at tt and 3.0960 to 3.1080 mA at ss, and the four readings of that deck's tx_pwrseq at most 0.0036 µA at tt and 0.031 µA at ss.
+
+### The slow loss of vdd
+
+With vdd and `en` falling in 100 µs, the enable block settles with `lost` near 0.9 V and the driver stays on (see the `bp_term` README, Slow loss of vdd). On the fixture of both schematic netlists, tx_pwrseq read 721.6 µA at tt and 2896 µA at ss 1 µs after vdd reached 0 V, and 0.0036, 0.00057, 0.0028 and 0.00015 µA (tt) and 0.031, 0.012, 0.0085 and 0.0079 µA (ss) in its other cases (bench runner on the circuit of 84c85c4 with the deck of this change). tx_vdd_loss is therefore not met, and stays in `signoff/pending`.
 
 The second driver's wake and sleep spread the live tail over 0.48 % of its value at tt and 0.39 % at ss. tx_share reads a sense resistance of 21.15 kΩ at tt and 24.18 kΩ at ss, against tx_dc's 21.07 to 21.30 kΩ and 23.77 to 24.14 kΩ over iovdd and both data states. The 0.04 kΩ above tx_dc's range at ss moves the tail by under 1e-5. Both rows stay in `signoff/pending` until the layout is drawn.
 
@@ -257,7 +261,7 @@ The arcs from `c2p` and `en` and the `specify` block of the Verilog model belong
 
 ### Other corners through make corners
 
-`make corners` runs tx_dc and tx_standby on the driver's schematic netlist joined with the schematic netlist of `bp_bias` by `fixture()` of `bondpitch.bench.cmloop`. The figures below come from `taskset -c 1 .venv/bin/python -m bondpitch.bench.corners --fixtured bp_lvds_tx --out build/corners_tx -j 1`, the driver's part of `make corners`, at a295d71 (2026-12-21 05:16 to 05:58 UTC). tx_vod and tx_tail are read at the corner's own iovdd and tx_vos at 3.0, 3.3 and 3.6 V, and each range covers both data states. Every run found its operating point, and dvod_mv and dvos_mv read 0 at every corner.
+`make corners` runs tx_dc and tx_standby on the driver's schematic netlist joined with the schematic netlist of `bp_bias` by `fixture()` of `bondpitch.bench.cmloop`, taking the benches from `signoff/bp_lvds_tx.toml` (`--config signoff/bp_lvds_tx.toml --bench tx_dc --bench tx_standby`). The figures below come from `taskset -c 1 .venv/bin/python -m bondpitch.bench.corners --fixtured bp_lvds_tx --out build/corners_tx -j 1`, the driver's part of `make corners`, at a295d71 (2026-12-21 05:16 to 05:58 UTC). tx_vod and tx_tail are read at the corner's own iovdd and tx_vos at 3.0, 3.3 and 3.6 V, and each range covers both data states. Every run found its operating point, and dvod_mv and dvos_mv read 0 at every corner.
 
 | corner | tx_vod (mV) | tx_vos (V) | tx_tail (mA) | standby iovdd (µA) | standby vdd (µA) |
 |---|---|---|---|---|---|
