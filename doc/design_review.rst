@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second reading of the plan added five cases. After the first cell was built, its figures were probed on the extracted layout and the bias contract of the plan was reviewed, which added findings 14 to 18 and two rows of the specification. The bias cell's unit current was then run over the kit's mismatch models, and the driver's plan was reviewed against the bias cell as built, which added findings 19 to 24 and the row bias_iref_mc. A review of the CI budget and the library arrays added findings 25 to 29, and the standby repairs finding 30. This table keeps every finding with its failing case, severity, fix and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+The plan was reviewed before any design work, and a second reading of the plan added five cases. After the first cell was built, its figures were probed on the extracted layout and the bias contract of the plan was reviewed, which added findings 14 to 18 and two rows of the specification. The bias cell's unit current was then run over the kit's mismatch models, and the driver's plan was reviewed against the bias cell as built, which added findings 19 to 24 and the row bias_iref_mc. A review of the CI budget and the library arrays added findings 25 to 29, and the standby repairs findings 30 and 31. This table keeps every finding with its failing case, severity, fix and the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
 
 First review
 ------------
@@ -296,3 +296,9 @@ Standby repairs
      - high
      - PMOS gates on ``pgate``, the higher of iovdd and ``well``
      - term_pad_leak's two new term_standby cases; ``tests/test_term_unpowered.py``
+   * - 31
+     - A slow loss of vdd leaves the enable block on
+     - vdd falling in 100 µs with ``en`` following it: 417 µA from iovdd at tt
+     - high
+     - open; a mend on branch enable-mend stops ngspice on extracted ``bp_term``
+     - the slow cases of term_pwrseq, bias_pwrseq and tx_pwrseq; ``tests/test_vdd_fall.py``
