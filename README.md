@@ -166,7 +166,7 @@ The plan's other cells are not built yet and stand in `signoff/pending`. These r
 
 ### bp_lvds_tx beside TIA/EIA-644-A and the kit's output pad
 
-The driver `bp_lvds_tx` has a schematic, benches and Liberty pins but no layout in the library yet, so its figures come from its schematic netlist with the schematic netlist of `bp_bias` in the fixture. The library's sign-off leaves the driver out, because its benches made the sign-off of a two-core CI run about 30 minutes longer on the schematic (`doc/ci_budget.md`), and `signoff/bp_lvds_tx.toml`, which includes `signoff/bondpitch.toml` and adds the driver's cell, benches and fault, runs its rows with `signoff sim signoff/bp_lvds_tx.toml BENCH --schematic`. Every driver row stands in `signoff/pending`. The DC limits of its rows are those of TIA/EIA-644-A, Electrical Characteristics of Low Voltage Differential Signaling (LVDS) Interface Circuits. The driver's column gives the least and greatest value over tt (`signoff sim signoff/bondpitch.toml tx_dc --corner tt --schematic --samples 0 --at vddio=3.3` on the tree of 7baa5f6, when the driver's entries stood in that file) and the seven corners of `make corners` (`python -m bondpitch.bench.corners --fixtured bp_lvds_tx` at a295d71). The kit's `sg13g2_IOPadOut4mA` is a single-ended output without enable, so its leakage is that of a driving output, while the driver's figure is its standby current with `en` low.
+The driver `bp_lvds_tx` has a schematic, benches and Liberty pins but no layout in the library yet, so its figures come from its schematic netlist with the schematic netlist of `bp_bias` in the fixture. The library's sign-off leaves the driver out, because its benches made the sign-off of a two-core CI run about 30 minutes longer on the schematic (`doc/ci_budget.md`), and `signoff/bp_lvds_tx.toml`, which includes `signoff/bondpitch.toml` and adds the driver's cell, benches and fault, runs its rows with `signoff sim signoff/bp_lvds_tx.toml BENCH --schematic`. Every driver row stands in `signoff/pending`. The DC limits of its rows are those of TIA/EIA-644-A, Electrical Characteristics of Low Voltage Differential Signaling (LVDS) Interface Circuits. The driver's column gives the least and greatest value over tt (`signoff sim signoff/bondpitch.toml tx_dc --corner tt --schematic --samples 0 --at vddio=3.3` on the tree of 7baa5f6, when the driver's entries stood in that file) and the seven corners of `make corners` (at a295d71; the datasheet's own table comes from the `make corners` run that it names). The kit's `sg13g2_IOPadOut4mA` is a single-ended output without enable, so its leakage is that of a driving output, while the driver's figure is its standby current with `en` low.
 
 | figure | TIA/EIA-644-A | bp_lvds_tx | sg13g2_IOPadOut4mA |
 |---|---|---|---|
@@ -260,7 +260,7 @@ Other targets:
 | `make cell CELL=NAME` | rebuilds one cell without the arrays, as the faults do |
 | `make decks` | writes the array benches again from `cells/library.toml` |
 | `make schematic CELL=NAME` | writes the schematic netlist, CDL and Verilog model of a cell that has no layout yet |
-| `make corners` | runs the benches at the corners that CI leaves out, a cell whose benches hold `bp_bias` (`FIXTURED` in the Makefile) on its schematic netlist joined with that of `bp_bias` |
+| `make corners` | runs the benches at the corners that CI leaves out, a cell whose benches hold `bp_bias` (`FIXTURED` in the Makefile) on its schematic netlist joined with that of `bp_bias`, into `build/corners_term`, `build/corners_bias` and `build/corners_tx`; `bp_term` without term_pwrseq, whose 1 ms ramp stops on a time step too small at ff −40 °C on some extractions |
 | `make datasheet` | writes `doc/datasheet.md` from signoff's values and the corner runs, a cell without layout from its schematic figures |
 | `make rc-check` | extracts `bp_term` again with capacitance only and reports the wiring share of term_r, which must stay within 6 Ω at tt |
 | `make density` | rates every element of the `bp_term` termination path against the kit's DC current limits at the largest tail current |

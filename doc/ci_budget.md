@@ -164,6 +164,17 @@ With the driver out of the library's sign-off, whole `.ci/run`s of clean clones,
 
 Either way the library's run would pass 60 minutes, so the driver is left out of the library's sign-off, and its rows run through `signoff/bp_lvds_tx.toml` with `signoff sim`. The driver's unit tests stay in the run. Before the driver can join, its tx_dc must find its operating point on the resistive extraction within a minute or so a run, the arrays' benches must converge with it, and tx_vos_mc needs one common mode a sample.
 
+## Pad above iovdd and slow loss of vdd
+
+The repair of the termination's off gate (3a9dc2d) added two operating points to term_standby and the 100 µs fall of vdd added a case to each power-sequence deck (4731a48). Each deck was run alone at tt on the extracted netlists of 4731a48's layouts, before and after, with `taskset -c 0,1 python -m bondpitch.bench.run DECK --netlist NETLIST --corner tt -j 1` (2026-12-21 19:36 to 19:42 UTC):
+
+| deck | before | after |
+|---|---|---|
+| term_pwrseq (with 84c85c4's deck, whose 1 ms ramp has a 1 µs step limit and the trapezoidal rule) | 84.6 s | 99.5 s |
+| bias_pwrseq | 5.7 s | 9.0 s |
+
+signoff runs each deck at tt and ss, so the sign-off grows by about 37 s of processor time. The unit tests added with the two changes simulate briefly: `tests/test_term_unpowered.py` took 11.4 s for its extracted case and `tests/test_vdd_fall.py` under 2 s a corner in a pytest run of those files on cores 0 and 1 while other runs used the other cores.
+
 ## Projection
 
 Each cell that the plan adds brings, on one core: its own drc (about 90 s, the mean of the two cells), its extraction (about 10 s), its benches (about 260 s, the mean of the two cells, although the driver's eye and mismatch rows will cost more), four copies in `bp_row` (about 21 s of drc, 19 s of extraction and 23 s of bench) and three copies and two pad cells in `bp_kit_row` (about 134 s of drc, 50 s of extraction and 13 s of bench). The layout faults run drc and lvs of every layout again, which adds about 245 s and 80 s a cell. That is about 950 s on one core for each cell, or about 8 minutes a cell on two cores. The sparser rail vias take a few percent off the drc of each cell, which this projection does not count.

@@ -1,6 +1,6 @@
 # bp_term
 
-The switchable termination places two rppd resistors and a thick-oxide transmission gate in series between `padp` and `padn`. With `en` high the gate closes and the pads see about 97 Ω at tt on the layout extracted with wire resistance (`doc/datasheet.md` gives term_r at every corner). With `en` low the gate opens and no pad has a path to iovdd, iovss or the other pad, also with one pad at 3.6 V and the other at 0 V while iovdd is 3.0 V (see Design). With iovdd and vdd at 0 V the gate stays open too, so an unpowered bp_term leaves a shared pair alone (see Supplies off).
+The switchable termination places two rppd resistors and a thick-oxide transmission gate in series between `padp` and `padn`. With `en` high the gate closes and the pads see about 97 Ω at tt on the layout extracted with wire resistance (`doc/datasheet.md` gives term_r at every corner, and term_vdd_loss at tt and ss only, because `make corners` leaves term_pwrseq out). With `en` low the gate opens and no pad has a path to iovdd, iovss or the other pad, also with one pad at 3.6 V and the other at 0 V while iovdd is 3.0 V (see Design). With iovdd and vdd at 0 V the gate stays open too, so an unpowered bp_term leaves a shared pair alone (see Supplies off).
 
 ## Ports
 
