@@ -1,6 +1,7 @@
 # Shared test fixtures
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -36,6 +37,16 @@ def bias_schematic(tmp_path_factory) -> Path:
 @pytest.fixture(scope="session")
 def tx_schematic(tmp_path_factory) -> Path:
     return build_schematic("bp_lvds_tx", tmp_path_factory.mktemp("tx_schematic"))
+
+
+def planted_netlist(netlist: Path, folder: Path, name: str, pattern: str, replacement: str, count: int,
+                    missing: str) -> Path:
+    # copy a netlist with a deliberate test bug, refusing one whose lines no longer match the pattern
+    planted, found = re.subn(pattern, replacement, netlist.read_text(), flags=re.M)
+    assert found == count, missing
+    copy = folder / name
+    copy.write_text(planted)
+    return copy
 
 
 def extracted_netlist(cell: str, folder: Path = EXTRACTED) -> Path:

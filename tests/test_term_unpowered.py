@@ -1,10 +1,9 @@
 # bp_term with its supplies off, the pads driven by a powered partner
 
-import re
 from pathlib import Path
 
 from bondpitch.bench.run import Job, corner_of, run
-from conftest import extracted_netlist
+from conftest import extracted_netlist, planted_netlist
 
 CASES = Path(__file__).parent / "cases"
 # the pad current limit of the standby rows
@@ -19,12 +18,8 @@ def pad_currents(netlist: Path, corner: str, folder: Path) -> list[float]:
 def gates_on_en_hb(schematic: Path, folder: Path) -> Path:
     # Deliberate test bug, on a copy of the netlist: the gates of the two PMOS hang on en_hb, which sits at
     # iovdd, and so at 0 V with iovdd off, as before the gate drive pgate was added.
-    text = schematic.read_text()
-    planted, count = re.subn(r"^(xgate_p_[pn] \S+ )pgate( )", r"\1en_hb\2", text, flags=re.M)
-    assert count == 2, "the bp_term schematic has no two PMOS gates on pgate"
-    copy = folder / "bp_term_gates_on_en_hb.spice"
-    copy.write_text(planted)
-    return copy
+    return planted_netlist(schematic, folder, "bp_term_gates_on_en_hb.spice", r"^(xgate_p_[pn] \S+ )pgate( )",
+                           r"\1en_hb\2", 2, "the bp_term schematic has no two PMOS gates on pgate")
 
 
 def test_unpowered_term_leaves_the_pair_alone(tmp_path):

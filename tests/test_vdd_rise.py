@@ -1,11 +1,11 @@
 # Enable after vdd rises with en high
 
-import re
 from pathlib import Path
 
 import pytest
 
 from bondpitch.bench.run import Job, corner_of, run
+from conftest import planted_netlist
 
 CASES = Path(__file__).parent / "cases"
 
@@ -16,12 +16,9 @@ ON_MA = 0.5
 def armed_by_shifter(schematic: Path, folder: Path) -> Path:
     # Deliberate test bug, on a copy of the netlist: the detector's pull-up is armed by the shifter's
     # complement output instead of the gate drive, as in the first version of bp_term.
-    text = schematic.read_text()
-    planted, count = re.subn(r"^(xdetect iovdd iovss vdd )en_hb( lost ok bp_vdd_ok)$", r"\1en_qb\2", text, flags=re.M)
-    assert count == 1, "the bp_term schematic has no detector instance armed by en_hb"
-    copy = folder / "bp_term_armed_by_shifter.spice"
-    copy.write_text(planted)
-    return copy
+    return planted_netlist(schematic, folder, "bp_term_armed_by_shifter.spice",
+                           r"^(xdetect iovdd iovss vdd )en_hb( lost ok bp_vdd_ok)$", r"\1en_qb\2", 1,
+                           "the bp_term schematic has no detector instance armed by en_hb")
 
 
 def pad_current(netlist: Path, corner: str, folder: Path) -> float:
