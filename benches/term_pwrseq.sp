@@ -99,7 +99,8 @@ end
 * The ramp stops on a time step too small near iovdd 0.7 V, at the floating well of the PMOS pair, which the
 * gate drive pgate follows through pgate_track: with 5 us steps at tt on two extractions of the resistive
 * netlist, and with 1 us steps at tt and at ff -40 C on a third. Gear's method with 1 us steps ran it on the
-* third extraction at every corner of make corners.
+* third extraction at every corner of make corners, and stopped at ff -40 C on a fourth, so make corners leaves
+* this deck out (Makefile).
 option method=gear
 alter @vio[pwl] = [ 0 0 1u 0 1.001m $rail_v ]
 tran 1u 1.002m 0 1u
