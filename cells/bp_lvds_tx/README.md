@@ -199,7 +199,7 @@ The same command without `--schematic`, which puts the extracted netlist of `bp_
 
 ### The slow loss of vdd
 
-With vdd and `en` falling in 100 µs, the enable block settles with `lost` near 0.9 V and the driver stays on (see the `bp_term` README, Slow loss of vdd). On the fixture of both schematic netlists, tx_pwrseq read 721.6 µA at tt and 2896 µA at ss 1 µs after vdd reached 0 V, and 0.0036, 0.00057, 0.0028 and 0.00015 µA (tt) and 0.031, 0.012, 0.0085 and 0.0079 µA (ss) in its other cases (bench runner on the circuit of 84c85c4 with the deck of this change). tx_vdd_loss is therefore not met, and stays in `signoff/pending`.
+With vdd and `en` falling in 100 µs, the enable block settles with `lost` near 0.9 V and the driver stays on (see the `bp_term` README, Slow loss of vdd). On the fixture of both schematic netlists, tx_pwrseq read 721.6 µA at tt and 2896 µA at ss 1 µs after vdd reached 0 V, and 0.0036, 0.00057, 0.0028 and 0.00015 µA (tt) and 0.031, 0.012, 0.0085 and 0.0079 µA (ss) in its other cases (bench runner on the circuit and decks of 4731a48). tx_vdd_loss is therefore not met, and stays in `signoff/pending`.
 
 The second driver's wake and sleep spread the live tail over 0.48 % of its value at tt and 0.39 % at ss. tx_share reads a sense resistance of 21.15 kΩ at tt and 24.18 kΩ at ss, against tx_dc's 21.07 to 21.30 kΩ and 23.77 to 24.14 kΩ over iovdd and both data states. The 0.04 kΩ above tx_dc's range at ss moves the tail by under 1e-5. Both rows stay in `signoff/pending` until the layout is drawn.
 

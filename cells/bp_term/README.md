@@ -18,7 +18,7 @@ The switchable termination places two rppd resistors and a thick-oxide transmiss
 
 The gate is one sg13_hv NMOS in parallel with two sg13_hv PMOS in series. Both PMOS sit in one n-well that is tied to their shared node (`well`). With the gate off and the pads at opposite rails, the well follows the higher pad through its own junction and the PMOS on the lower side stays off, so neither pad reaches the other or iovdd. A single PMOS with its well on one side would conduct through that well junction.
 
-The PMOS gates are on their own net, `pgate`. With `en` high `pgate_down` holds it at iovss. With `en` low it takes the higher of iovdd and `well`: `pgate_up` and `pgate_block` in series pull it to iovdd while `well` is below iovdd, and `pgate_track`, whose gate is iovdd, joins it to `well` once `well` is above iovdd. `pgate_block` has its gate on `well` and its n-well on `pgate`, so it opens the path to iovdd as `well` rises past it, and `pgate` reaches iovdd through neither a channel nor a junction. A pad at 3.6 V with iovdd at 3.0 V therefore lifts the gates of both PMOS with `well`, and the PMOS on the other side stays off while the other pad is at 0 V. In that case term_standby reads at most 0.090 µA into a pad, at tt and 125 °C, on the netlist extracted with wire resistance (`signoff sim signoff/bondpitch.toml term_standby` on the tree of 3a9dc2d). With the gates on `en_hb`, as before, the same cases read 142 µA at tt and 276 µA at ss on the schematic netlist.
+The PMOS gates are on their own net, `pgate`. With `en` high `pgate_down` holds it at iovss. With `en` low it takes the higher of iovdd and `well`: `pgate_up` and `pgate_block` in series pull it to iovdd while `well` is below iovdd, and `pgate_track`, whose gate is iovdd, joins it to `well` once `well` is above iovdd. `pgate_block` has its gate on `well` and its n-well on `pgate`, so it opens the path to iovdd as `well` rises past it, and `pgate` reaches iovdd through neither a channel nor a junction. A pad at 3.6 V with iovdd at 3.0 V therefore lifts the gates of both PMOS with `well`, and the PMOS on the other side stays off while the other pad is at 0 V. In that case term_standby reads at most 0.090 µA into a pad, at tt and 125 °C, on the netlist extracted with wire resistance (`signoff sim signoff/bondpitch.toml term_standby` on the tree of 3a9dc2d).
 
 `en` is inverted on vdd and shifted to iovdd by `bp_ls_up`, a cross-coupled shifter whose long PMOS loads lose to the input pair at 1.08 V of gate drive. Two small cross-coupled NMOS make it a full latch, because with vdd absent both inputs are low and one output would otherwise float. `bp_vdd_ok` watches vdd. Its node `lost` is pulled down by an NMOS whose gate is vdd and pulled up by a weak PMOS that is armed only while the gate drive `en_hb` is low. A keeper pair latches `lost` in either state. While `lost` is high the shifter output is reset low. The gate drive is `en_hb = not (en_q and ok)`, with `en_h` its inverse, so the gate opens as soon as vdd is gone in a fast fall. A slow fall leaves it on (see Slow loss of vdd).
 
@@ -123,9 +123,9 @@ These trip points are taken with `arm_b` driven from a source of its own, which 
 
 ### Slow loss of vdd
 
-In the cell the shifter's reset is driven by `lost`. As vdd falls slowly, `lost` rises, the reset lowers `en_q`, the NAND raises `en_hb`, which disarms the pull-up, and `lost` falls back. The loop settles with `lost` near 0.9 V and the gate drive on. term_pwrseq loses vdd in 100 µs with `en` following it: on the schematic netlist the reading 1 µs after vdd reaches 0 V is 417 µA at tt and 204 µA at ss (bench runner on the circuit of 84c85c4 with the deck of this change), against 1 µA for term_vdd_loss, and `tests/test_vdd_fall.py` holds the gate on after such a fall at tt, ss and ss −40 °C as a listed miss. A fall of 10 ns still opens the gate, because the shifter flips before the loop can act. The same block sits in `bp_bias` and `bp_lvds_tx`. term_vdd_loss and bias_vdd_loss stand in `signoff/pending`.
+In the cell the shifter's reset is driven by `lost`. As vdd falls slowly, `lost` rises, the reset lowers `en_q`, the NAND raises `en_hb`, which disarms the pull-up, and `lost` falls back. The loop settles with `lost` near 0.9 V and the gate drive on. term_pwrseq loses vdd in 100 µs with `en` following it: on the schematic netlist the reading 1 µs after vdd reaches 0 V is 417 µA at tt and 204 µA at ss (bench runner on the circuit and decks of 4731a48), against 1 µA for term_vdd_loss, and `tests/test_vdd_fall.py` holds the gate on after such a fall at tt, ss and ss −40 °C as a listed miss. A fall of 10 ns still opens the gate, because the shifter flips before the loop can act. The same block sits in `bp_bias` and `bp_lvds_tx`. term_vdd_loss and bias_vdd_loss stand in `signoff/pending`.
 
-Branch enable-mend holds a mend: the reset taken from `ok` through an inverter, `ok` made by a Schmitt trigger, and a capacitor on `lost`. On the schematic netlist, with falls of 10 ns, 1 µs, 10 µs, 100 µs and 1 ms at tt, ss, ss −40 °C and ff 125 °C, `lost` ended at iovdd and `en_h` at 0 V in every run that finished, and three runs (10 µs at tt and at ff 125 °C, 1 ms at ss −40 °C) stopped on a time step too small. Its layouts were clean in the kit's DRC and LVS. On the netlist extracted with wire resistance, ngspice stopped term_pwrseq on a time step too small at the Schmitt trigger's switching at some corners (tt on one extraction, ss on another, and ff at −40 °C and 125 °C and sf −40 °C), with every solver setting that was tried, so it is not in the library.
+A mend is on branch enable-mend: the reset taken from `ok` through an inverter, `ok` made by a Schmitt trigger, and a capacitor on `lost`. It is not in the library, because ngspice stops term_pwrseq on a time step too small at its switching on the extracted netlist at some corners.
 
 ## Supplies off
 
