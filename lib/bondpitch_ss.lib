@@ -51,27 +51,27 @@ library (bondpitch_ss) {
     }
     pin (padp) {
       direction : inout ;
-      capacitance : 0.74000 ;
+      capacitance : 0.73995 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (padn) {
       direction : inout ;
-      capacitance : 0.73584 ;
+      capacitance : 0.73598 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (en) {
       direction : input ;
-      capacitance : 0.04749 ;
+      capacitance : 0.02467 ;
       related_power_pin : vdd ;
       related_ground_pin : vss ;
     }
     pin (bias) {
       direction : input ;
-      capacitance : 0.02436 ;
+      capacitance : 0.02437 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
     }

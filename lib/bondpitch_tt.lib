@@ -51,27 +51,27 @@ library (bondpitch_tt) {
     }
     pin (padp) {
       direction : inout ;
-      capacitance : 0.71866 ;
+      capacitance : 0.71861 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (padn) {
       direction : inout ;
-      capacitance : 0.71486 ;
+      capacitance : 0.71500 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (en) {
       direction : input ;
-      capacitance : 0.04750 ;
+      capacitance : 0.02526 ;
       related_power_pin : vdd ;
       related_ground_pin : vss ;
     }
     pin (bias) {
       direction : input ;
-      capacitance : 0.02436 ;
+      capacitance : 0.02437 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
     }

@@ -187,11 +187,6 @@ def test_pin_capacitance_matches_ac_analysis(pin_capacitances):
     assert math.isclose(padp, padp_ac, rel_tol=0.10), f"padp {padp} pF against {padp_ac} pF"
 
 
-# Listed miss, failing on some extractions: since the gate drive pgate took the PMOS gates off en_hb (3a9dc2d),
-# en_hb swings within the charge deck's 20 ns, and its 6.8 fF of wiring beside en puts about 19 fF of
-# coupled charge into the charge figure (47.5 fF), which the AC samples (29.6 to 32.6 fF over two extractions)
-# do not see. The ratio reads 1.46 to 1.60 against the band's 1.5.
-@pytest.mark.xfail(strict=False, reason="en_hb's coupling into en lifts the charge figure (tests/test_characterise.py)")
 def test_en_capacitance_matches_ac_analysis(pin_capacitances):
     # average the en AC capacitance over the full swing
     # The AC samples miss the charge that the level shifter couples back into en when it snaps over, so the
