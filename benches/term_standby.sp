@@ -84,7 +84,7 @@ let padn_ua = abs(i(vsourcen)) * 1e6
 echo "pad_ua = $&padp_ua"
 echo "pad_ua = $&padn_ua"
 
-* One pad at 3.6 V and the other at 0 V with iovdd at 3.0 V, padp high
+* One pad at 3.6 V and the other at 0 V with iovdd at 3.0 V, padp high (iovdd and padp stay from the case above)
 alter vsourcen dc = 0
 op
 let padp_ua = abs(i(vsourcep)) * 1e6

@@ -28,9 +28,9 @@ class bp_term:
     gate_p_n = hv_pmos(10.0, length=0.4, fingers=160)(d=side_n, g=pgate, s=well, b=well)
 
     # PMOS gate drive: low with en high, and with en low the higher of iovdd and well
-    # A pad above iovdd raises well through its PMOS, and track then lifts pgate with it, so that the PMOS on the
-    # other side stays off. block opens the pull-up to iovdd once well is above iovdd, and sits in an n-well of its
-    # own on pgate, so that pgate reaches iovdd through neither a channel nor a junction.
+    # A pad above iovdd raises well through its PMOS, and pgate_track then lifts pgate with it, so that the PMOS on
+    # the other side stays off. pgate_block opens the pull-up to iovdd once well is above iovdd, and sits in an
+    # n-well of its own on pgate, so that pgate reaches iovdd through neither a channel nor a junction.
     pgate_down = hv_nmos(5.0)(d=pgate, g=en_h, s=iovss, b=iovss)
     pgate_up = hv_pmos(5.0, fingers=2)(d=pgate_mid, g=en_h, s=iovdd, b=iovdd)
     pgate_block = hv_pmos(5.0, fingers=2)(d=pgate, g=well, s=pgate_mid, b=pgate)
