@@ -87,8 +87,8 @@ test:
 
 # The driver's benches stand in its own configuration, which includes the library's. Its corner runs take tx_dc
 # and tx_standby, whose rows the datasheet states at every corner. bp_term's corner runs leave out term_pwrseq,
-# whose 1 ms iovdd ramp stops on a time step too small at ff -40 C on some extractions; its row term_vdd_loss
-# stands in signoff/pending, and the datasheet states it at tt and ss only.
+# whose 1 ms iovdd ramp stops on a time step too small at ff -40 C on some extractions, so the datasheet states
+# its row term_vdd_loss at tt and ss only.
 corners: extract
 	$(PY) -m bondpitch.bench.corners bp_term --bench term_dc --bench term_standby --out build/corners_term
 	$(PY) -m bondpitch.bench.corners bp_bias $(addprefix --schematic ,$(SCHEMATICS)) --out build/corners_bias

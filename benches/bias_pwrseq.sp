@@ -47,12 +47,14 @@ let rail = v(level_io)[0]
 set rail_v = $&rail
 
 * Lose vdd slowly while enabled: vdd and en fall together from 20 us to 120 us, read 1 us later
+* Keep the 20 ns step limit of term_pwrseq's slow fall, where 200 ns steps stopped ngspice on a time step too
+* small at the detector's trip in some falls on the resistive netlist of bp_term.
 let core = v(level_core)[0]
 set core_v = $&core
 alter @vmark[pwl] = [ 0 0 120.95u 0 121u 0 121.01u 0 1 0 ]
 alter @vcore[pwl] = [ 0 $core_v 20u $core_v 120u 0 ]
 alter @ven[pwl] = [ 0 $core_v 20u $core_v 120u 0 ]
-tran 2n 121.02u 0 200n
+tran 2n 121.02u 0 20n
 meas tran slow_on_unit find i(vdrain) at=19.9u > meas.log
 meas tran slow_loss_avg avg i(vio) from=120.96u to=121.01u > meas.log
 let slow_loss_ua = abs(slow_loss_avg) * 1e6

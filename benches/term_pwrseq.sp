@@ -68,10 +68,12 @@ end
 * Lose vdd slowly while enabled: vdd falls from 3 us to 103 us with en following it, read 1 us later
 * The run ends 10 ns past the read window, as in bias_pwrseq.sp. A gate left on after the fall shows in the
 * iovdd reading, so that the row reads the figure instead of a void run.
+* Keep the 20 ns step limit. With 200 ns steps on the resistive netlist, the step that took the detector through
+* its trip stopped on a time step too small in some falls of 1 us to 1 ms (tests/cases/term_vdd_fall.sp).
 alter @vmark[pwl] = [ 0 0 103.95u 0 104u 0 104.01u 0 1 0 ]
 alter @vcore[pwl] = [ 0 $core_v 3u $core_v 103u 0 ]
 alter @ven[pwl] = [ 0 0 1u 0 1.01u $core_v 3u $core_v 103u 0 ]
-tran 1n 104.02u 0 200n
+tran 1n 104.02u 0 20n
 meas tran slow_loss_avg avg i(vio) from=103.96u to=104.01u > meas.log
 meas tran slow_on_pad find i(vpadp) at=2.9u > meas.log
 let slow_loss_ua = abs(slow_loss_avg) * 1e6

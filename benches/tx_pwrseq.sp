@@ -65,13 +65,15 @@ set rail_v = $&rail
 
 * Lose vdd slowly while enabled: vdd and en fall together from 2 us to 102 us with c2p low, read 1 us later
 * A driver left on after the fall shows in the iovdd reading, so that the row reads the figure.
+* Keep the 10 ns step limit. With the extracted bias cell in the fixture, the fall stopped on a time step too
+* small as the detector tripped, at ss with 200 ns steps and at tt with 20 ns steps and with Gear's method.
 let core = v(level_core)[0]
 set core_v = $&core
 alter @vmark[pwl] = [ 0 0 102.95u 0 103u 0 103.01u 0 1 0 ]
 alter @vcore[pwl] = [ 0 $core_v 2u $core_v 102u 0 ]
 alter @ven[pwl] = [ 0 $core_v 2u $core_v 102u 0 ]
 alter @vdata[pwl] = [ 0 0 1 0 ]
-tran 2n 103.02u 0 200n
+tran 2n 103.02u 0 10n
 meas tran slow_on_load find i(vprobep) at=1.9u > meas.log
 meas tran slow_loss_avg avg i(vio) from=102.96u to=103.01u > meas.log
 let slow_loss_ua = abs(slow_loss_avg) * 1e6

@@ -11,14 +11,16 @@ xhold_b q_b q iovss iovss sg13_hv_nmos w=0.3u l=1u ng=1 m=1
 xreset_pull q reset iovss iovss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 .ends
 
-.subckt bp_vdd_ok iovdd iovss vdd arm_b lost ok
-xsense lost vdd iovss iovss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+.subckt bp_vdd_ok iovdd iovss vdd arm_b lost ok lost_q
+xsense lost vdd iovss iovss sg13_hv_nmos w=0.9u l=0.45u ng=1 m=1
 xpull lost arm_b iovdd iovdd sg13_hv_pmos w=0.3u l=4u ng=1 m=1
-xkeep_high lost ok iovdd iovdd sg13_hv_pmos w=0.3u l=5u ng=1 m=1
+xkeep_high lost ok iovdd iovdd sg13_hv_pmos w=0.3u l=1.6u ng=1 m=1
 xkeep_low lost ok keep_mid iovss sg13_hv_nmos w=0.3u l=10u ng=1 m=1
 xkeep_low_foot keep_mid ok iovss iovss sg13_hv_nmos w=0.3u l=10u ng=1 m=1
 xinvert_p ok lost iovdd iovdd sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1
 xinvert_n ok lost iovss iovss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xresolve_p lost_q ok iovdd iovdd sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1
+xresolve_n lost_q ok iovss iovss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 .ends
 
 .subckt bp_term iovdd iovss vdd vss padp padn en bias
@@ -33,8 +35,8 @@ xr_p padp side_p iovss rppd w=10u l=6.6u m=4
 xr_n side_n padn iovss rppd w=10u l=6.6u m=4
 xen_inv_p en_b en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 xen_inv_n en_b en vss iovss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xshift iovdd iovss en en_b lost en_q en_qb bp_ls_up
-xdetect iovdd iovss vdd en_hb lost ok bp_vdd_ok
+xshift iovdd iovss en en_b lost_q en_q en_qb bp_ls_up
+xdetect iovdd iovss vdd en_hb lost ok lost_q bp_vdd_ok
 xnand_p_q en_hb en_q iovdd iovdd sg13_hv_pmos w=5u l=0.45u ng=1 m=1
 xnand_p_ok en_hb ok iovdd iovdd sg13_hv_pmos w=5u l=0.45u ng=1 m=1
 xnand_n_q en_hb en_q nand_mid iovss sg13_hv_nmos w=5u l=0.45u ng=1 m=1

@@ -20,7 +20,7 @@ First review
      - Enable level shifters have no off default
      - A cross-coupled shifter held its output at 3.30 V for 58 µs after vdd and en fell, and could power up enabled with vdd absent.
      - high
-     - Every enable into iovdd is gated by the vdd-present detector ``bp_vdd_ok`` (trip between 0.73 V and 1.08 V, no static current in standby). In ``bp_term`` the shifter is a full latch and is reset while vdd is absent, and the detector's pull-up is armed by the gate drive, not by the shifter's complement output.
+     - Every enable into iovdd is gated by the vdd-present detector ``bp_vdd_ok`` (trip between 0.65 V and 0.99 V, no static current in standby). In ``bp_term`` the shifter is a full latch and is reset while vdd is absent, and the detector's pull-up is armed by the gate drive, not by the shifter's complement output.
      - spec row term_vdd_loss (bench ``term_pwrseq``: vdd lost while enabled, iovdd ramped in 10 ns and 1 ms with vdd at 0 V); ``tests/test_vdd_rise.py`` (vdd rising with en high closes the gate at ss and tt, and a detector armed by the shifter's complement stays latched off)
    * - 2
      - Common-mode sense resistors stay across the pads in standby
@@ -297,8 +297,8 @@ Standby repairs
      - PMOS gates on ``pgate``, the higher of iovdd and ``well``
      - term_pad_leak's two new term_standby cases; ``tests/test_term_unpowered.py``
    * - 31
-     - A slow loss of vdd leaves the enable block on
-     - vdd falling in 100 µs with ``en`` following it: 417 µA from iovdd at tt
+     - A slow loss of vdd leaves the enable on
+     - vdd falling in 100 µs with ``en`` following: 417 µA at tt
      - high
-     - open; a mend on branch enable-mend stops ngspice on extracted ``bp_term``
-     - the slow cases of term_pwrseq, bias_pwrseq and tx_pwrseq; ``tests/test_vdd_fall.py``
+     - shifter reset from ``lost_q``; keeper outholds the pull-up
+     - slow cases of the pwrseq benches; ``tests/test_vdd_fall.py``

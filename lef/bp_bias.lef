@@ -126,11 +126,11 @@ MACRO bp_bias
     LAYER Metal1 ;
       RECT 2.825 3.065 154.685 175.105 ;
     LAYER Metal2 ;
-      RECT 2.545 3.105 154.725 180.000 ;
+      RECT 2.105 3.105 154.725 180.000 ;
     LAYER Metal3 ;
-      RECT 2.590 3.065 138.600 180.000 ;
+      RECT 2.150 3.065 138.600 180.000 ;
     LAYER Metal4 ;
-      RECT 2.545 19.445 138.645 169.305 ;
+      RECT 2.105 19.445 138.645 169.305 ;
     LAYER Metal5 ;
       RECT 0.000 7.000 160.000 178.000 ;
     LAYER TopMetal1 ;

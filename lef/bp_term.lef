@@ -180,7 +180,7 @@ MACRO bp_term
   END bias
   OBS
     LAYER Metal1 ;
-      RECT 11.015 8.065 139.640 167.485 ;
+      RECT 11.015 8.065 144.035 167.485 ;
     LAYER Metal2 ;
       RECT 5.000 0.000 155.000 180.000 ;
     LAYER Metal3 ;

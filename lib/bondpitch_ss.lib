@@ -51,14 +51,14 @@ library (bondpitch_ss) {
     }
     pin (padp) {
       direction : inout ;
-      capacitance : 0.73995 ;
+      capacitance : 0.73984 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (padn) {
       direction : inout ;
-      capacitance : 0.73598 ;
+      capacitance : 0.73575 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
@@ -71,7 +71,7 @@ library (bondpitch_ss) {
     }
     pin (bias) {
       direction : input ;
-      capacitance : 0.02437 ;
+      capacitance : 0.02459 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
     }
@@ -99,13 +99,13 @@ library (bondpitch_ss) {
     }
     pin (en) {
       direction : input ;
-      capacitance : 0.04596 ;
+      capacitance : 0.04520 ;
       related_power_pin : vdd ;
       related_ground_pin : vss ;
     }
     pin (bias) {
       direction : output ;
-      capacitance : 3.86818 ;
+      capacitance : 3.87385 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
     }

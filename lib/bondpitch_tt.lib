@@ -51,27 +51,27 @@ library (bondpitch_tt) {
     }
     pin (padp) {
       direction : inout ;
-      capacitance : 0.71861 ;
+      capacitance : 0.71850 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (padn) {
       direction : inout ;
-      capacitance : 0.71500 ;
+      capacitance : 0.71478 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
       is_pad : true ;
     }
     pin (en) {
       direction : input ;
-      capacitance : 0.02526 ;
+      capacitance : 0.02530 ;
       related_power_pin : vdd ;
       related_ground_pin : vss ;
     }
     pin (bias) {
       direction : input ;
-      capacitance : 0.02437 ;
+      capacitance : 0.02459 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
     }
@@ -99,13 +99,13 @@ library (bondpitch_tt) {
     }
     pin (en) {
       direction : input ;
-      capacitance : 0.04634 ;
+      capacitance : 0.04568 ;
       related_power_pin : vdd ;
       related_ground_pin : vss ;
     }
     pin (bias) {
       direction : output ;
-      capacitance : 4.02705 ;
+      capacitance : 4.03281 ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
     }

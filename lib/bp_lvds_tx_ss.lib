@@ -75,7 +75,7 @@ library (bp_lvds_tx_ss) {
     }
     pin (en) {
       direction : input ;
-      capacitance : 0.01050 ;
+      capacitance : 0.01053 ;
       related_power_pin : vdd ;
       related_ground_pin : vss ;
     }

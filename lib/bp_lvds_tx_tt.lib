@@ -75,7 +75,7 @@ library (bp_lvds_tx_tt) {
     }
     pin (en) {
       direction : input ;
-      capacitance : 0.01112 ;
+      capacitance : 0.01111 ;
       related_power_pin : vdd ;
       related_ground_pin : vss ;
     }

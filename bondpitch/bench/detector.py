@@ -19,7 +19,7 @@ def jobs(schematic: Path, extracted: Path, corners: list[str]) -> list[Job]:
     for name in corners:
         corner = corner_of(name)
 
-        # the detector alone needs the hierarchical schematic, the delay runs on the layout
+        # the trip runs in the schematic of the cell, the delay on the layout
         listed.append(Job(DECKS / "vdd_ok_trip.sp", corner, schematic, expect=TRIP, root=root))
         listed.append(Job(DECKS / "enable_delay.sp", corner, extracted, expect=DELAY, root=root))
     return listed

@@ -131,7 +131,7 @@ add_enable(bp_lvds_tx, 5.0, 5.0, 2.5)
 
 # shift the data with the enable's shifter, reset by the same detector
 bp_lvds_tx.add(bp_ls_up(iovdd=bp_lvds_tx.iovdd, iovss=bp_lvds_tx.iovss, en=bp_lvds_tx.c2p, en_b=bp_lvds_tx.c2p_b,
-                        reset=bp_lvds_tx.lost, q=bp_lvds_tx.data_h, q_b=bp_lvds_tx.data_hb), name="data_shift")
+                        reset=bp_lvds_tx.lost_q, q=bp_lvds_tx.data_h, q_b=bp_lvds_tx.data_hb), name="data_shift")
 
 
 def chain(module, name: str, start: str, end: str, segments: int) -> None:

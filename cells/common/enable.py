@@ -6,7 +6,7 @@ from .devices import hv_nmos, hv_pmos, lv_nmos, lv_pmos
 from .level_shift import bp_ls_up
 from .vdd_ok import bp_vdd_ok
 
-SIGNALS = ("en_b", "en_q", "en_qb", "lost", "ok", "en_h", "en_hb", "nand_mid")
+SIGNALS = ("en_b", "en_q", "en_qb", "lost", "ok", "lost_q", "en_h", "en_hb", "nand_mid")
 
 
 def add_enable(module: h.Module, nand: float, drive_p: float, drive_n: float) -> None:
@@ -19,10 +19,10 @@ def add_enable(module: h.Module, nand: float, drive_p: float, drive_n: float) ->
     module.add(lv_nmos(0.3)(d=nets["en_b"], g=en, s=vss, b=iovss), name="en_inv_n")
 
     # shift up and watch vdd
-    module.add(bp_ls_up(iovdd=iovdd, iovss=iovss, en=en, en_b=nets["en_b"], reset=nets["lost"], q=nets["en_q"],
+    module.add(bp_ls_up(iovdd=iovdd, iovss=iovss, en=en, en_b=nets["en_b"], reset=nets["lost_q"], q=nets["en_q"],
                         q_b=nets["en_qb"]), name="shift")
-    module.add(bp_vdd_ok(iovdd=iovdd, iovss=iovss, vdd=vdd, arm_b=nets["en_hb"], lost=nets["lost"], ok=nets["ok"]),
-               name="detect")
+    module.add(bp_vdd_ok(iovdd=iovdd, iovss=iovss, vdd=vdd, arm_b=nets["en_hb"], lost=nets["lost"], ok=nets["ok"],
+                         lost_q=nets["lost_q"]), name="detect")
 
     # en_hb = not (en_q and ok), and en_h its inverse
     module.add(hv_pmos(nand)(d=nets["en_hb"], g=nets["en_q"], s=iovdd, b=iovdd), name="nand_p_q")

@@ -175,6 +175,17 @@ The repair of the termination's off gate (3a9dc2d) added two operating points to
 
 signoff runs each deck at tt and ss, so the sign-off grows by about 37 s of processor time. The unit tests added with the two changes simulate briefly: `tests/test_term_unpowered.py` took 11.4 s for its extracted case and `tests/test_vdd_fall.py` under 2 s a corner in a pytest run of those files on cores 0 and 1 while other runs used the other cores.
 
+## Slow-fall repair
+
+The repair of the enable block gave the slow falls of term_pwrseq and bias_pwrseq a 20 ns step limit in place of 200 ns, and the driver's tx_pwrseq 10 ns. Each deck was run alone at tt on the extracted netlists of the repair's layouts, old and new side by side on two cores, with `taskset -c 0,1 python -m bondpitch.bench.run DECK --netlist NETLIST --corner tt -j 1` for bp_term and the same on cores 2 and 3 for bp_bias (2026-12-21 23:02 to 23:06 UTC):
+
+| deck | 200 ns | 20 ns |
+|---|---|---|
+| term_pwrseq | 54.2 s | 136.6 s |
+| bias_pwrseq | 5.4 s | 13.7 s |
+
+signoff runs each deck at tt and ss, so the sign-off grows by about 180 s of processor time. `tests/test_vdd_fall.py` and `tests/test_vdd_rise.py` now hold 20 cases on the schematic netlist, against seven before, and took 20.4 s against 3.7 s in a pytest run of those two files with two workers on cores 0 and 1. tx_pwrseq runs only through `signoff/bp_lvds_tx.toml`, outside CI.
+
 ## Projection
 
 Each cell that the plan adds brings, on one core: its own drc (about 90 s, the mean of the two cells), its extraction (about 10 s), its benches (about 260 s, the mean of the two cells, although the driver's eye and mismatch rows will cost more), four copies in `bp_row` (about 21 s of drc, 19 s of extraction and 23 s of bench) and three copies and two pad cells in `bp_kit_row` (about 134 s of drc, 50 s of extraction and 13 s of bench). The layout faults run drc and lvs of every layout again, which adds about 245 s and 80 s a cell. That is about 950 s on one core for each cell, or about 8 minutes a cell on two cores. The sparser rail vias take a few percent off the drc of each cell, which this projection does not count.

@@ -51,7 +51,7 @@ The start-up charges the amplifier output rather than pulling the mirror gate. A
 
 ### Enable and standby
 
-`en` is inverted on vdd and shifted to iovdd by `bp_ls_up`, and `bp_vdd_ok` watches vdd, as in `bp_term`. The enable is `en_hb = not (en_q and ok)`, with `en_h` its inverse. With `en_h` low, `off_gate` holds the mirror gate at iovdd, `off_amp` holds the amplifier output at iovss, `off_line` pulls the line to iovss and `kick_en` opens the start-up. No branch from iovdd to iovss then conducts. A slow loss of vdd leaves the enable on, because the detector and the shifter's reset settle with `lost` near 0.9 V: bias_pwrseq loses vdd in 100 µs with `en` following it and reads 189.7 µA at tt and 93.3 µA at ss on the schematic netlist, 1 µs after vdd reaches 0 V (bench runner on the circuit and decks of 4731a48; see the `bp_term` README, Slow loss of vdd). bias_vdd_loss stands in `signoff/pending`.
+`en` is inverted on vdd and shifted to iovdd by `bp_ls_up`, and `bp_vdd_ok` watches vdd, as in `bp_term`. The enable is `en_hb = not (en_q and ok)`, with `en_h` its inverse. With `en_h` low, `off_gate` holds the mirror gate at iovdd, `off_amp` holds the amplifier output at iovss, `off_line` pulls the line to iovss and `kick_en` opens the start-up. No branch from iovdd to iovss then conducts. A slow loss of vdd opens the enable as a fast one does (see the `bp_term` README, Vdd-present detector). bias_pwrseq loses vdd in 100 µs with `en` following it and reads 0.000046 µA at tt and 0.0022 µA at ss 1 µs after vdd reaches 0 V on the extracted netlist (`signoff run` on the tree of the slow-fall repair, 2026-12-21 22:51 UTC).
 
 ### Decoupling
 

@@ -33,7 +33,7 @@ The upper source is 630 fingers against the diode's nine, 70 times the unit curr
 
 The upper switches are 32 fingers of 10 µm × 0.45 µm, sized for the 4.54 mA of tx_tail's maximum at Vgs 1.40 V with 1.6 V of source-body bias at ss and 125 °C (see Figures). The lower switches have 2 V of gate drive or more and are half that width. Each switch has its own pre-driver, a NOR of the data and `en_hb` followed by two inverters, so every switch gate is low in standby. The chain's sizes are those of the sizing front end's "Pre-driver first stage" in the sizing report: a first stage of Wn 1.00 µm and Wp 3.32 µm, three stages at an effort of 4.07 to the 320 µm gate of an upper switch, so the stages are 1.00 / 3.32, 4.07 / 13.5 and 16.6 / 55.0 µm, all 0.45 µm long. The NOR doubles the PMOS of its first stage. The last stage's pull-down is narrowed to half for the upper switches and to a quarter for the lower switches, so that a switch turns on faster than its partner turns off (make-before-break). The transient that shows the overlap belongs to part 2.
 
-`c2p` is inverted on vdd and shifted to iovdd by a second `bp_ls_up`, reset by the same detector output (`lost`) as the enable's shifter, so the data latch also comes up low without vdd.
+`c2p` is inverted on vdd and shifted to iovdd by a second `bp_ls_up`, reset by the same detector output (`lost_q`) as the enable's shifter, so the data latch also comes up low without vdd.
 
 ### Other corners
 
@@ -181,7 +181,7 @@ tx_pwrseq runs without rshunt, and its 1 ms ramp is integrated by Gear's method.
 
 The ramp has run in these four runs alone, so it may fail again on another netlist.
 
-`signoff sim signoff/bondpitch.toml tx_share tx_pwrseq --corner tt --schematic --samples 0 -j 2 --out build/signoff/sim_tx_bench3_tt` and the same with `--corner ss --out build/signoff/sim_tx_bench3_ss` ran at bb3c01c on two cores (2026-12-21 06:32 to 06:34 UTC), with that commit's deck, which lost vdd in 10 ns only. tx_share was met on the schematic at both corners. tx_vdd_loss is not met (see The slow loss of vdd below).
+`signoff sim signoff/bondpitch.toml tx_share tx_pwrseq --corner tt --schematic --samples 0 -j 2 --out build/signoff/sim_tx_bench3_tt` and the same with `--corner ss --out build/signoff/sim_tx_bench3_ss` ran at bb3c01c on two cores (2026-12-21 06:32 to 06:34 UTC), with that commit's deck, which lost vdd in 10 ns only. tx_share was met on the schematic at both corners. The slow loss of vdd (below) gives tx_vdd_loss with the present deck.
 
 | row | limit | tt | ss |
 |---|---|---|---|
@@ -199,7 +199,9 @@ The same command without `--schematic`, which puts the extracted netlist of `bp_
 
 ### The slow loss of vdd
 
-With vdd and `en` falling in 100 µs, the enable block settles with `lost` near 0.9 V and the driver stays on (see the `bp_term` README, Slow loss of vdd). On the fixture of both schematic netlists, tx_pwrseq read 721.6 µA at tt and 2896 µA at ss 1 µs after vdd reached 0 V, and 0.0036, 0.00057, 0.0028 and 0.00015 µA (tt) and 0.031, 0.012, 0.0085 and 0.0079 µA (ss) in its other cases (bench runner on the circuit and decks of 4731a48). tx_vdd_loss is therefore not met, and stays in `signoff/pending`.
+With vdd and `en` falling in 100 µs and `c2p` low, the enable block trips as in `bp_term` (see its README, Vdd-present detector) and the driver's tails are cut. `signoff sim signoff/bp_lvds_tx.toml tx_pwrseq --corner tt,ss --samples 0 -j 2 --out build/signoff/sim_tx_slow`, which puts the extracted netlist of `bp_bias` into the fixture, ran on the tree of the slow-fall repair (2026-12-21 22:52 UTC). 1 µs after vdd reached 0 V the driver's iovdd read 0.00066 µA at tt and 0.0080 µA at ss, and the other four readings were at most 0.024 µA at tt and 0.014 µA at ss. tx_vdd_loss is therefore met on the schematic at both corners, and stays in `signoff/pending` until the driver joins the library's sign-off (see Status).
+
+The slow fall holds a step limit of 10 ns. With the extracted bias cell in the fixture it stopped on a time step too small as the detector tripped, at ss with 200 ns steps and at tt with 20 ns steps, also with Gear's method, while 10 ns and 50 ns steps ran at both corners (ngspice on the run folders of that command, with the slow fall's `tran` line changed).
 
 The second driver's wake and sleep spread the live tail over 0.48 % of its value at tt and 0.39 % at ss. tx_share reads a sense resistance of 21.15 kΩ at tt and 24.18 kΩ at ss, against tx_dc's 21.07 to 21.30 kΩ and 23.77 to 24.14 kΩ over iovdd and both data states. The 0.04 kΩ above tx_dc's range at ss moves the tail by under 1e-5. Both rows stay in `signoff/pending` until the layout is drawn.
 

@@ -20,9 +20,9 @@ The gate is one sg13_hv NMOS in parallel with two sg13_hv PMOS in series. Both P
 
 The PMOS gates are on their own net, `pgate`. With `en` high `pgate_down` holds it at iovss. With `en` low it takes the higher of iovdd and `well`: `pgate_up` and `pgate_block` in series pull it to iovdd while `well` is below iovdd, and `pgate_track`, whose gate is iovdd, joins it to `well` once `well` is above iovdd. `pgate_block` has its gate on `well` and its n-well on `pgate`, so it opens the path to iovdd as `well` rises past it, and `pgate` reaches iovdd through neither a channel nor a junction. A pad at 3.6 V with iovdd at 3.0 V therefore lifts the gates of both PMOS with `well`, and the PMOS on the other side stays off while the other pad is at 0 V. In that case term_standby reads at most 0.090 µA into a pad, at tt and 125 °C, on the netlist extracted with wire resistance (`signoff sim signoff/bondpitch.toml term_standby` on the tree of 3a9dc2d).
 
-`en` is inverted on vdd and shifted to iovdd by `bp_ls_up`, a cross-coupled shifter whose long PMOS loads lose to the input pair at 1.08 V of gate drive. Two small cross-coupled NMOS make it a full latch, because with vdd absent both inputs are low and one output would otherwise float. `bp_vdd_ok` watches vdd. Its node `lost` is pulled down by an NMOS whose gate is vdd and pulled up by a weak PMOS that is armed only while the gate drive `en_hb` is low. A keeper pair latches `lost` in either state. While `lost` is high the shifter output is reset low. The gate drive is `en_hb = not (en_q and ok)`, with `en_h` its inverse, so the gate opens as soon as vdd is gone in a fast fall. A slow fall leaves it on (see Slow loss of vdd).
+`en` is inverted on vdd and shifted to iovdd by `bp_ls_up`, a cross-coupled shifter whose long PMOS loads lose to the input pair at 1.08 V of gate drive. Two small cross-coupled NMOS make it a full latch, because with vdd absent both inputs are low and one output would otherwise float. `bp_vdd_ok` watches vdd. Its node `lost` is pulled down by an NMOS whose gate is vdd and pulled up by a weak PMOS that is armed only while the gate drive `en_hb` is low. A keeper pair latches `lost` in either state through its inverse `ok`. `lost_q`, the inverse of `ok`, resets the shifter output low. The gate drive is `en_hb = not (en_q and ok)`, with `en_h` its inverse, so the gate opens once vdd is gone, in falls from 10 ns to 1 ms (see Vdd-present detector).
 
-The pull-up must not be armed by the shifter's own complement output. With vdd rising while `en` is already high, the reset and the set input then hold both shifter outputs low, the armed pull-up helps the keeper hold `lost` high, and at ss the sense NMOS never wins at 1.08 V, so the gate stays open for good. `make corners` found this at 80e6bd9, where term_r read 207 Ω at ss and −40 °C because one operating point of the bench settled in that state. `tests/test_vdd_rise.py` raises vdd with `en` following it at ss −40 °C, ss 125 °C and tt, and keeps the old connection as a planted copy that must stay open.
+The pull-up must not be armed by the shifter's own complement output. With vdd rising while `en` is already high, the reset and the set input then hold both shifter outputs low, the armed pull-up helps the keeper hold `lost` high, and at ss the sense NMOS never wins at 1.08 V, so the gate stays open for good. `make corners` found this at 80e6bd9, where term_r read 207 Ω at ss and −40 °C because one operating point of the bench settled in that state. `tests/test_vdd_rise.py` raises vdd with `en` following it at ss −40 °C (with iovdd at 3.0 V and at 3.6 V), ss 125 °C and tt, and keeps the old connection as a planted copy that must stay open at ss −40 °C with iovdd at 3.6 V.
 
 Both sub-blocks live in `cells/common/`, as Hdl21 modules and as stick files that `bp_term.stick` places with `use`, so that later cells can reuse them.
 
@@ -48,12 +48,13 @@ Every MOS is drawn as fingers of one width. Widths and lengths are in µm.
 | bp_ls_up | set_pull, clear_pull | sg13_hv_nmos | 2 | 0.45 | 2 | input pair |
 | bp_ls_up | load, load_b | sg13_hv_pmos | 0.3 | 2 | 1 | cross-coupled loads |
 | bp_ls_up | hold, hold_b | sg13_hv_nmos | 0.3 | 1 | 1 | cross-coupled pull-downs |
-| bp_ls_up | reset_pull | sg13_hv_nmos | 1 | 0.45 | 1 | reset from `lost` |
-| bp_vdd_ok | sense | sg13_hv_nmos | 0.3 | 0.45 | 1 | vdd sense |
+| bp_ls_up | reset_pull | sg13_hv_nmos | 1 | 0.45 | 1 | reset from `lost_q` |
+| bp_vdd_ok | sense | sg13_hv_nmos | 0.9 | 0.45 | 1 | vdd sense |
 | bp_vdd_ok | pull | sg13_hv_pmos | 0.3 | 4 | 1 | armed pull-up |
-| bp_vdd_ok | keep_high | sg13_hv_pmos | 0.3 | 5 | 1 | keeper, high side |
+| bp_vdd_ok | keep_high | sg13_hv_pmos | 0.3 | 1.6 | 1 | keeper, high side |
 | bp_vdd_ok | keep_low, keep_low_foot | sg13_hv_nmos | 0.3 | 10 | 1 | keeper, low side, stacked |
 | bp_vdd_ok | invert_p, invert_n | sg13_hv_pmos, sg13_hv_nmos | 0.5 | 0.45 | 1 | `ok` |
+| bp_vdd_ok | resolve_p, resolve_n | sg13_hv_pmos, sg13_hv_nmos | 0.5 | 0.45 | 1 | `lost_q` |
 
 The two resistors total 89.3 Ω at tt and the gate adds 4.4 Ω at 1.2 V (hand calculation of `tests/test_term_hand.py` from the kit's rppd sheet and head resistance, with the gate simulated alone). At ss and 125 °C the rppd sheet and its temperature coefficient raise them, and the gate's resistance grows near 2.35 V, where only the PMOS conducts. The NMOS width was set so that the gate is below 10 Ω at tt over the whole common-mode range, and the PMOS width so that the gate stays small near 2.35 V at ss. The resistor length centres term_r on the resistive netlist between its two extremes, ff at −40 °C with bcs resistors (lowest) and ss at 125 °C and 2.35 V (highest). The segments are 10 µm wide, twice the width of the first layout at the same length-to-width ratio, so that each head has twice the contacts.
 
@@ -101,32 +102,35 @@ All 30 elements that the report rates are within their limits. `tests/test_densi
 
 ## Vdd-present detector
 
-The trip point is the vdd at which `lost` crosses half of iovdd in a slow vdd ramp of 100 µs, once rising with the pull-up disarmed and once falling with it armed. With en high and vdd present, the armed pull-up conducts into the sense NMOS, which is the current in the third column. In standby the pull-up is disarmed and the detector draws only leakage. The delays are taken from `en` at half of vdd to `en_h` and to `pgate` at half of iovdd, on the extracted netlist.
+The sense NMOS (`sense`, 0.9 µm × 0.45 µm) pulls `lost` down against the pull-up (`pull`, 0.3 µm × 4 µm) while vdd is present. As vdd falls, `lost` rises once the sense current drops below the pull-up's, `ok` falls, and the high keeper (`keep_high`, 0.3 µm × 1.6 µm) takes `lost` to iovdd. Only then does `lost_q` reset the shifter and the NAND disarm the pull-up. The keeper is stronger than the pull-up, so it holds `lost` alone against the sense current of the falling trip, and `lost` and the gate drive switch once in a slow fall. As vdd rises, the sense NMOS must overcome the keeper, so the rising trip lies above the falling one. The sense NMOS is wide enough to do so below 1.08 V at ss −40 °C.
 
-These figures come from `make detector` on the tree of 3a9dc2d (`bondpitch/bench/detector.py`, decks `vdd_ok_trip.sp` and `enable_delay.sp` in `bondpitch/bench/decks/`). The trip runs on the schematic netlist, because the extracted netlist is flat and holds no `bp_vdd_ok`. The delay runs on the netlist extracted with wire resistance. sf and fs run with vdd 1.2 V and iovdd 3.3 V.
+The trip point is the vdd at which `lost` crosses half of iovdd in `bp_term` with the loop of the enable block closed. iovdd ramps first, then vdd and `en` rise together in 100 µs and fall together in 100 µs, with the pads at 1.2 V. The armed current is the cell's iovdd current with vdd present and `en` high, which the armed pull-up draws through the sense NMOS. In standby the pull-up is disarmed and the detector draws only leakage. The delays are taken from `en` at half of vdd to `en_h` and to `pgate` at half of iovdd, on the extracted netlist.
+
+These figures come from `make detector` run at 22:58 UTC on 2026-12-21 on the circuit and layout of the slow-fall repair (`bondpitch/bench/detector.py`, decks `vdd_ok_trip.sp` and `enable_delay.sp` in `bondpitch/bench/decks/`). The trip runs on the schematic netlist, whose nodes keep their hierarchical names. The delay runs on the netlist extracted with wire resistance. sf and fs run with vdd 1.2 V and iovdd 3.3 V.
 
 | corner | rising trip (V) | falling trip (V) | armed pull-up (µA) | en to en_h on (ns) | off (ns) | en to pgate on (ns) | off (ns) |
 |---|---|---|---|---|---|---|---|
-| tt 25 °C | 0.909 | 0.887 | 7.69 | 8.2 | 2.2 | 9.2 | 5.0 |
-| ss 125 °C | 0.884 | 0.858 | 4.21 | 14.1 | 3.5 | 15.7 | 7.9 |
-| ss -40 °C | 0.985 | 0.951 | 7.13 | 8.6 | 2.7 | 9.7 | 5.8 |
-| ff 125 °C | 0.793 | 0.787 | 7.39 | 9.3 | 2.1 | 10.4 | 5.0 |
-| ff -40 °C | 0.885 | 0.860 | 12.57 | 5.7 | 1.6 | 6.3 | 3.7 |
-| sf -40 °C | 0.985 | 0.963 | 10.08 | 6.7 | 2.1 | 7.6 | 4.5 |
-| sf 125 °C | 0.888 | 0.880 | 5.91 | 11.3 | 2.7 | 12.5 | 6.1 |
-| fs 125 °C | 0.791 | 0.770 | 5.45 | 11.5 | 2.5 | 12.7 | 6.1 |
-| fs -40 °C | 0.888 | 0.853 | 9.27 | 6.8 | 1.9 | 7.6 | 4.4 |
+| tt 25 °C | 0.932 | 0.757 | 7.70 | 8.2 | 2.2 | 9.2 | 5.0 |
+| ss 125 °C | 0.915 | 0.740 | 4.22 | 13.7 | 3.5 | 15.3 | 7.9 |
+| ss -40 °C | 0.978 | 0.826 | 7.13 | 8.1 | 2.7 | 9.2 | 5.8 |
+| ff 125 °C | 0.855 | 0.656 | 7.39 | 9.1 | 2.1 | 10.1 | 5.0 |
+| ff -40 °C | 0.908 | 0.724 | 12.57 | 5.4 | 1.7 | 6.1 | 3.7 |
+| sf -40 °C | 0.989 | 0.821 | 10.10 | 6.2 | 2.1 | 7.2 | 4.5 |
+| sf 125 °C | 0.933 | 0.745 | 5.92 | 10.8 | 2.7 | 12.1 | 6.1 |
+| fs 125 °C | 0.841 | 0.654 | 5.45 | 11.2 | 2.6 | 12.4 | 6.1 |
+| fs -40 °C | 0.897 | 0.733 | 9.26 | 6.6 | 1.9 | 7.4 | 4.4 |
 
-Every trip point lies between 0.73 V and 1.08 V.
-
-These trip points are taken with `arm_b` driven from a source of its own, which opens the loop that the cell closes through the shifter's reset (below), so the falling trip is not reached in the cell.
+The rising trips lie between 0.84 V and 0.99 V and the falling trips between 0.65 V and 0.83 V, 150 mV to 200 mV lower at each corner. The plan asks for a trip point between 0.73 V and 1.08 V, and the falling trip lies below 0.73 V at ff 125 °C, fs 125 °C and ff −40 °C. A pull-up of 0.3 µm × 2.5 µm lifted every falling trip to 0.74 V or more in the same deck on a copy of the schematic netlist, with 83 mV to 97 mV between the trips, but bias_start's operating point with vdd at 0 V then failed gmin and source stepping at ss −40 °C on the extracted netlist of `bp_bias`, also with Sparse 1.3 and with gmin at 1e-11, so the pull-up stays at 4 µm.
 
 ### Slow loss of vdd
 
-In the cell the shifter's reset is driven by `lost`. As vdd falls slowly, `lost` rises, the reset lowers `en_q`, the NAND raises `en_hb`, which disarms the pull-up, and `lost` falls back. The loop settles with `lost` near 0.9 V and the gate drive on. term_pwrseq loses vdd in 100 µs with `en` following it: on the schematic netlist the reading 1 µs after vdd reaches 0 V is 417 µA at tt and 204 µA at ss (bench runner on the circuit and decks of 4731a48), against 1 µA for term_vdd_loss, and `tests/test_vdd_fall.py` holds the gate on after such a fall at tt, ss and ss −40 °C as a listed miss. A fall of 10 ns still opens the gate, because the shifter flips before the loop can act. The same block sits in `bp_bias` and `bp_lvds_tx`. term_vdd_loss and bias_vdd_loss stand in `signoff/pending`.
+term_pwrseq, bias_pwrseq and tx_pwrseq lose vdd in 100 µs with `en` following it and read iovdd 1 µs after vdd reaches 0 V. `tests/test_vdd_fall.py` lets vdd fall in 10 ns, 1 µs, 10 µs, 100 µs and 1 ms at tt, and in 100 µs at ss, ss −40 °C, sf −40 °C and sf 125 °C, on the schematic netlist with the pads about 1.2 V, and in 100 µs at tt and ss −40 °C with the pads about 0.05 V. Each fall must leave the gate open 1 µs after vdd reaches 0 V, with `en_h` crossing half of iovdd once. The test also requires 100 mV between the rising and the falling trip at tt and ss −40 °C. Two planted copies must fail it: the shifter reset by `lost` itself, whose gate drive switches three times at ss in a 100 µs fall, and the detector with its earlier sizes (sense 0.3 µm wide, keeper 5 µm long), whose trips lie 22 mV apart at tt.
 
-A mend is on branch enable-mend: the reset taken from `ok` through an inverter, `ok` made by a Schmitt trigger, and a capacitor on `lost`. It is not in the library, because ngspice stops term_pwrseq on a time step too small at its switching on the extracted netlist at some corners.
+On the netlist extracted with wire resistance, the test's deck ran the five falls at the nine corners of the table above with the pads about 1.2 V and a step limit of 200 ns (bench runner, 2026-12-21 21:45 to 22:12 UTC, on the layout of the slow-fall repair). The 34 runs that finished each left the gate open 1 µs after vdd reached 0 V, with `en_h` crossing half of iovdd once. The other 11 stopped on a time step too small, most of them as the detector tripped. With 20 ns steps the six of them with falls of 1 µs to 100 µs finished in the same way, and the five falls of 1 ms were not run again. term_pwrseq, bias_pwrseq and the test's deck therefore hold a 20 ns step limit through the slow fall, and tx_pwrseq 10 ns. Where a run stops moves with the steps, so a fall may still stop on another extraction.
 
+`signoff run signoff/bondpitch.toml` on the tree of the slow-fall repair (2026-12-21 22:51 UTC) read term_pwrseq's slow fall at 0.000013 µA at tt and 0.011 µA at ss, and term_vdd_loss at most 0.041 µA over the bench's eight readings.
+
+## Supplies off
 ## Supplies off
 
 With iovdd and vdd at 0 V, `en_h` is at 0 V and `pgate_track` joins `pgate` to `well`, so the PMOS gates follow the higher pad and the gate stays open. `tests/cases/term_unpowered.sp` feeds the pads 350 mV apart through 50 Ω each, at common modes from 0.2 V to 2.2 V and both ways round. On the netlist extracted with wire resistance it read at most 0.00007 µA into a pad at tt, 0.016 µA at ss, 0.15 µA at ff and 125 °C and under 0.000001 µA at ff and −40 °C (bench runner on the tree of 3a9dc2d). An unpowered bp_term therefore leaves a shared pair alone, as the plan asks of the pad-side PMOS. `tests/test_term_unpowered.py` runs the case at tt, and holds a planted copy with the PMOS gates on `en_hb` above 100 µA.
