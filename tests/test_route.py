@@ -307,6 +307,30 @@ def test_bridge_onto_foreign_net_fails(kit):
         router.put("Metal1", Box(6100, 6100, 7100, 7100), "padp")
 
 
+# Listed miss: the router measures the parallel run of each of its own boxes alone, while the kit's DRC measures
+# the merged line. bp_term's first layout of the slow-fall repair, with the lost_q inverter beside the output
+# inverter, failed M3.e at (131.405, 145.265), where a 0.2 um riser of ok ran 1.02 um beside a 0.61 um line in two
+# pieces of 0.72 um and 0.905 um. The resolve block was moved instead of mending the router.
+@pytest.mark.xfail(strict=True, reason="parallel run taken per box, not over merged metal of one net (M3.e)")
+def test_wide_line_spacing_over_merged_pieces(kit):
+    rules = kit[0]
+    metal = metal_rules(rules, "Metal3")
+    limit, run = rules.nm("Mn.e_w"), rules.nm("Mn.e_cr")
+    router = Router(Drawing("bp_mergetest", 20000, 20000), rules, {"Metal3": 0})
+
+    # one narrow line of ok in two pieces, each shorter than the run, together longer
+    half = run // 2 + 2 * rules.grid_nm
+    router.put("Metal3", Box(5000, 5000, 5000 + metal.width, 5000 + half), "ok")
+    router.put("Metal3", Box(5000, 5000 + half, 5000 + metal.width, 5000 + 2 * half), "ok")
+
+    # a wide line of another net beside both pieces, at the narrow space
+    space = rules.nm("Mn.b")
+    wide = Box(5000 + metal.width + space, 5000, 5000 + metal.width + space + limit + rules.grid_nm, 5000 + 2 * half)
+    found = router.blocker("Metal3", wide, "lost")
+    print(f"wide line at {space} nm beside {2 * half} nm of ok in two pieces: blocker {found}")
+    assert found is not None
+
+
 # Risers beside their channel
 
 RISER_TERMINALS = [("left", 0, "padp", 22000, False), ("left", 0, "padp", 30000, True)]
