@@ -18,8 +18,7 @@ class bp_vdd_ok:
     keep_mid = h.Signal()
 
     # Sense vdd
-    # Wide beside the high keeper, so that lost falls once vdd is back while keep_high holds it: the rising trip
-    # lies below 1.08 V at ss -40 C.
+    # Wide against the high keeper, so that lost falls below 1.08 V of vdd at ss -40 C while keep_high holds it
     sense = hv_nmos(SENSE_WIDTH, length=0.45)(d=lost, g=vdd, s=iovss, b=iovss)
 
     # Weak pull-up, armed while the gate drive is on (arm_b low)
@@ -27,8 +26,8 @@ class bp_vdd_ok:
 
     # Keepers on both sides
     # The high keeper is stronger than the pull-up, so that it holds lost high against the sense current of the
-    # falling trip once the gate drive disarms the pull-up: the falling trip lies below the rising one, and lost
-    # crosses once on a slow loss of vdd.
+    # falling trip once the gate drive disarms the pull-up. The falling trip then lies below the rising one, and
+    # lost crosses once on a slow loss of vdd.
     # The pull-down keeper resolves lost to a rail after a fast iovdd ramp, where it would otherwise float near 1 V
     # and draw crowbar current in the inverter.
     keep_high = hv_pmos(0.3, length=KEEP_HIGH_LENGTH)(d=lost, g=ok, s=iovdd, b=iovdd)
