@@ -177,7 +177,7 @@ signoff runs each deck at tt and ss, so the sign-off grows by about 37 s of proc
 
 ## Slow-fall repair
 
-The repair of the enable block gave the slow falls of term_pwrseq and bias_pwrseq a 20 ns step limit in place of 200 ns, and the driver's tx_pwrseq 10 ns. Each deck was run alone at tt on the extracted netlists of the repair's layouts, old and new side by side on two cores, with `taskset -c 0,1 python -m bondpitch.bench.run DECK --netlist NETLIST --corner tt -j 1` for bp_term and the same on cores 2 and 3 for bp_bias (2026-12-21 23:02 to 23:06 UTC):
+The repair of the enable block (a9de6f0) gave the slow falls of term_pwrseq and bias_pwrseq a 20 ns step limit in place of 200 ns, and the driver's tx_pwrseq 10 ns. Each deck was run alone at tt on the extracted netlists of the repair's layouts, old and new side by side on two cores, with `taskset -c 0,1 python -m bondpitch.bench.run DECK --netlist NETLIST --corner tt -j 1` for bp_term and the same on cores 2 and 3 for bp_bias (2026-12-21 23:02 to 23:06 UTC):
 
 | deck | 200 ns | 20 ns |
 |---|---|---|

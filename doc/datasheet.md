@@ -26,10 +26,10 @@ The worst standby current of each cell and supply over every corner that was run
 
 | Cell | Supply | Worst | Limit | Unit | Met | Corner | Run |
 |---|---|---|---|---|---|---|---|
-| bp_term | iovdd | 0.02233 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-21 19:58 UTC ffae078 |
-| bp_term | vdd | 0.002098 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-21 19:58 UTC ffae078 |
-| bp_bias | iovdd | 0.006463 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-21 19:58 UTC ffae078 |
-| bp_bias | vdd | 0.002114 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-21 19:58 UTC ffae078 |
+| bp_term | iovdd | 0.02246 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-21 23:15 UTC e8ced4f |
+| bp_term | vdd | 0.002098 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-21 23:15 UTC e8ced4f |
+| bp_bias | iovdd | 0.006598 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-21 23:16 UTC e8ced4f |
+| bp_bias | vdd | 0.002114 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-21 23:16 UTC e8ced4f |
 | bp_lvds_tx | iovdd | 0.04814 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-21 19:35 UTC 4731a48 |
 | bp_lvds_tx | vdd | 0.0201 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-21 19:35 UTC 4731a48 |
 
@@ -39,20 +39,20 @@ The figures of `bp_term` are simulated on its layout extracted with wire resista
 
 | Row | Figure | Limit | Worst | Unit | Met | Corner | Run |
 |---|---|---|---|---|---|---|---|
-| term_r (least) | differential resistance with en high | 85 to 115 | 86.15 | ohm | yes | ff temp=-40 vcm=1.2 | make corners 2026-12-21 19:58 UTC ffae078 |
-| term_r (greatest) | differential resistance with en high | 85 to 115 | 113.9 | ohm | yes | ss vcm=2.35 | signoff run 2026-12-21 19:45 UTC |
-| term_standby_iovdd | iovdd current with en low, bias line live, pads held at 1.2 V through 50 ohm each | at most 1 | 0.02233 | uA | yes | ff temp=125 | make corners 2026-12-21 19:58 UTC ffae078 |
-| term_standby_vdd | vdd current with en low, bias line live, pads held at 1.2 V through 50 ohm each | at most 1 | 0.002098 | uA | yes | ff temp=125 | make corners 2026-12-21 19:58 UTC ffae078 |
-| term_pad_leak | current into each pad with en low: pads at 0 V, at iovdd, at opposite rails, and at 3.6 V with iovdd 3.0 V | at most 1 | 0.2782 | uA | yes | ff temp=125 | make corners 2026-12-21 19:58 UTC ffae078 |
-| term_pad_off | current into each pad with iovdd and vdd at 0 V, both pads at the same voltage from 0 to 2.4 V | at most 1 | 0.0006969 | uA | yes | ff temp=125 | make corners 2026-12-21 19:58 UTC ffae078 |
-| term_vdd_loss | iovdd current 1 us after vdd falls to 0 V while enabled, and with iovdd ramping while vdd is 0 V | at most 1 | 404 | uA | no | tt | signoff run 2026-12-21 19:45 UTC |
+| term_r (least) | differential resistance with en high | 85 to 115 | 86.15 | ohm | yes | ff temp=-40 vcm=1.2 | make corners 2026-12-21 23:15 UTC e8ced4f |
+| term_r (greatest) | differential resistance with en high | 85 to 115 | 113.9 | ohm | yes | ss vcm=2.35 | signoff run 2026-12-21 22:55 UTC |
+| term_standby_iovdd | iovdd current with en low, bias line live, pads held at 1.2 V through 50 ohm each | at most 1 | 0.02246 | uA | yes | ff temp=125 | make corners 2026-12-21 23:15 UTC e8ced4f |
+| term_standby_vdd | vdd current with en low, bias line live, pads held at 1.2 V through 50 ohm each | at most 1 | 0.002098 | uA | yes | ff temp=125 | make corners 2026-12-21 23:15 UTC e8ced4f |
+| term_pad_leak | current into each pad with en low: pads at 0 V, at iovdd, at opposite rails, and at 3.6 V with iovdd 3.0 V | at most 1 | 0.2782 | uA | yes | ff temp=125 | make corners 2026-12-21 23:15 UTC e8ced4f |
+| term_pad_off | current into each pad with iovdd and vdd at 0 V, both pads at the same voltage from 0 to 2.4 V | at most 1 | 0.0006969 | uA | yes | ff temp=125 | make corners 2026-12-21 23:15 UTC e8ced4f |
+| term_vdd_loss | iovdd current 1 us after vdd falls to 0 V while enabled, and with iovdd ramping while vdd is 0 V | at most 1 | 0.04084 | uA | yes | ss | signoff run 2026-12-21 22:55 UTC |
 
 ### Standby current of bp_term
 
 | Supply | Worst | Limit | Unit | Met | Corner | Run |
 |---|---|---|---|---|---|---|
-| iovdd | 0.02233 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-21 19:58 UTC ffae078 |
-| vdd | 0.002098 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-21 19:58 UTC ffae078 |
+| iovdd | 0.02246 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-21 23:15 UTC e8ced4f |
+| vdd | 0.002098 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-21 23:15 UTC e8ced4f |
 
 ## bp_bias
 
@@ -65,21 +65,21 @@ The figures of `bp_bias` are simulated on its layout extracted with capacitance 
 
 | Row | Figure | Limit | Worst | Unit | Met | Corner | Run |
 |---|---|---|---|---|---|---|---|
-| bias_iref (least) | drain current of one consumer's unit mirror NMOS on the bias line, drain at 1.2 V, en high | 40 to 60 | 44.46 | uA | yes | ss temp=125 vddio=3.0 | signoff run 2026-12-21 19:45 UTC |
-| bias_iref (greatest) | drain current of one consumer's unit mirror NMOS on the bias line, drain at 1.2 V, en high | 40 to 60 | 54.6 | uA | yes | ff temp=-40 vddio=3.6 | make corners 2026-12-21 19:58 UTC ffae078 |
-| bias_iref_mc | spread of the unit mirror drain current over 30 mismatch samples, sigma over mean | at most 0.02 | 0.01483 | ratio | yes | tt, sigma/mean of 30 samples | signoff run 2026-12-21 19:45 UTC |
-| bias_start (least) | unit mirror drain current 10 us after each start: iovdd ramps of 10 ns, 1 us and 1 ms with en high, en rising with iovdd settled at 3.0 and 3.6 V, and vdd rising after iovdd with en high | 40 to 60 | 44.46 | uA | yes | ss temp=125 | signoff run 2026-12-21 19:45 UTC |
-| bias_start (greatest) | unit mirror drain current 10 us after each start: iovdd ramps of 10 ns, 1 us and 1 ms with en high, en rising with iovdd settled at 3.0 and 3.6 V, and vdd rising after iovdd with en high | 40 to 60 | 54.71 | uA | yes | ff temp=-40 | make corners 2026-12-21 19:58 UTC ffae078 |
-| bias_standby_iovdd | iovdd current with en low, bias line loaded by one consumer's unit mirror | at most 1 | 0.006463 | uA | yes | ff temp=125 | make corners 2026-12-21 19:58 UTC ffae078 |
-| bias_standby_vdd | vdd current with en low, bias line loaded by one consumer's unit mirror | at most 1 | 0.002114 | uA | yes | ff temp=125 | make corners 2026-12-21 19:58 UTC ffae078 |
-| bias_vdd_loss | iovdd current 1 us after vdd falls to 0 V while enabled, and with iovdd ramping while vdd is 0 V | at most 1 | 364.7 | uA | no | ff temp=-40 | make corners 2026-12-21 19:58 UTC ffae078 |
+| bias_iref (least) | drain current of one consumer's unit mirror NMOS on the bias line, drain at 1.2 V, en high | 40 to 60 | 44.46 | uA | yes | ss temp=125 vddio=3.0 | signoff run 2026-12-21 22:55 UTC |
+| bias_iref (greatest) | drain current of one consumer's unit mirror NMOS on the bias line, drain at 1.2 V, en high | 40 to 60 | 54.6 | uA | yes | ff temp=-40 vddio=3.6 | make corners 2026-12-21 23:16 UTC e8ced4f |
+| bias_iref_mc | spread of the unit mirror drain current over 30 mismatch samples, sigma over mean | at most 0.02 | 0.01031 | ratio | yes | tt, sigma/mean of 30 samples | signoff run 2026-12-21 22:55 UTC |
+| bias_start (least) | unit mirror drain current 10 us after each start: iovdd ramps of 10 ns, 1 us and 1 ms with en high, en rising with iovdd settled at 3.0 and 3.6 V, and vdd rising after iovdd with en high | 40 to 60 | 44.44 | uA | yes | ss temp=125 | signoff run 2026-12-21 22:55 UTC |
+| bias_start (greatest) | unit mirror drain current 10 us after each start: iovdd ramps of 10 ns, 1 us and 1 ms with en high, en rising with iovdd settled at 3.0 and 3.6 V, and vdd rising after iovdd with en high | 40 to 60 | 54.61 | uA | yes | ff temp=-40 | make corners 2026-12-21 23:16 UTC e8ced4f |
+| bias_standby_iovdd | iovdd current with en low, bias line loaded by one consumer's unit mirror | at most 1 | 0.006598 | uA | yes | ff temp=125 | make corners 2026-12-21 23:16 UTC e8ced4f |
+| bias_standby_vdd | vdd current with en low, bias line loaded by one consumer's unit mirror | at most 1 | 0.002114 | uA | yes | ff temp=125 | make corners 2026-12-21 23:16 UTC e8ced4f |
+| bias_vdd_loss | iovdd current 1 us after vdd falls to 0 V while enabled, and with iovdd ramping while vdd is 0 V | at most 1 | 0.00954 | uA | yes | ff temp=125 | make corners 2026-12-21 23:16 UTC e8ced4f |
 
 ### Standby current of bp_bias
 
 | Supply | Worst | Limit | Unit | Met | Corner | Run |
 |---|---|---|---|---|---|---|
-| iovdd | 0.006463 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-21 19:58 UTC ffae078 |
-| vdd | 0.002114 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-21 19:58 UTC ffae078 |
+| iovdd | 0.006598 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-21 23:16 UTC e8ced4f |
+| vdd | 0.002114 | at most 1 | uA | yes | ff temp=125 | make corners 2026-12-21 23:16 UTC e8ced4f |
 
 ## bp_lvds_tx
 
@@ -106,7 +106,7 @@ The figures of `bp_lvds_tx` are simulated on its schematic netlist, because its 
 | tx_standby_vdd | vdd current with en low, bias line live, pads held at 1.2 V through 50 ohm each | at most 1 | 0.0201 | uA | yes | ff temp=125 | make corners 2026-12-21 19:35 UTC 4731a48 |
 | tx_pad_leak | current into each pad with en low: pads at 0 V, at iovdd, at opposite rails, and at 3.6 V with iovdd 3.0 V | at most 1 | 0.04147 | uA | yes | ff temp=125 | make corners 2026-12-21 19:35 UTC 4731a48 |
 | tx_pad_off | current into each pad with iovdd and vdd at 0 V, both pads at the same voltage from 0 to 2.4 V | at most 1 | 0.02382 | uA | yes | ff temp=125 | make corners 2026-12-21 19:35 UTC 4731a48 |
-| tx_vdd_loss | iovdd current 1 us after vdd falls to 0 V while enabled, and with iovdd ramping while vdd is 0 V | at most 1 | not measured | uA | no | | |
+| tx_vdd_loss | iovdd current 1 us after vdd falls to 0 V while enabled, and with iovdd ramping while vdd is 0 V | at most 1 | not measured. The corner runs leave tx_pwrseq out. signoff sim of signoff/bp_lvds_tx.toml read at most 0.024 uA at tt and 0.014 uA at ss on the schematic (the bp_lvds_tx README, The slow loss of vdd). | uA | no | | |
 
 ### Standby current of bp_lvds_tx
 
@@ -155,6 +155,7 @@ The limits of the rows below are those of TIA/EIA-644-A, Electrical Characterist
 
 | Run | Values |
 |---|---|
-| signoff run 2026-12-21 19:45 UTC | 153 |
-| make corners 2026-12-21 19:58 UTC ffae078 | 284 |
+| signoff run 2026-12-21 22:55 UTC | 152 |
+| make corners 2026-12-21 23:15 UTC e8ced4f | 182 |
+| make corners 2026-12-21 23:16 UTC e8ced4f | 102 |
 | make corners 2026-12-21 19:35 UTC 4731a48 | 208 |

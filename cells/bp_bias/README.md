@@ -51,7 +51,7 @@ The start-up charges the amplifier output rather than pulling the mirror gate. A
 
 ### Enable and standby
 
-`en` is inverted on vdd and shifted to iovdd by `bp_ls_up`, and `bp_vdd_ok` watches vdd, as in `bp_term`. The enable is `en_hb = not (en_q and ok)`, with `en_h` its inverse. With `en_h` low, `off_gate` holds the mirror gate at iovdd, `off_amp` holds the amplifier output at iovss, `off_line` pulls the line to iovss and `kick_en` opens the start-up. No branch from iovdd to iovss then conducts. A slow loss of vdd opens the enable as a fast one does (see the `bp_term` README, Vdd-present detector). bias_pwrseq loses vdd in 100 µs with `en` following it and reads 0.000046 µA at tt and 0.0022 µA at ss 1 µs after vdd reaches 0 V on the extracted netlist (`signoff run` on the tree of the slow-fall repair, 2026-12-21 22:51 UTC).
+`en` is inverted on vdd and shifted to iovdd by `bp_ls_up`, and `bp_vdd_ok` watches vdd, as in `bp_term`. The enable is `en_hb = not (en_q and ok)`, with `en_h` its inverse. With `en_h` low, `off_gate` holds the mirror gate at iovdd, `off_amp` holds the amplifier output at iovss, `off_line` pulls the line to iovss and `kick_en` opens the start-up. No branch from iovdd to iovss then conducts. A slow loss of vdd opens the enable as a fast one does (see the `bp_term` README, Vdd-present detector). bias_pwrseq loses vdd in 100 µs with `en` following it and reads 0.000046 µA at tt and 0.0022 µA at ss 1 µs after vdd reaches 0 V on the extracted netlist (`signoff run` on the circuit and layout of a9de6f0, 2026-12-21 22:51 UTC).
 
 ### Decoupling
 
@@ -156,19 +156,19 @@ The extracted netlist steps 1 % to 2 % less, because the wiring adds capacitance
 
 ### Rows of the specification
 
-`signoff run` holds every bias row to the extracted netlist at tt and ss, at −40 °C and 125 °C where the row names them, and `make corners` adds the corners below. The limits are 40 to 60 µA for bias_iref and bias_start and 1 µA for the standby and vdd-loss rows. The run `make corners 2026-12-21 01:47 UTC ff63ba3` gave these figures. Currents of the unit gate are in µA over every iovdd and start of the row, and standby and vdd-loss currents are the greatest, in nA.
+`signoff run` holds every bias row to the extracted netlist at tt and ss, at −40 °C and 125 °C where the row names them, and `make corners` adds the corners below. The limits are 40 to 60 µA for bias_iref and bias_start and 1 µA for the standby and vdd-loss rows. The run `make corners 2026-12-21 23:16 UTC e8ced4f` gave these figures. Currents of the unit gate are in µA over every iovdd and start of the row, and standby and vdd-loss currents are the greatest, in nA.
 
 | corner | bias_iref (µA) | bias_start (µA) | standby iovdd (nA) | standby vdd (nA) | vdd loss, iovdd (nA) |
 |---|---|---|---|---|---|
-| ff −40 °C | 54.60 | 54.60 to 54.71 | 0.10 | 0.02 | 3.09 |
-| ff 125 °C | 54.54 | 54.52 to 54.57 | 6.46 | 2.11 | 9.57 |
-| sf −40 °C | 48.98 to 48.99 | 48.97 to 49.03 | 0.01 | 0.01 | 2.84 |
-| fs −40 °C | 49.08 | 49.06 to 49.10 | under 0.01 | under 0.01 | 2.69 |
-| ss −40 °C | 44.52 | 44.52 to 44.53 | under 0.01 | under 0.01 | 2.46 |
-| tt 125 °C | 48.91 to 48.92 | 48.91 to 48.93 | 3.22 | 0.39 |  |
-| ss 125 °C | 44.46 | 44.46 to 44.47 | 2.20 | 0.04 |  |
+| ff −40 °C | 54.60 | 54.57 to 54.61 | 0.10 | 0.02 | 2.99 |
+| ff 125 °C | 54.54 | 54.51 to 54.55 | 6.60 | 2.11 | 9.54 |
+| sf −40 °C | 48.98 to 48.99 | 48.97 to 49.03 | 0.01 | 0.01 | 2.76 |
+| fs −40 °C | 49.08 | 49.07 to 49.10 | under 0.01 | under 0.01 | 2.76 |
+| ss −40 °C | 44.52 | 44.51 to 44.53 | under 0.01 | under 0.01 | 2.52 |
+| tt 125 °C | 48.91 to 48.92 | 48.91 to 48.93 | 3.26 | 0.39 |  |
+| ss 125 °C | 44.46 | 44.44 to 44.46 | 2.21 | 0.04 |  |
 
-bias_vdd_loss is not swept over temperature, so it is run at the five plain corners only. The spread of the current follows the rppd corners (±10 % in sheet resistance), and every start ends within 0.11 µA of bias_iref at its corner (the fifth start at ff −40 °C is the farthest). The bondpitch datasheet gives the worst of each row over these corners and signoff's own, from the signoff run of 9091795 (2026-12-21 01:35 UTC, where bias_iref_mc read 0.0148) and `make corners` at f33df37, which has the same bias cell.
+bias_vdd_loss is not swept over temperature, so it is run at the five plain corners only. The spread of the current follows the rppd corners (±10 % in sheet resistance), and every start ends within 0.043 µA of bias_iref at its corner (the fifth start at sf −40 °C is the farthest). The bondpitch datasheet gives the worst of each row over these corners and signoff's own, from the signoff run of 2026-12-21 22:55 UTC on the circuit of a9de6f0 (where bias_iref_mc read 0.0103) and `make corners` at e8ced4f.
 
 The fifth start of bias_start (`en` rising with iovdd settled at 3.6 V) runs with gmin raised to 1e-11, and the bench sets it back to 1e-12 afterwards. With the default, on the design before the resize (bench commit 7b5a4a0), its operating point on the extracted netlist at ss −40 °C failed gmin and source stepping, and the schematic netlist at sf −40 °C stopped with a timestep too small on `gate` at 5.008 µs. With the raised gmin, the other starts printed the same figures, and the fifth moved in the sixth digit at the corners that were compared. Neither the default gmin nor that comparison was run again on the resized design.
 

@@ -199,11 +199,11 @@ The same command without `--schematic`, which puts the extracted netlist of `bp_
 
 ### The slow loss of vdd
 
-With vdd and `en` falling in 100 µs and `c2p` low, the enable block trips as in `bp_term` (see its README, Vdd-present detector) and the driver's tails are cut. `signoff sim signoff/bp_lvds_tx.toml tx_pwrseq --corner tt,ss --samples 0 -j 2 --out build/signoff/sim_tx_slow`, which puts the extracted netlist of `bp_bias` into the fixture, ran on the tree of the slow-fall repair (2026-12-21 22:52 UTC). 1 µs after vdd reached 0 V the driver's iovdd read 0.00066 µA at tt and 0.0080 µA at ss, and the other four readings were at most 0.024 µA at tt and 0.014 µA at ss. tx_vdd_loss is therefore met on the schematic at both corners, and stays in `signoff/pending` until the driver joins the library's sign-off (see Status).
+With vdd and `en` falling in 100 µs and `c2p` low, the enable block trips as in `bp_term` (see its README, Vdd-present detector) and the driver's tails are cut. `signoff sim signoff/bp_lvds_tx.toml tx_pwrseq --corner tt,ss --samples 0 -j 2 --out build/signoff/sim_tx_slow`, which puts the extracted netlist of `bp_bias` into the fixture, ran on the circuit of a9de6f0 (2026-12-21 22:52 UTC). 1 µs after vdd reached 0 V the driver's iovdd read 0.00066 µA at tt and 0.0080 µA at ss, and the other four readings were at most 0.024 µA at tt and 0.014 µA at ss. tx_vdd_loss is therefore met on the schematic at both corners, and stays in `signoff/pending` until the driver joins the library's sign-off (see Status).
 
 The slow fall holds a step limit of 10 ns. With the extracted bias cell in the fixture it stopped on a time step too small as the detector tripped, at ss with 200 ns steps and at tt with 20 ns steps, also with Gear's method, while 10 ns and 50 ns steps ran at both corners (ngspice on the run folders of that command, with the slow fall's `tran` line changed).
 
-`make corners` stops at the driver since the slow-fall repair. At ss −40 °C tx_standby's operating points with both pads at 0 V and with both at iovdd failed gmin and source stepping, also with gmin at 1e-11 (make corners on the tree of a9de6f0, 2026-12-21 23:10 UTC). The datasheet therefore keeps the driver's figures at the other corners from make corners of 4731a48, whose enable block is the one before the repair.
+`make corners` stops at the driver since the slow-fall repair of a9de6f0. At ss −40 °C tx_standby's operating points with both pads at 0 V and with both at iovdd failed gmin and source stepping, also with gmin at 1e-11 (make corners on the tree of a9de6f0, 2026-12-21 23:10 UTC). The datasheet therefore keeps the driver's figures at the other corners from make corners of 4731a48, whose enable block is the one before the repair.
 
 The second driver's wake and sleep spread the live tail over 0.48 % of its value at tt and 0.39 % at ss. tx_share reads a sense resistance of 21.15 kΩ at tt and 24.18 kΩ at ss, against tx_dc's 21.07 to 21.30 kΩ and 23.77 to 24.14 kΩ over iovdd and both data states. The 0.04 kΩ above tx_dc's range at ss moves the tail by under 1e-5. Both rows stay in `signoff/pending` until the layout is drawn.
 

@@ -106,7 +106,7 @@ The sense NMOS (`sense`, 0.9 µm × 0.45 µm) pulls `lost` down against the pull
 
 The trip point is the vdd at which `lost` crosses half of iovdd in `bp_term` with the loop of the enable block closed. iovdd ramps first, then vdd and `en` rise together in 100 µs and fall together in 100 µs, with the pads at 1.2 V. The armed current is the cell's iovdd current with vdd present and `en` high, which the armed pull-up draws through the sense NMOS. In standby the pull-up is disarmed and the detector draws only leakage. The delays are taken from `en` at half of vdd to `en_h` and to `pgate` at half of iovdd, on the extracted netlist.
 
-These figures come from `make detector` run at 22:58 UTC on 2026-12-21 on the circuit and layout of the slow-fall repair (`bondpitch/bench/detector.py`, decks `vdd_ok_trip.sp` and `enable_delay.sp` in `bondpitch/bench/decks/`). The trip runs on the schematic netlist, whose nodes keep their hierarchical names. The delay runs on the netlist extracted with wire resistance. sf and fs run with vdd 1.2 V and iovdd 3.3 V.
+These figures come from `make detector` run at 22:58 UTC on 2026-12-21 on the circuit and layout of a9de6f0 (`bondpitch/bench/detector.py`, decks `vdd_ok_trip.sp` and `enable_delay.sp` in `bondpitch/bench/decks/`). The trip runs on the schematic netlist, whose nodes keep their hierarchical names. The delay runs on the netlist extracted with wire resistance. sf and fs run with vdd 1.2 V and iovdd 3.3 V.
 
 | corner | rising trip (V) | falling trip (V) | armed pull-up (µA) | en to en_h on (ns) | off (ns) | en to pgate on (ns) | off (ns) |
 |---|---|---|---|---|---|---|---|
@@ -126,9 +126,9 @@ The rising trips lie between 0.84 V and 0.99 V and the falling trips between 0.6
 
 term_pwrseq, bias_pwrseq and tx_pwrseq lose vdd in 100 µs with `en` following it and read iovdd 1 µs after vdd reaches 0 V. `tests/test_vdd_fall.py` lets vdd fall in 10 ns, 1 µs, 10 µs, 100 µs and 1 ms at tt, and in 100 µs at ss, ss −40 °C, sf −40 °C and sf 125 °C, on the schematic netlist with the pads about 1.2 V, and in 100 µs at tt and ss −40 °C with the pads about 0.05 V. Each fall must leave the gate open 1 µs after vdd reaches 0 V, with `en_h` crossing half of iovdd once. The test also requires 100 mV between the rising and the falling trip at tt and ss −40 °C. Two planted copies must fail it: the shifter reset by `lost` itself, whose gate drive switches three times at ss in a 100 µs fall, and the detector with its earlier sizes (sense 0.3 µm wide, keeper 5 µm long), whose trips lie 22 mV apart at tt.
 
-On the netlist extracted with wire resistance, the test's deck ran the five falls at the nine corners of the table above with the pads about 1.2 V and a step limit of 200 ns (bench runner, 2026-12-21 21:45 to 22:12 UTC, on the layout of the slow-fall repair). The 34 runs that finished each left the gate open 1 µs after vdd reached 0 V, with `en_h` crossing half of iovdd once. The other 11 stopped on a time step too small, most of them as the detector tripped. With 20 ns steps the six of them with falls of 1 µs to 100 µs finished in the same way, and the five falls of 1 ms were not run again. term_pwrseq, bias_pwrseq and the test's deck therefore hold a 20 ns step limit through the slow fall, and tx_pwrseq 10 ns. Where a run stops moves with the steps, so a fall may still stop on another extraction.
+On the netlist extracted with wire resistance, the test's deck ran the five falls at the nine corners of the table above with the pads about 1.2 V and a step limit of 200 ns (bench runner, 2026-12-21 21:45 to 22:12 UTC, on the layout of a9de6f0). The 34 runs that finished each left the gate open 1 µs after vdd reached 0 V, with `en_h` crossing half of iovdd once. The other 11 stopped on a time step too small, most of them as the detector tripped. With 20 ns steps the six of them with falls of 1 µs to 100 µs finished in the same way, and the five falls of 1 ms were not run again. term_pwrseq, bias_pwrseq and the test's deck therefore hold a 20 ns step limit through the slow fall, and tx_pwrseq 10 ns. Where a run stops moves with the steps, so a fall may still stop on another extraction.
 
-`signoff run signoff/bondpitch.toml` on the tree of the slow-fall repair (2026-12-21 22:51 UTC) read term_pwrseq's slow fall at 0.000013 µA at tt and 0.011 µA at ss, and term_vdd_loss at most 0.041 µA over the bench's eight readings.
+`signoff run signoff/bondpitch.toml` on the circuit and layout of a9de6f0 (2026-12-21 22:51 UTC) read term_pwrseq's slow fall at 0.000013 µA at tt and 0.011 µA at ss, and term_vdd_loss at most 0.041 µA over the bench's eight readings.
 
 ## Supplies off
 ## Supplies off
