@@ -37,7 +37,10 @@ def test_gate_closes_after_vdd_rises_with_en_high(term_schematic, tmp_path, corn
     assert current > ON_MA
 
 
-def test_shifter_armed_detector_stays_latched_at_ss(term_schematic, tmp_path):
-    current = pad_current(armed_by_shifter(term_schematic, tmp_path), "ss@-40", tmp_path, 3.6)
-    print(f"planted copy at ss -40 C, iovdd 3.6 V: {current:.3g} mA through the gate")
+@pytest.mark.parametrize("vddio", [pytest.param(None, marks=pytest.mark.xfail(
+    strict=True, reason="listed miss: with the keeper and sense of the slow-fall repair the planted copy enables "
+                        "at ss -40 C with iovdd at 3.0 V, and stays latched only at 3.6 V")), 3.6])
+def test_shifter_armed_detector_stays_latched_at_ss(term_schematic, tmp_path, vddio):
+    current = pad_current(armed_by_shifter(term_schematic, tmp_path), "ss@-40", tmp_path, vddio)
+    print(f"planted copy at ss -40 C, iovdd {vddio or 'of the corner'}: {current:.3g} mA through the gate")
     assert current < 1e-3

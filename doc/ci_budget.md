@@ -184,7 +184,7 @@ The repair of the enable block (a9de6f0) gave the slow falls of term_pwrseq and 
 | term_pwrseq | 54.2 s | 136.6 s |
 | bias_pwrseq | 5.4 s | 13.7 s |
 
-signoff runs each deck at tt and ss, so the sign-off grows by about 180 s of processor time. `tests/test_vdd_fall.py` and `tests/test_vdd_rise.py` now hold 20 cases on the schematic netlist, against seven before, and took 20.4 s against 3.7 s in a pytest run of those two files with two workers on cores 0 and 1. tx_pwrseq runs only through `signoff/bp_lvds_tx.toml`, outside CI.
+signoff runs each deck at tt and ss, so the sign-off grows by about 180 s of processor time. `tests/test_vdd_fall.py` and `tests/test_vdd_rise.py` held 20 cases on the schematic netlist, against seven before, and took 20.4 s against 3.7 s in a pytest run of those two files with two workers on cores 0 and 1. A 21st case, the shifter-armed planted copy at ss −40 °C and iovdd 3.0 V, is a listed miss of about 1 s. tx_pwrseq runs only through `signoff/bp_lvds_tx.toml`, outside CI.
 
 ## Projection
 

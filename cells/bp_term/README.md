@@ -22,7 +22,7 @@ The PMOS gates are on their own net, `pgate`. With `en` high `pgate_down` holds 
 
 `en` is inverted on vdd and shifted to iovdd by `bp_ls_up`, a cross-coupled shifter whose long PMOS loads lose to the input pair at 1.08 V of gate drive. Two small cross-coupled NMOS make it a full latch, because with vdd absent both inputs are low and one output would otherwise float. `bp_vdd_ok` watches vdd. Its node `lost` is pulled down by an NMOS whose gate is vdd and pulled up by a weak PMOS that is armed only while the gate drive `en_hb` is low. A keeper pair latches `lost` in either state through its inverse `ok`. `lost_q`, the inverse of `ok`, resets the shifter output low. The gate drive is `en_hb = not (en_q and ok)`, with `en_h` its inverse, so the gate opens once vdd is gone, in falls from 10 ns to 1 ms (see Vdd-present detector).
 
-The pull-up must not be armed by the shifter's own complement output. With vdd rising while `en` is already high, the reset and the set input then hold both shifter outputs low, the armed pull-up helps the keeper hold `lost` high, and at ss the sense NMOS never wins at 1.08 V, so the gate stays open for good. `make corners` found this at 80e6bd9, where term_r read 207 Ω at ss and −40 °C because one operating point of the bench settled in that state. `tests/test_vdd_rise.py` raises vdd with `en` following it at ss −40 °C (with iovdd at 3.0 V and at 3.6 V), ss 125 °C and tt, and keeps the old connection as a planted copy that must stay open at ss −40 °C with iovdd at 3.6 V.
+The pull-up must not be armed by the shifter's own complement output. With vdd rising while `en` is already high, the reset and the set input then hold both shifter outputs low, the armed pull-up helps the keeper hold `lost` high, and at ss the sense NMOS never wins at 1.08 V, so the gate stays open for good. `make corners` found this at 80e6bd9, where term_r read 207 Ω at ss and −40 °C because one operating point of the bench settled in that state. `tests/test_vdd_rise.py` raises vdd with `en` following it at ss −40 °C (with iovdd at 3.0 V and at 3.6 V), ss 125 °C and tt, and keeps the old connection as a planted copy that must stay open at ss −40 °C with iovdd at 3.6 V. With iovdd at 3.0 V that copy now enables, which the test keeps as a listed miss.
 
 Both sub-blocks live in `cells/common/`, as Hdl21 modules and as stick files that `bp_term.stick` places with `use`, so that later cells can reuse them.
 
