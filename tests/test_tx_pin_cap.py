@@ -26,7 +26,8 @@ def schematic() -> Path:
     return NETLIST
 
 
-def pin_figures(folder: Path) -> tuple[dict, dict]:
+@pytest.fixture(scope="module")
+def pin_figures(tmp_path_factory) -> tuple[dict, dict]:
     netlist = schematic()
     tt = next(corner for corner in characterise.spec_corners() if corner.name == "tt")
 
@@ -37,12 +38,13 @@ def pin_figures(folder: Path) -> tuple[dict, dict]:
     expect = {"padp_ac_pf": 1, "padn_ac_pf": 1, "bias_ac_pf": 1, "c2p_fraction": 11, "c2p_ac_pf": 11,
               "en_fraction": 11, "en_ac_pf": 11}
     print(f"running tx_pin_cap_ac.sp at tt on {netlist}")
-    ac = run_many([Job(CASES / "tx_pin_cap_ac.sp", tt, netlist, expect=expect, root=folder)], workers=1)[0]
+    root = tmp_path_factory.mktemp("tx_pin_cap_ac")
+    ac = run_many([Job(CASES / "tx_pin_cap_ac.sp", tt, netlist, expect=expect, root=root)], workers=1)[0]
     return charge, ac
 
 
-def test_driver_pins_match_ac_analysis(tmp_path):
-    charge, ac = pin_figures(tmp_path)
+def test_driver_pins_match_ac_analysis(pin_figures):
+    charge, ac = pin_figures
 
     # compare the pads and the line at the middle of their charge steps
     for pin in ("padp", "padn", "bias"):
@@ -56,8 +58,8 @@ def test_driver_pins_match_ac_analysis(tmp_path):
 # 15.6 fF against 11.1 fF by charge (ratio 0.71).
 @pytest.mark.parametrize("pin", ["c2p", pytest.param("en", marks=pytest.mark.xfail(
     strict=True, reason="listed miss: the AC sample at the enable shifter's switching point lifts the average"))])
-def test_driver_logic_pins_match_ac_analysis(tmp_path, pin):
-    charge, ac = pin_figures(tmp_path)
+def test_driver_logic_pins_match_ac_analysis(pin_figures, pin):
+    charge, ac = pin_figures
 
     # average over the swing
     # As for bp_term's en, the AC samples miss the charge that the level shifter couples back when it snaps

@@ -260,7 +260,7 @@ Other targets:
 | `make cell CELL=NAME` | rebuilds one cell without the arrays, as the faults do |
 | `make decks` | writes the array benches again from `cells/library.toml` |
 | `make schematic CELL=NAME` | writes the schematic netlist, CDL and Verilog model of a cell that has no layout yet |
-| `make corners` | runs the benches at the corners that CI leaves out, a cell whose benches hold `bp_bias` (`FIXTURED` in the Makefile) on its schematic netlist joined with that of `bp_bias`, into `build/corners_term`, `build/corners_bias` and `build/corners_tx`; `bp_term` without term_pwrseq, whose 1 ms ramp stops on a time step too small at ff −40 °C on some extractions |
+| `make corners` | runs the benches at the corners that CI leaves out, a cell whose benches hold `bp_bias` (`FIXTURED` in the Makefile) on its schematic netlist joined with that of `bp_bias`, into `build/corners_term`, `build/corners_bias` and `build/corners_tx`; `bp_term` without term_pwrseq, whose 1 ms ramp stops on a time step too small at ff −40 °C on some extractions. Since a9de6f0 it stops at the driver's tx_standby at ss −40 °C (`bp_lvds_tx` README, The slow loss of vdd) |
 | `make datasheet` | writes `doc/datasheet.md` from signoff's values and the corner runs, a cell without layout from its schematic figures |
 | `make rc-check` | extracts `bp_term` again with capacitance only and reports the wiring share of term_r, which must stay within 6 Ω at tt |
 | `make density` | rates every element of the `bp_term` termination path against the kit's DC current limits at the largest tail current |
