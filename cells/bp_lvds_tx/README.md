@@ -259,7 +259,7 @@ The amplifier's pair (8 µm × 5 µm a device) and loads (8 µm × 4 µm) take 3
 | en | 0.01112 | 0.01050 |
 | bias | 0.08687 | 0.08217 |
 
-`tests/test_tx_pin_cap.py` compares the tt figures with small-signal AC runs on the same netlist (`tests/cases/tx_pin_cap_ac.sp`). In its run on the tree of 91f90bd (`taskset -c 1 .venv/bin/python -m pytest -p no:xdist -s tests/test_tx_pin_cap.py`) the pads read 0.19119 pF and the line 0.08683 pF at 1 MHz, within 0.05 % of the charge figures, against a tolerance of 10 %. The AC capacitance of `c2p` and `en` averaged over 0 to vdd is 8.86 fF each, so the charge figures are 1.26 times the average, inside the band of 0.75 to 1.5. The charge figure includes what the level shifter couples back into the pin when it snaps over, which the AC samples miss. The AC sweep of `en` holds the line at iovss, because with the line live the operating point failed source stepping once `en` passed 0.7 vdd, where the driver starts. Since the slow-fall repair of a9de6f0 the sample of `en` at 0.6 vdd lies at the enable shifter's switching point and reads 77 fF against 9.3 fF before, so the average of `en` is 15.6 fF and the ratio 0.71 (a run of the test's deck on the schematic netlists of e79691f and a9de6f0, 2026-12-21 23:32 UTC). The test keeps that comparison as a listed miss, and the Liberty figure of `en`, 11.11 fF by charge, is unchanged.
+`tests/test_tx_pin_cap.py` compares the tt figures with small-signal AC runs on the same netlist (`tests/cases/tx_pin_cap_ac.sp`). In its run on the tree of 91f90bd (`taskset -c 1 .venv/bin/python -m pytest -p no:xdist -s tests/test_tx_pin_cap.py`) the pads read 0.19119 pF and the line 0.08683 pF at 1 MHz, within 0.05 % of the charge figures, against a tolerance of 10 %. The AC capacitance of `c2p` and `en` averaged over 0 to vdd is 8.86 fF each, so the charge figures are 1.26 times the average, inside the band of 0.75 to 1.5. The charge figure includes what the level shifter couples back into the pin when it snaps over, which the AC samples miss. The AC sweep of `en` holds the line at iovss, because with the line live the operating point failed source stepping once `en` passed 0.7 vdd, where the driver starts. Since the slow-fall repair of a9de6f0 the sample of `en` at 0.6 vdd lies at the enable shifter's switching point and reads 77 fF against 9.3 fF before, so the average of `en` is 15.6 fF and the ratio 0.71 (a run of the test's deck on the schematic netlists of e79691f and a9de6f0, 2026-12-21 23:25 UTC). The test keeps that comparison as a listed miss, and the Liberty figure of `en`, 11.11 fF by charge, is unchanged.
 
 The arcs from `c2p` and `en` and the `specify` block of the Verilog model belong to part 2 and stand in `signoff/pending`.
 
