@@ -203,7 +203,7 @@ With vdd and `en` falling in 100 µs and `c2p` low, the enable block trips as in
 
 The slow fall holds a step limit of 10 ns. With the extracted bias cell in the fixture it stopped on a time step too small as the detector tripped, at ss with 200 ns steps and at tt with 20 ns steps, also with Gear's method, while 10 ns and 50 ns steps ran at both corners (ngspice on the run folders of that command, with the slow fall's `tran` line changed).
 
-`make corners` stops at the driver since the slow-fall repair of a9de6f0. At ss −40 °C tx_standby's operating points with both pads at 0 V and with both at iovdd failed gmin and source stepping, also with gmin at 1e-11 (make corners on the tree of a9de6f0, 2026-12-21 23:10 UTC). The datasheet therefore keeps the driver's figures at the other corners from make corners of 4731a48, whose enable block is the one before the repair.
+`make corners` stops at the driver since the slow-fall repair of a9de6f0. At ss −40 °C tx_standby's operating points with both pads at 0 V and with both at iovdd failed gmin and source stepping, also with gmin at 1e-11 (make corners on the circuit of a9de6f0, 2026-12-21 23:09 UTC). The datasheet therefore keeps the driver's figures at the other corners from make corners of 4731a48, whose enable block is the one before the repair.
 
 The second driver's wake and sleep spread the live tail over 0.48 % of its value at tt and 0.39 % at ss. tx_share reads a sense resistance of 21.15 kΩ at tt and 24.18 kΩ at ss, against tx_dc's 21.07 to 21.30 kΩ and 23.77 to 24.14 kΩ over iovdd and both data states. The 0.04 kΩ above tx_dc's range at ss moves the tail by under 1e-5. Both rows stay in `signoff/pending` until the layout is drawn.
 
